@@ -1,0 +1,127 @@
+* cmfb: phase margin of the amplifier's tail common-mode loop, Tian probe at vtail, each gain step
+* ttd_amp + ttd_cmfb + ttd_bias; bench reference 50 uA into iref; line inputs fed from 50 ohm per side
+* at 40 mV DC; output loaded with 100 ohm differential and 100 fF per side; gain pins through 1 kohm.
+* The probe sits in the vtail net: ttd_cmfb drives node vta, ttd_amp's vtail pin is node vtb.
+*   voltage injection (Vi ac 1): Tv = -v(vta)/v(vtb)
+*   current injection (Ii ac 1 into vta): Ti = -i_driver/i_load, i_load = -i(Vi), i_driver = i_load - 1
+*   T = (Tv*Ti - 1)/(Tv + Ti + 2)  (Middlebrook's double injection; T > 0 at DC for negative feedback)
+.include spice/ttd_amp.spice
+.include spice/ttd_cmfb.spice
+.include spice/ttd_bias.spice
+
+Vdd vdd 0 {vdd}
+Iref vdd iref 50u
+* ttd_input's PMOS diode at ibp, stood in for by a bench resistor to vdd
+Ribp vdd ibp 5k
+
+XB iref ibp iba ibc vcmr vdd 0 ttd_bias
+XC outp outn vcmr vta ibc vdd 0 ttd_cmfb
+XA linp linn outp outn g0 g1 iba vtb vdd 0 ttd_amp
+
+* Tian probe
+Vi vtb vta dc 0 ac 0
+Ii 0 vta dc 0 ac 0
+
+* line: 40 mV DC source behind 50 ohm per side
+Vsp sp 0 0.04
+Vsn sn 0 0.04
+Rsp sp linp 50
+Rsn sn linn 50
+* load: 100 ohm differential, 100 fF per side
+Rl outp outn 100
+Clp outp 0 100f
+Cln outn 0 100f
+* gain pins through 1 kohm
+Vg0 g0s 0 0
+Vg1 g1s 0 0
+Rg0 g0s g0 1k
+Rg1 g1s g1 1k
+
+.control
+save vdd vta vtb outp outn vi#branch
+op
+let vd = v(vdd)
+set vdv = "$&vd"
+set pmlist = ""
+set ugflist = ""
+set bad = 0
+foreach st 0 1 2 3
+  if $st = 0
+    alter vg0 dc = 0
+    alter vg1 dc = 0
+  end
+  if $st = 1
+    alter vg0 dc = $vdv
+    alter vg1 dc = 0
+  end
+  if $st = 2
+    alter vg0 dc = 0
+    alter vg1 dc = $vdv
+  end
+  if $st = 3
+    alter vg0 dc = $vdv
+    alter vg1 dc = $vdv
+  end
+  * run 1: voltage injection
+  alter @vi[acmag] = 1
+  alter @ii[acmag] = 0
+  ac dec 20 1e3 1e10
+  set p1 = $curplot
+  * run 2: current injection
+  alter @vi[acmag] = 0
+  alter @ii[acmag] = 1
+  ac dec 20 1e3 1e10
+  set p2 = $curplot
+  let tv = -{$p1}.v(vta)/{$p1}.v(vtb)
+  let ib = -{$p2}.i(vi)
+  let ti = -(ib - 1)/ib
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = real(db(t))
+  let tph = real(cph(t))*180/pi
+  let n = length(tdb)
+  let pos = (tdb + abs(tdb))/(2*abs(tdb) + 1e-30)
+  let chg = abs(pos[1,n-1] - pos[0,n-2])
+  let ncross = mean(chg)*(n-1)
+  let t0 = tdb[0]
+  let ph0 = tph[0]
+  echo "loop_dc_db_g$st = $&t0"
+  let nc = floor(ncross + 0.5)
+  if nc = 1
+    if t0 > 0
+      meas ac fu when tdb=0 cross=1
+      meas ac phu find tph when tdb=0 cross=1
+      let pm = 180 + phu - 360*nint(ph0/360)
+      let fum = fu/1e6
+      echo "pm_deg_g$st = $&pm"
+      echo "ugf_mhz_g$st = $&fum"
+      set pm$st = "$&pm"
+      set fu$st = "$&fum"
+    else
+      echo "ERROR: step $st loop gain below 0 dB at DC"
+      set bad = 1
+    end
+  else
+    echo "ERROR: step $st loop gain crosses 0 dB $&ncross times"
+    set bad = 1
+  end
+end
+if $bad = 0
+  let pmv = vector(4)
+  let fuv = vector(4)
+  let pmv[0] = $pm0
+  let pmv[1] = $pm1
+  let pmv[2] = $pm2
+  let pmv[3] = $pm3
+  let fuv[0] = $fu0
+  let fuv[1] = $fu1
+  let fuv[2] = $fu2
+  let fuv[3] = $fu3
+  let pmw = vecmin(pmv)
+  let fuw = vecmax(fuv)
+  echo "ugf_mhz = $&fuw"
+  echo "pm_deg = $&pmw"
+else
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,48 @@
+* idd: supply current of the whole channel from a settled transient, at each gain step (coarse 4,
+* fine 15, the most switches on); the operating point alone is not trusted (known trap).
+.include benches/tb_channel.spice
+.include benches/codes.inc
+Vdd vdd 0 {vdd}
+Vsp sp 0 1.0
+Vsn sn 0 1.0
+Vt tdp tdn 0
+XT sp sn tdp tdn cs1 cs2 cs3 cs4 fs0 fs1 fs2 fs3 gs0 gs1 inp inn outp outn vdd tb_channel
+.control
+save vdd vdd#branch
+op
+let vh = v(vdd)
+set vhs = "$&vh"
+alter Vc1 dc = $vhs
+alter Vc2 dc = $vhs
+alter Vc3 dc = $vhs
+alter Vc4 dc = $vhs
+alter Vf0 dc = $vhs
+alter Vf1 dc = $vhs
+alter Vf2 dc = $vhs
+alter Vf3 dc = $vhs
+let worst = 0
+set worsts = 0
+foreach gs 0 1 2 3
+  alter Vg0 dc = 0
+  alter Vg1 dc = 0
+  if $gs = 1
+    alter Vg0 dc = $vhs
+  end
+  if $gs = 2
+    alter Vg1 dc = $vhs
+  end
+  if $gs = 3
+    alter Vg0 dc = $vhs
+    alter Vg1 dc = $vhs
+  end
+  tran 0.1n 200n
+  meas tran idd_g avg vdd#branch from=150n to=200n
+  let ima = -idd_g*1000
+  echo "idd_g{$gs}_ma = $&ima"
+  if ima > $worsts
+    set worsts = "$&ima"
+  end
+end
+echo "idd_ma = $worsts"
+.endc
+.end

@@ -1,0 +1,27 @@
+* mc: two channel instances (separate mismatch draws) at the maximum code, coarse 4 fine 15, 1 GHz
+* group delay of each; post: meas.mc prints the signed difference. Same sources and loads as ac.
+.include benches/tb_channel.spice
+Vdd vdd 0 {vdd}
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+Vsp1 sp1 0 dc 1.0 ac 0.5
+Vsn1 sn1 0 dc 1.0 ac -0.5
+Vt1 tdp1 tdn1 dc 0 ac 0
+Vsp2 sp2 0 dc 1.0 ac 0.5
+Vsn2 sn2 0 dc 1.0 ac -0.5
+Vt2 tdp2 tdn2 dc 0 ac 0
+* gain plan (README): coarse 4 runs at gain step 0
+XT1 sp1 sn1 tdp1 tdn1 hi hi hi hi hi hi hi hi lo lo inp1 inn1 outp1 outn1 vdd tb_channel
+XT2 sp2 sn2 tdp2 tdn2 hi hi hi hi hi hi hi hi lo lo inp2 inn2 outp2 outn2 vdd tb_channel
+.control
+save sp1 sn1 outp1 outn1 sp2 sn2 outp2 outn2
+set wr_singlescale
+set wr_vecnames
+ac lin 21 0.9e9 1.1e9
+let vs1d = v(sp1) - v(sn1)
+let vout1d = v(outp1) - v(outn1)
+let vs2d = v(sp2) - v(sn2)
+let vout2d = v(outp2) - v(outn2)
+wrdata mc.txt vs1d vout1d vs2d vout2d
+.endc
+.end

@@ -1,0 +1,86 @@
+* startup: amplifier output common mode after a cold supply ramp, each gain step
+* Four copies of ttd_amp + ttd_cmfb + ttd_bias (one per gain step) on one supply that ramps from 0 to
+* {vdd} in 1 us; each copy's bench reference (50 uA into iref) and line source (40 mV behind 50 ohm
+* per side) ramp with it. Output loaded with 100 ohm differential and 100 fF per side; gain pins
+* through 1 kohm to vdd or vss. After 10 us of settling: output CM error against vcmr for each step,
+* and a stuck-state check (output CM within 0.1 V of vdd or below 0.8 V, or amplifier supply below
+* 5 mA, fails the deck).
+.include spice/ttd_amp.spice
+.include spice/ttd_cmfb.spice
+.include spice/ttd_bias.spice
+
+.subckt chan vdd vdda g0 g1 outp outn vcmr
+Iref vdd iref pwl(0 0 1u 50u)
+Ribp vdd ibp 5k
+XB iref ibp iba ibc vcmr vdd 0 ttd_bias
+XC outp outn vcmr vtail ibc vdd 0 ttd_cmfb
+XA linp linn outp outn g0 g1 iba vtail vdda 0 ttd_amp
+Vsp sp 0 pwl(0 0 1u 0.04)
+Vsn sn 0 pwl(0 0 1u 0.04)
+Rsp sp linp 50
+Rsn sn linn 50
+Rl outp outn 100
+Clp outp 0 100f
+Cln outn 0 100f
+.ends chan
+
+Vdd vdd 0 pwl(0 0 1u {vdd})
+* gain pins through 1 kohm: step = 2*g1 + g0
+Rg00 vdd0 0 1k
+Rg10 vdd1 0 1k
+Vm0 vdd vda0 0
+X0 vdd vda0 vdd0 vdd1 op0 on0 vr0 chan
+Rg01 vd01 vdd 1k
+Rg11 vd11 0 1k
+Vm1 vdd vda1 0
+X1 vdd vda1 vd01 vd11 op1 on1 vr1 chan
+Rg02 vd02 0 1k
+Rg12 vd12 vdd 1k
+Vm2 vdd vda2 0
+X2 vdd vda2 vd02 vd12 op2 on2 vr2 chan
+Rg03 vd03 vdd 1k
+Rg13 vd13 vdd 1k
+Vm3 vdd vda3 0
+X3 vdd vda3 vd03 vd13 op3 on3 vr3 chan
+
+.control
+save vdd op0 on0 vr0 op1 on1 vr1 op2 on2 vr2 op3 on3 vr3 vm0#branch vm1#branch vm2#branch vm3#branch
+tran 5n 11u
+let n = length(time)
+let tend = time[n-1]
+let vde = v(vdd)[n-1]
+set bad = 0
+if tend < 10.99e-6
+  echo "ERROR: transient ended early"
+  quit 1
+end
+let ev = vector(4)
+foreach st 0 1 2 3
+  let cm = (v(op$st)[n-1] + v(on$st)[n-1])/2
+  let vr = v(vr$st)[n-1]
+  let ia = i(vm$st)[n-1]*1000
+  let e = (cm - vr)*1000
+  let ev[$st] = abs(e)
+  echo "out_cm_v_g$st = $&cm"
+  echo "idd_amp_ma_g$st = $&ia"
+  echo "out_cm_err_mv_g$st = $&e"
+  if cm > vde - 0.1
+    echo "ERROR: step $st output CM stuck near vdd"
+    set bad = 1
+  end
+  if cm < 0.8
+    echo "ERROR: step $st output CM stuck low"
+    set bad = 1
+  end
+  if ia < 5
+    echo "ERROR: step $st amplifier current $&ia mA, tail off"
+    set bad = 1
+  end
+end
+if $bad = 1
+  quit 1
+end
+let emax = vecmax(ev)
+echo "out_cm_err_mv = $&emax"
+.endc
+.end

@@ -1,0 +1,29 @@
+* tb_channel: the bench's surroundings of one ttd_channel (bench side, not IP).
+* Ports: sp sn - source EMF nodes (the deck's sources; 1.00 V DC, the stated input level)
+*        tdp tdn - output termination EMF (a differential source between them, 0 V DC)
+*        cs1..cs4 fs0..fs3 gs0 gs1 - code levels from the deck's sources, fed through 1 kohm
+*        inp inn outp outn - the channel's pins, for probing; vdd
+* 50 ohm per side at the input; at the output 100 ohm differential (50 + 50 through tdp/tdn, no DC
+* path to ground) and 100 fF per side, the next stage; 50 uA bench reference into iref.
+.include spice/ttd_section.spice
+.include spice/ttd_channel.spice
+.subckt tb_channel sp sn tdp tdn cs1 cs2 cs3 cs4 fs0 fs1 fs2 fs3 gs0 gs1 inp inn outp outn vdd
+Iref vdd iref 50u
+Rsp sp inp 50
+Rsn sn inn 50
+Rlp outp tdp 50
+Rln outn tdn 50
+Clp outp 0 100f
+Cln outn 0 100f
+Rc1 cs1 c1 1k
+Rc2 cs2 c2 1k
+Rc3 cs3 c3 1k
+Rc4 cs4 c4 1k
+Rf0 fs0 f0 1k
+Rf1 fs1 f1 1k
+Rf2 fs2 f2 1k
+Rf3 fs3 f3 1k
+Rg0 gs0 g0 1k
+Rg1 gs1 g1 1k
+XT inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 iref vdd 0 ttd_channel
+.ends tb_channel

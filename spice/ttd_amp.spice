@@ -1,0 +1,131 @@
+* ttd_amp: far-end line terminations, MIM coupling and NMOS cascoded differential amplifier
+* with a 2-bit gain step (g1 g0) and a tail driven by the common-mode loop (vtail).
+*
+* Ports
+*   linp linn  line far end (DC about 20 to 40 mV); terminated here by R_T = 42 ohm per side to vss
+*   outp outn  differential output, res_high_po loads of 56 ohm per side (112 ohm differential)
+*   g0 g1      gain code, static CMOS levels; step = 2*g1 + g0, step 0 lowest, step 3 highest
+*   iba        bias input: ttd_bias sources 50 uA into a replica diode here (sets the gate DC level)
+*   vtail      tail NMOS gate, driven by ttd_cmfb (the common-mode loop closes here)
+*   vdd vss    supply
+*
+* Signal path per side: line -> 3.0 pF MIM (top plate on the line) -> gate; gates biased at vb
+* through 100 kohm (coupling corner about 0.5 MHz). Pair: nfet_01v8_lvt, L 0.15, 320 um per side, in
+* three segments that share gate and source: main 272 um, A 16 um (5%), B 32 um (10%).
+* Each segment drain feeds nfet_01v8_lvt cascodes of 0.3 x its width. The main segment's cascode
+* (gate at vdd) goes to its own output. Segments A and B each have a straight cascode (to the own
+* output) and a crossed cascode (to the opposite output); the code selects which one conducts. A
+* crossed segment subtracts its current from the differential output: gain ~ 1 - 2x with x = crossed
+* fraction (0, 5%, 10%, 15% for steps 3, 2, 1, 0): about -0.9, -1.9, -3.0 dB below step 3. The pair
+* devices keep the same bias and always see a cascode source of the same size at their drain, so the
+* input capacitance, output CM, tail current and output capacitance do not change with the code.
+* Input capacitance: the small cascodes give the drain nodes a swing of about -2 x the gate; a MIM
+* from each gate to the opposite side's main drain node (neutralization, 295 fF) then cancels most
+* of the gate-drain (Miller) capacitance, so the line's last node sees about 0.38 pF.
+* Current: the common-mode loop sets the tail so that the output CM equals vcmr (vdd - 0.27 V from a
+* replica in ttd_bias): about 4.8 mA per side, 9.6 mA in all.
+*
+.subckt ttd_amp linp linn outp outn g0 g1 iba vtail vdd vss
+*
+* far-end terminations R_T: 4 x res_high_po w 5.73 l 1.68 in parallel per side (4 x 168 ohm = 42 ohm)
+XRTp1 linp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTp2 linp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTp3 linp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTp4 linp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTn1 linn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTn2 linn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTn3 linn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTn4 linn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+*
+* coupling: 2 x MIM 27.24 x 27.24 um per side in parallel (3.00 pF), top plate on the line
+XCCp1 linp gp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCCp2 linp gp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCCn1 linn gn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCCn2 linn gn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+* MIM bottom-plate parasitic to substrate on the gate nets (est. 2% of each MIM plus 1 fF)
+Cwbpp gp vss 62f
+Cwbpn gn vss 62f
+* gate bias: res_high_po w 0.35 l 100 (about 100 kohm) from vb
+XRBp gp vb vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRBn gn vb vss sky130_fd_pr__res_high_po w=0.35 l=100
+* gate DC level vb = Vgs of a pair replica (lvt, W 4 um one finger, 50 uA: about the pair's current
+* density) + 50 uA x 6 kohm (res_high_po w 0.35 l 5.07), so the tail gets about 0.25 V of Vds
+XRS iba vbr vss sky130_fd_pr__res_high_po w=0.35 l=5.07
+XMR vbr vbr vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vb taken from iba through 1.7 kohm (res_high_po w 0.35 l 1) with a MIM 10 x 10 um (0.2 pF) to vss
+XRV iba vb vss sky130_fd_pr__res_high_po w=0.35 l=1
+XCV vb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+*
+* differential pair, nfet_01v8_lvt L 0.15, finger width 4 um, sources on the tail node tl
+* side p: gate gp; main, A, B segment drains dpm dpa dpb
+XMpM dpm gp tl vss sky130_fd_pr__nfet_01v8_lvt w=272 l=0.15 nf=68 ad=39.44 as=40.6 pd=19.72 ps=36.3
+XMpA dpa gp tl vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=17.74
+XMpB dpb gp tl vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.32 ps=18.9
+* side n: gate gn; main, A, B segment drains dnm dna dnb
+XMnM dnm gn tl vss sky130_fd_pr__nfet_01v8_lvt w=272 l=0.15 nf=68 ad=39.44 as=40.6 pd=19.72 ps=36.3
+XMnA dna gn tl vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=17.74
+XMnB dnb gn tl vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.32 ps=18.9
+*
+* neutralization: MIM 12 x 12 um (295 fF) from each gate to the opposite main drain;
+* top plate on the gate, bottom plate on the drain node (parasitic est. 2% plus 1 fF)
+XCNp gp dnm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCNn gn dpm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+Cwnp dnm vss 7f
+Cwnn dpm vss 7f
+*
+* cascodes, nfet_01v8_lvt L 0.15, 0.3 x the segment width (drain swing about 2 x the gate, see above).
+* Side p's pair drives outn (non-inverting overall): the own output of side p is outn.
+* side p: own output outn, crossed output outp
+XCpM outn vdd dpm vss sky130_fd_pr__nfet_01v8_lvt w=81.6 l=0.15 nf=34 ad=11.83 as=12.53 pd=9.86 ps=20.04
+XCpAS outn ga0s dpa vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=0.58 ps=10.76
+XCpAX outp ga0x dpa vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=0.58 ps=10.76
+XCpBS outn ga1s dpb vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=1.16 ps=11.34
+XCpBX outp ga1x dpb vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=1.16 ps=11.34
+* side n: own output outp, crossed output outn
+XCnM outp vdd dnm vss sky130_fd_pr__nfet_01v8_lvt w=81.6 l=0.15 nf=34 ad=11.83 as=12.53 pd=9.86 ps=20.04
+XCnAS outp ga0s dna vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=0.58 ps=10.76
+XCnAX outn ga0x dna vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=0.58 ps=10.76
+XCnBS outp ga1s dnb vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=1.16 ps=11.34
+XCnBX outn ga1x dnb vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=1.16 ps=11.34
+*
+* tail: nfet_01v8 W 400 L 0.25 (9.6 mA, saturated from about 0.18 V), gate from the CM loop
+XMT tl vtail vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.25 nf=40 ad=58 as=60.9 pd=11.6 ps=52.18
+*
+* loads: 4 x res_high_po w 5.73 l 2.667 in parallel per side (4 x 224 ohm = 56 ohm; 56 rather than 50 ohm buys
+* 0.4 dB of gain, Sdd22 stays near -20 dB); ttd_bias's vcmr
+* replica uses the same unit
+XRLp1 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRLp2 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRLp3 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRLp4 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRLn1 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRLn2 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRLn3 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRLn4 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+*
+* gain code drivers: two CMOS inverters per bit (n W 1, p W 2, L 0.15); gaNs high = straight,
+* gaNx high = crossed. Each cascode gate line has a MIM 10 x 10 um (0.2 pF) to vss so that it stays
+* an AC ground.
+XIN0X ga0x g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=0.58 ps=3.16
+XIP0X ga0x g0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
+XIN0S ga0s ga0x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=0.58 ps=3.16
+XIP0S ga0s ga0x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
+XCD0X ga0x vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCD0S ga0s vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XIN1X ga1x g1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=0.58 ps=3.16
+XIP1X ga1x g1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
+XIN1S ga1s ga1x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=0.58 ps=3.16
+XIP1S ga1s ga1x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
+XCD1X ga1x vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCD1S ga1s vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+*
+* est. wire loads
+Cwlp linp vss 10f
+Cwln linn vss 10f
+Cwgp gp vss 5f
+Cwgn gn vss 5f
+Cwop outp vss 15f
+Cwon outn vss 15f
+Cwtl tl vss 10f
+Cwvt vtail vss 5f
+.ends ttd_amp

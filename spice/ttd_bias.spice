@@ -1,0 +1,57 @@
+* ttd_bias: mirror tree from the bench reference current, one output per user, and the output
+* common-mode reference.
+*
+* Ports
+*   iref   the bench pushes 50 uA from vdd into iref (diode NMOS here)
+*   ibp    NMOS mirror output, sinks 100 uA from ttd_input's PMOS diode
+*   iba    PMOS mirror output, sources 50 uA into ttd_amp's gate-bias replica
+*   ibc    PMOS mirror output, sources 50 uA into ttd_cmfb's bias diode
+*   vcmr   output CM reference: vdd minus 50 uA through 23 load units in series (5.15 kohm), i.e. a
+*          replica of one amplifier load (4 of the same units in parallel, 56 ohm) carrying 1/92 of its
+*          4.8 mA, so the output CM tracks the res corner: about vdd - 0.27 V. Drives gates only.
+*   vdd vss supply
+*
+* Mirrors: nfet_01v8 and pfet_01v8, L 1 for output resistance and matching, finger width 2 um.
+*
+.subckt ttd_bias iref ibp iba ibc vcmr vdd vss
+* reference diode, 50 uA
+XN0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
+* ibp: 100 uA sink (2x)
+XN1 ibp iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=2.32 ps=10.9
+* PMOS reference branch: 50 uA into the PMOS diode
+XN2 pd iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
+XP0 pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=2.32 ps=10.9
+* iba, ibc: 50 uA sources (1x), separate instances
+XP1 iba pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=2.32 ps=10.9
+XP2 ibc pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=2.32 ps=10.9
+* vcmr: 50 uA sink (1x) under the load replica
+XN3 vcmr iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
+* load replica: 23 x res_high_po w 5.73 l 2.667 (the amplifier's load unit) in series, vdd to vcmr
+XRR1 vdd r1 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR2 r1 r2 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR3 r2 r3 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR4 r3 r4 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR5 r4 r5 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR6 r5 r6 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR7 r6 r7 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR8 r7 r8 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR9 r8 r9 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR10 r9 r10 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR11 r10 r11 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR12 r11 r12 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR13 r12 r13 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR14 r13 r14 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR15 r14 r15 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR16 r15 r16 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR17 r16 r17 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR18 r17 r18 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR19 r18 r19 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR20 r19 r20 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR21 r20 r21 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR22 r21 r22 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR23 r22 vcmr vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+* vcmr filter: MIM 10 x 10 um to vdd, so the reference follows the supply like the outputs
+XCR vcmr vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* est. wire loads
+Cwvc vcmr vss 5f
+.ends ttd_bias

@@ -1,0 +1,92 @@
+* ttd_capbank: half capacitor bank of one section, both lines (p, n).
+* Ports: p n (line nodes), c (coarse bit: 1 = long state, coarse capacitors in), f0..f3 (vernier word,
+* binary, f3 the MSB), vdd vss. A section has one at each end (pi); the vernier acts in the `b` bank.
+* MIM (cap_mim_m3_1) top plate (c0) on the line, bottom plate on the switch. C = 2 fF/um^2 (w+0.15)(l+0.15).
+* Bank Q run (benches/bankq.sp, schematic, tt): off 27 fF a side (with W = 16 um coarse switch), coarse
+* step 96 fF, Q 32; vernier full scale 65 fF at tt but 46 fF at fast (cap low shrinks small MIMs most),
+* so the vernier was enlarged by 1.3 and the coarse switch cut to 12 um (Q back into 15..30, less residue).
+* Coarse: 106 fF MIM per side, switched between the P and N bottom plates, so each side sees R_sw/2;
+*   with the node's fixed part (bridge 146 fF, two bank residues, wires: about 210 fF) a node between two
+*   long sections holds about 400 fF (C_hi, Z0 = 50 ohm with L + M = 1 nH).
+*   Switch W = 12 um lvt: about 62 ohm, 31 ohm a side, Q about 24 at 2.5 GHz (window 15..30, design
+*   review R7). Minimum pull-downs give the bottom plates a DC level when on.
+* Vernier (per side, nominal MIM values; sized for >= 6 ps of fine span at the fast corner, R8):
+*   f3: 50 fF, differential switch W = 8 um (about 47 ohm a side)
+*   f2: 25 fF, differential switch W = 4 um
+*   f1: 12.5 fF as two 25 fF in series, line - MIM - switch - MIM - vss (no node of plates only, R3),
+*       switch W = 3.6 um
+*   f0:  6.2 fF as two 12.5 fF in series, switch W = 1.8 um
+*   Each switch holds its branch's Q near 25 at 2.5 GHz.
+.subckt ttd_capbank p n c f0 f1 f2 f3 vdd vss
+* --- coarse ---
+XCCP p bcp sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
+XCCN n bcn sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
+MCS bcp gc bcn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74
+MCDP bcp gc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+MCDN bcn gc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* est. bottom-plate parasitic to substrate (2% + 1 fF)
+CwCP bcp vss 3.1f
+CwCN bcn vss 3.1f
+* --- vernier f3 ---
+XC3P p b3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC3N n b3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+M3S b3p g3 b3n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+M3DP b3p g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+M3DN b3n g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cw3P b3p vss 2f
+Cw3N b3n vss 2f
+* --- vernier f2 ---
+XC2P p b2p sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XC2N n b2n sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+M2S b2p g2 b2n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+M2DP b2p g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+M2DN b2n g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cw2P b2p vss 1.5f
+Cw2N b2n vss 1.5f
+* --- vernier f1: series pairs, one a side ---
+XC1PA p x1p sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+M1P x1p g1 y1p vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
+XC1PB y1p vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XC1NA n x1n sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+M1N x1n g1 y1n vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
+XC1NB y1n vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+Cw1PX x1p vss 1.5f
+Cw1PY y1p vss 1f
+Cw1NX x1n vss 1.5f
+Cw1NY y1n vss 1f
+* --- vernier f0: series pairs, one a side ---
+XC0PA p x0p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+M0P x0p g0 y0p vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XC0PB y0p vss sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XC0NA n x0n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+M0N x0n g0 y0n vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XC0NB y0n vss sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+Cw0PX x0p vss 1.2f
+Cw0PY y0p vss 1f
+Cw0NX x0n vss 1.2f
+Cw0NY y0n vss 1f
+* --- drivers: two minimum inverters a bit (static codes; they only hold the gates) ---
+MNC1 cb c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+MPC1 cb c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+MNC2 gc cb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+MPC2 gc cb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+MN31 f3b f3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+MP31 f3b f3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+MN32 g3 f3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+MP32 g3 f3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+MN21 f2b f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+MP21 f2b f2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+MN22 g2 f2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+MP22 g2 f2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+MN11 f1b f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+MP11 f1b f1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+MN12 g1 f1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+MP12 g1 f1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+MN01 f0b f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+MP01 f0b f0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+MN02 g0 f0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+MP02 g0 f0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* est. wire loads on the line straps
+Cwp p vss 3f
+Cwn n vss 3f
+.ends ttd_capbank

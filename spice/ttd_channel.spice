@@ -1,0 +1,28 @@
+* ttd_channel: differential true-time-delay channel (top level).
+* Ports: inp inn (RF in, 100 ohm differential, DC-coupled), outp outn (RF out, 100 ohm differential),
+*        c1..c4 (coarse thermometer: code n sets c1..cn), f0..f3 (fine word, all four sections),
+*        g0 g1 (amplifier gain step), iref (50 uA reference in), vdd vss.
+* Signal path: PMOS common-gate input (1/gm = 50 ohm, near R_T 42 ohm) -> end coil 0.5 nH -> four
+* sections (inductance multiplication, x3 capacitor step) -> end coil 1 nH -> far R_T, MIM coupling,
+* NMOS pair with gain step -> out. Tail common-mode feedback; mirror-tree bias.
+* End coils: L = Z0^2 x C_end (design review R1): node e0 carries the CG drains and near R_T (about
+* 200 fF), node e4 the amplifier input (about 400 fF).
+* Sections 1 and 3 put their bridge on the N line, 2 and 4 (P and N exchanged) on the P line; nodes 0
+* and 4 carry a dummy bridge (off, same junctions) on the line that has no bridge there.
+* Parents: ttd_section (.include spice/ttd_section.spice in a deck).
+.subckt ttd_channel inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 iref vdd vss
+XB iref ibp iba ibc vcmr vdd vss ttd_bias
+XI inp inn e0p e0n ibp vdd vss ttd_input
+XL0P e0p n0p ttd_coil l=0.5n
+XL0N e0n n0n ttd_coil l=0.5n
+XD0 n0p d0o d0a d0b vss vdd vss ttd_hbridge
+XS1 n0p n0n n1p n1n c1 f0 f1 f2 f3 vdd vss ttd_section
+XS2 n1n n1p n2n n2p c2 f0 f1 f2 f3 vdd vss ttd_section
+XS3 n2p n2n n3p n3n c3 f0 f1 f2 f3 vdd vss ttd_section
+XS4 n3n n3p n4n n4p c4 f0 f1 f2 f3 vdd vss ttd_section
+XD4 n4n d4o d4a d4b vss vdd vss ttd_hbridge
+XL4P n4p e4p ttd_coil l=1n
+XL4N n4n e4n ttd_coil l=1n
+XA e4p e4n outp outn g0 g1 iba vtail vdd vss ttd_amp
+XC outp outn vcmr vtail ibc vdd vss ttd_cmfb
+.ends ttd_channel

@@ -1,0 +1,32 @@
+* ttd_hbridge: NMOS H-bridge that reverses a transformer's secondary in one line of a section.
+* Ports: in out (the line), a b (the secondary's s1 s2), c (coarse bit: 0 straight, L - M, short;
+* 1 crossed, L + M, long), vdd vss.
+* Straight pair MS1 in-a, MS2 b-out; crossed pair MX1 in-b, MX2 a-out. A wave crosses two switches.
+* Switch run (benches/switch.sp, schematic): nfet_01v8_lvt R_on x W about 744 ohm um at tt, 680 at
+* slow, 760 at fast (85 C), at the line's 40 mV common mode. W = 72 um: R_on about 10.3 ohm at tt.
+* Each switch: W = 72 um, L = 0.15 um (shortest: least R_on x C), 18 fingers of 4 um; the drain on the
+* 9 inner strips (less junction), the source on 10; 0.29 um contacted diffusion.
+* Each gate is fed through its own res_high_po (0.35 x 20 um, about 19 kohm): at RF the gate follows
+* its channel, so the gate capacitance (about 90 fF a switch) does not load the line
+* (1/(2*pi*0.5 GHz*90 fF) = 3.5 kohm << 19 kohm). Codes are static, so the RC (2 ns) costs nothing.
+.subckt ttd_hbridge in out a b c vdd vss
+MS1 in gs1 a vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
+MS2 out gs2 b vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
+MX1 in gx1 b vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
+MX2 out gx2 a vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
+XRS1 cn gs1 vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRS2 cn gs2 vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRX1 cp gx1 vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRX2 cp gx2 vss sky130_fd_pr__res_high_po w=0.35 l=20
+* drivers: minimum inverters (static code; they only charge the gates through 19 kohm)
+* cn = not c drives the straight pair, cp = c the crossed pair
+MN1 cn c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+MP1 cn c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+MN2 cp cn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+MP2 cp cn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* est. wire loads: line-side straps 6 fF, secondary-side straps 4 fF
+Cwin in vss 6f
+Cwout out vss 6f
+Cwa a vss 4f
+Cwb b vss 4f
+.ends ttd_hbridge
