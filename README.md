@@ -31,28 +31,31 @@ res and cap low). The mismatch row is 30 fixed-seed samples at tt.
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
 | coarse span, 1 GHz, fine 0 | >= 36 ps | 44.7 ps | 48.5 ps | 41.0 ps |
-| group delay flatness 0.5..2.5 GHz, every code | <= 5 % | 1.2 % | 3.5 % | see run |
-| fine span (smallest over coarse codes) | >= 6 ps | see run | 11.1 ps | 7.5 ps |
-| largest fine step | <= 2 ps | see run | 0.84 ps | see run |
-| smallest fine step (monotonic) | >= 0 ps | see run | see run | 0.46 ps |
-| Sdd11 worst, 0.5..2.5 GHz | <= -8 dB | -14.9 dB | see run | -14.4 dB |
-| gain spread over all codes, gain plan applied | <= 1.5 dB | 0.04 dB | 0.11 dB | see run |
+| group delay flatness 0.5..2.5 GHz, every code | <= 5 % | 1.2 % | 3.5 % | 2.5 % |
+| fine span (smallest over coarse codes) | >= 6 ps | 9.6 ps | 11.1 ps | 7.5 ps |
+| largest fine step | <= 2 ps | 0.74 ps | 0.84 ps | 0.73 ps |
+| smallest fine step (monotonic) | >= 0 ps | 0.53 ps | 0.58 ps | 0.46 ps |
+| Sdd11 worst, 0.5..2.5 GHz | <= -8 dB | -14.9 dB | -14.9 dB | -14.4 dB |
+| gain spread over all codes, gain plan applied | <= 1.5 dB | 0.04 dB | 0.11 dB | 0.02 dB |
 | mismatch sigma, coarse 4 fine 15, 1 GHz | <= 1 ps | 0.37 ps | | |
 | supply current | <= 18 mA | 14.1 mA | | |
-| stretch: flatness to 3 GHz | <= 5 % | 1.8 % | 5.04 % (missed, gates nothing) | see run |
+| stretch: flatness to 3 GHz (gates nothing) | <= 5 % | 1.8 % | 5.04 % (missed) | 3.9 % |
 | function: 30 ps edge span, coarse 4 - coarse 0 | >= 36 ps | 44.1 ps | 48.2 ps | 41.1 ps |
-| edge span against AC span | <= 3 % | 0.68 % | see run | 2.9 % |
+| edge span against AC span | <= 3 % | 0.68 % | 1.0 % | 2.9 % |
 | CM loop phase margin, worst gain step | >= 50 deg | 87.4 deg | 86.6 deg | 88.2 deg |
-| start-up: output CM error after 1 us ramp + 10 us | <= 50 mV | 3.1 mV | see run | 3.1 mV |
+| start-up: output CM error after 1 us ramp + 10 us | <= 50 mV | 3.1 mV | 3.0 mV | 3.1 mV |
 | model agreement | <= 3 % | not built | | |
 | logic bench, slack, violations | | not built | | |
 
-"see run": the run printed it and it is met; `build/signoff/ttd/spec/table.md` lists every corner's
-least and greatest value. Channel gain Sdd21 at 1 GHz (gain step 0) is -11.7 dB at tt (ac bench).
+Each run also leaves `build/signoff/ttd/spec/table.md` and `values.csv`. From the ac bench at tt
+(`signoff sim signoff/ttd.toml ac --corner tt`, schematic): channel gain Sdd21 at 1 GHz -11.7 dB
+(gain step 0), output return Sdd22 -20.4 dB worst over 0.5..2.5 GHz and the four gain steps.
 
-Input common mode: the stage holds its own level at vdd x 5/9 (1.00 V at 1.8 V) through a replica
-bias, and follows the source's DC level to 90%; every bench holds the source at 1.00 V behind 50 ohm a
-side at every corner.
+Input common mode: every bench holds the source at 1.00 V behind 50 ohm a side at every corner. The
+stage takes its gate bias from a replica referred to vdd x 5/9 (1.00 V at 1.8 V) and follows the
+source's DC level to 90%. Its own level (source open, block bench `benches/input_blk.sp`, schematic)
+is 1.05 V at tt and 1.08 V at slow, where the common-gate device runs out of gate room and the 1.00 V
+source sinks 0.54 mA a side: this is open and listed in `signoff/pending` (input_cm).
 
 ### Gain plan
 One gain step (g1 g0) for each coarse code; the benches apply it (the control logic's look-up later).

@@ -19,7 +19,7 @@ Each design failure met, with its cause and fix. Figures are from the schematic;
   44.8 ps tt, 41.2 fast, 48.4 slow; fine span 9.7 / 8.0 / 11.2 ps.
 
 ## Bench failures
-- **The first ac run alters did nothing:** `$&vdd` is not a vector in a control block; the supply
+- **The first line design run's code changes did nothing:** `$&vdd` is not a vector in a control block; the supply
   level is now read from the operating point into a string variable. The run printed identical delays
   for every code, which is how it showed.
 - **The first ac data files had no header:** `wr_vecnames` and `wr_singlescale` are not set by the
@@ -36,12 +36,12 @@ Each design failure met, with its cause and fix. Figures are from the schematic;
    200 fF.** Cause: gm/Id = 10 puts the pfet_01v8 (L = 0.15, the bin with the lowest |Vth|; longer L
    is worse, pfet_01v8_lvt needs L >= 0.35) in moderate inversion where its fT is about 7 GHz:
    Cgs alone is about 350 fF. Fix: none inside the block's plan; S11 still reaches -15.0 dB at tt
-   (-14.7 at fast). Needs the lead: accept about 470 fF at node inp, or add an input series coil.
+   (-14.7 at fast). Open: accept about 470 fF at node inp, or add an input series coil.
 2. **At the slow corner an input level of 1.00 V leaves no room for the CG gate.** Cause: |Vgs| of
    the CG at 2 mA is 1.03 V at ss, -40 C (0.82 tt, 0.59 fast), so the gate would have to sit below
    vss; vg stops at 25 mV, the CG carries 1.48 mA and the source sinks 0.54 mA per side. Fix
    proposed (not run): state the input level near 1.2 V (divider ratio 2/3); the current sources
-   keep about 0.5 V of headroom at 1.71 V. Needs the lead: the source level is an interface.
+   keep about 0.5 V of headroom at 1.71 V. Open: the source level is the channel's stated interface; listed in signoff/pending (input_cm).
 3. **A plain vdd divider reference moves 0.95..1.05 V with the supply, so a 1.00 V source would
    deliver about 0.5 mA per side at slow and fast.** Cause: the source sees 50 + 1/gm = 100 ohm
    of DC loop. Fix: the replica's reference vx mixes the divider (weight 0.1) with the sensed input
@@ -61,12 +61,14 @@ Each design failure met, with its cause and fix. Figures are from the schematic;
 - The replica's drain resistor (one R_T unit, 462 ohm) copies the 21 ohm DC load only if the far
   termination in ttd_amp is 42 ohm of the same res_high_po.
 
-What was run: `python3 -m pytest tests -q` on synthetic tables only (107 tests).
-ngspice was not run. Instead, the table layout was checked against ngspice's own
+## Measurement code (meas/)
+
+When it was written it was run only through `python3 -m pytest tests -q`, on synthetic tables
+(107 tests); then, the table layout was checked against ngspice's own
 writer (its `ft_writesimple` function: the scale printed once, as
 its real part, under `wr_singlescale`; complex vectors named twice; `% .8e`
-numbers). `tests/cases/wrdata_ac_example.txt` copies that layout. No bench
-has run these scripts yet.
+numbers). `tests/cases/wrdata_ac_example.txt` copies that layout. Since then the ac, edge
+and mc benches have run these scripts at tt, slow and fast (`signoff run signoff/ttd.toml`).
 
 ## Choices that decide pass or fail
 - Group delay: one estimator, the centred difference of the unwrapped phase

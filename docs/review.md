@@ -5,7 +5,7 @@ review, with the run or test that shows it, and its state. Runs are on the schem
 
 | finding | shown by | state |
 |---|---|---|
-| R1 end nodes absorb the input and amplifier capacitance | end coils 0.5 nH and 1 nH (ttd_channel); ac bench flatness 1.2% tt, 3.5% slow | met at every corner on the schematic |
+| R1 end nodes absorb the input and amplifier capacitance | end coils 0.5 nH and 1 nH (ttd_channel); ac bench flatness 1.2% tt, 3.5% slow | flatness met at every corner on the schematic; the run of the end-node capacitances asked for is not recorded yet |
 | R2 common-mode loop wiring | vtail on ttd_amp, ibc to ttd_cmfb; cmfb bench breaks the loop at vtail (PM 86.6 deg worst), startup bench | met at every corner |
 | R3 no capacitor-only node in the vernier | line - MIM - switch - MIM - vss for f0, f1 (ttd_capbank); ac bench's operating point | met |
 | R4 bridge switch worst hot | switch run (design-notes): R_on 11.4 ohm at 85 C 1.71 V, node 146 fF at tt | met; plan's R_on x W corrected |
