@@ -2,6 +2,9 @@
 * response at both codes in the same run; post: meas.edge (50% delay span against the AC span).
 * Source: 1.00 V DC behind 50 ohm per side; the edge steps the differential EMF by +100 mV (50 mV a
 * side, small signal) in 30 ps at 0.2 ns. Output: 100 ohm differential, 100 fF per side.
+* Each code starts with `reset` and then sets its codes again: after a `tran`, ngspice solves a false
+* operating point wherever inductors are coupled (known trap), so no analysis may follow a tran
+* without a reset.
 .include benches/tb_channel.spice
 .include benches/codes.inc
 Vdd vdd 0 {vdd}
@@ -20,6 +23,7 @@ set vhs = "$&vh"
 set gp0 = 0
 set gp4 = 0
 foreach cc 0 4
+  reset
   alter Vc1 dc = 0
   alter Vc2 dc = 0
   alter Vc3 dc = 0

@@ -1,5 +1,7 @@
 * idd: supply current of the whole channel from a settled transient, at each gain step (coarse 4,
 * fine 15, the most switches on); the operating point alone is not trusted (known trap).
+* Each gain step starts with `reset` and sets every code again: after a `tran`, ngspice solves a false
+* operating point wherever inductors are coupled (known trap).
 .include benches/tb_channel.spice
 .include benches/codes.inc
 Vdd vdd 0 {vdd}
@@ -12,17 +14,17 @@ save vdd vdd#branch
 op
 let vh = v(vdd)
 set vhs = "$&vh"
-alter Vc1 dc = $vhs
-alter Vc2 dc = $vhs
-alter Vc3 dc = $vhs
-alter Vc4 dc = $vhs
-alter Vf0 dc = $vhs
-alter Vf1 dc = $vhs
-alter Vf2 dc = $vhs
-alter Vf3 dc = $vhs
-let worst = 0
 set worsts = 0
 foreach gs 0 1 2 3
+  reset
+  alter Vc1 dc = $vhs
+  alter Vc2 dc = $vhs
+  alter Vc3 dc = $vhs
+  alter Vc4 dc = $vhs
+  alter Vf0 dc = $vhs
+  alter Vf1 dc = $vhs
+  alter Vf2 dc = $vhs
+  alter Vf3 dc = $vhs
   alter Vg0 dc = 0
   alter Vg1 dc = 0
   if $gs = 1
