@@ -2,7 +2,7 @@
 CONFIG := signoff/ttd.toml
 PYTHON ?= python3
 
-.PHONY: setup sim test check clean
+.PHONY: setup sim test check clean crossings mc-long
 
 # Python packages the measurement code imports.
 setup:
@@ -22,6 +22,18 @@ check: test
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending (figures and parts not yet met or built) ---"
 	@cat signoff/pending
+
+# Outside CI: each block's shortest bench once at the crossings (slow at 1.89 V, fast at 1.71 V,
+# tt at -40 and 85 C, slow and fast against the opposite res and cap corner); writes docs/crossings.md.
+crossings:
+	$(PYTHON) scripts/crossings.py -j 4 --out docs/crossings.md
+
+# Outside CI: 300 fixed-seed mismatch samples of the mc bench at tt; sigma with its confidence
+# interval and the split by node; writes docs/mc-long.md.
+mc-long:
+	signoff sim $(CONFIG) mc --corner tt --samples 300 -j 4 --out build/mc_long
+	$(PYTHON) -m meas.mc_long build/mc_long --out docs/mc-long.md \
+	  --label "signoff sim $(CONFIG) mc --corner tt --samples 300, commit $$(git rev-parse --short HEAD), schematic (drawn core extracted where built)"
 
 clean:
 	rm -rf build

@@ -3,6 +3,8 @@ post scripts: ideal delays (H = g exp(-j w T), optionally with a cubic phase
 term whose group delay is known exactly), delayed ramps, reflections.
 """
 
+from pathlib import Path
+
 import numpy as np
 
 from .common import write_table
@@ -73,3 +75,29 @@ def write_mc(path, tau1, tau2, f=None):
     vs = np.ones(len(f), dtype=complex)
     write_table(path, "frequency", f, [("vs1d", vs), ("vout1d", vs * delay_response(f, tau1) / 2),
                                        ("vs2d", vs), ("vout2d", vs * delay_response(f, tau2) / 2)])
+
+
+def write_mc_seg(path, seg1, seg2, f=None):
+    """mc_seg.txt: each channel's source, input pins, e0, n4 and output voltages, where the ratio of
+    each node to the one before is a pure delay: seg1 and seg2 give the four segments' delays
+    (match, input, line, output) of channels 1 and 2, in seconds."""
+    f = np.arange(90, 111) * 1e7 if f is None else f
+    cols = []
+    for ch, seg in ((1, seg1), (2, seg2)):
+        v = np.ones(len(f), dtype=complex)
+        vals = [v]
+        for tau in seg:
+            v = v * delay_response(f, tau) * 0.8
+            vals.append(v)
+        names = [f"vs{ch}d", f"vin{ch}d", f"ve0{ch}d", f"vn4{ch}d", f"vout{ch}d"]
+        cols += list(zip(names, vals))
+    write_table(path, "frequency", f, cols)
+
+
+def write_mc_sample(rundir, seg1, seg2, f=None):
+    """One sample folder of the mc bench: mc.txt and mc_seg.txt that agree."""
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    f = np.arange(90, 111) * 1e7 if f is None else f
+    write_mc_seg(rundir / "mc_seg.txt", seg1, seg2, f)
+    write_mc(rundir / "mc.txt", sum(seg1), sum(seg2), f)
