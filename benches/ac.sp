@@ -1,12 +1,12 @@
 * ac: the channel over every code, AC 0.3 to 3.2 GHz in 10 MHz steps (group delay, S11, gain, S22)
-* Source: 1.00 V DC (the stated input level) behind 50 ohm per side, differential AC EMF 1.
+* Source: vdd x 0.7 DC (the stated input level) behind 50 ohm per side, differential AC EMF 1.
 * Output: 100 ohm differential with 100 fF per side. Codes through 1 kohm. Bench reference 50 uA.
 * Each coarse code runs with its gain step from the gain plan (README); post: meas.ac.
 .include benches/tb_channel.spice
 .include benches/codes.inc
 Vdd vdd 0 {vdd}
-Vsp sp 0 dc 1.0 ac 0.5
-Vsn sn 0 dc 1.0 ac -0.5
+Vsp sp 0 dc {0.7*vdd} ac 0.5
+Vsn sn 0 dc {0.7*vdd} ac -0.5
 Vt tdp tdn dc 0 ac 0
 XT sp sn tdp tdn cs1 cs2 cs3 cs4 fs0 fs1 fs2 fs3 gs0 gs1 inp inn outp outn vdd tb_channel
 .control

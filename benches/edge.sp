@@ -8,8 +8,8 @@
 .include benches/tb_channel.spice
 .include benches/codes.inc
 Vdd vdd 0 {vdd}
-Vsp sp 0 dc 1.0 ac 0.5 pwl(0 1.0 0.2n 1.0 0.23n 1.05 3n 1.05)
-Vsn sn 0 dc 1.0 ac -0.5 pwl(0 1.0 0.2n 1.0 0.23n 0.95 3n 0.95)
+Vsp sp 0 dc {0.7*vdd} ac 0.5 pwl(0 {0.7*vdd} 0.2n {0.7*vdd} 0.23n {0.7*vdd+0.05} 3n {0.7*vdd+0.05})
+Vsn sn 0 dc {0.7*vdd} ac -0.5 pwl(0 {0.7*vdd} 0.2n {0.7*vdd} 0.23n {0.7*vdd-0.05} 3n {0.7*vdd-0.05})
 Vt tdp tdn dc 0 ac 0
 XT sp sn tdp tdn cs1 cs2 cs3 cs4 fs0 fs1 fs2 fs3 gs0 gs1 inp inn outp outn vdd tb_channel
 .control

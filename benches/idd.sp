@@ -5,8 +5,8 @@
 .include benches/tb_channel.spice
 .include benches/codes.inc
 Vdd vdd 0 {vdd}
-Vsp sp 0 1.0
-Vsn sn 0 1.0
+Vsp sp 0 {0.7*vdd}
+Vsn sn 0 {0.7*vdd}
 Vt tdp tdn 0
 XT sp sn tdp tdn cs1 cs2 cs3 cs4 fs0 fs1 fs2 fs3 gs0 gs1 inp inn outp outn vdd tb_channel
 .control

@@ -4,11 +4,11 @@
 Vdd vdd 0 {vdd}
 Vhi hi 0 {vdd}
 Vlo lo 0 0
-Vsp1 sp1 0 dc 1.0 ac 0.5
-Vsn1 sn1 0 dc 1.0 ac -0.5
+Vsp1 sp1 0 dc {0.7*vdd} ac 0.5
+Vsn1 sn1 0 dc {0.7*vdd} ac -0.5
 Vt1 tdp1 tdn1 dc 0 ac 0
-Vsp2 sp2 0 dc 1.0 ac 0.5
-Vsn2 sn2 0 dc 1.0 ac -0.5
+Vsp2 sp2 0 dc {0.7*vdd} ac 0.5
+Vsn2 sn2 0 dc {0.7*vdd} ac -0.5
 Vt2 tdp2 tdn2 dc 0 ac 0
 * gain plan (README): coarse 4 runs at gain step 0
 XT1 sp1 sn1 tdp1 tdn1 hi hi hi hi hi hi hi hi lo lo inp1 inn1 outp1 outn1 vdd tb_channel

@@ -1,24 +1,33 @@
-* startup: amplifier output common mode after a cold supply ramp, each gain step
-* Four copies of ttd_amp + ttd_cmfb + ttd_bias (one per gain step) on one supply that ramps from 0 to
-* {vdd} in 1 us; each copy's bench reference (50 uA into iref) and line source (40 mV behind 50 ohm
-* per side) ramp with it. Output loaded with 100 ohm differential and 100 fF per side; gain pins
-* through 1 kohm to vdd or vss. After 10 us of settling: output CM error against vcmr for each step,
-* and a stuck-state check (output CM within 0.1 V of vdd or below 0.8 V, or amplifier supply below
-* 5 mA, fails the deck).
+* startup: amplifier output common mode and the input stage's gate-bias loop after a cold supply
+* ramp, each gain step.
+* Four copies of ttd_bias + ttd_input + ttd_inbias + ttd_amp + ttd_cmfb (one per gain step) on one
+* supply that ramps from 0 to {vdd} in 1 us; each copy's bench reference (50 uA into iref) and input
+* source (the stated level vdd x 0.7 behind 50 ohm per side) ramp with it. The input stage's line pins
+* feed the amplifier's line pins directly (the line's few ohms of DC resistance are left out), so
+* the amplifier's inputs sit at the input stage's line level, about 40 mV. Output loaded with 100 ohm
+* differential and 100 fF per side; gain pins through 1 kohm to vdd or vss. After 10 us of settling:
+* - out_cm_err_mv: output CM against vcmr, worst step;
+* - in_err_mv: the input loop's regulated replica node (ttd_inbias's vr) against its reference (vx),
+*   worst step;
+* and stuck-state checks (output CM within 0.1 V of vdd or below 0.8 V, amplifier supply below 5 mA,
+* or an input line level below 20 mV, i.e. the CG pair off, fails the deck).
 .include spice/ttd_amp.spice
 .include spice/ttd_cmfb.spice
 .include spice/ttd_bias.spice
+.include spice/ttd_input.spice
+.include spice/ttd_inbias.spice
 
-.subckt chan vdd vdda g0 g1 outp outn vcmr
+.subckt chan vdd vdda g0 g1 outp outn vcmr linp linn
 Iref vdd iref pwl(0 0 1u 50u)
-Ribp vdd ibp 5k
 XB iref ibp iba ibc vcmr vdd 0 ttd_bias
+XI inp inn linp linn vg ibp vdd 0 ttd_input
+XIB inp inn vg vg ibp vdd 0 ttd_inbias
 XC outp outn vcmr vtail ibc vdd 0 ttd_cmfb
 XA linp linn outp outn g0 g1 iba vtail vdda 0 ttd_amp
-Vsp sp 0 pwl(0 0 1u 0.04)
-Vsn sn 0 pwl(0 0 1u 0.04)
-Rsp sp linp 50
-Rsn sn linn 50
+Vsp sp 0 pwl(0 0 1u {0.7*vdd})
+Vsn sn 0 pwl(0 0 1u {0.7*vdd})
+Rsp sp inp 50
+Rsn sn inn 50
 Rl outp outn 100
 Clp outp 0 100f
 Cln outn 0 100f
@@ -29,22 +38,23 @@ Vdd vdd 0 pwl(0 0 1u {vdd})
 Rg00 vdd0 0 1k
 Rg10 vdd1 0 1k
 Vm0 vdd vda0 0
-X0 vdd vda0 vdd0 vdd1 op0 on0 vr0 chan
+X0 vdd vda0 vdd0 vdd1 op0 on0 vr0 lp0 ln0 chan
 Rg01 vd01 vdd 1k
 Rg11 vd11 0 1k
 Vm1 vdd vda1 0
-X1 vdd vda1 vd01 vd11 op1 on1 vr1 chan
+X1 vdd vda1 vd01 vd11 op1 on1 vr1 lp1 ln1 chan
 Rg02 vd02 0 1k
 Rg12 vd12 vdd 1k
 Vm2 vdd vda2 0
-X2 vdd vda2 vd02 vd12 op2 on2 vr2 chan
+X2 vdd vda2 vd02 vd12 op2 on2 vr2 lp2 ln2 chan
 Rg03 vd03 vdd 1k
 Rg13 vd13 vdd 1k
 Vm3 vdd vda3 0
-X3 vdd vda3 vd03 vd13 op3 on3 vr3 chan
+X3 vdd vda3 vd03 vd13 op3 on3 vr3 lp3 ln3 chan
 
 .control
 save vdd op0 on0 vr0 op1 on1 vr1 op2 on2 vr2 op3 on3 vr3 vm0#branch vm1#branch vm2#branch vm3#branch
+save lp0 ln0 lp1 ln1 lp2 ln2 lp3 ln3 x0.xib.vr x0.xib.vx x1.xib.vr x1.xib.vx x2.xib.vr x2.xib.vx x3.xib.vr x3.xib.vx
 tran 5n 11u
 let n = length(time)
 let tend = time[n-1]
@@ -55,7 +65,17 @@ if tend < 10.99e-6
   quit 1
 end
 let ev = vector(4)
+let iv = vector(4)
 foreach st 0 1 2 3
+  let ie = (v(x{$st}.xib.vr)[n-1] - v(x{$st}.xib.vx)[n-1])*1000
+  let iv[$st] = abs(ie)
+  let lcm = (v(lp$st)[n-1] + v(ln$st)[n-1])/2*1000
+  echo "in_err_mv_g$st = $&ie"
+  echo "in_line_mv_g$st = $&lcm"
+  if lcm < 20
+    echo "ERROR: step $st input line level $&lcm mV, CG pair off"
+    set bad = 1
+  end
   let cm = (v(op$st)[n-1] + v(on$st)[n-1])/2
   let vr = v(vr$st)[n-1]
   let ia = i(vm$st)[n-1]*1000
@@ -82,5 +102,7 @@ if $bad = 1
 end
 let emax = vecmax(ev)
 echo "out_cm_err_mv = $&emax"
+let imax = vecmax(iv)
+echo "in_err_mv = $&imax"
 .endc
 .end

@@ -1,5 +1,5 @@
 * tb_channel: the bench's surroundings of one ttd_channel (bench side, not IP).
-* Ports: sp sn - source EMF nodes (the deck's sources; 1.00 V DC, the stated input level)
+* Ports: sp sn - source EMF nodes (the deck's sources; vdd x 0.7 DC, the stated input level)
 *        tdp tdn - output termination EMF (a differential source between them, 0 V DC)
 *        cs1..cs4 fs0..fs3 gs0 gs1 - code levels from the deck's sources, fed through 1 kohm
 *        inp inn outp outn - the channel's pins, for probing; vdd

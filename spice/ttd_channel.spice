@@ -2,6 +2,8 @@
 * Ports: inp inn (RF in, 100 ohm differential, DC-coupled), outp outn (RF out, 100 ohm differential),
 *        c1..c4 (coarse thermometer: code n sets c1..cn), f0..f3 (fine word, all four sections),
 *        g0 g1 (amplifier gain step), iref (50 uA reference in), vdd vss.
+* Input level: the source's DC level is vdd x 0.7 a side (stated; ttd_inbias's reference). The CG
+* gates (vg) come from the gate-bias loop ttd_inbias, whose replica gate pin (vgr) joins vg here.
 * Signal path: PMOS common-gate input (1/gm = 50 ohm, near R_T 42 ohm) -> end coil 0.5 nH -> four
 * sections (inductance multiplication, x3 capacitor step) -> end coil 1 nH -> far R_T, MIM coupling,
 * NMOS pair with gain step -> out. Tail common-mode feedback; mirror-tree bias.
@@ -12,7 +14,8 @@
 * Parents: ttd_section (.include spice/ttd_section.spice in a deck).
 .subckt ttd_channel inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 iref vdd vss
 XB iref ibp iba ibc vcmr vdd vss ttd_bias
-XI inp inn e0p e0n ibp vdd vss ttd_input
+XI inp inn e0p e0n vg ibp vdd vss ttd_input
+XIB inp inn vg vg ibp vdd vss ttd_inbias
 XL0P e0p n0p ttd_coil l=0.5n
 XL0N e0n n0n ttd_coil l=0.5n
 XD0 n0p d0o d0a d0b vss vdd vss ttd_hbridge
