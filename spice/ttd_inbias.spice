@@ -10,8 +10,9 @@
 *        vdd vss
 * Stated input level: vdd x 0.7 (1.197 V at 1.71 V, 1.26 V at 1.8 V, 1.323 V at 1.89 V). It tracks
 * the supply because the one room that binds the level from above is the current sources' vdd - level
-* (about 0.45 V of Vdsat at fast and 1.71 V); from below, the CG's |Vgs| (1.03 V at ss, -40 C) needs
-* level >= 1.18 V at 1.71 V for 0.1 V of gate. A fixed level would need a voltage reference the chip
+* (Vdsat 0.38 V at fast and 1.71 V: 0.08 V left with the source 50 mV high, run); from below, the
+* CG's |Vgs| (1.03 V at ss, -40 C) needs level >= 1.18 V at 1.71 V for 0.1 V of gate (run: vg 0.145 V
+* at slow with the source 50 mV low). A fixed level would need a voltage reference the chip
 * does not have (I x R from the bench current moves 14% with the res corner), and a vdd-referred source
 * (the preceding stage) meets a vdd-ratio reference exactly.
 * Replica: a PMOS of 1/22 of the CG at 1/22 of the source current, body to source, drain into one
@@ -23,10 +24,14 @@
 * the level carries no current; a source off the level sees about 1/10 of the plain stage's common-mode
 * conductance (about 500 ohm a side at DC instead of 50; the differential path is untouched).
 * Error amplifier: vx and vr (about 1.2 to 1.37 V) are shifted down by matched NMOS source followers
-* (as in ttd_cmfb) into a PMOS pair, so its tail keeps about 0.6 V at 1.71 V; NMOS mirror load, output
-* vg (0.12 to 0.8 V over corners, level and supply). Dominant pole: its output resistance against
-* ttd_input's 1.8 pF gate MIM.
-* Current: replica 0.09 + tail 0.05 + followers 2 x 0.025 + follower bias 0.05 + divider 0.018 mA.
+* (as in ttd_cmfb) into a PMOS pair, so its tail keeps about 0.2 V above Vdsat at slow, 1.71 V. Two
+* stages: the pair's NMOS mirror output o1 drives an NMOS common source at the mirror's current
+* density, so o1 sits at the diode's level and the offset stays under 0.4 mV (run) while vg spans
+* 0.145 to 0.85 V over corners, level +-50 mV and supply (a one-stage amplifier left 10 to 20 mV,
+* see the design notes, "Input level and its bias loop"). Miller compensation across the second stage; ttd_input's 1.8 pF gate
+* MIM is the second stage's load.
+* Current: replica 0.09 + tail 0.05 + followers 2 x 0.025 + follower bias 0.05 + second stage 0.1
+* + divider 0.018 mA (about 0.36 mA).
 .subckt ttd_inbias inp inn vg vgr ibp vdd vss
 * --- replica: 1/22 of the CG (2 fingers of 10 um, L = 0.15), fed 1/22 of the source current
 XMIR vr ibp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=0.58 ps=13.16
@@ -56,35 +61,37 @@ XRSN2 inn vx vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 XCX  vx vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 *
 * --- bias: copies of the ibp diode (W 6 L 0.3 at 100 uA): W 3 for 50 uA
-* 50 uA into an NMOS diode (nfet_01v8 W 4 L 1, as ttd_cmfb's) for the follower sinks
+* 50 uA into an NMOS diode (nfet_01v8 W 16 L 4) for the follower sinks
 XMB  nb ibp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNB  nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=9.16
-* follower sinks, 25 uA each (W 2 L 1), separate instances
-XNS1 sx nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
-XNS2 sr nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
+XNB  nb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=0.58 ps=33.16
+* follower sinks, 25 uA each (W 8 L 4: their mismatch moves a follower's Vgs by about 0.75 of their
+* own Vth mismatch, so they are long), separate instances
+XNS1 sx nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16
+XNS2 sr nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16
 * error amplifier tail, 50 uA
 XMT  vt ibp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 *
-* --- level shift: matched NMOS source followers, nfet_01v8 W 8 L 1 (long for matching; the
-* loop is slow), drains on vdd; they put the pair's gates about 0.7 to 0.9 V below vx and vr
-XNF1 vdd vx sx vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16
-XNF2 vdd vr sr vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16
+* --- level shift: matched NMOS source followers, nfet_01v8 W 16 L 2 (large for matching: their
+* Vgs mismatch is the amplifier's offset one for one), drains on vdd; they put the pair's gates about 0.7 to 0.9 V below vx and vr
+XNF1 vdd vx sx vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=1.16 ps=17.74
+XNF2 vdd vr sr vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=1.16 ps=17.74
 * --- error amplifier, first stage: PMOS lvt pair W 40 L 1 (25 uA each), body on the tail; NMOS lvt
-* mirror W 10 L 1, output o1. Side vr is the diode side: vr above vx lowers o1's pull-down, o1 rises,
+* mirror W 10 L 2 (long for matching), output o1. Side vr is the diode side: vr above vx lowers o1's pull-down, o1 rises,
 * the second stage pulls vg down and vr follows it down.
 XM1  va sr vt vt sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=41.74
 XM2  o1 sx vt vt sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=41.74
-XM3  va va vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=0.58 ps=21.16
-XM4  o1 va vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=0.58 ps=21.16
-* --- second stage: NMOS lvt common source W 40 L 1 at 100 uA, the mirror's current density, so o1
+XM3  va va vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=0.58 ps=21.16
+XM4  o1 va vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=0.58 ps=21.16
+* --- second stage: NMOS lvt common source W 40 L 2 at 100 uA, the mirror's current density, so o1
 * sits at the diode's level whatever vg is (no systematic offset); its load is a copy of the ibp
 * diode (W 6 L 0.3, 100 uA). vg then spans 0.1 V to vdd - 0.6 V.
-XM5  vg o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=41.74
+XM5  vg o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=1.16 ps=41.74
 XMP5 vg ibp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=0.58 ps=13.16
-* Miller compensation: MIM 22 x 22 um (about 1 pF) from o1 to vg with a res_high_po in series
-* (w 0.69 l 2.5, about 1.3 kohm, about 1/gm of XM5) to move the right-half-plane zero out
+* Miller compensation: MIM 27 x 27 um (about 1.5 pF; 1 pF left 65 deg at fast) from o1 to vg with a
+* res_high_po in series (w 0.69 l 2.5, about 1.3 kohm: about 1/gm of XM5, 0.9 to 1.2 kohm over the
+* corners) that moves the right-half-plane zero out
 XRZ  o1 oz vss sky130_fd_pr__res_high_po w=0.69 l=2.5
-XCC  oz vg sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCC  oz vg sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * est. wire loads
 Cwva va vss 3f
 Cwo1 o1 vss 3f

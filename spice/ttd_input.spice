@@ -28,8 +28,8 @@ XMGN linn vg inn inn sky130_fd_pr__pfet_01v8 w=440 l=0.15 nf=44 ad=63.8 as=66.7 
 CwWP inp vss 40f
 CwWN inn vss 40f
 * --- gate decoupling on vg (MIM 30 x 30 um, about 1.8 pF; bottom plate on vss, so its parasitic is
-* shorted): the CG gates' RF ground, and the gate-bias loop's dominant pole with ttd_inbias's output
-* resistance
+* shorted): the CG gates' RF ground; it is the load of ttd_inbias's second stage, inside that
+* amplifier's Miller loop
 XCG  vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * est. wire load: the gate net along both CGs
 Cwvg vg vss 10f
