@@ -26,10 +26,10 @@
 * Error amplifier: vx and vr (about 1.2 to 1.37 V) are shifted down by matched NMOS source followers
 * (as in ttd_cmfb) into a PMOS pair, so its tail keeps about 0.2 V above Vdsat at slow, 1.71 V. Two
 * stages: the pair's NMOS mirror output o1 drives an NMOS common source at the mirror's current
-* density, so o1 sits at the diode's level and the offset stays under 0.4 mV (run) while vg spans
-* 0.145 to 0.85 V over corners, level +-50 mV and supply (a one-stage amplifier left 10 to 20 mV,
-* see the design notes, "Input level and its bias loop"). Miller compensation across the second stage; ttd_input's 1.8 pF gate
-* MIM is the second stage's load.
+* density, so o1 sits at the diode's level and the offset stays under 0.5 mV (run) while vg spans
+* 0.145 to 0.85 V over corners, level +-50 mV and supply (a one-stage amplifier left 10 to 20 mV:
+* design notes, "Input level and its bias loop"). Miller compensation across the second stage;
+* ttd_input's 1.8 pF gate MIM is the second stage's load.
 * Current: replica 0.09 + tail 0.05 + followers 2 x 0.025 + follower bias 0.05 + second stage 0.1
 * + divider 0.018 mA (about 0.36 mA).
 .subckt ttd_inbias inp inn vg vgr ibp vdd vss
@@ -71,25 +71,28 @@ XNS2 sr nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=0.58 
 * error amplifier tail, 50 uA
 XMT  vt ibp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 *
-* --- level shift: matched NMOS source followers, nfet_01v8 W 16 L 2 (large for matching: their
-* Vgs mismatch is the amplifier's offset one for one), drains on vdd; they put the pair's gates about 0.7 to 0.9 V below vx and vr
+* --- level shift: matched NMOS source followers, nfet_01v8 W 16 L 2 (large for matching: their Vgs
+* mismatch is the amplifier's offset one for one), drains on vdd; they put the pair's gates 0.7 to
+* 0.85 V below vx and vr
 XNF1 vdd vx sx vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=1.16 ps=17.74
 XNF2 vdd vr sr vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=1.16 ps=17.74
-* --- error amplifier, first stage: PMOS lvt pair W 40 L 1 (25 uA each), body on the tail; NMOS lvt
-* mirror W 10 L 2 (long for matching), output o1. Side vr is the diode side: vr above vx lowers o1's pull-down, o1 rises,
-* the second stage pulls vg down and vr follows it down.
+* --- error amplifier, first stage: PMOS lvt pair W 40 L 1 (25 uA each; small gate capacitance, so
+* the followers' pole stays far above the loop's crossing), body on the tail; NMOS lvt mirror W 20
+* L 2 (long for matching), output o1. Side vr is the diode side: vr above vx lowers o1's pull-down,
+* o1 rises, the second stage pulls vg down and vr follows it down.
 XM1  va sr vt vt sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=41.74
 XM2  o1 sx vt vt sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=41.74
-XM3  va va vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=0.58 ps=21.16
-XM4  o1 va vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=0.58 ps=21.16
-* --- second stage: NMOS lvt common source W 40 L 2 at 100 uA, the mirror's current density, so o1
-* sits at the diode's level whatever vg is (no systematic offset); its load is a copy of the ibp
-* diode (W 6 L 0.3, 100 uA). vg then spans 0.1 V to vdd - 0.6 V.
-XM5  vg o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=1.16 ps=41.74
+XM3  va va vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=0.58 ps=41.16
+XM4  o1 va vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=0.58 ps=41.16
+* --- second stage: NMOS lvt common source W 80 L 2 at 100 uA, the mirror's current density, so o1
+* sits at the diode's level whatever vg is (no systematic offset); wide for a low Vdsat, so it stays
+* saturated down to vg = 0.145 V (slow, source 50 mV low). Its load is a copy of the ibp diode
+* (W 6 L 0.3, 100 uA), with 0.6 V or more of headroom up to vg = 0.85 V.
+XM5  vg o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=2.32 ps=45.22
 XMP5 vg ibp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=0.58 ps=13.16
 * Miller compensation: MIM 27 x 27 um (about 1.5 pF; 1 pF left 65 deg at fast) from o1 to vg with a
-* res_high_po in series (w 0.69 l 2.5, about 1.3 kohm: about 1/gm of XM5, 0.9 to 1.2 kohm over the
-* corners) that moves the right-half-plane zero out
+* res_high_po in series (w 0.69 l 2.5, about 1.3 kohm, near 1/gm of XM5) that moves the
+* right-half-plane zero out
 XRZ  o1 oz vss sky130_fd_pr__res_high_po w=0.69 l=2.5
 XCC  oz vg sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * est. wire loads
