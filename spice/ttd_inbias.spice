@@ -11,8 +11,8 @@
 * Stated input level: vdd x 0.7 (1.197 V at 1.71 V, 1.26 V at 1.8 V, 1.323 V at 1.89 V). It tracks
 * the supply because the one room that binds the level from above is the current sources' vdd - level
 * (Vdsat 0.38 V at fast and 1.71 V: 0.08 V left with the source 50 mV high, run); from below, the
-* CG's |Vgs| (1.03 V at ss, -40 C) needs level >= 1.18 V at 1.71 V for 0.1 V of gate (run: vg 0.145 V
-* at slow with the source 50 mV low). A fixed level would need a voltage reference the chip
+* CG's |Vgs| (1.0 V at ss, -40 C) needs level >= 1.15 V at 1.71 V for 0.1 V of gate with the source
+* 50 mV low (run: vg 0.145 V there). A fixed level would need a voltage reference the chip
 * does not have (I x R from the bench current moves 14% with the res corner), and a vdd-referred source
 * (the preceding stage) meets a vdd-ratio reference exactly.
 * Replica: a PMOS of 1/22 of the CG at 1/22 of the source current, body to source, drain into one

@@ -10,9 +10,10 @@
 * the CG PMOS (body to source) passes it to the line: 2 mA into 42 || 42 ohm = line CM about 40 mV.
 * 1/gm of the CG (about 20 mS) matches the 50 ohm source. Both CG gates sit on vg, a common-mode
 * node only: differentially it is a virtual ground, and the MIM below grounds it at RF.
-* Headroom: the CG needs |Vgs| = 1.03 V at 2 mA at ss, -40 C (0.82 tt, 0.59 ff at 85 C), so at the
-* stated level less 50 mV its gate keeps about 0.12 V at slow; the current sources see
-* vdd - level (0.51 V at 1.71 V, 0.46 V with the source 50 mV high), hence their low Vdsat below.
+* Headroom: the CG needs |Vgs| of about 1.0 V at 2 mA at ss, -40 C (0.78 tt, 0.53 ff at 85 C), so
+* at the stated level less 50 mV its gate keeps 0.145 V at slow (run); the current sources see
+* vdd - level (0.51 V at 1.71 V, 0.46 V with the source 50 mV high) against a Vdsat of 0.38 V at
+* fast (run: 0.08 V to spare there).
 * Current: 2 x 2 mA + ibp 0.1 mA.
 .subckt ttd_input inp inn linp linn vg ibp vdd vss
 * --- bias diode and current sources (pfet_01v8, L=0.3 for output resistance; unit finger 3 um)

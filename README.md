@@ -51,11 +51,11 @@ Each run also leaves `build/signoff/ttd/spec/table.md` and `values.csv`. From th
 (`signoff sim signoff/ttd.toml ac --corner tt`, schematic): channel gain Sdd21 at 1 GHz -11.7 dB
 (gain step 0), output return Sdd22 -20.4 dB worst over 0.5..2.5 GHz and the four gain steps.
 
-Input common mode: every bench holds the source at 1.00 V behind 50 ohm a side at every corner. The
-stage takes its gate bias from a replica referred to vdd x 5/9 (1.00 V at 1.8 V) and follows the
-source's DC level to 90%. Its own level (source open, block bench `benches/input_blk.sp`, schematic)
-is 1.05 V at tt and 1.08 V at slow, where the common-gate device runs out of gate room and the 1.00 V
-source sinks 0.54 mA a side: this is open and listed in `signoff/pending` (input_cm).
+Input common mode: the stated input level is vdd x 0.7 a side (1.26 V at 1.8 V); every bench holds
+the source there behind 50 ohm a side. The CG gates come from the gate-bias loop `ttd_inbias`: a
+1/22 replica held at a vdd x 0.7 reference mixed 0.9 with the sensed input level. At the level the
+source carries under 0.01 mA a side at tt, slow, fast and fast with 1.71 V, about 0.1 mA with the
+source 50 mV off it (block bench `benches/input_blk.sp`, `signoff sim ... input_blk`, schematic).
 
 ### Gain plan
 One gain step (g1 g0) for each coarse code; the benches apply it (the control logic's look-up later).

@@ -32,32 +32,164 @@ Each design failure met, with its cause and fix. Figures are from the schematic;
 
 ## Input stage (ttd_input)
 
+Items 2 to 5 were met on the first input stage (source at 1.00 V, one-stage OTA inside ttd_input);
+that stage has been replaced, see "Input level and its bias loop" below.
+
 1. **gm = 20 mS at 2 mA costs W = 440 um of PMOS, and the input capacitance is about 465 fF, not
    200 fF.** Cause: gm/Id = 10 puts the pfet_01v8 (L = 0.15, the bin with the lowest |Vth|; longer L
    is worse, pfet_01v8_lvt needs L >= 0.35) in moderate inversion where its fT is about 7 GHz:
    Cgs alone is about 350 fF. Fix: none inside the block's plan; S11 still reaches -15.0 dB at tt
-   (-14.7 at fast). Open: accept about 470 fF at node inp, or add an input series coil.
-2. **At the slow corner an input level of 1.00 V leaves no room for the CG gate.** Cause: |Vgs| of
+   (-13.9 dB at slow, where gm is 24.9 mS; input_blk bench). Open: accept about 465 fF at node inp,
+   or add an input series coil.
+2. **At the slow corner an input level of 1.00 V left no room for the CG gate.** Cause: |Vgs| of
    the CG at 2 mA is 1.03 V at ss, -40 C (0.82 tt, 0.59 fast), so the gate would have to sit below
-   vss; vg stops at 25 mV, the CG carries 1.48 mA and the source sinks 0.54 mA per side. Fix
-   proposed (not run): state the input level near 1.2 V (divider ratio 2/3); the current sources
-   keep about 0.5 V of headroom at 1.71 V. Open: the source level is the channel's stated interface; listed in signoff/pending (input_cm).
+   vss; vg stopped at 25 mV, the CG carried 1.48 mA and the source sank 0.54 mA per side. Fix: the
+   stated level is now vdd x 0.7 (below).
 3. **A plain vdd divider reference moves 0.95..1.05 V with the supply, so a 1.00 V source would
    deliver about 0.5 mA per side at slow and fast.** Cause: the source sees 50 + 1/gm = 100 ohm
    of DC loop. Fix: the replica's reference vx mixes the divider (weight 0.1) with the sensed input
    common mode (weight 0.9, 5 kohm per input): DC common-mode conductance drops tenfold, the
-   differential path is untouched; with the source open the input still settles at Vref.
+   differential path is untouched; with the source open the input still settles at Vref. Kept in
+   ttd_inbias.
 4. **The replica's OTA offset (26 mV, then 11 mV) showed up tenfold in vin_dc.** Causes: tail PMOS
    in triode (the ibp mirror's 1.29 V Vsg), then the finite gain with the output (vg about 0.2 V)
-   far from the mirror diode level (0.53 V). Fixes: a separate wide PMOS diode for the tail, lvt
-   pair and lvt NMOS load at L = 2 for gain: 6.7 mV at tt, 1 mV at fast. Still 30 mV at slow (tail
-   and output out of headroom, item 2).
+   far from the mirror diode level (0.53 V). Fixes then: a separate wide PMOS diode for the tail, lvt
+   pair and lvt NMOS load at L = 2 for gain: 6.7 mV at tt, 1 mV at fast, 30 mV at slow. The same
+   cause came back in the level-shifted amplifier; its fix is item 2 of the next section.
 5. **Operating point first came out at 1.57 mA per side.** Cause: the OTA offset above made the CG
    gate 20 mV high. Fixed with item 4.
 
-### Input stage: not done
-- No Monte Carlo (replica, OTA and mirror offsets move vin_dc by about 10x the OTA offset).
-- Loop stability checked only by one CM step at tt. Noise not run. The 1.2 V variant was not run.
+## Input level and its bias loop
+
+Blocks: `spice/ttd_input.spice` (CG pair, current sources, near R_T, the 1.8 pF gate MIM) and
+`spice/ttd_inbias.spice` (replica, reference, error amplifier). Benches: `benches/input_blk.sp`
+(design bench, `[[bench]] input_blk`, no row reads it), `benches/inbias.sp` (row
+`input_loop_phase_margin`), `benches/startup.sp` (rows `startup` and `input_startup`). Every figure
+here is from the schematic (estimated wire loads, no layout).
+
+### What was chosen, and why
+- **Stated input level: vdd x 0.7 a side** (1.197 V at 1.71 V, 1.26 V at 1.8 V, 1.323 V at 1.89 V).
+  From below, the CG needs |Vgs| of about 1.0 V at 2 mA at ss, -40 C (run: 1.002 V, 1.03 V in the
+  first estimate), so 0.1 V of gate with the source 50 mV low needs the level at 1.15 V or more at
+  1.71 V. From above, the current sources need vdd - level - 50 mV above their Vdsat (0.38 V at
+  fast, 1.71 V), so the level at 1.28 V or less. At 1.71 V, 0.7 x vdd = 1.197 V keeps 45 mV from the
+  lower bound and 80 mV from the upper; the upper bound loosens as the supply rises, so the level
+  tracks the supply. A fixed level
+  would need a voltage reference the chip does not have (I x R from the bench current moves 14%
+  with the res corner); a preceding stage referred to the same supply meets a vdd-ratio reference
+  exactly. Every bench holds the source at {0.7*vdd} behind 50 ohm a side.
+- **The 0.9 sensing is kept** (divider 3 over 7 units of 10 kohm, 21 kohm, against 2.5 kohm of
+  sensing: weight 0.894): with the source at the level no current flows; off the level the source
+  sees about 500 ohm a side (0.1 mA at +-50 mV, run below).
+- **Error amplifier: level-shifted and two stages.** vx and the replica source vr go through matched
+  NMOS source followers (nfet_01v8 W 16 L 2, 25 uA, sinks W 8 L 4) into a PMOS lvt pair (W 40 L 1,
+  50 uA tail copied from ibp), NMOS lvt mirror (W 20 L 2) to node o1, then an NMOS lvt common source
+  (W 80 L 2, 100 uA, the mirror's current density) to vg, Miller MIM 1.5 pF with 1.3 kohm in series.
+  Block current 0.36 mA; the channel's supply current is 14.11 mA at tt (idd row).
+- **ttd_inbias has one more pin than planned, `vgr` (the replica gate).** See item 1 below.
+
+### Failures met, with cause and fix
+1. **With the ports `inp inn vg ibp vdd vss` the loop could not be broken at the amplifier's output.**
+   Cause: the replica's gate is driven by the same net as the CG gates; inside the leaf it sits on
+   vg, so a probe between the leaf's vg pin and ttd_input breaks only the outer path (vg, CG, input,
+   sensing), which is positive feedback of gain about 0.9, while the regulating path through the
+   replica stays closed inside the leaf. Fix: the replica gate is its own pin `vgr`, joined to vg in
+   ttd_channel (`XIB inp inn vg vg ibp vdd vss ttd_inbias`); the inbias bench puts the probe between
+   the amplifier's output (vga) and everything it drives: CG gates, gate MIM and replica gate (vgb).
+   Found by reading, before the first run.
+2. **The first level-shifted amplifier (one stage) left 10 to 20 mV of offset**: vr - vx = 12.5 mV at
+   slow and -19.8 mV at fast, so the source at the level carried -0.27 mA (slow) and +0.36 mA (fast)
+   a side, above the 0.2 mA target (input_blk, signoff sim at tt, slow, fast). Cause: the output vg
+   must follow the CG's |Vgs| over 0.15 to 0.85 V while the mirror diode sits near 0.6 V; the stage's
+   gain was 31 (slow) to 38 (tt), and 5 at fast, where the output PMOS went into triode (vg 0.75 V,
+   tail 0.94 V). Fix: a second stage whose input device runs at the mirror's current density, so o1
+   stays at the diode's level whatever vg is: offset 0.01 to 0.45 mV over the corners and +-50 mV,
+   source current under 0.01 mA at the level.
+3. **The mismatch row fell from 0.37 ps to 0.64 ps** (mc, signoff sim --corner tt, 30 samples, with
+   the first two-stage amplifier). Cause: small followers (W 8 L 1) and sinks (W 2 L 1): an estimated
+   5 mV sigma of offset, which moves the CG current between channels (about 1/55 ohm of source
+   current per volt of offset). Fix: followers W 16 L 2, sinks W 8 L 4, mirror L 2: 0.49 ps (whole
+   run below). Not reached: the earlier 0.37 ps; the remaining offset is mostly the replica's own
+   (W 6 L 0.3 current source, W 20 L 0.15 replica), est. 3 to 4 mV.
+4. **The larger followers cut the loop's phase margin to 64.8 deg at fast** (inbias, signoff sim at
+   fast; 69.5 tt): their gate capacitance moved the follower pole down. Fix: Miller MIM 1 pF -> 1.5 pF
+   (27 x 27 um): 74.5 deg worst (whole run below).
+5. **The second stage came within 9 mV of leaving saturation** at slow with the source 50 mV low
+   (vg 0.145 V; input_blk). Fix: mirror W 20 L 2 and second stage W 80 L 2 (same densities, lower
+   Vdsat): 45 mV.
+
+### Runs of the final circuit
+Whole run: `signoff run signoff/ttd.toml -j 2` of this branch's commit with this note's circuit
+(schematic; corners as in the README):
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| input_loop_phase_margin (inbias.pm_deg, worse case) | >= 50 deg | 78.6 | 83.6 | 74.5 |
+| - source attached at the level / source open | | 78.6 / 91.2 | 83.6 / 93.1 | 74.5 / 89.9 |
+| - loop crossing, source attached / open (MHz) | | 10.1 / 2.06 | 9.84 / 2.13 | 10.2 / 1.97 |
+| - loop gain at 1 kHz, source attached / open (dB) | | 58.1 / 44.3 | 53.6 / 40.4 | 56.6 / 42.2 |
+| input_startup (startup.in_err_mv, worst gain step) | <= 50 mV | 0.21 | 0.38 | 0.013 |
+| startup (startup.out_cm_err_mv) | <= 50 mV | 3.05 | 2.95 | 3.09 |
+
+A deck with the pair's inputs swapped (positive feedback; scratch copy, not committed) made the
+inbias deck fail with "crosses 0 dB 0 times" and print no figure (signoff sim at tt).
+
+Input block, `signoff sim signoff/ttd.toml input_blk --corner C --schematic` (and `--at vdd=1.71` at
+fast); level = vdd x 0.7; DC source current positive when the source delivers:
+
+| figure | tt | slow | fast | fast, 1.71 V |
+|---|---|---|---|---|
+| source level (V) | 1.260 | 1.197 | 1.323 | 1.197 |
+| DC source current at the level (mA a side) | -0.004 | -0.004 | -0.005 | -0.006 |
+| same, level -50 mV / +50 mV | -0.110 / +0.104 | -0.125 / +0.120 | -0.098 / +0.090 | -0.100 / +0.089 |
+| CG current at the level (mA) | 1.97 | 1.95 | 1.99 | 1.97 |
+| CG gm (mS) | 20.7 | 24.9 | 17.1 | 17.0 |
+| vg at the level (V); -50 / +50 mV | 0.478; 0.432 / 0.523 | 0.189; 0.145 / 0.232 | 0.797; 0.748 / 0.846 | 0.650; 0.601 / 0.699 |
+| vr - vx (mV) | 0.22 | 0.39 | -0.01 | 0.08 |
+| input level with the source open (V) | 1.262 | 1.199 | 1.326 | 1.200 |
+| Sdd11 worst 0.5..2.5 GHz (dB); -50 / +50 mV | -15.0; -15.0 / -14.8 | -13.9; -14.3 / -13.6 | -14.6; -14.5 / -14.7 | -14.6; -14.5 / -14.7 |
+| input capacitance at 2 GHz (fF) | 464 | 455 | 473 | 477 |
+| block supply current (mA) | 4.40 | 4.34 | 4.45 | 4.40 |
+
+Headroom |Vds| - |Vdsat| (V) of each device, same runs: at the level / the least over the level
+and +-50 mV (the case that gives it; a pair such as XMCP/XMCN reads the same on both):
+
+| device | role | tt | slow | fast | fast, 1.71 V |
+|---|---|---|---|---|---|
+| XI.XMD | ibp diode | 0.928 | 1.071 | 0.799 | 0.799 |
+| XI.XMCP/XMCN | 2 mA current sources | 0.178 / 0.134 (+50) | 0.185 / 0.141 (+50) | 0.182 / 0.137 (+50) | 0.128 / 0.083 (+50) |
+| XI.XMGP/XMGN | CG pair | 1.057 / 1.018 (-50) | 1.020 / 0.981 (-50) | 1.088 / 1.047 (-50) | 0.966 / 0.925 (-50) |
+| XIB.XMIR | replica current source | 0.178 / 0.138 (+50) | 0.185 / 0.146 (+50) | 0.181 / 0.141 (+50) | 0.127 / 0.087 (+50) |
+| XIB.XMR | replica | 1.057 / 1.017 (-50) | 1.018 / 0.978 (-50) | 1.089 / 1.048 (-50) | 0.967 / 0.926 (-50) |
+| XIB.XMB | follower bias source | 0.588 | 0.518 | 0.667 | 0.492 |
+| XIB.XNB | follower bias diode | 0.576 | 0.651 | 0.513 | 0.513 |
+| XIB.XNS1/XNS2 | follower sinks | 0.196 / 0.163 (-50) | 0.166 / 0.133 (-50) | 0.230 / 0.196 (-50) | 0.130 / 0.096 (-50) |
+| XIB.XNF1/XNF2 | level-shift followers | 1.195 / 1.161 (+50) | 1.226 / 1.193 (+50) | 1.174 / 1.139 (+50) | 1.100 / 1.066 (+50) |
+| XIB.XMT | amplifier tail | 0.377 / 0.345 (+50) | 0.226 / 0.194 (+50) | 0.527 / 0.495 (+50) | 0.450 / 0.418 (+50) |
+| XIB.XM1/XM2 | PMOS pair | 0.334 / 0.300 (-50) | 0.412 / 0.378 (-50) | 0.263 / 0.229 (-50) | 0.159 / 0.126 (-50) |
+| XIB.XM3/XM4 | NMOS mirror | 0.454 / 0.454 | 0.527 / 0.527 | 0.392 / 0.392 | 0.392 / 0.392 |
+| XIB.XM5 | second stage | 0.355 / 0.309 (-50) | 0.089 / 0.045 (-50) | 0.656 / 0.607 (-50) | 0.509 / 0.459 (-50) |
+| XIB.XMP5 | second-stage load | 0.958 / 0.912 (+50) | 1.190 / 1.147 (+50) | 0.705 / 0.657 (+50) | 0.672 / 0.624 (+50) |
+
+Crossings, same bench and the inbias bench (`--at`): slow at 1.89 V: vg 0.281 V at -50 mV, current
+sources 0.195 V at +50 mV, PM 83.7 deg; tt at -40 C: vg 0.296 V at -50 mV, PM 81.3 deg; tt at 85 C:
+current sources 0.102 V at +50 mV, vg up to 0.643 V, PM 76.8 deg. Every device saturated in each.
+
+### Whole channel with the new input level
+Same whole run (schematic): coarse span 44.7 / 48.6 / 41.0 ps (tt / slow / fast), flatness 1.23 /
+3.29 / 2.54%, fine span 9.56 / 11.15 / 7.45 ps, largest fine step 0.74 / 0.84 / 0.73 ps, smallest
+0.53 / 0.58 / 0.46 ps, Sdd11 -14.8 / -14.2 / -14.4 dB, gain spread 0.04 / 0.11 / 0.02 dB, stretch
+flatness to 3 GHz 1.78 / 4.81 / 3.88% (slow now met), edge span 46.9 / 50.4 / 43.7 ps, edge against
+AC 4.81 / 3.68 / 6.45% (still missed; not this block's), CM loop PM 87.4 / 86.6 / 88.2 deg; mismatch
+sigma 0.49 ps (tt, 30 samples); supply current 14.11 mA (tt). Channel gain Sdd21 at 1 GHz (ac bench,
+gain step 0): -11.7 dB tt, -8.1 dB slow, -15.5 dB fast.
+
+### Not done
+- No Monte Carlo of the input block's own DC figures (source current, vg): only the channel's
+  group-delay mismatch row ran with mismatch.
+- Noise of the bias loop into vg (a common-mode node) not run.
+- The inbias and startup benches leave the line's DC series resistance out (inbias: 42 ohm a side to
+  vss at the line pins; startup: ttd_input's line pins join ttd_amp's directly).
 - The replica's drain resistor (one R_T unit, 462 ohm) copies the 21 ohm DC load only if the far
   termination in ttd_amp is 42 ohm of the same res_high_po.
 
