@@ -15,9 +15,10 @@
 * 50 mV low (run: vg 0.145 V there). A fixed level would need a voltage reference the chip
 * does not have (I x R from the bench current moves 14% with the res corner), and a vdd-referred source
 * (the preceding stage) meets a vdd-ratio reference exactly.
-* Replica: a PMOS of 1/22 of the CG at 1/22 of the source current, body to source, drain into one
-* R_T unit (462 ohm = 22 x 21 ohm, so its Vsd and res corner track the CG's). The error amplifier holds
-* its source vr at vx, so the CG gates sit at vx - |Vgs(2 mA)|.
+* Replica: a PMOS of 1/11 of the CG at 1/11 of the source current, body to source, drain into two
+* R_T units (231 ohm = 11 x 21 ohm, so its Vsd and res corner track the CG's); 1/11 rather than
+* 1/22 because its own mismatch is most of the loop's offset (mismatch row 0.49 -> 0.31 ps). The
+* error amplifier holds its source vr at vx, so the CG gates sit at vx - |Vgs(2 mA)|.
 * Reference vx: 3 units (vdd to vx) over 7 units (vx to vss) of 10 kohm res_high_po, 21 kohm of
 * Thevenin resistance, mixed with the sensed input common mode (2.5 kohm, weight 0.894). With the
 * source open the input settles at vdd x 0.7 (the loop keeps a tenth of its gain there); a source at
@@ -30,14 +31,16 @@
 * 0.145 to 0.85 V over corners, level +-50 mV and supply (a one-stage amplifier left 10 to 20 mV:
 * design notes, "Input level and its bias loop"). Miller compensation across the second stage;
 * ttd_input's 1.8 pF gate MIM is the second stage's load.
-* Current: replica 0.09 + tail 0.05 + followers 2 x 0.025 + follower bias 0.05 + second stage 0.1
-* + divider 0.018 mA (about 0.36 mA).
+* Current: replica 0.18 + tail 0.05 + followers 2 x 0.025 + follower bias 0.05 + second stage 0.1
+* + divider 0.018 mA (about 0.45 mA).
 .subckt ttd_inbias inp inn vg vgr ibp vdd vss
-* --- replica: 1/22 of the CG (2 fingers of 10 um, L = 0.15), fed 1/22 of the source current
-XMIR vr ibp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=0.58 ps=13.16
-XMR  vd vgr vr vr sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=0.58 ps=41.16
-* drain load: one R_T unit (462 ohm = 22 x 21 ohm): drain at the line CM, as the CG's
+* --- replica: 1/11 of the CG (4 fingers of 10 um, L = 0.15), fed 1/11 of the source current
+* (4 fingers of 3 um, as the current sources)
+XMIR vr ibp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3 nf=4 ad=1.74 as=2.61 pd=1.16 ps=14.9
+XMR  vd vgr vr vr sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=1.16 ps=41.74
+* drain load: two R_T units (231 ohm = 11 x 21 ohm): drain at the line CM, as the CG's
 XRD  vd vss vss sky130_fd_pr__res_high_po w=2 l=1.61
+XRD2 vd vss vss sky130_fd_pr__res_high_po w=2 l=1.61
 * est. wire load: replica n-well and the vr net
 CwWR vr vss 5f
 *

@@ -53,7 +53,7 @@ Each run also leaves `build/signoff/ttd/spec/table.md` and `values.csv`. From th
 
 Input common mode: the stated input level is vdd x 0.7 a side (1.26 V at 1.8 V); every bench holds
 the source there behind 50 ohm a side. The CG gates come from the gate-bias loop `ttd_inbias`: a
-1/22 replica held at a vdd x 0.7 reference mixed 0.9 with the sensed input level. At the level the
+1/11 replica held at a vdd x 0.7 reference mixed 0.9 with the sensed input level. At the level the
 source carries under 0.01 mA a side at tt, slow, fast and fast with 1.71 V, about 0.1 mA with the
 source 50 mV off it (block bench `benches/input_blk.sp`, `signoff sim ... input_blk`, schematic).
 
