@@ -3,7 +3,8 @@
 *
 * Ports
 *   iref   the bench pushes 50 uA from vdd into iref (diode NMOS here)
-*   ibp    NMOS mirror output, sinks 100 uA from ttd_input's PMOS diode
+*   ibp    NMOS mirror output, sinks 100 uA from ttd_input's PMOS diode (ttd_input's current sources
+*          and ttd_inbias's replica, amplifier and follower currents are copies of it)
 *   iba    PMOS mirror output, sources 50 uA into ttd_amp's gate-bias replica
 *   ibc    PMOS mirror output, sources 50 uA into ttd_cmfb's bias diode
 *   vcmr   output CM reference: vdd minus 50 uA through 23 load units in series (5.15 kohm), i.e. a

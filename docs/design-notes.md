@@ -74,10 +74,10 @@ here is from the schematic (estimated wire loads, no layout).
   1.71 V. From above, the current sources need vdd - level - 50 mV above their Vdsat (0.38 V at
   fast, 1.71 V), so the level at 1.28 V or less. At 1.71 V, 0.7 x vdd = 1.197 V keeps 45 mV from the
   lower bound and 80 mV from the upper; the upper bound loosens as the supply rises, so the level
-  tracks the supply. A fixed level
-  would need a voltage reference the chip does not have (I x R from the bench current moves 14%
-  with the res corner); a preceding stage referred to the same supply meets a vdd-ratio reference
-  exactly. Every bench holds the source at {0.7*vdd} behind 50 ohm a side.
+  tracks the supply. A fixed level would need a voltage reference the chip does not have (I x R
+  from the bench current moves 14% with the res corner); a preceding stage referred to the same
+  supply meets a vdd-ratio reference exactly. Every bench holds the source at {0.7*vdd} behind 50
+  ohm a side.
 - **The 0.9 sensing is kept** (divider 3 over 7 units of 10 kohm, 21 kohm, against 2.5 kohm of
   sensing: weight 0.894): with the source at the level no current flows; off the level the source
   sees about 500 ohm a side (0.1 mA at +-50 mV, run below).
@@ -85,7 +85,7 @@ here is from the schematic (estimated wire loads, no layout).
   NMOS source followers (nfet_01v8 W 16 L 2, 25 uA, sinks W 8 L 4) into a PMOS lvt pair (W 40 L 1,
   50 uA tail copied from ibp), NMOS lvt mirror (W 20 L 2) to node o1, then an NMOS lvt common source
   (W 80 L 2, 100 uA, the mirror's current density) to vg, Miller MIM 1.5 pF with 1.3 kohm in series.
-  Block current 0.36 mA; the channel's supply current is 14.11 mA at tt (idd row).
+  Replica 1/11 of the CG (item 6 below). Block current 0.45 mA.
 - **ttd_inbias has one more pin than planned, `vgr` (the replica gate).** See item 1 below.
 
 ### Failures met, with cause and fix
@@ -109,23 +109,27 @@ here is from the schematic (estimated wire loads, no layout).
    the first two-stage amplifier). Cause: small followers (W 8 L 1) and sinks (W 2 L 1): an estimated
    5 mV sigma of offset, which moves the CG current between channels (about 1/55 ohm of source
    current per volt of offset). Fix: followers W 16 L 2, sinks W 8 L 4, mirror L 2: 0.49 ps (whole
-   run below). Not reached: the earlier 0.37 ps; the remaining offset is mostly the replica's own
-   (W 6 L 0.3 current source, W 20 L 0.15 replica), est. 3 to 4 mV.
+   run of that commit). The earlier 0.37 ps was not reached until item 6.
 4. **The larger followers cut the loop's phase margin to 64.8 deg at fast** (inbias, signoff sim at
    fast; 69.5 tt): their gate capacitance moved the follower pole down. Fix: Miller MIM 1 pF -> 1.5 pF
-   (27 x 27 um): 74.5 deg worst (whole run below).
+   (27 x 27 um): 74.5 deg worst (inbias, signoff sim at tt, slow, fast and fast with 1.71 V).
 5. **The second stage came within 9 mV of leaving saturation** at slow with the source 50 mV low
    (vg 0.145 V; input_blk). Fix: mirror W 20 L 2 and second stage W 80 L 2 (same densities, lower
    Vdsat): 45 mV.
+6. **The mismatch row still read 0.49 ps** (whole run with items 3 to 5). Cause: the replica's own
+   mismatch against the CG (its W 6 L 0.3 current source and W 20 L 0.15 device: an estimated 3 to
+   4 mV of Vgs against the amplifier's 2 to 3 mV). Fix: replica 1/11 of the CG (W 40, current source
+   W 12, drain two R_T units), 90 uA more: 0.31 ps (mc, signoff sim --corner tt, and the whole run
+   below).
 
 ### Runs of the final circuit
-Whole run: `signoff run signoff/ttd.toml -j 2` of this branch's commit with this note's circuit
+Whole run: `signoff run signoff/ttd.toml -j 2` of the commit "ttd_inbias: replica 1/11 of the CG"
 (schematic; corners as in the README):
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| input_loop_phase_margin (inbias.pm_deg, worse case) | >= 50 deg | 78.6 | 83.6 | 74.5 |
-| - source attached at the level / source open | | 78.6 / 91.2 | 83.6 / 93.1 | 74.5 / 89.9 |
+| input_loop_phase_margin (inbias.pm_deg, worse case) | >= 50 deg | 78.7 | 83.8 | 74.6 |
+| - source attached at the level / source open | | 78.7 / 91.4 | 83.8 / 93.3 | 74.6 / 90.1 |
 | - loop crossing, source attached / open (MHz) | | 10.1 / 2.06 | 9.84 / 2.13 | 10.2 / 1.97 |
 | - loop gain at 1 kHz, source attached / open (dB) | | 58.1 / 44.3 | 53.6 / 40.4 | 56.6 / 42.2 |
 | input_startup (startup.in_err_mv, worst gain step) | <= 50 mV | 0.21 | 0.38 | 0.013 |
@@ -140,16 +144,16 @@ fast); level = vdd x 0.7; DC source current positive when the source delivers:
 | figure | tt | slow | fast | fast, 1.71 V |
 |---|---|---|---|---|
 | source level (V) | 1.260 | 1.197 | 1.323 | 1.197 |
-| DC source current at the level (mA a side) | -0.004 | -0.004 | -0.005 | -0.006 |
-| same, level -50 mV / +50 mV | -0.110 / +0.104 | -0.125 / +0.120 | -0.098 / +0.090 | -0.100 / +0.089 |
+| DC source current at the level (mA a side) | -0.004 | -0.004 | -0.005 | -0.007 |
+| same, level -50 mV / +50 mV | -0.110 / +0.104 | -0.125 / +0.119 | -0.099 / +0.089 | -0.101 / +0.088 |
 | CG current at the level (mA) | 1.97 | 1.95 | 1.99 | 1.97 |
 | CG gm (mS) | 20.7 | 24.9 | 17.1 | 17.0 |
 | vg at the level (V); -50 / +50 mV | 0.478; 0.432 / 0.523 | 0.189; 0.145 / 0.232 | 0.797; 0.748 / 0.846 | 0.650; 0.601 / 0.699 |
 | vr - vx (mV) | 0.22 | 0.39 | -0.01 | 0.08 |
-| input level with the source open (V) | 1.262 | 1.199 | 1.326 | 1.200 |
+| input level with the source open (V) | 1.262 | 1.199 | 1.326 | 1.201 |
 | Sdd11 worst 0.5..2.5 GHz (dB); -50 / +50 mV | -15.0; -15.0 / -14.8 | -13.9; -14.3 / -13.6 | -14.6; -14.5 / -14.7 | -14.6; -14.5 / -14.7 |
 | input capacitance at 2 GHz (fF) | 464 | 455 | 473 | 477 |
-| block supply current (mA) | 4.40 | 4.34 | 4.45 | 4.40 |
+| block supply current (mA) | 4.49 | 4.43 | 4.54 | 4.49 |
 
 Headroom |Vds| - |Vdsat| (V) of each device, same runs: at the level / the least over the level
 and +-50 mV (the case that gives it; a pair such as XMCP/XMCN reads the same on both):
@@ -159,8 +163,8 @@ and +-50 mV (the case that gives it; a pair such as XMCP/XMCN reads the same on 
 | XI.XMD | ibp diode | 0.928 | 1.071 | 0.799 | 0.799 |
 | XI.XMCP/XMCN | 2 mA current sources | 0.178 / 0.134 (+50) | 0.185 / 0.141 (+50) | 0.182 / 0.137 (+50) | 0.128 / 0.083 (+50) |
 | XI.XMGP/XMGN | CG pair | 1.057 / 1.018 (-50) | 1.020 / 0.981 (-50) | 1.088 / 1.047 (-50) | 0.966 / 0.925 (-50) |
-| XIB.XMIR | replica current source | 0.178 / 0.138 (+50) | 0.185 / 0.146 (+50) | 0.181 / 0.141 (+50) | 0.127 / 0.087 (+50) |
-| XIB.XMR | replica | 1.057 / 1.017 (-50) | 1.018 / 0.978 (-50) | 1.089 / 1.048 (-50) | 0.967 / 0.926 (-50) |
+| XIB.XMIR | replica current source | 0.178 / 0.138 (+50) | 0.185 / 0.146 (+50) | 0.182 / 0.141 (+50) | 0.128 / 0.088 (+50) |
+| XIB.XMR | replica | 1.057 / 1.017 (-50) | 1.018 / 0.978 (-50) | 1.089 / 1.049 (-50) | 0.967 / 0.927 (-50) |
 | XIB.XMB | follower bias source | 0.588 | 0.518 | 0.667 | 0.492 |
 | XIB.XNB | follower bias diode | 0.576 | 0.651 | 0.513 | 0.513 |
 | XIB.XNS1/XNS2 | follower sinks | 0.196 / 0.163 (-50) | 0.166 / 0.133 (-50) | 0.230 / 0.196 (-50) | 0.130 / 0.096 (-50) |
@@ -171,18 +175,19 @@ and +-50 mV (the case that gives it; a pair such as XMCP/XMCN reads the same on 
 | XIB.XM5 | second stage | 0.355 / 0.309 (-50) | 0.089 / 0.045 (-50) | 0.656 / 0.607 (-50) | 0.509 / 0.459 (-50) |
 | XIB.XMP5 | second-stage load | 0.958 / 0.912 (+50) | 1.190 / 1.147 (+50) | 0.705 / 0.657 (+50) | 0.672 / 0.624 (+50) |
 
-Crossings, same bench and the inbias bench (`--at`): slow at 1.89 V: vg 0.281 V at -50 mV, current
-sources 0.195 V at +50 mV, PM 83.7 deg; tt at -40 C: vg 0.296 V at -50 mV, PM 81.3 deg; tt at 85 C:
-current sources 0.102 V at +50 mV, vg up to 0.643 V, PM 76.8 deg. Every device saturated in each.
+Crossings, same two benches with `--at` (signoff sim, schematic): slow at 1.89 V: vg 0.281 V at
+-50 mV, least headroom 0.18 V (second stage), PM 83.8 deg; tt at -40 C: vg 0.296 V at -50 mV, least
+headroom 0.175 V (current sources, +50 mV), PM 81.4 deg; tt at 85 C: vg up to 0.643 V, least headroom
+0.102 V (current sources, +50 mV), PM 77.0 deg. Source current at the level under 0.01 mA in each.
 
 ### Whole channel with the new input level
-Same whole run (schematic): coarse span 44.7 / 48.6 / 41.0 ps (tt / slow / fast), flatness 1.23 /
+Same whole run (schematic), tt / slow / fast: coarse span 44.7 / 48.6 / 41.0 ps, flatness 1.23 /
 3.29 / 2.54%, fine span 9.56 / 11.15 / 7.45 ps, largest fine step 0.74 / 0.84 / 0.73 ps, smallest
 0.53 / 0.58 / 0.46 ps, Sdd11 -14.8 / -14.2 / -14.4 dB, gain spread 0.04 / 0.11 / 0.02 dB, stretch
 flatness to 3 GHz 1.78 / 4.81 / 3.88% (slow now met), edge span 46.9 / 50.4 / 43.7 ps, edge against
 AC 4.81 / 3.68 / 6.45% (still missed; not this block's), CM loop PM 87.4 / 86.6 / 88.2 deg; mismatch
-sigma 0.49 ps (tt, 30 samples); supply current 14.11 mA (tt). Channel gain Sdd21 at 1 GHz (ac bench,
-gain step 0): -11.7 dB tt, -8.1 dB slow, -15.5 dB fast.
+sigma 0.31 ps (tt, 30 samples); supply current 14.20 mA (tt). Channel gain Sdd21 at 1 GHz (ac bench,
+gain step 0): -11.7 dB tt, -8.1 dB slow, -15.5 dB fast; Sdd22 -20.4 / -17.3 / -22.3 dB.
 
 ### Not done
 - No Monte Carlo of the input block's own DC figures (source current, vg): only the channel's
@@ -190,7 +195,7 @@ gain step 0): -11.7 dB tt, -8.1 dB slow, -15.5 dB fast.
 - Noise of the bias loop into vg (a common-mode node) not run.
 - The inbias and startup benches leave the line's DC series resistance out (inbias: 42 ohm a side to
   vss at the line pins; startup: ttd_input's line pins join ttd_amp's directly).
-- The replica's drain resistor (one R_T unit, 462 ohm) copies the 21 ohm DC load only if the far
+- The replica's drain resistor (two R_T units, 231 ohm) copies the 21 ohm DC load only if the far
   termination in ttd_amp is 42 ohm of the same res_high_po.
 
 ## Measurement code (meas/)
