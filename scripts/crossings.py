@@ -57,7 +57,6 @@ cap = "high"
 
 # Design benches (block runs that feed no locked row); the sign-off configuration lacks them.
 DESIGN_BENCHES = {
-    "input_blk": "benches/input_blk.sp",
     "amp_blk": "benches/amp_blk.sp",
     "switch": "benches/switch.sp",
     "bankq": "benches/bankq.sp",
