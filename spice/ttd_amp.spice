@@ -2,14 +2,15 @@
 * with a 2-bit gain step (g1 g0) and a tail driven by the common-mode loop (vtail).
 *
 * Ports
-*   linp linn  line far end (DC about 20 to 40 mV); terminated here by R_T = 42 ohm per side to vss
+*   linp linn  line far end (DC about 20 to 40 mV), behind ttd_shaper; terminated here by R_T = 42 ohm
+*              per side to vss (with a series coil) and a series R into the coupling (input network)
 *   outp outn  differential output, res_high_po loads of 56 ohm per side (112 ohm differential)
 *   g0 g1      gain code, static CMOS levels; step = 2*g1 + g0, step 0 lowest, step 3 highest
 *   iba        bias input: ttd_bias sources 50 uA into a replica diode here (sets the gate DC level)
 *   vtail      tail NMOS gate, driven by ttd_cmfb (the common-mode loop closes here)
 *   vdd vss    supply
 *
-* Signal path per side: line -> 3.0 pF MIM (top plate on the line) -> gate; gates biased at vb
+* Signal path per side: line -> 66 ohm -> 3.0 pF MIM -> gate; gates biased at vb
 * through 100 kohm (coupling corner about 0.5 MHz). Pair: nfet_01v8_lvt, L 0.15, 320 um per side, in
 * three segments that share gate and source: main 272 um, A 16 um (5%), B 32 um (10%).
 * Each segment drain feeds nfet_01v8_lvt cascodes of 0.3 x its width. The main segment's cascode
@@ -27,21 +28,41 @@
 *
 .subckt ttd_amp linp linn outp outn g0 g1 iba vtail vdd vss
 *
-* far-end terminations R_T: 4 x res_high_po w 5.73 l 1.68 in parallel per side (4 x 168 ohm = 42 ohm)
-XRTp1 linp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTp2 linp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTp3 linp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTp4 linp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTn1 linn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTn2 linn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTn3 linn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTn4 linn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+* Input network (design review L2, L6): a constant-resistance pair at linp. Arm 1: R_T with a coil
+* in series (R_T + jwL_T); arm 2: a res_high_po R_S in series into the coupling MIM and the gate
+* (R_S + 1/jwC_g). With R_S near R_T and L_T near R_T^2 C_g the line's end sees about R_T at every
+* frequency (no reactive reflection into the lossy line), while the gate takes a low-pass with its
+* corner near 4 GHz. Values from a numpy estimate with ttd_shaper (see there).
+* far-end terminations R_T: 4 x res_high_po w 5.73 l 1.68 in parallel per side (4 x 168 ohm = 42 ohm),
+* behind L_T = 0.52 nH (Q = 10 at 2 GHz: 0.653 ohm; the line's DC current, about 0.6 mA, flows here)
+LTp linp ltp 0.52n
+RLTp ltp rtp 0.653
+LTn linn ltn 0.52n
+RLTn ltn rtn 0.653
+XRTp1 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTp2 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTp3 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTp4 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTn1 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTn2 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTn3 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTn4 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+* R_S: 3 x res_high_po w 5.73 l 2.23 in parallel per side (3 x 199 ohm = 66.4 ohm), linp to lxp
+XRSp1 linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=2.23
+XRSp2 linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=2.23
+XRSp3 linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=2.23
+XRSn1 linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=2.23
+XRSn2 linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=2.23
+XRSn3 linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=2.23
+* 43 fF (MIM 4.49 x 4.49 um) at lx: with the coupling MIM and gate it sets arm 2's capacitance
+XCXp lxp vss sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
+XCXn lxn vss sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
 *
-* coupling: 2 x MIM 27.24 x 27.24 um per side in parallel (3.00 pF), top plate on the line
-XCCp1 linp gp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-XCCp2 linp gp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-XCCn1 linn gn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-XCCn2 linn gn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+* coupling: 2 x MIM 27.24 x 27.24 um per side in parallel (3.00 pF), top plate on lx
+XCCp1 lxp gp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCCp2 lxp gp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCCn1 lxn gn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCCn2 lxn gn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 * MIM bottom-plate parasitic to substrate on the gate nets (est. 2% of each MIM plus 1 fF)
 Cwbpp gp vss 62f
 Cwbpn gn vss 62f
@@ -119,9 +140,13 @@ XIP1S ga1s ga1x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 
 XCD1X ga1x vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCD1S ga1s vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 *
-* est. wire loads
-Cwlp linp vss 10f
-Cwln linn vss 10f
+* est. wire loads (the coil's leads 3 fF an end, on linp and rt)
+Cwlp linp vss 13f
+Cwln linn vss 13f
+Cwrp rtp vss 3f
+Cwrn rtn vss 3f
+Cwxp lxp vss 5f
+Cwxn lxn vss 5f
 Cwgp gp vss 5f
 Cwgn gn vss 5f
 Cwop outp vss 15f
