@@ -10,7 +10,7 @@
 *   vtail      tail NMOS gate, driven by ttd_cmfb (the common-mode loop closes here)
 *   vdd vss    supply
 *
-* Signal path per side: line -> 66 ohm -> 3.0 pF MIM -> gate; gates biased at vb
+* Signal path per side: line -> 83 ohm -> 3.0 pF MIM -> gate; gates biased at vb
 * through 100 kohm (coupling corner about 0.5 MHz). Pair: nfet_01v8_lvt, L 0.15, 320 um per side, in
 * three segments that share gate and source: main 272 um, A 16 um (5%), B 32 um (10%).
 * Each segment drain feeds nfet_01v8_lvt cascodes of 0.3 x its width. The main segment's cascode
@@ -34,11 +34,11 @@
 * frequency (no reactive reflection into the lossy line), while the gate takes a low-pass with its
 * corner near 4 GHz. Values from a numpy estimate with ttd_shaper (see there).
 * far-end terminations R_T: 4 x res_high_po w 5.73 l 1.68 in parallel per side (4 x 168 ohm = 42 ohm),
-* behind L_T = 0.52 nH (Q = 10 at 2 GHz: 0.653 ohm; the line's DC current, about 0.6 mA, flows here)
-LTp linp ltp 0.52n
-RLTp ltp rtp 0.653
-LTn linn ltn 0.52n
-RLTn ltn rtn 0.653
+* behind L_T = 0.468 nH (Q = 10 at 2 GHz: 0.588 ohm; the line's DC current, about 0.6 mA, flows here)
+LTp linp ltp 0.468n
+RLTp ltp rtp 0.588
+LTn linn ltn 0.468n
+RLTn ltn rtn 0.588
 XRTp1 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
 XRTp2 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
 XRTp3 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
@@ -47,16 +47,13 @@ XRTn1 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
 XRTn2 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
 XRTn3 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
 XRTn4 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-* R_S: 3 x res_high_po w 5.73 l 2.23 in parallel per side (3 x 199 ohm = 66.4 ohm), linp to lxp
-XRSp1 linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=2.23
-XRSp2 linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=2.23
-XRSp3 linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=2.23
-XRSn1 linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=2.23
-XRSn2 linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=2.23
-XRSn3 linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=2.23
-* 43 fF (MIM 4.49 x 4.49 um) at lx: with the coupling MIM and gate it sets arm 2's capacitance
-XCXp lxp vss sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
-XCXn lxn vss sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
+* R_S: 3 x res_high_po w 5.73 l 3.12 in parallel per side (3 x 250 ohm = 83 ohm), linp to lxp
+XRSp1 linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=3.12
+XRSp2 linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=3.12
+XRSp3 linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=3.12
+XRSn1 linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=3.12
+XRSn2 linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=3.12
+XRSn3 linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=3.12
 *
 * coupling: 2 x MIM 27.24 x 27.24 um per side in parallel (3.00 pF), top plate on lx
 XCCp1 lxp gp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24

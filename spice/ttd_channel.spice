@@ -7,7 +7,7 @@
 * (ttd_shaper) -> far R_T with a series coil, series R into the MIM coupling (ttd_amp's input
 * network), NMOS pair with gain step -> out. Tail common-mode feedback; mirror-tree bias.
 * Near end coil: L = Z0^2 x C_end (design review R1): node e0 carries the CG drains and near R_T
-* (about 200 fF). Far end (design review L2, L6): ttd_shaper's series arm (0.90 nH with 344 fF
+* (about 200 fF). Far end (design review L2, L6): ttd_shaper's series arm (0.936 nH with 399 fF
 * across it) and shunt MIM, with ttd_amp's constant-resistance input network, keep the far end near
 * its termination toward the long sections' corner and roll the channel off near 4 GHz, so that a
 * 30 ps edge reads the delay of the band (it replaces the plain 1 nH end coil).
