@@ -120,3 +120,93 @@ Each of these made the suite fail:
 - the 1 GHz grid check removed;
 - t50 left without subtracting the input's crossing;
 - Sdd11 without its factor of 2.
+
+## Edge row: ends and shaping
+
+Design review L2 and L6. Every figure below is from the schematic, through `signoff sim
+signoff/ttd.toml BENCH --corner C` (tt, slow, fast; "fast 1.71 V" is `--corner fast --at
+vdd=1.71`), unless it is marked (est.): those come from `benches/edge_est.py`, a numpy rebuild of
+the channel from `benches/edge_parts.sp` (the line cut at n4 as a Thevenin source to 40 GHz, the
+amplifier as a load and a transfer), with the bench's 30 ps edge and `meas.edge`'s own 50% delay.
+
+### Where it started (commit 853511e)
+Edge error 4.84 % tt, 4.08 % slow, 6.45 % fast, 6.29 % fast 1.71 V. tau(c4) - tau(c0) rose from
+44.7 ps at 1 GHz to 51.0 ps at 5 GHz at tt (41.0 to 50.4 at fast) while the channel was only
+1.4 dB down at 5 GHz. Looking back into the line from its far end (est., from the parts): about
+80 ohm a side at 1 GHz, falling to 45 ohm at 5 GHz, against the amplifier's 42 ohm that turns
+capacitive (35 - j20 ohm at 5 GHz): the plain 1 nH end coil into the amplifier's input ends the
+line on a whole shunt C, so the far end reflects more and more above 3 GHz.
+
+### What the estimate said
+- Shaping alone (an ideal Bessel multiplied onto the channel, est.): third order at 3 GHz 1.52 /
+  1.03 / 2.40 / 2.39 % (tt / slow / fast / fast 1.71 V); fourth order at 3 GHz 1.23 / 0.78 / 2.10 /
+  2.07 %; fourth order at 2.5 GHz 0.79 / 0.50 / 1.47 / 1.43 %. Since the runs read about 0.6 points
+  above the estimate, shaping alone misses 2 % at fast unless its corner sits inside the band.
+- Ends alone (end coil, a MIM across it, a MIM at its output, a coil in series with R_T; fitted,
+  est.): about 2.0 % at every corner.
+- Both: an m-derived end half-section and a constant-resistance input network at the amplifier
+  (R_T + L_T in one arm, R_S into the coupling MIM and gate in the other) reach well under 1 %
+  (est.), tolerant of +-15 % on any one value and of the MIM corners (+13 % slow, -12.5 % fast, from
+  a kit run of cap_mim_m3_1).
+
+### Attempt 1 (commit d02b50c): ttd_shaper and the amplifier's input network
+What: `ttd_shaper` replaces the far end coils (0.90 nH with 344 fF across it, 188 fF shunt MIM);
+`ttd_amp`'s R_T gets a 0.52 nH series coil, and R_S = 66 ohm of res_high_po with a 43 fF MIM feeds
+the coupling MIM. Why: the fit of six values (est. 0.33 % at every corner), under the rule that no
+code's flatness gets worse. Figures: edge 0.06 % tt, 0.09 % slow, 1.38 % fast, 1.41 % fast 1.71 V;
+ac rows all met at tt, slow, fast (flatness 1.17 / 2.40 / 2.58 %); mc sigma 0.59 ps; idd 14.13 mA;
+cmfb 87.3 / 86.6 / 88.2 deg; startup 3.05 / 2.95 / 3.09 mV.
+
+### Attempt 2 (commit 9b3cee1, as built): re-fit to centre the corners
+What: shaper coil 0.936 nH with 399 fF across it (parallel resonance 8.2 GHz), 192 fF shunt;
+amplifier L_T 0.468 nH, R_S 83 ohm (3 x res_high_po 5.73 x 3.12 um), no C_X. Why: attempt 1's fast
+corner read 0.7 points above its estimate; the re-fit aims the signed estimate at -0.65 %.
+
+| figure (schematic) | tt | slow | fast | fast 1.71 V | before (853511e) tt / slow / fast |
+|---|---|---|---|---|---|
+| edge_vs_ac (edge) | 0.48 % | 0.63 % | 0.65 % | 0.73 % | 4.84 / 4.08 / 6.45 % |
+| edge span (edge) | 44.52 ps | 48.01 ps | 41.24 ps | 41.18 ps | 46.91 / 50.44 / 43.66 ps |
+| coarse span (ac) | 44.73 ps | 48.31 ps | 40.98 ps | 40.88 ps | 44.74 / 48.47 / 41.01 ps |
+| flatness 0.5-2.5 GHz (ac) | 1.17 % | 1.14 % | 2.38 % | 2.34 % | 1.20 / 3.47 / 2.54 % |
+| stretch, flatness to 3 GHz (ac) | 2.38 % | 2.18 % | 4.42 % | 4.29 % | 1.78 / 5.04 / 3.88 % |
+| fine span min / step max (ac) | 9.51 / 0.74 ps | 10.90 / 0.82 ps | 7.52 / 0.74 ps | 7.64 / 0.74 ps | |
+| fine step min (ac) | 0.53 ps | 0.57 ps | 0.46 ps | 0.45 ps | |
+| Sdd11 worst (ac) | -14.9 dB | -14.9 dB | -14.4 dB | -14.5 dB | -14.9 / -14.9 / -14.4 dB |
+| gain spread (ac) | 0.04 dB | 0.11 dB | 0.02 dB | 0.03 dB | |
+| Sdd22 worst, printed (ac) | -19.8 dB | -16.3 dB | -23.1 dB | -23.0 dB | -20.4 / -17.3 / -22.3 dB |
+| channel gain at 1 GHz, printed (ac) | -11.79 dB | -8.80 dB | -15.48 dB | -15.75 dB | -11.72 / -8.72 / -15.43 dB |
+| shortest delay, coarse 0 (ac) | 124.7 ps | 132.0 ps | 116.6 ps | 117.0 ps | 96.2 / 100.3 / 92.8 ps |
+
+Also: mc sigma 0.61 ps (tt, 30 samples); idd 14.13 mA (tt); cmfb 87.3 / 86.6 / 88.2 deg; startup
+3.05 / 2.95 / 3.09 mV. Edge at the crossings: tt -40 C 0.31 %, tt 85 C 0.46 %, slow 1.89 V 0.81 %.
+The channel adds 24 to 32 ps of delay at every code; the gain at 1 GHz drops 0.04 to 0.07 dB; the
+in-band droop from 0.5 to 2.5 GHz (coarse 0, fine 0) grows from 0.35 to 1.24 dB at tt (1.35 slow,
+1.01 fast); the estimate puts -3 dB near 4 GHz and a notch near 8 GHz.
+
+### Failures met, with cause and fix
+1. **The first estimate's back impedance was half the true one** (it read 43 ohm a side at DC
+   where the line's resistance alone is 43 ohm): the deck drives +-0.5 A, not 1 A. Fixed; the
+   rebuilt channel then matched the run's |Sdd21| to four digits.
+2. **The estimate's group delay had +-0.6 ps of ripple** that no run showed: the 1 H DC feed and
+   1 F couplers made the AC matrix ill-conditioned. With 1 mH and 1 uF it follows the run within
+   0.3 ps.
+3. **The first fit bought its edge error with flatness** (est. 0.1 %, but coarse 0 and 4 flatness
+   1.04 to 2.5 % at tt): its delay fell 3 % across the band and the ac row's worst code, coarse 0
+   fine 15 (falling 3.5 % by 2.5 GHz at slow, the vernier's switch loss), would have got worse.
+   Fix: that code went into the parts run, and the fit forbids any corner's flatness to worsen;
+   the built network raises the shortest delay by about 28 ps with a flat delay, which dilutes the
+   vernier's droop (slow flatness 3.47 -> 1.14 %).
+4. **The estimate reads the edge error 0.5 to 0.8 points low** (signed; runs minus estimate at
+   tt / slow / fast / fast 1.71 V: +0.52, +0.54, +0.69, +0.78), so attempt 1 sat at 1.38 % at fast
+   against 0.68 % (est.). Fix: attempt 2 aims the estimate at -0.65 %.
+5. **Mismatch sigma rose from 0.37 to 0.59-0.61 ps** (limit 1 ps). Not the new parts' own
+   mismatch: R_S at four times the area gave 0.567 ps, the 43 fF MIM as an ideal C 0.568 ps, the
+   shaper's MIMs ideal 0.579 ps; with seed 7 the old channel reads 0.32 ps and the new 0.60 ps.
+   Likely the amplifier's own mismatch (gate capacitance) now seen through R_S; not shown. Open.
+
+### Not done
+- No full `signoff run`; each bench was run on its own at the corners above. The mc row is run at
+  tt only (as locked), idd at tt, cmfb and startup at tt, slow and fast.
+- The near end (ttd_input's R_T and the 0.5 nH coil) was left alone; the estimate cuts only the
+  far end. The input level stays 1.00 V on this branch.
+- No ac run at the crossings other than fast 1.71 V; no plot of the new response yet.
