@@ -22,17 +22,21 @@
 * input capacitance, output CM, tail current and output capacitance do not change with the code.
 * Input capacitance: the small cascodes give the drain nodes a swing of about -2 x the gate; a MIM
 * from each gate to the opposite side's main drain node (neutralization, 295 fF) then cancels most
-* of the gate-drain (Miller) capacitance, so the line's last node sees about 0.38 pF.
+* of the gate-drain (Miller) capacitance: the gate path (coupling MIM and gate) is about 0.39 pF
+* with a negative real part (-19 to -43 ohm over the corners, from the cascodes and neutralization);
+* R_S (below) keeps its arm's resistance at 50 ohm or more (benches/edge_est.py, 10 MHz to 40 GHz).
 * Current: the common-mode loop sets the tail so that the output CM equals vcmr (vdd - 0.27 V from a
 * replica in ttd_bias): about 4.8 mA per side, 9.6 mA in all.
 *
 .subckt ttd_amp linp linn outp outn g0 g1 iba vtail vdd vss
 *
-* Input network (design review L2, L6): a constant-resistance pair at linp. Arm 1: R_T with a coil
-* in series (R_T + jwL_T); arm 2: a res_high_po R_S in series into the coupling MIM and the gate
-* (R_S + 1/jwC_g). With R_S near R_T and L_T near R_T^2 C_g the line's end sees about R_T at every
-* frequency (no reactive reflection into the lossy line), while the gate takes a low-pass with its
-* corner near 4 GHz. Values from a numpy estimate with ttd_shaper (see there).
+* Input network (design review L2, L6): a near constant-resistance pair at linp. Arm 1: R_T with a
+* coil in series (R_T + jwL_T); arm 2: a res_high_po R_S in series into the coupling MIM and the gate
+* (R_S + Re(gate path) + 1/jwC_g, about 55 ohm + 0.39 pF). As L_T/C_g ~ R^2 the arms' reactances
+* cancel: linp sees 42 ohm at 1 GHz falling to 35 ohm at 6 GHz, |X| < 4 ohm (est., tt), so no
+* reactive reflection goes back into the lossy line, while the gate takes a low-pass (the channel
+* is -3 dB near 4 GHz with ttd_shaper). Values fitted with ttd_shaper in a numpy estimate of the
+* edge row (benches/edge_est.py).
 * far-end terminations R_T: 4 x res_high_po w 5.73 l 1.68 in parallel per side (4 x 168 ohm = 42 ohm),
 * behind L_T = 0.468 nH (Q = 10 at 2 GHz: 0.588 ohm; the line's DC current, about 0.6 mA, flows here)
 LTp linp ltp 0.468n
