@@ -202,7 +202,9 @@ in-band droop from 0.5 to 2.5 GHz (coarse 0, fine 0) grows from 0.35 to 1.24 dB 
 5. **Mismatch sigma rose from 0.37 to 0.59-0.61 ps** (limit 1 ps). Not the new parts' own
    mismatch: R_S at four times the area gave 0.567 ps, the 43 fF MIM as an ideal C 0.568 ps, the
    shaper's MIMs ideal 0.579 ps; with seed 7 the old channel reads 0.32 ps and the new 0.60 ps.
-   Likely the amplifier's own mismatch (gate capacitance) now seen through R_S; not shown. Open.
+   With R_S made negligible (a diagnostic copy, not committed) it reads 0.373 ps: the amplifier's
+   own gate-path mismatch, now seen through R_S, makes the difference. Kept (0.61 ps against the
+   1 ps limit); a smaller R_S trades it against the edge row (66 ohm gave 0.59 ps).
 
 ### Not done
 - No full `signoff run`; each bench was run on its own at the corners above. The mc row is run at
