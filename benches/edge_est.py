@@ -22,9 +22,16 @@ points of edge error low (the transient's own accuracy).
     python3 benches/edge_est.py --opt DIR...   re-fit the six far-end values (worst corner's edge
         error, no code's flatness allowed to worsen against the as-built network)
 
-To make the tables: run benches/edge_parts.sp in ngspice with the kit header (the lines before
-`.include cells.spice`) of a `signoff sim signoff/ttd.toml edge --corner C` run's run.sp, the
-project's cells, and `set ngbehavior=hsa`.
+To make the tables at corner C (from the project's root, ROOT; the edge run supplies the kit
+header and the cells):
+
+    signoff sim signoff/ttd.toml edge --corner C      (add --at vdd=1.71 for fast 1.71 V)
+    cd build/signoff/ttd.sim.edge/spec/edge/C*
+    { sed -n '1,/^\.include cells.spice/p' run.sp; cat $ROOT/spice/ttd_section.spice;
+      sed -e "s#^\.include benches/#.include $ROOT/benches/#" $ROOT/benches/edge_parts.sp; } > parts.sp
+    printf 'set ngbehavior=hsa\n' > .spiceinit; ngspice -b parts.sp > parts.log
+
+then copy the folder aside under a name that ends in the corner (tt, slow, fast, fastlv).
 """
 
 import sys
