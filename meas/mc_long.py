@@ -31,7 +31,7 @@ SEGMENTS = [
     ("match", "vin", "vs", "source to the input pins: the input match"),
     ("input", "ve0", "vin", "input pins to node e0: the common-gate input stage"),
     ("line", "vn4", "ve0", "node e0 to node n4: the near end coil and the four sections"),
-    ("output", "vout", "vn4", "node n4 to the output: the far end, coupling and amplifier"),
+    ("output", "vout", "vn4", "node n4 to the output: the far-end half-section (ttd_shaper), input network, coupling and amplifier"),
 ]
 SEG_VECTORS = ["vs1d", "vin1d", "ve01d", "vn41d", "vout1d", "vs2d", "vin2d", "ve02d", "vn42d", "vout2d"]
 SUM_TOL_PS = 1e-3       # the segments must add up to meas.mc's total within this

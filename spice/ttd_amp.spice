@@ -2,14 +2,15 @@
 * with a 2-bit gain step (g1 g0) and a tail driven by the common-mode loop (vtail).
 *
 * Ports
-*   linp linn  line far end (DC about 20 to 40 mV); terminated here by R_T = 42 ohm per side to vss
+*   linp linn  line far end (DC about 20 to 40 mV), behind ttd_shaper; terminated here by R_T = 42 ohm
+*              per side to vss (with a series coil) and a series R into the coupling (input network)
 *   outp outn  differential output, res_high_po loads of 56 ohm per side (112 ohm differential)
 *   g0 g1      gain code, static CMOS levels; step = 2*g1 + g0, step 0 lowest, step 3 highest
 *   iba        bias input: ttd_bias sources 50 uA into a replica diode here (sets the gate DC level)
 *   vtail      tail NMOS gate, driven by ttd_cmfb (the common-mode loop closes here)
 *   vdd vss    supply
 *
-* Signal path per side: line -> 3.0 pF MIM (top plate on the line) -> gate; gates biased at vb
+* Signal path per side: line -> 83 ohm -> 3.0 pF MIM -> gate; gates biased at vb
 * through 100 kohm (coupling corner about 0.5 MHz). Pair: nfet_01v8_lvt, L 0.15, 320 um per side, in
 * three segments that share gate and source: main 272 um, A 16 um (5%), B 32 um (10%).
 * Each segment drain feeds nfet_01v8_lvt cascodes of 0.3 x its width. The main segment's cascode
@@ -21,27 +22,48 @@
 * input capacitance, output CM, tail current and output capacitance do not change with the code.
 * Input capacitance: the small cascodes give the drain nodes a swing of about -2 x the gate; a MIM
 * from each gate to the opposite side's main drain node (neutralization, 295 fF) then cancels most
-* of the gate-drain (Miller) capacitance, so the line's last node sees about 0.38 pF.
+* of the gate-drain (Miller) capacitance: the gate path (coupling MIM and gate) is about 0.39 pF
+* with a negative real part (-19 to -43 ohm over the corners, from the cascodes and neutralization);
+* R_S (below) keeps its arm's resistance at 50 ohm or more (benches/edge_est.py, 10 MHz to 40 GHz).
 * Current: the common-mode loop sets the tail so that the output CM equals vcmr (vdd - 0.27 V from a
 * replica in ttd_bias): about 4.8 mA per side, 9.6 mA in all.
 *
 .subckt ttd_amp linp linn outp outn g0 g1 iba vtail vdd vss
 *
-* far-end terminations R_T: 4 x res_high_po w 5.73 l 1.68 in parallel per side (4 x 168 ohm = 42 ohm)
-XRTp1 linp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTp2 linp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTp3 linp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTp4 linp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTn1 linn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTn2 linn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTn3 linn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTn4 linn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+* Input network (design review L2, L6): a near constant-resistance pair at linp. Arm 1: R_T with a
+* coil in series (R_T + jwL_T); arm 2: a res_high_po R_S in series into the coupling MIM and the gate
+* (R_S + Re(gate path) + 1/jwC_g, about 55 ohm + 0.39 pF). As L_T/C_g ~ R^2 the arms' reactances
+* cancel: linp sees 42 ohm at 1 GHz falling to 35 ohm at 6 GHz, |X| < 4 ohm (est., tt), so no
+* reactive reflection goes back into the lossy line, while the gate takes a low-pass (the channel
+* is -3 dB near 4 GHz with ttd_shaper). Values fitted with ttd_shaper in a numpy estimate of the
+* edge row (benches/edge_est.py).
+* far-end terminations R_T: 4 x res_high_po w 5.73 l 1.68 in parallel per side (4 x 168 ohm = 42 ohm),
+* behind L_T = 0.468 nH (Q = 10 at 2 GHz: 0.588 ohm; the line's DC current, about 0.6 mA, flows here)
+LTp linp ltp 0.468n
+RLTp ltp rtp 0.588
+LTn linn ltn 0.468n
+RLTn ltn rtn 0.588
+XRTp1 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTp2 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTp3 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTp4 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTn1 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTn2 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTn3 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRTn4 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+* R_S: 3 x res_high_po w 5.73 l 3.12 in parallel per side (3 x 250 ohm = 83 ohm), linp to lxp
+XRSp1 linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=3.12
+XRSp2 linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=3.12
+XRSp3 linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=3.12
+XRSn1 linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=3.12
+XRSn2 linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=3.12
+XRSn3 linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=3.12
 *
-* coupling: 2 x MIM 27.24 x 27.24 um per side in parallel (3.00 pF), top plate on the line
-XCCp1 linp gp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-XCCp2 linp gp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-XCCn1 linn gn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-XCCn2 linn gn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+* coupling: 2 x MIM 27.24 x 27.24 um per side in parallel (3.00 pF), top plate on lx
+XCCp1 lxp gp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCCp2 lxp gp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCCn1 lxn gn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCCn2 lxn gn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 * MIM bottom-plate parasitic to substrate on the gate nets (est. 2% of each MIM plus 1 fF)
 Cwbpp gp vss 62f
 Cwbpn gn vss 62f
@@ -119,9 +141,13 @@ XIP1S ga1s ga1x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 
 XCD1X ga1x vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCD1S ga1s vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 *
-* est. wire loads
-Cwlp linp vss 10f
-Cwln linn vss 10f
+* est. wire loads (the coil's leads 3 fF an end, on linp and rt)
+Cwlp linp vss 13f
+Cwln linn vss 13f
+Cwrp rtp vss 3f
+Cwrn rtn vss 3f
+Cwxp lxp vss 5f
+Cwxn lxn vss 5f
 Cwgp gp vss 5f
 Cwgn gn vss 5f
 Cwop outp vss 15f
