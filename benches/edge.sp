@@ -1,7 +1,8 @@
 * edge: a 30 ps differential edge from 50 ohm per side, coarse 0 and coarse 4 (fine 0), and the AC
 * response at both codes in the same run; post: meas.edge (50% delay span against the AC span).
-* Source: the stated input level (vdd x 0.7) behind 50 ohm per side; the edge steps the differential EMF by +100 mV (50 mV a
-* side, small signal) in 30 ps at 0.2 ns. Output: 100 ohm differential, 100 fF per side.
+* Source: the stated input level (vdd x 0.7) behind 50 ohm per side; the edge steps the differential
+* EMF by +100 mV (50 mV a side, small signal) in 30 ps at 0.2 ns. Output: 100 ohm differential,
+* 100 fF per side.
 * Each code starts with `reset` and then sets its codes again: after a `tran`, ngspice solves a false
 * operating point wherever inductors are coupled (known trap), so no analysis may follow a tran
 * without a reset.
