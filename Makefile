@@ -2,7 +2,7 @@
 CONFIG := signoff/ttd.toml
 PYTHON ?= python3
 
-.PHONY: setup sim test check clean
+.PHONY: setup sim test check clean layout core-png
 
 # Python packages the measurement code imports.
 setup:
@@ -12,6 +12,21 @@ setup:
 sim:
 	signoff sim $(CONFIG) ac --corner tt
 	$(PYTHON) -m meas.plot build/signoff/ttd.sim.ac/spec/ac/tt docs/gd_tt.png --label "schematic, typical, signoff sim ac --corner tt"
+
+# The drawn section core (bridge and banks): Magic Tcl scripts on the kit's generators write
+# build/layout/CELL.gds (flat) and .mag; signoff/ttd_core.toml and the layout keys in ttd.toml read them.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := ttd_hbridge
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout-$*.log 2>&1 || { tail -20 build/layout-$*.log; exit 1; }
+	@grep -A1 '^DRC ' build/layout-$*.log
+	@test -f $@
+
+# Picture of the drawn core (docs/core.png) from the built GDS, by KLayout.
+core-png: layout
+	klayout -zz -r layout/core_png.py -rd out=docs/core.png -rd gds="$(LAYOUT_CELLS:%=build/layout/%.gds)"
 
 # Known-answer tests of the measurement code.
 test:

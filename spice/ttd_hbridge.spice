@@ -4,16 +4,25 @@
 * Straight pair MS1 in-a, MS2 b-out; crossed pair MX1 in-b, MX2 a-out. A wave crosses two switches.
 * Switch run (benches/switch.sp, schematic): nfet_01v8_lvt R_on x W about 744 ohm um at tt, 680 at
 * slow, 760 at fast (85 C), at the line's 40 mV common mode. W = 72 um: R_on about 10.3 ohm at tt.
-* Each switch: W = 72 um, L = 0.15 um (shortest: least R_on x C), 18 fingers of 4 um; the drain on the
-* 9 inner strips (less junction), the source on 10; 0.29 um contacted diffusion.
+* Each switch: W = 72 um, L = 0.15 um (shortest: least R_on x C), drawn as two halves (A, B) of
+* 9 fingers of 4 um, in parallel, so that the drawn rows can interleave the straight and crossed
+* halves in ABBA order (layout/ttd_hbridge.tcl): both states see the same gradients. Same W, L and
+* fingers as one 18-finger device; separate instances, so each half draws its own mismatch.
+* Each half: drain on 5 strips (4 inner, 1 outer), source on 5; 0.29 um contacted diffusion:
+* ad = as = 5 x 1.16 = 5.8 um2, pd = ps = 4 x 0.58 + (4 + 2 x 0.29) = 6.9 um.
 * Each gate is fed through its own res_high_po (0.35 x 20 um, about 19 kohm): at RF the gate follows
 * its channel, so the gate capacitance (about 90 fF a switch) does not load the line
 * (1/(2*pi*0.5 GHz*90 fF) = 3.5 kohm << 19 kohm). Codes are static, so the RC (2 ns) costs nothing.
+* Drawn (layout/ttd_hbridge.tcl): no estimated wire loads here; the extracted netlist carries them.
 .subckt ttd_hbridge in out a b c vdd vss
-MS1 in gs1 a vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
-MS2 out gs2 b vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
-MX1 in gx1 b vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
-MX2 out gx2 a vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=18 ad=10.44 as=11.6 pd=5.22 ps=13.8
+MS1A in gs1 a vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=6.9 ps=6.9
+MS1B in gs1 a vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=6.9 ps=6.9
+MS2A out gs2 b vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=6.9 ps=6.9
+MS2B out gs2 b vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=6.9 ps=6.9
+MX1A in gx1 b vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=6.9 ps=6.9
+MX1B in gx1 b vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=6.9 ps=6.9
+MX2A out gx2 a vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=6.9 ps=6.9
+MX2B out gx2 a vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=6.9 ps=6.9
 XRS1 cn gs1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRS2 cn gs2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRX1 cp gx1 vss sky130_fd_pr__res_high_po w=0.35 l=20
@@ -24,9 +33,4 @@ MN1 cn c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 MP1 cn c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 MN2 cp cn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 MP2 cp cn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* est. wire loads: line-side straps 6 fF, secondary-side straps 4 fF
-Cwin in vss 6f
-Cwout out vss 6f
-Cwa a vss 4f
-Cwb b vss 4f
 .ends ttd_hbridge

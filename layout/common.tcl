@@ -1,0 +1,114 @@
+# common.tcl: small drawing helpers shared by the layout scripts (Magic, sky130A tech).
+# Coordinates are in microns; devices come from the kit's generators (sky130::*_draw through
+# magic::gencell_makecell), placed with their origin (the device centre) at the given point.
+
+snap internal
+tech unlock *
+
+# paint one rectangle of a layer
+proc R {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# a generated device cell (one per parameter set), placed as instance `name` at (x, y)
+proc dev {name type x y args} {
+    global TOP
+    set c [magic::gencell_makecell sky130::$type {*}$args]
+    load $TOP
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $c child 0 0
+    identify $name
+    return $c
+}
+
+# same, turned by 90 degrees (a resistor lying along x)
+proc dev90 {name type x y args} {
+    global TOP
+    set c [magic::gencell_makecell sky130::$type {*}$args]
+    load $TOP
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $c child 0 0 90
+    identify $name
+    return $c
+}
+
+# via1 (m1 to m2) centred at (x, y), w x h of cut area (>= 0.26), with its metal enclosures
+proc v1 {x y {w 0.26} {h 0.26}} {
+    set x1 [expr {$x - $w/2.0}]; set x2 [expr {$x + $w/2.0}]
+    set y1 [expr {$y - $h/2.0}]; set y2 [expr {$y + $h/2.0}]
+    R m1 [expr {$x1-0.06}] [expr {$y1-0.06}] [expr {$x2+0.06}] [expr {$y2+0.06}]
+    R m2 [expr {$x1-0.06}] [expr {$y1-0.06}] [expr {$x2+0.06}] [expr {$y2+0.06}]
+    R via1 $x1 $y1 $x2 $y2
+}
+
+# via2 (m2 to m3) centred at (x, y), cut area w x h (>= 0.28)
+proc v2 {x y {w 0.28} {h 0.28}} {
+    set x1 [expr {$x - $w/2.0}]; set x2 [expr {$x + $w/2.0}]
+    set y1 [expr {$y - $h/2.0}]; set y2 [expr {$y + $h/2.0}]
+    R m2 [expr {$x1-0.06}] [expr {$y1-0.06}] [expr {$x2+0.06}] [expr {$y2+0.06}]
+    R m3 [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
+    R via2 $x1 $y1 $x2 $y2
+}
+
+# via3 (m3 to m4) centred at (x, y), cut area w x h (>= 0.32)
+proc v3 {x y {w 0.32} {h 0.32}} {
+    set x1 [expr {$x - $w/2.0}]; set x2 [expr {$x + $w/2.0}]
+    set y1 [expr {$y - $h/2.0}]; set y2 [expr {$y + $h/2.0}]
+    R m3 [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
+    R m4 [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
+    R via3 $x1 $y1 $x2 $y2
+}
+
+# mcon (li to m1) centred at (x, y), cut area w x h (>= 0.17)
+proc vli {x y {w 0.17} {h 0.17}} {
+    set x1 [expr {$x - $w/2.0}]; set x2 [expr {$x + $w/2.0}]
+    set y1 [expr {$y - $h/2.0}]; set y2 [expr {$y + $h/2.0}]
+    R li $x1 $y1 $x2 $y2
+    R m1 [expr {$x1-0.06}] [expr {$y1-0.06}] [expr {$x2+0.06}] [expr {$y2+0.06}]
+    R mcon $x1 $y1 $x2 $y2
+}
+
+# the kit's substrate guard ring (p+ tap, li, mcon, m1 all round) on the box (x1 y1 x2 y2),
+# measured to the contacts' centre lines
+proc pguard {x1 y1 x2 y2} {
+    set p [dict merge $sky130::ruleset [dict create plus_diff_type psd plus_contact_type psc \
+        sub_type psub guard_sub_type psub full_metal 1 viagb 90 viagt 90 viagl 90 viagr 90]]
+    set cx [expr {($x1+$x2)/2.0}]; set cy [expr {($y1+$y2)/2.0}]
+    box ${cx}um ${cy}um ${cx}um ${cy}um
+    sky130::guard_ring [expr {$x2-$x1}] [expr {$y2-$y1}] $p
+    # the kit's proc also fills the ring with its substrate type (pwell), which would overlap the
+    # drivers' n-wells: the cell sits on the bare p substrate, so take it away again
+    box [expr {$x1-1}]um [expr {$y1-1}]um [expr {$x2+1}]um [expr {$y2+1}]um
+    erase pwell
+}
+
+# a port: label on metal at (x, y) in the top cell, made a port in the given order
+proc pin {name layer x y idx} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make $idx
+}
+
+# run Magic's full DRC on the top cell and print the count
+proc drccount {} {
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n [drc list count total]
+    puts "DRC $n"
+    puts [drc listall why]
+}
+
+# write the top cell flattened as build/layout/NAME.gds (and NAME.mag). Magic's hierarchical GDS
+# output loses the poly resistors' RPM implant where two resistor cells' bloated RPM areas meet
+# (it then extracts as a generic poly resistor); a flat cell writes it whole.
+proc writeflat {name} {
+    global TOP
+    load $TOP
+    flatten $name
+    load $name
+    cif ostyle gdsii   ;# a DRC run leaves its own CIF style behind
+    gds write $name.gds
+    save $name
+}
