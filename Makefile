@@ -16,7 +16,7 @@ sim:
 # The drawn section core (bridge and banks): Magic Tcl scripts on the kit's generators write
 # build/layout/CELL.gds (flat) and .mag; signoff/ttd_core.toml and the layout keys in ttd.toml read them.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := ttd_hbridge
+LAYOUT_CELLS := ttd_hbridge ttd_capbank
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout

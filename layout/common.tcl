@@ -112,3 +112,26 @@ proc writeflat {name} {
     gds write $name.gds
     save $name
 }
+
+# a minimum inverter (pfet 0.84 / nfet 0.42, as the schematics' drivers) centred on (xi, yi):
+# input on m1 to the left at yi-0.55..-0.3, output on m1 to the right at the same height, pmos
+# source up to a vdd rail at yi+2.5..2.8, nmos source down to a vss rail at yi-3.5..-3.2 (the
+# rails are drawn by the caller).
+proc inverter {n xi yi} {
+    # generated with the gate contact on the facing sides only (pmos bottom, nmos top), so each
+    # device is offset from its origin: pmos strips y +0.76..+1.6, pad +0.325..+0.555, n-tap ring
+    # top +1.99..+2.16; nmos strips -2.165..-1.745, pad -1.585..-1.355 (relative to yi)
+    dev MP$n sky130_fd_pr__pfet_01v8 $xi [expr {$yi+1.0}] w 0.84 l 0.15 nf 1 guard 1 topc 0 botc 1
+    dev MN$n sky130_fd_pr__nfet_01v8 $xi [expr {$yi-1.8}] w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
+    # gate: pmos pad to nmos pad; input leaves to the left
+    R m1 [expr {$xi-0.145}] [expr {$yi-1.585}] [expr {$xi+0.145}] [expr {$yi+0.555}]
+    R m1 [expr {$xi-1.4}] [expr {$yi-0.55}] [expr {$xi+0.145}] [expr {$yi-0.3}]
+    # drains (right strips) joined on the right; output leaves to the right
+    R m1 [expr {$xi+0.29}] [expr {$yi-2.165}] [expr {$xi+0.52}] [expr {$yi+1.6}]
+    # pmos source up to the vdd rail; the n-tap ring joins it through an mcon on its bare li corner
+    R m1 [expr {$xi-0.335}] [expr {$yi+1.0}] [expr {$xi-0.105}] [expr {$yi+2.5}]
+    R mcon [expr {$xi-0.685}] [expr {$yi+1.99}] [expr {$xi-0.515}] [expr {$yi+2.16}]
+    R m1 [expr {$xi-0.745}] [expr {$yi+1.93}] [expr {$xi-0.105}] [expr {$yi+2.22}]
+    # nmos source down to the vss rail
+    R m1 [expr {$xi-0.335}] [expr {$yi-3.2}] [expr {$xi-0.105}] [expr {$yi-2.0}]
+}

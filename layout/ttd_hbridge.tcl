@@ -127,24 +127,6 @@ R m3 -6.03 [expr {$YRX2-0.2}] -5.57 [expr {$YRX1+0.2}]
 
 # ---- drivers: two minimum inverters, c -> cn (straight pair) -> cp (crossed pair) ----
 set YI -4.0
-proc inverter {n xi yi} {
-    # generated with the gate contact on the facing sides only (pmos bottom, nmos top), so each
-    # device is offset from its origin: pmos strips y +0.76..+1.6, pad +0.325..+0.555, n-tap ring
-    # top +1.99..+2.16; nmos strips -2.165..-1.745, pad -1.585..-1.355 (relative to yi)
-    dev MP$n sky130_fd_pr__pfet_01v8 $xi [expr {$yi+1.0}] w 0.84 l 0.15 nf 1 guard 1 topc 0 botc 1
-    dev MN$n sky130_fd_pr__nfet_01v8 $xi [expr {$yi-1.8}] w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
-    # gate: pmos pad to nmos pad; input leaves to the left
-    R m1 [expr {$xi-0.145}] [expr {$yi-1.585}] [expr {$xi+0.145}] [expr {$yi+0.555}]
-    R m1 [expr {$xi-1.4}] [expr {$yi-0.55}] [expr {$xi+0.145}] [expr {$yi-0.3}]
-    # drains (right strips) joined on the right; output leaves to the right
-    R m1 [expr {$xi+0.29}] [expr {$yi-2.165}] [expr {$xi+0.52}] [expr {$yi+1.6}]
-    # pmos source up to the vdd rail; the n-tap ring joins it through an mcon on its bare li corner
-    R m1 [expr {$xi-0.335}] [expr {$yi+1.0}] [expr {$xi-0.105}] [expr {$yi+2.5}]
-    R mcon [expr {$xi-0.685}] [expr {$yi+1.99}] [expr {$xi-0.515}] [expr {$yi+2.16}]
-    R m1 [expr {$xi-0.745}] [expr {$yi+1.93}] [expr {$xi-0.105}] [expr {$yi+2.22}]
-    # nmos source down to the vss rail
-    R m1 [expr {$xi-0.335}] [expr {$yi-3.2}] [expr {$xi-0.105}] [expr {$yi-2.0}]
-}
 inverter 1 -12.0 $YI
 inverter 2 -8.5 $YI
 # rails

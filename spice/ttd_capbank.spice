@@ -17,32 +17,39 @@
 *       switch W = 3.6 um
 *   f0:  6.2 fF as two 12.5 fF in series, switch W = 1.8 um
 *   Each switch holds its branch's Q near 25 at 2.5 GHz.
+* Drawn (layout/ttd_capbank.tcl): every MIM of the coarse, f3 and f2 bits is two equal square units
+* in parallel, so that each bit's P and N units sit in one row in ABBA order (P N N P: common
+* centroid across the lines); f1 and f0 keep one MIM a place, in the order PA NA NB PB. Unit sides
+* hold each capacitor at its value at tt (model: 2.00 fF/um2 and 0.19 fF/um of perimeter):
+* 7.15 -> 2 x 5.01 um (106.9 -> 107.0 fF), 4.85 -> 2 x 3.385 (50.2 -> 50.3), 3.4 -> 2 x 2.36
+* (25.35 -> 25.36). Two units have more perimeter than one, so at the corners they differ by
+* +0.8 to +1.4% (slow, cap high) and -1.2 to -2.3% (fast, cap low; f2 the most, -0.5 fF).
+* No estimated wire loads here: the extracted netlist carries them (and the bottom plates' own).
 .subckt ttd_capbank p n c f0 f1 f2 f3 vdd vss
 * --- coarse ---
-XCCP p bcp sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
-XCCN n bcn sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
+XCCP1 p bcp sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01
+XCCP2 p bcp sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01
+XCCN1 n bcn sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01
+XCCN2 n bcn sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01
 MCS bcp gc bcn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74
 MCDP bcp gc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 MCDN bcn gc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* est. bottom-plate parasitic to substrate (2% + 1 fF)
-CwCP bcp vss 3.1f
-CwCN bcn vss 3.1f
 * --- vernier f3 ---
-XC3P p b3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XC3N n b3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC3P1 p b3p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XC3P2 p b3p sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XC3N1 n b3n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
+XC3N2 n b3n sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385
 M3S b3p g3 b3n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 M3DP b3p g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 M3DN b3n g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Cw3P b3p vss 2f
-Cw3N b3n vss 2f
 * --- vernier f2 ---
-XC2P p b2p sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XC2N n b2n sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XC2P1 p b2p sky130_fd_pr__cap_mim_m3_1 w=2.36 l=2.36
+XC2P2 p b2p sky130_fd_pr__cap_mim_m3_1 w=2.36 l=2.36
+XC2N1 n b2n sky130_fd_pr__cap_mim_m3_1 w=2.36 l=2.36
+XC2N2 n b2n sky130_fd_pr__cap_mim_m3_1 w=2.36 l=2.36
 M2S b2p g2 b2n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 M2DP b2p g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 M2DN b2n g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Cw2P b2p vss 1.5f
-Cw2N b2n vss 1.5f
 * --- vernier f1: series pairs, one a side ---
 XC1PA p x1p sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 M1P x1p g1 y1p vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
@@ -50,10 +57,6 @@ XC1PB y1p vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 XC1NA n x1n sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 M1N x1n g1 y1n vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
 XC1NB y1n vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-Cw1PX x1p vss 1.5f
-Cw1PY y1p vss 1f
-Cw1NX x1n vss 1.5f
-Cw1NY y1n vss 1f
 * --- vernier f0: series pairs, one a side ---
 XC0PA p x0p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 M0P x0p g0 y0p vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
@@ -61,10 +64,6 @@ XC0PB y0p vss sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 XC0NA n x0n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 M0N x0n g0 y0n vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
 XC0NB y0n vss sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-Cw0PX x0p vss 1.2f
-Cw0PY y0p vss 1f
-Cw0NX x0n vss 1.2f
-Cw0NY y0n vss 1f
 * --- drivers: two minimum inverters a bit (static codes; they only hold the gates) ---
 MNC1 cb c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 MPC1 cb c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -86,7 +85,4 @@ MN01 f0b f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 MP01 f0b f0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 MN02 g0 f0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 MP02 g0 f0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* est. wire loads on the line straps
-Cwp p vss 3f
-Cwn n vss 3f
 .ends ttd_capbank
