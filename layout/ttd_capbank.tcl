@@ -23,7 +23,7 @@ set YD -12.0                   ;# switch row
 set YI -20.5                   ;# inverter row
 set YSS -15.65                 ;# vss rail of the switch row (m1)
 set YP 4.6                     ;# line p (m5)
-set YN 6.7                     ;# line n (m4)
+set YN 10.0                    ;# line n (m4)
 
 # one MIM unit at (u, 0), side wm; returns the x of its top-plate and bottom-plate stubs
 proc mim {name u wm} {
@@ -34,11 +34,11 @@ proc mim {name u wm} {
 proc top_up {xt line} {
     global YP YN
     if {$line eq "p"} {
-        R m4 [expr {$xt-0.4}] 0 [expr {$xt+0.4}] $YP
+        R m4 [expr {$xt-0.2}] 0 [expr {$xt+0.2}] $YP
         R m4 [expr {$xt-0.8}] [expr {$YP-0.8}] [expr {$xt+0.8}] [expr {$YP+0.8}]
         R via4 [expr {$xt-0.59}] [expr {$YP-0.59}] [expr {$xt+0.59}] [expr {$YP+0.59}]
     } else {
-        R m4 [expr {$xt-0.4}] 0 [expr {$xt+0.4}] [expr {$YN+0.5}]
+        R m4 [expr {$xt-0.2}] 0 [expr {$xt+0.2}] [expr {$YN+0.3}]
     }
 }
 # top plate down: m4 past the bottom plate, via3, m3 to the exit, via2, m2 to its line
@@ -47,24 +47,24 @@ proc top_down {xt wm yline} {
     set yv [expr {-$wm/2.0 - 1.65}]   ;# via3's m3 landing 1.38 um below the capm (capm.11)
     R m4 [expr {$xt-0.4}] [expr {$yv-0.3}] [expr {$xt+0.4}] 0
     v3 $xt $yv 0.4 0.4
-    R m3 [expr {$xt-0.3}] [expr {$YEXIT-0.25}] [expr {$xt+0.3}] $yv
+    R m3 [expr {$xt-0.21}] [expr {$YEXIT-0.21}] [expr {$xt+0.21}] $yv
     drop $xt $YEXIT $yline
 }
 # bottom plate: m3 from the plate's lower edge to the exit, via2, m2 to its line
 proc bot_down {xb wm yline} {
     global YEXIT
-    R m3 [expr {$xb-0.3}] [expr {$YEXIT-0.25}] [expr {$xb+0.3}] [expr {-$wm/2.0}]
+    R m3 [expr {$xb-0.21}] [expr {$YEXIT-0.21}] [expr {$xb+0.21}] [expr {-$wm/2.0}]
     drop $xb $YEXIT $yline
 }
 # m2 drop between y1 and a line at yline (via2 at both ends where they are on m3)
 proc drop {x y1 yline} {
     v2 $x $y1
     v2 $x $yline
-    R m2 [expr {$x-0.25}] [expr {min($y1,$yline)-0.2}] [expr {$x+0.25}] [expr {max($y1,$yline)+0.2}]
+    R m2 [expr {$x-0.2}] [expr {min($y1,$yline)-0.2}] [expr {$x+0.2}] [expr {max($y1,$yline)+0.2}]
 }
 # an m3 line at y from x1 to x2
 proc line {y x1 x2} {
-    R m3 [expr {min($x1,$x2)-0.35}] [expr {$y-0.25}] [expr {max($x1,$x2)+0.35}] [expr {$y+0.25}]
+    R m3 [expr {min($x1,$x2)-0.21}] [expr {$y-0.21}] [expr {max($x1,$x2)+0.21}] [expr {$y+0.21}]
 }
 
 # a switch: nf fingers of w; even strips (drain) on an m2 bar in the lower half that leaves to
@@ -103,7 +103,7 @@ proc sw {name xc yc w nf yline_d yline_s} {
 # m2 from a device's bar (at y1) up to a line, via2 on the line
 proc drop2 {x y1 yline} {
     v2 $x $yline
-    R m2 [expr {$x-0.25}] $y1 [expr {$x+0.25}] [expr {$yline+0.2}]
+    R m2 [expr {$x-0.2}] $y1 [expr {$x+0.2}] [expr {$yline+0.2}]
 }
 # a pull-down (nfet 0.42, gate contact on top only): drain (left strip) via1 and m2 up to a line,
 # source (right strip) down to the vss rail; placed so that its gate pad meets the switch's top
@@ -220,13 +220,13 @@ set XEND $X
 
 # lines p and n, rails
 R m5 -1.0 [expr {$YP-0.8}] [expr {$XEND+0.5}] [expr {$YP+0.8}]
-R m4 -1.0 [expr {$YN-0.5}] [expr {$XEND+0.5}] [expr {$YN+0.5}]
+R m4 -1.0 [expr {$YN-0.3}] [expr {$XEND+0.5}] [expr {$YN+0.3}]
 R m1 -2.0 [expr {$YI+2.5}] [expr {$XEND}] [expr {$YI+2.8}]
 R m1 -2.6 [expr {$YI-3.5}] [expr {$XEND+2.6}] [expr {$YI-3.2}]
 R m1 -2.6 [expr {$YSS-0.15}] [expr {$XEND+2.6}] [expr {$YSS+0.15}]
 
 # substrate guard ring (vss) round the cell
-pguard -2.6 -25.0 [expr {$XEND+2.6}] 8.2
+pguard -2.6 -25.0 [expr {$XEND+2.6}] 11.5
 # the ring's metal stops short of its corners: tie the inverters' vss rail to its bottom side
 R m1 [expr {$XEND/2.0-0.5}] -25.0 [expr {$XEND/2.0+0.5}] [expr {$YI-3.2}]
 
