@@ -26,7 +26,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 
 # Picture of the drawn core (docs/core.png) from the built GDS, by KLayout.
 core-png: layout
-	klayout -zz -r layout/core_png.py -rd out=docs/core.png -rd gds="$(LAYOUT_CELLS:%=build/layout/%.gds)"
+	klayout -zz -r layout/core_png.py -rd out=docs/core.png -rd gds="build/layout/ttd_capbank.gds build/layout/ttd_hbridge.gds"
 
 # Known-answer tests of the measurement code.
 test:

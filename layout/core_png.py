@@ -1,6 +1,6 @@
 # core_png.py: picture of the drawn section core for docs/core.png (KLayout, batch).
 # Run: klayout -zz -r layout/core_png.py -rd out=docs/core.png -rd gds="build/layout/a.gds ..."
-# (`make core-png`). The cells are drawn side by side, metal and device layers only.
+# (`make core-png`). The cells are drawn one above the other, metal and device layers only.
 import pya
 
 out = globals().get("out", "docs/core.png")
@@ -18,7 +18,7 @@ view = pya.LayoutView()
 top_layout = pya.Layout()
 top_layout.dbu = 0.001
 top = top_layout.create_cell("core")
-x = 0.0
+y = 0.0
 for f in files:
     ly = pya.Layout()
     ly.read(f)
@@ -26,8 +26,8 @@ for f in files:
     cell = top_layout.create_cell(src.name)
     cell.copy_tree(src)
     bb = cell.dbbox()
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - bb.left, -bb.bottom)))
-    x += bb.width() + 5.0
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(-bb.left, y - bb.top)))
+    y -= bb.height() + 5.0
 
 idx = view.create_layout(False)
 view.cellview(idx).layout().assign(top_layout)
@@ -44,5 +44,5 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(out, 1200, 700)
+view.save_image(out, 1400, 1000)
 print("wrote", out)

@@ -120,3 +120,92 @@ Each of these made the suite fail:
 - the 1 GHz grid check removed;
 - t50 left without subtracting the input's crossing;
 - Sdd11 without its factor of 2.
+
+## Drawn core
+
+The bridge (`ttd_hbridge`) and the half bank (`ttd_capbank`) are drawn by `layout/ttd_hbridge.tcl`
+and `layout/ttd_capbank.tcl` (Magic, the kit's generators `sky130::*_draw` through
+`magic::gencell_makecell`; shared helpers in `layout/common.tcl`); `make layout` writes
+`build/layout/CELL.gds` (flat) and `.mag`, and prints Magic's full DRC count (0 for both).
+`make core-png` draws `docs/core.png` (KLayout, `layout/core_png.py`).
+
+- Bridge: each 72 um switch is two halves of 9 fingers (4 um); each row holds one straight and one
+  crossed pair in ABBA order (MS1A MX1A MX1B MS1B, and MS2A MX2A MX2B MS2B below), drains on an m2
+  bus, sources on two m3 lines a and b between the rows. The four gate resistors lie along their
+  rows (two above, two below), the two inverters on the left, a substrate guard ring round it all.
+- Bank: one slice a bit; coarse, f3 and f2 each split into two equal square MIM units a side in one
+  row, P N N P (common centroid across the lines); f1 and f0 keep one MIM a place, PA NA NB PB (each
+  side's series pair shares the centroid). Top plates rise to line p (m5) and line n (m4); bottom
+  plates drop in m3/m2 to one m3 line a net, then to the switch and pull-downs; each bit's two
+  inverters sit below; guard ring round the cell.
+- Schematics changed to match, electrically the same design: the bridge's switches as two parallel
+  halves (same W, L, fingers); the bank's coarse, f3 and f2 MIMs as two square units, sides chosen
+  for the same capacitance at tt (106.9 -> 107.0, 50.2 -> 50.3, 25.35 -> 25.36 fF; the extra
+  perimeter moves them +0.8 to +1.4% at slow and -1.2 to -2.3% at fast, model equations). Both lose
+  their estimated wire loads (LVS refuses ideal elements). The circuit fault's patch was
+  regenerated for the split bridge.
+
+### Failures met while drawing (each with its cause and fix)
+1. **Magic DRC: "Can't overlap those layers" over both driver PMOS.** Cause: the kit's
+   `sky130::guard_ring` fills its whole ring with its substrate type (pwell), which met the
+   drivers' n-wells. Fix: the helper erases that pwell again (the cell sits on the bare substrate).
+2. **The gate resistors extracted as generic poly resistors, so LVS failed.** Cause: Magic's
+   hierarchical GDS output lost the P+ poly implant (RPM, 86/20) in the resistor cell where two
+   resistors' bloated RPM areas meet (only a thin strip was written in the top cell); also a DRC run
+   leaves its own CIF style behind. Fix: write the top cell flattened, after `cif ostyle gdsii`.
+3. **First inverter routing missed its pins.** Cause: a generator device with its gate contact on
+   one side only is not centred on its origin. Fix: the offsets of the generated cells.
+4. **Bank DRC: capm.11 (a MIM 1.34 um from unrelated m3), met3.3d.** Fix: 1.4 um between bottom
+   plates, the B units' via3 landing 1.38 um below their capm.
+5. **Bank LVS: ten inverter NMOS sources on a floating rail.** Cause: the ring's metal stops short of
+   its corners (90% via coverage) and the rail met the ring there. Fix: the rail joins the ring's
+   bottom side.
+
+### Section step, schematic against extracted (`benches/section.sp`)
+Schematic: `signoff sim signoff/ttd_core.toml section --corner C --schematic`; extracted: the whole
+`signoff run signoff/ttd_core.toml` of this commit (SIGNOFF PASS: DRC in KLayout's deck and Magic's
+full rules, LVS, the layout fault caught).
+
+| corner | step, schematic | step, extracted | short / long delay, schematic | short / long, extracted |
+|---|---|---|---|---|
+| tt | 11.41 ps | 11.06 ps | 8.09 / 19.50 ps | 11.47 / 22.53 ps |
+| slow | 12.33 ps | 11.95 ps | 8.43 / 20.76 ps | 11.91 / 23.86 ps |
+| fast | 10.56 ps | 10.28 ps | 7.66 / 18.22 ps | 10.93 / 21.20 ps |
+
+The row (>= 9 ps) holds extracted at every corner. Extracted wiring (pex figure): bridge 125 fF,
+bank 171 fF in all. A section's short-state delay grows by 3.4 ps: the drawn nets carry far more
+than the schematics' estimates (bridge `in`/`out` 36 fF each, 14 fF of it to each of a and b through
+the finger strips; bank lines p and n 34 to 36 fF each, about 14 fF to the substrate and 3 to 8 fF
+p to n; bottom plates 4 to 6 fF to the substrate against 1.5 to 3.1 fF estimated).
+
+### Channel, schematic against extracted core (`signoff sim signoff/ttd.toml ac --corner C`)
+Schematic with `--schematic` (the drawn cells' schematics as in this commit, no wire loads);
+extracted: the two drawn cells extracted, every other block schematic.
+
+| corner | coarse span sch / ext | flatness sch / ext (limit 5%) | fine span sch / ext |
+|---|---|---|---|
+| tt | 45.32 / 43.84 ps | 1.28 / 3.12 % | 10.10 / 8.30 ps |
+| slow | 49.53 / 47.18 ps | 2.72 / **6.75 %** | 11.92 / 9.52 ps |
+| fast | 41.20 / 40.46 ps | 2.38 / 2.93 % | 7.75 / 6.53 ps |
+
+S11 stays near -14.3 to -14.8 dB, gain spread under 0.15 dB, fine steps 0.12 to 0.79 ps (extracted).
+**Failure: the flatness row misses at slow with the drawn core (extracted).** The worst code is
+coarse 0, fine 15: its delay falls from 1 to 2.5 GHz; the vernier and the larger fixed node
+capacitance droop more than on the schematic (coarse 0 fine 0 droops 3.6% extracted, 0.4% on the
+schematic). Which part: with only the bridge extracted the slow flatness reads 3.51%, with only the
+bank 6.41% (same bench, a copy of `ttd.toml` holding one layout key, not committed).
+Attempts (each a whole layout, extracted, the ac bench at slow):
+1. Line n moved 5.4 um away from line p and narrowed to 0.6 um (p to n coupling 8.4 -> 4.1 fF):
+   7.43% -> 6.90%.
+2. Thinner top-plate stubs, bottom-plate stubs, m2 drops and m3 net lines (0.4 um): 6.90% -> 6.75%.
+3. Not a layout: the extracted netlist of the slow run with every bank wiring capacitor scaled by
+   0.5 reads 5.21%; with the bridge's also halved, 4.91% (ngspice on a copy of the run's deck).
+   So a drawn core meets 5% at slow only with less than half of this layout's wiring capacitance:
+   a bank folded round its lines (the 125 um lines are most of it) and bridge fingers with less
+   drain-to-source coupling, or a line re-centred for the drawn parasitics (the node's fixed
+   capacitance, the vernier's Q at slow). Open; best figure 6.75% (extracted, slow).
+
+### Not done
+- Wire resistance is not extracted (capacitance only, as the configuration states).
+- No mismatch run on the extracted core; the edge, mc, idd, cmfb and startup benches were not run
+  with the extracted core one by one (only through the whole run, see the report of this branch).
