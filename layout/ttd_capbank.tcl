@@ -3,7 +3,8 @@
 #        layout/ttd_capbank.tcl   (from the project root; `make layout`). Writes build/layout/.
 #
 # One vertical slice a bit, left to right: coarse, f3, f2, f1, f0. In each slice (y in um):
-#   y = +6.7 / +4.6   line n (m4) / line p (m5), across the whole cell; top plates rise to them
+#   y = +10 / +4.6    line n (m4, 0.6 um) / line p (m5), across the whole cell; top plates rise to
+#                     them (line n 5.4 um above line p: less coupling between the two)
 #   y =  0            the bit's four MIM units in one row: P N N P (coarse, f3, f2: two equal units a
 #                     side, common centroid across the lines) or PA NA NB PB (f1, f0: line-side MIM
 #                     A, vss-side MIM B of each series pair; the pairs share one centroid)
@@ -88,9 +89,8 @@ proc sw {name xc yc w nf yline_d yline_s} {
     set xlast [expr {$x0 + 2*int($nf/2)*0.48}]
     R m2 [expr {$xlo-0.25}] [expr {$yc-$w/2.0+0.09}] [expr {$xlast+0.2}] [expr {$yc-0.09}]
     drop2 $xlo [expr {$yc-$w/2.0+0.09}] $yline_d
-    set xup [expr {$x0 + 0.48 + int(($nf-1)/2)*0.48}]
-    if {$nf == 1} { set xup [expr {$x0 + 0.48}] }
-    if {$nf >= 2} { set xup $xc }
+    # the source bar rises at strip 1 (one finger) or at the centre (an odd strip for nf = 2, 4)
+    set xup [expr {($nf == 1) ? $x0 + 0.48 : $xc}]
     R m2 [expr {$x0+0.48-0.2}] [expr {$yc+0.09}] [expr {$x0 + (2*int(($nf-1)/2)+1)*0.48 + 0.2}] [expr {$yc+$w/2.0-0.09}]
     drop2 $xup [expr {$yc+$w/2.0-0.09}] $yline_s
     # gate strap
