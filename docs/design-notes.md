@@ -205,7 +205,17 @@ Attempts (each a whole layout, extracted, the ac bench at slow):
    drain-to-source coupling, or a line re-centred for the drawn parasitics (the node's fixed
    capacitance, the vernier's Q at slow). Open; best figure 6.75% (extracted, slow).
 
+### Whole channel run with the drawn core (`signoff run signoff/ttd.toml`, this branch, extracted core)
+SIGNOFF FAIL. Rows with the drawn core extracted (tt / slow / fast): coarse span 43.84 / 47.18 /
+40.46 ps; flatness 3.12 / 6.75 / 2.93% (slow missed, above); fine span 8.30 / 9.52 / 6.53 ps; fine
+step 0.70 / 0.78 / 0.60 ps; smallest step 0.25 / 0.38 / 0.12 ps; S11 -14.75 / -14.78 / -14.34 dB;
+gain spread 0.07 / 0.15 / 0.05 dB; edge span 47.63 / 51.31 / 44.37 ps; edge against AC 8.65 / 8.74 /
+9.67% (pending row, whose reason still gives the schematic's 4.84 / 4.08 / 6.45%); CM phase margin
+87.4 / 86.6 / 88.2 deg; start-up 3.05 / 2.95 / 3.09 mV; mismatch sigma 0.29 ps (30 samples, tt);
+supply current 14.13 mA (tt). The circuit fault (bridge's crossed pair wired as straight) is no
+longer caught there: the channel now simulates the drawn bridge, which its patch does not rebuild
+unless its fault entry runs `make layout` (checked on a scratch copy with that entry: caught).
+
 ### Not done
 - Wire resistance is not extracted (capacitance only, as the configuration states).
-- No mismatch run on the extracted core; the edge, mc, idd, cmfb and startup benches were not run
-  with the extracted core one by one (only through the whole run, see the report of this branch).
+- The flatness row at slow with the drawn core (6.75%, three attempts above) is open.
