@@ -200,6 +200,9 @@ Attempts (each a whole layout, extracted, the ac bench at slow):
 2. Thinner top-plate stubs, bottom-plate stubs, m2 drops and m3 net lines (0.4 um): 6.90% -> 6.75%.
 3. Not a layout: the extracted netlist of the slow run with every bank wiring capacitor scaled by
    0.5 reads 5.21%; with the bridge's also halved, 4.91% (ngspice on a copy of the run's deck).
+   Dropping one kind at a time from the bank (same copy): bottom plates to the substrate 6.24%,
+   lines p and n to the bottom plates 6.34%, lines p and n to the substrate and to each other
+   5.35% (that one on the first layout, 6.90% before). No single kind holds the miss.
    So a drawn core meets 5% at slow only with less than half of this layout's wiring capacitance:
    a bank folded round its lines (the 125 um lines are most of it) and bridge fingers with less
    drain-to-source coupling, or a line re-centred for the drawn parasitics (the node's fixed
