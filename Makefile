@@ -2,7 +2,7 @@
 CONFIG := signoff/ttd.toml
 PYTHON ?= python3
 
-.PHONY: setup sim test check clean crossings mc-long
+.PHONY: setup sim test check clean crossings mc-long layout core-png
 
 # Python packages the measurement code imports.
 setup:
@@ -13,24 +13,42 @@ sim:
 	signoff sim $(CONFIG) ac --corner tt
 	$(PYTHON) -m meas.plot build/signoff/ttd.sim.ac/spec/ac/tt docs/gd_tt.png --label "schematic, typical, signoff sim ac --corner tt"
 
+# The drawn section core (bridge and banks): Magic Tcl scripts on the kit's generators write
+# build/layout/CELL.gds (flat) and .mag; signoff/ttd_core.toml and the layout keys in ttd.toml read them.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := ttd_hbridge ttd_capbank
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout-$*.log 2>&1 || { tail -20 build/layout-$*.log; exit 1; }
+	@grep -A1 '^DRC ' build/layout-$*.log
+	@test -f $@
+
+# Picture of the drawn core (docs/core.png) from the built GDS, by KLayout.
+core-png: layout
+	klayout -zz -r layout/core_png.py -rd out=docs/core.png -rd gds="build/layout/ttd_capbank.gds build/layout/ttd_hbridge.gds"
+
 # Known-answer tests of the measurement code.
 test:
 	$(PYTHON) -m pytest tests -q
 
-# What CI runs: the tests, then the whole sign-off of every configuration, and the pending list.
-check: test
+# What CI runs: the tests, the drawn core from its scripts, then the whole sign-off of every
+# configuration (the channel, and the drawn core on its own), and the pending list.
+CORE_CONFIG := signoff/ttd_core.toml
+check: test layout
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 	@echo "--- signoff/pending (figures and parts not yet met or built) ---"
 	@cat signoff/pending
 
 # Outside CI: each block's shortest bench once at the crossings (slow at 1.89 V, fast at 1.71 V,
 # tt at -40 and 85 C, slow and fast against the opposite res and cap corner); writes docs/crossings.md.
-crossings:
+crossings: layout
 	$(PYTHON) scripts/crossings.py -j 4 --out docs/crossings.md
 
 # Outside CI: 300 fixed-seed mismatch samples of the mc bench at tt; sigma with its confidence
 # interval and the split by node; writes docs/mc-long.md.
-mc-long:
+mc-long: layout
 	signoff sim $(CONFIG) mc --corner tt --samples 300 -j 4 --out build/mc_long
 	$(PYTHON) -m meas.mc_long build/mc_long --out docs/mc-long.md \
 	  --label "signoff sim $(CONFIG) mc --corner tt --samples 300, commit $$(git rev-parse --short HEAD), schematic (drawn core extracted where built)"
