@@ -105,11 +105,12 @@ def run_one(bench, cfg, corner, at):
             figures.append(m.group(2))
         elif line.startswith("row "):
             rows.append(line[4:])
-    if code != 0 or not figures:
+    missed = any(", missed" in r for r in rows)
+    if not figures or (code != 0 and not missed):
         tail = [ln for ln in out.splitlines() if ln.strip()][-3:]
         status = f"failed (exit {code}): " + " / ".join(tail)
-    elif any(", missed" in r for r in rows):
-        status = "ran; a row is missed"
+    elif missed:
+        status = f"ran; a row is missed (signoff sim exit {code})"
     else:
         status = "ran"
     return " ".join(cmd), status, figures, rows
@@ -154,7 +155,7 @@ def main():
         lines += [f"## {bench}: {what}", "", "| crossing | status | figures | rows |", "|---|---|---|---|"]
         for label, corner, at in CROSSINGS:
             cmd, status, figures, rows = jobs[(bench, label)].result()
-            if not status.startswith("ran") or "missed" in status:
+            if status != "ran":
                 nfail += 1
             fig = "<br>".join(figures).replace("|", "\\|")
             row = "<br>".join(rows).replace("|", "\\|")
