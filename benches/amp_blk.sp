@@ -1,5 +1,6 @@
 * amp_blk: ttd_amp with ttd_cmfb and ttd_bias, block figures for each gain step
-* Line fed differentially from 50 ohm per side at 40 mV DC; output loaded with 100 ohm differential
+* Line fed differentially from 50 ohm per side at 40 mV DC (the channel's far end sits near 27 mV,
+* est.; the gates are AC-coupled, so the level only moves R_T's current); no ttd_shaper in front; output loaded with 100 ohm differential
 * (through a series-loop port, so an AC drive of the loop also gives Sdd22) and 100 fF per side.
 .include spice/ttd_amp.spice
 .include spice/ttd_cmfb.spice
@@ -87,6 +88,7 @@ foreach st 0 1 2 3
   echo "flat_db_g$st = $&flat"
   echo "gd_1g_ps_g$st = $&gd1g"
   echo "gd_spread_ps_g$st = $&gds"
+  * the input network (R_T with its coil, R_S into the coupling MIM and gate) as a capacitance
   echo "cin_2g_ff_g$st = $&cin2g"
   alter vsp acmag = 0
   alter vsn acmag = 0

@@ -1,6 +1,6 @@
 * cmfb: phase margin of the amplifier's tail common-mode loop, Tian probe at vtail, each gain step
 * ttd_amp + ttd_cmfb + ttd_bias; bench reference 50 uA into iref; line inputs fed from 50 ohm per side
-* at 40 mV DC; output loaded with 100 ohm differential and 100 fF per side; gain pins through 1 kohm.
+* at 40 mV DC (the channel's far end sits near 27 mV, est.; the gates are AC-coupled); output loaded with 100 ohm differential and 100 fF per side; gain pins through 1 kohm.
 * The probe sits in the vtail net: ttd_cmfb drives node vta, ttd_amp's vtail pin is node vtb.
 *   voltage injection (Vi ac 1): Tv = -v(vta)/v(vtb)
 *   current injection (Ii ac 1 into vta): Ti = -i_driver/i_load, i_load = -i(Vi), i_driver = i_load - 1

@@ -14,8 +14,9 @@ transfer ha from its input. Between them sits the far end:
 
 with z_in the far end's input impedance and T its voltage transfer. The edge is the bench's
 (+100 mV differential in 30 ps); its 50% delays come from meas.edge.step_delay on the inverse FFT,
-the AC span from the same response at 1 GHz. Against the runs the estimate reads about 0.3 to 0.7
-points of edge error low (the transient's own accuracy).
+the AC span from the same response at 1 GHz. Against the runs the estimate reads the edge error 0.5
+to 0.8 points low (runs minus estimate +0.52 tt, +0.54 slow, +0.69 fast, +0.78 fast 1.71 V; design
+notes), hence BIAS.
 
     python3 benches/edge_est.py DIR_tt DIR_slow DIR_fast [DIR_fastlv]       (folder names end in
         the corner's name; each holds edge_parts.sp's tables)

@@ -9,9 +9,11 @@
 * Bench-side elements only (sources, the 1 mH DC feed, 1 uF couplers); the IP's blocks are the
 * project's cells unchanged.
 .include benches/codes.inc
+* ttd_channel_cut copies ttd_channel up to node n4: keep it in step with spice/ttd_channel.spice.
 .subckt ttd_channel_cut inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 iref vdd vss n4p n4n lap lan
 XB iref ibp iba ibc vcmr vdd vss ttd_bias
-XI inp inn e0p e0n ibp vdd vss ttd_input
+XI inp inn e0p e0n vg ibp vdd vss ttd_input
+XIB inp inn vg vg ibp vdd vss ttd_inbias
 XL0P e0p n0p ttd_coil l=0.5n
 XL0N e0n n0n ttd_coil l=0.5n
 XD0 n0p d0o d0a d0b vss vdd vss ttd_hbridge
@@ -25,8 +27,8 @@ XC outp outn vcmr vtail ibc vdd vss ttd_cmfb
 .ends ttd_channel_cut
 Vdd vdd 0 {vdd}
 Iref vdd iref 50u
-Vsp sp 0 dc 1.0 ac 0.5
-Vsn sn 0 dc 1.0 ac -0.5
+Vsp sp 0 dc {0.7*vdd} ac 0.5
+Vsn sn 0 dc {0.7*vdd} ac -0.5
 Rsp sp inp 50
 Rsn sn inn 50
 Rlp outp tdp 50
@@ -49,7 +51,7 @@ XT inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 iref vdd 0 n4p n4n lap lan tt
 LFp n4p lap 1m
 LFn n4n lap2 1m
 VFn lap2 lan 0
-* test current into the line's end (differential), and test voltage into the amplifier (through 1 F)
+* test current into the line's end (differential), and test voltage into the amplifier (through 1 uF)
 Iep 0 n4p dc 0 ac 0
 Ien 0 n4n dc 0 ac 0
 Vap vap 0 dc 0 ac 0

@@ -38,7 +38,13 @@ foreach gs 0 1 2 3
     alter Vg1 dc = $vhs
   end
   tran 0.1n 200n
+  * a failed meas keeps its old value (known trap): start from an impossible one and check it
+  let idd_g = 1
   meas tran idd_g avg vdd#branch from=150n to=200n
+  if idd_g >= 0
+    echo "ERROR: gain step $gs: supply current not measured"
+    quit 1
+  end
   let ima = -idd_g*1000
   echo "idd_g{$gs}_ma = $&ima"
   if ima > $worsts

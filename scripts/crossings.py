@@ -7,8 +7,7 @@ The sign-off corners are tt, slow (ss, 1.71 V, -40 C, res and cap high) and fast
 res and cap low). The crossings are the cases between them: slow at 1.89 V, fast at 1.71 V, tt at
 -40 and 85 C, and slow and fast with the opposite res and cap corner. The last two need corners that
 the sign-off configuration has not, so this script writes scratch configurations in build/crossings/
-that include the project's own (signoff/ttd.toml, signoff/ttd_core.toml) and add those two corners
-and the block benches that are design runs, not rows.
+that include the project's own (signoff/ttd.toml, signoff/ttd_core.toml) and add those two corners.
 
 Every bench runs through `signoff sim`; this script judges nothing itself. It copies what signoff
 prints, each bench's figures and its verdict on each row that the bench's figures feed, into a
@@ -55,12 +54,6 @@ res = "high"
 cap = "high"
 """
 
-# Design benches (block runs that feed no locked row); the sign-off configuration lacks them.
-DESIGN_BENCHES = {
-    "amp_blk": "benches/amp_blk.sp",
-    "switch": "benches/switch.sp",
-    "bankq": "benches/bankq.sp",
-}
 
 # (bench, configuration: "ttd" or "core", what it exercises)
 BENCHES = [
@@ -80,8 +73,6 @@ BENCHES = [
 def write_scratch():
     SCRATCH.mkdir(parents=True, exist_ok=True)
     ttd = ['include = "signoff/ttd.toml"', 'name = "ttd_crossings"', EXTRA_CORNERS]
-    for name, deck in DESIGN_BENCHES.items():
-        ttd += ["[[bench]]", f'name = "{name}"', f'deck = "{deck}"', ""]
     (SCRATCH / "ttd.toml").write_text("\n".join(ttd))
     core = ['include = "signoff/ttd_core.toml"', 'name = "ttd_core_crossings"', EXTRA_CORNERS]
     (SCRATCH / "core.toml").write_text("\n".join(core))

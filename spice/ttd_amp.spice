@@ -23,8 +23,10 @@
 * Input capacitance: the small cascodes give the drain nodes a swing of about -2 x the gate; a MIM
 * from each gate to the opposite side's main drain node (neutralization, 295 fF) then cancels most
 * of the gate-drain (Miller) capacitance: the gate path (coupling MIM and gate) is about 0.39 pF
-* with a negative real part (-19 to -43 ohm over the corners, from the cascodes and neutralization);
-* R_S (below) keeps its arm's resistance at 50 ohm or more (benches/edge_est.py, 10 MHz to 40 GHz).
+* with a negative real part from the cascodes and neutralization (est., benches/edge_est.py from
+* benches/edge_parts.sp tables: -19 to -43 ohm over tt, slow, fast, 10 MHz to 40 GHz); R_S (83 ohm
+* nominal, res_high_po, so it moves with the res corner) keeps that arm's resistance positive with
+* margin at every corner of the estimate. Not run as a separate impedance bench.
 * Current: the common-mode loop sets the tail so that the output CM equals vcmr (vdd - 0.27 V from a
 * replica in ttd_bias): about 4.8 mA per side, 9.6 mA in all.
 *
@@ -74,7 +76,7 @@ XRBn gn vb vss sky130_fd_pr__res_high_po w=0.35 l=100
 * density) + 50 uA x 6 kohm (res_high_po w 0.35 l 5.07), so the tail gets about 0.25 V of Vds
 XRS iba vbr vss sky130_fd_pr__res_high_po w=0.35 l=5.07
 XMR vbr vbr vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* vb taken from iba through 1.7 kohm (res_high_po w 0.35 l 1) with a MIM 10 x 10 um (0.2 pF) to vss
+* vb taken from iba through about 1.9 kohm (res_high_po w 0.35 l 1) with a MIM 10 x 10 um (0.2 pF) to vss
 XRV iba vb vss sky130_fd_pr__res_high_po w=0.35 l=1
 XCV vb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 *
@@ -113,9 +115,9 @@ XCnBX outn ga1x dnb vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 nf=4 ad=1.392 a
 * tail: nfet_01v8 W 400 L 0.25 (9.6 mA, saturated from about 0.18 V), gate from the CM loop
 XMT tl vtail vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.25 nf=40 ad=58 as=60.9 pd=11.6 ps=52.18
 *
-* loads: 4 x res_high_po w 5.73 l 2.667 in parallel per side (4 x 224 ohm = 56 ohm; 56 rather than 50 ohm buys
-* 0.4 dB of gain, Sdd22 stays near -20 dB); ttd_bias's vcmr
-* replica uses the same unit
+* loads: 4 x res_high_po w 5.73 l 2.667 in parallel per side (4 x 224 ohm = 56 ohm; 56 rather than
+* 50 ohm buys 0.4 dB of gain; Sdd22 -19.8 dB tt, -16.3 slow, -23.1 fast: ac bench, signoff sim);
+* ttd_bias's vcmr replica uses the same unit
 XRLp1 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=2.667
 XRLp2 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=2.667
 XRLp3 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=2.667

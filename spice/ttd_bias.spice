@@ -7,9 +7,9 @@
 *          and ttd_inbias's replica, amplifier and follower currents are copies of it)
 *   iba    PMOS mirror output, sources 50 uA into ttd_amp's gate-bias replica
 *   ibc    PMOS mirror output, sources 50 uA into ttd_cmfb's bias diode
-*   vcmr   output CM reference: vdd minus 50 uA through 23 load units in series (5.15 kohm), i.e. a
-*          replica of one amplifier load (4 of the same units in parallel, 56 ohm) carrying 1/92 of its
-*          4.8 mA, so the output CM tracks the res corner: about vdd - 0.27 V. Drives gates only.
+*   vcmr   output CM reference: vdd minus 50 uA through 23 load units in series (5.15 kohm, 92 x one
+*          amplifier load of 4 units in parallel, 56 ohm): the drop of 4.6 mA in a load, tracking the
+*          res corner, about vdd - 0.26 V. Drives gates only.
 *   vdd vss supply
 *
 * Mirrors: nfet_01v8 and pfet_01v8, L 1 for output resistance and matching, finger width 2 um.

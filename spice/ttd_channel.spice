@@ -14,8 +14,11 @@
 * its termination toward the long sections' corner and roll the channel off near 4 GHz, so that a
 * 30 ps edge reads the delay of the band (it replaces the plain 1 nH end coil).
 * Sections 1 and 3 put their bridge on the N line, 2 and 4 (P and N exchanged) on the P line; nodes 0
-* and 4 carry a dummy bridge (off, same junctions) on the line that has no bridge there.
-* Parents: ttd_section (.include spice/ttd_section.spice in a deck).
+* and 4 carry a dummy bridge at code 0 (straight pair on into open nodes, crossed pair off, as a real
+* bridge's end) on the line that has no bridge there, so both lines see the same junctions. Its nodes
+* d0o d0b / d4o d4b have no DC path but the off switches.
+* Child not listed in [library] cells: ttd_section (a deck .includes spice/ttd_section.spice before
+* this file).
 .subckt ttd_channel inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 iref vdd vss
 XB iref ibp iba ibc vcmr vdd vss ttd_bias
 XI inp inn e0p e0n vg ibp vdd vss ttd_input

@@ -16,7 +16,9 @@
 * does not have (I x R from the bench current moves 14% with the res corner), and a vdd-referred source
 * (the preceding stage) meets a vdd-ratio reference exactly.
 * Replica: a PMOS of 1/11 of the CG at 1/11 of the source current, body to source, drain into two
-* R_T units (231 ohm = 11 x 21 ohm, so its Vsd and res corner track the CG's); 1/11 rather than
+* R_T units (231 ohm = 11 x 21 ohm: the two R_T in parallel; the CG's true DC load also has the
+* line's series resistance, about 28 ohm in all, est., so the replica's drain sits a few tens of mV
+* low, which moves its Vsd and not its Vgs much; its res corner tracks the CG's); 1/11 rather than
 * 1/22 because its own mismatch is most of the loop's offset (mismatch row 0.49 -> 0.31 ps). The
 * error amplifier holds its source vr at vx, so the CG gates sit at vx - |Vgs(2 mA)|.
 * Reference vx: 3 units (vdd to vx) over 7 units (vx to vss) of 10 kohm res_high_po, 21 kohm of
@@ -36,7 +38,7 @@
 .subckt ttd_inbias inp inn vg vgr ibp vdd vss
 * --- replica: 1/11 of the CG (4 fingers of 10 um, L = 0.15), fed 1/11 of the source current
 * (4 fingers of 3 um, as the current sources)
-XMIR vr ibp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3 nf=4 ad=1.74 as=2.61 pd=1.16 ps=14.9
+XMIR vr ibp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3 nf=4 ad=1.74 as=2.61 pd=1.16 ps=13.74
 XMR  vd vgr vr vr sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=1.16 ps=41.74
 * drain load: two R_T units (231 ohm = 11 x 21 ohm): drain at the line CM, as the CG's
 XRD  vd vss vss sky130_fd_pr__res_high_po w=2 l=1.61
@@ -91,13 +93,15 @@ XM4  o1 va vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=0.
 * sits at the diode's level whatever vg is (no systematic offset); wide for a low Vdsat, so it stays
 * saturated down to vg = 0.145 V (slow, source 50 mV low). Its load is a copy of the ibp diode
 * (W 6 L 0.3, 100 uA), with 0.6 V or more of headroom up to vg = 0.85 V.
-XM5  vg o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=2.32 ps=45.22
+XM5  vg o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=2.32 ps=42.9
 XMP5 vg ibp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=0.58 ps=13.16
 * Miller compensation: MIM 27 x 27 um (about 1.5 pF; 1 pF left 65 deg at fast) from o1 to vg with a
-* res_high_po in series (w 0.69 l 2.5, about 1.3 kohm, near 1/gm of XM5) that moves the
+* res_high_po in series (w 0.69 l 2.5, about 1.7 kohm; 1/gm of XM5 is about 0.4 to 0.5 kohm, est.) that moves the
 * right-half-plane zero out
 XRZ  o1 oz vss sky130_fd_pr__res_high_po w=0.69 l=2.5
 XCC  oz vg sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* est. Miller MIM bottom plate on vg (2% + 1 fF)
+Cwcc vg vss 30f
 * est. wire loads
 Cwva va vss 3f
 Cwo1 o1 vss 3f

@@ -1,13 +1,16 @@
 * ttd_input: differential PMOS common-gate input stage of the true-time-delay channel.
 * Ports: inp inn  - RF inputs, DC-coupled from the 50 ohm/side source at the stated input level
 *                   vdd x 0.7 (1.26 V at 1.8 V; ttd_inbias holds the stage there)
-*        linp linn - CG drains = line near end (node 0), back-terminated by R_T = 42 ohm/side to vss
+*        linp linn - CG drains = the line's near end (node e0, before the 0.5 nH end coil),
+*                    back-terminated by R_T = 42 ohm/side to vss
 *        vg        - CG gates, driven by ttd_inbias's error amplifier (the gate-bias loop closes here)
 *        ibp       - bias: PMOS diode from vdd here; the bias block sinks 100 uA from it; ttd_inbias
 *                    mirrors its replica and error-amplifier currents from the same net
 *        vdd vss
 * Operation: a PMOS current source (22:1 from the ibp diode, about 2 mA) feeds each input node;
-* the CG PMOS (body to source) passes it to the line: 2 mA into 42 || 42 ohm = line CM about 40 mV.
+* the CG PMOS (body to source) passes it to the line: 2 mA into the near R_T in parallel with the
+* line (about 43 ohm a side of switch and winding) and the far R_T, about 28 ohm: line CM about
+* 57 mV at e0, 27 mV at the far end (est.).
 * 1/gm of the CG (about 20 mS) matches the 50 ohm source. Both CG gates sit on vg, a common-mode
 * node only: differentially it is a virtual ground, and the MIM below grounds it at RF.
 * Headroom: the CG needs |Vgs| of about 1.0 V at 2 mA at ss, -40 C (0.78 tt, 0.53 ff at 85 C), so

@@ -8,7 +8,9 @@
 * arm a MIM at the output; with ttd_amp's gate network (R_T with a series coil in one arm, a series
 * res_high_po into the coupling MIM in the other, a constant-resistance pair) the far end stays near
 * its termination well above the band and the channel rolls off smoothly (-3 dB near 4 GHz), so the
-* edge no longer reads the dispersive band. No reactive ladder faces the lossy line (L6).
+* edge no longer reads the dispersive band. The line faces this half-section only as loaded by
+* ttd_amp's constant-resistance network (est.: 42 ohm at 1 GHz to 35 ohm at 6 GHz, |X| < 4 ohm, tt);
+* the impedance at n4 was not run as a bench of its own (L6).
 * Sizes: from a numpy estimate against the line's own back impedance at n4 and the amplifier's
 * input, at tt, slow, fast and fast with 1.71 V, MIM corners included (benches/edge_parts.sp and
 * benches/edge_est.py): the worst edge error of the four, under the rule that no code's group-delay

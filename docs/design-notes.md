@@ -1,6 +1,7 @@
 # Design notes
 
-Each design failure met, with its cause and fix. Figures are from the schematic; each names its run.
+Each design failure met, with its cause and fix. Each figure names its run and says whether it comes
+from the schematic or from the drawn core extracted (the other blocks then stay schematic).
 
 ## Switch run and bank Q run (before sizing the line)
 `benches/switch.sp` and `benches/bankq.sp` (design runs with signoff sim, schematic):
@@ -26,9 +27,18 @@ Each design failure met, with its cause and fix. Figures are from the schematic;
   sign-off's init file; meas.ac refused the file (as it must) and the decks now set both.
 
 ## Choices made from runs
-- Terminations R_T = 42 ohm a side (plan R5): kept; flatness 1.2% tt, 3.5% slow in the whole channel.
-- Shaping (R6): no separate low-pass was added. The edge row reads 0.68% tt and 2.9% fast with the
-  input stage's and amplifier's own poles (whole channel, edge bench); fast is close to the 3% limit.
+- Terminations R_T = 42 ohm a side (plan R5): kept; flatness 1.2% tt, 3.5% slow in the whole channel
+  (schematic, first channel, before the far-end network below); with the far-end network and the
+  drawn core extracted, 1.59 / 2.89 / 3.11% (tt / slow / fast, README's run). At the crossings that
+  pair the transistors with the opposite res and cap corner it misses (docs/crossings.md): see
+  "Crossings" below.
+- Shaping (R6): **failure: the first channel added no shaping, and its edge row read 0.68% tt and
+  2.9% fast only through the false operating point that ngspice solves after a `tran` with coupled
+  inductors** (design review L1). Cause: the edge deck ran the coarse-4 AC and transient after the
+  coarse-0 transient without `reset`. Fix: the edge and idd decks give `reset` and set every code
+  again before each code (commit 853511e); the true figures were 4.84 / 4.08 / 6.45% (tt / slow /
+  fast, schematic, edge bench), and the far-end network of "Edge row: ends and shaping" below closed
+  the row.
 
 ## Input stage (ttd_input)
 
@@ -180,7 +190,7 @@ Crossings, same two benches with `--at` (signoff sim, schematic): slow at 1.89 V
 headroom 0.175 V (current sources, +50 mV), PM 81.4 deg; tt at 85 C: vg up to 0.643 V, least headroom
 0.102 V (current sources, +50 mV), PM 77.0 deg. Source current at the level under 0.01 mA in each.
 
-### Whole channel with the new input level
+### Whole channel with the new input level (before ttd_shaper; superseded by "Edge row: ends and shaping")
 Same whole run (schematic), tt / slow / fast: coarse span 44.7 / 48.6 / 41.0 ps, flatness 1.23 /
 3.29 / 2.54%, fine span 9.56 / 11.15 / 7.45 ps, largest fine step 0.74 / 0.84 / 0.73 ps, smallest
 0.53 / 0.58 / 0.46 ps, Sdd11 -14.8 / -14.2 / -14.4 dB, gain spread 0.04 / 0.11 / 0.02 dB, stretch
@@ -204,8 +214,9 @@ When it was written it was run only through `python3 -m pytest tests -q`, on syn
 (107 tests); then, the table layout was checked against ngspice's own
 writer (its `ft_writesimple` function: the scale printed once, as
 its real part, under `wr_singlescale`; complex vectors named twice; `% .8e`
-numbers). `tests/cases/wrdata_ac_example.txt` copies that layout. Since then the ac, edge
-and mc benches have run these scripts at tt, slow and fast (`signoff run signoff/ttd.toml`).
+numbers). `tests/cases/wrdata_ac_example.txt` copies that layout. Since then the ac and edge
+benches have run these scripts at tt, slow and fast, and the mc bench at tt as locked (`signoff run
+signoff/ttd.toml`). meas.mc_long (the 300-sample summary) has its own known-answer tests.
 
 ## Choices that decide pass or fail
 - Group delay: one estimator, the centred difference of the unwrapped phase
@@ -343,12 +354,16 @@ in-band droop from 0.5 to 2.5 GHz (coarse 0, fine 0) grows from 0.35 to 1.24 dB 
    own gate-path mismatch, now seen through R_S, makes the difference. Kept (0.61 ps against the
    1 ps limit); a smaller R_S trades it against the edge row (66 ohm gave 0.59 ps).
 
-### Not done
-- No full `signoff run`; each bench was run on its own at the corners above. The mc row is run at
-  tt only (as locked), idd at tt, cmfb and startup at tt, slow and fast.
+### Not done (on the edge branch)
+- No full `signoff run` there; each bench was run on its own at the corners above, on the edge
+  branch (commits d02b50c, 9b3cee1), with the source at 1.00 V and the first input stage. The
+  merged channel (input level vdd x 0.7, ttd_inbias, drawn core extracted) is judged by the README's
+  run; a reviewer's `signoff sim -j 1` runs of the merged schematic before the core was extracted
+  (commit c4af662) read edge 0.49 / 0.90 / 0.64 / 0.66 % (tt / slow / fast / fast 1.71 V), ac
+  flatness 1.19 / 1.14 / 2.39 %, Sdd11 -14.85 / -14.25 / -14.34 dB, mc sigma 0.68 ps (tt, 30 samples).
 - The near end (ttd_input's R_T and the 0.5 nH coil) was left alone; the estimate cuts only the
-  far end. The input level stays 1.00 V on this branch.
-- No ac run at the crossings other than fast 1.71 V; no plot of the new response yet.
+  far end. benches/edge_parts.sp was brought in step with the merged channel (input level, ttd_inbias)
+  afterwards and was not rerun.
 
 ## Drawn core
 
@@ -448,6 +463,16 @@ supply current 14.13 mA (tt). The circuit fault (bridge's crossed pair wired as 
 longer caught there: the channel now simulates the drawn bridge, which its patch does not rebuild
 unless its fault entry runs `make layout` (checked on a scratch copy with that entry: caught).
 
+### On the merged channel (far-end network, new input level, drawn core extracted)
+The three attempts above ran on the channel before the far-end network (ttd_shaper and the
+amplifier's input network, "Edge row: ends and shaping") was merged. With it, the slow corner's
+worst code no longer droops past the limit: `signoff run signoff/ttd.toml -j 3` on a merge of the
+three branches (drawn core extracted, every other block schematic) reads flatness 1.59 / 2.89 /
+3.11% and edge against AC 0.65 / 0.25 / 0.44% (tt / slow / fast), and every other row met; the
+circuit fault, with its `build = "make layout"`, is caught. So the flatness failure is closed by the
+far end, not by the layout; the bank's wiring stays as drawn. The README's table holds the figures of
+the final run.
+
 ### Not done
 - Wire resistance is not extracted (capacitance only, as the configuration states).
-- The flatness row at slow with the drawn core (6.75%, three attempts above) is open.
+- The bank is not folded round its lines; its 125 um lines carry most of its wiring capacitance.
