@@ -11,54 +11,34 @@ proc R {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a generated device cell (one per parameter set), placed as instance `name` at (x, y)
-proc dev {name type x y args} {
+# a generated device cell (one per parameter set), placed as instance `name` at (x, y), turned by
+# rot degrees
+proc place {name type x y rot args} {
     global TOP
     set c [magic::gencell_makecell sky130::$type {*}$args]
     load $TOP
     box ${x}um ${y}um ${x}um ${y}um
-    getcell $c child 0 0
+    if {$rot == 0} { getcell $c child 0 0 } else { getcell $c child 0 0 $rot }
     identify $name
     return $c
 }
+proc dev {name type x y args} { place $name $type $x $y 0 {*}$args }
+# turned by 90 degrees (a resistor lying along x)
+proc dev90 {name type x y args} { place $name $type $x $y 90 {*}$args }
 
-# same, turned by 90 degrees (a resistor lying along x)
-proc dev90 {name type x y args} {
-    global TOP
-    set c [magic::gencell_makecell sky130::$type {*}$args]
-    load $TOP
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $c child 0 0 90
-    identify $name
-    return $c
-}
-
-# via1 (m1 to m2) centred at (x, y), w x h of cut area (>= 0.26), with its metal enclosures
-proc v1 {x y {w 0.26} {h 0.26}} {
+# a via cut on layer `cut`, centred at (x, y), cut area w x h, with the metals below and above
+# enclosing it by elo and ehi
+proc via {cut lo hi elo ehi x y w h} {
     set x1 [expr {$x - $w/2.0}]; set x2 [expr {$x + $w/2.0}]
     set y1 [expr {$y - $h/2.0}]; set y2 [expr {$y + $h/2.0}]
-    R m1 [expr {$x1-0.06}] [expr {$y1-0.06}] [expr {$x2+0.06}] [expr {$y2+0.06}]
-    R m2 [expr {$x1-0.06}] [expr {$y1-0.06}] [expr {$x2+0.06}] [expr {$y2+0.06}]
-    R via1 $x1 $y1 $x2 $y2
+    R $lo [expr {$x1-$elo}] [expr {$y1-$elo}] [expr {$x2+$elo}] [expr {$y2+$elo}]
+    R $hi [expr {$x1-$ehi}] [expr {$y1-$ehi}] [expr {$x2+$ehi}] [expr {$y2+$ehi}]
+    R $cut $x1 $y1 $x2 $y2
 }
-
-# via2 (m2 to m3) centred at (x, y), cut area w x h (>= 0.28)
-proc v2 {x y {w 0.28} {h 0.28}} {
-    set x1 [expr {$x - $w/2.0}]; set x2 [expr {$x + $w/2.0}]
-    set y1 [expr {$y - $h/2.0}]; set y2 [expr {$y + $h/2.0}]
-    R m2 [expr {$x1-0.06}] [expr {$y1-0.06}] [expr {$x2+0.06}] [expr {$y2+0.06}]
-    R m3 [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
-    R via2 $x1 $y1 $x2 $y2
-}
-
-# via3 (m3 to m4) centred at (x, y), cut area w x h (>= 0.32)
-proc v3 {x y {w 0.32} {h 0.32}} {
-    set x1 [expr {$x - $w/2.0}]; set x2 [expr {$x + $w/2.0}]
-    set y1 [expr {$y - $h/2.0}]; set y2 [expr {$y + $h/2.0}]
-    R m3 [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
-    R m4 [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
-    R via3 $x1 $y1 $x2 $y2
-}
+# via1 (m1 to m2, cut >= 0.26), via2 (m2 to m3, >= 0.28), via3 (m3 to m4, >= 0.32)
+proc v1 {x y {w 0.26} {h 0.26}} { via via1 m1 m2 0.06 0.06 $x $y $w $h }
+proc v2 {x y {w 0.28} {h 0.28}} { via via2 m2 m3 0.06 0.07 $x $y $w $h }
+proc v3 {x y {w 0.32} {h 0.32}} { via via3 m3 m4 0.07 0.07 $x $y $w $h }
 
 # mcon (li to m1) centred at (x, y), cut area w x h (>= 0.17)
 proc vli {x y {w 0.17} {h 0.17}} {
@@ -134,4 +114,18 @@ proc inverter {n xi yi} {
     R m1 [expr {$xi-0.745}] [expr {$yi+1.93}] [expr {$xi-0.105}] [expr {$yi+2.22}]
     # nmos source down to the vss rail
     R m1 [expr {$xi-0.335}] [expr {$yi-3.2}] [expr {$xi-0.105}] [expr {$yi-2.0}]
+}
+
+# the end of a cell's script: report its box, count Magic's full DRC (unless NODRC is set), and
+# write build/layout/NAME.gds and NAME.mag (flat, above) with its hierarchical views beside them
+proc finish {name} {
+    global ROOT env
+    select top cell
+    puts "BBOX [box values]"
+    if {[info exists env(NODRC)] == 0} { drccount }
+    file mkdir $ROOT/build/layout
+    cd $ROOT/build/layout
+    writeall force
+    writeflat $name
+    quit -noprompt
 }

@@ -138,19 +138,25 @@ proc drivers {tag X0 pin xg ygb} {
 }
 
 set pins {}
+# four MIM units of side wm in a row from X0 (pitch: 1.4 um between bottom plates, capm to a
+# neighbour's m3 >= 1.34), instances named in names; returns the pitch and each unit's top-plate and
+# bottom-plate stub x, as {pu t0 b0 t1 b1 t2 b2 t3 b3}
+proc four_units {X0 wm names} {
+    set pu [expr {$wm + 3.26}]
+    set out [list $pu]
+    for {set i 0} {$i < 4} {incr i} {
+        lappend out {*}[mim [lindex $names $i] [expr {$X0 + $pu*($i+0.5)}] $wm]
+    }
+    return $out
+}
+
 # ---- differential bits: units P N N P, switch between the two bottom-plate nets ----
 # args: tag, MIM side, switch finger width and fingers, slice origin, pin, instance names
 proc dbit {tag wm wsw nf X0 pin names} {
     global YL YD pins
     lassign $names cp1 cp2 cn1 cn2 ms mdp mdn
-    set pu [expr {$wm + 3.26}]   ;# 1.4 um between bottom plates: capm to a neighbour's m3 >= 1.34
-    set u [list]
-    for {set i 0} {$i < 4} {incr i} { lappend u [expr {$X0 + $pu*($i+0.5)}] }
     # P N N P
-    lassign [mim $cp1 [lindex $u 0] $wm] t0 b0
-    lassign [mim $cn1 [lindex $u 1] $wm] t1 b1
-    lassign [mim $cn2 [lindex $u 2] $wm] t2 b2
-    lassign [mim $cp2 [lindex $u 3] $wm] t3 b3
+    lassign [four_units $X0 $wm [list $cp1 $cn1 $cn2 $cp2]] pu t0 b0 t1 b1 t2 b2 t3 b3
     top_up $t0 p; top_up $t1 n; top_up $t2 n; top_up $t3 p
     set ybn [lindex $YL 0]; set ybp [lindex $YL 1]
     bot_down $b0 $wm $ybp; bot_down $b3 $wm $ybp
@@ -174,13 +180,7 @@ proc dbit {tag wm wsw nf X0 pin names} {
 proc sbit {tag wm wsw X0 pin names} {
     global YL YD YSS pins
     lassign $names cpa cpb cna cnb mp mn
-    set pu [expr {$wm + 3.26}]   ;# 1.4 um between bottom plates: capm to a neighbour's m3 >= 1.34
-    set u [list]
-    for {set i 0} {$i < 4} {incr i} { lappend u [expr {$X0 + $pu*($i+0.5)}] }
-    lassign [mim $cpa [lindex $u 0] $wm] t0 b0
-    lassign [mim $cna [lindex $u 1] $wm] t1 b1
-    lassign [mim $cnb [lindex $u 2] $wm] t2 b2
-    lassign [mim $cpb [lindex $u 3] $wm] t3 b3
+    lassign [four_units $X0 $wm [list $cpa $cna $cnb $cpb]] pu t0 b0 t1 b1 t2 b2 t3 b3
     lassign $YL yxp yxn yyp yyn yvss
     top_up $t0 p; top_up $t1 n
     bot_down $b0 $wm $yxp; bot_down $b1 $wm $yxn
@@ -246,11 +246,4 @@ foreach nm {c f0 f1 f2 f3} {
 pin vdd m1 0.0 [expr {$YI+2.65}] 8
 pin vss m1 -2.6 0.0 9
 
-select top cell
-puts "BBOX [box values]"
-if {[info exists env(NODRC)] == 0} { drccount }
-file mkdir $ROOT/build/layout
-cd $ROOT/build/layout
-writeall force
-writeflat ttd_capbank
-quit -noprompt
+finish ttd_capbank

@@ -156,11 +156,4 @@ pin c m1 -13.5 [expr {$YI-0.425}] 5
 pin vdd m1 -13.0 [expr {$YI+2.65}] 6
 pin vss m1 -14.5 0.0 7
 
-select top cell
-puts "BBOX [box values]"
-if {[info exists env(NODRC)] == 0} { drccount }
-file mkdir $ROOT/build/layout
-cd $ROOT/build/layout
-writeall force
-writeflat ttd_hbridge
-quit -noprompt
+finish ttd_hbridge

@@ -1,23 +1,33 @@
 # Review table
 
-One row for each finding of the design review of the plan (R1 to R8), and each case of the second
-review, with the run or test that shows it, and its state. Runs are on the schematic.
+One row for each finding of the design review of the plan (R1 to R8), of the review of the first
+whole channel (L1 to L8), and each case of the second review, with the run or test that shows it and
+its state. "README's run" is the whole `signoff run` that the README's results table names: the drawn
+section core (ttd_hbridge, ttd_capbank) extracted, every other block schematic.
 
 | finding | shown by | state |
 |---|---|---|
-| R1 end nodes absorb the input and amplifier capacitance | end coils 0.5 nH and 1 nH (ttd_channel); ac bench flatness 1.2% tt, 3.5% slow | flatness met at every corner on the schematic; the run of the end-node capacitances asked for is not recorded yet |
-| R2 common-mode loop wiring | vtail on ttd_amp, ibc to ttd_cmfb; cmfb bench breaks the loop at vtail (PM 86.6 deg worst), startup bench | met at every corner |
-| R3 no capacitor-only node in the vernier | line - MIM - switch - MIM - vss for f0, f1 (ttd_capbank); ac bench's operating point | met |
-| R4 bridge switch worst hot | switch run (design-notes): R_on 11.4 ohm at 85 C 1.71 V, node 146 fF at tt | met; plan's R_on x W corrected |
-| R5 terminations against res and cap corners | R_T 42 ohm; ac bench at slow: flatness 3.5% | met |
-| R6 edge against long-state dispersion | edge bench: 0.68% tt, 2.9% fast, without a separate shaping filter | met, little margin at fast |
-| R7 bank switch loss in flatness | bank Q run: coarse Q 22..28 at 2.5 GHz; ac bench coarse 3, 4 fine 15 | met |
-| R8 fine span at fast | bank Q run; ac bench fine span 7.45 ps at fast | met |
+| R1 end nodes absorb the input and amplifier capacitance | near end coil 0.5 nH (ttd_channel), far end ttd_shaper and ttd_amp's input network; ac bench flatness at tt, slow, fast (README's run) | flatness met at every corner; the run of the end-node capacitances asked for is not recorded |
+| R2 common-mode loop wiring | vtail on ttd_amp, ibc to ttd_cmfb; cmfb bench breaks the loop at vtail; startup bench | met at every corner (README's run) |
+| R3 no capacitor-only node in the vernier | line - MIM - switch - MIM - vss for f0, f1 (ttd_capbank, drawn the same way); ac bench's operating point | met |
+| R4 bridge switch worst hot | switch run (design notes): R_on 11.4 ohm at 85 C 1.71 V; project row gd_flatness_fast_1v71 | met |
+| R5 terminations against res and cap corners | R_T 42 ohm; ac bench at slow (README's run); crossings with the opposite res and cap corner (docs/crossings.md) | met at the sign-off corners; missed at the two res/cap crossings, see the README and signoff/pending |
+| R6 edge against long-state dispersion | edge bench at tt, slow, fast and the project row edge_vs_ac_fast_1v71 | met (README's run), after L1 and L2 |
+| R7 bank switch loss in flatness | bank Q run (bankq bench); ac bench coarse 3, 4 fine 15 | met |
+| R8 fine span at fast | bankq bench; ac bench fine span at fast (README's run) | met, with little margin at fast (extracted core) |
+| L1 a false operating point after a transient | edge and idd decks give `reset` and set every code again before each code (commit 853511e); the edge bench's AC span equals the ac bench's coarse span at each corner (README's run: compare edge.ac_span_ps with ac.coarse_span_ps) | fixed; the true edge figures then (4.84 / 4.08 / 6.45 %) stood on the pending list until L2 |
+| L2 no shaping, edge row missed | ttd_shaper (m-derived far-end half-section) and ttd_amp's constant-resistance input network; edge bench at tt, slow, fast, and at fast 1.71 V (project row); design notes "Edge row: ends and shaping" | met at every corner and crossing (docs/crossings.md) |
+| L3 no input headroom at slow | stated input level vdd x 0.7; input_blk bench at tt, slow, fast, fast 1.71 V, source at the level and +-50 mV, each device's headroom (design notes "Input level and its bias loop") | met; input_cm left the pending list |
+| L4 input bias loop without stability or start-up run | inbias bench (input_loop_phase_margin, source attached and open), startup bench with the input stage (input_startup) | met at every corner (README's run) and at the crossings |
+| L5 crossings run on the switch only | `make crossings` (scripts/crossings.py): every block's shortest bench at six crossings, docs/crossings.md | run; two misses (flatness at the res/cap crossings), listed |
+| L6 a reactive low-pass reflects into a lossy line | the far end's shunt arm sees ttd_amp's constant-resistance network (est. 42 ohm at 1 GHz to 35 ohm at 6 GHz, benches/edge_est.py); edge and ac rows at every corner | met; the impedance at n4 is an estimate, not a bench |
+| L7 no headroom for the error amplifier at 1.2 V | level-shifting NMOS followers and a two-stage amplifier in ttd_inbias; input_blk bench headroom table | met |
+| L8 the loop could not be broken | ttd_inbias is its own leaf; its replica gate is a pin of its own (vgr), since with the planned ports a probe at vg breaks only the positive outer path; inbias bench | met; one pin more than the plan |
 
 ## Second review (cases found by reading the plan)
 
 | case | held for the plan? | state |
 |---|---|---|
-| 1 input common mode moves with corner | yes: the plain CG gate moves about 0.15 V | partly fixed: replica bias (ttd_input) and every bench holds the source at 1.00 V; the stage's own level is 1.05 V tt and 1.08 V slow, where the CG gate runs out of room (0.54 mA from the source a side in the block run). Still open, listed |
-| 2 planned shaping has no circuit | yes: no block made a 3.5 GHz linear-phase low-pass | handled by runs: the edge row is met (2.9% worst at fast) without one; not added |
-| 3 amplifier output impedance | yes: 90 ohm loads gave 180 ohm | fixed: 56 ohm loads (ttd_amp); ac bench prints s22_max_db; no project row yet |
+| 1 input common mode moves with corner | yes: the plain CG gate moves about 0.15 V | fixed: stated level vdd x 0.7, ttd_inbias holds the stage there; source current under 0.01 mA a side at the level at every corner (input_blk bench) |
+| 2 planned shaping has no circuit | yes | fixed by L2: ttd_shaper and the amplifier's input network (the first channel's "met without one" was the false operating point of L1) |
+| 3 amplifier output impedance | yes: 90 ohm loads gave 180 ohm | fixed: 56 ohm loads (ttd_amp); the ac bench prints s22_max_db; no project row |
