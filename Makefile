@@ -8,10 +8,11 @@ PYTHON ?= python3
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# The ac bench at typical, and the group-delay plot of the five coarse codes (schematic, typical).
-sim:
+# The drawn core, the ac bench at typical, and the group-delay plot of the five coarse codes (typical;
+# the drawn core extracted, the other blocks schematic).
+sim: layout
 	signoff sim $(CONFIG) ac --corner tt
-	$(PYTHON) -m meas.plot build/signoff/ttd.sim.ac/spec/ac/tt docs/gd_tt.png --label "schematic, typical, signoff sim ac --corner tt"
+	$(PYTHON) -m meas.plot build/signoff/ttd.sim.ac/spec/ac/tt docs/gd_tt.png --label "typical; drawn core extracted, other blocks schematic; signoff sim ac --corner tt"
 
 # The drawn section core (bridge and banks): Magic Tcl scripts on the kit's generators write
 # build/layout/CELL.gds (flat) and .mag; signoff/ttd_core.toml and the layout keys in ttd.toml read them.
