@@ -25,41 +25,48 @@
 * of the gate-drain (Miller) capacitance: the gate path (coupling MIM and gate) is about 0.39 pF
 * with a negative real part from the cascodes and neutralization (est., benches/edge_est.py from
 * benches/edge_parts.sp tables: -19 to -43 ohm over tt, slow, fast, 10 MHz to 40 GHz); R_S (83 ohm
-* nominal, res_high_po, so it moves with the res corner) keeps that arm's resistance positive with
-* margin at every corner of the estimate. Not run as a separate impedance bench.
+* nominal, half res_high_po and half triode NMOS, see below) keeps that arm's resistance positive with
+* margin at every corner of the estimate (made with R_S all poly). Not run as a separate impedance
+* bench.
 * Current: the common-mode loop sets the tail so that the output CM equals vcmr (vdd - 0.27 V from a
 * replica in ttd_bias): about 4.8 mA per side, 9.6 mA in all.
 *
 .subckt ttd_amp linp linn outp outn g0 g1 iba vtail vdd vss
 *
 * Input network (design review L2, L6): a near constant-resistance pair at linp. Arm 1: R_T with a
-* coil in series (R_T + jwL_T); arm 2: a res_high_po R_S in series into the coupling MIM and the gate
+* coil in series (R_T + jwL_T); arm 2: R_S in series into the coupling MIM and the gate
 * (R_S + Re(gate path) + 1/jwC_g, about 55 ohm + 0.39 pF). As L_T/C_g ~ R^2 the arms' reactances
 * cancel: linp sees 42 ohm at 1 GHz falling to 35 ohm at 6 GHz, |X| < 4 ohm (est., tt), so no
 * reactive reflection goes back into the lossy line, while the gate takes a low-pass (the channel
 * is -3 dB near 4 GHz with ttd_shaper). Values fitted with ttd_shaper in a numpy estimate of the
 * edge row (benches/edge_est.py).
-* far-end terminations R_T: 4 x res_high_po w 5.73 l 1.68 in parallel per side (4 x 168 ohm = 42 ohm),
-* behind L_T = 0.468 nH (Q = 10 at 2 GHz: 0.588 ohm; the line's DC current, about 0.6 mA, flows here)
+* far-end terminations R_T = 42 ohm per side, behind L_T = 0.468 nH (Q = 10 at 2 GHz: 0.588 ohm; the
+* line's DC current, about 0.6 mA, flows here). R_T and R_S (and ttd_input's near R_T) are each half
+* res_high_po, half lvt NMOS in triode with its gate on vdd, in parallel: the poly sheet moves
+* -16 % / +16 % (slow_rclow / fast_rchigh) with the res corner and its tempco, the triode device
+* -9 % / +2.5 % with the transistors (ss cold / ff hot), so the pair moves about -12 % / +9 % at the
+* crossings of the transistors against the opposite res and cap corner and under 6 % at tt, slow and
+* fast (benches/rterm.sp). All poly, the crossings' group delay tilted by 5 to 6 %; all triode, the
+* slow corner's (design notes, "Crossings: res and cap against the transistors").
 LTp linp ltp 0.468n
 RLTp ltp rtp 0.588
 LTn linn ltn 0.468n
 RLTn ltn rtn 0.588
+* R_T: 2 x res_high_po w 5.73 l 1.68 (2 x 168 ohm = 84 ohm) in parallel with lvt W 9 L 0.15 (744 ohm um
+* / 9 um = 83 ohm; run: 81.6 ohm at tt), 2 fingers of 4.5 um, drain on the line side: 41.4 ohm at tt
 XRTp1 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
 XRTp2 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTp3 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTp4 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
 XRTn1 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
 XRTn2 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTn3 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTn4 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-* R_S: 3 x res_high_po w 5.73 l 3.12 in parallel per side (3 x 250 ohm = 83 ohm), linp to lxp
-XRSp1 linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=3.12
-XRSp2 linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=3.12
-XRSp3 linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=3.12
-XRSn1 linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=3.12
-XRSn2 linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=3.12
-XRSn3 linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=3.12
+XMTp rtp vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=0.58 ps=19.16
+XMTn rtn vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=0.58 ps=19.16
+* R_S = 83 ohm per side, linp to lxp: res_high_po w 5.73 l 1.68 (168 ohm) in parallel with lvt W 4.5
+* L 0.15 (744 ohm um / 4.5 um = 165 ohm at tt), one finger, drain on lxp (the coupling side); no DC flows (the coupling
+* MIM blocks it), both ends at the line's level
+XRSp linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XRSn linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=1.68
+XMSp lxp vdd linp vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMSn lxn vdd linn vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 *
 * coupling: 2 x MIM 27.24 x 27.24 um per side in parallel (3.00 pF), top plate on lx
 XCCp1 lxp gp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24

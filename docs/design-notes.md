@@ -476,3 +476,102 @@ the final run.
 ### Not done
 - Wire resistance is not extracted (capacitance only, as the configuration states).
 - The bank is not folded round its lines; its 125 um lines carry most of its wiring capacitance.
+
+## Crossings: res and cap against the transistors
+
+`make crossings` (docs/crossings.md) found the ac row `gd_flatness` missed at the two crossings that
+pair the transistors with the opposite res and cap corner: slow_rclow (ss, 1.71 V, -40 C, res and
+cap low) 5.18 %, delay rising; fast_rchigh (ff, 1.89 V, 85 C, res and cap high) 6.01 %, delay
+falling. Every figure below has the drawn core extracted (bridge and banks; every other block
+schematic), from `signoff sim` with `-j 1`: the sign-off corners through `signoff/ttd.toml`, the
+crossings through the scratch configuration `build/crossings/ttd.toml` (make crossings writes it).
+Design runs `benches/gd_split.sp` and `benches/rterm.sp` are not benches of `signoff/ttd.toml`; they
+ran through a scratch configuration that includes `build/crossings/ttd.toml` and adds them
+(`[[bench]] name = "gd_split" deck = "benches/gd_split.sp"`, the same for rterm).
+
+### Where the tilt sits (runs)
+- Split by node (`benches/gd_split.sp`, `python3 benches/gd_split.py RUN`: the ratios of the
+  differential voltages at the source, the input pins, e0, n4, e4, the amplifier's gates and the
+  output, whose group delays add up to the channel's; codes coarse 0 and 4, fine 0 and 15).
+  From the source to n4 (input stage and line), coarse 0 fine 15, 1 to 2.5 GHz: -0.5 ps at
+  slow_rclow, -3.7 at fast (res and cap low), -18.0 at slow, -20.7 at fast_rchigh (res and cap
+  high). From n4 to the output (ttd_shaper, input network, amplifier; the same for every code):
+  +4.6, +4.5, +13.6, +11.2 ps. So the tilt follows the res and cap corner at both ends; the
+  transistors add about a third as much (ss raises, ff lowers the delay at 2.5 GHz). At tt, slow
+  and fast the two axes oppose each other, at the crossings they add.
+- Which values (a scratch copy with scale parameters and `alterparam`, not committed; the 2.5 GHz
+  point of coarse 0 and 4 at fine 15, in % of the 1 GHz delay, per +15 % of one value): far R_T
+  -1.0 to -1.6, R_S -0.5 to -0.9, near R_T -0.3 to -0.7, at every one of the four corners alike;
+  the shaper's series MIM (+30 %) +0.65 to +1.1, its shunt MIM (+30 %) -0.55 to +0.4, L_T (+20 %)
+  +0.06 to +0.9. No value moves one corner against another: a re-fit of values only shifts all four
+  together, while the spread between slow_rclow (+5.18 %) and fast_rchigh (-6.01 %) is 11 points.
+- The three poly terminations together: about -2.4 points per +15 %. The res_high_po sheet with its
+  tempco moves -15.7 % at slow_rclow and +16.0 % at fast_rchigh, but only +11 % at slow and -12 %
+  at fast (`benches/rterm.sp`: two w 5.73 l 1.68 units read 84.0 ohm tt, 93.2 slow, 73.9 fast, 70.8
+  slow_rclow, 97.5 fast_rchigh, at 25 mV). That is most of the tilt: design review R5's
+  termination that does not track the line, made worse at the crossings by the tempco.
+- A triode lvt NMOS with its gate on vdd (same bench, W 9 L 0.15 at 25 mV) reads 81.6 ohm at tt,
+  74.5 at slow and slow_rclow (-8.8 %), 83.7 at fast and fast_rchigh (+2.5 %): it follows the
+  transistor corner and temperature (mobility), not the res corner.
+
+### Attempt 1: every termination a triode NMOS (not kept)
+What: far R_T lvt W 18 L 0.15 (41 ohm), R_S lvt W 9 (83 ohm), near R_T lvt W 18, gates on vdd, in
+place of the res_high_po units. Why: take the res corner out of the terminations. Figures
+(gd_split, the four codes only, flatness 0.5 to 2.5 GHz): slow_rclow 2.96 %, fast_rchigh 2.09 %,
+but slow 5.03 % (coarse 4 fine 0, rising) and fast 3.90 % (coarse 0 fine 15, falling). Cause: the
+transistor axis was left alone: at slow the triode device is 9 % low and the res corner no longer
+pulls the other way. Not run through the ac bench.
+
+### Attempt 2 (kept): half poly, half triode NMOS, in parallel
+What: each termination is a res_high_po part and a triode lvt NMOS (gate on vdd) of about the same
+resistance, in parallel: far R_T 2 x 168 ohm poly with W 9 (41.4 ohm at tt), R_S 168 ohm poly with
+W 4.5 (83 ohm), near R_T 6 units of 462 ohm (77 ohm) with W 8 (93 ohm). Why: from attempt 1 and
+the old all-poly channel, the worst four-code flatness is about linear in the poly share; half
+balances the sign-off corners against the crossings. The pair moves -12 % / +9 % at slow_rclow /
+fast_rchigh (from 36.3 to 45.0 ohm; rterm's two halves) and -0 % / -5 % at slow / fast. The line's DC
+level, the tt values and every other size are unchanged.
+
+Runs, drawn core extracted (ac: `signoff sim ... ac --corner C -j 1`; edge, mc, idd, cmfb, startup,
+inbias: `signoff sim signoff/ttd.toml BENCH --corner tt,slow,fast -j 1`, the crossings' edge through
+`build/crossings/ttd.toml`):
+
+| figure | tt | slow | fast | slow_rclow | fast_rchigh |
+|---|---|---|---|---|---|
+| gd_flatness (limit 5 %) | 1.75 % | 2.60 % | 1.55 % | **4.01 %** | **4.05 %** |
+| before (all poly) | 1.59 % | 2.89 % | 3.11 % | 5.18 % | 6.01 % |
+| stretch: flatness to 3 GHz | 2.18 % | 4.23 % | 2.43 % | 6.08 % (missed; was 7.65) | 4.09 % (was 6.28) |
+| coarse span | 43.84 ps | 47.51 ps | 40.42 ps | 40.82 ps | 47.23 ps |
+| fine span, smallest | 8.25 ps | 9.56 ps | 6.74 ps | 6.38 ps | 9.79 ps |
+| fine step, largest / smallest | 0.70 / 0.25 ps | 0.76 / 0.38 ps | 0.62 / 0.12 ps | 0.62 / 0.15 ps | 0.81 / 0.36 ps |
+| Sdd11 worst | -14.74 dB | -14.11 dB | -14.21 dB | -14.13 dB | -14.13 dB |
+| gain spread | 0.07 dB | 0.10 dB | 0.06 dB | 0.05 dB | 0.14 dB |
+| edge_vs_ac (limit 3 %) | 0.65 % | 0.78 % | 0.08 % | 0.90 % | 0.54 % |
+| edge span | 43.56 ps | 47.14 ps | 40.38 ps | 41.18 ps | 46.98 ps |
+| shortest delay (coarse 0, 1 GHz) | 137.7 ps | 138.6 ps | 132.6 ps | 128.1 ps | 144.6 ps |
+| cm_phase_margin | 87.3 deg | 86.6 deg | 88.2 deg | not run | not run |
+| startup (output CM error) | 3.05 mV | 2.95 mV | 3.09 mV | not run | not run |
+| input_startup | 0.21 mV | 0.38 mV | 0.013 mV | not run | not run |
+| input_loop_phase_margin | 78.6 deg | 83.7 deg | 74.5 deg | not run | not run |
+
+Also: mc sigma 0.67 ps (tt, 30 samples; 0.64 before), idd 14.20 mA (tt; 14.13 before), Sdd22 worst
+-19.8 / -16.5 / -23.1 / -22.7 / -14.9 dB, channel gain at 1 GHz -11.7 / -9.1 / -14.8 / -12.2 /
+-11.7 dB (tt / slow / fast / slow_rclow / fast_rchigh, ac bench, printed). The fine span at fast
+rose from 6.61 to 6.74 ps; at slow_rclow it reads 6.38 ps (6.31 before).
+
+### Failures met, with cause and fix
+1. **The first split run set no code**: the deck read v(vdd) for the code level without saving it
+   (`save` keeps only the nodes named), so every `alter` of a code source failed ("no assignment
+   found"). Fix: vdd in the save list.
+2. **Attempt 1 moved the miss to the slow corner** (above): the tilt has two axes, and a
+   termination that follows only one of them trades one pair of corners for the other.
+
+### Not done
+- No whole `signoff run`; each bench ran on its own at the corners in the table. mc ran at tt only
+  (as locked), cmfb, startup and inbias at tt, slow and fast only.
+- The share of poly (one half) is not fitted finely: from the four-code runs the crossings and the
+  sign-off corners would meet near 3.4 % with about a third poly; not run.
+- ttd_inbias's replica drain resistor (two near-R_T poly units) no longer copies the half-triode
+  termination over the corners; its DC figures (input_startup above) did not move. The input
+  block bench (input_blk) and the crossings' other benches were not rerun.
+- The amplifier input network's impedance estimate (benches/edge_est.py, edge_parts.sp tables) was
+  not rerun with the new terminations.
