@@ -1,19 +1,22 @@
-* rterm: design run (no row reads it) of the termination's two halves at the channel's levels: the
-* far R_T's lvt NMOS in triode (W 9 L 0.15, gate on vdd) and its two res_high_po units (w 5.73 l 1.68
-* in parallel), each at 25 mV DC (the far end's level): R = V / I (the level is small enough that
-* V / I reads as the slope).
+* rterm: design run (no row reads it) of the far termination R_T as built in ttd_amp, and of its two
+* halves, at the far end's DC level (25 mV): the lvt NMOS in triode (W 6.2 L 0.15, gate on vdd), the
+* three res_high_po units (w 5.73 l 2.08 in parallel), and both together. R = V / I (the level is
+* small enough that V / I reads as the slope). Design notes, "Crossings: res and cap against the
+* transistors".
 Vdd vdd 0 {vdd}
 Vm dm 0 dc 25m
-XM dm vdd 0 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=0.58 ps=19.16
+XM dm vdd 0 0 sky130_fd_pr__nfet_01v8_lvt w=6.2 l=0.15 nf=2 ad=0.899 as=1.798 pd=0.58 ps=13.56
 Vp dp 0 dc 25m
-XR1 dp 0 0 sky130_fd_pr__res_high_po w=5.73 l=1.68
-XR2 dp 0 0 sky130_fd_pr__res_high_po w=5.73 l=1.68
+XR1 dp 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.08
+XR2 dp 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.08
+XR3 dp 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.08
 .control
 op
 let rmos = 25m / abs(i(Vm))
 let rpoly = 25m / abs(i(Vp))
-print rmos rpoly
+let rt = 25m / abs(i(Vm) + i(Vp))
 echo "r_mos_ohm = $&rmos"
 echo "r_poly_ohm = $&rpoly"
+echo "r_t_ohm = $&rt"
 .endc
 .end

@@ -25,7 +25,7 @@
 * of the gate-drain (Miller) capacitance: the gate path (coupling MIM and gate) is about 0.39 pF
 * with a negative real part from the cascodes and neutralization (est., benches/edge_est.py from
 * benches/edge_parts.sp tables: -19 to -43 ohm over tt, slow, fast, 10 MHz to 40 GHz); R_S (83 ohm
-* nominal, half res_high_po and half triode NMOS, see below) keeps that arm's resistance positive with
+* nominal, res_high_po with a triode NMOS across it, see below) keeps that arm's resistance positive with
 * margin at every corner of the estimate (made with R_S all poly). Not run as a separate impedance
 * bench.
 * Current: the common-mode loop sets the tail so that the output CM equals vcmr (vdd - 0.27 V from a
@@ -41,32 +41,38 @@
 * is -3 dB near 4 GHz with ttd_shaper). Values fitted with ttd_shaper in a numpy estimate of the
 * edge row (benches/edge_est.py).
 * far-end terminations R_T = 42 ohm per side, behind L_T = 0.468 nH (Q = 10 at 2 GHz: 0.588 ohm; the
-* line's DC current, about 0.6 mA, flows here). R_T and R_S (and ttd_input's near R_T) are each half
-* res_high_po, half lvt NMOS in triode with its gate on vdd, in parallel: the poly sheet moves
-* -16 % / +16 % (slow_rclow / fast_rchigh) with the res corner and its tempco, the triode device
-* -9 % / +2.5 % with the transistors (ss cold / ff hot), so the pair moves about -12 % / +9 % at the
-* crossings of the transistors against the opposite res and cap corner and under 6 % at tt, slow and
-* fast (benches/rterm.sp). All poly, the crossings' group delay tilted by 5 to 6 %; all triode, the
-* slow corner's (design notes, "Crossings: res and cap against the transistors").
+* line's DC current, about 0.6 mA, flows here). R_T and R_S (and ttd_input's near R_T) are each
+* res_high_po in parallel with an lvt NMOS in triode (gate on vdd) that carries about a third of the
+* conductance. The poly sheet moves about -16 % / +16 % at the crossings of the transistors against
+* the opposite res and cap corner (slow_rclow / fast_rchigh: res corner and tempco); the triode
+* device moves with the transistors and temperature instead (-9 % at ss -40 C, +2 % at ff 85 C,
+* -19 % / +18 % at tt -40 / 85 C). All poly, the group delay tilted by 5 to 6 % at those two
+* crossings; half triode, by 5.4 % at tt and 85 C; a third balances them (design notes, "Crossings:
+* res and cap against the transistors"; benches/rterm.sp).
 LTp linp ltp 0.468n
 RLTp ltp rtp 0.588
 LTn linn ltn 0.468n
 RLTn ltn rtn 0.588
-* R_T: 2 x res_high_po w 5.73 l 1.68 (2 x 168 ohm = 84 ohm) in parallel with lvt W 9 L 0.15 (744 ohm um
-* / 9 um = 83 ohm; run: 81.6 ohm at tt), 2 fingers of 4.5 um, drain on the line side: 41.4 ohm at tt
-XRTp1 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTp2 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTn1 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRTn2 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XMTp rtp vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=0.58 ps=19.16
-XMTn rtn vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=0.58 ps=19.16
-* R_S = 83 ohm per side, linp to lxp: res_high_po w 5.73 l 1.68 (168 ohm) in parallel with lvt W 4.5
-* L 0.15 (744 ohm um / 4.5 um = 165 ohm at tt), one finger, drain on lxp (the coupling side); no DC flows (the coupling
-* MIM blocks it), both ends at the line's level
-XRSp linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XRSn linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-XMSp lxp vdd linp vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XMSn lxn vdd linn vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* R_T: 3 x res_high_po w 5.73 l 2.08 (3 x 191 ohm = 64 ohm) in parallel with lvt W 6.2 L 0.15 (120 ohm
+* at tt, 746 ohm um), 2 fingers of 3.1 um, drain on the line side: 41.6 ohm at tt (rterm run; 35.9
+* to 46.1 ohm over the corners and crossings, where 4 x 168 ohm of poly alone moves 35 to 49 ohm)
+XRTp1 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=2.08
+XRTp2 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=2.08
+XRTp3 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=2.08
+XRTn1 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=2.08
+XRTn2 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=2.08
+XRTn3 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=2.08
+XMTp rtp vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=6.2 l=0.15 nf=2 ad=0.899 as=1.798 pd=0.58 ps=13.56
+XMTn rtn vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=6.2 l=0.15 nf=2 ad=0.899 as=1.798 pd=0.58 ps=13.56
+* R_S = 82 ohm per side, linp to lxp: 2 x res_high_po w 5.73 l 3.12 (2 x 250 ohm = 125 ohm) in
+* parallel with lvt W 3.1 L 0.15 (746 ohm um / 3.1 um = 241 ohm at tt), one finger, drain on lxp (the
+* coupling side); no DC flows (the coupling MIM blocks it), both ends at the line's level
+XRSp1 linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=3.12
+XRSp2 linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=3.12
+XRSn1 linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=3.12
+XRSn2 linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=3.12
+XMSp lxp vdd linp vss sky130_fd_pr__nfet_01v8_lvt w=3.1 l=0.15 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
+XMSn lxn vdd linn vss sky130_fd_pr__nfet_01v8_lvt w=3.1 l=0.15 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
 *
 * coupling: 2 x MIM 27.24 x 27.24 um per side in parallel (3.00 pF), top plate on lx
 XCCp1 lxp gp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24

@@ -38,23 +38,26 @@ XCG  vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * est. wire load: the gate net along both CGs
 Cwvg vg vss 10f
 
-* --- near-end back-terminations R_T = 42 ohm/side: 6 res_high_po units of 462 ohm (w 2 l 1.61; 77 ohm)
-* in parallel with an lvt NMOS in triode, gate on vdd, W 8 L 0.15 (744 ohm um / 8 um = 93 ohm at tt),
-* 2 fingers of 4 um, drain on the line (DC level about 57 mV). Half poly, half triode, as ttd_amp's
-* R_T and R_S: the pair moves less over the crossings of the transistors against the opposite res and
-* cap corner than poly alone (design notes, "Crossings: res and cap against the transistors").
+* --- near-end back-terminations R_T = 42 ohm/side: 7 res_high_po units of 462 ohm (w 2 l 1.61; 66 ohm)
+* in parallel with an lvt NMOS in triode, gate on vdd, W 6.4 L 0.15 (746 ohm um / 6.4 um = 117 ohm at
+* tt), 2 fingers of 3.2 um, drain on the line (DC level about 57 mV): 42 ohm. A third triode, as
+* ttd_amp's R_T and R_S: the pair moves less over the crossings of the transistors against the
+* opposite res and cap corner than poly alone (design notes, "Crossings: res and cap against the
+* transistors").
 XRTP1 linp vss vss sky130_fd_pr__res_high_po w=2 l=1.61
 XRTP2 linp vss vss sky130_fd_pr__res_high_po w=2 l=1.61
 XRTP3 linp vss vss sky130_fd_pr__res_high_po w=2 l=1.61
 XRTP4 linp vss vss sky130_fd_pr__res_high_po w=2 l=1.61
 XRTP5 linp vss vss sky130_fd_pr__res_high_po w=2 l=1.61
 XRTP6 linp vss vss sky130_fd_pr__res_high_po w=2 l=1.61
+XRTP7 linp vss vss sky130_fd_pr__res_high_po w=2 l=1.61
 XRTN1 linn vss vss sky130_fd_pr__res_high_po w=2 l=1.61
 XRTN2 linn vss vss sky130_fd_pr__res_high_po w=2 l=1.61
 XRTN3 linn vss vss sky130_fd_pr__res_high_po w=2 l=1.61
 XRTN4 linn vss vss sky130_fd_pr__res_high_po w=2 l=1.61
 XRTN5 linn vss vss sky130_fd_pr__res_high_po w=2 l=1.61
 XRTN6 linn vss vss sky130_fd_pr__res_high_po w=2 l=1.61
-XMTP linp vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16
-XMTN linn vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16
+XRTN7 linn vss vss sky130_fd_pr__res_high_po w=2 l=1.61
+XMTP linp vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.15 nf=2 ad=0.928 as=1.856 pd=0.58 ps=13.96
+XMTN linn vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.15 nf=2 ad=0.928 as=1.856 pd=0.58 ps=13.96
 .ends ttd_input

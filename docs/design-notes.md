@@ -522,56 +522,85 @@ but slow 5.03 % (coarse 4 fine 0, rising) and fast 3.90 % (coarse 0 fine 15, fal
 transistor axis was left alone: at slow the triode device is 9 % low and the res corner no longer
 pulls the other way. Not run through the ac bench.
 
-### Attempt 2 (kept): half poly, half triode NMOS, in parallel
-What: each termination is a res_high_po part and a triode lvt NMOS (gate on vdd) of about the same
-resistance, in parallel: far R_T 2 x 168 ohm poly with W 9 (41.4 ohm at tt), R_S 168 ohm poly with
-W 4.5 (83 ohm), near R_T 6 units of 462 ohm (77 ohm) with W 8 (93 ohm). Why: from attempt 1 and
-the old all-poly channel, the worst four-code flatness is about linear in the poly share; half
-balances the sign-off corners against the crossings. The pair moves -12 % / +9 % at slow_rclow /
-fast_rchigh (from 36.3 to 45.0 ohm; rterm's two halves) and -0 % / -5 % at slow / fast. The line's DC
-level, the tt values and every other size are unchanged.
+### Attempt 2 (commit 9bf1ae1, not kept): half poly, half triode NMOS, in parallel
+What: each termination a res_high_po part and a triode lvt NMOS of about the same resistance in
+parallel (far R_T 2 x 168 ohm with W 9; R_S 168 ohm with W 4.5; near R_T 6 x 462 ohm with W 8).
+Why: from attempt 1 and the all-poly channel, half balanced the sign-off corners against the two
+crossings in the four-code runs. Figures (ac, every code): gd_flatness 1.75 % tt, 2.60 % slow,
+1.55 % fast, 4.01 % slow_rclow, 4.05 % fast_rchigh, and every other row met at tt, slow and fast
+(edge_vs_ac 0.65 / 0.78 / 0.08 %, mc sigma 0.67 ps, idd 14.20 mA). **But the other crossings moved**:
+tt at 85 C 5.35 % (3.01 before, missed), tt at -40 C 4.30 % (2.12), slow at 1.89 V 3.94 % (2.31),
+fast at 1.71 V 2.69 % (2.92). Cause: the triode device's own temperature swing (-19 % / +18 % at
+tt -40 / 85 C, rterm) is larger than its process swing, and at tt nothing offsets it; hot raises
+R_T, which tilts the delay down, as the transistors do when hot.
 
-Runs, drawn core extracted (ac: `signoff sim ... ac --corner C -j 1`; edge, mc, idd, cmfb, startup,
-inbias: `signoff sim signoff/ttd.toml BENCH --corner tt,slow,fast -j 1`, the crossings' edge through
-`build/crossings/ttd.toml`):
+### Attempt 3 (kept): a third of the conductance triode
+What: far R_T 3 x res_high_po w 5.73 l 2.08 (64 ohm) with lvt W 6.2 (120 ohm): 41.6 ohm at tt;
+R_S 2 x w 5.73 l 3.12 (125 ohm) with W 3.1 (241 ohm): 82 ohm; near R_T 7 x 462 ohm (66 ohm) with
+W 6.4 (117 ohm): 42 ohm. Gates on vdd, drains on the line side. Why: per crossing the worst
+flatness of attempts 0 (all poly) and 2 (half) is about linear in the triode share; tt at 85 C
+rises and fast_rchigh falls with it, and they meet near a third (4.6 % by that line). The far
+R_T then reads 41.6 ohm tt, 42.9 slow, 38.4 fast, 37.9 tt -40 C, 44.6 tt 85 C, 35.9 slow_rclow,
+46.1 fast_rchigh (`benches/rterm.sp`, `--corner C` and `--at temp=`); all poly, 35 to 49 ohm.
+The line's DC level, the tt values and every other size are unchanged.
 
-| figure | tt | slow | fast | slow_rclow | fast_rchigh |
+Runs, drawn core extracted. ac: `signoff sim signoff/ttd.toml ac --corner C -j 1` (with `--at`
+for the four other crossings), the two res/cap crossings through `build/crossings/ttd.toml`.
+Before: docs/crossings.md and the README's run (all poly).
+
+| ac figure | tt | slow | fast | slow_rclow | fast_rchigh | slow 1.89 V | fast 1.71 V | tt -40 C | tt 85 C |
+|---|---|---|---|---|---|---|---|---|---|
+| gd_flatness (limit 5 %) | 1.73 % | 1.90 % | 1.80 % | **4.36 %** | **4.64 %** | 3.10 % | 1.77 % | 3.70 % | 4.71 % |
+| before (all poly) | 1.59 % | 2.89 % | 3.11 % | 5.18 % | 6.01 % | 2.31 % | 2.92 % | 2.12 % | 3.01 % |
+| stretch, to 3 GHz | 2.22 % | 3.41 % | 3.23 % | 6.55 % | 4.73 % | 4.93 % | 2.19 % | 5.85 % | 4.98 % |
+| before | 2.38 % | 2.18 % | 4.42 % | 7.65 % | 6.28 % | 2.31 % | 4.68 % | 3.70 % | 3.07 % |
+| coarse span (ps) | 43.84 | 47.39 | 40.43 | 40.82 | 47.16 | 47.60 | 40.37 | 44.36 | 43.25 |
+| fine span, smallest (ps) | 8.26 | 9.50 | 6.71 | 6.37 | 9.75 | 9.49 | 6.86 | 7.84 | 8.35 |
+| fine step largest / smallest (ps) | 0.70 / 0.25 | 0.76 / 0.38 | 0.62 / 0.12 | 0.61 / 0.15 | 0.81 / 0.35 | 0.75 / 0.38 | 0.65 / 0.13 | 0.66 / 0.25 | 0.72 / 0.24 |
+| Sdd11 worst (dB) | -14.74 | -14.11 | -14.22 | -14.13 | -14.13 | -13.90 | -14.08 | -13.95 | -14.45 |
+| gain spread (dB) | 0.07 | 0.11 | 0.05 | 0.05 | 0.15 | 0.09 | 0.06 | 0.05 | 0.11 |
+| Sdd22 worst, printed (dB) | -19.8 | -16.4 | -23.1 | -22.7 | -14.8 | -16.4 | -22.9 | -20.7 | -18.9 |
+| gain at 1 GHz, printed (dB) | -11.72 | -8.82 | -14.99 | -12.30 | -11.55 | -8.65 | -15.20 | -10.38 | -12.88 |
+| shortest delay, printed (ps) | 137.5 | 140.3 | 131.0 | 127.1 | 145.7 | 137.2 | 133.2 | 128.1 | 146.0 |
+
+Other rows (`signoff sim signoff/ttd.toml BENCH --corner tt,slow,fast -j 1` or `-j 2`; the edge
+bench at the two res/cap crossings through `build/crossings/ttd.toml`):
+
+| row | tt | slow | fast | slow_rclow | fast_rchigh |
 |---|---|---|---|---|---|
-| gd_flatness (limit 5 %) | 1.75 % | 2.60 % | 1.55 % | **4.01 %** | **4.05 %** |
-| before (all poly) | 1.59 % | 2.89 % | 3.11 % | 5.18 % | 6.01 % |
-| stretch: flatness to 3 GHz | 2.18 % | 4.23 % | 2.43 % | 6.08 % (missed; was 7.65) | 4.09 % (was 6.28) |
-| coarse span | 43.84 ps | 47.51 ps | 40.42 ps | 40.82 ps | 47.23 ps |
-| fine span, smallest | 8.25 ps | 9.56 ps | 6.74 ps | 6.38 ps | 9.79 ps |
-| fine step, largest / smallest | 0.70 / 0.25 ps | 0.76 / 0.38 ps | 0.62 / 0.12 ps | 0.62 / 0.15 ps | 0.81 / 0.36 ps |
-| Sdd11 worst | -14.74 dB | -14.11 dB | -14.21 dB | -14.13 dB | -14.13 dB |
-| gain spread | 0.07 dB | 0.10 dB | 0.06 dB | 0.05 dB | 0.14 dB |
-| edge_vs_ac (limit 3 %) | 0.65 % | 0.78 % | 0.08 % | 0.90 % | 0.54 % |
-| edge span | 43.56 ps | 47.14 ps | 40.38 ps | 41.18 ps | 46.98 ps |
-| shortest delay (coarse 0, 1 GHz) | 137.7 ps | 138.6 ps | 132.6 ps | 128.1 ps | 144.6 ps |
+| edge_vs_ac (limit 3 %) | 0.64 % | 0.65 % | 0.03 % | 1.08 % | 0.37 % |
+| edge span (function, >= 36 ps) | 43.56 ps | 47.09 ps | 40.44 ps | 41.26 ps | 46.98 ps |
 | cm_phase_margin | 87.3 deg | 86.6 deg | 88.2 deg | not run | not run |
 | startup (output CM error) | 3.05 mV | 2.95 mV | 3.09 mV | not run | not run |
 | input_startup | 0.21 mV | 0.38 mV | 0.013 mV | not run | not run |
 | input_loop_phase_margin | 78.6 deg | 83.7 deg | 74.5 deg | not run | not run |
 
-Also: mc sigma 0.67 ps (tt, 30 samples; 0.64 before), idd 14.20 mA (tt; 14.13 before), Sdd22 worst
--19.8 / -16.5 / -23.1 / -22.7 / -14.9 dB, channel gain at 1 GHz -11.7 / -9.1 / -14.8 / -12.2 /
--11.7 dB (tt / slow / fast / slow_rclow / fast_rchigh, ac bench, printed). The fine span at fast
-rose from 6.61 to 6.74 ps; at slow_rclow it reads 6.38 ps (6.31 before).
+Also at tt: mc sigma 0.42 ps (30 samples; 0.64 ps before, 0.67 with attempt 2), idd 14.20 mA
+(14.13 before). The fine span at fast reads 6.71 ps (6.61 before).
+The first four ac runs of attempt 3 (slow_rclow, fast_rchigh, tt -40 C, tt 85 C) had the near
+R_T's NMOS with ps = 14.36 um where 13.96 is right (0.4 um of junction sidewall); the file was
+corrected before the other runs, which used the committed netlist.
 
 ### Failures met, with cause and fix
 1. **The first split run set no code**: the deck read v(vdd) for the code level without saving it
    (`save` keeps only the nodes named), so every `alter` of a code source failed ("no assignment
    found"). Fix: vdd in the save list.
-2. **Attempt 1 moved the miss to the slow corner** (above): the tilt has two axes, and a
-   termination that follows only one of them trades one pair of corners for the other.
+2. **Attempt 1 moved the miss to the slow corner, attempt 2 to tt at 85 C** (above): the tilt has
+   two axes (res and cap corner; transistors and temperature), and a termination that follows
+   only one of them trades one pair of corners for another. A third triode splits it.
 
 ### Not done
-- No whole `signoff run`; each bench ran on its own at the corners in the table. mc ran at tt only
-  (as locked), cmfb, startup and inbias at tt, slow and fast only.
-- The share of poly (one half) is not fitted finely: from the four-code runs the crossings and the
-  sign-off corners would meet near 3.4 % with about a third poly; not run.
-- ttd_inbias's replica drain resistor (two near-R_T poly units) no longer copies the half-triode
-  termination over the corners; its DC figures (input_startup above) did not move. The input
-  block bench (input_blk) and the crossings' other benches were not rerun.
-- The amplifier input network's impedance estimate (benches/edge_est.py, edge_parts.sp tables) was
-  not rerun with the new terminations.
+- No whole `signoff run`; each bench ran on its own at the corners in the tables. mc ran at tt
+  only (as locked); cmfb, startup and inbias at tt, slow and fast only; the edge bench not at the
+  four other crossings; `make crossings` (docs/crossings.md) was not rerun, so that table still
+  shows the all-poly channel.
+- The stretch row (to 3 GHz, gates nothing) now misses at slow_rclow (6.55 %, 7.65 before), tt at
+  -40 C (5.85 %, 3.70 before) and is at 4.93 / 4.98 % at slow 1.89 V and tt 85 C.
+- The worst crossing (tt at 85 C, 4.71 %, and fast_rchigh, 4.64 %) sits above the 4.5 % aim. A
+  termination that follows neither the res corner nor temperature would do better (for example a
+  triode device whose gate tracks its threshold); not tried.
+- ttd_inbias's replica drain resistor (two near-R_T poly units) no longer copies the termination
+  over the corners; input_startup did not move (0.21 / 0.38 / 0.013 mV). The input block bench
+  (input_blk) was not rerun.
+- The amplifier input network's estimate (benches/edge_est.py on edge_parts.sp tables) was not
+  rerun with the new terminations; the ttd_amp header's gate-path margin figure is from all-poly.
