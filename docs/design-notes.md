@@ -507,10 +507,10 @@ ran through a scratch configuration that includes `build/crossings/ttd.toml` and
   together, while the spread between slow_rclow (+5.18 %) and fast_rchigh (-6.01 %) is 11 points.
 - The three poly terminations together: about -2.4 points per +15 %. The res_high_po sheet with its
   tempco moves -15.7 % at slow_rclow and +16.0 % at fast_rchigh, but only +11 % at slow and -12 %
-  at fast (`benches/rterm.sp`: two w 5.73 l 1.68 units read 84.0 ohm tt, 93.2 slow, 73.9 fast, 70.8
-  slow_rclow, 97.5 fast_rchigh, at 25 mV). That is most of the tilt: design review R5's
+  at fast (`benches/rterm.sp` as first written, at 25 mV: two w 5.73 l 1.68 units read 84.0 ohm
+  tt, 93.2 slow, 73.9 fast, 70.8 slow_rclow, 97.5 fast_rchigh; it now reads the built R_T). That is most of the tilt: design review R5's
   termination that does not track the line, made worse at the crossings by the tempco.
-- A triode lvt NMOS with its gate on vdd (same bench, W 9 L 0.15 at 25 mV) reads 81.6 ohm at tt,
+- A triode lvt NMOS with its gate on vdd (same first version, W 9 L 0.15 at 25 mV) reads 81.6 ohm at tt,
   74.5 at slow and slow_rclow (-8.8 %), 83.7 at fast and fast_rchigh (+2.5 %): it follows the
   transistor corner and temperature (mobility), not the res corner.
 
@@ -546,14 +546,15 @@ The line's DC level, the tt values and every other size are unchanged.
 
 Runs, drawn core extracted. ac: `signoff sim signoff/ttd.toml ac --corner C -j 1` (with `--at`
 for the four other crossings), the two res/cap crossings through `build/crossings/ttd.toml`.
-Before: docs/crossings.md and the README's run (all poly).
+Before: docs/crossings.md and the README's run (all poly; the stretch figures at tt, slow and fast
+of that run are not in the README's table, which is older).
 
 | ac figure | tt | slow | fast | slow_rclow | fast_rchigh | slow 1.89 V | fast 1.71 V | tt -40 C | tt 85 C |
 |---|---|---|---|---|---|---|---|---|---|
 | gd_flatness (limit 5 %) | 1.73 % | 1.90 % | 1.80 % | **4.36 %** | **4.64 %** | 3.10 % | 1.77 % | 3.70 % | 4.71 % |
 | before (all poly) | 1.59 % | 2.89 % | 3.11 % | 5.18 % | 6.01 % | 2.31 % | 2.92 % | 2.12 % | 3.01 % |
 | stretch, to 3 GHz | 2.22 % | 3.41 % | 3.23 % | 6.55 % | 4.73 % | 4.93 % | 2.19 % | 5.85 % | 4.98 % |
-| before | 2.38 % | 2.18 % | 4.42 % | 7.65 % | 6.28 % | 2.31 % | 4.68 % | 3.70 % | 3.07 % |
+| before | not at hand | not at hand | not at hand | 7.65 % | 6.28 % | 2.31 % | 4.68 % | 3.70 % | 3.07 % |
 | coarse span (ps) | 43.84 | 47.39 | 40.43 | 40.82 | 47.16 | 47.60 | 40.37 | 44.36 | 43.25 |
 | fine span, smallest (ps) | 8.26 | 9.50 | 6.71 | 6.37 | 9.75 | 9.49 | 6.86 | 7.84 | 8.35 |
 | fine step largest / smallest (ps) | 0.70 / 0.25 | 0.76 / 0.38 | 0.62 / 0.12 | 0.61 / 0.15 | 0.81 / 0.35 | 0.75 / 0.38 | 0.65 / 0.13 | 0.66 / 0.25 | 0.72 / 0.24 |
