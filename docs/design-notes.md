@@ -578,6 +578,12 @@ bench at the two res/cap crossings through `build/crossings/ttd.toml`):
 
 Also at tt: mc sigma 0.42 ps (30 samples; 0.64 ps before, 0.67 with attempt 2), idd 14.20 mA
 (14.13 before). The fine span at fast reads 6.71 ps (6.61 before).
+Edge at the four other crossings (`signoff sim signoff/ttd.toml edge --corner C --at ...`):
+edge_vs_ac 0.62 % slow 1.89 V, 0.32 % fast 1.71 V, 0.10 % tt -40 C, 0.24 % tt 85 C; span 47.30 /
+40.24 / 44.40 / 43.14 ps. Input block (`signoff sim build/crossings/ttd.toml input_blk --corner
+tt,slow,fast,slow_rclow,fast_rchigh`): DC source current at the level -0.005 / -0.002 / -0.008 /
+-0.015 / +0.013 mA a side (before, docs/crossings.md and the input notes: -0.004 / -0.004 / -0.005 /
+-0.014 / +0.010), vr - vx 0.22 / 0.39 / -0.01 / 0.39 / -0.01 mV.
 The first four ac runs of attempt 3 (slow_rclow, fast_rchigh, tt -40 C, tt 85 C) had the near
 R_T's NMOS with ps = 14.36 um where 13.96 is right (0.4 um of junction sidewall); the file was
 corrected before the other runs, which used the committed netlist.
@@ -592,16 +598,15 @@ corrected before the other runs, which used the committed netlist.
 
 ### Not done
 - No whole `signoff run`; each bench ran on its own at the corners in the tables. mc ran at tt
-  only (as locked); cmfb, startup and inbias at tt, slow and fast only; the edge bench not at the
-  four other crossings; `make crossings` (docs/crossings.md) was not rerun, so that table still
-  shows the all-poly channel.
+  only (as locked); cmfb, startup and inbias at tt, slow and fast only; `make crossings`
+  (docs/crossings.md) was not rerun, so that table still shows the all-poly channel.
 - The stretch row (to 3 GHz, gates nothing) now misses at slow_rclow (6.55 %, 7.65 before), tt at
   -40 C (5.85 %, 3.70 before) and is at 4.93 / 4.98 % at slow 1.89 V and tt 85 C.
 - The worst crossing (tt at 85 C, 4.71 %, and fast_rchigh, 4.64 %) sits above the 4.5 % aim. A
   termination that follows neither the res corner nor temperature would do better (for example a
   triode device whose gate tracks its threshold); not tried.
 - ttd_inbias's replica drain resistor (two near-R_T poly units) no longer copies the termination
-  over the corners; input_startup did not move (0.21 / 0.38 / 0.013 mV). The input block bench
-  (input_blk) was not rerun.
+  over the corners; input_startup did not move (0.21 / 0.38 / 0.013 mV), nor did the input
+  block's source current (above).
 - The amplifier input network's estimate (benches/edge_est.py on edge_parts.sp tables) was not
   rerun with the new terminations; the ttd_amp header's gate-path margin figure is from all-poly.
