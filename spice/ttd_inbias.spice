@@ -18,7 +18,9 @@
 * Replica: a PMOS of 1/11 of the CG at 1/11 of the source current, body to source, drain into two
 * R_T units (231 ohm = 11 x 21 ohm: the two R_T in parallel; the CG's true DC load also has the
 * line's series resistance, about 28 ohm in all, est., so the replica's drain sits a few tens of mV
-* low, which moves its Vsd and not its Vgs much; its res corner tracks the CG's); 1/11 rather than
+* low, which moves its Vsd and not its Vgs much. The near R_T is two thirds poly and one third a
+* triode NMOS (ttd_input), so these poly units copy it at tt, not over the corners; the loop's DC
+* figures did not move (input_startup, input_blk runs in the design notes)); 1/11 rather than
 * 1/22 because its own mismatch is most of the loop's offset (mismatch row 0.49 -> 0.31 ps). The
 * error amplifier holds its source vr at vx, so the CG gates sit at vx - |Vgs(2 mA)|.
 * Reference vx: 3 units (vdd to vx) over 7 units (vx to vss) of 10 kohm res_high_po, 21 kohm of
