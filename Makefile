@@ -12,7 +12,7 @@ setup:
 # the drawn core extracted, the other blocks schematic).
 sim: layout
 	signoff sim $(CONFIG) ac --corner tt
-	$(PYTHON) -m meas.plot build/signoff/ttd.sim.ac/spec/ac/tt docs/gd_tt.png --label "typical; drawn core extracted, other blocks schematic; signoff sim ac --corner tt"
+	$(PYTHON) -m meas.plot build/signoff/ttd.sim.ac/spec/ac/tt docs/gd_tt.png --label "tt, core extracted, rest schematic"
 
 # The drawn section core (bridge and banks): Magic Tcl scripts on the kit's generators write
 # build/layout/CELL.gds (flat) and .mag; signoff/ttd_core.toml and the layout keys in ttd.toml read them.

@@ -10,57 +10,121 @@ shunt capacitance by 3, so the delay changes and Z0 holds at 50 ohm a side. The 
 Niknejad), section III.
 
 ```
-        PMOS CG     end     sec 1         sec 2         sec 3         sec 4        end    AC-coupled amplifier
- inp -50R-[input]-+-coil-+-[xfmr|bridge N]-+-[xfmr|bridge P]-+-[xfmr|bridge N]-+-[xfmr|bridge P]-+-coil-+-||-[amp: gain g1:0]- outp
- inn -50R-[     ]-+-coil-+      banks      +     banks       +     banks       +     banks       +-coil-+-||-[    tail CMFB   ]- outn
-                R_T        node0   c1        node1   c2     node2   c3      node3   c4     node4   R_T          100R diff load
- iref -[bias]-> ibp (input), iba (amplifier), ibc (CMFB), vcmr (output CM reference)
+        PMOS CG    end      sec 1         sec 2         sec 3         sec 4       far end      AC-coupled amplifier
+ inp -50R-[input]-+-coil-+-[xfmr|bridge N]-+-[xfmr|bridge P]-+-[xfmr|bridge N]-+-[xfmr|bridge P]-+-[shaper]-+-[R_T+L_T | R_S]-||-[amp: gain g1:0]- outp
+ inn -50R-[     ]-+-coil-+      banks      +     banks       +     banks       +     banks       +-[m-der.]-+-[input network]-||-[   tail CMFB   ]- outn
+        |       R_T  e0      n0   c1        n1   c2           n2   c3          n3   c4          n4        e4                         100R diff load
+   [inbias: replica, level-shifted error amplifier] -> vg (CG gates)
+ iref -[bias]-> ibp (input, inbias), iba (amplifier), ibc (CMFB), vcmr (output CM reference)
 ```
 
-Blocks, one a file in `spice/`: ttd_input, ttd_coil, ttd_xfmr, ttd_hbridge, ttd_capbank, ttd_section,
-ttd_amp, ttd_cmfb, ttd_bias, ttd_channel. Benches (plain ngspice decks) in `benches/`; measurement code
-(Python, numpy, scikit-rf) in `meas/`, with its tests in `tests/`.
+Blocks, one a file in `spice/`: ttd_input, ttd_inbias, ttd_coil, ttd_xfmr, ttd_hbridge (drawn),
+ttd_capbank (drawn), ttd_section, ttd_shaper, ttd_amp, ttd_cmfb, ttd_bias, ttd_channel. The drawn
+section core: Magic Tcl scripts on the kit's device generators in `layout/` (`make layout` writes
+`build/layout/`; picture `docs/core.png`). Benches (plain ngspice decks) in `benches/`; measurement
+code (Python, numpy, scikit-rf) in `meas/`, with its tests in `tests/`.
+
+`ttd_inbias` has ports `inp inn vg vgr ibp vdd vss`: the replica's gate `vgr` is a pin of its own
+(joined to `vg` in `ttd_channel`), so that the inbias bench can break the whole loop at the error
+amplifier's output.
 
 ## Results
 
-Every figure below comes from the schematic (transistors, kit devices, estimated wire loads; no layout
-is drawn yet), from the run `signoff run signoff/ttd.toml` of this commit (signoff 1.6c), at the
-corners tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high) and fast (ff, 1.89 V, 85 C,
-res and cap low). The mismatch row is 30 fixed-seed samples at tt.
+The channel's figures come from `signoff run signoff/ttd.toml` (signoff 1.6c) of commit 4e77994,
+whose design files this commit holds unchanged: the drawn section core (ttd_hbridge, ttd_capbank) is
+simulated **extracted** (capacitance) in every section and at both line ends, every other block is the
+**schematic** (transistors, kit devices, estimated wire loads). signoff labels such rows "on the
+schematic", since part of the netlist is. Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C,
+res and cap high), fast (ff, 1.89 V, 85 C, res and cap low). The mismatch row is 30 fixed-seed
+samples at tt.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| coarse span, 1 GHz, fine 0 | >= 36 ps | 44.7 ps | 48.5 ps | 41.0 ps |
-| group delay flatness 0.5..2.5 GHz, every code | <= 5 % | 1.2 % | 3.5 % | 2.5 % |
-| fine span (smallest over coarse codes) | >= 6 ps | 9.6 ps | 11.1 ps | 7.5 ps |
-| largest fine step | <= 2 ps | 0.74 ps | 0.84 ps | 0.73 ps |
-| smallest fine step (monotonic) | >= 0 ps | 0.53 ps | 0.58 ps | 0.46 ps |
-| Sdd11 worst, 0.5..2.5 GHz | <= -8 dB | -14.9 dB | -14.9 dB | -14.4 dB |
-| gain spread over all codes, gain plan applied | <= 1.5 dB | 0.04 dB | 0.11 dB | 0.02 dB |
-| mismatch sigma, coarse 4 fine 15, 1 GHz | <= 1 ps | 0.37 ps | | |
-| supply current | <= 18 mA | 14.1 mA | | |
-| stretch: flatness to 3 GHz (gates nothing) | <= 5 % | 1.8 % | 5.04 % (missed) | 3.9 % |
-| function: 30 ps edge span, coarse 4 - coarse 0 | >= 36 ps | 44.1 ps | 48.2 ps | 41.1 ps |
-| edge span against AC span | <= 3 % | 0.68 % | 1.0 % | 2.9 % |
-| CM loop phase margin, worst gain step | >= 50 deg | 87.4 deg | 86.6 deg | 88.2 deg |
-| start-up: output CM error after 1 us ramp + 10 us | <= 50 mV | 3.1 mV | 3.0 mV | 3.1 mV |
+| coarse span, 1 GHz, fine 0 | >= 36 ps | 43.8 ps | 47.4 ps | 40.4 ps |
+| group delay flatness 0.5..2.5 GHz, every code | <= 5 % | 1.73 % | 1.90 % | 1.80 % |
+| fine span (smallest over coarse codes) | >= 6 ps | 8.26 ps | 9.50 ps | 6.71 ps |
+| largest fine step | <= 2 ps | 0.70 ps | 0.76 ps | 0.62 ps |
+| smallest fine step (monotonic) | >= 0 ps | 0.25 ps | 0.38 ps | 0.12 ps |
+| Sdd11 worst, 0.5..2.5 GHz | <= -8 dB | -14.7 dB | -14.1 dB | -14.2 dB |
+| gain spread over all codes, gain plan applied | <= 1.5 dB | 0.07 dB | 0.11 dB | 0.05 dB |
+| mismatch sigma, coarse 4 fine 15, 1 GHz (30 samples) | <= 1 ps | 0.42 ps | | |
+| supply current | <= 18 mA | 14.2 mA | | |
+| stretch: flatness to 3 GHz (gates nothing) | <= 5 % | 2.22 % | 3.41 % | 3.23 % |
+| function: 30 ps edge span, coarse 4 - coarse 0 | >= 36 ps | 43.6 ps | 47.1 ps | 40.4 ps |
+| edge span against AC span | <= 3 % | 0.64 % | 0.65 % | 0.03 % |
+| CM loop phase margin, worst gain step | >= 50 deg | 87.3 deg | 86.6 deg | 88.2 deg |
+| start-up: output CM error after 1 us ramp + 10 us | <= 50 mV | 3.05 mV | 2.95 mV | 3.09 mV |
+| input gate-bias loop phase margin (source attached or open, worse) | >= 50 deg | 78.6 deg | 83.7 deg | 74.5 deg |
+| input start-up: replica against its reference | <= 50 mV | 0.21 mV | 0.38 mV | 0.013 mV |
+| project row: edge against AC at fast, 1.71 V | <= 3 % | | | 0.32 % |
+| project row: flatness at fast, 1.71 V | <= 5 % | | | 1.77 % |
 | model agreement | <= 3 % | not built | | |
 | logic bench, slack, violations | | not built | | |
 
-Each run also leaves `build/signoff/ttd/spec/table.md` and `values.csv`. From the ac bench at tt
-(`signoff sim signoff/ttd.toml ac --corner tt`, schematic): channel gain Sdd21 at 1 GHz -11.7 dB
-(gain step 0), output return Sdd22 -20.4 dB worst over 0.5..2.5 GHz and the four gain steps.
+The drawn core alone, `signoff run signoff/ttd_core.toml` of the same commit: SIGNOFF PASS (zero DRC
+errors in the kit's KLayout deck and in Magic's full rules, LVS match, the layout fault caught). One
+section between 50 ohm a side, coarse step at 1 GHz (row section_step, at least 9 ps): **extracted**
+11.06 / 11.95 / 10.28 ps at tt / slow / fast; the schematic of the drawn cells reads 11.41 / 12.33 /
+10.56 ps (`signoff sim signoff/ttd_core.toml section --schematic`, design notes "Drawn core"). Areas:
+ttd_capbank 5052 um^2, ttd_hbridge 787 um^2 (a section holds two banks and one bridge).
 
-Input common mode: the stated input level is vdd x 0.7 a side (1.26 V at 1.8 V); every bench holds
-the source there behind 50 ohm a side. The CG gates come from the gate-bias loop `ttd_inbias`: a
-1/11 replica held at a vdd x 0.7 reference mixed 0.9 with the sensed input level. At the level the
-source carries under 0.01 mA a side at tt, slow, fast and fast with 1.71 V, about 0.1 mA with the
-source 50 mV off it (block bench `benches/input_blk.sp`, `signoff sim ... input_blk`, schematic).
+The channel with the drawn cells' schematics (`signoff sim signoff/ttd.toml ac --corner C
+--schematic`, same commit; those schematics carry no wire loads) against the run above (extracted):
+
+| corner | coarse span, schematic / extracted | flatness | fine span |
+|---|---|---|---|
+| tt | 45.3 / 43.8 ps | 1.14 / 1.73 % | 10.07 / 8.26 ps |
+| slow | 49.4 / 47.4 ps | 2.69 / 1.90 % | 11.72 / 9.50 ps |
+| fast | 41.3 / 40.4 ps | 2.07 / 1.80 % | 7.99 / 6.71 ps |
+
+The drawn wiring adds 125 fF (bridge) and 171 fF (bank) of capacitance a section, far above the
+schematics' old estimates; it costs 1.5 to 2 ps of span and 1.3 to 2.2 ps of fine span.
+
+Each run also leaves `build/signoff/ttd/spec/table.md` and `values.csv`.
+
+### Gain and output match
+Channel gain Sdd21 at 1 GHz (gain step 0) and the worst output return Sdd22 over 0.5..2.5 GHz and the
+four gain steps, from the ac bench (drawn core extracted, other blocks schematic): at the corners from
+the run above, at the crossings from `make crossings` of the same commit (`docs/crossings.md`).
+
+| where | Sdd21 | Sdd22 |
+|---|---|---|
+| tt | -11.7 dB | -19.8 dB |
+| slow | -8.8 dB | -16.4 dB |
+| fast | -15.0 dB | -23.1 dB |
+| slow at 1.89 V | -8.7 dB | -16.4 dB |
+| fast at 1.71 V | -15.2 dB | -22.9 dB |
+| tt at -40 C | -10.4 dB | -20.7 dB |
+| tt at 85 C | -12.9 dB | -18.9 dB |
+| slow, res and cap low | -12.3 dB | -22.7 dB |
+| fast, res and cap high | -11.5 dB | -14.8 dB |
+
+No row holds the gain; the gain step (g1 g0) trims it by up to 3 dB.
+
+### Input level
+The stated input level is vdd x 0.7 a side (1.197 V at 1.71 V, 1.26 V at 1.8 V, 1.323 V at 1.89 V);
+every bench holds the source there behind 50 ohm a side. The CG gates come from the gate-bias loop
+`ttd_inbias`: a 1/11 replica held at a vdd x 0.7 reference mixed 0.9 with the sensed input level,
+through a level-shifted two-stage error amplifier. At the level the source carries under 0.015 mA a
+side at every corner and crossing run, about 0.1 mA with the source 50 mV off it, and every device
+keeps its headroom (block bench `input_blk`, `signoff sim signoff/ttd.toml input_blk`, schematic;
+the headroom table is in the design notes, "Input level and its bias loop").
+
+### Crossings and long Monte Carlo
+- `make crossings` runs each block's shortest bench once at slow 1.89 V, fast 1.71 V, tt -40 C and
+  85 C, and slow and fast against the opposite res and cap corner: `docs/crossings.md` (commit
+  4e77994). Every block works at every crossing. The flatness row is met at each crossing at its
+  nominal supply (worst 4.71 % at tt 85 C), but misses where the fast, 1.71 V project row meets a
+  second extreme (5.41 % at tt 85 C 1.71 V, 6.05 % at ff 85 C 1.71 V with res and cap high); the
+  stretch row misses at tt -40 C and slow with res and cap low. Listed in `signoff/pending`.
+- `make mc-long` runs 300 fixed-seed samples of the mc bench at tt: sigma 0.53 ps, 95 % interval
+  0.49 to 0.57 ps (limit 1 ps); most of the spread (65 %) arises between the line's far end and the
+  output (far-end network, coupling and amplifier): `docs/mc-long.md` (commit 4e77994).
 
 ### Gain plan
 One gain step (g1 g0) for each coarse code; the benches apply it (the control logic's look-up later).
-The line's loss does not change with the code (the ac run's gain spread is 0.04 dB at tt with one
-step), so every coarse code uses the same step:
+The line's loss does not change with the code (gain spread 0.07 dB at tt with one step), so every
+coarse code uses the same step:
 
 | coarse code | 0 | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|---|
@@ -69,11 +133,15 @@ step), so every coarse code uses the same step:
 ## Set-up and use
 The project needs `signoff`, the sign-off tool on this machine's PATH; only its last line SIGNOFF
 PASS means signed off (SIGNOFF OPEN: everything that failed is on `signoff/pending`). It also needs
-ngspice 45 and the SKY130 kit under PDK_ROOT.
+ngspice 45, Magic, Netgen, KLayout and the SKY130 kit (sky130A) under PDK_ROOT.
 
-- Main job, on a fresh machine: `make setup sim` (installs the Python packages, runs the ac bench at
-  typical and writes `docs/gd_tt.png`).
-- Tests: `make setup check` (the measurement tests, then `signoff run signoff/ttd.toml` whole, then the
-  pending list). CI runs `.ci/run`, which calls `make check`.
+- Main job, on a fresh machine: `make setup sim` (installs the Python packages, draws the core, runs
+  the ac bench at typical and writes `docs/gd_tt.png`).
+- Tests: `make setup check` (the measurement tests, the drawn core from its scripts, then `signoff
+  run` whole on `signoff/ttd.toml` and on `signoff/ttd_core.toml`, then the pending list). CI runs
+  `.ci/run`, which installs what it uses and calls `make setup check`.
+- Outside CI: `make crossings`, `make mc-long`, `make core-png` (the picture of the drawn core).
 
-`signoff/pending` lists every row and part not met or not built, with its reason.
+`signoff/pending` lists every row and part not met or not built, with its reason. The design notes
+(`docs/design-notes.md`) hold each design failure with its cause and fix; `docs/review.md` names the
+run that shows each review finding.

@@ -473,6 +473,13 @@ circuit fault, with its `build = "make layout"`, is caught. So the flatness fail
 far end, not by the layout; the bank's wiring stays as drawn. The README's table holds the figures of
 the final run.
 
+### The final channel, schematic against extracted core
+`signoff sim signoff/ttd.toml ac --corner tt,slow,fast --schematic` (the drawn cells' schematics,
+no wire loads) against the README's whole run (extracted core), both commit 4e77994: coarse span
+45.32 / 43.84 ps (tt), 49.42 / 47.39 (slow), 41.29 / 40.43 (fast); flatness 1.14 / 1.73 %, 2.69 /
+1.90 %, 2.07 / 1.80 %; fine span 10.07 / 8.26 ps, 11.72 / 9.50, 7.99 / 6.71. Section step (section
+bench) schematic 11.41 / 12.33 / 10.56 ps, extracted 11.06 / 11.95 / 10.28 ps (ttd_core run).
+
 ### Not done
 - Wire resistance is not extracted (capacitance only, as the configuration states).
 - The bank is not folded round its lines; its 125 um lines carry most of its wiring capacitance.
@@ -597,9 +604,9 @@ corrected before the other runs, which used the committed netlist.
    only one of them trades one pair of corners for another. A third triode splits it.
 
 ### Not done
-- No whole `signoff run`; each bench ran on its own at the corners in the tables. mc ran at tt
-  only (as locked); cmfb, startup and inbias at tt, slow and fast only; `make crossings`
-  (docs/crossings.md) was not rerun, so that table still shows the all-poly channel.
+- On the rcmend branch no whole `signoff run` was made; each bench ran on its own at the corners
+  in the tables. After the merge, the README's whole run (commit 4e77994) and `make crossings`
+  (docs/crossings.md, same commit) were run.
 - The stretch row (to 3 GHz, gates nothing) now misses at slow_rclow (6.55 %, 7.65 before), tt at
   -40 C (5.85 %, 3.70 before) and is at 4.93 / 4.98 % at slow 1.89 V and tt 85 C.
 - The worst crossing (tt at 85 C, 4.71 %, and fast_rchigh, 4.64 %) sits above the 4.5 % aim. A
@@ -610,3 +617,15 @@ corrected before the other runs, which used the committed netlist.
   block's source current (above).
 - The amplifier input network's estimate (benches/edge_est.py on edge_parts.sp tables) was not
   rerun with the new terminations; the ttd_amp header's gate-path margin figure is from all-poly.
+
+### After the merge: the crossings table (make crossings, commit 4e77994)
+**Failure: the flatness still misses where the fast, 1.71 V case meets a second extreme.** The
+crossings run applies the project row gd_flatness_fast_1v71 (vdd 1.71 V) at each crossing's corner
+too, and there it reads 5.41 % (tt, 85 C, 1.71 V) and 6.05 % (ff, 85 C, 1.71 V, res and cap high),
+against 4.71 % and 4.64 % at the nominal supply. Cause: the same tilt as above (poly terminations
+against the MIM-set Z0, and the triode third's temperature drift), with the bridge switch's R_on at
+its highest (hot, low supply). Not mended in this round: each attempt above moved the miss between
+crossings rather than removing it, and a termination that tracks neither the res corner nor
+temperature is the next step. Listed in signoff/pending (crossings), with the stretch row's misses
+at tt -40 C (5.85 %) and slow with res and cap low (6.55 %).
+

@@ -11,7 +11,7 @@ section core (ttd_hbridge, ttd_capbank) extracted, every other block schematic.
 | R2 common-mode loop wiring | vtail on ttd_amp, ibc to ttd_cmfb; cmfb bench breaks the loop at vtail; startup bench | met at every corner (README's run) |
 | R3 no capacitor-only node in the vernier | line - MIM - switch - MIM - vss for f0, f1 (ttd_capbank, drawn the same way); ac bench's operating point | met |
 | R4 bridge switch worst hot | switch run (design notes): R_on 11.4 ohm at 85 C 1.71 V; project row gd_flatness_fast_1v71 | met |
-| R5 terminations against res and cap corners | R_T 42 ohm; ac bench at slow (README's run); crossings with the opposite res and cap corner (docs/crossings.md) | met at the sign-off corners; missed at the two res/cap crossings, see the README and signoff/pending |
+| R5 terminations against res and cap corners | R_T 42 ohm; ac bench at slow (README's run); crossings with the opposite res and cap corner (docs/crossings.md) | met at the sign-off corners and at each crossing at its nominal supply, after a third of each termination became a triode NMOS (design notes "Crossings: res and cap against the transistors", three attempts); missed where the fast, 1.71 V case meets a second extreme, listed in signoff/pending (crossings) |
 | R6 edge against long-state dispersion | edge bench at tt, slow, fast and the project row edge_vs_ac_fast_1v71 | met (README's run), after L1 and L2 |
 | R7 bank switch loss in flatness | bank Q run (bankq bench); ac bench coarse 3, 4 fine 15 | met |
 | R8 fine span at fast | bankq bench; ac bench fine span at fast (README's run) | met, with little margin at fast (extracted core) |
@@ -19,7 +19,7 @@ section core (ttd_hbridge, ttd_capbank) extracted, every other block schematic.
 | L2 no shaping, edge row missed | ttd_shaper (m-derived far-end half-section) and ttd_amp's constant-resistance input network; edge bench at tt, slow, fast, and at fast 1.71 V (project row); design notes "Edge row: ends and shaping" | met at every corner and crossing (docs/crossings.md) |
 | L3 no input headroom at slow | stated input level vdd x 0.7; input_blk bench at tt, slow, fast, fast 1.71 V, source at the level and +-50 mV, each device's headroom (design notes "Input level and its bias loop") | met; input_cm left the pending list |
 | L4 input bias loop without stability or start-up run | inbias bench (input_loop_phase_margin, source attached and open), startup bench with the input stage (input_startup) | met at every corner (README's run) and at the crossings |
-| L5 crossings run on the switch only | `make crossings` (scripts/crossings.py): every block's shortest bench at six crossings, docs/crossings.md | run; two misses (flatness at the res/cap crossings), listed |
+| L5 crossings run on the switch only | `make crossings` (scripts/crossings.py): every block's shortest bench at six crossings, docs/crossings.md | run (commit 4e77994); every block works at every crossing; the flatness misses at two combined cases and the stretch row at two crossings, listed in signoff/pending (crossings) |
 | L6 a reactive low-pass reflects into a lossy line | the far end's shunt arm sees ttd_amp's constant-resistance network (est. 42 ohm at 1 GHz to 35 ohm at 6 GHz, benches/edge_est.py); edge and ac rows at every corner | met; the impedance at n4 is an estimate, not a bench |
 | L7 no headroom for the error amplifier at 1.2 V | level-shifting NMOS followers and a two-stage amplifier in ttd_inbias; input_blk bench headroom table | met |
 | L8 the loop could not be broken | ttd_inbias is its own leaf; its replica gate is a pin of its own (vgr), since with the planned ports a probe at vg breaks only the positive outer path; inbias bench | met; one pin more than the plan |
