@@ -10,7 +10,8 @@
 *   vtail      tail NMOS gate, driven by ttd_cmfb (the common-mode loop closes here)
 *   vdd vss    supply
 *
-* Signal path per side: line -> 83 ohm -> 3.0 pF MIM -> gate; gates biased at vb
+* Signal path per side: line -> R_S (82 ohm: poly with a triode NMOS across it) -> 3.0 pF MIM ->
+* gate; gates biased at vb
 * through 100 kohm (coupling corner about 0.5 MHz). Pair: nfet_01v8_lvt, L 0.15, 320 um per side, in
 * three segments that share gate and source: main 272 um, A 16 um (5%), B 32 um (10%).
 * Each segment drain feeds nfet_01v8_lvt cascodes of 0.3 x its width. The main segment's cascode

@@ -98,8 +98,8 @@ XM4  o1 va vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=0.
 XM5  vg o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=2.32 ps=42.9
 XMP5 vg ibp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=0.58 ps=13.16
 * Miller compensation: MIM 27 x 27 um (about 1.5 pF; 1 pF left 65 deg at fast) from o1 to vg with a
-* res_high_po in series (w 0.69 l 2.5, about 1.7 kohm; 1/gm of XM5 is about 0.4 to 0.5 kohm, est.) that moves the
-* right-half-plane zero out
+* res_high_po in series (w 0.69 l 2.5, about 1.7 kohm; 1/gm of XM5 is about 0.4 to 0.5 kohm, est.)
+* that moves the right-half-plane zero out
 XRZ  o1 oz vss sky130_fd_pr__res_high_po w=0.69 l=2.5
 XCC  oz vg sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * est. Miller MIM bottom plate on vg (2% + 1 fF)
