@@ -30,8 +30,8 @@ amplifier's output.
 
 ## Results
 
-The channel's figures come from `signoff run signoff/ttd.toml` (signoff 1.6c) of commit 4e77994,
-whose design files this commit holds unchanged: the drawn section core (ttd_hbridge, ttd_capbank) is
+The channel's figures come from `signoff run signoff/ttd.toml` (signoff 1.6c) of commit 4e77994;
+later commits changed only comments, docs and the pending list, not a device or a bench: the drawn section core (ttd_hbridge, ttd_capbank) is
 simulated **extracted** (capacitance) in every section and at both line ends, every other block is the
 **schematic** (transistors, kit devices, estimated wire loads). signoff labels such rows "on the
 schematic", since part of the netlist is. Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C,
