@@ -1,0 +1,625 @@
+"""The datasheet's generated part and its curves, from a whole run of both configurations.
+
+    python3 -m meas.datasheet RUN CORE_RUN --doc docs/datasheet.md --png docs/datasheet \\
+        --label "signoff run signoff/ttd.toml, commit abc1234" [--noise NOISE_RUN --noise-label TEXT]
+
+RUN is a `signoff run signoff/ttd.toml` folder (build/signoff/ttd): its spec/values.csv and
+report.json give every row's figure and signoff's status, its benches' wrdata files (spec/ac/CORNER,
+spec/edge/CORNER) the curves. CORE_RUN is the drawn core's run (build/signoff/ttd_core). The rows,
+limits and units come from the configurations (signoff/ttd.toml with its included locked file, and
+signoff/ttd_core.toml), in their order. The drawn cells' areas come from their GDS bounding boxes
+(build/layout). NOISE_RUN, if given, is the noise bench's run folder (noise_c0.txt, noise_c4.txt).
+
+Writes the part of the datasheet between the markers GENERATED_BEGIN and GENERATED_END (the text
+around them stays as written) and the PNGs. A row whose figure is not in the run prints "not yet
+run". The figures are signoff's, as printed; this module judges nothing: the status column is
+signoff's own verdict on the row, read from report.json.
+"""
+
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from .ac import COARSE, FINE, code_response, find_ac_files
+from .common import MeasError, band_indices, db, index_at, read_ac, read_table, read_tran, reflection
+from .edge import step_delay, window_mean
+
+GENERATED_BEGIN = "<!-- GENERATED_BEGIN: meas.datasheet writes from here; edit meas/datasheet.py, not this part -->"
+GENERATED_END = "<!-- GENERATED_END -->"
+CORNERS = ("tt", "slow", "fast")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+NOT_RUN = "not yet run"
+EXTRACTED_MARK = "extracted by Magic"
+F0 = 1e9
+BAND = (0.5e9, 2.5e9)
+GAIN_STEPS = range(4)
+
+
+# ---------------------------------------------------------------- rows and values
+
+def load_rows(config, included=False):
+    """[row] of a configuration and the files it includes, in order (included files first). Each
+    row: name, figure, min, max, unit, about, corners, at, stretch, statistic, samples, and
+    project (True for a row of the configuration itself, not of an included, locked file)."""
+    config = Path(config)
+    if not config.is_file():
+        raise MeasError(f"{config}: configuration missing")
+    try:
+        data = tomllib.loads(config.read_text(encoding="utf-8"))
+    except tomllib.TOMLDecodeError as exc:
+        raise MeasError(f"{config}: not TOML ({exc})") from exc
+    rows = []
+    inc = data.get("include")
+    for path in ([inc] if isinstance(inc, str) else inc or []):
+        rows += load_rows(Path(path), included=True)
+    for spec in data.get("spec", []):
+        if "name" not in spec or "figure" not in spec:
+            raise MeasError(f"{config}: a [[spec]] without name or figure")
+        if "min" not in spec and "max" not in spec:
+            raise MeasError(f"{config}: row {spec['name']} has no limit")
+        row = dict(spec)
+        row["project"] = not included
+        rows.append(row)
+    return rows
+
+
+def read_values(run):
+    """{row: [(where, value, unit, netlist)]} from RUN/spec/values.csv."""
+    path = Path(run) / "spec" / "values.csv"
+    if not path.is_file():
+        raise MeasError(f"{path}: missing")
+    with open(path, newline="", encoding="utf-8") as fh:
+        table = list(csv.reader(fh))
+    if not table or table[0] != VALUES_HEADER:
+        raise MeasError(f"{path}: header {table[0] if table else '(empty)'}, "
+                        f"expected {VALUES_HEADER}")
+    out = {}
+    for n, rec in enumerate(table[1:], start=2):
+        if not rec:
+            continue
+        if len(rec) != len(VALUES_HEADER):
+            raise MeasError(f"{path}:{n}: {len(rec)} fields, expected {len(VALUES_HEADER)}")
+        row, where, value, unit, netlist = rec
+        try:
+            v = float(value)
+        except ValueError as exc:
+            raise MeasError(f"{path}:{n}: value {value!r} is not a number") from exc
+        if not math.isfinite(v):
+            raise MeasError(f"{path}:{n}: value {value!r} is not finite")
+        out.setdefault(row, []).append((where, v, unit, netlist))
+    if not out:
+        raise MeasError(f"{path}: no values")
+    return out
+
+
+def read_status(run):
+    """{row: status} of signoff's spec check, from RUN/report.json."""
+    path = Path(run) / "report.json"
+    if not path.is_file():
+        raise MeasError(f"{path}: missing")
+    try:
+        rep = json.loads(path.read_text(encoding="utf-8"))
+        items = rep["checks"]["spec"]["items"]
+        return {it["name"]: it["status"] for it in items}, rep.get("verdict", "")
+    except (json.JSONDecodeError, KeyError, TypeError) as exc:
+        raise MeasError(f"{path}: not a signoff report ({exc})") from exc
+
+
+def bench_extracted(run, bench):
+    """True when the bench's netlists in RUN hold a cell extracted from the drawn layout."""
+    d = Path(run) / "spec" / bench
+    if not d.is_dir():
+        return False
+    return any(EXTRACTED_MARK in p.read_text(encoding="utf-8", errors="replace")
+               for p in d.rglob("cells.spice"))
+
+
+def netlist_kind(run, figure, netlists):
+    """What the figure was measured on: model, RTL simulation, routed block, extracted (a drawn
+    block alone), core extracted with the rest schematic, or schematic."""
+    bench = figure.split(".")[0]
+    if bench == "model":
+        return "model"
+    if bench == "logic":
+        return "RTL simulation"
+    if bench == "flow":
+        return "routed block"
+    if netlists and all(n == "layout" for n in netlists):
+        return "extracted"
+    if bench_extracted(run, bench):
+        return "core extracted, rest schematic"
+    return "schematic"
+
+
+def fmt(v):
+    """Four significant figures, no exponent for the project's ranges."""
+    if v == 0:
+        return "0"
+    mag = math.floor(math.log10(abs(v)))
+    digits = max(0, 3 - mag)
+    return f"{round(v, digits) + 0.0:.{digits}f}"
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    text = " and ".join(parts) + (f" {unit}" if unit else "")
+    if row.get("statistic"):
+        text += f" ({row['statistic']}, {row.get('samples', '?')} samples)"
+    return text
+
+
+def row_cells(row, values):
+    """{corner: text} for one row: its figure at each corner that it is held at."""
+    wanted = row.get("corners", list(CORNERS))
+    got = {}
+    for where, v, unit, _ in values.get(row["name"], []):
+        m = re.match(r"^(\w+)[, ]*(.*)$", where)
+        if not m:
+            raise MeasError(f"row {row['name']}: place {where!r} not understood")
+        corner, rest = m.group(1), m.group(2).strip()
+        text = f"{fmt(v)} {unit}".strip()
+        if rest:
+            text += f" ({rest})"
+        if corner in got:
+            raise MeasError(f"row {row['name']}: two values at {corner}")
+        got[corner] = text
+    cells = {}
+    for c in CORNERS:
+        if c in got:
+            cells[c] = got.pop(c)
+        elif c in wanted:
+            cells[c] = NOT_RUN
+        else:
+            cells[c] = ""
+    if got:
+        raise MeasError(f"row {row['name']}: values at {sorted(got)}, not a corner of this table")
+    return cells
+
+
+def rows_table(run, rows, values, status):
+    lines = ["| row | limit | tt | slow | fast | measured on | signoff |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        cells = row_cells(row, values)
+        nets = [n for *_, n in values.get(row["name"], [])]
+        if nets:
+            kind = netlist_kind(run, row["figure"], nets)
+        else:
+            kind = netlist_kind(run, row["figure"], []) if row["figure"].split(".")[0] in (
+                "model", "logic", "flow") else ""
+        st = status.get(row["name"])
+        if row.get("stretch"):
+            st = "stretch: printed, gates nothing"
+        elif st is None:
+            st = NOT_RUN if not nets else "not in the report"
+        about = row.get("about", row["name"]).replace("|", "\\|")
+        name = f"`{row['name']}`" + (" (project row)" if row["project"] else "")
+        lines.append(f"| {name}: {about} | {limit_text(row)} | {cells['tt']} | {cells['slow']} | "
+                     f"{cells['fast']} | {kind} | {st} |")
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- curves' numbers
+
+def ac_corners(run):
+    """{corner name: ac run folder} of RUN, in the order tt, slow, fast, then the others."""
+    d = Path(run) / "spec" / "ac"
+    if not d.is_dir():
+        raise MeasError(f"{d}: missing")
+    found = {p.name: p for p in d.iterdir() if p.is_dir()}
+    order = [c for c in CORNERS if c in found] + sorted(c for c in found if c not in CORNERS)
+    if not order:
+        raise MeasError(f"{d}: no corner folders")
+    return {c: found[c] for c in order}
+
+
+def delays_1ghz(acdir):
+    """{(coarse, fine): group delay at 1 GHz in ps} of every code."""
+    out = {}
+    for (c, f), (_, path) in find_ac_files(acdir).items():
+        fr, tau, _, _ = code_response(path)
+        out[(c, f)] = float(tau[index_at(fr, F0, path)] * 1e12)
+    return out
+
+
+def gain_figures(acdir):
+    """({coarse: (gain step, |Sdd21| dB at 1 GHz)} at fine 0, worst Sdd22 dB over 0.5..2.5 GHz and
+    the four gain steps)."""
+    gains = {}
+    for (c, _), (g, path) in find_ac_files(acdir, fine=[0]).items():
+        fr, _, s21, _ = code_response(path)
+        gains[c] = (g, float(db(s21[index_at(fr, F0, path, centred=False)])))
+    s22 = []
+    for g in GAIN_STEPS:
+        path = Path(acdir) / f"s22_g{g}.txt"
+        fr, v = read_ac(path, ["vs2d", "voutd"])
+        band = band_indices(fr, *BAND, path, centred=False)
+        s22.append(float(np.max(db(reflection(v["vs2d"], v["voutd"], path)[band]))))
+    return gains, max(s22)
+
+
+def noise_figures(noisedir):
+    """{coarse: (NF dB at 1 GHz, worst NF dB over 0.5..2.5 GHz, f, nf)} of the noise bench."""
+    out = {}
+    for c in (0, 4):
+        path = Path(noisedir) / f"noise_c{c}.txt"
+        f, v = read_table(path, "frequency", ["nf", "inoise_spectrum", "onoise_spectrum"],
+                          is_complex=False)
+        nf = v["nf"]
+        band = band_indices(f, *BAND, path, centred=False)
+        out[c] = (float(nf[index_at(f, F0, path, centred=False)]), float(np.max(nf[band])), f, nf)
+    return out
+
+
+def gds_area(path):
+    """(width um, height um) of the top cell's bounding box of a GDS."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasError(f"{path}: missing")
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    try:
+        ly.read(str(path))
+    except RuntimeError as exc:
+        raise MeasError(f"{path}: unreadable GDS ({exc})") from exc
+    tops = ly.top_cells()
+    if len(tops) != 1:
+        raise MeasError(f"{path}: {len(tops)} top cells, expected 1")
+    bb = tops[0].dbbox()
+    if bb.empty() or bb.width() <= 0 or bb.height() <= 0:
+        raise MeasError(f"{path}: empty layout")
+    return float(bb.width()), float(bb.height())
+
+
+# ---------------------------------------------------------------- plots
+
+def _plt():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def _save(fig, out):
+    fig.tight_layout()
+    fig.savefig(out)
+    _plt().close(fig)
+    return Path(out)
+
+
+STYLE = {"tt": "-", "slow": "--", "fast": ":"}
+
+
+def plot_gd(corners, out, title):
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
+    colors = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    for name in CORNERS:
+        if name not in corners:
+            continue
+        files = find_ac_files(corners[name], fine=[0])
+        for c in COARSE:
+            g, path = files[(c, 0)]
+            f, tau, _, _ = code_response(path)
+            ok = np.isfinite(tau)
+            ax.plot(f[ok] / 1e9, tau[ok] * 1e12, STYLE[name], color=colors[c],
+                    label=f"coarse {c}" if name == "tt" else None)
+    for name in CORNERS:
+        if name in corners:
+            ax.plot([], [], STYLE[name], color="k", label=name)
+    ax.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9", zorder=0)
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("group delay of Sdd21 (ps)")
+    ax.set_title(title, fontsize=8)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8, ncol=2)
+    return _save(fig, out)
+
+
+def plot_fine(delays, out, title):
+    """delays: {corner: {(c, f): ps}}; one panel a corner, the delay added by the fine code."""
+    plt = _plt()
+    names = [c for c in CORNERS if c in delays]
+    fig, axes = plt.subplots(1, len(names), figsize=(8, 5), dpi=100, sharey=True, squeeze=False)
+    for ax, name in zip(axes[0], names):
+        d = delays[name]
+        for c in COARSE:
+            y = [d[(c, f)] - d[(c, 0)] for f in FINE]
+            ax.plot(list(FINE), y, "o-", ms=3, label=f"coarse {c} ({d[(c, 0)]:.1f} ps at fine 0)")
+        ax.set_title(name, fontsize=8)
+        ax.set_xlabel("fine code")
+        ax.grid(True, alpha=0.3)
+        ax.legend(fontsize=6, loc="upper left")
+    axes[0][0].set_ylabel("group delay at 1 GHz minus its fine-0 value (ps)")
+    fig.suptitle(title, fontsize=8)
+    return _save(fig, out)
+
+
+def plot_sparams(acdir, out, title):
+    """Envelope (lowest and highest over all 80 codes) of |Sdd21| and |Sdd11|, with coarse 0 and 4
+    at fine 0."""
+    plt = _plt()
+    files = find_ac_files(acdir)
+    s21s, s11s, f = [], [], None
+    picked = {}
+    for key, (_, path) in sorted(files.items()):
+        fr, _, s21, s11 = code_response(path)
+        if f is None:
+            f = fr
+        elif len(fr) != len(f) or np.any(np.abs(fr - f) > 1e-6 * f):
+            raise MeasError(f"{path}: frequency grid differs from the other codes")
+        s21s.append(db(s21))
+        s11s.append(db(s11))
+        if key in ((0, 0), (4, 0)):
+            picked[key] = (db(s21), db(s11))
+    s21s, s11s = np.array(s21s), np.array(s11s)
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(8, 5), dpi=100, sharex=True)
+    for ax, arr, k, what in ((a1, s21s, 0, "|Sdd21| (dB)"), (a2, s11s, 1, "|Sdd11| (dB)")):
+        ax.fill_between(f / 1e9, arr.min(axis=0), arr.max(axis=0), color="C0", alpha=0.3,
+                        label="all 80 codes")
+        for (c, fi), style in (((0, 0), "C1"), ((4, 0), "C2")):
+            ax.plot(f / 1e9, picked[(c, fi)][k], color=style, lw=1, label=f"coarse {c}, fine 0")
+        ax.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.92", zorder=0)
+        ax.set_ylabel(what)
+        ax.grid(True, alpha=0.3)
+        ax.legend(fontsize=7)
+    a2.axhline(-8, color="r", lw=0.8, ls="--")
+    a2.set_xlabel("frequency (GHz)")
+    a1.set_title(title, fontsize=8)
+    return _save(fig, out)
+
+
+def edge_curves(edgedir):
+    """{coarse: (t ps, normalised vsd, normalised voutd, 50% delay ps)} of the edge bench, each
+    signal scaled to 0 before the edge and 1 over the last 300 ps (meas.edge's own windows)."""
+    out = {}
+    for c in (0, 4):
+        path = Path(edgedir) / f"edge_c{c}.txt"
+        t, v = read_tran(path, ["vsd", "voutd"])
+        delay = step_delay(t, v["vsd"], v["voutd"], what=str(path))
+        dev = np.abs(v["vsd"] - v["vsd"][0])
+        t_start = t[int(np.nonzero(dev > 0.01 * dev.max())[0][0]) - 1]
+        norm = []
+        for sig in (v["vsd"], v["voutd"]):
+            base = window_mean(t, sig, t[0], t_start)
+            top = window_mean(t, sig, t[-1] - 300e-12, t[-1])
+            norm.append((sig - base) / (top - base))
+        out[c] = (t * 1e12, norm[0], norm[1], delay * 1e12)
+    return out
+
+
+def plot_edge(edgedir, out, title):
+    plt = _plt()
+    curves = edge_curves(edgedir)
+    fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
+    ax.plot(curves[0][0], curves[0][1], "k", lw=1, label="source EMF (vsd), 30 ps edge")
+    for c, col in ((0, "C0"), (4, "C3")):
+        t, _, y, d = curves[c]
+        ax.plot(t, y, col, label=f"output (voutd), coarse {c}: 50% delay {d:.1f} ps")
+    ax.axhline(0.5, color="0.5", lw=0.8, ls="--")
+    ax.set_xlim(0, 1000)
+    ax.set_xlabel("time (ps)")
+    ax.set_ylabel("differential voltage, scaled to its step")
+    ax.set_title(title, fontsize=8)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8, loc="lower right")
+    return _save(fig, out)
+
+
+def plot_gain(gains, out, title):
+    """gains: {corner: {coarse: (step, dB)}}."""
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
+    for i, (name, g) in enumerate(gains.items()):
+        ax.plot(list(COARSE), [g[c][1] for c in COARSE], "o" + STYLE.get(name, "-."),
+                color=f"C{i}", label=name)
+    ax.set_xticks(list(COARSE))
+    ax.set_xlabel("coarse code (fine 0, gain step of the gain plan)")
+    ax.set_ylabel("|Sdd21| at 1 GHz (dB)")
+    ax.set_title(title, fontsize=8)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8, loc="center right")
+    return _save(fig, out)
+
+
+def plot_noise(nfs, out, title):
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
+    for c, col in ((0, "C0"), (4, "C3")):
+        f, nf = nfs[c][2], nfs[c][3]
+        ax.plot(f / 1e9, nf, col, label=f"coarse {c}, fine 0")
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("noise figure, estimate (dB)")
+    ax.set_title(title, fontsize=8)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
+    return _save(fig, out)
+
+
+# ---------------------------------------------------------------- the document
+
+def replace_generated(text, block):
+    """Text with everything between the two markers replaced by block."""
+    if text.count(GENERATED_BEGIN) != 1 or text.count(GENERATED_END) != 1:
+        raise MeasError("the datasheet must hold each generated-part marker exactly once")
+    head, rest = text.split(GENERATED_BEGIN)
+    _, tail = rest.split(GENERATED_END)
+    if GENERATED_END in head:
+        raise MeasError("the end marker comes before the begin marker")
+    return head + GENERATED_BEGIN + "\n" + block.strip("\n") + "\n" + GENERATED_END + tail
+
+
+def build(args):
+    run, core = Path(args.run), Path(args.core_run)
+    label = (args.label or "").strip()
+    if not label:
+        raise MeasError("a label (the run's command and commit) is required")
+    doc = Path(args.doc)
+    if not doc.is_file():
+        raise MeasError(f"{doc}: missing")
+    text = doc.read_text(encoding="utf-8")
+    replace_generated(text, "")                       # the markers are there, before any work
+    png = Path(args.png)
+    png.mkdir(parents=True, exist_ok=True)
+    rel = Path("datasheet") if png.resolve().parent == doc.resolve().parent else png
+
+    rows = load_rows(args.config)
+    values = read_values(run)
+    status, verdict = read_status(run)
+    core_rows = load_rows(args.core_config)
+    core_values = read_values(core)
+    core_status, core_verdict = read_status(core)
+
+    acs = ac_corners(run)
+    kind = "core extracted, rest schematic" if bench_extracted(run, "ac") else "schematic"
+    tag = f"{label}; {kind}"
+    delays = {c: delays_1ghz(d) for c, d in acs.items() if c in CORNERS}
+    gains = {}
+    s22 = {}
+    for c, d in acs.items():
+        gains[c], s22[c] = gain_figures(d)
+    edge_tt = run / "spec" / "edge" / "tt"
+
+    plots = [
+        ("gd_coarse.png", "Group delay of the five coarse codes (fine 0) over frequency; tt solid, "
+         "slow dashed, fast dotted; the grey band is the specified 0.5 to 2.5 GHz",
+         lambda p: plot_gd(acs, p, f"Group delay, coarse codes, fine 0\n{tag}")),
+        ("fine_steps.png", "Delay added by the fine code at 1 GHz, each coarse code, tt / slow / fast",
+         lambda p: plot_fine(delays, p, f"Fine code at 1 GHz\n{tag}")),
+        ("sparams.png", "|Sdd21| and |Sdd11| over frequency, tt: the envelope of all 80 codes and "
+         "coarse 0 and 4 at fine 0 (red dashed: the -8 dB Sdd11 limit)",
+         lambda p: plot_sparams(acs["tt"], p, f"Sdd21 and Sdd11, tt, every code\n{tag}")),
+        ("edge.png", "The 30 ps differential edge at coarse 0 and 4 (fine 0), tt, each trace scaled "
+         "to its own step",
+         lambda p: plot_edge(edge_tt, p, f"Edge, tt\n{tag}")),
+        ("gain_corners.png", "|Sdd21| at 1 GHz at fine 0 over the coarse codes, at each corner run",
+         lambda p: plot_gain(gains, p, f"Gain at 1 GHz over corners\n{tag}")),
+    ]
+    nfs = None
+    if args.noise:
+        nlabel = (args.noise_label or "").strip()
+        if not nlabel:
+            raise MeasError("--noise needs --noise-label (the noise run's command and commit)")
+        nfs = noise_figures(args.noise)
+        ntag = f"{nlabel}; {'core extracted, rest schematic' if EXTRACTED_MARK in _cells_text(args.noise) else 'schematic'}"
+        plots.append(("noise.png", "Noise figure (estimate from .noise, static codes) over frequency, "
+                      "coarse 0 and 4, tt",
+                      lambda p: plot_noise(nfs, p, f"Noise figure, estimate\n{ntag}")))
+    for name, _, fn in plots:
+        fn(png / name)
+
+    out = []
+    cmd = ("python3 -m meas.datasheet " + " ".join(str(x) for x in (run, core))
+           + f" --doc {doc} --png {png}")
+    out.append(f"*Generated by `meas/datasheet.py` (`make datasheet`, `{cmd} --label ...`) from "
+               f"`{run}/spec/values.csv`, `{run}/report.json`, the run's wrdata files, "
+               f"`{core}/spec/values.csv` and the drawn cells' GDS. Run: {label}. Do not edit this "
+               f"part by hand.*")
+    out.append("")
+    out.append(f"### Every row of the channel (`{args.config}`), signoff verdict of the run: {verdict}")
+    out.append("")
+    out.append("Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast "
+               "(ff, 1.89 V, 85 C, res and cap low). \"core extracted, rest schematic\": the drawn "
+               "section core (ttd_hbridge, ttd_capbank) extracted (capacitance) in every section, "
+               "every other block its schematic; signoff labels such rows \"on the schematic\".")
+    out.append("")
+    out.append(rows_table(run, rows, values, status))
+    out.append("")
+    out.append(f"### The drawn core on its own (`{args.core_config}`), signoff verdict: {core_verdict}")
+    out.append("")
+    out.append(rows_table(core, core_rows, core_values, core_status))
+    out.append("")
+    out.append("### Gain and output match (ac bench, fine 0, gain step of the gain plan)")
+    out.append("")
+    out.append("| corner | " + " | ".join(f"Sdd21 coarse {c}" for c in COARSE)
+               + " | gain step | worst Sdd22, 0.5..2.5 GHz, every gain step |")
+    out.append("|---|" + "---|" * (len(COARSE) + 2))
+    for c, g in gains.items():
+        steps = sorted({g[k][0] for k in COARSE})
+        out.append(f"| {c} | " + " | ".join(f"{g[k][1]:.2f} dB" for k in COARSE)
+                   + f" | {', '.join(map(str, steps))} | {s22[c]:.1f} dB |")
+    out.append("")
+    out.append("### Delay at 1 GHz (ac bench, fine 0)")
+    out.append("")
+    out.append("| corner | " + " | ".join(f"coarse {c}" for c in COARSE) + " | fine span, least over coarse |")
+    out.append("|---|" + "---|" * (len(COARSE) + 1))
+    for c, d in delays.items():
+        span = min(d[(k, 15)] - d[(k, 0)] for k in COARSE)
+        out.append(f"| {c} | " + " | ".join(f"{d[(k, 0)]:.1f} ps" for k in COARSE)
+                   + f" | {span:.2f} ps |")
+    out.append("")
+    if nfs:
+        out.append(f"### Noise figure, estimate (noise bench, tt; run: {args.noise_label})")
+        out.append("")
+        out.append("| code | NF at 1 GHz | worst NF, 0.5..2.5 GHz |")
+        out.append("|---|---|---|")
+        for c in (0, 4):
+            out.append(f"| coarse {c}, fine 0 | {nfs[c][0]:.1f} dB | {nfs[c][1]:.1f} dB |")
+        out.append("")
+    out.append("### Area of the drawn cells (GDS bounding boxes, `make layout`)")
+    out.append("")
+    out.append("| cell | width | height | area |")
+    out.append("|---|---|---|---|")
+    areas = {}
+    for cell in ("ttd_hbridge", "ttd_capbank"):
+        w, h = gds_area(Path(args.gds) / f"{cell}.gds")
+        areas[cell] = w * h
+        out.append(f"| {cell} | {w:.2f} um | {h:.2f} um | {w * h:.0f} um^2 |")
+    sec = 2 * areas["ttd_capbank"] + areas["ttd_hbridge"]
+    out.append(f"| a section's drawn core (two banks, one bridge), sum of boxes | | | {sec:.0f} um^2 |")
+    out.append(f"| the channel's drawn cells (four sections, two end bridges), sum of boxes | | | "
+               f"{4 * sec + 2 * areas['ttd_hbridge']:.0f} um^2 |")
+    out.append("")
+    out.append("### Curves")
+    out.append("")
+    for name, caption, _ in plots:
+        out.append(f"![{caption}]({(rel / name).as_posix()})")
+        out.append("")
+        out.append(f"*{caption}. Run: {label if name != 'noise.png' else args.noise_label}.*")
+        out.append("")
+    doc.write_text(replace_generated(text, "\n".join(out)), encoding="utf-8")
+    return [png / name for name, _, _ in plots]
+
+
+def _cells_text(d):
+    return "".join(p.read_text(encoding="utf-8", errors="replace")
+                   for p in Path(d).rglob("cells.spice"))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m meas.datasheet", description=__doc__.split("\n")[0])
+    ap.add_argument("run", help="the channel's whole run (build/signoff/ttd)")
+    ap.add_argument("core_run", help="the drawn core's whole run (build/signoff/ttd_core)")
+    ap.add_argument("--doc", default="docs/datasheet.md")
+    ap.add_argument("--png", default="docs/datasheet")
+    ap.add_argument("--label", required=True, help="the run's command and commit")
+    ap.add_argument("--config", default="signoff/ttd.toml")
+    ap.add_argument("--core-config", default="signoff/ttd_core.toml")
+    ap.add_argument("--gds", default="build/layout")
+    ap.add_argument("--noise", default=None, help="the noise bench's run folder (tt)")
+    ap.add_argument("--noise-label", default=None)
+    args = ap.parse_args(argv)
+    try:
+        for p in build(args):
+            print(f"meas.datasheet: wrote {p}")
+        print(f"meas.datasheet: wrote {args.doc}")
+    except (MeasError, OSError) as exc:
+        print(f"meas.datasheet: error: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
