@@ -38,10 +38,12 @@ VECTORS = ["vsrc", "v1", "v2", "v3", "v4"]
 
 # Tolerances of the check. The two benches differ in the output's common-mode termination (the ac
 # bench's 100 ohm floating load leaves it open, the four-port terminates each output in 50 ohm) and
-# in the frequency step (10 against 20 MHz for the group delay's centred difference).
-TOL_SDD21_DB = 0.05
-TOL_TAU_PS = 0.2
-TOL_SDD11_DB = 0.3
+# in the frequency step (10 against 20 MHz for the group delay's centred difference). At tt (sparam
+# run of f6794d4 against the whole run of 4e77994, coarse 0 and 4, fine 0) they agree within
+# 0.001 dB and 0.001 ps; the tolerances leave room for that and catch a wrong port or load.
+TOL_SDD21_DB = 0.01
+TOL_TAU_PS = 0.05
+TOL_SDD11_DB = 0.05
 
 
 def find_sp_files(rundir):

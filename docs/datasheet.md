@@ -89,7 +89,11 @@ at the stated level, the outputs' terminations are AC-coupled (1 uF, bench side)
 stage's 100 fF a side is **left out** (the files describe the channel alone). The target then reads
 coarse 4, fine 0 back, adds the 100 fF a side, forms Sdd21 and Sdd11 (scikit-rf `se2gmm`), and fails
 unless |Sdd21| and group delay at 1 GHz and the worst Sdd11 over 0.5 to 2.5 GHz agree with the ac
-bench's own (run by the same target) within 0.05 dB, 0.2 ps and 0.3 dB. The .s4p files are generated
+bench's own (run by the same target) within 0.01 dB, 0.05 ps and 0.05 dB. Run once here
+(`signoff sim signoff/ttd.toml sparam --corner tt` of commit f6794d4, core extracted, rest schematic,
+against the ac folder of the whole run of 4e77994, the same circuit): coarse 4, fine 0 reads
+-11.709 dB, 181.34 ps and -14.81 dB in both; coarse 0, fine 0 -11.715 dB, 137.50 ps and -14.81 dB
+in both. The .s4p files are generated
 data and are not committed.
 
 ## Area
