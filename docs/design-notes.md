@@ -658,9 +658,8 @@ The channel is a lossy passive line (about 45 ohm of switch and winding resistan
 a matched common-gate input, whose near termination R_T takes a share of the signal current and
 adds its own noise, and a low-gain output amplifier (the whole channel is -11.7 dB at tt). Most of
 the output noise is made after the line's loss (far terminations, R_S, amplifier pair and loads).
-No row holds the NF; a lower one would need gain ahead of the line, which the input's match and the
-delay flatness leave no room for in this plan. The share of each block was not computed (ngspice
-prints per-device contributions only in a summary; not set up).
+No row holds the NF. A lower one would need gain ahead of the line; not studied here. The share of
+each block was not computed.
 
 ### Failures met, with cause and fix
 - **Noise bench aborted: "no data saved for Noise analysis".** Cause: a `save` list in the deck
