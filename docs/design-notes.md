@@ -653,6 +653,12 @@ build; core extracted, rest schematic) and the noise bench of f6794d4. Two desig
   coarse 4 fine 0, |Sdd21| at 1 GHz -11.7086 dB in both, group delay 181.336 ps in both, worst
   Sdd11 -14.809 dB in both; coarse 0 fine 0 likewise (137.496 against 137.497 ps).
 
+- `make touchstone` at commit cada8fc (sparam and ac benches at tt, then the converter): 80 files;
+  coarse 4 fine 0 agrees with that target's own ac run (the same figures as above); its ac run read
+  the same tt figures as the whole run of 4e77994 (coarse span 43.839 ps, flatness 1.7304 %).
+- `make datasheet DS_LABEL=...` at commit cada8fc: the noise bench again (the same NF figures) and
+  the generated part; the five curves of the whole run came out byte for byte as before.
+
 ### Why the NF is high (an estimate, not split by block)
 The channel is a lossy passive line (about 45 ohm of switch and winding resistance a side) between
 a matched common-gate input, whose near termination R_T takes a share of the signal current and
