@@ -10,9 +10,10 @@ on an Inductance Multiplication Technique", Adabi and Niknejad, section III).
 
 What is built: every block as a hand-written ngspice subcircuit (`spice/`); the section core (bridge
 and capacitor banks) also drawn in Magic and extracted (capacitance). The transformers and coils are
-lumped models (L with series R for Q = 10 at 2 GHz): the kit has no inductor. Not built yet: the
-Verilog-A model, the control logic (shadow register, thermometer decoder, gain look-up) and its flow;
-the channel's code pins are driven directly here.
+lumped models (L with series R for Q = 10 at 2 GHz): the kit has no inductor. The Verilog-A model
+and the control logic (shadow register, thermometer decoder, gain look-up) have rows of their own;
+where the run below holds no figure for them, they print "not yet run". The benches drive the
+channel's code pins directly.
 
 ## Block diagram
 
