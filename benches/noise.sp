@@ -12,7 +12,8 @@
 * NF = 10 log10(1 + (Sin - 4kT.100)/(4kT0.100)): Sin is .noise's input-referred density at the
 * differential EMF, T the circuit temperature, T0 = 290 K (the standard's source temperature).
 * Prints nf_1g_db_c{0,4}, nf_max_db_c{0,4} (worst over 0.5 to 2.5 GHz), their worse values nf_1g_db
-* and nf_max_db, and res_noise_ratio (a lone res_high_po's noise density squared over 4kTR).
+* and nf_max_db, res_noise_ratio (a lone res_high_po's noise density squared over 4kTR), and the
+* formula's check on a known attenuator, nf_pad_db against nf_pad_known_db.
 .include spice/ttd_section.spice
 .include spice/ttd_channel.spice
 Vdd vdd 0 {vdd}
@@ -50,6 +51,24 @@ Btk tk 0 V = temper + 273.15
 Vr ra 0 dc 1 ac 1
 XRpo ra rb 0 sky130_fd_pr__res_high_po w=5.73 l=2.08
 Rrl rb 0 1k noisy=0
+* NF formula check: a matched 6.02 dB T-pad a side (ideal resistors, bench side; 16.67 ohm series,
+* 66.67 ohm shunt: 50 ohm in and out, voltage ratio 2) between the same kind of source and load. A
+* matched attenuator's NF is known: F = 1 + (L - 1) T / T0, L = 4 (6.133 dB at 27 C). Prints
+* nf_pad_db and its known value nf_pad_known_db.
+Vd2 vd2 0 dc 0 ac 1
+Rd2 vd2 0 1meg noisy=0
+Ep1 p1 0 vd2 0 0.5
+En1 n1 0 vd2 0 -0.5
+Rps1 p1 pa 50
+Rns1 n1 na 50
+Rpa pa pm 16.6667
+Rpb pm pb 16.6667
+Rpc pm 0 66.6667
+Rna na nm 16.6667
+Rnb nm nb 16.6667
+Rnc nm 0 66.6667
+Rpl pb 0 50 noisy=0
+Rnl nb 0 50 noisy=0
 .control
 set wr_singlescale
 set wr_vecnames
@@ -69,24 +88,31 @@ setplot noise1
 let res_noise_ratio = inoise_spectrum[1]^2 / (4 * op1.kb * op1.tkel * op1.rpo)
 print res_noise_ratio
 setplot op1
-alter Vr dc = 0
-* the channel at coarse 0, fine 0, gain step 0; plots noise3/4. Grid: 10 MHz steps, index 50 = 1 GHz
-noise v(outp,outn) Vd lin 201 0.5e9 2.5e9
+* the NF formula on the pad, at 1 GHz; plots noise3/4 (then the channel's are noise5/6 and 7/8)
+noise v(pb,nb) Vd2 lin 3 0.5e9 1.5e9
 setplot noise3
+let nf_pad_db = 10 * log10(1 + (inoise_spectrum[1]^2 - op1.s_src) / op1.s_std)
+let nf_pad_known_db = 10 * log10(1 + 3 * op1.tkel / 290)
+print nf_pad_db nf_pad_known_db
+setplot op1
+alter Vr dc = 0
+* the channel at coarse 0, fine 0, gain step 0; plots noise5/6. Grid: 10 MHz steps, index 50 = 1 GHz
+noise v(outp,outn) Vd lin 201 0.5e9 2.5e9
+setplot noise5
 let nf = 10 * log10(1 + (inoise_spectrum^2 - op1.s_src) / op1.s_std)
 let f_1g_c0 = frequency[50]
 let nf_1g_db_c0 = nf[50]
 let nf_max_db_c0 = vecmax(nf)
 print f_1g_c0 nf_1g_db_c0 nf_max_db_c0
 wrdata noise_c0.txt nf inoise_spectrum onoise_spectrum
-* coarse 4 (c1..c4 on), fine 0, gain step 0; plots noise5/6
+* coarse 4 (c1..c4 on), fine 0, gain step 0; plots noise7/8
 setplot op1
 alter Vc1 dc = $vhs
 alter Vc2 dc = $vhs
 alter Vc3 dc = $vhs
 alter Vc4 dc = $vhs
 noise v(outp,outn) Vd lin 201 0.5e9 2.5e9
-setplot noise5
+setplot noise7
 let nf = 10 * log10(1 + (inoise_spectrum^2 - op1.s_src) / op1.s_std)
 let f_1g_c4 = frequency[50]
 let nf_1g_db_c4 = nf[50]
@@ -94,8 +120,8 @@ let nf_max_db_c4 = vecmax(nf)
 print f_1g_c4 nf_1g_db_c4 nf_max_db_c4
 wrdata noise_c4.txt nf inoise_spectrum onoise_spectrum
 * the worse of the two codes
-let nf_1g_db = max(nf_1g_db_c4, noise3.nf_1g_db_c0)
-let nf_max_db = max(nf_max_db_c4, noise3.nf_max_db_c0)
+let nf_1g_db = max(nf_1g_db_c4, noise5.nf_1g_db_c0)
+let nf_max_db = max(nf_max_db_c4, noise5.nf_max_db_c0)
 print nf_1g_db nf_max_db
 .endc
 .end
