@@ -72,7 +72,9 @@ differential made noiseless (its noise belongs to the next stage's figure) and 1
 50 uA reference is an ideal, noiseless source, so its noise is not counted. NF = 10 log10(1 + (S_in -
 4kT.100) / (4kT0.100)), with S_in the input-referred density at the differential EMF and T0 = 290 K.
 The same deck checks that the kit's poly resistor makes thermal noise: a lone res_high_po (w 5.73,
-l 2.08, 190.6 ohm) reads a noise density squared over 4kTR of 1.000 (printed `res_noise_ratio`).
+l 2.08, 190.6 ohm) reads a noise density squared over 4kTR of 1.000 (printed `res_noise_ratio`),
+and the NF formula with its source and load is checked on a matched 6.02 dB resistive pad a side,
+whose NF is known (1 + (L - 1) T / T0: 6.133 dB at 27 C): it reads 6.133 dB (`nf_pad_db`).
 
 The figure is high (about 24 dB, generated table below): the channel is a lossy passive line between a
 matched common-gate input, whose near termination takes part of the signal, and a low-gain output

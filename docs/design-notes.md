@@ -647,6 +647,10 @@ build; core extracted, rest schematic) and the noise bench of f6794d4. Two desig
   bench drives what the ac bench drives. Lone res_high_po (w 5.73, l 2.08, 190.57 ohm from the
   operating point): noise density squared over 4kTR = 0.99999965, so the kit's poly resistor makes
   thermal noise in ngspice. The solver was SPARSE (run.log), not KLU.
+- The same bench from commit 8cf8cbc on also holds the NF formula, source and load to a known
+  answer: a matched 6.02 dB T-pad a side (ideal bench resistors) reads nf_pad_db = 6.1331 dB
+  against 1 + (L - 1) T / T0 = 6.1331 dB at 27 C; the channel's figures did not move (23.646 /
+  23.631 dB at 1 GHz, 24.885 / 24.903 dB worst).
 - `signoff sim signoff/ttd.toml sparam --corner tt`, commit f6794d4: 320 AC runs (80 codes x 4
   ports), about 7 minutes; `meas.touchstone` wrote 80 .s4p files. Checked against the ac folder of
   the whole run of 4e77994 (the same circuit: later commits changed comments and docs only):
