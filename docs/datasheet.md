@@ -173,7 +173,7 @@ Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast
 | slow | 140.2 ps | 152.1 ps | 164.0 ps | 175.8 ps | 187.6 ps | 9.50 ps |
 | fast | 131.0 ps | 141.1 ps | 151.3 ps | 161.4 ps | 171.4 ps | 6.71 ps |
 
-### Noise figure, estimate (noise bench, tt; run: signoff sim signoff/ttd.toml noise --corner tt, commit cada8fc)
+### Noise figure, estimate (noise bench, tt; run: signoff sim signoff/ttd.toml noise --corner tt, commit 6ba164b)
 
 | code | NF at 1 GHz | worst NF, 0.5..2.5 GHz |
 |---|---|---|
@@ -213,7 +213,7 @@ Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast
 
 ![Noise figure (estimate from .noise, static codes) over frequency, coarse 0 and 4, tt](datasheet/noise.png)
 
-*Noise figure (estimate from .noise, static codes) over frequency, coarse 0 and 4, tt. Run: signoff sim signoff/ttd.toml noise --corner tt, commit cada8fc.*
+*Noise figure (estimate from .noise, static codes) over frequency, coarse 0 and 4, tt. Run: signoff sim signoff/ttd.toml noise --corner tt, commit 6ba164b.*
 <!-- GENERATED_END -->
 
 The drawn section core (`make core-png`, from the built GDS): ![the drawn section core: capacitor
