@@ -56,3 +56,14 @@ mc-long: layout
 
 clean:
 	rm -rf build
+
+# --- logic ---
+# The control logic (rtl/ttd_ctrl.sv). `make logic`: its two simulations (the RTL under Icarus
+# driving the channel model in ngspice against a model driven from the word, and the reset test)
+# into build/logic; needs model/ttd_channel.va. `make flow`: the stock ORFS flow on sky130hd and its
+# slow/fast timing into build/flow. signoff runs both as the command benches logic and flow.
+.PHONY: logic flow
+logic:
+	SIGNOFF_DIR=$(CURDIR)/build/logic $(PYTHON) benches/logic.py
+flow:
+	sh flow/run.sh $(CURDIR)/build/flow
