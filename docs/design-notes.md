@@ -629,3 +629,86 @@ crossings rather than removing it, and a termination that tracks neither the res
 temperature is the next step. Listed in signoff/pending (crossings), with the stretch row's misses
 at tt -40 C (5.85 %) and slow with res and cap low (6.55 %).
 
+
+## Control logic
+
+`rtl/ttd_ctrl.sv` (SystemVerilog, one clock): a shadow register (coarse 0..7, fine 0..15) written
+over a parallel port (`wr_en`, `wr_coarse`, `wr_fine`), a `load` strobe that copies the decoded
+shadow to an output register (c[4:1] thermometer with 5..7 saturating at 4, f[3:0], g[1:0] from the
+gain-plan table), so that the channels of a tile switch on one edge and the code pins come straight
+from flip-flops. `rst_n` (active low, asynchronous) clears both registers: coarse 0, fine 0, the
+gain step of coarse 0. A write and a load on one edge load the shadow as it was before that edge.
+
+Benches: `logic` (`benches/logic.py`, command bench, no corners) and `flow` (`flow/run.sh`).
+The model used below is the model branch's first commit (5b0cd93, design-value defaults, not yet
+fitted), compiled by the bench itself with OpenVAF; `model/` is not on this branch.
+
+### The logic bench
+- Part 1: ngspice runs the RTL under Icarus (`d_cosim`, `simulation="ivlng"`, wrapper
+  `benches/logic_cosim.sv` with one input and one output vector), dac bridges (0 / 1.8 V, 100 ps
+  edges) drive a `ttd_channel_model`; a second instance gets its code pins from PWL sources at the
+  levels that the bench computes from each word (`decode()` in logic.py, not from the RTL). Both
+  carry one 1 GHz sine (50 mV a side at vdd x 0.7, 50 ohm a side) into 100 ohm differential.
+  26 checks, each 15 ns after the last port edge: every coarse code 0..7, every fine word 0..15,
+  coarse up then down, writes without a load, a write and a load on one edge, a second load, an
+  asynchronous reset in mid-run; the port carries a changing word whenever `wr_en` is low. Each
+  check compares the first rising zero crossing of the differential output (linear between time
+  points, in Python from the written outputs) and the peak over one period.
+- Tolerances: 0.05 ps on the crossing (the model's fine LSB is 0.64 ps: the smallest step between
+  distinct words of the sequence, printed as smallest_step_ps; the two instances agree to below
+  1e-6 ps after settling); 0.5 % on the peak (one gain step is 14 % in the model, a fine bit under
+  0.02 %).
+- Part 2: `benches/logic_reset.sv` in Icarus: reset with every other input X, then Z, released
+  with the port idle, a load with nothing written, a word then an asynchronous reset, a load after
+  it; any X or Z output, or one off its reset value, is a failure.
+- `signoff sim signoff/ttd.toml logic --corner tt` (commit da46b26, RTL): reset_failures = 0,
+  cosim_failures = 0, smallest_step_ps = 0.641, distinct_words = 20, **failures = 0**; about 25 s.
+- Fault `tests/faults/thermometer_shifted.patch` (coarse n sets c1..c(n-1)), applied by hand in a
+  scratch copy: failures = 39 (38 of the 52 cosim comparisons: every check whose coarse code is
+  not 0, delay error -12.65 to -12.85 ps and peak error +1.1 %; and the reset test's own check
+  that word 4/9 loads). Two more slips tried the same way and not kept: f0 held at 0 gives 8
+  failures (delay error -0.64 ps at every odd fine word); gain step 1 for coarse 2 gives 4 (peak
+  +14.3 %, delay error 0).
+
+### The flow
+`flow/run.sh`: `make finish` of the stock ORFS flow ($FLOW_HOME) on sky130hd with `flow/config.mk`,
+every output under WORK_HOME ($SIGNOFF_DIR, or build/flow), NUM_CORES = 2, TMPDIR = /tmp; Yosys
+reads the RTL with slang. CORNERS = slow fast: slow = ss_n40C_1v60 (the channel's slow corner is
+ss, -40 C, 1.71 V), fast = ff_100C_1v95 (channel fast: ff, 85 C, 1.89 V). HOLD_SLACK_MARGIN and
+SETUP_SLACK_MARGIN 0.1 ns; SKIP_CTS_REPAIR_TIMING = 1 with `flow/post_cts.tcl` (SDC re-read with
+the tree built, repair, legalisation). Die 80 x 80 um, core 60 x 60 um. Clock 10 ns: a register
+port written from the tile's control bus; nothing gains from a faster clock. I/O delays 20 % of
+the period. Then `flow/sta.tcl` in a fresh OpenROAD per corner: 6_final.odb, 6_final.sdc,
+6_final.spef (OpenRCX), `set_timing_derate -early 0.95 -late 1.05`, worst slack by `worst_slack`.
+violations = detailed-route DRC markers (5_route_drc.rpt, the router's final report) + antenna
+violations (`check_antennas` on 6_final.odb).
+
+`signoff sim signoff/ttd.toml flow --corner tt` (commit da46b26, routed, extracted parasitics):
+
+| figure | slow | fast | row |
+|---|---|---|---|
+| setup slack | 5.967 ns | 7.223 ns | setup_slack_ns = 5.967 |
+| hold slack | 0.855 ns | 0.210 ns | hold_slack_ns = 0.210 |
+
+violations = 0 (DRC 0, antenna 0); 63 cells without fill and taps (15 dfrtp, 12 mux2 for the
+enables, 18 port buffers that the flow's port buffering put in, 3 clock buffers, 2 tie cells for
+g1 g0 at 0, 13 others), 880.8 um^2 of cells; the flow took 0.9 min.
+
+### Failures met, with cause and fix
+1. **Icarus refused the gain plan as a parameter array** ("unpacked array parameters are not
+   supported yet", and the same for a packed one). Fix: the plan is a function with a case table.
+2. **The first reset test failed on outputs that were known** (c=0000 f=0000 g=00 read as
+   unknown). Cause: this Icarus's `$isunknown` returns 1 for a concatenation of known bits (a
+   two-line test shows it). Fix: the test checks bit by bit for X and Z.
+3. **The first bench's delay errors came in steps of 0.05 to 0.1 ps.** Cause: ngspice's `meas`
+   keeps seven digits of an absolute time, 0.1 ps at 1e-7 s, above the tolerance. Fix: the bench
+   writes the two differential outputs and finds the crossings in double precision.
+4. **The first flow run printed every slack as 0.0000.** Cause: `sta::worst_slack_cmd` returns
+   seconds. Fix: `worst_slack -max` / `-min` (user units, ns).
+
+### Not done
+- The signoff pending rows of the logic and the flow, and the README's table row, are the
+  project's files: they still say "not built" (listed in the branch's report).
+- The model is the unfitted first version; the bench does not depend on its values, only on
+  distinct words giving distinct delays (it fails if two lie within 0.1 ps).
+- No KLayout DRC or LVS of the routed block (the flow's `make lvs` fails as installed; none asked).
