@@ -280,7 +280,7 @@ def main():
     write_deck(ref, t_stop, stim, vvp, osdi, wave, deck)
     rc = run(["ngspice", "-b", str(deck)], OUT / "ngspice.log", OUT)
     text = (OUT / "ngspice.log").read_text(errors="replace")
-    if rc != 0 or "logic_bench_done" not in text:
+    if rc != 0 or "logic_bench_done" not in text or re.search(r"^\s*error", text, re.M | re.I):
         print(text[-3000:])
         print("ngspice failed")
         return 1

@@ -5,8 +5,8 @@
 // shares the strobe switches on the same clock edge. Outputs come straight from flip-flops: the
 // code pins see no decoder glitch while a word is written.
 //
-//   coarse -> c[4:1]: thermometer, code n sets c1..cn (section k long when ck = 1); 5..7 saturate
-//             at 4, so no code can leave a section that a smaller code sets short.
+//   coarse -> c[4:1]: thermometer, code n sets c1..cn (section k long when ck = 1), so a larger
+//             code only adds long sections; 5..7 saturate at 4, the longest delay.
 //   fine   -> f[3:0]: binary vernier word, f3 the MSB, the same for every bank.
 //   coarse -> g[1:0]: gain step from the gain plan (one step for each coarse code; a table, so
 //             that a new plan changes one line).
