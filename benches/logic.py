@@ -30,13 +30,13 @@ VDD = 1.8            # code-pin level; no corner bears on an RTL simulation
 T_CLK = 10e-9        # clock period, as the flow's constraint (flow/constraint.sdc)
 SETTLE = 15e-9       # from the last port edge to the check: the model settles within a few ns
 F_SIG = 1e9          # the sine through the channel
-# Tolerance on the delay: the model's smallest fine step is 0.64 ps (f0; the bench prints the
-# smallest step between two distinct words it meets, smallest_step_ps); two instances of one model
-# on one time grid agree to below 1e-6 ps once settled, so 0.05 ps, a thirteenth of a fine step,
-# leaves no wrong bit unseen and no numerical noise counted.
+# Tolerance on the delay: the model's f0 bit moves the delay by about 0.6 ps, the closest two
+# distinct words of the sequence lie 0.27 ps apart (printed as smallest_step_ps), and the channel's
+# smallest fine step is 0.12 ps (fast corner, README); two instances of one model on one time grid
+# agree to below 1e-6 ps once settled. 0.05 ps lies well below every step and far above the noise.
 TOL_PS = 0.05
-# Tolerance on the peak: one gain step moves the model's gain by about 1.2 dB (14 %), a fine bit
-# by under 0.02 %; 0.5 % catches a wrong gain step and nothing else.
+# Tolerance on the peak: one gain step moves the model's gain by 14 %, a wrong coarse or fine bit
+# by under 0.1 %; 0.5 % catches a wrong gain step, and the delay check the rest.
 TOL_AMP = 0.005
 
 # Gain plan (README "Gain plan"): gain step for coarse 0..4; every code uses step 0 today.

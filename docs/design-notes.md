@@ -640,8 +640,10 @@ from flip-flops. `rst_n` (active low, asynchronous) clears both registers: coars
 gain step of coarse 0. A write and a load on one edge load the shadow as it was before that edge.
 
 Benches: `logic` (`benches/logic.py`, command bench, no corners) and `flow` (`flow/run.sh`).
-The model used below is the model branch's first commit (5b0cd93, design-value defaults, not yet
-fitted), compiled by the bench itself with OpenVAF; `model/` is not on this branch.
+The bench compiles the model itself with OpenVAF from `model/ttd_channel.va`, which is the model
+helper's (not on this branch; the runs below used a copy of the model branch's file, uncommitted
+here). Final figures: the model branch's 21bf0b4 (defaults = the tt fit); first runs: its 5b0cd93
+(design-value defaults).
 
 ### The logic bench
 - Part 1: ngspice runs the RTL under Icarus (`d_cosim`, `simulation="ivlng"`, wrapper
@@ -654,21 +656,27 @@ fitted), compiled by the bench itself with OpenVAF; `model/` is not on this bran
   asynchronous reset in mid-run; the port carries a changing word whenever `wr_en` is low. Each
   check compares the first rising zero crossing of the differential output (linear between time
   points, in Python from the written outputs) and the peak over one period.
-- Tolerances: 0.05 ps on the crossing (the model's fine LSB is 0.64 ps: the smallest step between
-  distinct words of the sequence, printed as smallest_step_ps; the two instances agree to below
-  1e-6 ps after settling); 0.5 % on the peak (one gain step is 14 % in the model, a fine bit under
-  0.02 %).
+- Tolerances: 0.05 ps on the crossing: the fitted model's f0 bit moves the delay by 0.58 ps, the
+  closest two distinct words of the sequence lie 0.265 ps apart (smallest_step_ps), the channel's
+  smallest fine step is 0.12 ps (fast, README), and the two instances agree to below 1e-6 ps after
+  settling. 0.5 % on the peak: one gain step is 14 % in the model, a wrong coarse or fine bit
+  under 0.1 %.
 - Part 2: `benches/logic_reset.sv` in Icarus: reset with every other input X, then Z, released
   with the port idle, a load with nothing written, a word then an asynchronous reset, a load after
   it; any X or Z output, or one off its reset value, is a failure.
-- `signoff sim signoff/ttd.toml logic --corner tt` (commit da46b26, RTL): reset_failures = 0,
-  cosim_failures = 0, smallest_step_ps = 0.641, distinct_words = 20, **failures = 0**; about 25 s.
-- Fault `tests/faults/thermometer_shifted.patch` (coarse n sets c1..c(n-1)), applied by hand in a
-  scratch copy: failures = 39 (38 of the 52 cosim comparisons: every check whose coarse code is
-  not 0, delay error -12.65 to -12.85 ps and peak error +1.1 %; and the reset test's own check
-  that word 4/9 loads). Two more slips tried the same way and not kept: f0 held at 0 gives 8
-  failures (delay error -0.64 ps at every odd fine word); gain step 1 for coarse 2 gives 4 (peak
-  +14.3 %, delay error 0).
+- `signoff sim signoff/ttd.toml logic --corner tt` (RTL; model 21bf0b4): reset_failures = 0,
+  cosim_failures = 0, smallest_step_ps = 0.265, distinct_words = 20, **failures = 0**; about 25 s.
+  With model 5b0cd93 (commit da46b26): failures = 0, smallest_step_ps = 0.641.
+- Fault `tests/faults/thermometer_shifted.patch` (coarse n sets c1..c(n-1)):
+  `signoff run signoff/ttd.toml --only faults` (commit c8b4b90, model 5b0cd93): "caught by
+  spec:logic_bench: 39" (38 of the 52 cosim comparisons, every check whose coarse code is not 0,
+  delay error -12.65 to -12.85 ps; and the reset test's own check that word 4/9 loads). By hand in
+  a scratch copy with model 21bf0b4: failures = 20 (19 delay errors of -10.7 to -10.9 ps; the
+  peaks differ by under 0.1 %, below their tolerance, so only the delays count here). Two more
+  slips tried the same way and not kept (model 21bf0b4): f0 held at 0 gives 14 failures (delay
+  error -0.58 ps at every odd fine word), gain step 1 for coarse 2 gives 4 (peak +14.4 %, delay
+  error 0). The same faults run could not judge the bridge fault here: this worktree has no
+  build/layout (no `make layout` run), so its clean run had no value.
 
 ### The flow
 `flow/run.sh`: `make finish` of the stock ORFS flow ($FLOW_HOME) on sky130hd with `flow/config.mk`,
@@ -683,7 +691,8 @@ the period. Then `flow/sta.tcl` in a fresh OpenROAD per corner: 6_final.odb, 6_f
 violations = detailed-route DRC markers (5_route_drc.rpt, the router's final report) + antenna
 violations (`check_antennas` on 6_final.odb).
 
-`signoff sim signoff/ttd.toml flow --corner tt` (commit da46b26, routed, extracted parasitics):
+`signoff sim signoff/ttd.toml flow --corner tt` (commits da46b26 and 33e5f3e alike; routed,
+extracted parasitics; the faults run's clean pass above read the same three figures):
 
 | figure | slow | fast | row |
 |---|---|---|---|
@@ -692,7 +701,7 @@ violations (`check_antennas` on 6_final.odb).
 
 violations = 0 (DRC 0, antenna 0); 63 cells without fill and taps (15 dfrtp, 12 mux2 for the
 enables, 18 port buffers that the flow's port buffering put in, 3 clock buffers, 2 tie cells for
-g1 g0 at 0, 13 others), 880.8 um^2 of cells; the flow took 0.9 min.
+g1 g0 at 0, 13 others), 880.8 um^2 of cells; the flow took 0.8 to 0.9 min.
 
 ### Failures met, with cause and fix
 1. **Icarus refused the gain plan as a parameter array** ("unpacked array parameters are not
@@ -709,6 +718,7 @@ g1 g0 at 0, 13 others), 880.8 um^2 of cells; the flow took 0.9 min.
 ### Not done
 - The signoff pending rows of the logic and the flow, and the README's table row, are the
   project's files: they still say "not built" (listed in the branch's report).
-- The model is the unfitted first version; the bench does not depend on its values, only on
-  distinct words giving distinct delays (it fails if two lie within 0.1 ps).
+- The bench does not depend on the model's values, only on distinct words giving distinct delays
+  (it fails if two lie within 0.1 ps); it needs model/ttd_channel.va, which lands with the model
+  branch.
 - No KLayout DRC or LVS of the routed block (the flow's `make lvs` fails as installed; none asked).
