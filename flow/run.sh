@@ -16,6 +16,8 @@ export TERM=${TERM:-xterm}  # ... and where TERM is unset or dumb
 [ "$TERM" = dumb ] && export TERM=xterm
 export NUM_CORES=2          # the machine is shared
 
+# a fresh run every time: no stale stage is taken for up to date
+rm -rf "$OUT/results" "$OUT/logs" "$OUT/reports" "$OUT/objects"
 start=$(date +%s)
 make -C "$FLOW_HOME" -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$OUT" NUM_CORES=2 \
