@@ -81,3 +81,14 @@ touchstone: layout
 	$(PYTHON) -m meas.touchstone build/signoff/ttd.sim.sparam/spec/sparam/tt build/touchstone \
 	  --label "signoff sim $(CONFIG) sparam --corner tt, commit $$(git rev-parse --short HEAD), core extracted, rest schematic" \
 	  --check-ac build/signoff/ttd.sim.ac/spec/ac/tt --check 4 0
+
+# --- logic ---
+# The control logic (rtl/ttd_ctrl.sv). `make logic`: its two simulations (the RTL under Icarus
+# driving the channel model in ngspice against a model driven from the word, and the reset test)
+# into build/logic; needs model/ttd_channel.va. `make flow`: the stock ORFS flow on sky130hd and its
+# slow/fast timing into build/flow. signoff runs both as the command benches logic and flow.
+.PHONY: logic flow
+logic:
+	SIGNOFF_DIR=$(CURDIR)/build/logic $(PYTHON) benches/logic.py
+flow:
+	sh flow/run.sh $(CURDIR)/build/flow

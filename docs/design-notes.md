@@ -690,3 +690,96 @@ each block was not computed.
 - Touchstone files at slow and fast, and with the gain steps other than the plan's.
 - The Verilog-A model's and the control logic's rows: the datasheet prints "not yet run" until a
   whole run holds their figures; the integrator's final whole run regenerates the datasheet.
+
+## Control logic
+
+`rtl/ttd_ctrl.sv` (SystemVerilog, one clock): a shadow register (coarse 0..7, fine 0..15) written
+over a parallel port (`wr_en`, `wr_coarse`, `wr_fine`), a `load` strobe that copies the decoded
+shadow to an output register (c[4:1] thermometer with 5..7 saturating at 4, f[3:0], g[1:0] from the
+gain-plan table), so that the channels of a tile switch on one edge and the code pins come straight
+from flip-flops. `rst_n` (active low, asynchronous) clears both registers: coarse 0, fine 0, the
+gain step of coarse 0. A write and a load on one edge load the shadow as it was before that edge.
+
+Benches: `logic` (`benches/logic.py`, command bench, no corners) and `flow` (`flow/run.sh`).
+The bench compiles the model itself with OpenVAF from `model/ttd_channel.va`, which is the model
+helper's (not on this branch; the runs below used a copy of the model branch's file, uncommitted
+here). Final figures: the model branch's 21bf0b4 (defaults = the tt fit); first runs: its 5b0cd93
+(design-value defaults).
+
+### The logic bench
+- Part 1: ngspice runs the RTL under Icarus (`d_cosim`, `simulation="ivlng"`, wrapper
+  `benches/logic_cosim.sv` with one input and one output vector), dac bridges (0 / 1.8 V, 100 ps
+  edges) drive a `ttd_channel_model`; a second instance gets its code pins from PWL sources at the
+  levels that the bench computes from each word (`decode()` in logic.py, not from the RTL). Both
+  carry one 1 GHz sine (50 mV a side at vdd x 0.7, 50 ohm a side) into 100 ohm differential.
+  26 checks, each 15 ns after the last port edge: every coarse code 0..7, every fine word 0..15,
+  coarse up then down, writes without a load, a write and a load on one edge, a second load, an
+  asynchronous reset in mid-run; the port carries a changing word whenever `wr_en` is low. Each
+  check compares the first rising zero crossing of the differential output (linear between time
+  points, in Python from the written outputs) and the peak over one period.
+- Tolerances: 0.05 ps on the crossing: the fitted model's f0 bit moves the delay by 0.58 ps, the
+  closest two distinct words of the sequence lie 0.265 ps apart (smallest_step_ps), the channel's
+  smallest fine step is 0.12 ps (fast, README), and the two instances agree to below 1e-6 ps after
+  settling. 0.5 % on the peak: one gain step is 14 % in the model, a wrong coarse or fine bit
+  under 0.1 %.
+- Part 2: `benches/logic_reset.sv` in Icarus: reset with every other input X, then Z, released
+  with the port idle, a load with nothing written, a word then an asynchronous reset, a load after
+  it; any X or Z output, or one off its reset value, is a failure.
+- `signoff sim signoff/ttd.toml logic --corner tt` (RTL; model 21bf0b4): reset_failures = 0,
+  cosim_failures = 0, smallest_step_ps = 0.265, distinct_words = 20, **failures = 0**; about 25 s.
+  With model 5b0cd93 (commit da46b26): failures = 0, smallest_step_ps = 0.641.
+- Fault `tests/faults/thermometer_shifted.patch` (coarse n sets c1..c(n-1)):
+  `signoff run signoff/ttd.toml --only faults` (commit c8b4b90, model 5b0cd93): "caught by
+  spec:logic_bench: 39" (38 of the 52 cosim comparisons, every check whose coarse code is not 0,
+  delay error -12.65 to -12.85 ps; and the reset test's own check that word 4/9 loads). By hand in
+  a scratch copy with model 21bf0b4: failures = 20 (19 delay errors of -10.7 to -10.9 ps; the
+  peaks differ by under 0.1 %, below their tolerance, so only the delays count here). Two more
+  slips tried the same way and not kept (model 21bf0b4): f0 held at 0 gives 14 failures (delay
+  error -0.58 ps at every odd fine word), gain step 1 for coarse 2 gives 4 (peak +14.4 %, delay
+  error 0). The same faults run could not judge the bridge fault here: this worktree has no
+  build/layout (no `make layout` run), so its clean run had no value.
+
+### The flow
+`flow/run.sh`: `make finish` of the stock ORFS flow ($FLOW_HOME) on sky130hd with `flow/config.mk`,
+every output under WORK_HOME ($SIGNOFF_DIR, or build/flow), NUM_CORES = 2, TMPDIR = /tmp; Yosys
+reads the RTL with slang. CORNERS = slow fast: slow = ss_n40C_1v60 (the channel's slow corner is
+ss, -40 C, 1.71 V), fast = ff_100C_1v95 (channel fast: ff, 85 C, 1.89 V). HOLD_SLACK_MARGIN and
+SETUP_SLACK_MARGIN 0.1 ns; SKIP_CTS_REPAIR_TIMING = 1 with `flow/post_cts.tcl` (SDC re-read with
+the tree built, repair, legalisation). Die 80 x 80 um, core 60 x 60 um. Clock 10 ns: a register
+port written from the tile's control bus; nothing gains from a faster clock. I/O delays 20 % of
+the period. Then `flow/sta.tcl` in a fresh OpenROAD per corner: 6_final.odb, 6_final.sdc,
+6_final.spef (OpenRCX), `set_timing_derate -early 0.95 -late 1.05`, worst slack by `worst_slack`.
+violations = detailed-route DRC markers (5_route_drc.rpt, the router's final report) + antenna
+violations (`check_antennas` on 6_final.odb).
+
+`signoff sim signoff/ttd.toml flow --corner tt` (commits da46b26 and 33e5f3e alike; routed,
+extracted parasitics; the faults run's clean pass above read the same three figures):
+
+| figure | slow | fast | row |
+|---|---|---|---|
+| setup slack | 5.967 ns | 7.223 ns | setup_slack_ns = 5.967 |
+| hold slack | 0.855 ns | 0.210 ns | hold_slack_ns = 0.210 |
+
+violations = 0 (DRC 0, antenna 0); 63 cells without fill and taps (15 dfrtp, 12 mux2 for the
+enables, 18 port buffers that the flow's port buffering put in, 3 clock buffers, 2 tie cells for
+g1 g0 at 0, 13 others), 880.8 um^2 of cells; the flow took 0.8 to 0.9 min.
+
+### Failures met, with cause and fix
+1. **Icarus refused the gain plan as a parameter array** ("unpacked array parameters are not
+   supported yet", and the same for a packed one). Fix: the plan is a function with a case table.
+2. **The first reset test failed on outputs that were known** (c=0000 f=0000 g=00 read as
+   unknown). Cause: this Icarus's `$isunknown` returns 1 for a concatenation of known bits (a
+   two-line test shows it). Fix: the test checks bit by bit for X and Z.
+3. **The first bench's delay errors came in steps of 0.05 to 0.1 ps.** Cause: ngspice's `meas`
+   keeps seven digits of an absolute time, 0.1 ps at 1e-7 s, above the tolerance. Fix: the bench
+   writes the two differential outputs and finds the crossings in double precision.
+4. **The first flow run printed every slack as 0.0000.** Cause: `sta::worst_slack_cmd` returns
+   seconds. Fix: `worst_slack -max` / `-min` (user units, ns).
+
+### Not done
+- The signoff pending rows of the logic and the flow, and the README's table row, are the
+  project's files: they still say "not built" (listed in the branch's report).
+- The bench does not depend on the model's values, only on distinct words giving distinct delays
+  (it fails if two lie within 0.1 ps); it needs model/ttd_channel.va, which lands with the model
+  branch.
+- No KLayout DRC or LVS of the routed block (the flow's `make lvs` fails as installed; none asked).
