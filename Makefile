@@ -36,7 +36,7 @@ test:
 # What CI runs: the tests, the drawn core from its scripts, then the whole sign-off of every
 # configuration (the channel, and the drawn core on its own), and the pending list.
 CORE_CONFIG := signoff/ttd_core.toml
-check: test layout
+check: test layout model
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 	@echo "--- signoff/pending (figures and parts not yet met or built) ---"
@@ -53,6 +53,16 @@ mc-long: layout
 	signoff sim $(CONFIG) mc --corner tt --samples 300 -j 4 --out build/mc_long
 	$(PYTHON) -m meas.mc_long build/mc_long --out docs/mc-long.md \
 	  --label "signoff sim $(CONFIG) mc --corner tt --samples 300, commit $$(git rev-parse --short HEAD), schematic (drawn core extracted where built)"
+
+# --- model ---
+# The channel's Verilog-A model (model/ttd_channel.va), compiled by OpenVAF for ngspice (pre_osdi)
+# and for signoff's model bench (signoff/ttd.toml, bench `model`).
+.PHONY: model
+MODEL_OSDI := build/model/ttd_channel.osdi
+model: $(MODEL_OSDI)
+$(MODEL_OSDI): model/ttd_channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 clean:
 	rm -rf build
