@@ -1,0 +1,203 @@
+* model_blocks: the block runs that the channel model's parameters come from (bench `model`,
+* meas/model.py composes this deck with signoff's header and netlist and fits the tables).
+* Every block at the bench's corner, drawn core extracted; one operating point, two AC sweeps:
+* 999 / 1000 / 1001 MHz (the fit's point and its centred difference) and 0.5 to 2.5 GHz (the shaper's
+* coil and capacitance apart). Line blocks sit at the line's 40 mV common mode (benches/section.sp).
+* Per-side admittances are read from a differential drive: Y = (I_p - I_n) / (V_p - V_n).
+.include spice/ttd_section.spice
+Vdd vdd 0 {vdd}
+Vcm cm 0 0.04
+Vlo lo 0 0
+* ---- section, coarse 0 and 1, fine 0, between 50 ohm a side (as benches/section.sp): driven at port
+* a (s{c}a) and at port b (s{c}b); each port's source (quiet at the other port) is its current probe,
+* its voltage read at the section's pin. The bridge sits on one line only, so a differential wave
+* also drives the common mode: the terminations hold it at 50 ohm a side, as the line does.
+.subckt msec ap an bp bn sap san sbp sbn lo c vdd
+XS ap an bp bn c lo lo lo lo vdd 0 ttd_section
+Rap sap ap 50
+Ran san an 50
+Rbp sbp bp 50
+Rbn sbn bn 50
+.ends msec
+Vs0aap s0aasp cm dc 0 ac 0.5
+Vs0aan s0aasn cm dc 0 ac -0.5
+Vs0abp s0absp cm dc 0 ac 0
+Vs0abn s0absn cm dc 0 ac 0
+XS0A s0aap s0aan s0abp s0abn s0aasp s0aasn s0absp s0absn lo lo vdd msec
+Vs0bap s0basp cm dc 0 ac 0
+Vs0ban s0basn cm dc 0 ac 0
+Vs0bbp s0bbsp cm dc 0 ac 0.5
+Vs0bbn s0bbsn cm dc 0 ac -0.5
+XS0B s0bap s0ban s0bbp s0bbn s0basp s0basn s0bbsp s0bbsn lo lo vdd msec
+Vs1aap s1aasp cm dc 0 ac 0.5
+Vs1aan s1aasn cm dc 0 ac -0.5
+Vs1abp s1absp cm dc 0 ac 0
+Vs1abn s1absn cm dc 0 ac 0
+XS1A s1aap s1aan s1abp s1abn s1aasp s1aasn s1absp s1absn lo vdd vdd msec
+Vs1bap s1basp cm dc 0 ac 0
+Vs1ban s1basn cm dc 0 ac 0
+Vs1bbp s1bbsp cm dc 0 ac 0.5
+Vs1bbn s1bbsn cm dc 0 ac -0.5
+XS1B s1bap s1ban s1bbp s1bbn s1basp s1basn s1bbsp s1bbsn lo vdd vdd msec
+* ---- bank alone (ttd_capbank), driven across its lines: coarse 0 and 1 with the word 0, and
+* each vernier bit alone at coarse 0 (k0: word 0; k1: coarse 1; kf0..kf3: one bit on)
+Vk0p k0p cm dc 0 ac 0.5
+Vk0n k0n cm dc 0 ac -0.5
+XK0 k0p k0n lo lo lo lo lo vdd 0 ttd_capbank
+Vk1p k1p cm dc 0 ac 0.5
+Vk1n k1n cm dc 0 ac -0.5
+XK1 k1p k1n vdd lo lo lo lo vdd 0 ttd_capbank
+Vkf0p kf0p cm dc 0 ac 0.5
+Vkf0n kf0n cm dc 0 ac -0.5
+XKF0 kf0p kf0n lo vdd lo lo lo vdd 0 ttd_capbank
+Vkf1p kf1p cm dc 0 ac 0.5
+Vkf1n kf1n cm dc 0 ac -0.5
+XKF1 kf1p kf1n lo lo vdd lo lo vdd 0 ttd_capbank
+Vkf2p kf2p cm dc 0 ac 0.5
+Vkf2n kf2n cm dc 0 ac -0.5
+XKF2 kf2p kf2n lo lo lo vdd lo vdd 0 ttd_capbank
+Vkf3p kf3p cm dc 0 ac 0.5
+Vkf3n kf3n cm dc 0 ac -0.5
+XKF3 kf3p kf3n lo lo lo lo vdd vdd 0 ttd_capbank
+* ---- dummy bridge of the line ends (ttd_channel XD0 / XD4): code 0, other pins open
+Vdb db cm dc 0 ac 1
+XDB db dbo dba dbb lo vdd 0 ttd_hbridge
+* ---- far-end shaper (ttd_shaper): two-port, port a driven (b shorted to the line level) and b driven
+Vhaap haap cm dc 0 ac 0.5
+Vhaan haan cm dc 0 ac -0.5
+Vhabp habp cm dc 0 ac 0
+Vhabn habn cm dc 0 ac 0
+XHA haap haan habp habn 0 ttd_shaper
+Vhbap hbap cm dc 0 ac 0
+Vhban hban cm dc 0 ac 0
+Vhbbp hbbp cm dc 0 ac 0.5
+Vhbbn hbbn cm dc 0 ac -0.5
+XHB hbap hban hbbp hbbn 0 ttd_shaper
+* ---- input stage with its gate-bias loop (as benches/input_blk.sp): 1, driven from the stated level
+* behind 50 ohm a side, the line's 50 ohm at AC and the far R_T's DC path at its drains; 2, the same
+* with the source quiet and 1 A a side injected at the drains (output admittance)
+Ib1 ibp1 0 100u
+Vip1 srcp 0 dc {0.7*vdd} ac 0.5
+Vin1 srcn 0 dc {0.7*vdd} ac -0.5
+Rsp srcp inp 50
+Rsn srcn inn 50
+XI1 inp inn linp linn vg1 ibp1 vdd 0 ttd_input
+XB1 inp inn vg1 vg1 ibp1 vdd 0 ttd_inbias
+Rap linp lap 50
+Cap lap 0 1n
+Lfp linp lfp 1u
+Rfp lfp 0 42
+Ran linn lan 50
+Can lan 0 1n
+Lfn linn lfn 1u
+Rfn lfn 0 42
+Ib2 ibp2 0 100u
+Vip2 srcp2 0 dc {0.7*vdd}
+Vin2 srcn2 0 dc {0.7*vdd}
+Rsp2 srcp2 inp2 50
+Rsn2 srcn2 inn2 50
+XI2 inp2 inn2 linp2 linn2 vg2 ibp2 vdd 0 ttd_input
+XB2 inp2 inn2 vg2 vg2 ibp2 vdd 0 ttd_inbias
+Rap2 linp2 lap2 50
+Cap2 lap2 0 1n
+Lfp2 linp2 lfp2 1u
+Rfp2 lfp2 0 42
+Ran2 linn2 lan2 50
+Can2 lan2 0 1n
+Lfn2 linn2 lfn2 1u
+Rfn2 lfn2 0 42
+Iop 0 linp2 dc 0 ac 1
+Ion 0 linn2 dc 0 ac -1
+* ---- amplifier with its CM loop and bias (as benches/amp_blk.sp): at each gain step (instance
+* a{G}) driven from 50 ohm a side at 40 mV, output 100 ohm differential (as a loop through a quiet
+* source between oa and ob) and 100 fF a side; instance ao at step 0 driven at its output (source quiet)
+.subckt mamp sp sn outp outn oa ob g0 g1 vdd
+Iref vdd iref 50u
+Ribp vdd ibp 5k
+XB iref ibp iba ibc vcmr vdd 0 ttd_bias
+XC outp outn vcmr vtail ibc vdd 0 ttd_cmfb
+XA linp linn outp outn g0 g1 iba vtail vdd 0 ttd_amp
+Rsp sp linp 50
+Rsn sn linn 50
+Rop outp oa 50
+Ron ob outn 50
+Clp outp 0 100f
+Cln outn 0 100f
+.ends mamp
+Va0p a0p 0 dc 0.04 ac 0.5
+Va0n a0n 0 dc 0.04 ac -0.5
+Va0o a0oa a0ob dc 0
+XA0 a0p a0n a0op a0on a0oa a0ob lo lo vdd mamp
+Va1p a1p 0 dc 0.04 ac 0.5
+Va1n a1n 0 dc 0.04 ac -0.5
+Va1o a1oa a1ob dc 0
+XA1 a1p a1n a1op a1on a1oa a1ob vdd lo vdd mamp
+Va2p a2p 0 dc 0.04 ac 0.5
+Va2n a2n 0 dc 0.04 ac -0.5
+Va2o a2oa a2ob dc 0
+XA2 a2p a2n a2op a2on a2oa a2ob lo vdd vdd mamp
+Va3p a3p 0 dc 0.04 ac 0.5
+Va3n a3n 0 dc 0.04 ac -0.5
+Va3o a3oa a3ob dc 0
+XA3 a3p a3n a3op a3on a3oa a3ob vdd vdd vdd mamp
+Vaop aop 0 dc 0.04
+Vaon aon 0 dc 0.04
+Vaoo aooa aoob dc 0 ac 1
+XAO aop aon aoop aoon aooa aoob lo lo vdd mamp
+.control
+set wr_singlescale
+set wr_vecnames
+op
+* each sweep writes one table per block (complex vectors: per-side currents into the block and
+* the port voltages)
+foreach sw 1 2
+  if $sw = 1
+    ac lin 3 0.999e9 1.001e9
+    set sx = "n"
+  else
+    ac lin 21 0.5e9 2.5e9
+    set sx = "w"
+  end
+  * section: ia, ib = I_p - I_n into ports a and b; va, vb = V_p - V_n at its pins
+  foreach s s0a s0b s1a s1b
+    let ia = i(v{$s}an) - i(v{$s}ap)
+    let ib = i(v{$s}bn) - i(v{$s}bp)
+    let va = v({$s}ap) - v({$s}an)
+    let vb = v({$s}bp) - v({$s}bn)
+    wrdata sec_{$s}_{$sx}.txt ia ib va vb
+  end
+  foreach k k0 k1 kf0 kf1 kf2 kf3
+    let ik = i(v{$k}n) - i(v{$k}p)
+    let vk = v({$k}p) - v({$k}n)
+    wrdata bank_{$k}_{$sx}.txt ik vk
+  end
+  let idum = -i(vdb)
+  let vdum = v(db) - v(cm)
+  wrdata dummy_{$sx}.txt idum vdum
+  foreach s ha hb
+    let ia = i(v{$s}an) - i(v{$s}ap)
+    let ib = i(v{$s}bn) - i(v{$s}bp)
+    let va = v({$s}ap) - v({$s}an)
+    let vb = v({$s}bp) - v({$s}bn)
+    wrdata shaper_{$s}_{$sx}.txt ia ib va vb
+  end
+  * input: source-side current and voltage, drain voltage (driven instance); drain voltage with
+  * 1 A a side injected (instance 2)
+  let iin = (v(srcp) - v(inp))/50 - (v(srcn) - v(inn))/50
+  let vin = v(inp) - v(inn)
+  let vl1 = v(linp) - v(linn)
+  let vl2 = v(linp2) - v(linn2)
+  wrdata input_{$sx}.txt iin vin vl1 vl2
+  * amplifier: line-side current and voltage, output voltage, at each step; output drive at step 0
+  foreach g 0 1 2 3
+    let iai = (v(a{$g}p) - v(xa{$g}.linp))/50 - (v(a{$g}n) - v(xa{$g}.linn))/50
+    let vai = v(xa{$g}.linp) - v(xa{$g}.linn)
+    let vao = v(a{$g}op) - v(a{$g}on)
+    wrdata amp_g{$g}_{$sx}.txt iai vai vao
+  end
+  let iao = 2*(v(aooa) - v(aoop))/50
+  let vao = v(aoop) - v(aoon)
+  wrdata ampout_{$sx}.txt iao vao
+end
+.endc
+.end

@@ -1,0 +1,72 @@
+* model_channel: the channel itself for the model bench (meas/model.py composes this deck with
+* signoff's header and netlist): transistors, drawn core extracted, in the ac bench's surroundings
+* (benches/tb_channel.spice: vdd x 0.7 behind 50 ohm a side, 100 ohm differential and 100 fF a side at
+* the output, codes through 1 kohm). Every code (5 coarse x 16 fine) at 999 / 1000 / 1001 MHz, gain
+* step 0 at every coarse code (the gain plan); writes ch_c{C}_f{F}.txt (vsd, voutd).
+.include benches/tb_channel.spice
+.include benches/codes.inc
+Vdd vdd 0 {vdd}
+Vsp sp 0 dc {0.7*vdd} ac 0.5
+Vsn sn 0 dc {0.7*vdd} ac -0.5
+Vt tdp tdn dc 0 ac 0
+XT sp sn tdp tdn cs1 cs2 cs3 cs4 fs0 fs1 fs2 fs3 gs0 gs1 inp inn outp outn vdd tb_channel
+.control
+save sp sn outp outn vdd
+set wr_singlescale
+set wr_vecnames
+op
+let vh = v(vdd)
+set vhs = "$&vh"
+* gain plan: step 0 at every coarse code
+alter Vg0 dc = 0
+alter Vg1 dc = 0
+foreach cc 0 1 2 3 4
+  alter Vc1 dc = 0
+  alter Vc2 dc = 0
+  alter Vc3 dc = 0
+  alter Vc4 dc = 0
+  if $cc > 0
+    alter Vc1 dc = $vhs
+  end
+  if $cc > 1
+    alter Vc2 dc = $vhs
+  end
+  if $cc > 2
+    alter Vc3 dc = $vhs
+  end
+  if $cc > 3
+    alter Vc4 dc = $vhs
+  end
+  foreach b3 0 1
+    alter Vf3 dc = 0
+    if $b3 = 1
+      alter Vf3 dc = $vhs
+    end
+    foreach b2 0 1
+      alter Vf2 dc = 0
+      if $b2 = 1
+        alter Vf2 dc = $vhs
+      end
+      foreach b1 0 1
+        alter Vf1 dc = 0
+        if $b1 = 1
+          alter Vf1 dc = $vhs
+        end
+        foreach b0 0 1
+          alter Vf0 dc = 0
+          if $b0 = 1
+            alter Vf0 dc = $vhs
+          end
+          let fcode = 8*$b3 + 4*$b2 + 2*$b1 + $b0
+          set fs = "$&fcode"
+          ac lin 3 0.999e9 1.001e9
+          let vsd = v(sp) - v(sn)
+          let voutd = v(outp) - v(outn)
+          wrdata ch_c{$cc}_f{$fs}.txt vsd voutd
+        end
+      end
+    end
+  end
+end
+.endc
+.end
