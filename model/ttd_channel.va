@@ -29,59 +29,61 @@ module ttd_channel_model(inp, inn, outp, outn, c1, c2, c3, c4, f0, f1, f2, f3, g
     // internal: shaper coil node, input-stage pole, amplifier poles
     electrical m4p, m4n, xip, xin, a1, a2;
 
-    // ---- section (fitted from the section run, per side; lo = coarse 0 straight, hi = 1 crossed)
-    parameter real ls_lo = 0.36e-9;      // series inductance, short state (H)
-    parameter real ls_hi = 1.02e-9;      // series inductance, long state (H)
-    parameter real rs_lo = 6.0;          // series resistance, short state (ohm)
-    parameter real rs_hi = 6.5;          // series resistance, long state (ohm)
-    parameter real ca_lo = 75e-15;       // a-end shunt capacitance, coarse 0 (F)
-    parameter real ca_hi = 200e-15;      // a-end shunt capacitance, coarse 1 (F)
-    parameter real cb_lo = 75e-15;       // b-end shunt, coarse 0, vernier word 0 (F)
-    parameter real cb_hi = 200e-15;      // b-end shunt, coarse 1, vernier word 0 (F)
-    parameter real ga_lo = 20e-6;        // a-end shunt conductance, coarse 0 (S)
-    parameter real ga_hi = 150e-6;       // a-end shunt conductance, coarse 1 (S)
-    parameter real gb_lo = 20e-6;        // b-end shunt conductance (S)
-    parameter real gb_hi = 150e-6;
-    // ---- vernier (fitted from the bank run): capacitance and conductance a bit adds, per side
-    parameter real cf0 = 6e-15;
-    parameter real cf1 = 12e-15;
-    parameter real cf2 = 24e-15;
-    parameter real cf3 = 48e-15;
-    parameter real gf0 = 1e-6;
-    parameter real gf1 = 2e-6;
-    parameter real gf2 = 4e-6;
-    parameter real gf3 = 8e-6;
-    // ---- dummy bridge at nodes 0 and 4 (bridge run), per-side share
-    parameter real cdum = 70e-15;
-    // ---- end coil (ttd_coil, l = 0.5 nH; Q = 10 at 2 GHz; 4 fF a lead)
-    parameter real lc0 = 0.5e-9;
-    parameter real rc0 = 0.628;
+    // Defaults: the tt fit of the model bench (signoff sim signoff/ttd.toml model --corner tt; block
+    // runs with the drawn core extracted, other blocks schematic), rounded to 5 digits.
+    // ---- section run (ttd_section between 50 ohm a side); lo = coarse 0 (straight), hi = 1 (crossed)
+    parameter real ls_lo = 3.3231e-10;   // series inductance a side, short state, L - M (H)
+    parameter real ls_hi = 9.9661e-10;   // series inductance a side, long state, L + M (H)
+    parameter real rs_lo = 10.171;       // series resistance a side (winding, bridge R_on) (ohm)
+    parameter real rs_hi = 10.174;
+    parameter real ca_lo = 1.5509e-13;   // a-end shunt: half bank, bridge and winding ends (F)
+    parameter real ca_hi = 2.4685e-13;
+    parameter real cb_lo = 1.5508e-13;   // b-end shunt, vernier word 0 (F)
+    parameter real cb_hi = 2.4686e-13;
+    parameter real ga_lo = 3.5123e-05;   // a-end shunt conductance (bank switch loss) (S)
+    parameter real ga_hi = 5.0425e-05;
+    parameter real gb_lo = 3.5129e-05;   // b-end shunt conductance (S)
+    parameter real gb_hi = 5.0358e-05;
+    // ---- bank run (ttd_capbank alone): capacitance and conductance that each vernier bit adds
+    parameter real cf0 = 4.9901e-15;
+    parameter real cf1 = 1.0786e-14;
+    parameter real cf2 = 1.8026e-14;
+    parameter real cf3 = 3.9387e-14;
+    parameter real gf0 = 7.259e-07;
+    parameter real gf1 = 1.4409e-06;
+    parameter real gf2 = 2.4809e-06;
+    parameter real gf3 = 4.9211e-06;
+    // ---- bridge run: the dummy bridge at nodes 0 and 4 (code 0), its per-side share (half)
+    parameter real cdum = 9.7607e-14;
+    // ---- end coil (ttd_coil, l = 0.5 nH; Q = 10 at 2 GHz; 4 fF a lead): the netlist's values
+    parameter real lc0 = 5e-10;
+    parameter real rc0 = 0.62832;
     parameter real ccl = 4e-15;
-    // ---- far-end shaper (shaper run): series coil with R, capacitance across; shunt at both ends
-    parameter real lsh = 0.936e-9;
+    // ---- shaper run (ttd_shaper): series coil with its R, capacitance across, shunt at both ends
+    parameter real lsh = 9.36e-10;
     parameter real rsh = 1.176;
-    parameter real csh = 400e-15;
+    parameter real csh = 3.9931e-13;
     parameter real csha = 4e-15;
-    parameter real cshb = 205e-15;
-    // ---- input stage (input block run), per side; vin0 = the stated input level / vdd
+    parameter real cshb = 2.0469e-13;
+    // ---- input block run (ttd_input with ttd_inbias); kin0: the stated input level / vdd
     parameter real kin0 = 0.7;
-    parameter real gi = 20e-3;           // input conductance (S)
-    parameter real ci = 100e-15;         // input capacitance (F)
-    parameter real gmi = 20e-3;          // transconductance into the line (S)
-    parameter real taui = 10e-12;        // its pole (s)
-    parameter real ge0 = 24e-3;          // near-end conductance at e0 (near R_T and the drains) (S)
-    parameter real ce0 = 200e-15;        // near-end capacitance at e0 (F)
-    // ---- amplifier (amplifier block run)
-    parameter real gai = 24e-3;          // input network conductance at e4, per side (S)
-    parameter real cai = 0;              // input network capacitance at e4, per side (F)
-    parameter real gma = 0.12;           // differential transconductance, gain step 3 (S)
-    parameter real xa = 0.05;            // crossed fraction of segment A (g0 = 0)
-    parameter real xb = 0.10;            // crossed fraction of segment B (g1 = 0)
-    parameter real ta1 = 20e-12;         // first pole (s)
-    parameter real ta2 = 5e-12;          // second pole (s)
-    parameter real goa = 17.9e-3;        // output conductance per side (S)
-    parameter real coa = 150e-15;        // output capacitance per side (F)
-    parameter real vocm = 0.27;          // output common mode below vdd (V)
+    parameter real gi = 0.022317;        // input conductance (S)
+    parameter real ci = 4.6465e-13;      // input capacitance (F)
+    parameter real gmi = 0.022266;       // transconductance into the line (S)
+    parameter real taui = 1.9139e-12;    // its pole (s)
+    parameter real ge0 = 0.024629;       // near end at e0: near R_T and the drains (S)
+    parameter real ce0 = 8.2557e-14;     // near-end capacitance at e0 (F)
+    // ---- amplifier block run (ttd_amp with ttd_cmfb, ttd_bias)
+    parameter real gai = 0.023884;       // input network conductance at e4, per side (S)
+    parameter real cai = 1.2559e-13;     // input network capacitance at e4, per side (F)
+    parameter real gma = 0.053121;       // differential transconductance, gain step 3 (S)
+    parameter real xa = 0.050357;        // crossed fraction of segment A (when g0 = 0)
+    parameter real xb = 0.10064;         // crossed fraction of segment B (when g1 = 0)
+    parameter real ta1 = 2.1791e-11;     // first pole (s)
+    parameter real ta2 = 2.1791e-11;     // second pole (s)
+    parameter real goa = 0.017909;       // output conductance per side (S)
+    parameter real coa = 6.6153e-14;     // output capacitance per side (F)
+    parameter real vocm = 0.27;          // output common mode below vdd (ttd_bias's vcmr) (V)
     parameter real vsw = 0.05;           // code pins: width of the smooth switch (V)
 
     real vh, s1, s2, s3, s4, b0, b1, b2, b3, h0, h1;
