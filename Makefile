@@ -57,12 +57,20 @@ mc-long: layout
 # --- model ---
 # The channel's Verilog-A model (model/ttd_channel.va), compiled by OpenVAF for ngspice (pre_osdi)
 # and for signoff's model bench (signoff/ttd.toml, bench `model`).
-.PHONY: model
+.PHONY: model model-temp
 MODEL_OSDI := build/model/ttd_channel.osdi
 model: $(MODEL_OSDI)
 $(MODEL_OSDI): model/ttd_channel.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# Outside CI (about 20 minutes): the model bench at tt from -40 to 85 C in 5 C steps, the model's
+# parameters fitted at each temperature from its block runs; writes docs/model-temp.md.
+MODEL_TEMPS := $(shell seq -s, -40 5 85)
+model-temp: layout model
+	signoff sim $(CONFIG) model --corner tt --at temp=$(MODEL_TEMPS) -j 2 --out build/model_temp
+	$(PYTHON) -m meas.model_temp build/model_temp --out docs/model-temp.md \
+	  --label "signoff sim $(CONFIG) model --corner tt --at temp=-40..85 (5 C steps), commit $$(git rev-parse --short HEAD), drawn core extracted, other blocks schematic"
 
 clean:
 	rm -rf build

@@ -248,3 +248,41 @@ def test_main_without_signoff_prints_no_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert model.main(str(tmp_path)) == 1
     assert " = " not in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------- meas.model_temp
+
+def write_codes_csv(path, ch, md):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w") as fh:
+        fh.write("coarse,fine,channel_ps,model_ps\n")
+        for k in sorted(ch):
+            fh.write(f"{k[0]},{k[1]},{ch[k]:.4f},{md[k]:.4f}\n")
+
+
+def test_model_temp_table_sorts_temperatures_and_reads_figures(tmp_path):
+    from meas import model_temp
+    for t, base in ((85.0, 150.0), (-40.0, 130.0), (5.0, 140.0)):
+        ch = code_table(base, 11.0, 0.5)
+        md = {k: v * 1.01 for k, v in ch.items()}
+        write_codes_csv(tmp_path / "spec" / "model" / f"tt_temp_{t}" / "model_codes.csv", ch, md)
+    runs = model_temp.collect(tmp_path)
+    assert [r[0] for r in runs] == [-40.0, 5.0, 85.0]
+    text = model_temp.table(runs, "test")
+    rows = [ln for ln in text.splitlines() if ln.startswith("| -40 ")]
+    assert len(rows) == 1
+    cells = [c.strip() for c in rows[0].strip("|").split("|")]
+    assert float(cells[1]) == pytest.approx(130.0 * 1.01, abs=0.01)
+    assert float(cells[3]) == pytest.approx(44.0 * 1.01, abs=0.01)
+    assert float(cells[7]) == pytest.approx(1.0, abs=0.01)
+
+
+def test_model_temp_missing_code_fails(tmp_path):
+    from meas import model_temp
+    ch = code_table(140.0, 11.0, 0.5)
+    del ch[(2, 5)]
+    write_codes_csv(tmp_path / "spec" / "model" / "tt_temp_27.0" / "model_codes.csv", ch, ch)
+    with pytest.raises(MeasError):
+        model_temp.collect(tmp_path)
+    assert model_temp.main([str(tmp_path), "--out", str(tmp_path / "x.md"), "--label", "t"]) == 1
+    assert not (tmp_path / "x.md").exists()

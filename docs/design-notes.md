@@ -629,3 +629,77 @@ crossings rather than removing it, and a termination that tracks neither the res
 temperature is the next step. Listed in signoff/pending (crossings), with the stretch row's misses
 at tt -40 C (5.85 %) and slow with res and cap low (6.55 %).
 
+
+## Model
+The channel's Verilog-A model `model/ttd_channel.va` (module `ttd_channel_model`; `make model`
+compiles it with OpenVAF into `build/model/ttd_channel.osdi`) and its bench `model` in
+`signoff/ttd.toml` (command `python3 -m meas.model`). `ddt` branches only: each section is a pi of
+coupled flux (self L0, mutual M, sign from the coarse bit smoothed by tanh about vdd/2, so a
+differential wave sees L0 + M crossed and L0 - M straight) with series R, and shunt charge at its
+ends (coarse state; vernier bits in the b bank); the input stage is a conductance with a
+transconductance through one pole into the near end; the end coil is the netlist's; the far end is
+ttd_shaper's coil with a capacitance across it and its shunt arms; the amplifier is its input
+admittance, a gain step (crossed fractions of segments A and B) and two poles, with a Norton
+output to vdd - 0.27 V. Every value is per side; a single-ended part (the dummy bridge) counts half.
+
+### The fit (block runs, benches/model_blocks.sp; never the channel's result)
+One deck, composed with signoff's header and netlist (drawn core extracted, other blocks schematic),
+one operating point, AC at 999 / 1000 / 1001 MHz and 0.5 to 2.5 GHz:
+- section (coarse 0 and 1, fine 0) between 50 ohm a side, driven at each port in turn; the per-side
+  Y matrix from the two runs; the pi's series arm -1/Y21, shunt arms Y11 + Y21, Y22 + Y21;
+- bank alone (coarse 0 and 1, each vernier bit alone): each bit's added C and G;
+- dummy bridge (code 0, other pins open), ttd_shaper (two-port, least squares over the wide sweep),
+  input stage with its bias loop (as benches/input_blk.sp: input admittance, the drains' output
+  admittance from an injection run, the short-circuit transfer into the line), amplifier with its
+  CM loop and bias at the four gain steps and driven at its output (as benches/amp_blk.sp).
+Reactances are taken by their slope, d Im/dw at 1 GHz, losses by their value there (see attempt 2).
+The tt fit (signoff sim, model bench, tt): L0 - M = 0.332 nH and L0 + M = 0.997 nH a side (the
+transformer's 0.667 -/+ 0.333 nH as designed), series R 10.17 ohm a side (the bridge's R_on, 20 ohm
+on one line, plus the windings), shunt 155 / 247 fF at each end (short / long), vernier bits 5.0 /
+10.8 / 18.0 / 39.4 fF, dummy bridge 97.6 fF a side, shaper 0.936 nH with 399 fF across; input stage
+gi 22.3 mS, 465 fF, gm 22.3 mS with a 1.9 ps pole; amplifier input 41.9 ohm with 126 fF, two poles
+of 21.8 ps, xa 0.050, xb 0.101. The model's defaults are these values, so an instance with no
+parameters is the tt channel (run of the tt card's model with no parameters: 0.665 %, as below).
+
+### Agreement (row model_agreement, model.gd_err_pct, limit 3 %)
+`signoff sim signoff/ttd.toml model --corner C` (bench code of commit 38fcea9; later commits changed
+tests, the model's defaults and added the fault, not the bench), drawn core extracted, other blocks
+schematic; the channel and the model both in the ac bench's surroundings, gain step 0:
+
+| corner | gd_err_pct | model coarse span | channel | model fine span (least) | channel | model fine step max / min | channel |
+|---|---|---|---|---|---|---|---|
+| tt | 0.665 % | 43.79 ps | 43.84 ps | 8.28 ps | 8.26 ps | 0.676 / 0.252 ps | 0.696 / 0.250 ps |
+| slow | 0.848 % | 47.41 ps | 47.39 ps | 9.57 ps | 9.50 ps | 0.763 / 0.380 ps | 0.763 / 0.380 ps |
+| fast | 0.577 % | 40.32 ps | 40.43 ps | 6.66 ps | 6.71 ps | 0.587 / 0.128 ps | 0.616 / 0.123 ps |
+
+The worst code is coarse 0 fine 8 at each corner, the model about 1 ps short of 142 ps (tt). A run
+takes about 80 s a corner (blocks 20 s, channel 45 s, model 2 s).
+
+Attempts (each at tt; attempts 1 and 2 on working code before commit 38fcea9):
+1. **Pi by value, section ports shorted: 22.4 %** (`signoff sim ... model --corner tt`; model
+   coarse span 33.4 ps against 43.8). Two causes, found by a cascade of the measured block
+   admittances in numpy (a scratch script, not committed) and the design bench gd_split (tt): (a) the
+   bridge's straight state has a series inductance that falls with frequency (1.13 nH at 0.5 GHz to
+   0.62 nH at 2.5 GHz in that fit), so its value at 1 GHz overstates the phase slope, 17.6 against
+   14.4 ps a section; (b) the shaper's least-squares fit gave R = 1e-20 ohm (columns 1e20 apart,
+   unscaled), a 1e20 S conductance in the model.
+2. **Reactances by their slope, shaper columns scaled: 7.2 %** (the model deck rerun on attempt 1's
+   tables, same channel tables). A constant 8 to 10 ps too long at every coarse code: the cascade of
+   the measured blocks was itself 7.7 ps long, so the block runs, not the model, were wrong.
+3. **Sections between 50 ohm a side (kept): 0.67 % tt, 0.85 % slow, 0.58 % fast.** Cause of 2: the
+   bridge sits on one line only, so a differential wave also drives the common mode; with both ports
+   shorted (common mode at 0 ohm) one section read 14.4 ps, between 50 ohm a side 11.47 ps (ngspice,
+   the same section, tt). The section run now terminates each port as the line does, and the Y
+   matrix comes from two terminated runs; the fit then returns the transformer's design values.
+
+### Circuit fault (tests/faults/vernier_f1_at_f2_size.patch)
+The f1 vernier's four MIMs drawn at f2's unit size (2.36 um square, not 3.4), in
+spice/ttd_capbank.spice and in layout/ttd_capbank.tcl (rebuilt by `make layout`; Magic DRC 0). Run
+on a scratch copy with the patch (tt, drawn core extracted): `signoff sim signoff/ttd.toml ac
+--corner tt` reads fine_step_min_ps -0.045 ps (row fine_monotonic missed; 0.250 without), fine step
+max 1.41 ps (0.70), fine span 7.59 ps (8.26); the other ac rows still met. The model bench on the
+same copy (`signoff sim ... model --corner tt`): model_fine_step_min_ps 0.252 -> -0.042 ps,
+model_fine_step_max_ps 0.676 -> 1.359 ps, model_fine_span_min_ps 8.28 -> 7.61 ps (the bank run
+sees f1 shrink, so the model moves with the circuit), gd_err_pct 0.665 -> 0.663 %. [[fault]] with
+fails = "spec:fine_monotonic". The fault check itself (`signoff run`, faults) was not run: slow and
+fast were not run under the patch.
