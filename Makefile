@@ -57,12 +57,20 @@ mc-long: layout
 # --- model ---
 # The channel's Verilog-A model (model/ttd_channel.va), compiled by OpenVAF for ngspice (pre_osdi)
 # and for signoff's model bench (signoff/ttd.toml, bench `model`).
-.PHONY: model model-temp
+.PHONY: model model-png model-temp
 MODEL_OSDI := build/model/ttd_channel.osdi
 model: $(MODEL_OSDI)
 $(MODEL_OSDI): model/ttd_channel.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# Outside CI (about 5 minutes): the model bench at tt, slow and fast, and the plot of the model
+# against the channel over the 80 codes (docs/model-agreement.png).
+model-png: layout model
+	for c in tt slow fast; do signoff sim $(CONFIG) model --corner $$c --out build/model_$$c || exit 1; done
+	$(PYTHON) -m meas.model_plot docs/model-agreement.png \
+	  --label "signoff sim $(CONFIG) model --corner tt/slow/fast, commit $$(git rev-parse --short HEAD); channel: drawn core extracted, other blocks schematic" \
+	  tt=build/model_tt/spec/model/tt slow=build/model_slow/spec/model/slow fast=build/model_fast/spec/model/fast
 
 # Outside CI (about 20 minutes): the model bench at tt from -40 to 85 C in 5 C steps, the model's
 # parameters fitted at each temperature from its block runs; writes docs/model-temp.md.

@@ -286,3 +286,19 @@ def test_model_temp_missing_code_fails(tmp_path):
         model_temp.collect(tmp_path)
     assert model_temp.main([str(tmp_path), "--out", str(tmp_path / "x.md"), "--label", "t"]) == 1
     assert not (tmp_path / "x.md").exists()
+
+
+def test_model_plot_refuses_a_missing_run(tmp_path):
+    from meas import model_plot
+    out = tmp_path / "p.png"
+    assert model_plot.main([str(out), "--label", "t", f"tt={tmp_path / 'none'}"]) == 1
+    assert not out.exists()
+
+
+def test_model_plot_draws(tmp_path):
+    from meas import model_plot
+    ch = code_table(137.0, 11.0, 0.55)
+    write_codes_csv(tmp_path / "tt" / "model_codes.csv", ch, {k: v * 0.995 for k, v in ch.items()})
+    out = tmp_path / "p.png"
+    assert model_plot.main([str(out), "--label", "t", f"tt={tmp_path / 'tt'}"]) == 0
+    assert out.stat().st_size > 1000
