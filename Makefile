@@ -57,7 +57,7 @@ mc-long: layout
 # --- model ---
 # The channel's Verilog-A model (model/ttd_channel.va), compiled by OpenVAF for ngspice (pre_osdi)
 # and for signoff's model bench (signoff/ttd.toml, bench `model`).
-.PHONY: model model-png model-temp
+.PHONY: model model-png model-temp model-tile
 MODEL_OSDI := build/model/ttd_channel.osdi
 model: $(MODEL_OSDI)
 $(MODEL_OSDI): model/ttd_channel.va
@@ -71,6 +71,14 @@ model-png: layout model
 	$(PYTHON) -m meas.model_plot docs/model-agreement.png \
 	  --label "signoff sim $(CONFIG) model --corner tt/slow/fast, commit $$(git rev-parse --short HEAD); channel: drawn core extracted, other blocks schematic" \
 	  tt=build/model_tt/spec/model/tt slow=build/model_slow/spec/model/slow fast=build/model_fast/spec/model/fast
+
+# Outside CI (about 10 minutes): 10 fixed-seed mismatch samples of the model bench at tt (each fits
+# the model from its own block runs), then 1,000 draws of a four-channel tile from the fitted
+# parameters' covariance through the model's sensitivities; writes docs/model-tile.md.
+model-tile: layout model
+	signoff sim $(CONFIG) model --corner tt --samples 10 -j 2 --out build/model_mc
+	$(PYTHON) -m meas.model_tile build/model_mc --work build/model_tile --out docs/model-tile.md \
+	  --label "signoff sim $(CONFIG) model --corner tt --samples 10, commit $$(git rev-parse --short HEAD), block runs with the drawn core extracted, other blocks schematic"
 
 # Outside CI (about 20 minutes): the model bench at tt from -40 to 85 C in 5 C steps, the model's
 # parameters fitted at each temperature from its block runs; writes docs/model-temp.md.

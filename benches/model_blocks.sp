@@ -8,10 +8,12 @@
 Vdd vdd 0 {vdd}
 Vcm cm 0 0.04
 Vlo lo 0 0
-* ---- section, coarse 0 and 1, fine 0, between 50 ohm a side (as benches/section.sp): driven at port
-* a (s{c}a) and at port b (s{c}b); each port's source (quiet at the other port) is its current probe,
-* its voltage read at the section's pin. The bridge sits on one line only, so a differential wave
-* also drives the common mode: the terminations hold it at 50 ohm a side, as the line does.
+* ---- section, coarse 0 and 1, fine 0, between 50 ohm a side (as benches/section.sp): one instance a
+* state (s0, s1), driven at port a, then (second AC of each sweep) at port b; each port's source
+* (quiet at the other port) is its current probe, its voltage read at the section's pin. The bridge
+* sits on one line only, so a differential wave also drives the common mode: the terminations hold
+* it at 50 ohm a side, as the line does. One instance for both drives keeps one mismatch draw.
+* (N-side sources carry a phase of 180 degrees, so that `alter ... acmag` keeps the drive odd.)
 .subckt msec ap an bp bn sap san sbp sbn lo c vdd
 XS ap an bp bn c lo lo lo lo vdd 0 ttd_section
 Rap sap ap 50
@@ -19,26 +21,16 @@ Ran san an 50
 Rbp sbp bp 50
 Rbn sbn bn 50
 .ends msec
-Vs0aap s0aasp cm dc 0 ac 0.5
-Vs0aan s0aasn cm dc 0 ac -0.5
-Vs0abp s0absp cm dc 0 ac 0
-Vs0abn s0absn cm dc 0 ac 0
-XS0A s0aap s0aan s0abp s0abn s0aasp s0aasn s0absp s0absn lo lo vdd msec
-Vs0bap s0basp cm dc 0 ac 0
-Vs0ban s0basn cm dc 0 ac 0
-Vs0bbp s0bbsp cm dc 0 ac 0.5
-Vs0bbn s0bbsn cm dc 0 ac -0.5
-XS0B s0bap s0ban s0bbp s0bbn s0basp s0basn s0bbsp s0bbsn lo lo vdd msec
-Vs1aap s1aasp cm dc 0 ac 0.5
-Vs1aan s1aasn cm dc 0 ac -0.5
-Vs1abp s1absp cm dc 0 ac 0
-Vs1abn s1absn cm dc 0 ac 0
-XS1A s1aap s1aan s1abp s1abn s1aasp s1aasn s1absp s1absn lo vdd vdd msec
-Vs1bap s1basp cm dc 0 ac 0
-Vs1ban s1basn cm dc 0 ac 0
-Vs1bbp s1bbsp cm dc 0 ac 0.5
-Vs1bbn s1bbsn cm dc 0 ac -0.5
-XS1B s1bap s1ban s1bbp s1bbn s1basp s1basn s1bbsp s1bbsn lo vdd vdd msec
+Vs0ap s0asp cm dc 0 ac 0.5
+Vs0an s0asn cm dc 0 ac 0.5 180
+Vs0bp s0bsp cm dc 0 ac 0
+Vs0bn s0bsn cm dc 0 ac 0 180
+XS0 s0ap s0an s0bp s0bn s0asp s0asn s0bsp s0bsn lo lo vdd msec
+Vs1ap s1asp cm dc 0 ac 0.5
+Vs1an s1asn cm dc 0 ac 0.5 180
+Vs1bp s1bsp cm dc 0 ac 0
+Vs1bn s1bsn cm dc 0 ac 0 180
+XS1 s1ap s1an s1bp s1bn s1asp s1asn s1bsp s1bsn lo vdd vdd msec
 * ---- bank alone (ttd_capbank), driven across its lines: coarse 0 and 1 with the word 0, and
 * each vernier bit alone at coarse 0 (k0: word 0; k1: coarse 1; kf0..kf3: one bit on)
 Vk0p k0p cm dc 0 ac 0.5
@@ -110,7 +102,8 @@ Iop 0 linp2 dc 0 ac 1
 Ion 0 linn2 dc 0 ac -1
 * ---- amplifier with its CM loop and bias (as benches/amp_blk.sp): at each gain step (instance
 * a{G}) driven from 50 ohm a side at 40 mV, output 100 ohm differential (as a loop through a quiet
-* source between oa and ob) and 100 fF a side; instance ao at step 0 driven at its output (source quiet)
+* source between oa and ob) and 100 fF a side; the step-0 instance a0 is also driven at its output
+* (second AC of each sweep, input sources quiet)
 .subckt mamp sp sn outp outn oa ob g0 g1 vdd
 Iref vdd iref 50u
 Ribp vdd ibp 5k
@@ -125,7 +118,7 @@ Clp outp 0 100f
 Cln outn 0 100f
 .ends mamp
 Va0p a0p 0 dc 0.04 ac 0.5
-Va0n a0n 0 dc 0.04 ac -0.5
+Va0n a0n 0 dc 0.04 ac 0.5 180
 Va0o a0oa a0ob dc 0
 XA0 a0p a0n a0op a0on a0oa a0ob lo lo vdd mamp
 Va1p a1p 0 dc 0.04 ac 0.5
@@ -140,64 +133,90 @@ Va3p a3p 0 dc 0.04 ac 0.5
 Va3n a3n 0 dc 0.04 ac -0.5
 Va3o a3oa a3ob dc 0
 XA3 a3p a3n a3op a3on a3oa a3ob vdd vdd vdd mamp
-Vaop aop 0 dc 0.04
-Vaon aon 0 dc 0.04
-Vaoo aooa aoob dc 0 ac 1
-XAO aop aon aoop aoon aooa aoob lo lo vdd mamp
 .control
 set wr_singlescale
 set wr_vecnames
 op
 * each sweep writes one table per block (complex vectors: per-side currents into the block and
-* the port voltages)
+* the port voltages); its first AC drives every input, its second the sections' port b and the
+* amplifier's output
 foreach sw 1 2
   if $sw = 1
-    ac lin 3 0.999e9 1.001e9
     set sx = "n"
   else
-    ac lin 21 0.5e9 2.5e9
     set sx = "w"
   end
-  * section: ia, ib = I_p - I_n into ports a and b; va, vb = V_p - V_n at its pins
-  foreach s s0a s0b s1a s1b
-    let ia = i(v{$s}an) - i(v{$s}ap)
-    let ib = i(v{$s}bn) - i(v{$s}bp)
-    let va = v({$s}ap) - v({$s}an)
-    let vb = v({$s}bp) - v({$s}bn)
-    wrdata sec_{$s}_{$sx}.txt ia ib va vb
+  foreach drive 1 2
+    if $drive = 1
+      set pa = 0.5
+      set pb = 0
+      set po = 0
+      set pt = a
+    else
+      set pa = 0
+      set pb = 0.5
+      set po = 1
+      set pt = b
+    end
+    foreach s s0 s1
+      alter v{$s}ap acmag = $pa
+      alter v{$s}an acmag = $pa
+      alter v{$s}bp acmag = $pb
+      alter v{$s}bn acmag = $pb
+    end
+    alter va0p acmag = $pa
+    alter va0n acmag = $pa
+    alter va0o acmag = $po
+    if $sw = 1
+      ac lin 3 0.999e9 1.001e9
+    else
+      ac lin 21 0.5e9 2.5e9
+    end
+    * section: ia, ib = I_p - I_n into ports a and b; va, vb = V_p - V_n at its pins
+    foreach s s0 s1
+      let ia = i(v{$s}an) - i(v{$s}ap)
+      let ib = i(v{$s}bn) - i(v{$s}bp)
+      let va = v({$s}ap) - v({$s}an)
+      let vb = v({$s}bp) - v({$s}bn)
+      wrdata sec_{$s}{$pt}_{$sx}.txt ia ib va vb
+    end
+    if $drive = 1
+      foreach k k0 k1 kf0 kf1 kf2 kf3
+        let ik = i(v{$k}n) - i(v{$k}p)
+        let vk = v({$k}p) - v({$k}n)
+        wrdata bank_{$k}_{$sx}.txt ik vk
+      end
+      let idum = -i(vdb)
+      let vdum = v(db) - v(cm)
+      wrdata dummy_{$sx}.txt idum vdum
+      foreach s ha hb
+        let ia = i(v{$s}an) - i(v{$s}ap)
+        let ib = i(v{$s}bn) - i(v{$s}bp)
+        let va = v({$s}ap) - v({$s}an)
+        let vb = v({$s}bp) - v({$s}bn)
+        wrdata shaper_{$s}_{$sx}.txt ia ib va vb
+      end
+      * input: source-side current and voltage, drain voltage (driven instance); drain voltage
+      * with 1 A a side injected (instance 2)
+      let iin = (v(srcp) - v(inp))/50 - (v(srcn) - v(inn))/50
+      let vin = v(inp) - v(inn)
+      let vl1 = v(linp) - v(linn)
+      let vl2 = v(linp2) - v(linn2)
+      wrdata input_{$sx}.txt iin vin vl1 vl2
+      * amplifier: line-side current and voltage, output voltage, at each step
+      foreach g 0 1 2 3
+        let iai = (v(a{$g}p) - v(xa{$g}.linp))/50 - (v(a{$g}n) - v(xa{$g}.linn))/50
+        let vai = v(xa{$g}.linp) - v(xa{$g}.linn)
+        let vao = v(a{$g}op) - v(a{$g}on)
+        wrdata amp_g{$g}_{$sx}.txt iai vai vao
+      end
+    else
+      * amplifier at step 0 driven at its output: I_p - I_n into the output, output voltage
+      let iao = 2*(v(a0oa) - v(a0op))/50
+      let vao = v(a0op) - v(a0on)
+      wrdata ampout_{$sx}.txt iao vao
+    end
   end
-  foreach k k0 k1 kf0 kf1 kf2 kf3
-    let ik = i(v{$k}n) - i(v{$k}p)
-    let vk = v({$k}p) - v({$k}n)
-    wrdata bank_{$k}_{$sx}.txt ik vk
-  end
-  let idum = -i(vdb)
-  let vdum = v(db) - v(cm)
-  wrdata dummy_{$sx}.txt idum vdum
-  foreach s ha hb
-    let ia = i(v{$s}an) - i(v{$s}ap)
-    let ib = i(v{$s}bn) - i(v{$s}bp)
-    let va = v({$s}ap) - v({$s}an)
-    let vb = v({$s}bp) - v({$s}bn)
-    wrdata shaper_{$s}_{$sx}.txt ia ib va vb
-  end
-  * input: source-side current and voltage, drain voltage (driven instance); drain voltage with
-  * 1 A a side injected (instance 2)
-  let iin = (v(srcp) - v(inp))/50 - (v(srcn) - v(inn))/50
-  let vin = v(inp) - v(inn)
-  let vl1 = v(linp) - v(linn)
-  let vl2 = v(linp2) - v(linn2)
-  wrdata input_{$sx}.txt iin vin vl1 vl2
-  * amplifier: line-side current and voltage, output voltage, at each step; output drive at step 0
-  foreach g 0 1 2 3
-    let iai = (v(a{$g}p) - v(xa{$g}.linp))/50 - (v(a{$g}n) - v(xa{$g}.linn))/50
-    let vai = v(xa{$g}.linp) - v(xa{$g}.linn)
-    let vao = v(a{$g}op) - v(a{$g}on)
-    wrdata amp_g{$g}_{$sx}.txt iai vai vao
-  end
-  let iao = 2*(v(aooa) - v(aoop))/50
-  let vao = v(aoop) - v(aoon)
-  wrdata ampout_{$sx}.txt iao vao
 end
 .endc
 .end

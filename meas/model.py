@@ -230,8 +230,8 @@ def fit_all(d):
     p = {}
     pis = {}
     for c in (0, 1):
-        fa, a = rd(f"sec_s{c}a_n.txt", ["ia", "ib", "va", "vb"])
-        fb, b = rd(f"sec_s{c}b_n.txt", ["ia", "ib", "va", "vb"])
+        fa, a = rd(f"sec_s{c}a_n.txt", ["ia", "ib", "va", "vb"])     # driven at a
+        fb, b = rd(f"sec_s{c}b_n.txt", ["ia", "ib", "va", "vb"])     # driven at b
         pis[c] = fit_pi(fa, *two_port(fa, a, fb, b, f"section c{c}"), f"section c{c}")
     for c, tag in ((0, "lo"), (1, "hi")):
         p[f"ls_{tag}"] = pis[c]["l"]
@@ -312,21 +312,26 @@ def agreement_pct(model, channel):
 
 # ---------------------------------------------------------------- running
 
-INCLUDE = re.compile(r"^\s*pre_osdi\s+(\S+)\s*$")
+OSDI = re.compile(r"^\s*pre_osdi\s+(\S+)\s*$")
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 
 def compose(deck, out, head_lines):
     """The deck in the run folder: its title, the given lines (header and
-    netlist includes), then the bench deck's body; a pre_osdi path relative to
-    the project is made absolute (ngspice looks for it in the run folder)."""
+    netlist includes), then the bench deck's body. A pre_osdi path, and an
+    .include of a project file, relative to the project are made absolute
+    (ngspice looks for them in the run folder)."""
     lines = (ROOT / deck).read_text().splitlines()
     if not lines:
         raise MeasError(f"{deck}: empty")
     body = []
     for ln in lines[1:]:
-        m = INCLUDE.match(ln)
+        m = OSDI.match(ln)
         if m and not os.path.isabs(m.group(1)):
             ln = f"pre_osdi {ROOT / m.group(1)}"
+        m = INCLUDE.match(ln)
+        if m and not os.path.isabs(m.group(1)) and (ROOT / m.group(1)).is_file():
+            ln = f".include {ROOT / m.group(1)}"
         body.append(ln)
     Path(out).write_text("\n".join([lines[0]] + head_lines + body) + "\n")
 
@@ -346,6 +351,37 @@ def run_ngspice(deck, d, expect):
     for name in expect:
         if not (Path(d) / name).is_file():
             raise MeasError(f"{deck}: {name} was not written; see {log}")
+
+
+def run_model(d, p, vdd, temp):
+    """The model deck in folder d over every code; with p, a model card of
+    those parameters is written first (else d's model_card.inc is used).
+    Returns {code: group delay at 1 GHz in ps}."""
+    d = Path(d)
+    if p is not None:
+        (d / "model_card.inc").write_text(model_card(p))
+    compose("benches/model_model.sp", d / "model_model.sp",
+            [f".param vdd={vdd:g}", f".temp {temp:g}"])
+    run_ngspice(d / "model_model.sp", d, [f"md_c{COARSE[-1]}_f{FINE[-1]}.txt"])
+    return code_delays(d, "md")
+
+
+def read_card(path):
+    """{parameter: value} of a model card written by model_card()."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasError(f"{path}: missing")
+    p = {}
+    for ln in path.read_text().splitlines():
+        m = re.match(r"^\+ (\w+)=(\S+)$", ln)
+        if m:
+            try:
+                p[m.group(1)] = float(m.group(2))
+            except ValueError as exc:
+                raise MeasError(f"{path}: {ln!r}") from exc
+    if not p:
+        raise MeasError(f"{path}: no parameter")
+    return p
 
 
 def env(name):
@@ -371,11 +407,8 @@ def compute(d):
     # 3: the channel, 4: the model
     compose("benches/model_channel.sp", d / "model_channel.sp", kit)
     run_ngspice(d / "model_channel.sp", d, ["ch_c" + codes[-1]])
-    compose("benches/model_model.sp", d / "model_model.sp",
-            [f".param vdd={vdd:g}", f".temp {temp:g}"])
-    run_ngspice(d / "model_model.sp", d, ["md_c" + codes[-1]])
+    md = run_model(d, None, vdd, temp)
     ch = code_delays(d, "ch")
-    md = code_delays(d, "md")
     with open(d / "model_codes.csv", "w") as fh:
         fh.write("coarse,fine,channel_ps,model_ps\n")
         for k in sorted(ch):

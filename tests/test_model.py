@@ -302,3 +302,41 @@ def test_model_plot_draws(tmp_path):
     out = tmp_path / "p.png"
     assert model_plot.main([str(out), "--label", "t", f"tt={tmp_path / 'tt'}"]) == 0
     assert out.stat().st_size > 1000
+
+
+# ---------------------------------------------------------------- meas.model_tile
+
+def test_tile_known_spread_and_line_share():
+    from meas import model_tile
+    rng = np.random.default_rng(3)
+    n = 400
+    names = ["gma", "ls_lo"]                     # one of the rest, one of the line
+    dev = np.column_stack([rng.standard_normal(n), rng.standard_normal(n)])
+    dev -= dev.mean(axis=0)
+    codes = [(0, 0), (4, 15)]
+    s = np.array([[0.5, 0.0],                    # code (0, 0): 0.5 ps a unit of gma
+                  [0.0, 0.8]])                   # code (4, 15): 0.8 ps a unit of ls_lo
+    res = model_tile.tile(codes, s, names, dev, draws=4000)
+    assert res["sigma_ch"][0] == pytest.approx(0.5, rel=0.08)
+    assert res["sigma_ch"][1] == pytest.approx(0.8 / 2, rel=0.08)     # four sections apart
+    assert res["sigma_diff"][0] == pytest.approx(0.5 * math.sqrt(2), rel=0.08)
+    # the expected range of four normal draws is 2.059 sigma
+    assert res["spread_mean"][0] == pytest.approx(2.059 * 0.5, rel=0.08)
+
+
+def test_tile_needs_three_cards(tmp_path):
+    from meas import model_tile
+    d = tmp_path / "spec" / "model" / "tt_s1"
+    d.mkdir(parents=True)
+    (d / "model_card.inc").write_text(model.model_card({"gma": 0.05}))
+    with pytest.raises(MeasError):
+        model_tile.collect_cards(tmp_path)
+
+
+def test_read_card_round_trip(tmp_path):
+    p = {"ls_lo": 3.3231112e-10, "gma": 0.053121105}
+    (tmp_path / "c.inc").write_text("* comment\n" + model.model_card(p))
+    assert model.read_card(tmp_path / "c.inc") == pytest.approx(p)
+    (tmp_path / "e.inc").write_text("* nothing\n")
+    with pytest.raises(MeasError):
+        model.read_card(tmp_path / "e.inc")
