@@ -45,9 +45,10 @@ def is_line(name):
 
 
 def collect_cards(mc_out):
-    """[{parameter: value}] of every sample run folder under mc_out."""
+    """[{parameter: value}] of every sample run folder (<corner>_sample_<N>)
+    under mc_out; the nominal run's folder is left out."""
     base = Path(mc_out) / "spec" / "model"
-    cards = sorted(base.glob("*/model_card.inc")) if base.is_dir() else []
+    cards = sorted(base.glob("*_sample_*/model_card.inc")) if base.is_dir() else []
     if len(cards) < 3:
         raise MeasError(f"{base}: {len(cards)} sample cards, at least 3 needed")
     out = [read_card(c) for c in cards]

@@ -326,7 +326,7 @@ def test_tile_known_spread_and_line_share():
 
 def test_tile_needs_three_cards(tmp_path):
     from meas import model_tile
-    d = tmp_path / "spec" / "model" / "tt_s1"
+    d = tmp_path / "spec" / "model" / "tt_sample_1"
     d.mkdir(parents=True)
     (d / "model_card.inc").write_text(model.model_card({"gma": 0.05}))
     with pytest.raises(MeasError):
