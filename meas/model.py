@@ -339,7 +339,8 @@ def compose(deck, out, head_lines):
 def run_ngspice(deck, d, expect):
     """ngspice -b DECK in d; fails on a non-zero exit, an error line, or a
     missing output table."""
-    log = Path(d) / (Path(deck).stem + ".log")
+    deck = Path(deck).resolve()
+    log = Path(d) / (deck.stem + ".log")
     with open(log, "w") as fh:
         rc = subprocess.run(["ngspice", "-b", str(deck)], cwd=d, stdout=fh,
                             stderr=subprocess.STDOUT).returncode
