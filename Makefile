@@ -36,7 +36,7 @@ test:
 # What CI runs: the tests, the drawn core from its scripts, then the whole sign-off of every
 # configuration (the channel, and the drawn core on its own), and the pending list.
 CORE_CONFIG := signoff/ttd_core.toml
-check: test layout
+check: test layout model
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 	@echo "--- signoff/pending (figures and parts not yet met or built) ---"
@@ -53,6 +53,40 @@ mc-long: layout
 	signoff sim $(CONFIG) mc --corner tt --samples 300 -j 4 --out build/mc_long
 	$(PYTHON) -m meas.mc_long build/mc_long --out docs/mc-long.md \
 	  --label "signoff sim $(CONFIG) mc --corner tt --samples 300, commit $$(git rev-parse --short HEAD), schematic (drawn core extracted where built)"
+
+# --- model ---
+# The channel's Verilog-A model (model/ttd_channel.va), compiled by OpenVAF for ngspice (pre_osdi)
+# and for signoff's model bench (signoff/ttd.toml, bench `model`).
+.PHONY: model model-png model-temp model-tile
+MODEL_OSDI := build/model/ttd_channel.osdi
+model: $(MODEL_OSDI)
+$(MODEL_OSDI): model/ttd_channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# Outside CI (about 5 minutes): the model bench at tt, slow and fast, and the plot of the model
+# against the channel over the 80 codes (docs/model-agreement.png).
+model-png: layout model
+	for c in tt slow fast; do signoff sim $(CONFIG) model --corner $$c --out build/model_$$c || exit 1; done
+	$(PYTHON) -m meas.model_plot docs/model-agreement.png \
+	  --label "signoff sim $(CONFIG) model --corner tt/slow/fast, commit $$(git rev-parse --short HEAD); channel: drawn core extracted, other blocks schematic" \
+	  tt=build/model_tt/spec/model/tt slow=build/model_slow/spec/model/slow fast=build/model_fast/spec/model/fast
+
+# Outside CI (about 10 minutes): 10 fixed-seed mismatch samples of the model bench at tt (each fits
+# the model from its own block runs), then 1,000 draws of a four-channel tile from the fitted
+# parameters' covariance through the model's sensitivities; writes docs/model-tile.md.
+model-tile: layout model
+	signoff sim $(CONFIG) model --corner tt --samples 10 -j 2 --out build/model_mc
+	$(PYTHON) -m meas.model_tile build/model_mc --work build/model_tile --out docs/model-tile.md \
+	  --label "signoff sim $(CONFIG) model --corner tt --samples 10, commit $$(git rev-parse --short HEAD), block runs with the drawn core extracted, other blocks schematic"
+
+# Outside CI (about 20 minutes): the model bench at tt from -40 to 85 C in 5 C steps, the model's
+# parameters fitted at each temperature from its block runs; writes docs/model-temp.md.
+MODEL_TEMPS := $(shell seq -s, -40 5 85)
+model-temp: layout model
+	signoff sim $(CONFIG) model --corner tt --at temp=$(MODEL_TEMPS) -j 2 --out build/model_temp
+	$(PYTHON) -m meas.model_temp build/model_temp --out docs/model-temp.md \
+	  --label "signoff sim $(CONFIG) model --corner tt --at temp=-40..85 (5 C steps), commit $$(git rev-parse --short HEAD), drawn core extracted, other blocks schematic"
 
 clean:
 	rm -rf build
