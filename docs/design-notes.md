@@ -662,9 +662,10 @@ of 21.8 ps, xa 0.050, xb 0.101. The model's defaults are these values, so an ins
 parameters is the tt channel (run of the tt card's model with no parameters: 0.665 %, as below).
 
 ### Agreement (row model_agreement, model.gd_err_pct, limit 3 %)
-`signoff sim signoff/ttd.toml model --corner C` (bench code of commit 38fcea9; later commits changed
-tests, the model's defaults and added the fault, not the bench), drawn core extracted, other blocks
-schematic; the channel and the model both in the ac bench's surroundings, gain step 0:
+`signoff sim signoff/ttd.toml model --corner C` (bench code of commit 38fcea9), drawn core extracted,
+other blocks schematic; the channel and the model both in the ac bench's surroundings, gain step 0.
+Rerun at commit b1c3375 (the bench as restructured in d36a950, below): the same figures to the
+digits shown (`make model-png`'s runs, build/model_C; docs/model-agreement.png):
 
 | corner | gd_err_pct | model coarse span | channel | model fine span (least) | channel | model fine step max / min | channel |
 |---|---|---|---|---|---|---|---|
@@ -703,3 +704,44 @@ model_fine_step_max_ps 0.676 -> 1.359 ps, model_fine_span_min_ps 8.28 -> 7.61 ps
 sees f1 shrink, so the model moves with the circuit), gd_err_pct 0.665 -> 0.663 %. [[fault]] with
 fails = "spec:fine_monotonic". The fault check itself (`signoff run`, faults) was not run: slow and
 fast were not run under the patch.
+
+### One instance for both drives (commit d36a950)
+For mismatch runs the section's two drives (port a, port b) and the amplifier's forward and output
+drives must see one mismatch draw: the deck now alters the sources between two AC runs of one
+instance, in place of two instances. Nominal fits are unchanged: every parameter equal to 1e-6 at
+fast (the new deck against the fast card above, offline), gd_err_pct 0.665 % at tt again (the
+nominal run of the Monte Carlo below, and the rerun above).
+
+### Records outside CI
+- `make model-temp` (docs/model-temp.md; the run of commit ce80bc1, bench code of 38fcea9): the
+  bench at tt from -40 to 85 C in 5 C steps, the model fitted at each temperature. Agreement 0.61 %
+  (-40 C) rising to 0.75 % (85 C); the model's coarse span 44.25 -> 43.25 ps, fine span 7.79 ->
+  8.42 ps, smallest fine step 0.239 to 0.253 ps.
+- `make model-tile` (docs/model-tile.md; `signoff sim ... model --corner tt --samples 10 -j 2` at
+  commit d36a950, then `python3 -m meas.model_tile`): under mismatch each sample's model, fitted
+  from its own block runs, agrees with its own channel within 0.40 to 1.35 % (the mismatch run's
+  gd_err_pct range). From the ten fitted cards and the model's sensitivities, one channel's delay
+  sigma at 1 GHz is 0.38 to 0.39 ps over the codes (the line's part divided by four, as four
+  sections draw apart), two channels differ by 0.53 to 0.55 ps sigma, and the spread of a
+  four-channel tile is 0.80 to 0.81 ps on average, 1.66 ps at the 99th percentile (coarse 2 fine 0).
+  Ten samples fix a sigma to about +-25 %; the record is linear in the deviations and takes the
+  samples' covariance as a normal law. For comparison only (not used): the channel's own mc row
+  reads 0.42 ps (README, 30 samples) and make mc-long 0.53 ps (300 samples), a figure of its own
+  bench's definition.
+- `make model-squint`: **not built.** Steering a 16-element line to 30 deg needs d sin(30 deg)/c of
+  delay per element: at half a wavelength at 2.5 GHz (60 mm) that is 100 ps an element, 1.5 ns
+  across the line, while the channel spans 52 ps (coarse 44 + fine 8). Only a spacing of about
+  2 mm would fit the channel's span. The study needs a stated spacing and a delay outside this IP
+  (a coarse stage per sub-array) before the model's codes can be compared with a phase shifter.
+
+### Not done
+- The fault check of `signoff run` (every corner of fine_monotonic under the patch) was not run;
+  only tt, on a scratch copy (above).
+- No whole `signoff run`.
+- The model is fitted at 1 GHz (slopes over 999 / 1001 MHz); its group delay across 0.5 to 2.5 GHz
+  (flatness) was not compared with the channel's.
+- Gain was read once, not as a figure: Sdd21 at 1 GHz from the tables of the reruns above
+  (build/model_tt, build/model_slow; numpy, coarse 0..4 at fine 0 and 15) is -11.35 to -11.42 dB
+  for the model against -11.70 to -11.77 dB for the channel at tt, -8.46 to -8.57 against -8.81 to
+  -8.93 dB at slow: the model about 0.35 dB high. Not compared: Sdd11, Sdd22, the model's common
+  mode (the lines' common-mode inductance is L0 - sgn M by construction, not fitted).
