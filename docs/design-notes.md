@@ -702,8 +702,10 @@ max 1.41 ps (0.70), fine span 7.59 ps (8.26); the other ac rows still met. The m
 same copy (`signoff sim ... model --corner tt`): model_fine_step_min_ps 0.252 -> -0.042 ps,
 model_fine_step_max_ps 0.676 -> 1.359 ps, model_fine_span_min_ps 8.28 -> 7.61 ps (the bank run
 sees f1 shrink, so the model moves with the circuit), gd_err_pct 0.665 -> 0.663 %. [[fault]] with
-fails = "spec:fine_monotonic". The fault check itself (`signoff run`, faults) was not run: slow and
-fast were not run under the patch.
+fails = "spec:fine_monotonic". Under the patch the ac bench misses fine_monotonic at every corner of
+the row: -0.049 ps at slow, -0.040 ps at fast (-0.041 at fast, 1.71 V), the same scratch copy,
+`signoff sim signoff/ttd.toml ac --corner slow` / `fast`; fine step max 1.53 / 1.23 ps, fine span
+8.79 / 6.12 ps, every other ac row met. The fault check of `signoff run` itself was not run.
 
 ### One instance for both drives (commit d36a950)
 For mismatch runs the section's two drives (port a, port b) and the amplifier's forward and output
@@ -735,8 +737,8 @@ nominal run of the Monte Carlo below, and the rerun above).
   (a coarse stage per sub-array) before the model's codes can be compared with a phase shifter.
 
 ### Not done
-- The fault check of `signoff run` (every corner of fine_monotonic under the patch) was not run;
-  only tt, on a scratch copy (above).
+- The fault check of `signoff run` was not run; the patched ac bench was, at tt, slow and fast on
+  a scratch copy (above).
 - No whole `signoff run`.
 - The model is fitted at 1 GHz (slopes over 999 / 1001 MHz); its group delay across 0.5 to 2.5 GHz
   (flatness) was not compared with the channel's.
