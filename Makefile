@@ -57,7 +57,7 @@ mc-long: layout
 # --- model ---
 # The channel's Verilog-A model (model/ttd_channel.va), compiled by OpenVAF for ngspice (pre_osdi)
 # and for signoff's model bench (signoff/ttd.toml, bench `model`).
-.PHONY: model model-png model-temp model-tile
+.PHONY: model model-png model-temp model-tile model-squint
 MODEL_OSDI := build/model/ttd_channel.osdi
 model: $(MODEL_OSDI)
 $(MODEL_OSDI): model/ttd_channel.va
@@ -83,6 +83,13 @@ model-tile: layout model
 # Outside CI (about 20 minutes): the model bench at tt from -40 to 85 C in 5 C steps, the model's
 # parameters fitted at each temperature from its block runs; writes docs/model-temp.md.
 MODEL_TEMPS := $(shell seq -s, -40 5 85)
+# Outside CI: the beam-squint example on the model (its default parameters, the tt fit): a
+# 16-element line steered to 30 deg, true-time delay from the channel's codes against a phase
+# shifter, 0.5 to 2.5 GHz; writes docs/model-squint.md and docs/model-squint.png.
+model-squint: model
+	$(PYTHON) -m meas.model_squint --work build/model_squint --out docs/model-squint.md --png docs/model-squint.png \
+	  --label "make model-squint, commit $$(git rev-parse --short HEAD), model (tt fit)"
+
 model-temp: layout model
 	signoff sim $(CONFIG) model --corner tt --at temp=$(MODEL_TEMPS) -j 2 --out build/model_temp
 	$(PYTHON) -m meas.model_temp build/model_temp --out docs/model-temp.md \
