@@ -884,11 +884,17 @@ nominal run of the Monte Carlo below, and the rerun above).
   samples' covariance as a normal law. For comparison only (not used): the channel's own mc row
   reads 0.42 ps (README, 30 samples) and make mc-long 0.53 ps (300 samples), a figure of its own
   bench's definition.
-- `make model-squint`: **not built.** Steering a 16-element line to 30 deg needs d sin(30 deg)/c of
-  delay per element: at half a wavelength at 2.5 GHz (60 mm) that is 100 ps an element, 1.5 ns
-  across the line, while the channel spans 52 ps (coarse 44 + fine 8). Only a spacing of about
-  2 mm would fit the channel's span. The study needs a stated spacing and a delay outside this IP
-  (a coarse stage per sub-array) before the model's codes can be compared with a phase shifter.
+- `make model-squint` (meas/model_squint.py, docs/model-squint.md and .png, run at ad1312e on the
+  model's default parameters, the tt fit): steering a 16-element line to 30 deg needs d sin(30 deg)/c
+  of delay per element; at half a wavelength at 2.5 GHz (60 mm) that is 100 ps an element, 1.5 ns
+  across the line, while the channel spans 52 ps (coarse 44 + fine 8). The record therefore states
+  a delay outside this IP, ideal, in whole steps of 36 ps (the coarse span's limit), and lets the
+  channel supply the rest at its nearest code (by group delay at 1.5 GHz). The beam then stays at
+  30.00 deg from 0.5 to 2.5 GHz (0.05 deg grid) with no loss toward 30 deg; a phase shifter set at
+  1.5 GHz squints to 48.6 deg at 1 GHz and 17.5 deg at 2.5 GHz and loses 12.6 to 14.3 dB toward
+  30 deg at the band's edges. The codes leave gaps where a coarse step (about 11 ps) exceeds the fine
+  span (about 8 ps): the nearest code was up to 1.16 ps off its wanted delay, which this 16-element
+  line does not show at the 0.05 deg grid.
 
 ### Not done
 - The fault check of `signoff run` was not run; the patched ac bench was, at tt, slow and fast on
