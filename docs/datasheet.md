@@ -10,10 +10,11 @@ on an Inductance Multiplication Technique", Adabi and Niknejad, section III).
 
 What is built: every block as a hand-written ngspice subcircuit (`spice/`); the section core (bridge
 and capacitor banks) also drawn in Magic and extracted (capacitance). The transformers and coils are
-lumped models (L with series R for Q = 10 at 2 GHz): the kit has no inductor. The Verilog-A model
-and the control logic (shadow register, thermometer decoder, gain look-up) have rows of their own;
-where the run below holds no figure for them, they print "not yet run". The benches drive the
-channel's code pins directly.
+lumped models (L with series R for Q = 10 at 2 GHz): the kit has no inductor. With it come a
+Verilog-A model of the channel (`model/ttd_channel.va`, for system simulation) and the control
+logic (`rtl/ttd_ctrl.sv`: shadow register, load strobe, thermometer decoder, gain look-up), each
+with rows of its own below. The channel's benches drive its code pins directly; the logic's bench
+drives the model through the logic.
 
 ## Block diagram
 
@@ -45,7 +46,8 @@ The benches drive the code pins from ideal levels through 1 kohm (the drivers' e
 
 ## Gain plan
 
-One gain step for each coarse code, applied by the benches (later by the control logic's look-up).
+One gain step for each coarse code, applied by the benches and by the control logic's look-up
+(`gain_plan` in `rtl/ttd_ctrl.sv`).
 The line's loss does not change with the code, so every coarse code uses gain step 0 (the lowest):
 
 | coarse code | 0 | 1 | 2 | 3 | 4 |
@@ -60,6 +62,40 @@ No row holds the channel's gain; it is stated below at each corner (|Sdd21| at 1
 The row `supply_current` below: the largest supply current over the four gain steps, from a settled
 transient at tt (idd bench; input stage about 4.1 mA, amplifier about 9.6 mA, the rest bias and
 loops, from the blocks' comments).
+
+## Control logic (`ttd_ctrl`)
+
+Synthesisable SystemVerilog, one clock domain; it drives c1..c4, f0..f3, g0 g1 of one channel.
+
+| pin | direction | function |
+|---|---|---|
+| clk | in | register clock; timed at 10 ns (100 MHz) |
+| rst_n | in | asynchronous clear, active low: coarse 0, fine 0, gain step of coarse 0 (shortest delay) |
+| wr_en, wr_coarse[2:0], wr_fine[3:0] | in | write the word into the shadow register (coarse 5..7 act as 4) |
+| load | in | copy the decoded shadow to the outputs on one clock edge; a tile's channels share it |
+| c[4:1], f[3:0], g[1:0] | out | to the channel's pins c1..c4 (thermometer), f0..f3 (fine word), g0 g1 (gain step); straight from flip-flops |
+
+A write and a load on the same edge load the word written before it. Routed by the kit's stock
+OpenROAD flow on sky130hd (`flow/`, command bench `flow` in the run below): 63 cells, 880.8 um^2 of
+cells, setup slack 5.97 ns (slow: ss, -40 C, 1.60 V) and 7.22 ns (fast: ff, 100 C, 1.95 V), hold
+slack 0.86 / 0.21 ns, each with a 5 % derate; zero routing DRC and antenna violations; the flow
+took 0.8 minutes. Its bench (`logic`) runs the RTL under Icarus inside ngspice (d_cosim) against the
+channel model: 0 failures in 26 checks, and the reset test in Icarus shows no unknown output.
+
+## Model (`ttd_channel_model`)
+
+`model/ttd_channel.va` (OpenVAF, `make model`; ngspice loads `build/model/ttd_channel.osdi` with
+`pre_osdi`), ports `inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 vdd vss`, code pins switched
+smoothly about vdd/2. `ddt` branches only: four sections of coupled flux (L +- M by the bridge's
+state) with their banks and vernier bits, the input stage's conductance and pole, the end coils, the
+far-end shaper, the amplifier's input, gain step and poles. Its default parameters are the tt fit;
+the bench `model` fits them at each corner from block runs (section, bank, dummy bridge, shaper,
+input stage, amplifier; core extracted) and compares the model with the channel at every code. In
+the run below its own figures at tt / slow / fast: coarse span 43.79 / 47.41 / 40.32 ps, least fine
+span 8.28 / 9.57 / 6.66 ps, fine step 0.252 to 0.676 / 0.380 to 0.763 / 0.128 to 0.587 ps. It is
+compared at 1 GHz only: not its flatness, match or common mode. Records made on it, outside CI:
+`docs/model-temp.md` (-40 to 85 C), `docs/model-tile.md` (four-channel tile, 1,000 draws),
+`docs/model-squint.md` (16-element beam squint against a phase shifter).
 
 ## Noise figure (estimate)
 
@@ -110,16 +146,16 @@ area is not given here.
 Every figure below is generated (`make datasheet DS_LABEL="..."`, `meas/datasheet.py`) from a whole
 run of both configurations (`signoff run signoff/ttd.toml`, `signoff run signoff/ttd_core.toml`,
 which leave `build/signoff/ttd` and `build/signoff/ttd_core`), its wrdata files, the drawn cells' GDS,
-and the noise bench run by the same target. The rows of the model and the control logic print "not
-yet run" until a run holds their figures; each figure's column "measured on" says model, schematic,
+and the noise bench run by the same target. A row that the run holds no figure for prints "not yet
+run", never a number; each figure's column "measured on" says model, schematic,
 extracted, or "core extracted, rest schematic" (the channel benches: the drawn section core extracted
 in every section, every other block on its schematic). The status column is signoff's own verdict
 on the row in that run.
 
 <!-- GENERATED_BEGIN: meas.datasheet writes from here; edit meas/datasheet.py, not this part -->
-*Generated by `meas/datasheet.py` (`make datasheet`, `python3 -m meas.datasheet build/signoff/ttd build/signoff/ttd_core --doc docs/datasheet.md --png docs/datasheet --label ...`) from `build/signoff/ttd/spec/values.csv`, `build/signoff/ttd/report.json`, the run's wrdata files, `build/signoff/ttd_core/spec/values.csv` and the drawn cells' GDS. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c), commit 4e77994. Do not edit this part by hand.*
+*Generated by `meas/datasheet.py` (`make datasheet`, `python3 -m meas.datasheet build/signoff/ttd build/signoff/ttd_core --doc docs/datasheet.md --png docs/datasheet --label ...`) from `build/signoff/ttd/spec/values.csv`, `build/signoff/ttd/report.json`, the run's wrdata files, `build/signoff/ttd_core/spec/values.csv` and the drawn cells' GDS. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c), commit 86ff4b7. Do not edit this part by hand.*
 
-### Every row of the channel (`signoff/ttd.toml`), signoff verdict of the run: OPEN
+### Every row of the channel (`signoff/ttd.toml`), signoff verdict of the run: PASS
 
 Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast (ff, 1.89 V, 85 C, res and cap low). "core extracted, rest schematic": the drawn section core (ttd_hbridge, ttd_capbank) extracted (capacitance) in every section, every other block its schematic; signoff labels such rows "on the schematic".
 
@@ -142,11 +178,11 @@ Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast
 | `startup`: amplifier output common mode against its reference after a 1 us supply ramp and 10 us of settling, worst gain step | <= 50 mV | 3.054 mV | 2.951 mV | 3.088 mV | schematic | pass |
 | `input_loop_phase_margin`: phase margin of the input stage's gate-bias loop (replica and error amplifier), broken at the error amplifier's output, source attached at its stated level and source open, worse of the two | >= 50 deg | 78.62 deg | 83.70 deg | 74.48 deg | schematic | pass |
 | `input_startup`: input stage's gate-bias loop: regulated replica node against its reference after a 1 us supply ramp and 10 us of settling, source attached at its stated level | <= 50 mV | 0.2103 mV | 0.3815 mV | 0.01334 mV | schematic | pass |
-| `model_agreement`: worst \|model - extracted channel\| / extracted group delay at 1 GHz over every code; model fitted from block runs at the same corner | <= 3 % | not yet run | not yet run | not yet run | model | fail |
-| `logic_bench`: mismatches of the self-checking bench against its reference model, plus unknown outputs after reset in Icarus | <= 0 | not yet run |  |  | RTL simulation | fail |
-| `logic_setup_slack`: worst setup slack of the routed control logic over the slow and fast corners | >= 0 ns | not yet run |  |  | routed block | fail |
-| `logic_hold_slack`: worst hold slack of the routed control logic over the slow and fast corners | >= 0 ns | not yet run |  |  | routed block | fail |
-| `logic_violations`: routing, antenna and DRC violations of the routed control logic | <= 0 | not yet run |  |  | routed block | fail |
+| `model_agreement`: worst \|model - extracted channel\| / extracted group delay at 1 GHz over every code; model fitted from block runs at the same corner | <= 3 % | 0.6650 % | 0.8476 % | 0.5771 % | model | pass |
+| `logic_bench`: mismatches of the self-checking bench against its reference model, plus unknown outputs after reset in Icarus | <= 0 | 0 |  |  | RTL simulation | pass |
+| `logic_setup_slack`: worst setup slack of the routed control logic over the slow and fast corners | >= 0 ns | 5.967 ns |  |  | routed block | pass |
+| `logic_hold_slack`: worst hold slack of the routed control logic over the slow and fast corners | >= 0 ns | 0.2097 ns |  |  | routed block | pass |
+| `logic_violations`: routing, antenna and DRC violations of the routed control logic | <= 0 | 0 |  |  | routed block | pass |
 | `edge_vs_ac_fast_1v71` (project row): \|edge 50% delay span - AC coarse span at 1 GHz\| / AC coarse span, fast corner at 1.71 V | <= 3 % |  |  | 0.3151 % (vdd=1.71) | core extracted, rest schematic | pass |
 | `gd_flatness_fast_1v71` (project row): worst \|group delay / its 1 GHz value - 1\| over 0.5 to 2.5 GHz, every code, fast corner at 1.71 V | <= 5 % |  |  | 1.770 % (vdd=1.71) | core extracted, rest schematic | pass |
 
@@ -173,7 +209,7 @@ Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast
 | slow | 140.2 ps | 152.1 ps | 164.0 ps | 175.8 ps | 187.6 ps | 9.50 ps |
 | fast | 131.0 ps | 141.1 ps | 151.3 ps | 161.4 ps | 171.4 ps | 6.71 ps |
 
-### Noise figure, estimate (noise bench, tt; run: signoff sim signoff/ttd.toml noise --corner tt, commit 6ba164b)
+### Noise figure, estimate (noise bench, tt; run: signoff sim signoff/ttd.toml noise --corner tt, commit 86ff4b7)
 
 | code | NF at 1 GHz | worst NF, 0.5..2.5 GHz |
 |---|---|---|
@@ -193,27 +229,27 @@ Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast
 
 ![Group delay of the five coarse codes (fine 0) over frequency; tt solid, slow dashed, fast dotted; the grey band is the specified 0.5 to 2.5 GHz](datasheet/gd_coarse.png)
 
-*Group delay of the five coarse codes (fine 0) over frequency; tt solid, slow dashed, fast dotted; the grey band is the specified 0.5 to 2.5 GHz. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c), commit 4e77994.*
+*Group delay of the five coarse codes (fine 0) over frequency; tt solid, slow dashed, fast dotted; the grey band is the specified 0.5 to 2.5 GHz. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c), commit 86ff4b7.*
 
 ![Delay added by the fine code at 1 GHz, each coarse code, tt / slow / fast](datasheet/fine_steps.png)
 
-*Delay added by the fine code at 1 GHz, each coarse code, tt / slow / fast. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c), commit 4e77994.*
+*Delay added by the fine code at 1 GHz, each coarse code, tt / slow / fast. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c), commit 86ff4b7.*
 
 ![|Sdd21| and |Sdd11| over frequency, tt: the envelope of all 80 codes and coarse 0 and 4 at fine 0 (red dashed: the -8 dB Sdd11 limit)](datasheet/sparams.png)
 
-*|Sdd21| and |Sdd11| over frequency, tt: the envelope of all 80 codes and coarse 0 and 4 at fine 0 (red dashed: the -8 dB Sdd11 limit). Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c), commit 4e77994.*
+*|Sdd21| and |Sdd11| over frequency, tt: the envelope of all 80 codes and coarse 0 and 4 at fine 0 (red dashed: the -8 dB Sdd11 limit). Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c), commit 86ff4b7.*
 
 ![The 30 ps differential edge at coarse 0 and 4 (fine 0), tt, each trace scaled to its own step](datasheet/edge.png)
 
-*The 30 ps differential edge at coarse 0 and 4 (fine 0), tt, each trace scaled to its own step. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c), commit 4e77994.*
+*The 30 ps differential edge at coarse 0 and 4 (fine 0), tt, each trace scaled to its own step. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c), commit 86ff4b7.*
 
 ![|Sdd21| at 1 GHz at fine 0 over the coarse codes, at each corner run](datasheet/gain_corners.png)
 
-*|Sdd21| at 1 GHz at fine 0 over the coarse codes, at each corner run. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c), commit 4e77994.*
+*|Sdd21| at 1 GHz at fine 0 over the coarse codes, at each corner run. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c), commit 86ff4b7.*
 
 ![Noise figure (estimate from .noise, static codes) over frequency, coarse 0 and 4, tt](datasheet/noise.png)
 
-*Noise figure (estimate from .noise, static codes) over frequency, coarse 0 and 4, tt. Run: signoff sim signoff/ttd.toml noise --corner tt, commit 6ba164b.*
+*Noise figure (estimate from .noise, static codes) over frequency, coarse 0 and 4, tt. Run: signoff sim signoff/ttd.toml noise --corner tt, commit 86ff4b7.*
 <!-- GENERATED_END -->
 
 The drawn section core (`make core-png`, from the built GDS): ![the drawn section core: capacitor
