@@ -22,7 +22,9 @@ Blocks, one a file in `spice/`: ttd_input, ttd_inbias, ttd_coil, ttd_xfmr, ttd_h
 ttd_capbank (drawn), ttd_section, ttd_shaper, ttd_amp, ttd_cmfb, ttd_bias, ttd_channel. The drawn
 section core: Magic Tcl scripts on the kit's device generators in `layout/` (`make layout` writes
 `build/layout/`; picture `docs/core.png`). Benches (plain ngspice decks) in `benches/`; measurement
-code (Python, numpy, scikit-rf) in `meas/`, with its tests in `tests/`.
+code (Python, numpy, scikit-rf) in `meas/`, with its tests in `tests/`. The channel's Verilog-A
+model in `model/` (OpenVAF); its control logic in `rtl/` (SystemVerilog) and the logic's stock
+OpenROAD flow in `flow/`. The datasheet: `docs/datasheet.md`.
 
 `ttd_inbias` has ports `inp inn vg vgr ibp vdd vss`: the replica's gate `vgr` is a pin of its own
 (joined to `vg` in `ttd_channel`), so that the inbias bench can break the whole loop at the error
@@ -30,8 +32,9 @@ amplifier's output.
 
 ## Results
 
-The channel's figures come from `signoff run signoff/ttd.toml` (signoff 1.6c) of commit 4e77994;
-later commits changed only comments, docs and the pending list, not a device or a bench: the drawn section core (ttd_hbridge, ttd_capbank) is
+The channel's figures come from `signoff run signoff/ttd.toml` (signoff 1.6c) of commit 86ff4b7,
+SIGNOFF PASS (later commits changed only docs); the channel's own rows read as in the earlier run of
+4e77994, to every printed digit. In the channel's benches the drawn section core (ttd_hbridge, ttd_capbank) is
 simulated **extracted** (capacitance) in every section and at both line ends, every other block is the
 **schematic** (transistors, kit devices, estimated wire loads). signoff labels such rows "on the
 schematic", since part of the netlist is. Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C,
@@ -58,8 +61,18 @@ samples at tt.
 | input start-up: replica against its reference | <= 50 mV | 0.21 mV | 0.38 mV | 0.013 mV |
 | project row: edge against AC at fast, 1.71 V | <= 3 % | | | 0.32 % |
 | project row: flatness at fast, 1.71 V | <= 5 % | | | 1.77 % |
-| model agreement | <= 3 % | not built | | |
-| logic bench, slack, violations | | not built | | |
+| model agreement: model against channel, 1 GHz delay, every code | <= 3 % | 0.665 % | 0.848 % | 0.577 % |
+| logic bench: failures (RTL and model in ngspice, reset test in Icarus) | <= 0 | 0 | | |
+| logic setup slack, routed, worst of slow and fast, 5 % derate | >= 0 ns | 5.97 ns | | |
+| logic hold slack, same | >= 0 ns | 0.21 ns | | |
+| logic violations: routing DRC and antenna | <= 0 | 0 | | |
+
+The model row is measured on the model against the channel (core extracted, rest schematic); the
+logic rows on the RTL and on the routed block (their benches bear on no corner: the flow times its
+own slow and fast corners). All four planted faults are caught in the same runs: the bridge's crossed
+pair wired straight (function_tt, 19.1 ps), the f1 vernier drawn at f2's unit size (fine_monotonic,
+-0.049 ps at slow; the model bench's fine figures move with it), the logic's thermometer shifted by
+one code (logic_bench, 20 failures), and a crossed strap in the drawn bridge (LVS, below).
 
 The drawn core alone, `signoff run signoff/ttd_core.toml` of the same commit: SIGNOFF PASS (zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, LVS match, the layout fault caught). One
@@ -122,7 +135,8 @@ the headroom table is in the design notes, "Input level and its bias loop").
   output (far-end network, coupling and amplifier): `docs/mc-long.md` (commit 4e77994).
 
 ### Gain plan
-One gain step (g1 g0) for each coarse code; the benches apply it (the control logic's look-up later).
+One gain step (g1 g0) for each coarse code; the benches apply it, and so does the control logic's
+look-up (`gain_plan` in `rtl/ttd_ctrl.sv`).
 The line's loss does not change with the code (gain spread 0.07 dB at tt with one step), so every
 coarse code uses the same step:
 
@@ -130,17 +144,39 @@ coarse code uses the same step:
 |---|---|---|---|---|---|
 | gain step | 0 | 0 | 0 | 0 | 0 |
 
+### Model, control logic and datasheet
+- Model: `model/ttd_channel.va`, module `ttd_channel_model`, `ddt` branches only (coupled flux of
+  each section by its bridge state, shunt charge of its banks, the input stage, end coils, shaper and
+  amplifier). The bench `model` fits it at each corner from block runs (core extracted) and compares
+  it with the channel over all 80 codes; its defaults are the tt fit. Records on the model, outside
+  CI: `make model-temp` (`docs/model-temp.md`: agreement 0.61 to 0.75 % from -40 to 85 C),
+  `make model-tile` (`docs/model-tile.md`: four-channel spread 0.81 ps mean, 1.66 ps at the 99th
+  percentile, 1,000 draws from a 10-sample fit), `make model-squint` (`docs/model-squint.md`: a
+  16-element line steered to 30 deg stays at 30 deg from 0.5 to 2.5 GHz with the channel's codes, a
+  phase shifter set at 1.5 GHz squints to 48.6 and 17.5 deg at 1 and 2.5 GHz). Design notes, "Model".
+- Control logic: `rtl/ttd_ctrl.sv` (shadow register, load strobe, thermometer saturating at 4, fine
+  word, gain-plan table, reset to 0 / 0); bench `logic` (`benches/logic.py`: the RTL under Icarus
+  through ngspice's d_cosim drives the model, checked against a second model driven from the written
+  word, 26 checks; and a reset test in Icarus); flow `flow/run.sh` (stock ORFS, sky130hd, 10 ns
+  clock, 63 cells). Design notes, "Control logic".
+- Datasheet: `docs/datasheet.md`, its tables and curves generated by `make datasheet` from a whole
+  run; a noise-figure estimate from `.noise` (about 24 dB at tt, an estimate: ngspice has no
+  periodic noise); `make touchstone` writes a `.s4p` of every code at tt (not committed).
+
 ## Set-up and use
 The project needs `signoff`, the sign-off tool on this machine's PATH; only its last line SIGNOFF
 PASS means signed off (SIGNOFF OPEN: everything that failed is on `signoff/pending`). It also needs
-ngspice 45, Magic, Netgen, KLayout and the SKY130 kit (sky130A) under PDK_ROOT.
+ngspice 45 (with its Icarus bridge for d_cosim), Magic, Netgen, KLayout, OpenVAF, Icarus Verilog,
+Yosys, OpenROAD with OpenROAD-flow-scripts (FLOW_HOME) and the SKY130 kit (sky130A) under PDK_ROOT.
 
 - Main job, on a fresh machine: `make setup sim` (installs the Python packages, draws the core, runs
   the ac bench at typical and writes `docs/gd_tt.png`).
-- Tests: `make setup check` (the measurement tests, the drawn core from its scripts, then `signoff
-  run` whole on `signoff/ttd.toml` and on `signoff/ttd_core.toml`, then the pending list). CI runs
+- Tests: `make setup check` (the measurement tests, the drawn core from its scripts, the model
+  compiled by OpenVAF, then `signoff run` whole on `signoff/ttd.toml` and on `signoff/ttd_core.toml`, then the pending list). CI runs
   `.ci/run`, which installs what it uses and calls `make setup check`.
-- Outside CI: `make crossings`, `make mc-long`, `make core-png` (the picture of the drawn core).
+- Outside CI: `make crossings`, `make mc-long`, `make core-png` (the picture of the drawn core),
+  `make model-temp`, `make model-tile`, `make model-squint`, `make model-png`, `make logic`, `make
+  flow`, `make datasheet DS_LABEL="..."`, `make touchstone`.
 
 `signoff/pending` lists every row and part not met or not built, with its reason. The design notes
 (`docs/design-notes.md`) hold each design failure with its cause and fix; `docs/review.md` names the
