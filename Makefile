@@ -130,6 +130,6 @@ touchstone: layout
 # slow/fast timing into build/flow. signoff runs both as the command benches logic and flow.
 .PHONY: logic flow
 logic:
-	SIGNOFF_DIR=$(CURDIR)/build/logic $(PYTHON) benches/logic.py
+	SIGNOFF_DIR=$(CURDIR)/build/logic $(PYTHON) benches/rows/logic.py
 flow:
 	sh flow/run.sh $(CURDIR)/build/flow

@@ -145,7 +145,7 @@ def report(res, label):
         "# Long Monte Carlo: group-delay difference of two channels",
         "",
         f"Run: {label}. Two channel instances with separate mismatch draws at the maximum code "
-        "(coarse 4, fine 15), 1 GHz, the mc bench (benches/mc.sp), one fixed seed a sample.",
+        "(coarse 4, fine 15), 1 GHz, the mc bench (benches/rows/mc.sp), one fixed seed a sample.",
         "",
         f"- samples: {res['n']}",
         f"- mean of tau1 - tau2: {res['mean']:.4f} ps",

@@ -6,10 +6,10 @@ the channel (transistors, drawn core extracted) at 1 GHz over every code.
 
 Three decks, each composed with signoff's header and netlist (the kit's models
 at the corner, the cells as signed off) and run by ngspice in $SIGNOFF_DIR:
-  benches/model_blocks.sp   section, bank, dummy bridge, shaper, input stage and
+  benches/rows/model_blocks.sp   section, bank, dummy bridge, shaper, input stage and
                             amplifier, alone (the fit reads only these);
-  benches/model_channel.sp  the channel, 80 codes, 999 / 1000 / 1001 MHz;
-  benches/model_model.sp    the fitted model in the same surroundings.
+  benches/rows/model_channel.sp  the channel, 80 codes, 999 / 1000 / 1001 MHz;
+  benches/rows/model_model.sp    the fitted model in the same surroundings.
 The fit never reads the channel's result. Figures: gd_err_pct (worst
 |model - channel| / channel group delay at 1 GHz over the 80 codes) and the
 model's own coarse span and fine figures.
@@ -40,7 +40,7 @@ L_COIL = 0.5e-9                         # ttd_coil in ttd_channel, l = 0.5n
 R_COIL = 2 * math.pi * 2e9 * L_COIL / 10  # its Q = 10 at 2 GHz
 C_LEAD = 4e-15                          # ttd_coil's estimated lead capacitance, an end
 K_IN = 0.7                              # stated input level, x vdd (ttd_inbias's reference)
-# Bench loads of benches/model_blocks.sp, per side
+# Bench loads of benches/rows/model_blocks.sp, per side
 C_LOAD_OUT = 100e-15                    # the amplifier's next stage, a side
 R_LOAD_OUT = 50.0                       # 100 ohm differential
 
@@ -361,7 +361,7 @@ def run_model(d, p, vdd, temp):
     d = Path(d)
     if p is not None:
         (d / "model_card.inc").write_text(model_card(p))
-    compose("benches/model_model.sp", d / "model_model.sp",
+    compose("benches/rows/model_model.sp", d / "model_model.sp",
             [f".param vdd={vdd:g}", f".temp {temp:g}"])
     run_ngspice(d / "model_model.sp", d, [f"md_c{COARSE[-1]}_f{FINE[-1]}.txt"])
     return code_delays(d, "md")
@@ -399,14 +399,14 @@ def compute(d):
     kit = [f".include {header}", f".include {netlist}"]
     codes = [f"{c}_f{fi}.txt" for c in COARSE for fi in FINE]
     # 1: block runs, 2: fit
-    compose("benches/model_blocks.sp", d / "model_blocks.sp", kit)
+    compose("benches/rows/model_blocks.sp", d / "model_blocks.sp", kit)
     run_ngspice(d / "model_blocks.sp", d, ["amp_g0_n.txt", "shaper_hb_w.txt"])
     p = fit_all(d)
     (d / "model_card.inc").write_text(
-        f"* fitted by meas/model.py from benches/model_blocks.sp at {os.environ.get('SIGNOFF_CORNER', '?')}\n"
+        f"* fitted by meas/model.py from benches/rows/model_blocks.sp at {os.environ.get('SIGNOFF_CORNER', '?')}\n"
         + model_card(p))
     # 3: the channel, 4: the model
-    compose("benches/model_channel.sp", d / "model_channel.sp", kit)
+    compose("benches/rows/model_channel.sp", d / "model_channel.sp", kit)
     run_ngspice(d / "model_channel.sp", d, ["ch_c" + codes[-1]])
     md = run_model(d, None, vdd, temp)
     ch = code_delays(d, "ch")

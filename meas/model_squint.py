@@ -130,16 +130,16 @@ def read_codes(d, prefix="sq"):
 
 
 def run(work, vdd=1.8, temp=27.0):
-    """The model deck (benches/model_model.sp) over every code, AC 0.5 to 2.5
+    """The model deck (benches/rows/model_model.sp) over every code, AC 0.5 to 2.5
     GHz, with the model's default parameters (the tt fit)."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     (work / "model_card.inc").write_text(".model ttd_model ttd_channel_model\n")
     deck = work / "model_squint.sp"
-    compose("benches/model_model.sp", deck, [f".param vdd={vdd:g}", f".temp {temp:g}"])
+    compose("benches/rows/model_model.sp", deck, [f".param vdd={vdd:g}", f".temp {temp:g}"])
     text = deck.read_text()
     if text.count(AC_1GHZ) != 1 or text.count("wrdata md_") != 1:
-        raise MeasError("benches/model_model.sp: its ac or wrdata line is not the one expected")
+        raise MeasError("benches/rows/model_model.sp: its ac or wrdata line is not the one expected")
     deck.write_text(text.replace(AC_1GHZ, AC_BAND).replace("wrdata md_", "wrdata sq_"))
     run_ngspice(deck, work, [f"sq_c{COARSE[-1]}_f{FINE[-1]}.txt"])
     return read_codes(work)

@@ -24,8 +24,8 @@
 * Input capacitance: the small cascodes give the drain nodes a swing of about -2 x the gate; a MIM
 * from each gate to the opposite side's main drain node (neutralization, 295 fF) then cancels most
 * of the gate-drain (Miller) capacitance: the gate path (coupling MIM and gate) is about 0.39 pF
-* with a negative real part from the cascodes and neutralization (est., benches/edge_est.py from
-* benches/edge_parts.sp tables: -19 to -43 ohm over tt, slow, fast, 10 MHz to 40 GHz); R_S (83 ohm
+* with a negative real part from the cascodes and neutralization (est., benches/estimators/edge_est.py from
+* benches/estimators/edge_parts.sp tables: -19 to -43 ohm over tt, slow, fast, 10 MHz to 40 GHz); R_S (83 ohm
 * nominal, res_high_po with a triode NMOS across it, see below) keeps that arm's resistance positive with
 * margin at every corner of the estimate (made with R_S all poly). Not run as a separate impedance
 * bench.
@@ -40,7 +40,7 @@
 * cancel: linp sees 42 ohm at 1 GHz falling to 35 ohm at 6 GHz, |X| < 4 ohm (est., tt), so no
 * reactive reflection goes back into the lossy line, while the gate takes a low-pass (the channel
 * is -3 dB near 4 GHz with ttd_shaper). Values fitted with ttd_shaper in a numpy estimate of the
-* edge row (benches/edge_est.py).
+* edge row (benches/estimators/edge_est.py).
 * far-end terminations R_T = 42 ohm per side, behind L_T = 0.468 nH (Q = 10 at 2 GHz: 0.588 ohm; the
 * line's DC current, about 0.6 mA, flows here). R_T and R_S (and ttd_input's near R_T) are each
 * res_high_po in parallel with an lvt NMOS in triode (gate on vdd) that carries about a third of the
@@ -49,7 +49,7 @@
 * device moves with the transistors and temperature instead (-9 % at ss -40 C, +2 % at ff 85 C,
 * -19 % / +18 % at tt -40 / 85 C). All poly, the group delay tilted by 5 to 6 % at those two
 * crossings; half triode, by 5.4 % at tt and 85 C; a third balances them (design notes, "Crossings:
-* res and cap against the transistors"; benches/rterm.sp).
+* res and cap against the transistors"; benches/design/rterm.sp).
 LTp linp ltp 0.468n
 RLTp ltp rtp 0.588
 LTn linn ltn 0.468n

@@ -2,7 +2,7 @@
 * Ports: p n (line nodes), c (coarse bit: 1 = long state, coarse capacitors in), f0..f3 (vernier word,
 * binary, f3 the MSB), vdd vss. A section has one at each end (pi); the vernier acts in the `b` bank.
 * MIM (cap_mim_m3_1) top plate (c0) on the line, bottom plate on the switch. C = 2 fF/um^2 (w+0.15)(l+0.15).
-* Bank Q run (benches/bankq.sp, schematic, tt): off 27 fF a side (with W = 16 um coarse switch), coarse
+* Bank Q run (benches/design/bankq.sp, schematic, tt): off 27 fF a side (with W = 16 um coarse switch), coarse
 * step 96 fF, Q 32; vernier full scale 65 fF at tt but 46 fF at fast (cap low shrinks small MIMs most),
 * so the vernier was enlarged by 1.3 and the coarse switch cut to 12 um (Q back into 15..30, less residue).
 * Coarse: 106 fF MIM per side, switched between the P and N bottom plates, so each side sees R_sw/2;

@@ -2,7 +2,7 @@
 * Ports: in out (the line), a b (the secondary's s1 s2), c (coarse bit: 0 straight, L - M, short;
 * 1 crossed, L + M, long), vdd vss.
 * Straight pair MS1 in-a, MS2 b-out; crossed pair MX1 in-b, MX2 a-out. A wave crosses two switches.
-* Switch run (benches/switch.sp, schematic): nfet_01v8_lvt R_on x W about 744 ohm um at tt, 680 at
+* Switch run (benches/design/switch.sp, schematic): nfet_01v8_lvt R_on x W about 744 ohm um at tt, 680 at
 * slow, 760 at fast (85 C), at the line's 40 mV common mode. W = 72 um: R_on about 10.3 ohm at tt.
 * Each switch: W = 72 um, L = 0.15 um (shortest: least R_on x C), drawn as two halves (A, B) of
 * 9 fingers of 4 um, in parallel, so that the drawn rows can interleave the straight and crossed

@@ -12,8 +12,8 @@
 * ttd_amp's constant-resistance network (est.: 42 ohm at 1 GHz to 35 ohm at 6 GHz, |X| < 4 ohm, tt);
 * the impedance at n4 was not run as a bench of its own (L6).
 * Sizes: from a numpy estimate against the line's own back impedance at n4 and the amplifier's
-* input, at tt, slow, fast and fast with 1.71 V, MIM corners included (benches/edge_parts.sp and
-* benches/edge_est.py): the worst edge error of the four, under the rule that no code's group-delay
+* input, at tt, slow, fast and fast with 1.71 V, MIM corners included (benches/estimators/edge_parts.sp and
+* benches/estimators/edge_est.py): the worst edge error of the four, under the rule that no code's group-delay
 * flatness gets worse.
 * The kit has no inductor model: an ideal L with a series R for Q = 10 at 2 GHz, and estimated lead
 * capacitance, as ttd_coil.

@@ -1,10 +1,10 @@
-"""Known answers of the logic bench's own reference (benches/logic.py): the pin levels a word
+"""Known answers of the logic bench's own reference (benches/rows/logic.py): the pin levels a word
 should give, and the expected word at each check of its sequence."""
 import importlib.util
 from pathlib import Path
 
 _spec = importlib.util.spec_from_file_location(
-    "logic_bench", Path(__file__).resolve().parent.parent / "benches" / "logic.py")
+    "logic_bench", Path(__file__).resolve().parent.parent / "benches" / "rows" / "logic.py")
 logic = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(logic)
 

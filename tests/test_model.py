@@ -1,7 +1,7 @@
 """Known-answer tests of the model bench's fit and comparison (meas/model.py).
 
 Synthetic block tables are made from known element values in the layout that
-benches/model_blocks.sp writes; the fit must return those values. Each known
+benches/rows/model_blocks.sp writes; the fit must return those values. Each known
 answer is tight enough to catch a factor of 2 or a sign."""
 
 import math
@@ -67,7 +67,7 @@ def terminated_runs(y, r_term=50.0):
 
 
 def write_blocks(d, p=TRUE, skip=()):
-    """Every table of benches/model_blocks.sp from the element values p."""
+    """Every table of benches/rows/model_blocks.sp from the element values p."""
     d = Path(d)
 
     def put(name, f, vecs):

@@ -1,4 +1,4 @@
-// Reset test of ttd_ctrl in Icarus (benches/logic.py): every input but rst_n unknown (X) or
+// Reset test of ttd_ctrl in Icarus (benches/rows/logic.py): every input but rst_n unknown (X) or
 // floating (Z), reset held, then released with the port idle. After reset every output must be
 // known (no X, no Z) and at its reset value: coarse 0 (c = 0000), fine 0, and the gain step of
 // coarse 0 (the gain plan in the README: step 0). Prints reset_failures = N.

@@ -1,7 +1,7 @@
 """edge_est: numpy estimate of the edge row from the parts of the channel (design tool, not a
 sign-off script; it prints no figure that signoff reads).
 
-The channel is cut at the line's last node n4 (benches/edge_parts.sp): the line is a Thevenin
+The channel is cut at the line's last node n4 (benches/estimators/edge_parts.sp): the line is a Thevenin
 source there (open voltage voc, back impedance zb, per code), the amplifier a load za with a
 transfer ha from its input. Between them sits the far end:
 
@@ -18,9 +18,9 @@ the AC span from the same response at 1 GHz. Against the runs the estimate reads
 to 0.8 points low (runs minus estimate +0.52 tt, +0.54 slow, +0.69 fast, +0.78 fast 1.71 V; design
 notes), hence BIAS.
 
-    python3 benches/edge_est.py DIR_tt DIR_slow DIR_fast [DIR_fastlv]       (folder names end in
+    python3 benches/estimators/edge_est.py DIR_tt DIR_slow DIR_fast [DIR_fastlv]       (folder names end in
         the corner's name; each holds edge_parts.sp's tables)
-    python3 benches/edge_est.py --opt DIR...   re-fit the six far-end values (worst corner's edge
+    python3 benches/estimators/edge_est.py --opt DIR...   re-fit the six far-end values (worst corner's edge
         error, no code's flatness allowed to worsen against the as-built network)
 
 To make the tables at corner C (from the project's root, ROOT; the edge run supplies the kit
@@ -29,7 +29,7 @@ header and the cells):
     signoff sim signoff/ttd.toml edge --corner C      (add --at vdd=1.71 for fast 1.71 V)
     cd build/signoff/ttd.sim.edge/spec/edge/C*
     { sed -n '1,/^\.include cells.spice/p' run.sp; cat $ROOT/spice/ttd_section.spice;
-      sed -e "s#^\.include benches/#.include $ROOT/benches/#" $ROOT/benches/edge_parts.sp; } > parts.sp
+      sed -e "s#^\.include benches/#.include $ROOT/benches/#" $ROOT/benches/estimators/edge_parts.sp; } > parts.sp
     printf 'set ngbehavior=hsa\n' > .spiceinit; ngspice -b parts.sp > parts.log
 
 then copy the folder aside under a name that ends in the corner (tt, slow, fast, fastlv).
@@ -40,7 +40,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from meas.common import read_ac  # noqa: E402
 from meas.edge import step_delay  # noqa: E402
 

@@ -13,7 +13,7 @@
 * One analysis type only (ac), no tran: the coupled-inductor trap does not arise.
 .include spice/ttd_section.spice
 .include spice/ttd_channel.spice
-.include benches/codes.inc
+.include benches/common/codes.inc
 Vdd vdd 0 {vdd}
 Vp1 s1 0 dc {0.7*vdd} ac 0
 Vp2 s2 0 dc {0.7*vdd} ac 0

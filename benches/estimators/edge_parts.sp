@@ -1,14 +1,14 @@
-* edge_parts: design run for the edge row's ends and shaping (not a sign-off bench; benches/edge_est.py
+* edge_parts: design run for the edge row's ends and shaping (not a sign-off bench; benches/estimators/edge_est.py
 * reads its tables). The channel cut at the line's last node n4, before ttd_shaper: the line's open
 * voltage and differential back impedance there, and the amplifier's input impedance and transfer
 * (its input network and far R_T inside), AC 10 MHz to 40 GHz in 10 MHz steps, at coarse 0 and 4
 * (fine 0) and at coarse 0 fine 15, gain step 0. It prints no figure; run it with the kit header of
-* a signoff run of the edge bench (benches/edge_est.py says how).
+* a signoff run of the edge bench (benches/estimators/edge_est.py says how).
 * A 1 mH bench coil joins n4 to the amplifier's input at DC only, so the line keeps its DC current
 * and level (less ttd_shaper's 1.1 ohm); at the swept frequencies the two halves are apart.
 * Bench-side elements only (sources, the 1 mH DC feed, 1 uF couplers); the IP's blocks are the
 * project's cells unchanged.
-.include benches/codes.inc
+.include benches/common/codes.inc
 * ttd_channel_cut copies ttd_channel up to node n4: keep it in step with spice/ttd_channel.spice.
 .subckt ttd_channel_cut inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 iref vdd vss n4p n4n lap lan
 XB iref ibp iba ibc vcmr vdd vss ttd_bias

@@ -4,10 +4,10 @@
 * the input pins, node e0 (after the input stage), n4 (the line's far end), e4 (after ttd_shaper), the
 * amplifier's gate gp/gn (after the input network and coupling) and the output, so its group delay is
 * the sum of those ratios'. Codes coarse 0 and 4, fine 0 and 15, gain step 0; the ac bench's grid.
-* benches/gd_split.py reads the tables (split_c{C}_f{F}.txt) and prints the split at 0.5..2.5 GHz.
+* benches/design/gd_split.py reads the tables (split_c{C}_f{F}.txt) and prints the split at 0.5..2.5 GHz.
 * Same sources and loads as the ac bench.
-.include benches/tb_channel.spice
-.include benches/codes.inc
+.include benches/common/tb_channel.spice
+.include benches/common/codes.inc
 Vdd vdd 0 {vdd}
 Vsp sp 0 dc {0.7*vdd} ac 0.5
 Vsn sn 0 dc {0.7*vdd} ac -0.5

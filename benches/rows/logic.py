@@ -2,14 +2,14 @@
 """Self-checking bench of the control logic (signoff command bench `logic`).
 
 Two parts, both counted in `failures`:
-1. ngspice runs rtl/ttd_ctrl.sv under Icarus (d_cosim, benches/logic_cosim.sv) and the logic drives
+1. ngspice runs rtl/ttd_ctrl.sv under Icarus (d_cosim, benches/rows/logic_cosim.sv) and the logic drives
    the channel's Verilog-A model (model/ttd_channel.va, ttd_channel_model). A second instance of the
    model gets its code pins from voltage sources at the levels the written word should give,
    computed here from the word (decode() below), not by the RTL. Both carry the same 1 GHz sine
    from 50 ohm a side into 100 ohm. After each load (and after writes that must not change the
    outputs) the bench compares the two instances: the time of the first rising zero crossing of
    the differential output after settling, and its peak.
-2. The reset test (benches/logic_reset.sv) in Icarus: no X or Z output after reset, every output
+2. The reset test (benches/rows/logic_reset.sv) in Icarus: no X or Z output after reset, every output
    at its reset value.
 
 Works in $SIGNOFF_DIR (else build/logic); prints `failures = N`; exits non-zero when a compile or a
@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 OUT = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
 
 VDD = 1.8            # code-pin level; no corner bears on an RTL simulation
@@ -148,7 +148,7 @@ def schedule(ops):
 
 def write_stimulus(rows, path):
     with open(path, "w") as fh:
-        fh.write("* time clk rst_n wr_en load wc2 wc1 wc0 wf3 wf2 wf1 wf0 (d_source, benches/logic.py)\n")
+        fh.write("* time clk rst_n wr_en load wc2 wc1 wc0 wf3 wf2 wf1 wf0 (d_source, benches/rows/logic.py)\n")
         for tt, clk, rst, we, ld, c, f in rows:
             bits = [clk, rst, we, ld] + [(c >> i) & 1 for i in (2, 1, 0)] + [(f >> i) & 1 for i in (3, 2, 1, 0)]
             fh.write(f"{tt:.6e} " + " ".join(f"{b}s" for b in bits) + "\n")
@@ -170,7 +170,7 @@ def pwl(ref, pin, t_rise=100e-12):
 def write_deck(ref, t_stop, stim, vvp, osdi, wave, path):
     vin0 = 0.7 * VDD          # the stated input level, vdd x 0.7 a side
     ref_src = "\n".join(f"vr_{p} r_{p} 0 PWL({pwl(ref, p)})" for p in PINS)
-    deck = f"""* ttd_ctrl driving the channel model, against a model driven from the word (benches/logic.py)
+    deck = f"""* ttd_ctrl driving the channel model, against a model driven from the word (benches/rows/logic.py)
 vdd vdd 0 {VDD}
 * 1 GHz differential sine at the stated input level, 50 ohm a side into each instance
 vsp sp 0 SIN({vin0} 0.05 {F_SIG:g})
@@ -243,9 +243,9 @@ def main():
     steps = [
         (["openvaf", str(va), "-o", str(osdi)], "openvaf.log"),
         (["iverilog", "-g2012", "-o", str(vvp), "-s", "ttd_ctrl_cosim", str(rtl),
-          str(ROOT / "benches" / "logic_cosim.sv")], "iverilog_cosim.log"),
+          str(ROOT / "benches" / "rows" / "logic_cosim.sv")], "iverilog_cosim.log"),
         (["iverilog", "-g2012", "-o", str(rst), "-s", "ttd_ctrl_reset_tb", str(rtl),
-          str(ROOT / "benches" / "logic_reset.sv")], "iverilog_reset.log"),
+          str(ROOT / "benches" / "rows" / "logic_reset.sv")], "iverilog_reset.log"),
     ]
     for cmd, log in steps:
         if run(cmd, OUT / log, OUT) != 0:

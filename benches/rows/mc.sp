@@ -3,7 +3,7 @@
 * mc_seg.txt holds each channel's differential voltage at its input pins, after the input stage
 * (node e0, the near end coil's input) and at the line's far end (node n4), so that `make mc-long`
 * (meas.mc_long) can split the delay difference into source match, input stage, line and output end.
-.include benches/tb_channel.spice
+.include benches/common/tb_channel.spice
 Vdd vdd 0 {vdd}
 Vhi hi 0 {vdd}
 Vlo lo 0 0

@@ -1,39 +1,23 @@
-* model_model: the Verilog-A channel model (model/ttd_channel.va) in the same surroundings as
-* benches/model_channel.sp: 50 ohm a side from vdd x 0.7, 100 ohm differential and 100 fF a side at the
-* output, codes through 1 kohm, gain step 0. meas/model.py writes the fitted model card
-* (model_card.inc) into the run folder and the deck's osdi line. Every code at 999 / 1000 / 1001 MHz;
-* writes md_c{C}_f{F}.txt (vsd, voutd).
-.include model_card.inc
-.include benches/codes.inc
+* model_channel: the channel itself for the model bench (meas/model.py composes this deck with
+* signoff's header and netlist): transistors, drawn core extracted, in the ac bench's surroundings
+* (benches/common/tb_channel.spice: vdd x 0.7 behind 50 ohm a side, 100 ohm differential and 100 fF a side at
+* the output, codes through 1 kohm). Every code (5 coarse x 16 fine) at 999 / 1000 / 1001 MHz, gain
+* step 0 at every coarse code (the gain plan); writes ch_c{C}_f{F}.txt (vsd, voutd).
+.include benches/common/tb_channel.spice
+.include benches/common/codes.inc
 Vdd vdd 0 {vdd}
 Vsp sp 0 dc {0.7*vdd} ac 0.5
 Vsn sn 0 dc {0.7*vdd} ac -0.5
-Rsp sp inp 50
-Rsn sn inn 50
 Vt tdp tdn dc 0 ac 0
-Rlp outp tdp 50
-Rln outn tdn 50
-Clp outp 0 100f
-Cln outn 0 100f
-Rc1 cs1 c1 1k
-Rc2 cs2 c2 1k
-Rc3 cs3 c3 1k
-Rc4 cs4 c4 1k
-Rf0 fs0 f0 1k
-Rf1 fs1 f1 1k
-Rf2 fs2 f2 1k
-Rf3 fs3 f3 1k
-Rg0 gs0 g0 1k
-Rg1 gs1 g1 1k
-NCH inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 vdd 0 ttd_model
+XT sp sn tdp tdn cs1 cs2 cs3 cs4 fs0 fs1 fs2 fs3 gs0 gs1 inp inn outp outn vdd tb_channel
 .control
-pre_osdi build/model/ttd_channel.osdi
 save sp sn outp outn vdd
 set wr_singlescale
 set wr_vecnames
 op
 let vh = v(vdd)
 set vhs = "$&vh"
+* gain plan: step 0 at every coarse code
 alter Vg0 dc = 0
 alter Vg1 dc = 0
 foreach cc 0 1 2 3 4
@@ -78,7 +62,7 @@ foreach cc 0 1 2 3 4
           ac lin 3 0.999e9 1.001e9
           let vsd = v(sp) - v(sn)
           let voutd = v(outp) - v(outn)
-          wrdata md_c{$cc}_f{$fs}.txt vsd voutd
+          wrdata ch_c{$cc}_f{$fs}.txt vsd voutd
         end
       end
     end

@@ -1,6 +1,6 @@
 """Reads the gd_split bench's tables and prints the channel's group delay split by node.
 
-    python3 benches/gd_split.py RUN_FOLDER [RUN_FOLDER ...]
+    python3 benches/design/gd_split.py RUN_FOLDER [RUN_FOLDER ...]
 
 RUN_FOLDER is a `signoff sim ... gd_split --out DIR` run folder (DIR/spec/gd_split/CORNER) holding
 split_c{C}_f{F}.txt. For each code: the whole channel's delay at 0.5 .. 2.5 GHz and its flatness
@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from meas.common import flatness_pct, group_delay, index_at, read_ac  # noqa: E402
 
 NODES = ["vs", "vin", "ve0", "vn4", "ve4", "vg", "vout"]

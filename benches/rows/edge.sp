@@ -6,8 +6,8 @@
 * Each code starts with `reset` and then sets its codes again: after a `tran`, ngspice solves a false
 * operating point wherever inductors are coupled (known trap), so no analysis may follow a tran
 * without a reset.
-.include benches/tb_channel.spice
-.include benches/codes.inc
+.include benches/common/tb_channel.spice
+.include benches/common/codes.inc
 Vdd vdd 0 {vdd}
 Vsp sp 0 dc {0.7*vdd} ac 0.5 pwl(0 {0.7*vdd} 0.2n {0.7*vdd} 0.23n {0.7*vdd+0.05} 3n {0.7*vdd+0.05})
 Vsn sn 0 dc {0.7*vdd} ac -0.5 pwl(0 {0.7*vdd} 0.2n {0.7*vdd} 0.23n {0.7*vdd-0.05} 3n {0.7*vdd-0.05})

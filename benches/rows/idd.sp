@@ -2,8 +2,8 @@
 * fine 15, the most switches on); the operating point alone is not trusted (known trap).
 * Each gain step starts with `reset` and sets every code again: after a `tran`, ngspice solves a false
 * operating point wherever inductors are coupled (known trap).
-.include benches/tb_channel.spice
-.include benches/codes.inc
+.include benches/common/tb_channel.spice
+.include benches/common/codes.inc
 Vdd vdd 0 {vdd}
 Vsp sp 0 {0.7*vdd}
 Vsn sn 0 {0.7*vdd}

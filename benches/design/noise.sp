@@ -31,7 +31,7 @@ Rln outn tl 50 noisy=0
 Clp outp 0 100f
 Cln outn 0 100f
 Iref vdd iref 50u
-.include benches/codes.inc
+.include benches/common/codes.inc
 Rc1 cs1 c1 1k
 Rc2 cs2 c2 1k
 Rc3 cs3 c3 1k

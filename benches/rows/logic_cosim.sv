@@ -1,4 +1,4 @@
-// Bench-side wrapper of ttd_ctrl for ngspice's d_cosim (benches/logic.py): one input vector and
+// Bench-side wrapper of ttd_ctrl for ngspice's d_cosim (benches/rows/logic.py): one input vector and
 // one output vector, as d_cosim maps them bit by bit, most significant first.
 //   din  = {clk, rst_n, wr_en, load, wr_coarse[2:0], wr_fine[3:0]}
 //   dout = {c[4:1], f[3:0], g[1:0]}

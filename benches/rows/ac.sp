@@ -2,8 +2,8 @@
 * Source: vdd x 0.7 DC (the stated input level) behind 50 ohm per side, differential AC EMF 1.
 * Output: 100 ohm differential with 100 fF per side. Codes through 1 kohm. Bench reference 50 uA.
 * Each coarse code runs with its gain step from the gain plan (README); post: meas.ac.
-.include benches/tb_channel.spice
-.include benches/codes.inc
+.include benches/common/tb_channel.spice
+.include benches/common/codes.inc
 Vdd vdd 0 {vdd}
 Vsp sp 0 dc {0.7*vdd} ac 0.5
 Vsn sn 0 dc {0.7*vdd} ac -0.5

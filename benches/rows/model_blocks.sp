@@ -2,13 +2,13 @@
 * meas/model.py composes this deck with signoff's header and netlist and fits the tables).
 * Every block at the bench's corner, drawn core extracted; one operating point, two AC sweeps:
 * 999 / 1000 / 1001 MHz (the fit's point and its centred difference) and 0.5 to 2.5 GHz (the shaper's
-* coil and capacitance apart). Line blocks sit at the line's 40 mV common mode (benches/section.sp).
+* coil and capacitance apart). Line blocks sit at the line's 40 mV common mode (benches/rows/section.sp).
 * Per-side admittances are read from a differential drive: Y = (I_p - I_n) / (V_p - V_n).
 .include spice/ttd_section.spice
 Vdd vdd 0 {vdd}
 Vcm cm 0 0.04
 Vlo lo 0 0
-* ---- section, coarse 0 and 1, fine 0, between 50 ohm a side (as benches/section.sp): one instance a
+* ---- section, coarse 0 and 1, fine 0, between 50 ohm a side (as benches/rows/section.sp): one instance a
 * state (s0, s1), driven at port a, then (second AC of each sweep) at port b; each port's source
 * (quiet at the other port) is its current probe, its voltage read at the section's pin. The bridge
 * sits on one line only, so a differential wave also drives the common mode: the terminations hold
@@ -65,7 +65,7 @@ Vhban hban cm dc 0 ac 0
 Vhbbp hbbp cm dc 0 ac 0.5
 Vhbbn hbbn cm dc 0 ac -0.5
 XHB hbap hban hbbp hbbn 0 ttd_shaper
-* ---- input stage with its gate-bias loop (as benches/input_blk.sp): 1, driven from the stated level
+* ---- input stage with its gate-bias loop (as benches/design/input_blk.sp): 1, driven from the stated level
 * behind 50 ohm a side, the line's 50 ohm at AC and the far R_T's DC path at its drains; 2, the same
 * with the source quiet and 1 A a side injected at the drains (output admittance)
 Ib1 ibp1 0 100u
@@ -100,7 +100,7 @@ Lfn2 linn2 lfn2 1u
 Rfn2 lfn2 0 42
 Iop 0 linp2 dc 0 ac 1
 Ion 0 linn2 dc 0 ac -1
-* ---- amplifier with its CM loop and bias (as benches/amp_blk.sp): at each gain step (instance
+* ---- amplifier with its CM loop and bias (as benches/design/amp_blk.sp): at each gain step (instance
 * a{G}) driven from 50 ohm a side at 40 mV, output 100 ohm differential (as a loop through a quiet
 * source between oa and ob) and 100 fF a side; the step-0 instance a0 is also driven at its output
 * (second AC of each sweep, input sources quiet)

@@ -21,7 +21,11 @@ Niknejad), section III.
 Blocks, one a file in `spice/`: ttd_input, ttd_inbias, ttd_coil, ttd_xfmr, ttd_hbridge (drawn),
 ttd_capbank (drawn), ttd_section, ttd_shaper, ttd_amp, ttd_cmfb, ttd_bias, ttd_channel. The drawn
 section core: Magic Tcl scripts on the kit's device generators in `layout/` (`make layout` writes
-`build/layout/`; picture `docs/core.png`). Benches (plain ngspice decks) in `benches/`; measurement
+`build/layout/`; picture `docs/core.png`). Benches (plain ngspice decks) in `benches/`, one folder a use:
+`benches/rows/` holds the benches whose figures the sign-off rows judge, `benches/design/` the design
+benches that no row reads (block operating points, noise, S-parameters, large signal),
+`benches/estimators/` the hand estimators behind a choice of sizes, and `benches/common/` the bench
+surroundings and code tables that they include. Measurement
 code (Python, numpy, scikit-rf) in `meas/`, with its tests in `tests/`. The channel's Verilog-A
 model in `model/` (OpenVAF); its control logic in `rtl/` (SystemVerilog) and the logic's stock
 OpenROAD flow in `flow/`. The datasheet: `docs/datasheet.md`.
@@ -155,7 +159,7 @@ coarse code uses the same step:
   16-element line steered to 30 deg stays at 30 deg from 0.5 to 2.5 GHz with the channel's codes, a
   phase shifter set at 1.5 GHz squints to 48.6 and 17.5 deg at 1 and 2.5 GHz). Design notes, "Model".
 - Control logic: `rtl/ttd_ctrl.sv` (shadow register, load strobe, thermometer saturating at 4, fine
-  word, gain-plan table, reset to 0 / 0); bench `logic` (`benches/logic.py`: the RTL under Icarus
+  word, gain-plan table, reset to 0 / 0); bench `logic` (`benches/rows/logic.py`: the RTL under Icarus
   through ngspice's d_cosim drives the model, checked against a second model driven from the written
   word, 26 checks; and a reset test in Icarus); flow `flow/run.sh` (stock ORFS, sky130hd, 10 ns
   clock, 63 cells). Design notes, "Control logic".

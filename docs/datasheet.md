@@ -99,7 +99,7 @@ compared at 1 GHz only: not its flatness, match or common mode. Records made on 
 
 ## Noise figure (estimate)
 
-From the design bench `noise` (`benches/noise.sp`, `signoff sim signoff/ttd.toml noise --corner tt`),
+From the design bench `noise` (`benches/design/noise.sp`, `signoff sim signoff/ttd.toml noise --corner tt`),
 at coarse 0 and 4, fine 0, gain step 0. It is an **estimate**: ngspice has no periodic noise
 analysis, and the codes are static pins here, so this is the small-signal noise (`.noise`) of the
 DC-biased channel, core extracted and the rest schematic. The source is one differential EMF behind
@@ -119,7 +119,7 @@ loss. No row holds it. The share of each block is not split here.
 
 ## S-parameters (Touchstone)
 
-`make touchstone` runs the design bench `sparam` (`benches/sparam.sp`, tt, core extracted, rest
+`make touchstone` runs the design bench `sparam` (`benches/design/sparam.sp`, tt, core extracted, rest
 schematic) and writes `build/touchstone/ttd_c{C}_f{F}.s4p` for all 80 codes (coarse 0..4, fine 0..15,
 gain step of the gain plan): single-ended four-ports, ports 1 / 2 = inp / inn, 3 / 4 = outp / outn,
 50 ohm each, 0.1 to 6.1 GHz in 20 MHz steps; each file's comment lines name the run and its commit.

@@ -4,7 +4,7 @@ Each design failure met, with its cause and fix. Each figure names its run and s
 from the schematic or from the drawn core extracted (the other blocks then stay schematic).
 
 ## Switch run and bank Q run (before sizing the line)
-`benches/switch.sp` and `benches/bankq.sp` (design runs with signoff sim, schematic):
+`benches/design/switch.sp` and `benches/design/bankq.sp` (design runs with signoff sim, schematic):
 - Bridge switch, nfet_01v8_lvt W = 72 um L = 0.15: R_on 10.4 ohm at tt, 9.5 at slow, 10.6 at fast
   (85 C, 1.89 V), 11.4 at 85 C and 1.71 V (fast --at vdd=1.71); capacitance on a line node 146 fF at
   tt, 158 slow, 131 fast.
@@ -72,9 +72,9 @@ that stage has been replaced, see "Input level and its bias loop" below.
 ## Input level and its bias loop
 
 Blocks: `spice/ttd_input.spice` (CG pair, current sources, near R_T, the 1.8 pF gate MIM) and
-`spice/ttd_inbias.spice` (replica, reference, error amplifier). Benches: `benches/input_blk.sp`
-(design bench, `[[bench]] input_blk`, no row reads it), `benches/inbias.sp` (row
-`input_loop_phase_margin`), `benches/startup.sp` (rows `startup` and `input_startup`). Every figure
+`spice/ttd_inbias.spice` (replica, reference, error amplifier). Benches: `benches/design/input_blk.sp`
+(design bench, `[[bench]] input_blk`, no row reads it), `benches/rows/inbias.sp` (row
+`input_loop_phase_margin`), `benches/rows/startup.sp` (rows `startup` and `input_startup`). Every figure
 here is from the schematic (estimated wire loads, no layout).
 
 ### What was chosen, and why
@@ -273,8 +273,8 @@ Each of these made the suite fail:
 
 Design review L2 and L6. Every figure below is from the schematic, through `signoff sim
 signoff/ttd.toml BENCH --corner C` (tt, slow, fast; "fast 1.71 V" is `--corner fast --at
-vdd=1.71`), unless it is marked (est.): those come from `benches/edge_est.py`, a numpy rebuild of
-the channel from `benches/edge_parts.sp` (the line cut at n4 as a Thevenin source to 40 GHz, the
+vdd=1.71`), unless it is marked (est.): those come from `benches/estimators/edge_est.py`, a numpy rebuild of
+the channel from `benches/estimators/edge_parts.sp` (the line cut at n4 as a Thevenin source to 40 GHz, the
 amplifier as a load and a transfer), with the bench's 30 ps edge and `meas.edge`'s own 50% delay.
 
 ### Where it started (commit 853511e)
@@ -362,7 +362,7 @@ in-band droop from 0.5 to 2.5 GHz (coarse 0, fine 0) grows from 0.35 to 1.24 dB 
   (commit c4af662) read edge 0.49 / 0.90 / 0.64 / 0.66 % (tt / slow / fast / fast 1.71 V), ac
   flatness 1.19 / 1.14 / 2.39 %, Sdd11 -14.85 / -14.25 / -14.34 dB, mc sigma 0.68 ps (tt, 30 samples).
 - The near end (ttd_input's R_T and the 0.5 nH coil) was left alone; the estimate cuts only the
-  far end. benches/edge_parts.sp was brought in step with the merged channel (input level, ttd_inbias)
+  far end. benches/estimators/edge_parts.sp was brought in step with the merged channel (input level, ttd_inbias)
   afterwards and was not rerun.
 
 ## Drawn core
@@ -405,7 +405,7 @@ and `layout/ttd_capbank.tcl` (Magic, the kit's generators `sky130::*_draw` throu
    its corners (90% via coverage) and the rail met the ring there. Fix: the rail joins the ring's
    bottom side.
 
-### Section step, schematic against extracted (`benches/section.sp`)
+### Section step, schematic against extracted (`benches/rows/section.sp`)
 Schematic: `signoff sim signoff/ttd_core.toml section --corner C --schematic`; extracted: the whole
 `signoff run signoff/ttd_core.toml` of this commit (SIGNOFF PASS: DRC in KLayout's deck and Magic's
 full rules, LVS, the layout fault caught).
@@ -492,12 +492,12 @@ cap low) 5.18 %, delay rising; fast_rchigh (ff, 1.89 V, 85 C, res and cap high) 
 falling. Every figure below has the drawn core extracted (bridge and banks; every other block
 schematic), from `signoff sim` with `-j 1`: the sign-off corners through `signoff/ttd.toml`, the
 crossings through the scratch configuration `build/crossings/ttd.toml` (make crossings writes it).
-Design runs `benches/gd_split.sp` and `benches/rterm.sp` are not benches of `signoff/ttd.toml`; they
+Design runs `benches/design/gd_split.sp` and `benches/design/rterm.sp` are not benches of `signoff/ttd.toml`; they
 ran through a scratch configuration that includes `build/crossings/ttd.toml` and adds them
-(`[[bench]] name = "gd_split" deck = "benches/gd_split.sp"`, the same for rterm).
+(`[[bench]] name = "gd_split" deck = "benches/design/gd_split.sp"`, the same for rterm).
 
 ### Where the tilt sits (runs)
-- Split by node (`benches/gd_split.sp`, `python3 benches/gd_split.py RUN`: the ratios of the
+- Split by node (`benches/design/gd_split.sp`, `python3 benches/design/gd_split.py RUN`: the ratios of the
   differential voltages at the source, the input pins, e0, n4, e4, the amplifier's gates and the
   output, whose group delays add up to the channel's; codes coarse 0 and 4, fine 0 and 15).
   From the source to n4 (input stage and line), coarse 0 fine 15, 1 to 2.5 GHz: -0.5 ps at
@@ -514,7 +514,7 @@ ran through a scratch configuration that includes `build/crossings/ttd.toml` and
   together, while the spread between slow_rclow (+5.18 %) and fast_rchigh (-6.01 %) is 11 points.
 - The three poly terminations together: about -2.4 points per +15 %. The res_high_po sheet with its
   tempco moves -15.7 % at slow_rclow and +16.0 % at fast_rchigh, but only +11 % at slow and -12 %
-  at fast (`benches/rterm.sp` as first written, at 25 mV: two w 5.73 l 1.68 units read 84.0 ohm
+  at fast (`benches/design/rterm.sp` as first written, at 25 mV: two w 5.73 l 1.68 units read 84.0 ohm
   tt, 93.2 slow, 73.9 fast, 70.8 slow_rclow, 97.5 fast_rchigh; it now reads the built R_T). That is most of the tilt: design review R5's
   termination that does not track the line, made worse at the crossings by the tempco.
 - A triode lvt NMOS with its gate on vdd (same first version, W 9 L 0.15 at 25 mV) reads 81.6 ohm at tt,
@@ -548,7 +548,7 @@ W 6.4 (117 ohm): 42 ohm. Gates on vdd, drains on the line side. Why: per crossin
 flatness of attempts 0 (all poly) and 2 (half) is about linear in the triode share; tt at 85 C
 rises and fast_rchigh falls with it, and they meet near a third (4.6 % by that line). The far
 R_T then reads 41.6 ohm tt, 42.9 slow, 38.4 fast, 37.9 tt -40 C, 44.6 tt 85 C, 35.9 slow_rclow,
-46.1 fast_rchigh (`benches/rterm.sp`, `--corner C` and `--at temp=`); all poly, 35 to 49 ohm.
+46.1 fast_rchigh (`benches/design/rterm.sp`, `--corner C` and `--at temp=`); all poly, 35 to 49 ohm.
 The line's DC level, the tt values and every other size are unchanged.
 
 Runs, drawn core extracted. ac: `signoff sim signoff/ttd.toml ac --corner C -j 1` (with `--at`
@@ -615,7 +615,7 @@ corrected before the other runs, which used the committed netlist.
 - ttd_inbias's replica drain resistor (two near-R_T poly units) no longer copies the termination
   over the corners; input_startup did not move (0.21 / 0.38 / 0.013 mV), nor did the input
   block's source current (above).
-- The amplifier input network's estimate (benches/edge_est.py on edge_parts.sp tables) was not
+- The amplifier input network's estimate (benches/estimators/edge_est.py on edge_parts.sp tables) was not
   rerun with the new terminations; the ttd_amp header's gate-path margin figure is from all-poly.
 
 ### After the merge: the crossings table (make crossings, commit 4e77994)
@@ -701,14 +701,14 @@ gain-plan table), so that the channels of a tile switch on one edge and the code
 from flip-flops. `rst_n` (active low, asynchronous) clears both registers: coarse 0, fine 0, the
 gain step of coarse 0. A write and a load on one edge load the shadow as it was before that edge.
 
-Benches: `logic` (`benches/logic.py`, command bench, no corners) and `flow` (`flow/run.sh`).
+Benches: `logic` (`benches/rows/logic.py`, command bench, no corners) and `flow` (`flow/run.sh`).
 The bench compiles the model itself with OpenVAF from `model/ttd_channel.va`. The runs below used
 the model of commit 21bf0b4 (defaults = the tt fit); the first runs its commit 5b0cd93
 (design-value defaults), before the model and the logic were merged.
 
 ### The logic bench
 - Part 1: ngspice runs the RTL under Icarus (`d_cosim`, `simulation="ivlng"`, wrapper
-  `benches/logic_cosim.sv` with one input and one output vector), dac bridges (0 / 1.8 V, 100 ps
+  `benches/rows/logic_cosim.sv` with one input and one output vector), dac bridges (0 / 1.8 V, 100 ps
   edges) drive a `ttd_channel_model`; a second instance gets its code pins from PWL sources at the
   levels that the bench computes from each word (`decode()` in logic.py, not from the RTL). Both
   carry one 1 GHz sine (50 mV a side at vdd x 0.7, 50 ohm a side) into 100 ohm differential.
@@ -722,7 +722,7 @@ the model of commit 21bf0b4 (defaults = the tt fit); the first runs its commit 5
   smallest fine step is 0.12 ps (fast, README), and the two instances agree to below 1e-6 ps after
   settling. 0.5 % on the peak: one gain step is 14 % in the model, a wrong coarse or fine bit
   under 0.1 %.
-- Part 2: `benches/logic_reset.sv` in Icarus: reset with every other input X, then Z, released
+- Part 2: `benches/rows/logic_reset.sv` in Icarus: reset with every other input X, then Z, released
   with the port idle, a load with nothing written, a word then an asynchronous reset, a load after
   it; any X or Z output, or one off its reset value, is a failure.
 - `signoff sim signoff/ttd.toml logic --corner tt` (RTL; model 21bf0b4): reset_failures = 0,
@@ -797,16 +797,16 @@ ttd_shaper's coil with a capacitance across it and its shunt arms; the amplifier
 admittance, a gain step (crossed fractions of segments A and B) and two poles, with a Norton
 output to vdd - 0.27 V. Every value is per side; a single-ended part (the dummy bridge) counts half.
 
-### The fit (block runs, benches/model_blocks.sp; never the channel's result)
+### The fit (block runs, benches/rows/model_blocks.sp; never the channel's result)
 One deck, composed with signoff's header and netlist (drawn core extracted, other blocks schematic),
 one operating point, AC at 999 / 1000 / 1001 MHz and 0.5 to 2.5 GHz:
 - section (coarse 0 and 1, fine 0) between 50 ohm a side, driven at each port in turn; the per-side
   Y matrix from the two runs; the pi's series arm -1/Y21, shunt arms Y11 + Y21, Y22 + Y21;
 - bank alone (coarse 0 and 1, each vernier bit alone): each bit's added C and G;
 - dummy bridge (code 0, other pins open), ttd_shaper (two-port, least squares over the wide sweep),
-  input stage with its bias loop (as benches/input_blk.sp: input admittance, the drains' output
+  input stage with its bias loop (as benches/design/input_blk.sp: input admittance, the drains' output
   admittance from an injection run, the short-circuit transfer into the line), amplifier with its
-  CM loop and bias at the four gain steps and driven at its output (as benches/amp_blk.sp).
+  CM loop and bias at the four gain steps and driven at its output (as benches/design/amp_blk.sp).
 Reactances are taken by their slope, d Im/dw at 1 GHz, losses by their value there (see attempt 2).
 The tt fit (signoff sim, model bench, tt): L0 - M = 0.332 nH and L0 + M = 0.997 nH a side (the
 transformer's 0.667 -/+ 0.333 nH as designed), series R 10.17 ohm a side (the bridge's R_on, 20 ohm

@@ -20,7 +20,7 @@ section core (ttd_hbridge, ttd_capbank) extracted, every other block schematic.
 | L3 no input headroom at slow | stated input level vdd x 0.7; input_blk bench at tt, slow, fast, fast 1.71 V, source at the level and +-50 mV, each device's headroom (design notes "Input level and its bias loop") | met; input_cm left the pending list |
 | L4 input bias loop without stability or start-up run | inbias bench (input_loop_phase_margin, source attached and open), startup bench with the input stage (input_startup) | met at every corner (README's run) and at the crossings |
 | L5 crossings run on the switch only | `make crossings` (scripts/crossings.py): every block's shortest bench at six crossings, docs/crossings.md | run (commit 4e77994); every block works at every crossing; the flatness misses at two combined cases and the stretch row at two crossings, listed in signoff/pending (crossings) |
-| L6 a reactive low-pass reflects into a lossy line | the far end's shunt arm sees ttd_amp's constant-resistance network (est. 42 ohm at 1 GHz to 35 ohm at 6 GHz, benches/edge_est.py); edge and ac rows at every corner | met; the impedance at n4 is an estimate, not a bench |
+| L6 a reactive low-pass reflects into a lossy line | the far end's shunt arm sees ttd_amp's constant-resistance network (est. 42 ohm at 1 GHz to 35 ohm at 6 GHz, benches/estimators/edge_est.py); edge and ac rows at every corner | met; the impedance at n4 is an estimate, not a bench |
 | L7 no headroom for the error amplifier at 1.2 V | level-shifting NMOS followers and a two-stage amplifier in ttd_inbias; input_blk bench headroom table | met |
 | L8 the loop could not be broken | ttd_inbias is its own leaf; its replica gate is a pin of its own (vgr), since with the planned ports a probe at vg breaks only the positive outer path; inbias bench | met; one pin more than the plan |
 
