@@ -38,6 +38,8 @@ Rg0 g0s g0 1k
 Rg1 g1s g1 1k
 
 .control
+* one thread a run
+set num_threads=1
 save all
 op
 let vd = v(vdda)

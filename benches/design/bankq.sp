@@ -8,6 +8,8 @@ Vp p 0 dc 0.04 ac 0.5
 Vn n 0 dc 0.04 ac -0.5
 XK p n c f f f f vdd 0 ttd_capbank
 .control
+* one thread a run
+set num_threads=1
 op
 let vh = v(vdd)
 set vhs = "$&vh"

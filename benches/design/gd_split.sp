@@ -14,6 +14,8 @@ Vsn sn 0 dc {0.7*vdd} ac -0.5
 Vt tdp tdn dc 0 ac 0
 XT sp sn tdp tdn cs1 cs2 cs3 cs4 fs0 fs1 fs2 fs3 gs0 gs1 inp inn outp outn vdd tb_channel
 .control
+* one thread a run
+set num_threads=1
 save vdd sp sn inp inn outp outn xt.xt.e0p xt.xt.e0n xt.xt.n4p xt.xt.n4n xt.xt.e4p xt.xt.e4n
 save xt.xt.xa.gp xt.xt.xa.gn
 set wr_singlescale

@@ -52,6 +52,8 @@ Rfp3 lfp3 0 42
 Lfn3 linn3 lfn3 1u
 Rfn3 lfn3 0 42
 .control
+* one thread a run
+set num_threads=1
 save v(inp) v(inn) v(srcp) v(linp) v(linn) i(vdd1) v(inp3) v(inn3) v(linp2) v(linn2) v(vg1) v(vg3) v(xb1.vx) v(xb1.vr) v(xb1.vt) v(xb1.sx) v(xb1.sr)
 set fail = 0
 * ---- DC operating point at the level (dv = 0), then at -50 mV and +50 mV

@@ -70,6 +70,8 @@ Rnc nm 0 66.6667
 Rpl pb 0 50 noisy=0
 Rnl nb 0 50 noisy=0
 .control
+* one thread a run
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op

@@ -11,6 +11,8 @@ XR1 dp 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.08
 XR2 dp 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.08
 XR3 dp 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.08
 .control
+* one thread a run
+set num_threads=1
 op
 let rmos = 25m / abs(i(Vm))
 let rpoly = 25m / abs(i(Vp))

@@ -38,6 +38,8 @@ Rg0 gs0 g0 1k
 Rg1 gs1 g1 1k
 XT inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 iref vdd 0 ttd_channel
 .control
+* one thread a run
+set num_threads=1
 save vdd s1 s2 s3 s4 inp inn outp outn
 set wr_singlescale
 set wr_vecnames

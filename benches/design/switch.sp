@@ -10,6 +10,8 @@ XB1 in out ab ab c vdd 0 ttd_hbridge
 Vx x 0 dc 0.04 ac 1
 XB2 x x x x c vdd 0 ttd_hbridge
 .control
+* one thread a run
+set num_threads=1
 op
 let ron = 0.02/abs(i(Vin))/2
 echo "ron_ohm = $&ron"

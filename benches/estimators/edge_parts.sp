@@ -59,6 +59,8 @@ Van van 0 dc 0 ac 0
 CAp vap lap 1u
 CAn van lan 1u
 .control
+* one thread a run
+set num_threads=1
 save vdd sp sn inp inn n4p n4n lap lan outp outn vap#branch van#branch
 set wr_singlescale
 set wr_vecnames

@@ -37,6 +37,8 @@ Vio vgbo vgao dc 0 ac 0
 Iio 0 vgao dc 0 ac 0
 
 .control
+* one thread a run
+set num_threads=1
 save vgas vgbs vgao vgbo vis#branch vio#branch inps inpo
 op
 let t = v(vgas)

@@ -17,6 +17,8 @@ Vt2 tdp2 tdn2 dc 0 ac 0
 XT1 sp1 sn1 tdp1 tdn1 hi hi hi hi hi hi hi hi lo lo inp1 inn1 outp1 outn1 vdd tb_channel
 XT2 sp2 sn2 tdp2 tdn2 hi hi hi hi hi hi hi hi lo lo inp2 inn2 outp2 outn2 vdd tb_channel
 .control
+* one thread a run
+set num_threads=1
 save sp1 sn1 outp1 outn1 sp2 sn2 outp2 outn2 inp1 inn1 inp2 inn2
 save xt1.xt.e0p xt1.xt.e0n xt1.xt.n4p xt1.xt.n4n xt2.xt.e0p xt2.xt.e0n xt2.xt.n4p xt2.xt.n4n
 set wr_singlescale

@@ -134,6 +134,8 @@ Va3n a3n 0 dc 0.04 ac -0.5
 Va3o a3oa a3ob dc 0
 XA3 a3p a3n a3op a3on a3oa a3ob vdd vdd vdd mamp
 .control
+* one thread a run
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op

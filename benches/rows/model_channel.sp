@@ -11,6 +11,8 @@ Vsn sn 0 dc {0.7*vdd} ac -0.5
 Vt tdp tdn dc 0 ac 0
 XT sp sn tdp tdn cs1 cs2 cs3 cs4 fs0 fs1 fs2 fs3 gs0 gs1 inp inn outp outn vdd tb_channel
 .control
+* one thread a run
+set num_threads=1
 save sp sn outp outn vdd
 set wr_singlescale
 set wr_vecnames

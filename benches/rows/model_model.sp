@@ -27,6 +27,8 @@ Rg0 gs0 g0 1k
 Rg1 gs1 g1 1k
 NCH inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 vdd 0 ttd_model
 .control
+* one thread a run
+set num_threads=1
 pre_osdi build/model/ttd_channel.osdi
 save sp sn outp outn vdd
 set wr_singlescale

@@ -23,6 +23,8 @@ Rf2 f f2 1k
 Rf3 f f3 1k
 XS ap an bp bn c f0 f1 f2 f3 vdd 0 ttd_section
 .control
+* one thread a run
+set num_threads=1
 save bp bn vdd
 op
 let vh = v(vdd)

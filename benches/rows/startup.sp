@@ -53,6 +53,8 @@ Vm3 vdd vda3 0
 X3 vdd vda3 vd03 vd13 op3 on3 vr3 lp3 ln3 chan
 
 .control
+* one thread a run
+set num_threads=1
 save vdd op0 on0 vr0 op1 on1 vr1 op2 on2 vr2 op3 on3 vr3 vm0#branch vm1#branch vm2#branch vm3#branch
 save lp0 ln0 lp1 ln1 lp2 ln2 lp3 ln3 x0.xib.vr x0.xib.vx x1.xib.vr x1.xib.vx x2.xib.vr x2.xib.vx x3.xib.vr x3.xib.vx
 tran 5n 11u
