@@ -5,9 +5,13 @@
 
 The sign-off corners are tt, slow (ss, 1.71 V, -40 C, res and cap high) and fast (ff, 1.89 V, 85 C,
 res and cap low). The crossings are the cases between them: slow at 1.89 V, fast at 1.71 V, tt at
--40 and 85 C, and slow and fast with the opposite res and cap corner. The last two need corners that
-the sign-off configuration has not, so this script writes scratch configurations in build/crossings/
-that include the project's own (signoff/ttd.toml, signoff/ttd_core.toml) and add those two corners.
+-40 and 85 C, slow and fast with the opposite res and cap corner, and the kit's two mixed process
+corners at 1.8 V and 27 C. The last four need corners that the sign-off configuration has not, so this
+script writes scratch configurations in build/crossings/ that include the project's own
+(signoff/ttd.toml, signoff/ttd_core.toml) and add them.
+The mixed corners are named in the table by what they do: the design bench mos_idsat runs at tt and
+at each mixed corner first, and each device type is called fast or slow by its saturation current
+against tt's (the kit's section letters read the other way round from the usual order).
 
 Every bench runs through `signoff sim`; this script judges nothing itself. It copies what signoff
 prints, each bench's figures and its verdict on each row that the bench's figures feed, into a
@@ -34,7 +38,10 @@ CROSSINGS = [
     ("tt at 85 C", "tt", "temp=85"),
     ("slow, res and cap low", "slow_rclow", None),
     ("fast, res and cap high", "fast_rchigh", None),
+    ("mixed sf", "mixed_sf", None),
+    ("mixed fs", "mixed_fs", None),
 ]
+MIXED = ("mixed_sf", "mixed_fs")
 
 EXTRA_CORNERS = """
 [[corner]]
@@ -52,6 +59,18 @@ vdd = 1.89
 temp = 85
 res = "high"
 cap = "high"
+
+[[corner]]
+name = "mixed_sf"          # the kit's sf section at nominal supply and temperature
+process = "sf"
+vdd = 1.80
+temp = 27
+
+[[corner]]
+name = "mixed_fs"          # the kit's fs section at nominal supply and temperature
+process = "fs"
+vdd = 1.80
+temp = 27
 """
 
 
@@ -107,6 +126,25 @@ def run_one(bench, cfg, corner, at):
     return " ".join(cmd), status, figures, rows
 
 
+def idsat(corner):
+    """Saturation currents (n, p) in uA of the mos_idsat bench at a corner; raises if not printed."""
+    cmd, status, figures, rows = run_one("mos_idsat", "ttd", corner, None)
+    vals = dict(kv.split("=", 1) for f in figures for kv in f.split(", ") if "=" in kv)
+    try:
+        return float(vals["idsat_n_ua"]), float(vals["idsat_p_ua"])
+    except (KeyError, ValueError):
+        raise SystemExit(f"crossings: mos_idsat at {corner} printed no currents ({status})")
+
+
+def name_mixed(ref, cur):
+    """'NMOS fast, PMOS slow' style name of a corner from its currents against the reference's."""
+    words = []
+    for kind, r, c in (("NMOS", ref[0], cur[0]), ("PMOS", ref[1], cur[1])):
+        pct = 100.0 * (c / r - 1.0)
+        words.append(f"{kind} {'fast' if c > r else 'slow'} ({pct:+.1f} %)")
+    return ", ".join(words)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("-j", type=int, default=2, help="benches at once (one ngspice thread each)")
@@ -115,6 +153,11 @@ def main():
     args = ap.parse_args()
     write_scratch()
     benches = [b for b in BENCHES if not args.bench or b[0] in args.bench]
+    ref = idsat("tt")
+    names = {}
+    for label, corner, at in CROSSINGS:
+        if corner in MIXED:
+            names[label] = f"{label}: {name_mixed(ref, idsat(corner))}, 1.8 V, 27 C"
     jobs = {}
     with cf.ThreadPoolExecutor(max_workers=args.j) as ex:
         for bench, cfg, what in benches:
@@ -133,13 +176,14 @@ def main():
         "Netlists are the schematic, except the drawn core (ttd_hbridge, ttd_capbank), which "
         "signoff simulates extracted wherever its layout is built. Figures and row verdicts are "
         "signoff's own lines, copied; 'failed' means the bench did not run to its figures. "
-        "Not run here: Monte Carlo at the crossings.",
+        "Not run here: Monte Carlo at the crossings. A mixed corner's name says what it does to each "
+        "device type: the saturation current of a W 5 um device at 1.8 V against tt's (bench mos_idsat).",
         "",
         "| crossing | corner | --at |",
         "|---|---|---|",
     ]
     for label, corner, at in CROSSINGS:
-        lines.append(f"| {label} | {corner} | {at or ''} |")
+        lines.append(f"| {names.get(label, label)} | {corner} | {at or ''} |")
     lines.append("")
     nfail = 0
     for bench, cfg, what in benches:
@@ -150,7 +194,7 @@ def main():
                 nfail += 1
             fig = "<br>".join(figures).replace("|", "\\|")
             row = "<br>".join(rows).replace("|", "\\|")
-            lines.append(f"| {label} | {status.replace('|', '/')} | {fig} | {row} |")
+            lines.append(f"| {names.get(label, label)} | {status.replace('|', '/')} | {fig} | {row} |")
         lines.append("")
     lines.append(f"Cases that failed to run or missed a row: {nfail}.")
     Path(ROOT / args.out).write_text("\n".join(lines) + "\n")
