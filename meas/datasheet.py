@@ -211,6 +211,83 @@ def rows_table(run, rows, values, status):
     return "\n".join(lines)
 
 
+def row_value(values, name, corner):
+    """The figure of row NAME at CORNER (its first place there) as a float, or None."""
+    for where, v, _, _ in values.get(name, []):
+        if re.match(rf"^{re.escape(corner)}\b", where):
+            return v
+    return None
+
+
+# Rows of the summary whose figures come straight from the run: (what, row, unit, format, note).
+# A row that the configuration does not hold is left out; one it holds but the run lacks reads
+# "not yet run".
+SUMMARY_ROWS = [
+    ("Group-delay flatness, 0.5..2.5 GHz, worst state", "gd_flatness", "%", "{:.2f}", "every one of the 80 states"),
+    ("Input return Sdd11, 0.5..2.5 GHz, worst state", "s11", "dB", "{:.1f}", "every one of the 80 states"),
+    ("Gain spread over the 80 states, 1 GHz", "gain_spread", "dB", "{:.2f}", "gain step of the gain plan"),
+    ("Noise figure at 1 GHz (estimate, .noise)", "nf_1g", "dB", "{:.2f}", "coarse 0 and 4, worse of the two"),
+    ("Stability: smallest mu factor, 10 MHz..40 GHz", "stability_mu", "", "{:.2f}", "differential and common mode, worse"),
+    ("Supply current", "supply_current", "mA", "{:.2f}", "settled transient, worst gain step"),
+    ("Power-down current (supply and source)", "pd_current_tt", "uA", "{:.2f}", "settled transient, pd high"),
+    ("Power-down current (supply and source)", "pd_current_fast", "uA", "{:.2f}", "settled transient, pd high"),
+    ("Wake-up from pd to delay within 0.5 ps and gain within 0.1 dB", "wakeup", "us", "{:.3f}", "1 GHz tone"),
+    ("Gain deviation over a -10 dBm burst, first 100 ns", "burst_gain", "dB", "{:.3f}", "1 GHz tone"),
+    ("Channel matching: sigma of two channels' delay difference", "mismatch", "ps", "{:.2f}", "30 fixed-seed samples, coarse 4 fine 15"),
+]
+
+
+def summary_table(rows, values, delays, gains, s22):
+    """The receive-path summary: frequency range, the delay state map, the row figures a receive-path
+    user reads first, gain and output match; every figure from the run, per corner."""
+    have = {r["name"] for r in rows}
+    maps = {c: state_map(d) for c, d in delays.items()}
+    lines = ["| item | tt | slow | fast | conditions |", "|---|---|---|---|---|"]
+
+    def per_corner(fn):
+        return " | ".join(fn(c) for c in CORNERS)
+
+    def cell(c, key, f="{:.2f}", unit="ps"):
+        return f"{f.format(maps[c][key])} {unit}" if c in maps else NOT_RUN
+
+    lines.append("| Frequency range | 0.5 to 2.5 GHz | | | the specified band; flatness, Sdd11 and "
+                 "gain rows hold over it |")
+    lines.append("| Delay range at 1 GHz, 80 states (least to most) | "
+                 + per_corner(lambda c: f"{maps[c]['lo']:.1f} to {maps[c]['hi']:.1f} ps"
+                              if c in maps else NOT_RUN)
+                 + " | coarse 0..4 (thermometer c1..c4) x fine 0..15 (binary f3..f0) |")
+    lines.append("| Coarse step (fit) | " + per_corner(lambda c: cell(c, "t_c")) + " | least-squares "
+                 "state map t0 + coarse T_c + fine T_f |")
+    lines.append("| Fine step, LSB (fit) | " + per_corner(lambda c: cell(c, "t_f", "{:.3f}"))
+                 + " | same fit |")
+    lines.append("| Delay error against the state map, peak | " + per_corner(lambda c: cell(c, "peak", "{:.3f}"))
+                 + " | 80 states, 1 GHz |")
+    lines.append("| Delay error against the state map, rms | " + per_corner(lambda c: cell(c, "rms", "{:.3f}"))
+                 + " | 80 states, 1 GHz |")
+    lines.append("| Largest gap between neighbouring states | " + per_corner(lambda c: cell(c, "gap"))
+                 + " | the 80 delays sorted; above the fine step where the vernier does not bridge "
+                 "the coarse step |")
+    lines.append("| Gain Sdd21 at 1 GHz, coarse 0 fine 0 | "
+                 + per_corner(lambda c: f"{gains[c][0][1]:.2f} dB" if c in gains and 0 in gains[c] else NOT_RUN)
+                 + " | gain step 0; the gain step raises it by up to 3 dB |")
+    lines.append("| Output return Sdd22, 0.5..2.5 GHz, worst | "
+                 + per_corner(lambda c: f"{s22[c]:.1f} dB" if c in s22 else NOT_RUN)
+                 + " | the four gain steps |")
+    for what, name, unit, f, note in SUMMARY_ROWS:
+        if name not in have:
+            continue
+        row = next(r for r in rows if r["name"] == name)
+        wanted = row.get("corners", list(CORNERS))
+
+        def one(c, name=name, f=f, unit=unit, wanted=wanted):
+            v = row_value(values, name, c)
+            if v is None:
+                return NOT_RUN if c in wanted else ""
+            return f"{f.format(v)} {unit}".strip()
+        lines.append(f"| {what} (row `{name}`, {limit_text(row)}) | " + per_corner(one) + f" | {note} |")
+    return "\n".join(lines)
+
+
 # ---------------------------------------------------------------- curves' numbers
 
 def ac_corners(run):
@@ -232,6 +309,27 @@ def delays_1ghz(acdir):
         fr, tau, _, _ = code_response(path)
         out[(c, f)] = float(tau[index_at(fr, F0, path)] * 1e12)
     return out
+
+
+def state_map(delays):
+    """The 80 states' 1 GHz delays against an ideal state map t0 + coarse x T_c + fine x T_f (a least-
+    squares plane over coarse 0..4 and fine 0..15). Returns a dict: lo, hi (ps), coarse step T_c and
+    fine step T_f (ps) of the fit, peak and rms of the residual (ps), and the largest gap between two
+    neighbouring states sorted by delay (ps; a hole that no state fills when it exceeds T_f)."""
+    want = [(c, f) for c in COARSE for f in FINE]
+    missing = [k for k in want if k not in delays]
+    if missing:
+        raise MeasError(f"state map: {len(missing)} of {len(want)} codes missing, first {missing[0]}")
+    tau = np.array([float(delays[k]) for k in want])
+    if not np.all(np.isfinite(tau)):
+        raise MeasError("state map: a delay is not a number")
+    a = np.array([[1.0, c, f] for c, f in want])
+    coef, *_ = np.linalg.lstsq(a, tau, rcond=None)
+    res = tau - a @ coef
+    gaps = np.diff(np.sort(tau))
+    return {"lo": float(tau.min()), "hi": float(tau.max()), "t_c": float(coef[1]),
+            "t_f": float(coef[2]), "peak": float(np.max(np.abs(res))),
+            "rms": float(np.sqrt(np.mean(res ** 2))), "gap": float(gaps.max())}
 
 
 def gain_figures(acdir):
@@ -527,6 +625,10 @@ def build(args):
                f"`{run}/spec/values.csv`, `{run}/report.json`, the run's wrdata files, "
                f"`{core}/spec/values.csv` and the drawn cells' GDS. Run: {label}. Do not edit this "
                f"part by hand.*")
+    out.append("")
+    out.append("### Summary for the receive path (the run above; core extracted, rest schematic)")
+    out.append("")
+    out.append(summary_table(rows, values, delays, gains, s22))
     out.append("")
     out.append(f"### Every row of the channel (`{args.config}`), signoff verdict of the run: {verdict}")
     out.append("")

@@ -313,3 +313,71 @@ def test_no_label_fails(project, tmp_path):
                        cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert r.returncode != 0 and "label" in r.stderr
     assert doc.read_text() == DOC
+
+
+# ---------------------------------------------------------------- state map
+
+def _plane(t0=100.0, tc=11.0, tf=0.5):
+    return {(c, f): t0 + c * tc + f * tf for c in range(5) for f in range(16)}
+
+
+def test_state_map_exact_plane():
+    m = ds.state_map(_plane())
+    assert m["lo"] == pytest.approx(100.0) and m["hi"] == pytest.approx(100.0 + 44 + 7.5)
+    assert m["t_c"] == pytest.approx(11.0) and m["t_f"] == pytest.approx(0.5)
+    assert m["peak"] == pytest.approx(0.0, abs=1e-9) and m["rms"] == pytest.approx(0.0, abs=1e-9)
+    # fine span 7.5 ps against an 11 ps coarse step: the hole is 11 - 7.5 = 3.5 ps
+    assert m["gap"] == pytest.approx(3.5)
+
+
+def test_state_map_one_outlier():
+    d = _plane()
+    d[(2, 7)] += 0.8
+    m = ds.state_map(d)
+    # a lone outlier e among 80 points and 3 parameters: its own residual is e (1 - h), with leverage
+    # h = 1/80 + (c - 2)^2 / 160 + (f - 7.5)^2 / 1700 (sums of squares over the 80 codes); at c = 2,
+    # f = 7: h = 0.0125 + 0 + 0.000147
+    assert m["peak"] == pytest.approx(0.8 * (1 - 1 / 80 - 0.25 / 1700), rel=1e-6)
+    assert m["rms"] > 0.08
+
+
+def test_state_map_gap_either_order():
+    d = _plane(tf=0.8)          # fine span 12 ps over an 11 ps step: no hole, largest gap 0.8 ps
+    assert ds.state_map(d)["gap"] == pytest.approx(0.8)
+    d2 = {k: -v for k, v in d.items()}
+    assert ds.state_map(d2)["gap"] == pytest.approx(0.8)
+
+
+def test_state_map_missing_code_fails():
+    d = _plane()
+    del d[(4, 15)]
+    with pytest.raises(MeasError):
+        ds.state_map(d)
+
+
+def test_state_map_nan_fails():
+    d = _plane()
+    d[(0, 0)] = float("nan")
+    with pytest.raises(MeasError):
+        ds.state_map(d)
+
+
+def test_summary_table_rows_and_missing():
+    rows = [{"name": "gd_flatness", "figure": "ac.gd_flat_pct", "max": 5, "unit": "%", "project": False},
+            {"name": "supply_current", "figure": "idd.idd_ma", "max": 18, "unit": "mA",
+             "corners": ["tt"], "project": False}]
+    values = {"gd_flatness": [("tt", 1.73, "%", "schematic"), ("slow", 1.9, "%", "schematic")]}
+    delays = {"tt": _plane(), "slow": _plane(tc=12.0)}
+    gains = {"tt": {0: (0, -11.72)}, "slow": {0: (0, -8.82)}}
+    s22 = {"tt": -19.8, "slow": -16.4}
+    text = ds.summary_table(rows, values, delays, gains, s22)
+    lines = text.splitlines()
+    flat = next(ln for ln in lines if "`gd_flatness`" in ln)
+    assert "| 1.73 % | 1.90 % | not yet run |" in flat
+    idd = next(ln for ln in lines if "`supply_current`" in ln)
+    assert "| not yet run |  |  |" in idd                  # held at tt only, not in the run
+    assert "`nf_1g`" not in text                              # not a row of this configuration
+    coarse = next(ln for ln in lines if ln.startswith("| Coarse step"))
+    assert "| 11.00 ps | 12.00 ps | not yet run |" in coarse
+    gain = next(ln for ln in lines if ln.startswith("| Gain Sdd21"))
+    assert "-11.72 dB | -8.82 dB | not yet run" in gain
