@@ -2,7 +2,11 @@
 * common-mode reference.
 *
 * Ports
-*   iref   the bench pushes 50 uA from vdd into iref (diode NMOS here)
+*   iref   the bench pushes 50 uA from vdd into iref (diode NMOS here, behind a series switch that
+*          opens in power-down, so the channel refuses the reference then)
+*   pd     power-down in, static CMOS level, high = off (ttd_channel's pin)
+*   pdb    power-down out, inverted: the one inverter of the channel that makes it is here; every
+*          block that needs pdb takes it from this pin
 *   ibp    NMOS mirror output, sinks 100 uA from ttd_input's PMOS diode (ttd_input's current sources
 *          and ttd_inbias's replica, amplifier and follower currents are copies of it)
 *   iba    PMOS mirror output, sources 50 uA into ttd_amp's gate-bias replica
@@ -14,19 +18,38 @@
 *
 * Mirrors: nfet_01v8 and pfet_01v8, L 1 for output resistance and matching, finger width 2 um.
 *
-.subckt ttd_bias iref ibp iba ibc vcmr vdd vss
+* Power-down (pd high): the reference switch opens and the NMOS mirror gate (ir) is pulled to vss,
+* the PMOS mirror gate (pg) to vdd, so every mirror output is off; ibp is pulled to vdd (ttd_input's
+* and ttd_inbias's PMOS sources off), iba and ibc to vss (ttd_amp's replica and gate bias, ttd_cmfb's
+* bias diode off, each at a rail through a switch); vcmr rises to vdd through the replica string.
+* Switches: nfet_01v8 / pfet_01v8 W 1 L 0.15 (gates only, no current in either state) except the
+* reference switch (W 4: about 0.1 kohm at 50 uA, a few mV at iref).
+*
+.subckt ttd_bias iref pd pdb ibp iba ibc vcmr vdd vss
+* pdb: one CMOS inverter (n W 1, p W 2, L 0.15) drives the pdb gates of the whole channel (about
+* 12 small switch gates and their wires, est. under 50 fF: edges well under 1 ns)
+XIVN pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIVP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reference switch, on while pdb is high: nfet_01v8 W 4 L 0.15, iref to the diode node ir
+XSW iref pdb ir vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=9.16
+* power-down clamps: ir and iba, ibc to vss; pg and ibp to vdd
+XCIR ir pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCBA iba pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCBC ibc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCPG pg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCBP ibp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reference diode, 50 uA
-XN0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
+XN0 ir ir vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
 * ibp: 100 uA sink (2x)
-XN1 ibp iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=2.32 ps=10.9
-* PMOS reference branch: 50 uA into the PMOS diode
-XN2 pd iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-XP0 pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=2.32 ps=10.9
+XN1 ibp ir vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=2.32 ps=10.9
+* PMOS reference branch: 50 uA into the PMOS diode (gate node pg)
+XN2 pg ir vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
+XP0 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=2.32 ps=10.9
 * iba, ibc: 50 uA sources (1x), separate instances
-XP1 iba pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=2.32 ps=10.9
-XP2 ibc pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=2.32 ps=10.9
+XP1 iba pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=2.32 ps=10.9
+XP2 ibc pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=2.32 ps=10.9
 * vcmr: 50 uA sink (1x) under the load replica
-XN3 vcmr iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
+XN3 vcmr ir vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
 * load replica: 23 x res_high_po w 5.73 l 2.667 (the amplifier's load unit) in series, vdd to vcmr
 XRR1 vdd r1 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
 XRR2 r1 r2 vss sky130_fd_pr__res_high_po w=5.73 l=2.667

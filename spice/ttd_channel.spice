@@ -1,7 +1,14 @@
 * ttd_channel: differential true-time-delay channel (top level).
 * Ports: inp inn (RF in, 100 ohm differential, DC-coupled), outp outn (RF out, 100 ohm differential),
 *        c1..c4 (coarse thermometer: code n sets c1..cn), f0..f3 (fine word, all four sections),
-*        g0 g1 (amplifier gain step), iref (50 uA reference in), vdd vss.
+*        g0 g1 (amplifier gain step), pd (power-down, static CMOS level, high = off), iref (50 uA
+*        reference in), vdd vss.
+* Power-down (design review L11): ttd_bias makes pdb (the channel's one inverter) and opens its
+* reference switch, so the channel refuses the reference; every bias is off: ttd_bias's mirrors,
+* ttd_input's current sources (ibp at vdd) and CG pair (vg at vdd), ttd_inbias's loop and reference
+* divider, ttd_amp through its bias (iba at vss) and its tail (vtail at vss), ttd_cmfb. Each bias
+* node is held at a rail by a switch or through a resistor; the codes keep their meaning (the
+* bridges', banks' and gain-step drivers are static CMOS on vdd).
 * Input level: the source's DC level is vdd x 0.7 a side (stated; ttd_inbias's reference). The CG
 * gates (vg) come from the gate-bias loop ttd_inbias, whose replica gate pin (vgr) joins vg here.
 * Signal path: PMOS common-gate input (1/gm = 50 ohm, near R_T 42 ohm) -> end coil 0.5 nH -> four
@@ -19,10 +26,10 @@
 * d0o d0b / d4o d4b have no DC path but the off switches.
 * Child not listed in [library] cells: ttd_section (a deck .includes spice/ttd_section.spice before
 * this file).
-.subckt ttd_channel inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 iref vdd vss
-XB iref ibp iba ibc vcmr vdd vss ttd_bias
+.subckt ttd_channel inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 pd iref vdd vss
+XB iref pd pdb ibp iba ibc vcmr vdd vss ttd_bias
 XI inp inn e0p e0n vg ibp vdd vss ttd_input
-XIB inp inn vg vg ibp vdd vss ttd_inbias
+XIB inp inn vg vg ibp pd pdb vdd vss ttd_inbias
 XL0P e0p n0p ttd_coil l=0.5n
 XL0N e0n n0n ttd_coil l=0.5n
 XD0 n0p d0o d0a d0b vss vdd vss ttd_hbridge
@@ -33,5 +40,5 @@ XS4 n3n n3p n4n n4p c4 f0 f1 f2 f3 vdd vss ttd_section
 XD4 n4n d4o d4a d4b vss vdd vss ttd_hbridge
 XF n4p n4n e4p e4n vss ttd_shaper
 XA e4p e4n outp outn g0 g1 iba vtail vdd vss ttd_amp
-XC outp outn vcmr vtail ibc vdd vss ttd_cmfb
+XC outp outn vcmr vtail ibc pd pdb vdd vss ttd_cmfb
 .ends ttd_channel

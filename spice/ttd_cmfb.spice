@@ -4,42 +4,57 @@
 *   outp outn  amplifier outputs (sensed through 2 x 20 kohm, so the 50 ohm outputs are not loaded)
 *   vcmr       output CM reference from ttd_bias (about vdd - 0.27 V), drives a gate only
 *   vtail      error amplifier output, to ttd_amp's tail NMOS gate
-*   ibc        bias input: ttd_bias sources 50 uA into the diode NMOS here
+*   ibc        bias input: ttd_bias sources 50 uA into the diode NMOS here (pulled to vss in power-down)
+*   pd pdb     power-down (high = off) and its inverse from ttd_bias
 *   vdd vss    supply
 *
-* The sensed CM (node cm) and vcmr each go through a matched NMOS source follower (25 uA) that shifts
-* them down by about 0.9 V, into a PMOS-input error amplifier (50 uA tail) with an NMOS mirror load.
-* The CM side is the mirror's diode side, so a rising output CM raises vtail, adds tail current and
-* pulls the outputs down (negative feedback). The mirror devices have the tail NMOS's current per
-* square (W/L 4 at 25 uA against 1600 at 9.6 mA), so at balance vtail sits at the diode voltage and
-* the systematic offset is small. Dominant pole: the error amplifier's output resistance against the
-* tail gate capacitance plus a MIM compensation capacitor on vtail.
+* Error amplifier (design review L9): an NMOS-input symmetrical OTA that senses the output CM (node
+* cm) and vcmr directly, both near vdd - 0.27 V. The pair's drains sit on PMOS lvt diodes (vdd less
+* 0.5 to 0.8 V), which track the pair's threshold the right way: the pair keeps its headroom from
+* slow to fast. Each diode is copied 1:1 to the output: the CM side's PMOS sources into vtail, the
+* reference side's PMOS feeds an NMOS diode whose copy sinks from vtail. So vtail is the only high-
+* impedance node, and it can sit wherever ttd_amp's tail needs it (0.85 to 0.93 V, run) with both
+* output devices saturated. A rising output CM raises vtail, adds tail current and pulls the outputs
+* down (negative feedback). The output NMOS pair has the tail NMOS's current per square (W/L 4 at
+* 25 uA against 1600 at 9.6 mA), so at balance vtail sits near the NMOS diode's voltage and the
+* systematic offset is small. Dominant pole: vtail's output resistance against the tail gate
+* capacitance plus a MIM on vtail; the diode nodes' poles are above 1 GHz (est.).
+* (The first design put the CM and vcmr through NMOS followers into a PMOS pair with its body on vdd:
+* its gates near 0.64 V needed |Vgs| 1.1 V and the 50 uA tail ran at 8 to 21 uA in triode.)
+* Power-down: ibc is pulled to vss in ttd_bias (tail and bias off); here vtail is pulled to vss
+* (ttd_amp's tail off) and both PMOS diode nodes to vdd (output copies off).
 *
-.subckt ttd_cmfb outp outn vcmr vtail ibc vdd vss
+.subckt ttd_cmfb outp outn vcmr vtail ibc pd pdb vdd vss
 *
 * CM sense: 2 x res_high_po w 0.35 l 20 (about 20.8 kohm each)
 XRSP outp cm vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRSN outn cm vss sky130_fd_pr__res_high_po w=0.35 l=20
 *
-* bias: 50 uA from ibc into a diode (nfet_01v8 W 4 L 1); 25 uA sinks (W 2 L 1, separate instances)
+* bias: 50 uA from ibc into a diode (nfet_01v8 W 4 L 1); tail 50 uA (W 4 L 1, 1x: 43 to 49 uA over
+* the corners and crossings, as ibc); the tail node sits a pair's Vgs (with body effect) below the
+* CM, 0.56 V or more above vss (slow); every device keeps 0.19 V or more above its Vdsat (cmfb bench)
+* Current: 50 + 50 + 2 x 25 uA (0.15 mA; the first design drew 0.125 mA)
 XNB ibc ibc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=9.16
-XNS1 s1 ibc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
-XNS2 s2 ibc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
-XNS3 pb ibc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
-* PMOS bias diode (25 uA) and error amplifier tail (2x, 50 uA): pfet_01v8 L 1
-XPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=9.16
-XPT ts pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-* level shift: matched NMOS source followers, nfet_01v8 W 4 L 0.5
-XNF1 vdd cm s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=0.58 ps=9.16
-XNF2 vdd vcmr s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=0.58 ps=9.16
-* error amplifier: PMOS pair pfet_01v8 W 8 L 0.5 (25 uA each); NMOS mirror W 2 L 0.5 (x = diode side)
-XP1 x s1 ts vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16
-XP2 vtail s2 ts vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16
-XN1 x x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
-XN2 vtail x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
-* compensation: MIM 10 x 10 um (about 0.2 pF) on vtail to vss, beside the tail gate: the dominant
-* pole; PM 87.3 deg at tt (cmfb, signoff sim, schematic); bottom plate on vss
-XCC vtail vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XNT ts ibc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=9.16
+* input pair: nfet_01v8 W 8 L 0.5 (25 uA each), gates on cm (d1 side) and vcmr (d2 side)
+XN1 d1 cm ts vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16
+XN2 d2 vcmr ts vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16
+* PMOS lvt diode loads W 8 L 0.5 and their 1:1 copies (separate instances)
+XP1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16
+XP2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16
+XP3 vtail d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16
+XP4 x d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16
+* output NMOS mirror W 2 L 0.5 (x = diode side), the tail NMOS's current per square
+XN3 x x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
+XN4 vtail x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
+* compensation: MIM 15 x 15 um (about 0.45 pF) on vtail to vss, beside the tail gate: the dominant
+* pole (10 x 10 um left 65 deg at fast with res and cap high; 15 x 15 um: 70 to 79 deg over the
+* corners and the two res and cap crossings, cmfb bench); bottom plate on vss
+XCC vtail vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* power-down clamps (W 1 L 0.15, no current in either state)
+XCVT vtail pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCD1 d1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCD2 d2 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
 * est. wire loads
 Cwcm cm vss 5f

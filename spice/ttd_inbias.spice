@@ -7,6 +7,12 @@
 *                  between vg and everything it drives: CG gates, their MIM and the replica)
 *        ibp     - ttd_input's PMOS bias diode (vdd - Vsg at 100 uA): replica, tail and follower
 *                  currents are copies of the CG current source's density
+*        pd pdb  - power-down (high = off) and its inverse from ttd_bias. In power-down ibp is at vdd
+*                  (ttd_bias), so every PMOS source here is off; vg and the replica source vr are
+*                  pulled to vdd (CG pair and replica off: pulled low, the CG pair would pass about
+*                  13 mA from the source), o1 to vss (second stage off), and the reference divider
+*                  is opened at both ends, so neither the supply nor the source feeds it (vx then
+*                  sits at the input level through the sense resistors, with no current)
 *        vdd vss
 * Stated input level: vdd x 0.7 (1.197 V at 1.71 V, 1.26 V at 1.8 V, 1.323 V at 1.89 V). It tracks
 * the supply because the one room that binds the level from above is the current sources' vdd - level
@@ -37,7 +43,7 @@
 * ttd_input's 1.8 pF gate MIM is the second stage's load.
 * Current: replica 0.18 + tail 0.05 + followers 2 x 0.025 + follower bias 0.05 + second stage 0.1
 * + divider 0.018 mA (about 0.45 mA).
-.subckt ttd_inbias inp inn vg vgr ibp vdd vss
+.subckt ttd_inbias inp inn vg vgr ibp pd pdb vdd vss
 * --- replica: 1/11 of the CG (4 fingers of 10 um, L = 0.15), fed 1/11 of the source current
 * (4 fingers of 3 um, as the current sources)
 XMIR vr ibp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3 nf=4 ad=1.74 as=2.61 pd=1.16 ps=13.74
@@ -49,7 +55,12 @@ XRD2 vd vss vss sky130_fd_pr__res_high_po w=2 l=1.61
 CwWR vr vss 5f
 *
 * --- reference vx: 3 units (vdd to vx) over 7 units (vx to vss) of 10 kohm (w=0.69 l=20.1): 0.7 vdd
-XRU1 vdd vu1 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
+* The divider's supply path: a pfet_01v8 W 8 L 0.15 switch from vdd (about 0.2 kohm) and an nfet_01v8
+* W 1 L 0.15 switch to vss (about 0.4 kohm), near 3 : 7 like the strings, so vx moves under 1 mV
+* (est.); both open in power-down
+XSU vdt pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16
+XSL vbt pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRU1 vdt vu1 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 XRU2 vu1 vu2 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 XRU3 vu2 vx vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 XRL1 vx vb1 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
@@ -58,7 +69,7 @@ XRL3 vb2 vb3 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 XRL4 vb3 vb4 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 XRL5 vb4 vb5 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 XRL6 vb5 vb6 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XRL7 vb6 vss vss sky130_fd_pr__res_high_po w=0.69 l=20.1
+XRL7 vb6 vbt vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 * input CM sense: 2 units in parallel (5 kohm) from each input; with 21 kohm of divider: weight 0.894
 XRSP1 inp vx vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 XRSP2 inp vx vss sky130_fd_pr__res_high_po w=0.69 l=20.1
@@ -102,6 +113,10 @@ XMP5 vg ibp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=0.
 * that moves the right-half-plane zero out
 XRZ  o1 oz vss sky130_fd_pr__res_high_po w=0.69 l=2.5
 XCC  oz vg sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* --- power-down clamps (W 1 L 0.15, no current in either state): vg and vr to vdd, o1 to vss
+XCVG vg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCVR vr pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCO1 o1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * est. Miller MIM bottom plate on vg (2% + 1 fF)
 Cwcc vg vss 30f
 * est. wire loads

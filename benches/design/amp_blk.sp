@@ -14,8 +14,9 @@ Iref vddb iref 50u
 Vibp vddb ibpx 0
 Ribp ibpx ibp 5k
 
-XB iref ibp iba ibc vcmr vddb 0 ttd_bias
-XC outp outn vcmr vtail ibc vddc 0 ttd_cmfb
+* power-down held low (pd on vss; ttd_bias makes pdb)
+XB iref 0 pdb ibp iba ibc vcmr vddb 0 ttd_bias
+XC outp outn vcmr vtail ibc 0 pdb vddc 0 ttd_cmfb
 XA linp linn outp outn g0 g1 iba vtail vdda 0 ttd_amp
 
 * line source: 40 mV DC, differential AC 1 V across the pair of sources, 50 ohm per side

@@ -1,7 +1,8 @@
 * input_blk: input stage with its gate-bias loop (ttd_input + ttd_inbias) - DC levels, source current,
 * differential S11, transfer, end capacitances and each device's headroom (design bench; no row).
 * Source: the stated input level vdd x 0.7 per side behind 50 ohm (and +-50 mV, parameter dv),
-* differential EMF 1 V at AC. Bias: 100 uA sunk from ibp, as ttd_bias does.
+* differential EMF 1 V at AC. Bias: 100 uA sunk from ibp, as ttd_bias does. Power-down held low
+* (ttd_inbias's pd on vss, pdb on its supply).
 * Line load per side: 50 ohm at AC (through 1 nF), the far 42 ohm termination at DC (through 1 uH).
 .include spice/ttd_input.spice
 .include spice/ttd_inbias.spice
@@ -15,7 +16,7 @@ Vsn srcn 0 dc {vcm} ac -0.5
 Rsp srcp inp 50
 Rsn srcn inn 50
 XI1 inp inn linp linn vg1 ibp1 vdd1 0 ttd_input
-XB1 inp inn vg1 vg1 ibp1 vdd1 0 ttd_inbias
+XB1 inp inn vg1 vg1 ibp1 0 vdd1 vdd1 0 ttd_inbias
 Rap linp lap 50
 Cap lap 0 1n
 Lfp linp lfp 1u
@@ -32,7 +33,7 @@ Vsn2 srcn2 0 dc {vcm}
 Rsp2 srcp2 inp2 50
 Rsn2 srcn2 inn2 50
 XI2 inp2 inn2 linp2 linn2 vg2 ibp2 vdd2 0 ttd_input
-XB2 inp2 inn2 vg2 vg2 ibp2 vdd2 0 ttd_inbias
+XB2 inp2 inn2 vg2 vg2 ibp2 0 vdd2 vdd2 0 ttd_inbias
 Rap2 linp2 lap2 50
 Cap2 lap2 0 1n
 Lfp2 linp2 lfp2 1u
@@ -46,7 +47,7 @@ Ion 0 linn2 dc 0 ac -1
 * --- 3: source open circuit (the stage's own input level)
 Ib3 ibp3 0 100u
 XI3 inp3 inn3 linp3 linn3 vg3 ibp3 vdd2 0 ttd_input
-XB3 inp3 inn3 vg3 vg3 ibp3 vdd2 0 ttd_inbias
+XB3 inp3 inn3 vg3 vg3 ibp3 0 vdd2 vdd2 0 ttd_inbias
 Lfp3 linp3 lfp3 1u
 Rfp3 lfp3 0 42
 Lfn3 linn3 lfn3 1u

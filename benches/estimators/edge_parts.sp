@@ -9,11 +9,12 @@
 * Bench-side elements only (sources, the 1 mH DC feed, 1 uF couplers); the IP's blocks are the
 * project's cells unchanged.
 .include benches/common/codes.inc
-* ttd_channel_cut copies ttd_channel up to node n4: keep it in step with spice/ttd_channel.spice.
+* ttd_channel_cut copies ttd_channel up to node n4: keep it in step with spice/ttd_channel.spice
+* (power-down tied to vss inside the cut).
 .subckt ttd_channel_cut inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 iref vdd vss n4p n4n lap lan
-XB iref ibp iba ibc vcmr vdd vss ttd_bias
+XB iref vss pdb ibp iba ibc vcmr vdd vss ttd_bias
 XI inp inn e0p e0n vg ibp vdd vss ttd_input
-XIB inp inn vg vg ibp vdd vss ttd_inbias
+XIB inp inn vg vg ibp vss pdb vdd vss ttd_inbias
 XL0P e0p n0p ttd_coil l=0.5n
 XL0N e0n n0n ttd_coil l=0.5n
 XD0 n0p d0o d0a d0b vss vdd vss ttd_hbridge
@@ -23,7 +24,7 @@ XS3 n2p n2n n3p n3n c3 f0 f1 f2 f3 vdd vss ttd_section
 XS4 n3n n3p n4n n4p c4 f0 f1 f2 f3 vdd vss ttd_section
 XD4 n4n d4o d4a d4b vss vdd vss ttd_hbridge
 XA lap lan outp outn g0 g1 iba vtail vdd vss ttd_amp
-XC outp outn vcmr vtail ibc vdd vss ttd_cmfb
+XC outp outn vcmr vtail ibc vss pdb vdd vss ttd_cmfb
 .ends ttd_channel_cut
 Vdd vdd 0 {vdd}
 Iref vdd iref 50u

@@ -1,4 +1,7 @@
-* cmfb: phase margin of the amplifier's tail common-mode loop, Tian probe at vtail, each gain step
+* cmfb: phase margin of the amplifier's tail common-mode loop, Tian probe at vtail, each gain step;
+* and from the operating point, the error amplifier's tail current (cm_tail_ua) and each of its
+* devices' headroom |Vds| - |Vdsat| in V (hr_<device>, least of them hr_min_v, and cm_err_mv, the
+* output CM against vcmr). Power-down held low (pd at 0 V).
 * ttd_amp + ttd_cmfb + ttd_bias; bench reference 50 uA into iref; line inputs fed from 50 ohm per side
 * at 40 mV DC (the channel's far end sits near 27 mV, est.; the gates are AC-coupled); output loaded with 100 ohm differential and 100 fF per side; gain pins through 1 kohm.
 * The probe sits in the vtail net: ttd_cmfb drives node vta, ttd_amp's vtail pin is node vtb.
@@ -14,8 +17,9 @@ Iref vdd iref 50u
 * ttd_input's PMOS diode at ibp, stood in for by a bench resistor to vdd
 Ribp vdd ibp 5k
 
-XB iref ibp iba ibc vcmr vdd 0 ttd_bias
-XC outp outn vcmr vta ibc vdd 0 ttd_cmfb
+Vpd pd 0 0
+XB iref pd pdb ibp iba ibc vcmr vdd 0 ttd_bias
+XC outp outn vcmr vta ibc pd pdb vdd 0 ttd_cmfb
 XA linp linn outp outn g0 g1 iba vtb vdd 0 ttd_amp
 
 * Tian probe
@@ -40,8 +44,39 @@ Rg1 g1s g1 1k
 .control
 * one thread a run
 set num_threads=1
-save vdd vta vtb outp outn vi#branch
+save vdd vta vtb outp outn vcmr vi#branch
 op
+* error amplifier's operating point: tail current and every device's headroom
+let it = @m.xc.xnt.msky130_fd_pr__nfet_01v8[id]*1e6
+if abs(it) < 1e-3
+  echo "ERROR: error amplifier tail current not read"
+  quit 1
+end
+let it = abs(it)
+echo "cm_tail_ua = $&it"
+let e = (v(outp) + v(outn))/2 - v(vcmr)
+let e = e*1000
+echo "cm_err_mv = $&e"
+let hmin = 10
+foreach dv xnb xnt xn1 xn2 xn3 xn4
+  let h = abs(@m.xc.{$dv}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xc.{$dv}.msky130_fd_pr__nfet_01v8[vdsat])
+  echo "hr_{$dv} = $&h"
+  if h < hmin
+    let hmin = h
+  end
+end
+foreach dv xp1 xp2 xp3 xp4
+  let h = abs(@m.xc.{$dv}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xc.{$dv}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  echo "hr_{$dv} = $&h"
+  if h < hmin
+    let hmin = h
+  end
+end
+if hmin > 9
+  echo "ERROR: no device headroom read"
+  quit 1
+end
+echo "hr_min_v = $&hmin"
 let vd = v(vdd)
 set vdv = "$&vd"
 set pmlist = ""

@@ -2,7 +2,7 @@
 * error amplifier's output vg by a Tian probe (Middlebrook's double injection), in two copies:
 *   copy s: source attached at the stated level (vdd x 0.7) behind 50 ohm a side
 *   copy o: source open (the inputs carry only the stage and its sensing)
-* Each copy: bias 100 uA sunk from ibp (as ttd_bias does); line pins loaded by the far termination,
+* Each copy: power-down held low (pd on vss, pdb on vdd); bias 100 uA sunk from ibp (as ttd_bias does); line pins loaded by the far termination,
 * 42 ohm a side to vss (the line is short against the loop's frequencies, below 100 MHz).
 * The probe sits in the vg net: ttd_inbias drives node vga, and everything vg drives (ttd_input's CG
 * gates and gate MIM, ttd_inbias's replica gate through its vgr pin) is node vgb.
@@ -21,7 +21,7 @@ Vsns sns 0 {0.7*vdd}
 Rsps sps inps 50
 Rsns sns inns 50
 XIs inps inns linps linns vgbs ibps vdd 0 ttd_input
-XBs inps inns vgas vgbs ibps vdd 0 ttd_inbias
+XBs inps inns vgas vgbs ibps 0 vdd vdd 0 ttd_inbias
 Rlps linps 0 42
 Rlns linns 0 42
 Vis vgbs vgas dc 0 ac 0
@@ -30,7 +30,7 @@ Iis 0 vgas dc 0 ac 0
 * copy o: source open
 Ibo ibpo 0 100u
 XIo inpo inno linpo linno vgbo ibpo vdd 0 ttd_input
-XBo inpo inno vgao vgbo ibpo vdd 0 ttd_inbias
+XBo inpo inno vgao vgbo ibpo 0 vdd vdd 0 ttd_inbias
 Rlpo linpo 0 42
 Rlno linno 0 42
 Vio vgbo vgao dc 0 ac 0

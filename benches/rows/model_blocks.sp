@@ -74,7 +74,7 @@ Vin1 srcn 0 dc {0.7*vdd} ac -0.5
 Rsp srcp inp 50
 Rsn srcn inn 50
 XI1 inp inn linp linn vg1 ibp1 vdd 0 ttd_input
-XB1 inp inn vg1 vg1 ibp1 vdd 0 ttd_inbias
+XB1 inp inn vg1 vg1 ibp1 0 vdd vdd 0 ttd_inbias
 Rap linp lap 50
 Cap lap 0 1n
 Lfp linp lfp 1u
@@ -89,7 +89,7 @@ Vin2 srcn2 0 dc {0.7*vdd}
 Rsp2 srcp2 inp2 50
 Rsn2 srcn2 inn2 50
 XI2 inp2 inn2 linp2 linn2 vg2 ibp2 vdd 0 ttd_input
-XB2 inp2 inn2 vg2 vg2 ibp2 vdd 0 ttd_inbias
+XB2 inp2 inn2 vg2 vg2 ibp2 0 vdd vdd 0 ttd_inbias
 Rap2 linp2 lap2 50
 Cap2 lap2 0 1n
 Lfp2 linp2 lfp2 1u
@@ -107,8 +107,8 @@ Ion 0 linn2 dc 0 ac -1
 .subckt mamp sp sn outp outn oa ob g0 g1 vdd
 Iref vdd iref 50u
 Ribp vdd ibp 5k
-XB iref ibp iba ibc vcmr vdd 0 ttd_bias
-XC outp outn vcmr vtail ibc vdd 0 ttd_cmfb
+XB iref 0 pdb ibp iba ibc vcmr vdd 0 ttd_bias
+XC outp outn vcmr vtail ibc 0 pdb vdd 0 ttd_cmfb
 XA linp linn outp outn g0 g1 iba vtail vdd 0 ttd_amp
 Rsp sp linp 50
 Rsn sn linn 50

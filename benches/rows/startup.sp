@@ -5,7 +5,8 @@
 * source (the stated level vdd x 0.7 behind 50 ohm per side) ramp with it. The input stage's line pins
 * feed the amplifier's line pins directly (the line's few ohms of DC resistance are left out), so
 * the amplifier's inputs sit at the input stage's line level, about 40 mV. Output loaded with 100 ohm
-* differential and 100 fF per side; gain pins through 1 kohm to vdd or vss. After 10 us of settling:
+* differential and 100 fF per side; gain pins through 1 kohm to vdd or vss; power-down held low (pd
+* on vss; ttd_bias makes pdb from it, so the inverter ramps up with the supply). After 10 us of settling:
 * - out_cm_err_mv: output CM against vcmr, worst step;
 * - in_err_mv: the input loop's regulated replica node (ttd_inbias's vr) against its reference (vx),
 *   worst step;
@@ -19,10 +20,10 @@
 
 .subckt chan vdd vdda g0 g1 outp outn vcmr linp linn
 Iref vdd iref pwl(0 0 1u 50u)
-XB iref ibp iba ibc vcmr vdd 0 ttd_bias
+XB iref 0 pdb ibp iba ibc vcmr vdd 0 ttd_bias
 XI inp inn linp linn vg ibp vdd 0 ttd_input
-XIB inp inn vg vg ibp vdd 0 ttd_inbias
-XC outp outn vcmr vtail ibc vdd 0 ttd_cmfb
+XIB inp inn vg vg ibp 0 pdb vdd 0 ttd_inbias
+XC outp outn vcmr vtail ibc 0 pdb vdd 0 ttd_cmfb
 XA linp linn outp outn g0 g1 iba vtail vdda 0 ttd_amp
 Vsp sp 0 pwl(0 0 1u {0.7*vdd})
 Vsn sn 0 pwl(0 0 1u {0.7*vdd})
