@@ -23,15 +23,18 @@
 * and ttd_inbias's PMOS sources off), iba and ibc to vss (ttd_amp's replica and gate bias, ttd_cmfb's
 * bias diode off, each at a rail through a switch); vcmr rises to vdd through the replica string.
 * Switches: nfet_01v8 / pfet_01v8 W 1 L 0.15 (gates only, no current in either state) except the
-* reference switch (W 4: about 0.1 kohm at 50 uA, a few mV at iref).
+* reference switch below.
 *
 .subckt ttd_bias iref pd pdb ibp iba ibc vcmr vdd vss
 * pdb: one CMOS inverter (n W 1, p W 2, L 0.15) drives the pdb gates of the whole channel (about
 * 12 small switch gates and their wires, est. under 50 fF: edges well under 1 ns)
 XIVN pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIVP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* reference switch, on while pdb is high: nfet_01v8 W 4 L 0.15, iref to the diode node ir
-XSW iref pdb ir vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=9.16
+* reference switch, on while pdb is high: nfet_01v8_lvt W 8 L 0.15, iref to the diode node ir. Its
+* source sits at the diode's 0.8 V, so it has only 0.9 V of gate at slow, 1.71 V: a plain nfet_01v8
+* there (Vth with body effect near 0.85 V) passed 26 uA of the 50 (pd bench); the lvt device keeps
+* about 0.3 V of overdrive, tens of mV of drop (est.)
+XSW iref pdb ir vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16
 * power-down clamps: ir and iba, ibc to vss; pg and ibp to vdd
 XCIR ir pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCBA iba pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
