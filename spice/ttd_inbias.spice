@@ -113,10 +113,13 @@ XMP5 vg ibp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=0.
 * that moves the right-half-plane zero out
 XRZ  o1 oz vss sky130_fd_pr__res_high_po w=0.69 l=2.5
 XCC  oz vg sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-* --- power-down clamps (W 1 L 0.15, no current in either state): vg and vr to vdd, o1 to vss
+* --- power-down clamps (W 1 L 0.15, no current in either state): vg and vr to vdd, o1 and the pair's
+* tail node vt to vss (vt sits between the off tail and the pair; pulled to vdd instead, the pair
+* would conduct from it into o1's clamp)
 XCVG vg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCVR vr pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCO1 o1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCVT vt pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * est. Miller MIM bottom plate on vg (2% + 1 fF)
 Cwcc vg vss 30f
 * est. wire loads

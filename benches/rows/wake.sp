@@ -70,7 +70,7 @@ if time[n-1] < 2.0199e-6
   quit 1
 end
 let pd0 = v(pd)[0]
-if pd0 < 0.9*vh
+if pd0 < 0.9*$vhs
   echo "ERROR: pd was not high at the start of the wake run"
   quit 1
 end
