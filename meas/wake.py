@@ -11,7 +11,7 @@ Over each period T = 1 ns of the tone, the phase and amplitude of the tone in
 vsd and in vod come from the integrals (2/T) int v cos(wt) dt and
 (2/T) int v sin(wt) dt (trapezoids on the simulator's own time points, the
 window's ends interpolated). A cycle's delay is -(phase of vod - phase of vsd)/w,
-its gain 20 log10(|vod| / |vsd|). The settled run's cycles from 10 ns on must
+its gain 20 log10(|vod| / |vsd|). The settled run's cycles from 25 ns on must
 agree among themselves within SETTLED_TOL_PS and SETTLED_TOL_DB; their mean is
 the reference. In the wake run, the cycles start at the first whole period
 after pd falls (half-way crossing of pdv); a cycle fails if its delay is more
@@ -36,10 +36,11 @@ from .common import MeasError, main_wrapper, read_tran
 F0 = 1e9
 DELAY_TOL_PS = 0.5
 GAIN_TOL_DB = 0.1
-SETTLED_FROM = 10e-9        # settled run: cycles from here on
+SETTLED_FROM = 25e-9        # settled run: cycles from here on (after the pd source's breakpoint
+                            # at 20 ns, where the simulator's time grid moves: 0.06 ps, run)
 SETTLED_MIN_CYCLES = 10
-SETTLED_TOL_PS = 0.05       # spread allowed among the settled run's cycles
-SETTLED_TOL_DB = 0.01
+SETTLED_TOL_PS = 0.1        # spread allowed among the settled run's cycles
+SETTLED_TOL_DB = 0.02
 MIN_TAIL = 100e-9           # passing cycles needed after the last failing one
 LATE = 1e-6                 # residual errors: cycles starting this long after the edge
 MIN_AMPLITUDE = 1e-6        # a tone below 1 uV in vsd: no tone

@@ -31,11 +31,11 @@ def tone_out(t, delay, gain_db):
 
 
 def write_runs(d, delay_err, gain_err_db, t_end=2.02e-6, settled=None, pd_falls=True):
-    """Settled run (40 ns, pd low) and wake run (pd high until T_EDGE) whose
+    """Settled run (50 ns, pd low) and wake run (pd high until T_EDGE) whose
     delay and gain errors are the functions delay_err(x), gain_err_db(x) of the
     time x after the edge (zero before the edge is not needed: the script reads
     only cycles after it)."""
-    ts = np.arange(0, 40e-9 + STEP / 2, STEP)
+    ts = np.arange(0, 50e-9 + STEP / 2, STEP)
     if settled is None:
         vsd, vod = tone_out(ts, 0.0, 0.0)
     else:
@@ -134,7 +134,7 @@ def test_pd_that_never_falls_fails(tmp_path, capsys):
 def test_unsteady_settled_run_fails(tmp_path, capsys):
     def drifting(t):
         vsd = 0.05 * np.sin(W * t)
-        return vsd, 0.05 * SETTLED_GAIN * np.sin(W * (t - SETTLED_DELAY - 1e-12 * t / 40e-9))
+        return vsd, 0.05 * SETTLED_GAIN * np.sin(W * (t - SETTLED_DELAY - 1e-12 * t / 50e-9))
     rc, _ = run(write_runs(tmp_path, expo(10e-12, 0.2e-6), expo(1.0, 0.1e-6), settled=drifting),
                 capsys)
     assert rc != 0

@@ -1,5 +1,5 @@
 * wake: wake-up from power-down, read from a 1 GHz tone cycle by cycle. One channel, two transients:
-*   settled run: pd low throughout, from the operating point, 40 ns (wake_settled.txt);
+*   settled run: pd low throughout, from the operating point, 50 ns (wake_settled.txt);
 *   wake run:    pd high (operating point in power-down) until it falls at 20 ns, then 2 us more
 *                (wake.txt).
 * Post: meas.wake reads the tone's phase and amplitude at the output over each period of both runs,
@@ -43,9 +43,9 @@ set wr_singlescale
 set wr_vecnames
 save sp sn outp outn pd vdd
 * settled run: pdhi = 0
-tran 40p 40n 0 40p
+tran 40p 50n 0 40p
 let n = length(time)
-if time[n-1] < 39.99e-9
+if time[n-1] < 49.99e-9
   echo "ERROR: settled transient ended early"
   quit 1
 end
