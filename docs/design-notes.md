@@ -908,3 +908,158 @@ nominal run of the Monte Carlo below, and the rerun above).
   for the model against -11.70 to -11.77 dB for the channel at tt, -8.46 to -8.57 against -8.81 to
   -8.93 dB at slow: the model about 0.35 dB high. Not compared: Sdd11, Sdd22, the model's common
   mode (the lines' common-mode inductance is L0 - sgn M by construction, not fitted).
+
+## Receive path: common-mode amplifier and power-down
+
+Design review L9 (the CM loop's error amplifier in triode) and L11 with Q2 (no power-down; wake-up
+against the amplifier's gate bias). Blocks: `spice/ttd_cmfb.spice` (new error amplifier, clamps),
+`spice/ttd_bias.spice` (pd inverter, reference switch, clamps), `spice/ttd_inbias.spice` (clamps,
+the divider's supply switches), `spice/ttd_channel.spice` (pin `pd` after g1). Benches:
+`benches/rows/cmfb.sp` (now also prints the error amplifier's operating point), `benches/rows/pd.sp`
+(rows pd_current, pd_current_fast), `benches/rows/wake.sp` with `meas/wake.py` (row wake_up).
+Every block here is schematic; the channel benches (pd, wake, ac, edge, idd) simulate the drawn
+section core extracted. Runs: `signoff sim signoff/ttd.toml BENCH --corner C` (crossings with `--at`
+or the scratch configuration that `scripts/crossings.py` writes, build/crossings/ttd.toml).
+
+### The error amplifier (L9)
+- **What was there.** The sensed CM and vcmr went through NMOS followers (about 0.9 V down) into a
+  pfet_01v8 pair with its body on vdd. The pair needed |Vgs| 1.1 V, so its 50 uA tail had tens of
+  mV across it and carried 8 to 21 uA (review's runs).
+- **First attempt (not kept): the same topology with a pfet_01v8_lvt pair, body on its tail node.**
+  Run on the block (ttd_bias, ttd_cmfb, ttd_amp operating points, a scratch deck at the nine cases
+  below): the tail came out of triode, but the pair's |Vgs| moved 0.47 V (ff, 85 C) to 0.80 V (ss,
+  -40 C) while the followers' Vgs stayed near 0.87 to 0.93 V. No shift suits both ends: the pair's
+  own headroom went to -0.03 V at fast, 1.71 V (output side in triode, CM error 27 mV) with the
+  tail at 0.18 V at slow with res and cap low; widening the tail and the mirror moved the miss
+  around without curing it.
+- **Kept: an NMOS-input symmetrical OTA that senses cm and vcmr directly** (both near vdd - 0.27 V).
+  Pair nfet_01v8 W 8 L 0.5 on a 50 uA tail (W 4 L 1, 1:1 from the ibc diode); pfet_01v8_lvt diode
+  loads W 8 L 0.5 and their 1:1 copies; the CM side's copy sources into vtail, the vcmr side's
+  feeds an NMOS diode (W 2 L 0.5, the amplifier tail's current per square) whose copy sinks from
+  vtail. The pair's drains sit a PMOS lvt Vsg below vdd, which falls where the pair's own threshold
+  falls, so its headroom holds from slow to fast; vtail (0.86 to 0.93 V, what ttd_amp's tail
+  needs) is the only high-impedance node, with both output devices far from triode. No followers
+  (their 50 uA and their mismatch are gone). Block current 0.15 mA (was 0.125 mA).
+- **The first OTA drew 100 uA of tail** (W 8 from a W 4 diode: a slip in the ratio; pair headroom
+  0.15 V at slow with res and cap low). Fix: W 4, 50 uA as commented.
+- **Phase margin fell to 65 deg** (fast with res and cap high, 10 x 10 um MIM on vtail): the new
+  amplifier's gain moved the loop's crossing from 24 MHz to 75 to 116 MHz. Fix: MIM 15 x 15 um.
+
+cmfb bench, commit 6e4991a (tail current in uA; least headroom |Vds| - |Vdsat| in V over the
+ten devices, and which; CM error = output CM - vcmr at the operating point; loop gain at DC and
+phase margin of the worst gain step):
+
+| case | tail | least headroom | CM error (mV) | DC loop gain (dB) | PM (deg) | crossing (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 47.3 | 0.377 (pair) | 0.80 | 36.3 | 74.0 | 77 |
+| slow | 44.8 | 0.279 (pair) | 1.06 | 38.6 | 70.3 | 100 |
+| fast | 49.2 | 0.189 (PMOS diodes) | 0.56 | 34.1 | 77.1 | 62 |
+| slow at 1.89 V | 47.1 | 0.303 (pair) | 0.69 | 39.2 | 68.6 | 110 |
+| fast at 1.71 V | 47.3 | 0.188 (PMOS diodes) | 0.98 | 33.2 | 78.7 | 55 |
+| tt at -40 C | 46.5 | 0.332 (pair) | 1.00 | 38.0 | 70.9 | 102 |
+| tt at 85 C | 47.8 | 0.285 (PMOS diodes) | 0.58 | 35.2 | 75.8 | 64 |
+| slow, res and cap low | 45.1 | 0.217 (pair) | 1.28 | 35.0 | 77.9 | 72 |
+| fast, res and cap high | 48.9 | 0.189 (PMOS diodes) | 0.33 | 37.5 | 69.8 | 84 |
+
+A diode's "headroom" is its |Vgs| - |Vdsat| (it cannot leave saturation); of the devices that can,
+the least is the tail's 0.33 V at slow, the pair's 0.22 V at slow with res and cap low and the
+output PMOS's 0.57 V at fast, 1.71 V. The tail current follows ibc (ttd_bias's PMOS mirror output,
+44 to 49 uA). Rows: startup 0.80 / 1.06 / 0.56 mV at tt / slow / fast (was 3.05 / 2.95 / 3.09 mV);
+the figure is now printed in mV as is (`as_printed` in ttd.toml).
+
+### Power-down (L11)
+- **Pin and blocks.** `pd` on ttd_channel after g1 (static CMOS, high = off). The one inverter
+  that makes pdb (n W 1, p W 2, L 0.15) is in ttd_bias, which has ports `iref pd pdb ...`; ttd_inbias
+  and ttd_cmfb take `pd pdb`; ttd_input and ttd_amp are unchanged. In power-down: ttd_bias opens its
+  reference switch and clamps the NMOS mirror gate to vss, the PMOS mirror gate and ibp to vdd,
+  iba and ibc to vss; ttd_inbias clamps vg (the CG gates) and the replica source vr to vdd, o1 and
+  its pair's tail node vt to vss, and opens its reference divider at both ends; ttd_cmfb clamps
+  vtail to vss (ttd_amp's tail off) and its PMOS diode nodes to vdd. ttd_amp is off through iba
+  (its gate bias and gates go to vss through its resistors) and vtail. Clamps are W 1 L 0.15 and
+  carry no current in either state. Bench-side: tb_channel holds pd low with a 0 V source; noise.sp
+  and sparam.sp (own channel line) tie it low; the block benches tie pd to vss (pdb from ttd_bias,
+  or on the supply where there is no ttd_bias).
+- **What holds each node off.** At a rail through a clamp or a resistor: every bias net named above,
+  the amplifier's gates (100 kohm to vb, vb to iba), the outputs (loads to vdd), the line (the
+  terminations to vss). Through a conducting device: ttd_inbias's follower sources and ttd_cmfb's
+  pair tail (each under an on gate), the mirror diodes (to vss through the diode). vx sits at the
+  input level through the sense resistors, with no current. One node is held only by the leakage
+  of two off devices: ttd_amp's tail node `tl` (between its off tail and its off pair); a clamp on
+  it needs a pd pin on ttd_amp (not this branch's file).
+- **The CG gates go high.** vg is clamped to vdd, so the CG pair (body on its source, the input) is
+  off with the source at its level, and the input stage's PMOS sources are off with ibp at vdd.
+- **The reference.** The pd bench's reference has compliance: a kit PMOS mirror (pfet_01v8 W 40
+  L 1) whose diode takes the bench's ideal 50 uA from a bench supply of its own (the chip's
+  reference generator, not counted), and whose output device sources from vdd into iref. In
+  power-down the channel's switch opens, the output device leaves saturation and passes
+  0.002 nA (slow) to 6.6 nA (fast) into iref (pd bench, iref_ua); that current is in the row.
+- **Failure: the reference switch starved the reference at slow.** A plain nfet_01v8 W 4 switch
+  (gate on pdb) has its source at the diode's 0.79 V: 0.92 V of gate at 1.71 V against a threshold
+  near 0.85 V with body effect. The pd bench read 26 uA into iref at slow (check iref_on_ua in the
+  deck: 45 to 55 uA or the deck fails), the channel at 7.3 mA. The benches with the ideal bench
+  source read low at slow too (commit d1bd92a: idd 13.29 mA, the cmfb bench's tail 42.6 uA).
+  Fix: nfet_01v8_lvt W 8 L 0.15: 49.4 uA into iref at slow (pd bench), idd 14.02 mA and the cmfb
+  tail 44.8 uA at slow (commit 6e4991a).
+- **Failure: the first pd bench's own reference mirror (pfet_01v8 W 8 L 2) could not pass 50 uA at
+  slow** (its diode node at 0.03 V). Fix: W 40 L 1.
+
+pd bench, commit 517b849 (figures in uA; ipd_ua = |supply| + |source p| + |source n|, averaged over
+4 to 5 us after pd rises at 0.1 us; the channel drew 14.2 / 13.9 / 14.5 mA before it):
+
+| | tt | slow | fast |
+|---|---|---|---|
+| ipd_ua (rows: <= 10 at tt, <= 50 at fast) | 0.038 | 0.018 | 3.42 |
+| supply | 0.038 | 0.017 | 3.40 |
+| source, a side | 0.0002 | 0.0001 | 0.0068 |
+
+Planted fault `tests/faults/pd_divider_left_on.patch` (ttd_inbias's divider wired to the rails
+past its switches): pd_current 18.05 uA at tt (`signoff sim signoff/ttd.toml pd --corner tt` on a
+scratch copy with the patch applied, commit 6e4991a); [[fault]] fails = "spec:pd_current". The
+fault check of `signoff run` itself was not run.
+
+### Wake-up (L11, Q2)
+wake bench: one channel (coarse 2, fine 8, gain step 0), a 1 GHz tone of 25 mV a side; a settled
+run (pd low, 50 ns) and a wake run (pd high, falling at 20 ns, then 2 us); `meas/wake.py` reads
+each period's phase and amplitude. Both runs use a fixed 40 ps step; the settled run's cycles agree
+within 0.02 ps except next to the pd source's breakpoint at 20 ns (0.06 ps, where the time grid
+moves), so it is read from 25 ns on. A 2.02 us run takes about 5 min at tt.
+
+wake bench, commit dd91f65 (`signoff sim signoff/ttd.toml wake --corner C -j 1`; times from the
+pd falling edge, us; residuals: the worst error of the cycles that start 1 us or more after it):
+
+| corner | wake_us (row, <= 1 us) | delay within 0.5 ps | gain within 0.1 dB | residual delay / gain |
+|---|---|---|---|---|
+| tt | 0.768 | 0.750 | 0.768 | 0.24 ps / 0.030 dB |
+| slow | 0.973 | 0.891 | 0.973 | 0.22 ps / 0.091 dB |
+| fast | 0.610 | 0.585 | 0.610 | 0.19 ps / 0.005 dB |
+
+What dominates: ttd_amp's gate bias, 100 kohm against about 3.7 pF (tau near 0.37 us at tt, 0.5 us
+at slow). A transient of the waking channel without the tone (tt, scratch deck, not committed)
+shows the order (times in that run, pd edge at 20 ns): the amplifier's gate bias vb is at 0.82 V
+by 50 ns (it then rises 0.14 V more as the gates stop drawing current through their 100 kohm); the
+input loop has vg at its level by 0.2 us; the amplifier's gates start from vss and reach 0.41 /
+0.60 / 0.78 / 0.96 V at 0.3 / 0.5 / 0.8 / 2 us, while its tail node stays near vss, so the CM loop
+holds vtail at its top (1.79 V) until 0.6 us and the outputs near vdd until 0.4 us; the output CM
+is back at 1.52 V at 0.7 us. Gain is the last to settle at every corner. The slow corner meets the
+row by 27 ns; its residual 0.091 dB is most likely the gates' tail (not split by run). The
+amplifier's bias resistor at about 40 kohm (the amplifier's own rework, not on this branch) divides
+that time constant by 2.5.
+
+### Every other row with pd low
+Runs of commit 517b849 (design as dd91f65) unless named, schematic blocks with the core extracted
+in the channel benches: ac at slow / fast (commit 517b849) and tt (6e4991a, one clamp earlier):
+coarse span 43.84 / 47.39 / 40.43 ps, flatness 1.70 / 1.92 / 1.82 %, fine span 8.26 / 9.50 / 6.71
+ps, Sdd11 -14.7 / -14.1 / -14.2 dB, gain spread 0.07 / 0.11 / 0.05 dB, Sdd21 -11.67 / -8.78 /
+-14.93 dB, project row flatness at fast 1.71 V 1.74 %; edge (6e4991a) span 43.56 / 47.09 / 40.45
+ps, edge against AC 0.63 / 0.64 / 0.04 %, at fast 1.71 V 0.12 %; idd 14.30 mA (tt; 14.02 slow,
+14.54 fast at 6e4991a); inbias PM 78.6 / 83.7 / 74.5 deg; input_startup 0.21 / 0.38 / 0.013 mV;
+input_blk at tt: source current -0.0028 mA a side, vx 1.260 V, vr - vx 0.22 mV; model (tt)
+agreement 0.667 %.
+
+### Not done
+- ttd_amp's tail node `tl` is held only by leakage in power-down (see above); a clamp needs a pd
+  pin on ttd_amp.
+- The power-down and wake benches run at tt, slow and fast only, not at the crossings; the CM
+  error amplifier's operating point was run at every corner and crossing (table above).
+- No Monte Carlo of the new error amplifier's offset (startup and cmfb read the nominal only).
+- The fault check of `signoff run` and a whole `signoff run` were not run.
