@@ -26,8 +26,9 @@
 * reference switch below.
 *
 .subckt ttd_bias iref pd pdb ibp iba ibc vcmr vdd vss
-* pdb: one CMOS inverter (n W 1, p W 2, L 0.15) drives the pdb gates of the whole channel (about
-* 12 small switch gates and their wires, est. under 50 fF: edges well under 1 ns)
+* pdb: one CMOS inverter (n W 1, p W 2, L 0.15) drives the pdb gates of the whole channel (eight
+* switch gates, the largest the W 8 reference switch, and their wires, est. under 50 fF: edges well
+* under 1 ns)
 XIVN pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIVP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * reference switch, on while pdb is high: nfet_01v8_lvt W 8 L 0.15, iref to the diode node ir. Its

@@ -30,9 +30,10 @@
 XRSP outp cm vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRSN outn cm vss sky130_fd_pr__res_high_po w=0.35 l=20
 *
-* bias: 50 uA from ibc into a diode (nfet_01v8 W 4 L 1); tail 50 uA (W 4 L 1, 1x: 43 to 49 uA over
+* bias: 50 uA from ibc into a diode (nfet_01v8 W 4 L 1); tail 50 uA (W 4 L 1, 1x: 45 to 49 uA over
 * the corners and crossings, as ibc); the tail node sits a pair's Vgs (with body effect) below the
-* CM, 0.56 V or more above vss (slow); every device keeps 0.19 V or more above its Vdsat (cmfb bench)
+* CM, about 0.55 V above vss at slow; every device keeps 0.18 V or more above its Vdsat, the tail
+* 0.33 V (cmfb bench, schematic, design notes "Receive path: common-mode amplifier and power-down")
 * Current: 50 + 50 + 2 x 25 uA (0.15 mA; the first design drew 0.125 mA)
 XNB ibc ibc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=9.16
 XNT ts ibc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=9.16
