@@ -1046,15 +1046,17 @@ amplifier's bias resistor at about 40 kohm (the amplifier's own rework, not on t
 that time constant by 2.5.
 
 ### Every other row with pd low
-Runs of commit 517b849 (design as dd91f65) unless named, schematic blocks with the core extracted
-in the channel benches: ac at slow / fast (commit 517b849) and tt (6e4991a, one clamp earlier):
-coarse span 43.84 / 47.39 / 40.43 ps, flatness 1.70 / 1.92 / 1.82 %, fine span 8.26 / 9.50 / 6.71
-ps, Sdd11 -14.7 / -14.1 / -14.2 dB, gain spread 0.07 / 0.11 / 0.05 dB, Sdd21 -11.67 / -8.78 /
--14.93 dB, project row flatness at fast 1.71 V 1.74 %; edge (6e4991a) span 43.56 / 47.09 / 40.45
-ps, edge against AC 0.63 / 0.64 / 0.04 %, at fast 1.71 V 0.12 %; idd 14.30 mA (tt; 14.02 slow,
-14.54 fast at 6e4991a); inbias PM 78.6 / 83.7 / 74.5 deg; input_startup 0.21 / 0.38 / 0.013 mV;
-input_blk at tt: source current -0.0028 mA a side, vx 1.260 V, vr - vx 0.22 mV; model (tt)
-agreement 0.667 %.
+`signoff sim signoff/ttd.toml BENCH --corner C -j 1`, design of commit 517b849 (the later commits
+change comments, docs and the wake bench only; ac, edge, idd and cmfb were rerun at 9d56072 and
+read the same to every printed digit), tt / slow / fast: coarse span 43.84 / 47.39 / 40.43 ps,
+flatness 1.70 / 1.92 / 1.82 %, stretch to 3 GHz 2.25 / 3.44 / 3.26 %, fine span 8.26 / 9.50 /
+6.71 ps, fine steps 0.25..0.70 / 0.38..0.76 / 0.12..0.62 ps, Sdd11 -14.7 / -14.1 / -14.2 dB, gain
+spread 0.07 / 0.11 / 0.05 dB, Sdd21 -11.67 / -8.78 / -14.93 dB, flatness at fast 1.71 V 1.74 %;
+edge span 43.56 / 47.09 / 40.45 ps, edge against AC 0.63 / 0.64 / 0.04 % (0.12 % at fast 1.71 V);
+supply current 14.30 / 14.02 / 14.54 mA (row at tt; 14.2 before); CM loop PM 74.0 / 70.3 / 77.1
+deg; startup 0.80 / 1.06 / 0.56 mV; input loop PM 78.6 / 83.7 / 74.5 deg; input_startup 0.21 /
+0.38 / 0.013 mV; input_blk at tt: source current -0.0028 mA a side, vx 1.260 V, vr - vx 0.22 mV;
+model agreement at tt 0.667 %. Every row met.
 
 ### Not done
 - ttd_amp's tail node `tl` is held only by leakage in power-down (see above); a clamp needs a pd
