@@ -1012,10 +1012,14 @@ pd bench, commit 517b849 (figures in uA; ipd_ua = |supply| + |source p| + |sourc
 | supply | 0.038 | 0.017 | 3.40 |
 | source, a side | 0.0002 | 0.0001 | 0.0068 |
 
+At the crossings (same bench, `--at` or build/crossings/ttd.toml, commit 03c5b7f): ipd_ua 0.018
+(slow at 1.89 V), 2.49 (fast at 1.71 V), 0.016 (tt at -40 C), 0.45 (tt at 85 C), 0.014 (slow, res
+and cap low), 3.42 (fast, res and cap high); the reference delivered 49.4 to 50.0 uA before pd rose.
+
 Planted fault `tests/faults/pd_divider_left_on.patch` (ttd_inbias's divider wired to the rails
-past its switches): pd_current 18.05 uA at tt (`signoff sim signoff/ttd.toml pd --corner tt` on a
-scratch copy with the patch applied, commit 6e4991a); [[fault]] fails = "spec:pd_current". The
-fault check of `signoff run` itself was not run.
+past its switches): pd_current 18.05 uA at tt, missed (`signoff sim signoff/ttd.toml pd --corner tt`
+on a scratch copy of commit 9d56072 with the patch applied; 24.5 uA at fast, where its row allows
+50); [[fault]] fails = "spec:pd_current". The fault check of `signoff run` itself was not run.
 
 ### Wake-up (L11, Q2)
 wake bench: one channel (coarse 2, fine 8, gain step 0), a 1 GHz tone of 25 mV a side; a settled
