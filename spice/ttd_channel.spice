@@ -7,8 +7,9 @@
 * reference switch, so the channel refuses the reference; every bias is off: ttd_bias's mirrors,
 * ttd_input's current sources (ibp at vdd) and CG pair (vg at vdd), ttd_inbias's loop and reference
 * divider, ttd_amp through its bias (iba at vss) and its tail (vtail at vss), ttd_cmfb. Each bias
-* node is held at a rail by a switch or through a resistor; the codes keep their meaning (the
-* bridges', banks' and gain-step drivers are static CMOS on vdd).
+* node is held at a rail by a switch or through a resistor (ttd_amp's tail node only by the leakage
+* of its off tail and pair: design notes, "Receive path: common-mode amplifier and power-down"); the
+* codes keep their meaning (the bridges', banks' and gain-step drivers are static CMOS on vdd).
 * Input level: the source's DC level is vdd x 0.7 a side (stated; ttd_inbias's reference). The CG
 * gates (vg) come from the gate-bias loop ttd_inbias, whose replica gate pin (vgr) joins vg here.
 * Signal path: PMOS common-gate input (1/gm = 50 ohm, near R_T 42 ohm) -> end coil 0.5 nH -> four

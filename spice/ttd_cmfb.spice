@@ -18,7 +18,8 @@
 * down (negative feedback). The output NMOS pair has the tail NMOS's current per square (W/L 4 at
 * 25 uA against 1600 at 9.6 mA), so at balance vtail sits near the NMOS diode's voltage and the
 * systematic offset is small. Dominant pole: vtail's output resistance against the tail gate
-* capacitance plus a MIM on vtail; the diode nodes' poles are above 1 GHz (est.).
+* capacitance plus a MIM on vtail; the diode nodes' poles sit near 0.7 GHz (est.: 0.45 mS against
+* about 0.1 pF), well above the loop's crossing (55 to 110 MHz, run).
 * (The first design put the CM and vcmr through NMOS followers into a PMOS pair with its body on vdd:
 * its gates near 0.64 V needed |Vgs| 1.1 V and the 50 uA tail ran at 8 to 21 uA in triode.)
 * Power-down: ibc is pulled to vss in ttd_bias (tail and bias off); here vtail is pulled to vss
@@ -49,8 +50,8 @@ XP4 x d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0
 XN3 x x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
 XN4 vtail x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
 * compensation: MIM 15 x 15 um (about 0.45 pF) on vtail to vss, beside the tail gate: the dominant
-* pole (10 x 10 um left 65 deg at fast with res and cap high; 15 x 15 um: 70 to 79 deg over the
-* corners and the two res and cap crossings, cmfb bench); bottom plate on vss
+* pole (10 x 10 um left 65 deg at fast with res and cap high; 15 x 15 um: 68.6 to 78.7 deg over the
+* corners and crossings, cmfb bench); bottom plate on vss
 XCC vtail vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * power-down clamps (W 1 L 0.15, no current in either state)
 XCVT vtail pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

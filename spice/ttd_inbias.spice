@@ -10,7 +10,7 @@
 *        pd pdb  - power-down (high = off) and its inverse from ttd_bias. In power-down ibp is at vdd
 *                  (ttd_bias), so every PMOS source here is off; vg and the replica source vr are
 *                  pulled to vdd (CG pair and replica off: pulled low, the CG pair would pass about
-*                  13 mA from the source), o1 to vss (second stage off), and the reference divider
+*                  13 mA from the source, design review Q2), o1 to vss (second stage off), and the reference divider
 *                  is opened at both ends, so neither the supply nor the source feeds it (vx then
 *                  sits at the input level through the sense resistors, with no current)
 *        vdd vss
@@ -56,8 +56,8 @@ CwWR vr vss 5f
 *
 * --- reference vx: 3 units (vdd to vx) over 7 units (vx to vss) of 10 kohm (w=0.69 l=20.1): 0.7 vdd
 * The divider's supply path: a pfet_01v8 W 8 L 0.15 switch from vdd (about 0.2 kohm) and an nfet_01v8
-* W 1 L 0.15 switch to vss (about 0.4 kohm), near 3 : 7 like the strings, so vx moves under 1 mV
-* (est.); both open in power-down
+* W 1 L 0.15 switch to vss (about 0.4 kohm, est.), near 3 : 7 like the strings: vx reads 1.260 V at
+* tt (input_blk, schematic); both open in power-down
 XSU vdt pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16
 XSL vbt pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRU1 vdt vu1 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
