@@ -30,9 +30,13 @@ code (Python, numpy, scikit-rf) in `meas/`, with its tests in `tests/`. The chan
 model in `model/` (OpenVAF); its control logic in `rtl/` (SystemVerilog) and the logic's stock
 OpenROAD flow in `flow/`. The datasheet: `docs/datasheet.md`.
 
-`ttd_inbias` has ports `inp inn vg vgr ibp vdd vss`: the replica's gate `vgr` is a pin of its own
-(joined to `vg` in `ttd_channel`), so that the inbias bench can break the whole loop at the error
+`ttd_inbias` has ports `inp inn vg vgr ibp pd pdb vdd vss`: the replica's gate `vgr` is a pin of its
+own (joined to `vg` in `ttd_channel`), so that the inbias bench can break the whole loop at the error
 amplifier's output.
+
+Power-down: `ttd_channel` has a pin `pd` after g1 (`... g0 g1 pd iref vdd vss`; static CMOS, high =
+off). `ttd_bias` (ports `iref pd pdb ...`) makes pdb with the channel's one inverter and refuses the
+reference; `ttd_inbias` and `ttd_cmfb` take `pd pdb`. Benches through `tb_channel` hold pd low.
 
 ## Results
 
