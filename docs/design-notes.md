@@ -1037,6 +1037,13 @@ pd falling edge, us; residuals: the worst error of the cycles that start 1 us or
 | slow | 0.973 | 0.891 | 0.973 | 0.22 ps / 0.091 dB |
 | fast | 0.610 | 0.585 | 0.610 | 0.19 ps / 0.005 dB |
 
+At the crossings (same bench, `-j 1`, `--at` or build/crossings/ttd.toml, commit 2cddf17; design as
+dd91f65): wake_us 0.872 (slow at 1.89 V), 0.654 (fast at 1.71 V), 0.749 (tt at -40 C), 0.811
+(tt at 85 C), 0.694 (slow, res and cap low), 0.803 (fast, res and cap high). At tt 85 C and fast
+with res and cap high the delay settles last, and its residual after 1 us is 0.41 / 0.39 ps of the
+0.5 ps allowed (gain 0.03 dB): the slow tail of the gate bias moves the delay more where the
+amplifier's input network is hot.
+
 What dominates: ttd_amp's gate bias, 100 kohm against about 3.7 pF (tau near 0.37 us at tt, 0.5 us
 at slow). A transient of the waking channel without the tone (tt, scratch deck, not committed)
 shows the order (times in that run, pd edge at 20 ns): the amplifier's gate bias vb is at 0.82 V
@@ -1065,7 +1072,7 @@ model agreement at tt 0.667 %. Every row met.
 ### Not done
 - ttd_amp's tail node `tl` is held only by leakage in power-down (see above); a clamp needs a pd
   pin on ttd_amp.
-- The power-down and wake benches run at tt, slow and fast only, not at the crossings; the CM
-  error amplifier's operating point was run at every corner and crossing (table above).
+- The wake-up was not split by run into its parts (gate bias, CM loop, input loop); the order above
+  is from one transient without the tone at tt.
 - No Monte Carlo of the new error amplifier's offset (startup and cmfb read the nominal only).
 - The fault check of `signoff run` and a whole `signoff run` were not run.
