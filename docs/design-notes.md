@@ -1041,8 +1041,7 @@ At the crossings (same bench, `-j 1`, `--at` or build/crossings/ttd.toml, commit
 dd91f65): wake_us 0.872 (slow at 1.89 V), 0.654 (fast at 1.71 V), 0.749 (tt at -40 C), 0.811
 (tt at 85 C), 0.694 (slow, res and cap low), 0.803 (fast, res and cap high). At tt 85 C and fast
 with res and cap high the delay settles last, and its residual after 1 us is 0.41 / 0.39 ps of the
-0.5 ps allowed (gain 0.03 dB): the slow tail of the gate bias moves the delay more where the
-amplifier's input network is hot.
+0.5 ps allowed (gain 0.03 dB), most likely the same slow tail of the gate bias (not split by run).
 
 What dominates: ttd_amp's gate bias, 100 kohm against about 3.7 pF (tau near 0.37 us at tt, 0.5 us
 at slow). A transient of the waking channel without the tone (tt, scratch deck, not committed)
