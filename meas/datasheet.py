@@ -229,9 +229,9 @@ SUMMARY_ROWS = [
     ("Noise figure at 1 GHz (estimate, .noise)", "nf_1g", "dB", "{:.2f}", "coarse 0 and 4, worse of the two"),
     ("Stability: smallest mu factor, 10 MHz..40 GHz", "stability_mu", "", "{:.2f}", "differential and common mode, worse"),
     ("Supply current", "supply_current", "mA", "{:.2f}", "settled transient, worst gain step"),
-    ("Power-down current (supply and source)", "pd_current_tt", "uA", "{:.2f}", "settled transient, pd high"),
+    ("Power-down current (supply and source)", "pd_current", "uA", "{:.2f}", "settled transient, pd high"),
     ("Power-down current (supply and source)", "pd_current_fast", "uA", "{:.2f}", "settled transient, pd high"),
-    ("Wake-up from pd to delay within 0.5 ps and gain within 0.1 dB", "wakeup", "us", "{:.3f}", "1 GHz tone"),
+    ("Wake-up from pd to delay within 0.5 ps and gain within 0.1 dB", "wake_up", "us", "{:.3f}", "1 GHz tone"),
     ("Gain deviation over a -10 dBm burst, first 100 ns", "burst_gain", "dB", "{:.3f}", "1 GHz tone"),
     ("Channel matching: sigma of two channels' delay difference", "mismatch", "ps", "{:.2f}", "30 fixed-seed samples, coarse 4 fine 15"),
 ]
