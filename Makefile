@@ -133,3 +133,12 @@ logic:
 	SIGNOFF_DIR=$(CURDIR)/build/logic $(PYTHON) benches/rows/logic.py
 flow:
 	sh flow/run.sh $(CURDIR)/build/flow
+
+# --- receive path ---
+# Outside CI (about an hour on two cores): the large-signal, rejection and switching design benches
+# (p1db, iip3, rej with 30 mismatch samples at tt, codesw, burst) at tt, slow and fast, two runs at
+# once, into build/receive_path/; writes docs/receive-path.md (generated: its first line names the
+# command and the commit).
+.PHONY: receive-path
+receive-path: layout
+	$(PYTHON) scripts/receive_path.py -j 2 --out docs/receive-path.md

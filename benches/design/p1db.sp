@@ -9,7 +9,7 @@
 *      they agree, i.e. that the early window is past the channel's own start of the tone)
 *   e: the first ns, levels -8 .. +3 dBm, 2.5 ns runs: the gain over [ton + 1 ns, ton + 2 ns],
 *      before the input stage's gate-bias loop has moved (its time constant is near 12 ns)
-*   s: settled, levels -1 .. +5 dBm, 64.5 ns runs: the gain over [ton + 60, ton + 64] ns (meas.p1db
+*   s: settled, levels -4 .. +2 dBm, 64.5 ns runs: the gain over [ton + 60, ton + 64] ns (meas.p1db
 *      checks it against the 4 ns before)
 * Each run writes p1db_{kind}{i}.txt (time, vsd, voutd, pin: the level in dBm, fghz); post:
 * meas.p1db (settled and first-ns P1dB of each frequency and coarse code).
@@ -67,7 +67,7 @@ foreach p -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3
 end
 * --- s: settled
 set i = 0
-foreach p -1 0 1 2 3 4 5
+foreach p -4 -3 -2 -1 0 1 2
   alterparam pdbm = $p
   reset
   tran 10p 64.5n

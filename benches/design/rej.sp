@@ -31,15 +31,18 @@ foreach cc 0 4
   else
     alter Vcc dc = $vhs
   end
-  foreach fk 0p1 1 2p5
-    if $fk = 0p1
+  foreach k 1 2 3
+    if $k = 1
       set fr = 0.1e9
+      set fk = f0p1
     end
-    if $fk = 1
+    if $k = 2
       set fr = 1e9
+      set fk = f1
     end
-    if $fk = 2p5
+    if $k = 3
       set fr = 2.5e9
+      set fk = f2p5
     end
     * differential drive
     alter @vdd[acmag] = 0
@@ -48,30 +51,35 @@ foreach cc 0 4
     alter @vsn[acphase] = 180
     ac lin 1 $fr $fr
     let gd = db((v(outp) - v(outn))/(v(sp) - v(sn)))
-    let gdr = real(gd[0])
+    let gdr = real(gd)
+    set gds = "$&gdr"
     * common-mode drive
     alter @vsp[acmag] = 1
     alter @vsn[acmag] = 1
     alter @vsn[acphase] = 0
     ac lin 1 $fr $fr
     let cm = db((v(outp) - v(outn))/((v(sp) + v(sn))/2))
-    let cmr = real(cm[0])
+    let cmr = real(cm)
+    set cms = "$&cmr"
     * supply drive
     alter @vsp[acmag] = 0
     alter @vsn[acmag] = 0
     alter @vdd[acmag] = 1
     ac lin 1 $fr $fr
     let sup = db((v(outp) - v(outn))/v(vdd))
-    let spr = real(sup[0])
+    let spr = real(sup)
+    set sps = "$&spr"
+    let gdr = $gds
+    let cmr = $cms
     let psr = gdr - spr
     if (gdr < -60) | (gdr > 20)
       echo "ERROR: coarse $cc $fk GHz: differential gain $&gdr dB, not a working channel"
       quit 1
     end
-    echo "gain_db_c{$cc}_f{$fk} = $&gdr"
-    echo "cm_db_c{$cc}_f{$fk} = $&cmr"
-    echo "sup_db_c{$cc}_f{$fk} = $&spr"
-    echo "psrr_db_c{$cc}_f{$fk} = $&psr"
+    echo "gain_db_c{$cc}_{$fk} = $&gdr"
+    echo "cm_db_c{$cc}_{$fk} = $&cmr"
+    echo "sup_db_c{$cc}_{$fk} = $&spr"
+    echo "psrr_db_c{$cc}_{$fk} = $&psr"
     if $&cmr > $wcm
       set wcm = "$&cmr"
     end
