@@ -8,7 +8,7 @@ p1db_s*.txt (settled runs); each holds time, vsd, voutd, pin (the level in
 dBm, constant) and fghz (the tone's frequency in GHz, constant). TON is the
 tone's start. Windows, in whole periods:
   first ns: [TON + 1 ns, TON + 2 ns]
-  settled:  [TON + 60 ns, TON + 64 ns], checked against the 4 ns before it
+  settled:  [TON + 40 ns, TON + 44 ns], checked against the 4 ns before it
   small signal: the r run over the first-ns window and over [TON + 9, TON + 13] ns;
     the two must agree within REF_TOL (so the first-ns window is past the
     channel's own start of the tone).
@@ -26,7 +26,7 @@ from .rx import gain_db, p1db
 TON = 0.5e-9
 FIRST = (1e-9, 1e-9)         # start after TON, length
 LATE_REF = (9e-9, 4e-9)
-SETTLED = (60e-9, 4e-9)
+SETTLED = (40e-9, 4e-9)
 REF_TOL = 0.05               # dB
 SETTLED_TOL = 0.03           # dB between the settled window and the one before it
 VECS = ["vsd", "voutd", "pin", "fghz"]

@@ -1,5 +1,8 @@
 * ttd_inbias: gate-bias loop of the input stage: replica, level-shifted error amplifier, reference.
-* Ports: inp inn - ttd_input's RF inputs (the input common mode is sensed here, 5 kohm a side)
+* Ports: inp inn - ttd_input's RF inputs. Nothing inside connects to them since the loop stopped
+*                  sensing the input common mode (design notes, "Receive path: large signal,
+*                  rejection and switching"); the pins stay so that ttd_channel and the benches
+*                  keep one port list while the other blocks change
 *        vg      - error amplifier output, drives the CG gates (ttd_input's vg) and this block's
 *                  replica gate through vgr
 *        vgr     - replica gate; ttd_channel joins it to vg. It is a pin of its own so that a bench
@@ -24,10 +27,14 @@
 * 1/22 because its own mismatch is most of the loop's offset (mismatch row 0.49 -> 0.31 ps). The
 * error amplifier holds its source vr at vx, so the CG gates sit at vx - |Vgs(2 mA)|.
 * Reference vx: 3 units (vdd to vx) over 7 units (vx to vss) of 10 kohm res_high_po, 21 kohm of
-* Thevenin resistance, mixed with the sensed input common mode (2.5 kohm, weight 0.894). With the
-* source open the input settles at vdd x 0.7 (the loop keeps a tenth of its gain there); a source at
-* the level carries no current; a source off the level sees about 1/10 of the plain stage's common-mode
-* conductance (about 500 ohm a side at DC instead of 50; the differential path is untouched).
+* Thevenin resistance: vdd x 0.7, the stated input level, and nothing else. The loop senses only the
+* replica, which carries no signal, so a tone does not move the CG gates: the input common mode, which
+* the CG pair's rectified current pulls down under a strong tone, was mixed into vx with weight 0.894
+* until the burst runs showed a 0.35 dB gain step over 30 ns at -4.4 dBm and the settled P1dB 4.2 dB
+* above the first ns (design review L13). With the source open the input settles at vx (the CG carries
+* its source's 2 mA at the replica's density); a source at the level carries under 0.005 mA; a source
+* off the level sees the plain stage's common-mode conductance, about 0.5 mA a side at +-50 mV (the
+* CG current 1.4 to 2.5 mA there; it was 0.1 mA with the mixing, input_blk runs in the design notes).
 * Error amplifier: vx and vr (about 1.2 to 1.37 V) are shifted down by matched NMOS source followers
 * (as in ttd_cmfb) into a PMOS pair, so its tail keeps about 0.2 V above Vdsat at slow, 1.71 V. Two
 * stages: the pair's NMOS mirror output o1 drives an NMOS common source at the mirror's current
@@ -59,12 +66,8 @@ XRL4 vb3 vb4 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 XRL5 vb4 vb5 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 XRL6 vb5 vb6 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 XRL7 vb6 vss vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-* input CM sense: 2 units in parallel (5 kohm) from each input; with 21 kohm of divider: weight 0.894
-XRSP1 inp vx vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XRSP2 inp vx vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XRSN1 inn vx vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XRSN2 inn vx vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-* filter at vx (MIM 10 x 10 um, about 0.2 pF): keeps RF common mode off the amplifier input
+* filter at vx (MIM 10 x 10 um, about 0.2 pF): keeps supply ripple above a few tens of MHz off the
+* amplifier input (21 kohm x 0.2 pF, about 38 MHz)
 XCX  vx vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 *
 * --- bias: copies of the ibp diode (W 6 L 0.3 at 100 uA): W 3 for 50 uA

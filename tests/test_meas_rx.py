@@ -188,7 +188,7 @@ def make_p1db(d, f=1e9, vsat=0.3, vsat_early=0.2, settled_levels=range(-1, 6)):
     for i, p in enumerate(range(-8, 4)):
         write_p1db_run(d / f"p1db_e{i}.txt", p, f, 2.5e-9, vsat=vsat, vsat_early=vsat_early)
     for i, p in enumerate(settled_levels):
-        write_p1db_run(d / f"p1db_s{i}.txt", p, f, 64.5e-9, vsat=vsat, vsat_early=vsat_early)
+        write_p1db_run(d / f"p1db_s{i}.txt", p, f, 44.5e-9, vsat=vsat, vsat_early=vsat_early)
 
 
 def test_p1db_settled_and_first_ns(tmp_path, capsys):

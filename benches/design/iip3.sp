@@ -26,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 save sp sn outp outn
 set i = 1
-foreach p -14 -8
+foreach p -20 -14
   alterparam pdbm = $p
   reset
   tran 10p 110.6n

@@ -9,8 +9,8 @@
 *      they agree, i.e. that the early window is past the channel's own start of the tone)
 *   e: the first ns, levels -8 .. +3 dBm, 2.5 ns runs: the gain over [ton + 1 ns, ton + 2 ns],
 *      before the input stage's gate-bias loop has moved (its time constant is near 12 ns)
-*   s: settled, levels -4 .. +2 dBm, 64.5 ns runs: the gain over [ton + 60, ton + 64] ns (meas.p1db
-*      checks it against the 4 ns before)
+*   s: settled, levels -5 .. +1 dBm, 44.5 ns runs: the gain over [ton + 40, ton + 44] ns (meas.p1db
+*      checks it against the 4 ns before: a loop still moving fails the run)
 * Each run writes p1db_{kind}{i}.txt (time, vsd, voutd, pin: the level in dBm, fghz); post:
 * meas.p1db (settled and first-ns P1dB of each frequency and coarse code).
 .include benches/common/tb_channel.spice
@@ -67,12 +67,12 @@ foreach p -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3
 end
 * --- s: settled
 set i = 0
-foreach p -4 -3 -2 -1 0 1 2
+foreach p -5 -4 -3 -2 -1 0 1
   alterparam pdbm = $p
   reset
-  tran 10p 64.5n
+  tran 10p 44.5n
   let tend = time[length(time)-1]
-  if tend < 64.4e-9
+  if tend < 44.4e-9
     echo "ERROR: fin, ccode level $p: settled run ended early"
     quit 1
   end
