@@ -11,9 +11,11 @@ Runs, each through `signoff sim signoff/ttd.toml` with its own --out under build
   codesw  glitch and settling of each coarse bit and the fine MSB
   burst   gain over the first 100 ns of a 1 GHz tone at -10 dBm (the project row's bench), and at
           tt at the settled P1dB (1 GHz, coarse 0, this run's) less 6 dB
-and writes a markdown table of what signoff prints. This script judges nothing; a bench that fails
-to run or prints no figure is written down as such. The table is generated: its first line says so,
-with the command and the commit.
+and writes a markdown table of the figures that the benches print (each run folder's run.log and
+post.log, "name = value" lines; signoff's own output of each command is kept beside the folders as
+NAME.out). With --table-only it runs nothing and writes the table from the run folders already
+there. This script judges nothing; a bench that fails to run or prints no figure is written down as
+such. The table is generated: its first line says so, with the command and the commit.
 """
 
 import argparse
@@ -32,42 +34,69 @@ CORNERS = ["tt", "slow", "fast"]
 P1DB_CASES = [("1e9", "0"), ("1e9", "4"), ("2e9", "0"), ("2e9", "4")]
 
 
-def run(bench, corner, at=(), samples=None, tag="nominal"):
-    """One signoff sim; returns (command, status, {(at label): {figure: value}})."""
-    out = RUNS / f"{bench}.{corner}.{tag}"
+FIG_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)$")
+
+
+def parse_figures(text):
+    """{figure: value} from "name = number" lines; other lines are left alone."""
+    vals = {}
+    for line in text.splitlines():
+        m = FIG_LINE.match(line.strip())
+        if m:
+            try:
+                vals[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    return vals
+
+
+def read_runs(out, bench):
+    """{run folder name: {figure: value}} of one signoff sim output folder: tt, tt_ccode_0.0_fin_...,
+    tt_sample_N; each from its run.log and post.log. A folder with no figure maps to {}."""
+    base = Path(out) / "spec" / bench
+    runs = {}
+    if not base.is_dir():
+        return runs
+    for d in sorted(base.iterdir()):
+        if not d.is_dir():
+            continue
+        vals = {}
+        for name in ("run.log", "post.log"):
+            f = d / name
+            if f.is_file():
+                vals.update(parse_figures(f.read_text(errors="replace")))
+        runs[d.name] = vals
+    return runs
+
+
+def job_dir(bench, corner, tag):
+    return RUNS / f"{bench}.{corner}.{tag}"
+
+
+def run(bench, corner, at=(), samples=None, tag="nominal", table_only=False):
+    """One signoff sim (unless table_only); returns (command, status, {run folder: {figure: value}})."""
+    out = job_dir(bench, corner, tag)
     cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1",
            "--out", str(out.relative_to(ROOT))]
     for a in at:
         cmd += ["--at", a]
     if samples is not None:
         cmd += ["--samples", str(samples)]
-    try:
-        p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=3600)
-        text, code = p.stdout + p.stderr, p.returncode
-    except subprocess.TimeoutExpired:
-        return " ".join(cmd), "timed out after 60 minutes", {}
-    figs = {}
-    for line in text.splitlines():
-        m = re.match(rf"^{re.escape(bench)} (\S+)((?: \S+=\S+)*): (.*)$", line)
-        if not m:
-            continue
-        key = (m.group(1) + m.group(2)).strip()
-        vals = {}
-        for item in m.group(3).split(", "):
-            if "=" in item:
-                k, v = item.split("=", 1)
-                # a mismatch run prints "least..greatest(sigma s)" over its samples
-                r = re.match(r"^(\S+?)\.\.(\S+?)\(sigma", v.strip())
-                try:
-                    vals[k.strip()] = (float(r.group(1)), float(r.group(2))) if r else float(v)
-                except ValueError:
-                    pass
-        figs[key] = vals
-    if not figs:
-        tail = [ln for ln in text.splitlines() if ln.strip()][-3:]
-        return " ".join(cmd), f"failed (exit {code}): " + " / ".join(tail), {}
-    status = "ran" if code == 0 else f"ran, exit {code}"
-    return " ".join(cmd), status, figs
+    code = 0
+    if not table_only:
+        try:
+            p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+            code = p.returncode
+            out.with_suffix(out.suffix + ".out").write_text(p.stdout + p.stderr)
+        except subprocess.TimeoutExpired:
+            return " ".join(cmd), "timed out after 60 minutes", {}
+    runs = read_runs(out, bench)
+    empty = [k for k, v in runs.items() if not v]
+    if not runs:
+        return " ".join(cmd), f"no run folder (exit {code})", {}
+    if empty:
+        return " ".join(cmd), f"printed no figure in {', '.join(empty)} (exit {code})", runs
+    return " ".join(cmd), "ran" if code == 0 else f"ran, exit {code}", runs
 
 
 def fmt(v, nd=2):
@@ -75,9 +104,10 @@ def fmt(v, nd=2):
 
 
 def pick(figs, name, want=None):
-    """The value of figure `name` from the one run (or the run whose key holds all of `want`)."""
+    """The value of figure `name` from the one run (or the run whose folder name holds all of
+    `want`)."""
     for key, vals in figs.items():
-        if want and not all(w in key.split() for w in want):
+        if want and not all(w in key.split("_") for w in want):
             continue
         if name in vals:
             return vals[name]
@@ -89,32 +119,45 @@ def main():
     ap.add_argument("-j", type=int, default=2, help="benches at once (one ngspice thread each)")
     ap.add_argument("--out", default="docs/receive-path.md")
     ap.add_argument("--bench", action="append", help="only these benches")
+    ap.add_argument("--table-only", action="store_true",
+                    help="run nothing; write the table from the run folders in build/receive_path")
     args = ap.parse_args()
     want = set(args.bench or ["p1db", "iip3", "rej", "codesw", "burst"])
-    # the commit is read before the runs start: the netlists and benches are those of this checkout
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    src = f"commit {commit}{' with uncommitted changes' if dirty else ''}"
+    # the commit is read before the runs start (the netlists and benches are those of this
+    # checkout) and kept in build/receive_path/commit.txt, which --table-only reads back
     RUNS.mkdir(parents=True, exist_ok=True)
+    stamp = RUNS / "commit.txt"
+    if args.table_only:
+        if not stamp.is_file():
+            print(f"receive-path: {stamp} missing; no run to write a table from", file=sys.stderr)
+            return 1
+        src = stamp.read_text().strip()
+    else:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                capture_output=True, text=True).stdout.strip() or "unknown"
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True).stdout.strip()
+        src = f"commit {commit}{' with uncommitted changes' if dirty else ''}"
+        stamp.write_text(src + "\n")
     jobs = {}
     with cf.ThreadPoolExecutor(max_workers=args.j) as ex:
         for c in CORNERS:
             if "p1db" in want:
                 for fin, cc in P1DB_CASES:
                     jobs[("p1db", c, fin, cc)] = ex.submit(
-                        run, "p1db", c, (f"fin={fin}", f"ccode={cc}"), tag=f"f{fin}_c{cc}")
+                        run, "p1db", c, (f"fin={fin}", f"ccode={cc}"), tag=f"f{fin}_c{cc}",
+                        table_only=args.table_only)
             if "iip3" in want:
-                jobs[("iip3", c)] = ex.submit(run, "iip3", c)
+                jobs[("iip3", c)] = ex.submit(run, "iip3", c, table_only=args.table_only)
             if "rej" in want:
-                jobs[("rej", c)] = ex.submit(run, "rej", c)
+                jobs[("rej", c)] = ex.submit(run, "rej", c, table_only=args.table_only)
             if "codesw" in want:
-                jobs[("codesw", c)] = ex.submit(run, "codesw", c)
+                jobs[("codesw", c)] = ex.submit(run, "codesw", c, table_only=args.table_only)
             if "burst" in want:
-                jobs[("burst", c)] = ex.submit(run, "burst", c)
+                jobs[("burst", c)] = ex.submit(run, "burst", c, table_only=args.table_only)
         if "rej" in want:
-            jobs[("rej", "mc")] = ex.submit(run, "rej", "tt", samples=30, tag="mc30")
+            jobs[("rej", "mc")] = ex.submit(run, "rej", "tt", samples=30, tag="mc30",
+                                           table_only=args.table_only)
         # the burst at the settled P1dB less 6 dB (tt, 1 GHz, coarse 0): after the p1db run
         p6 = None
         if "burst" in want and "p1db" in want:
@@ -122,13 +165,15 @@ def main():
             p = pick(f, "p1db_settled_dbm")
             if p is not None:
                 p6 = round(p - 6.0, 1)
-                jobs[("burst", "p6")] = ex.submit(run, "burst", "tt", (f"pdbm={p6}",), tag="p1db6")
+                jobs[("burst", "p6")] = ex.submit(run, "burst", "tt", (f"pdbm={p6}",), tag="p1db6",
+                                                  table_only=args.table_only)
     res = {k: v.result() for k, v in jobs.items()}
 
     cmdline = "python3 scripts/receive_path.py " + " ".join(sys.argv[1:])
+    made = "the runs of " + src if args.table_only else src
     L = [
         f"<!-- generated by scripts/receive_path.py (make receive-path): `{cmdline.strip()}` on "
-        f"{src}; do not edit by hand -->",
+        f"{made}; do not edit by hand -->",
         "# Receive path: large signal, rejection and switching",
         "",
         f"Design benches run through `signoff sim {CONFIG}` on {src}, "
@@ -189,14 +234,13 @@ def main():
         mc = res.get(("rej", "mc"))
         if mc:
             L += ["Mismatch, tt, 30 samples (worst over samples of the worst over codes and "
-                  "frequencies):", "", "| figure | worst of 30 samples | from |", "|---|---|---|"]
+                  "frequencies):", "", "| figure | worst of the samples | samples read |", "|---|---|---|"]
             for name, what, largest in (("cm_worst_db", "CM to differential, dB", True),
                                         ("sup_worst_db", "supply to differential, dB", True),
                                         ("psrr_worst_db", "PSRR input-referred, dB", False)):
-                rng = [v[name] for v in mc[2].values() if isinstance(v.get(name), tuple)]
-                w = (rng[0][1] if largest else rng[0][0]) if rng else None
-                src = "signoff's least..greatest over the samples" if rng else "not read"
-                L.append(f"| {what} | {fmt(w, 1)} | {src} |")
+                vals = [v[name] for v in mc[2].values() if name in v]
+                w = (max(vals) if largest else min(vals)) if vals else None
+                L.append(f"| {what} | {fmt(w, 1)} | {len(vals)} |")
             L.append("")
     if "codesw" in want:
         L += ["## Code switching (codesw)", "",

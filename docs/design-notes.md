@@ -908,3 +908,101 @@ nominal run of the Monte Carlo below, and the rerun above).
   for the model against -11.70 to -11.77 dB for the channel at tt, -8.46 to -8.57 against -8.81 to
   -8.93 dB at slow: the model about 0.35 dB high. Not compared: Sdd11, Sdd22, the model's common
   mode (the lines' common-mode inductance is L0 - sgn M by construction, not fitted).
+
+## Receive path: large signal, rejection and switching
+
+Benches (design review L12, L13): `benches/design/p1db.sp` (input P1dB settled and in the first ns),
+`benches/design/iip3.sp`, `benches/design/rej.sp` (common mode and supply to the differential
+output), `benches/design/codesw.sp` (code switching), and `benches/rows/burst.sp` (gain against time
+over a burst; project row `burst_gain_dev`, at most 0.1 dB at tt). Measurement code `meas/rx.py`
+(tones from available power, DFT over whole periods, compression, intercept, glitch and settling),
+`meas/p1db.py`, `meas/iip3.py`, `meas/codesw.py`, `meas/burst.py`; tests `tests/test_meas_rx.py`.
+`make receive-path` (`scripts/receive_path.py`) runs them at tt, slow and fast and writes
+`docs/receive-path.md`. Input power is the available power of the 100 ohm differential source. In
+every channel bench the drawn core is extracted and every other block is schematic. The P1dB and IIP3
+runs each start from the operating point (`reset` before each transient, known trap); the burst and
+code-switching decks run one transient only.
+
+### Today's figures reproduced (before the loop was changed)
+Runs at tt with `ttd_inbias` as it stood until commit dc638d8 (input common mode mixed into the
+reference with weight 0.894), drawn core extracted, other blocks schematic:
+- p1db, 1 GHz coarse 0 (the deck's first version: settled over [60, 64] ns, levels -1 to +5 dBm;
+  `signoff sim signoff/ttd.toml p1db --corner tt --at fin=1e9`, working tree of dc638d8): settled
+  +1.76 dBm, first ns -2.40 dBm, small-signal Sdd21 -11.73 dB. The review read +1.6 and -2.6.
+- burst (the deck's first version, both levels in one run, the same source, windows and reading as
+  committed): at -10 dBm the gain rises 0.094 dB over the burst and the CG gates fall 7.7 mV; at
+  -4.4 dBm (the settled P1dB less 6 dB) 0.349 dB and 28.0 mV, with a time constant near 12 ns. The
+  project row (0.1 dB) was met by 0.006 dB.
+- iip3, levels -20 and -14 dBm a tone (`signoff sim signoff/ttd.toml iip3 --corner tt` at 52d9314's
+  deck on dc638d8's circuit): +5.83 dBm, slope 2.96. The review read +6.2 (its levels are not
+  recorded; at -14 and -8 dBm this bench reads +5.88 and +6.59).
+- rej, nominal (`signoff sim signoff/ttd.toml rej --corner tt` of the rejection bench's commit):
+  -86.54 / -64.72 / -50.95 dB common mode and -66.19 / -52.70 / -42.50 dB supply at 0.1 / 1 /
+  2.5 GHz, PSRR 48.7 / 35.0 / 23.6 dB: the review's figures to 0.05 dB.
+- codesw (`signoff sim signoff/ttd.toml codesw --corner tt`, commit dc638d8): c1 5.18 mV and 10.4 ns,
+  c2 5.17 mV 10.4 ns, c3 4.78 mV 9.2 ns, c4 4.77 mV 9.1 ns, f3 0.38 mV 0.8 ns.
+
+### Failure: the input stage's bias loop moved with the signal (L13)
+**Cause.** The CG pair runs near gm/Id = 10, where its current is strongly convex in Vsg: under a
+tone its average current grows (about 12 % at -10 dBm, estimate), and, with its current source fixed,
+the input common mode falls to draw the difference from the source. The loop mixed that input common
+mode into its reference vx with weight 0.894, so it lowered the CG gates after it (12 ns time
+constant) and gave back most of the stage's Vsg: the gain rose over the first tens of ns, and the
+settled P1dB sat 4.2 dB above the first-ns one. No loop can be fast enough to follow within the first
+ns (its crossing is near 10 to 20 MHz against 2.5 pF on vg), and one slow enough for a burst still
+settles elsewhere for a continuous tone (and would fail the start-up row). The quantity that would
+not move is the source's EMF, the input level plus 50 ohm times the source's current (from the line's
+common mode over R_T); `ttd_inbias` has no line pins, so that lever needs a port change in
+`ttd_channel`, outside this work.
+
+**Attempts** (tt; scratch copies of the tree for 1 and 2, then the commit):
+1. Weight 0.51 (four 10 kohm units in series a side, 20 kohm of sensing against 21 kohm): burst
+   0.038 dB at -10 dBm, 0.149 dB at -4.4 dBm, CG gate steps 3.3 and 12.5 mV; P1dB settled -1.47 dBm,
+   first ns -2.41 dBm, gap 0.94 dB. Both aims met at tt, the gap by 0.06 dB: not kept, as the corners
+   would decide it by a few hundredths.
+2. Weight 0 (the sensing resistors removed; vx is the divider alone): burst 0.014 dB at -10 dBm,
+   0.058 dB at -4.4 dBm, CG gates still (3 uV); P1dB settled -3.14 dBm, first ns -2.40 dBm, gap
+   -0.74 dB; IIP3 +5.88 dBm. **Kept** (commit 52d9314).
+
+**Fix and its cost.** The loop now senses only its replica, which carries no signal. The first-ns
+P1dB does not change (-2.40 dBm); a continuous tone no longer gets the loop's help, so the settled
+P1dB falls from +1.76 to -3.14 dBm, 0.74 dB below the first ns. The drop below the first ns comes
+from a slower mechanism that is not the gate bias (the gates stay put; at -4.4 dBm the gain falls
+0.06 dB within about 10 ns): not traced. A source off the stated level now sees the plain stage's
+common-mode conductance: 0.5 mA a side at +-50 mV (0.1 mA before), the CG at 1.48 / 2.51 mA
+(input_blk at tt). Checks on commit 52d9314 (`signoff sim signoff/ttd.toml inbias input_blk startup
+--corner tt,slow,fast`, `ac --corner tt`, `mc --corner tt --samples 30`):
+
+| figure | before (README, run of 86ff4b7) | after, tt | slow | fast |
+|---|---|---|---|---|
+| input_loop_phase_margin (>= 50 deg) | 78.6 / 83.7 / 74.5 | 65.7 | 72.0 | 61.4 |
+| input_startup (<= 50 mV) | 0.21 / 0.38 / 0.013 | 0.21 | 0.38 | 0.013 |
+| startup (<= 50 mV) | 3.05 / 2.95 / 3.09 | 3.05 | 2.95 | 3.09 |
+| source current at the level (mA) | | -0.0024 | -0.0009 | -0.0047 |
+| source current at -50 / +50 mV (mA) | -0.110 / +0.103 at tt | -0.51 / +0.54 | -0.54 / +0.58 | -0.47 / +0.50 |
+| S11 of the input block at -50 / +50 mV (dB) | -15.05 / -14.84 at tt | -14.45 / -14.05 | -15.13 / -12.31 | -13.06 / -14.95 |
+| channel S11, flatness (ac, tt) | -14.7 dB, 1.73 % | -14.76 dB, 1.73 % | | |
+| mismatch sigma (mc, 30 samples, <= 1 ps) | 0.42 ps | 0.50 ps | | |
+
+The loop crossing rose from about 10 to 18 MHz (the input path no longer subtracts from the loop
+gain), hence the lower margin. The mismatch row moved from 0.42 to 0.50 ps: the loop's own offset
+now moves the CG current with nothing to pull it back.
+
+### Bench failures
+- **The burst deck's first level ran at the second level's power.** `if $lv = a` in a control
+  block compares vectors named a, not strings; the else branch ran both times. Seen from the DFT of
+  the source (0.539 V, not the 0.283 V of -10 dBm). Fix: one level a run (`--at pdbm=X` for others).
+- **The rejection deck printed empty figures.** `set fk = 0p1` reads a number (0 with the pico
+  suffix), so labels collapsed; a one-point `ac` makes scalars (no `[0]`); a `let` vector vanishes
+  when the next analysis makes a new plot. Fix: labels starting with a letter, values kept in string
+  variables.
+- **The IIP3 read at -14 and -8 dBm failed its slope check (2.70 dB/dB).** At -8 dBm the old loop's
+  re-centring already expanded the gain. Fix: levels -20 and -14 dBm (slope 2.96).
+- **The burst reading's settled check (0.01 dB between the last two 10 ns windows) passed a 200 ns
+  loop in the tests.** Fix: 0.002 dB. A loop near 1 us with a step under 0.1 dB still passes it
+  (stated in meas/burst.py).
+
+### Not done
+- The faster loop and the source-EMF sensing were not built (above). The README's "Input level"
+  paragraph and the architecture table still describe the 0.9 mixing.
+- No planted fault for the burst row; no whole `signoff run`.
