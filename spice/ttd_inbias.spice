@@ -31,10 +31,12 @@
 * replica, which carries no signal, so a tone does not move the CG gates: the input common mode, which
 * the CG pair's rectified current pulls down under a strong tone, was mixed into vx with weight 0.894
 * until the burst runs showed a 0.35 dB gain step over 30 ns at -4.4 dBm and the settled P1dB 4.2 dB
-* above the first ns (design review L13). With the source open the input settles at vx (the CG carries
-* its source's 2 mA at the replica's density); a source at the level carries under 0.005 mA; a source
-* off the level sees the plain stage's common-mode conductance, about 0.5 mA a side at +-50 mV (the
-* CG current 1.4 to 2.5 mA there; it was 0.1 mA with the mixing, input_blk runs in the design notes).
+* above the first ns (design review L13; burst and p1db benches at tt, schematic with the drawn core
+* extracted, design notes "Receive path: large signal, rejection and switching"). With the source open
+* the input settles at vx (the CG carries its source's 2 mA at the replica's density); a source at the
+* level carries under 0.005 mA; a source off the level sees the plain stage's common-mode conductance,
+* about 0.5 mA a side at +-50 mV (the CG at 1.48 / 2.51 mA; 0.1 mA with the mixing; input_blk at tt,
+* slow, fast of commit 52d9314, schematic).
 * Error amplifier: vx and vr (about 1.2 to 1.37 V) are shifted down by matched NMOS source followers
 * (as in ttd_cmfb) into a PMOS pair, so its tail keeps about 0.2 V above Vdsat at slow, 1.71 V. Two
 * stages: the pair's NMOS mirror output o1 drives an NMOS common source at the mirror's current
