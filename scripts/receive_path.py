@@ -177,7 +177,8 @@ def main():
         "# Receive path: large signal, rejection and switching",
         "",
         f"Design benches run through `signoff sim {CONFIG}` on {src}, "
-        f"{datetime.date.today().isoformat()}; figures copied from what signoff prints. Netlists: the "
+        f"{datetime.date.today().isoformat()}; figures as the benches print them (each run's run.log "
+        "and post.log). Netlists: the "
         "drawn section core (ttd_hbridge, ttd_capbank) extracted, every other block schematic. "
         "Corners: tt (1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast (ff, 1.89 V, "
         "85 C, res and cap low). Input power is the available power of the 100 ohm differential "
@@ -198,7 +199,7 @@ def main():
     head = "| figure | tt | slow | fast |\n|---|---|---|---|"
     if "p1db" in want:
         L += ["## Input 1 dB compression (p1db)", "",
-              "Settled: one transient a level, read over [60, 64] ns after the tone starts; first ns: "
+              "Settled: one transient a level, read over [40, 44] ns after the tone starts; first ns: "
               "read over [1, 2] ns, before the input stage's gate-bias loop moves. Small-signal Sdd21 "
               "from the -20 dBm run.", "", head]
         for fin, cc in P1DB_CASES:
@@ -212,9 +213,9 @@ def main():
     if "iip3" in want:
         L += ["## Third-order intercept (iip3)", "",
               "Two tones 1.00 and 1.02 GHz, coarse 0, read over one common period (50 ns) after 60 ns; "
-              "levels -14 and -8 dBm a tone.", "", head]
-        for name, what in (("iip3_dbm", "IIP3 from -14 dBm a tone, dBm"),
-                           ("iip3_hi_dbm", "IIP3 from -8 dBm a tone, dBm"),
+              "levels -20 and -14 dBm a tone.", "", head]
+        for name, what in (("iip3_dbm", "IIP3 from -20 dBm a tone, dBm"),
+                           ("iip3_hi_dbm", "IIP3 from -14 dBm a tone, dBm"),
                            ("im3_slope", "IM3 slope, dB/dB")):
             L.append(row(what, lambda c: ("iip3", c), name))
         L.append("")
@@ -222,8 +223,8 @@ def main():
         L += ["## Rejection (rej)", "",
               "AC; differential output against a common-mode EMF on both inputs (cm) and against the "
               "supply (sup); PSRR input-referred = differential gain (voutd / vsd) - sup. Nominal "
-              "netlist at each corner; the last column group is the worst of 30 fixed-seed mismatch "
-              "samples at tt (`--samples 30`).", "", head]
+              "netlist at each corner, and below it the worst of 30 fixed-seed mismatch samples at tt "
+              "(`--samples 30`).", "", head]
         for cc in ("0", "4"):
             for fk, fl in (("0p1", "0.1"), ("1", "1"), ("2p5", "2.5")):
                 for name, what in (("cm_db", "CM to differential"), ("sup_db", "supply to differential"),
