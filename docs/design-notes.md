@@ -985,8 +985,27 @@ common-mode conductance: 0.5 mA a side at +-50 mV (0.1 mA before), the CG at 1.4
 | mismatch sigma (mc, 30 samples, <= 1 ps) | 0.42 ps | 0.50 ps | | |
 
 The loop crossing rose from about 10 to 18 MHz (the input path no longer subtracts from the loop
-gain), hence the lower margin. The mismatch row moved from 0.42 to 0.50 ps: the loop's own offset
-now moves the CG current with nothing to pull it back.
+gain), hence the lower margin. The mismatch row moved from 0.42 to 0.50 ps, likely because the loop's
+own offset now moves the CG current with no input sensing to pull it back (not split by device).
+
+### Figures of the kept circuit
+`make receive-path` on commit be688bd (the circuit of 52d9314; `docs/receive-path.md`, rewritten by
+`scripts/receive_path.py --table-only` from the same run folders after the generator's reading
+moved from signoff's printout to the folders' logs, which had read no mismatch range). Drawn core
+extracted, other blocks schematic; tt / slow / fast:
+- P1dB at 1 GHz, coarse 0: settled -3.14 / -4.63 / -1.68 dBm, first ns -2.40 / -4.05 / -0.77 dBm
+  (gap -0.74 / -0.58 / -0.91 dB); over 1 and 2 GHz and coarse 0 and 4 the gap stays within -0.58 to
+  -0.97 dB. Small-signal Sdd21 -11.67 / -8.79 / -14.92 dB.
+- Burst at -10 dBm: 0.014 / 0.016 / 0.012 dB (row burst_gain_dev at tt: 0.1 dB); at the settled
+  P1dB less 6 dB (-9.1 dBm, tt) 0.017 dB.
+- IIP3 (from -20 dBm a tone): +5.88 / +4.56 / +7.24 dBm, slope 2.98 / 2.99 / 2.99. The architecture's
+  aim of +5 dBm is missed at slow (not a row; the IIP3 at tt did not move with the fix, +5.83 before).
+- Rejection, coarse 0 at 0.1 / 1 / 2.5 GHz, tt: common mode -86.9 / -64.6 / -50.9 dB, supply -66.2 /
+  -52.7 / -42.5 dB, PSRR 48.8 / 35.0 / 23.6 dB; coarse 4 reads worse for common mode at 1 and 2.5 GHz
+  (-50.7, -42.8 dB). Worst of 30 mismatch samples at tt over both codes and the three frequencies:
+  common mode -42.2 dB, supply -38.3 dB, PSRR 19.1 dB.
+- Code switching: c1 glitch 5.23 / 25.46 / 1.96 mV, settling to 0.1 mV 10.4 / 13.4 / 8.3 ns; f3
+  0.38 / 0.31 / 0.38 mV, 0.8 / 0.9 / 0.7 ns. The slow corner's glitch is five times tt's: not traced.
 
 ### Bench failures
 - **The burst deck's first level ran at the second level's power.** `if $lv = a` in a control
