@@ -968,7 +968,13 @@ common mode over R_T); `ttd_inbias` has no line pins, so that lever needs a port
 P1dB does not change (-2.40 dBm); a continuous tone no longer gets the loop's help, so the settled
 P1dB falls from +1.76 to -3.14 dBm, 0.74 dB below the first ns. The drop below the first ns comes
 from a slower mechanism that is not the gate bias (the gates stay put; at -4.4 dBm the gain falls
-0.06 dB within about 10 ns): not traced. A source off the stated level now sees the plain stage's
+0.06 dB within about 10 ns). A probe run (scratch deck on a copy of this circuit, -4.4 dBm, tt and
+fast, not committed) places most of it before the amplifier: from 3 to 12 ns the channel's gain
+falls 0.08 dB at tt and the gain to the line's far end 0.06 dB, while the input common mode recovers
+1.2 mV and the line's common mode falls 0.7 mV (fast: 0.07 and 0.05 dB), the CG gates and the
+amplifier's tail still. So a node of the input stage's own bias settles over a few ns (candidates:
+the ibp net through the current sources' drain capacitance, or the current sources at their 0.18 V
+of headroom under the tone); not traced further, and ttd_input is outside this work. A source off the stated level now sees the plain stage's
 common-mode conductance: 0.5 mA a side at +-50 mV (0.1 mA before), the CG at 1.48 / 2.51 mA
 (input_blk at tt). Checks on commit 52d9314 (`signoff sim signoff/ttd.toml inbias input_blk startup
 --corner tt,slow,fast`, `ac --corner tt`, `mc --corner tt --samples 30`):
