@@ -927,7 +927,8 @@ code-switching decks run one transient only.
 Runs at tt with `ttd_inbias` as it stood until commit dc638d8 (input common mode mixed into the
 reference with weight 0.894), drawn core extracted, other blocks schematic:
 - p1db, 1 GHz coarse 0 (the deck's first version: settled over [60, 64] ns, levels -1 to +5 dBm;
-  `signoff sim signoff/ttd.toml p1db --corner tt --at fin=1e9`, working tree of dc638d8): settled
+  `signoff sim signoff/ttd.toml p1db --corner tt --at fin=1e9`, uncommitted deck on the circuit of
+  33e3d1b): settled
   +1.76 dBm, first ns -2.40 dBm, small-signal Sdd21 -11.73 dB. The review read +1.6 and -2.6.
 - burst (the deck's first version, both levels in one run, the same source, windows and reading as
   committed): at -10 dBm the gain rises 0.094 dB over the burst and the CG gates fall 7.7 mV; at
@@ -936,7 +937,7 @@ reference with weight 0.894), drawn core extracted, other blocks schematic:
 - iip3, levels -20 and -14 dBm a tone (`signoff sim signoff/ttd.toml iip3 --corner tt` at 52d9314's
   deck on dc638d8's circuit): +5.83 dBm, slope 2.96. The review read +6.2 (its levels are not
   recorded; at -14 and -8 dBm this bench reads +5.88 and +6.59).
-- rej, nominal (`signoff sim signoff/ttd.toml rej --corner tt` of the rejection bench's commit):
+- rej, nominal (`signoff sim signoff/ttd.toml rej --corner tt`, commit 80ef429):
   -86.54 / -64.72 / -50.95 dB common mode and -66.19 / -52.70 / -42.50 dB supply at 0.1 / 1 /
   2.5 GHz, PSRR 48.7 / 35.0 / 23.6 dB: the review's figures to 0.05 dB.
 - codesw (`signoff sim signoff/ttd.toml codesw --corner tt`, commit dc638d8): c1 5.18 mV and 10.4 ns,
@@ -948,9 +949,10 @@ tone its average current grows (about 12 % at -10 dBm, estimate), and, with its 
 the input common mode falls to draw the difference from the source. The loop mixed that input common
 mode into its reference vx with weight 0.894, so it lowered the CG gates after it (12 ns time
 constant) and gave back most of the stage's Vsg: the gain rose over the first tens of ns, and the
-settled P1dB sat 4.2 dB above the first-ns one. No loop can be fast enough to follow within the first
-ns (its crossing is near 10 to 20 MHz against 2.5 pF on vg), and one slow enough for a burst still
-settles elsewhere for a continuous tone (and would fail the start-up row). The quantity that would
+settled P1dB sat 4.2 dB above the first-ns one. A loop fast enough to follow within the first ns
+would need a crossing near 150 MHz or more, about ten times today's, against 2.5 pF on vg (estimate,
+not tried); one slow enough for a burst still settles elsewhere for a continuous tone, so the two
+P1dB figures stay apart (and a loop slower than a few us would fail the start-up row). The quantity that would
 not move is the source's EMF, the input level plus 50 ohm times the source's current (from the line's
 common mode over R_T); `ttd_inbias` has no line pins, so that lever needs a port change in
 `ttd_channel`, outside this work.
@@ -1030,4 +1032,8 @@ extracted, other blocks schematic; tt / slow / fast:
 ### Not done
 - The faster loop and the source-EMF sensing were not built (above). The README's "Input level"
   paragraph and the architecture table still describe the 0.9 mixing.
-- No planted fault for the burst row; no whole `signoff run`.
+- No planted fault for the burst row; no whole `signoff run`. The row at -10 dBm would pass the old
+  circuit as well (0.094 dB against 0.1): it guards the level it names, not the loop at stronger
+  tones; the burst at the settled P1dB less 6 dB (0.349 dB before the fix, 0.017 dB after) would.
+- Row check on commit 2a84da1 (`signoff sim signoff/ttd.toml burst --corner tt`): burst_gain_dev met,
+  0.0138 dB.
