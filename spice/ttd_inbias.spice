@@ -1,5 +1,8 @@
 * ttd_inbias: gate-bias loop of the input stage: replica, level-shifted error amplifier, reference.
-* Ports: inp inn - ttd_input's RF inputs (the input common mode is sensed here, 5 kohm a side)
+* Ports: inp inn - ttd_input's RF inputs. Nothing inside connects to them since the loop stopped
+*                  sensing the input common mode (design notes, "Receive path: large signal,
+*                  rejection and switching"); the pins stay so that ttd_channel and the benches
+*                  keep one port list while the other blocks change
 *        vg      - error amplifier output, drives the CG gates (ttd_input's vg) and this block's
 *                  replica gate through vgr
 *        vgr     - replica gate; ttd_channel joins it to vg. It is a pin of its own so that a bench
@@ -11,8 +14,8 @@
 *                  (ttd_bias), so every PMOS source here is off; vg and the replica source vr are
 *                  pulled to vdd (CG pair and replica off: pulled low, the CG pair would pass about
 *                  13 mA from the source, design review Q2), o1 to vss (second stage off), and the reference divider
-*                  is opened at both ends, so neither the supply nor the source feeds it (vx then
-*                  sits at the input level through the sense resistors, with no current)
+*                  is opened at both ends, so the supply does not feed it; vx is then held at vss by
+*                  a clamp (it would float once the loop stopped sensing the inputs)
 *        vdd vss
 * Stated input level: vdd x 0.7 (1.197 V at 1.71 V, 1.26 V at 1.8 V, 1.323 V at 1.89 V). It tracks
 * the supply because the one room that binds the level from above is the current sources' vdd - level
@@ -30,10 +33,16 @@
 * 1/22 because its own mismatch is most of the loop's offset (mismatch row 0.49 -> 0.31 ps). The
 * error amplifier holds its source vr at vx, so the CG gates sit at vx - |Vgs(2 mA)|.
 * Reference vx: 3 units (vdd to vx) over 7 units (vx to vss) of 10 kohm res_high_po, 21 kohm of
-* Thevenin resistance, mixed with the sensed input common mode (2.5 kohm, weight 0.894). With the
-* source open the input settles at vdd x 0.7 (the loop keeps a tenth of its gain there); a source at
-* the level carries no current; a source off the level sees about 1/10 of the plain stage's common-mode
-* conductance (about 500 ohm a side at DC instead of 50; the differential path is untouched).
+* Thevenin resistance: vdd x 0.7, the stated input level, and nothing else. The loop senses only the
+* replica, which carries no signal, so a tone does not move the CG gates: the input common mode, which
+* the CG pair's rectified current pulls down under a strong tone, was mixed into vx with weight 0.894
+* until the burst runs showed a 0.35 dB gain step over 30 ns at -4.4 dBm and the settled P1dB 4.2 dB
+* above the first ns (design review L13; burst and p1db benches at tt, schematic with the drawn core
+* extracted, design notes "Receive path: large signal, rejection and switching"). With the source open
+* the input settles at vx (the CG carries its source's 2 mA at the replica's density); a source at the
+* level carries under 0.005 mA; a source off the level sees the plain stage's common-mode conductance,
+* about 0.5 mA a side at +-50 mV (the CG at 1.48 / 2.51 mA; 0.1 mA with the mixing; input_blk at tt,
+* slow, fast of commit 52d9314, schematic).
 * Error amplifier: vx and vr (about 1.2 to 1.37 V) are shifted down by matched NMOS source followers
 * (as in ttd_cmfb) into a PMOS pair, so its tail keeps about 0.2 V above Vdsat at slow, 1.71 V. Two
 * stages: the pair's NMOS mirror output o1 drives an NMOS common source at the mirror's current
@@ -70,13 +79,12 @@ XRL4 vb3 vb4 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 XRL5 vb4 vb5 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 XRL6 vb5 vb6 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 XRL7 vb6 vbt vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-* input CM sense: 2 units in parallel (5 kohm) from each input; with 21 kohm of divider: weight 0.894
-XRSP1 inp vx vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XRSP2 inp vx vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XRSN1 inn vx vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XRSN2 inn vx vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-* filter at vx (MIM 10 x 10 um, about 0.2 pF): keeps RF common mode off the amplifier input
+* filter at vx (MIM 10 x 10 um, about 0.2 pF): keeps supply ripple above a few tens of MHz off the
+* amplifier input (21 kohm x 0.2 pF, about 38 MHz)
 XCX  vx vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* power-down clamp of vx (nfet_01v8 W 1 L 0.15, off in operation; no current in either state, since
+* the divider is open at both ends in power-down): with no sense resistors, vx has no other DC path then
+XCVX vx pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
 * --- bias: copies of the ibp diode (W 6 L 0.3 at 100 uA): W 3 for 50 uA
 * 50 uA into an NMOS diode (nfet_01v8 W 16 L 4) for the follower sinks

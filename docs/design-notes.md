@@ -1075,3 +1075,132 @@ model agreement at tt 0.667 %. Every row met.
   is from one transient without the tone at tt.
 - No Monte Carlo of the new error amplifier's offset (startup and cmfb read the nominal only).
 - The fault check of `signoff run` and a whole `signoff run` were not run.
+
+## Receive path: large signal, rejection and switching
+
+Benches (design review L12, L13): `benches/design/p1db.sp` (input P1dB settled and in the first ns),
+`benches/design/iip3.sp`, `benches/design/rej.sp` (common mode and supply to the differential
+output), `benches/design/codesw.sp` (code switching), and `benches/rows/burst.sp` (gain against time
+over a burst; project row `burst_gain_dev`, at most 0.1 dB at tt). Measurement code `meas/rx.py`
+(tones from available power, DFT over whole periods, compression, intercept, glitch and settling),
+`meas/p1db.py`, `meas/iip3.py`, `meas/codesw.py`, `meas/burst.py`; tests `tests/test_meas_rx.py`.
+`make receive-path` (`scripts/receive_path.py`) runs them at tt, slow and fast and writes
+`docs/receive-path.md`. Input power is the available power of the 100 ohm differential source. In
+every channel bench the drawn core is extracted and every other block is schematic. The P1dB and IIP3
+runs each start from the operating point (`reset` before each transient, known trap); the burst and
+code-switching decks run one transient only.
+
+### Today's figures reproduced (before the loop was changed)
+Runs at tt with `ttd_inbias` as it stood until commit dc638d8 (input common mode mixed into the
+reference with weight 0.894), drawn core extracted, other blocks schematic:
+- p1db, 1 GHz coarse 0 (the deck's first version: settled over [60, 64] ns, levels -1 to +5 dBm;
+  `signoff sim signoff/ttd.toml p1db --corner tt --at fin=1e9`, uncommitted deck on the circuit of
+  33e3d1b): settled
+  +1.76 dBm, first ns -2.40 dBm, small-signal Sdd21 -11.73 dB. The review read +1.6 and -2.6.
+- burst (the deck's first version, both levels in one run, the same source, windows and reading as
+  committed): at -10 dBm the gain rises 0.094 dB over the burst and the CG gates fall 7.7 mV; at
+  -4.4 dBm (the settled P1dB less 6 dB) 0.349 dB and 28.0 mV, with a time constant near 12 ns. The
+  project row (0.1 dB) was met by 0.006 dB.
+- iip3, levels -20 and -14 dBm a tone (`signoff sim signoff/ttd.toml iip3 --corner tt` at 52d9314's
+  deck on dc638d8's circuit): +5.83 dBm, slope 2.96. The review read +6.2 (its levels are not
+  recorded; at -14 and -8 dBm this bench reads +5.88 and +6.59).
+- rej, nominal (`signoff sim signoff/ttd.toml rej --corner tt`, commit 80ef429):
+  -86.54 / -64.72 / -50.95 dB common mode and -66.19 / -52.70 / -42.50 dB supply at 0.1 / 1 /
+  2.5 GHz, PSRR 48.7 / 35.0 / 23.6 dB: the review's figures to 0.05 dB.
+- codesw (`signoff sim signoff/ttd.toml codesw --corner tt`, commit dc638d8): c1 5.18 mV and 10.4 ns,
+  c2 5.17 mV 10.4 ns, c3 4.78 mV 9.2 ns, c4 4.77 mV 9.1 ns, f3 0.38 mV 0.8 ns.
+
+### Failure: the input stage's bias loop moved with the signal (L13)
+**Cause.** The CG pair runs near gm/Id = 10, where its current is strongly convex in Vsg: under a
+tone its average current grows (about 12 % at -10 dBm, estimate), and, with its current source fixed,
+the input common mode falls to draw the difference from the source. The loop mixed that input common
+mode into its reference vx with weight 0.894, so it lowered the CG gates after it (12 ns time
+constant) and gave back most of the stage's Vsg: the gain rose over the first tens of ns, and the
+settled P1dB sat 4.2 dB above the first-ns one. A loop fast enough to follow within the first ns
+would need a crossing near 150 MHz or more, about ten times today's, against 2.5 pF on vg (estimate,
+not tried); one slow enough for a burst still settles elsewhere for a continuous tone, so the two
+P1dB figures stay apart (and a loop slower than a few us would fail the start-up row). The quantity that would
+not move is the source's EMF, the input level plus 50 ohm times the source's current (from the line's
+common mode over R_T); `ttd_inbias` has no line pins, so that lever needs a port change in
+`ttd_channel`, outside this work.
+
+**Attempts** (tt; scratch copies of the tree for 1 and 2, then the commit):
+1. Weight 0.51 (four 10 kohm units in series a side, 20 kohm of sensing against 21 kohm): burst
+   0.038 dB at -10 dBm, 0.149 dB at -4.4 dBm, CG gate steps 3.3 and 12.5 mV; P1dB settled -1.47 dBm,
+   first ns -2.41 dBm, gap 0.94 dB. Both aims met at tt, the gap by 0.06 dB: not kept, as the corners
+   would decide it by a few hundredths.
+2. Weight 0 (the sensing resistors removed; vx is the divider alone): burst 0.014 dB at -10 dBm,
+   0.058 dB at -4.4 dBm, CG gates still (3 uV); P1dB settled -3.14 dBm, first ns -2.40 dBm, gap
+   -0.74 dB; IIP3 +5.88 dBm. **Kept** (commit 52d9314).
+
+**Fix and its cost.** The loop now senses only its replica, which carries no signal. The first-ns
+P1dB does not change (-2.40 dBm); a continuous tone no longer gets the loop's help, so the settled
+P1dB falls from +1.76 to -3.14 dBm, 0.74 dB below the first ns. The drop below the first ns comes
+from a slower mechanism that is not the gate bias (the gates stay put; at -4.4 dBm the gain falls
+0.06 dB within about 10 ns). A probe run (scratch deck on a copy of this circuit, -4.4 dBm, tt and
+fast, not committed) places most of it before the amplifier: from 3 to 12 ns the channel's gain
+falls 0.08 dB at tt and the gain to the line's far end 0.06 dB, while the input common mode recovers
+1.2 mV and the line's common mode falls 0.7 mV (fast: 0.07 and 0.05 dB), the CG gates and the
+amplifier's tail still. So a node of the input stage's own bias settles over a few ns (candidates:
+the ibp net through the current sources' drain capacitance, or the current sources at their 0.18 V
+of headroom under the tone); not traced further, and ttd_input is outside this work. A source off the stated level now sees the plain stage's
+common-mode conductance: 0.5 mA a side at +-50 mV (0.1 mA before), the CG at 1.48 / 2.51 mA
+(input_blk at tt). Checks on commit 52d9314 (`signoff sim signoff/ttd.toml inbias input_blk startup
+--corner tt,slow,fast`, `ac --corner tt`, `mc --corner tt --samples 30`):
+
+| figure | before (README, run of 86ff4b7) | after, tt | slow | fast |
+|---|---|---|---|---|
+| input_loop_phase_margin (>= 50 deg) | 78.6 / 83.7 / 74.5 | 65.7 | 72.0 | 61.4 |
+| input_startup (<= 50 mV) | 0.21 / 0.38 / 0.013 | 0.21 | 0.38 | 0.013 |
+| startup (<= 50 mV) | 3.05 / 2.95 / 3.09 | 3.05 | 2.95 | 3.09 |
+| source current at the level (mA) | | -0.0024 | -0.0009 | -0.0047 |
+| source current at -50 / +50 mV (mA) | -0.110 / +0.103 at tt | -0.51 / +0.54 | -0.54 / +0.58 | -0.47 / +0.50 |
+| S11 of the input block at -50 / +50 mV (dB) | -15.05 / -14.84 at tt | -14.45 / -14.05 | -15.13 / -12.31 | -13.06 / -14.95 |
+| channel S11, flatness (ac, tt) | -14.7 dB, 1.73 % | -14.76 dB, 1.73 % | | |
+| mismatch sigma (mc, 30 samples, <= 1 ps) | 0.42 ps | 0.50 ps | | |
+
+The loop crossing rose from about 10 to 18 MHz (the input path no longer subtracts from the loop
+gain), hence the lower margin. The mismatch row moved from 0.42 to 0.50 ps, likely because the loop's
+own offset now moves the CG current with no input sensing to pull it back (not split by device).
+
+### Figures of the kept circuit
+`make receive-path` on commit be688bd (the circuit of 52d9314; `docs/receive-path.md`, rewritten by
+`scripts/receive_path.py --table-only` from the same run folders after the generator's reading
+moved from signoff's printout to the folders' logs, which had read no mismatch range). Drawn core
+extracted, other blocks schematic; tt / slow / fast:
+- P1dB at 1 GHz, coarse 0: settled -3.14 / -4.63 / -1.68 dBm, first ns -2.40 / -4.05 / -0.77 dBm
+  (gap -0.74 / -0.58 / -0.91 dB); over 1 and 2 GHz and coarse 0 and 4 the gap stays within -0.58 to
+  -0.97 dB. Small-signal Sdd21 -11.67 / -8.79 / -14.92 dB.
+- Burst at -10 dBm: 0.014 / 0.016 / 0.012 dB (row burst_gain_dev at tt: 0.1 dB); at the settled
+  P1dB less 6 dB (-9.1 dBm, tt) 0.017 dB.
+- IIP3 (from -20 dBm a tone): +5.88 / +4.56 / +7.24 dBm, slope 2.98 / 2.99 / 2.99. The architecture's
+  aim of +5 dBm is missed at slow (not a row; the IIP3 at tt did not move with the fix, +5.83 before).
+- Rejection, coarse 0 at 0.1 / 1 / 2.5 GHz, tt: common mode -86.9 / -64.6 / -50.9 dB, supply -66.2 /
+  -52.7 / -42.5 dB, PSRR 48.8 / 35.0 / 23.6 dB; coarse 4 reads worse for common mode at 1 and 2.5 GHz
+  (-50.7, -42.8 dB). Worst of 30 mismatch samples at tt over both codes and the three frequencies:
+  common mode -42.2 dB, supply -38.3 dB, PSRR 19.1 dB.
+- Code switching: c1 glitch 5.23 / 25.46 / 1.96 mV, settling to 0.1 mV 10.4 / 13.4 / 8.3 ns; f3
+  0.38 / 0.31 / 0.38 mV, 0.8 / 0.9 / 0.7 ns. The slow corner's glitch is five times tt's: not traced.
+
+### Bench failures
+- **The burst deck's first level ran at the second level's power.** `if $lv = a` in a control
+  block compares vectors named a, not strings; the else branch ran both times. Seen from the DFT of
+  the source (0.539 V, not the 0.283 V of -10 dBm). Fix: one level a run (`--at pdbm=X` for others).
+- **The rejection deck printed empty figures.** `set fk = 0p1` reads a number (0 with the pico
+  suffix), so labels collapsed; a one-point `ac` makes scalars (no `[0]`); a `let` vector vanishes
+  when the next analysis makes a new plot. Fix: labels starting with a letter, values kept in string
+  variables.
+- **The IIP3 read at -14 and -8 dBm failed its slope check (2.70 dB/dB).** At -8 dBm the old loop's
+  re-centring already expanded the gain. Fix: levels -20 and -14 dBm (slope 2.96).
+- **The burst reading's settled check (0.01 dB between the last two 10 ns windows) passed a 200 ns
+  loop in the tests.** Fix: 0.002 dB. A loop near 1 us with a step under 0.1 dB still passes it
+  (stated in meas/burst.py).
+
+### Not done
+- The faster loop and the source-EMF sensing were not built (above). The README's "Input level"
+  paragraph and the architecture table still describe the 0.9 mixing.
+- No planted fault for the burst row; no whole `signoff run`. The row at -10 dBm would pass the old
+  circuit as well (0.094 dB against 0.1): it guards the level it names, not the loop at stronger
+  tones; the burst at the settled P1dB less 6 dB (0.349 dB before the fix, 0.017 dB after) would.
+- Row check on commit 2a84da1 (`signoff sim signoff/ttd.toml burst --corner tt`): burst_gain_dev met,
+  0.0138 dB.
