@@ -125,11 +125,15 @@ No row holds the gain; the gain step (g1 g0) trims it by up to 3 dB.
 ### Input level
 The stated input level is vdd x 0.7 a side (1.197 V at 1.71 V, 1.26 V at 1.8 V, 1.323 V at 1.89 V);
 every bench holds the source there behind 50 ohm a side. The CG gates come from the gate-bias loop
-`ttd_inbias`: a 1/11 replica held at a vdd x 0.7 reference mixed 0.9 with the sensed input level,
-through a level-shifted two-stage error amplifier. At the level the source carries under 0.015 mA a
-side at every corner and crossing run, about 0.1 mA with the source 50 mV off it, and every device
-keeps its headroom (block bench `input_blk`, `signoff sim signoff/ttd.toml input_blk`, schematic;
-the headroom table is in the design notes, "Input level and its bias loop").
+`ttd_inbias`: a 1/11 replica held at a vdd x 0.7 reference through a level-shifted two-stage error
+amplifier. The loop senses its replica only, which carries no signal, so a strong tone does not move
+the CG gates (design review L13; until this issue it mixed the sensed input level in with weight
+0.9, and a burst saw a 0.35 dB gain step over its first 30 ns at -4.4 dBm). The cost: a source 50 mV
+off the level carries about 0.5 mA a side (0.1 mA with the old mixing), and the settled P1dB is the
+first-ns one (design notes, "Receive path: large signal, rejection and switching"). At the level the
+source carries under 0.005 mA a side, and every device keeps its headroom (block bench `input_blk`,
+`signoff sim signoff/ttd.toml input_blk`, schematic; the headroom table is in the design notes,
+"Input level and its bias loop").
 
 ### Crossings and long Monte Carlo
 - `make crossings` runs each block's shortest bench once at slow 1.89 V, fast 1.71 V, tt -40 C and
