@@ -2,17 +2,19 @@
 * with a 2-bit gain step (g1 g0) and a tail driven by the common-mode loop (vtail).
 *
 * Ports
-*   linp linn  line far end (DC about 20 to 40 mV), behind ttd_shaper; terminated here by R_T = 42 ohm
-*              per side to vss (with a series coil) and a series R into the coupling (input network)
+*   linp linn  line far end (DC about 20 to 40 mV), behind ttd_shaper; the coupling MIMs to the gates
+*              sit here directly (no series resistance in the gate arm)
+*   rtp rtn    far terminations R_T = 38 ohm per side to vss; ttd_channel feeds them from linp / linn
+*              through the coil L_T (a ttd_coil instance outside this cell: LVS refuses ideal
+*              elements and Magic extracts no inductance)
 *   outp outn  differential output, res_high_po loads of 56 ohm per side (112 ohm differential)
 *   g0 g1      gain code, static CMOS levels; step = 2*g1 + g0, step 0 lowest, step 3 highest
 *   iba        bias input: ttd_bias sources 50 uA into a replica diode here (sets the gate DC level)
 *   vtail      tail NMOS gate, driven by ttd_cmfb (the common-mode loop closes here)
 *   vdd vss    supply
 *
-* Signal path per side: line -> R_S (82 ohm: poly with a triode NMOS across it) -> 3.0 pF MIM ->
-* gate; gates biased at vb
-* through 100 kohm (coupling corner about 0.5 MHz). Pair: nfet_01v8_lvt, L 0.15, 320 um per side, in
+* Signal path per side: line -> 3.0 pF MIM -> gate; gates biased at vb through 40 kohm (coupling
+* corner about 1.3 MHz). Pair: nfet_01v8_lvt, L 0.15, 320 um per side, in
 * three segments that share gate and source: main 272 um, A 16 um (5%), B 32 um (10%).
 * Each segment drain feeds nfet_01v8_lvt cascodes of 0.3 x its width. The main segment's cascode
 * (gate at vdd) goes to its own output. Segments A and B each have a straight cascode (to the own
@@ -24,25 +26,28 @@
 * Input capacitance: the small cascodes give the drain nodes a swing of about -2 x the gate; a MIM
 * from each gate to the opposite side's main drain node (neutralization, 295 fF) then cancels most
 * of the gate-drain (Miller) capacitance: the gate path (coupling MIM and gate) is about 0.39 pF
-* with a negative real part from the cascodes and neutralization (est., benches/estimators/edge_est.py from
-* benches/estimators/edge_parts.sp tables: -19 to -43 ohm over tt, slow, fast, 10 MHz to 40 GHz); R_S (83 ohm
-* nominal, res_high_po with a triode NMOS across it, see below) keeps that arm's resistance positive with
-* margin at every corner of the estimate (made with R_S all poly). Not run as a separate impedance
-* bench.
-* Current: the common-mode loop sets the tail so that the output CM equals vcmr (vdd - 0.27 V from a
-* replica in ttd_bias): about 4.8 mA per side, 9.6 mA in all.
+* with a negative real part from the cascodes and neutralization (est., benches/estimators/edge_est.py
+* from benches/estimators/edge_parts.sp tables: -19 to -43 ohm over tt, slow, fast, 10 MHz to 40 GHz).
+* The old series R_S (82 ohm) that kept that arm positive made 36 % of the channel's output noise; it
+* is gone (design notes "Receive path: noise and stability"). What guards stability now is the
+* project row stability_mu (benches/rows/stab.sp): the smallest mu factor of the differential and
+* common-mode two-ports, 10 MHz to 40 GHz, at least 1.
+* Current: the common-mode loop sets the tail so that the output CM equals vcmr (vdd minus 28 load
+* units' drop from a replica in ttd_bias, about vdd - 0.31 V): about 5.6 mA per side, 11.2 mA in all
+* (1.2 x the old 4.6 mA a side: the pair's noise falls with its gm; noise bench, design notes).
 *
-.subckt ttd_amp linp linn outp outn g0 g1 iba vtail vdd vss
+.subckt ttd_amp linp linn rtp rtn outp outn g0 g1 iba vtail vdd vss
 *
-* Input network (design review L2, L6): a near constant-resistance pair at linp. Arm 1: R_T with a
-* coil in series (R_T + jwL_T); arm 2: R_S in series into the coupling MIM and the gate
-* (R_S + Re(gate path) + 1/jwC_g, about 55 ohm + 0.39 pF). As L_T/C_g ~ R^2 the arms' reactances
-* cancel: linp sees 42 ohm at 1 GHz falling to 35 ohm at 6 GHz, |X| < 4 ohm (est., tt), so no
-* reactive reflection goes back into the lossy line, while the gate takes a low-pass (the channel
-* is -3 dB near 4 GHz with ttd_shaper). Values fitted with ttd_shaper in a numpy estimate of the
-* edge row (benches/estimators/edge_est.py).
-* far-end terminations R_T = 42 ohm per side, behind L_T = 0.468 nH (Q = 10 at 2 GHz: 0.588 ohm; the
-* line's DC current, about 0.6 mA, flows here). R_T and R_S (and ttd_input's near R_T) are each
+* Input network (design review L2, L6, L10): two arms at linp. Arm 1: R_T with the coil L_T in
+* series (R_T + jwL_T, L_T 0.468 nH outside this cell); arm 2: the coupling MIM into the gate path
+* (about 0.39 pF). The gate arm carries no resistor, so no resistor's noise reaches the gate directly;
+* the low-pass that the old R_S made with the gate (the channel rolled off near 4 GHz, so that a
+* 30 ps edge reads the band's delay) now comes from the cascode-node MIMs below, after the gain.
+* R_T = 38 ohm (42 before): the lower far end holds coarse 0 fine 15's group delay at slow, where
+* the cascode-node pole is lowest (flatness 4.38 % at slow; 5.4 % with 42 ohm and that pole sized
+* for the fast corner's edge row: design notes).
+* far-end terminations R_T per side (the line's DC current, about 0.6 mA, flows here through L_T).
+* R_T (and ttd_input's near R_T) are each
 * res_high_po in parallel with an lvt NMOS in triode (gate on vdd) that carries about a third of the
 * conductance. The poly sheet moves about -16 % / +16 % at the crossings of the transistors against
 * the opposite res and cap corner (slow_rclow / fast_rchigh: res corner and tempco); the triode
@@ -50,42 +55,33 @@
 * -19 % / +18 % at tt -40 / 85 C). All poly, the group delay tilted by 5 to 6 % at those two
 * crossings; half triode, by 5.4 % at tt and 85 C; a third balances them (design notes, "Crossings:
 * res and cap against the transistors"; benches/design/rterm.sp).
-LTp linp ltp 0.468n
-RLTp ltp rtp 0.588
-LTn linn ltn 0.468n
-RLTn ltn rtn 0.588
-* R_T: 3 x res_high_po w 5.73 l 2.08 (3 x 191 ohm = 64 ohm) in parallel with lvt W 6.2 L 0.15 (120 ohm
-* at tt, 746 ohm um), 2 fingers of 3.1 um, drain on the line side: 41.6 ohm at tt (rterm run; 35.9
-* to 46.1 ohm over the corners and crossings, where 4 x 168 ohm of poly alone moves 35 to 49 ohm)
-XRTp1 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=2.08
-XRTp2 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=2.08
-XRTp3 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=2.08
-XRTn1 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=2.08
-XRTn2 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=2.08
-XRTn3 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=2.08
-XMTp rtp vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=6.2 l=0.15 nf=2 ad=0.899 as=1.798 pd=0.58 ps=13.56
-XMTn rtn vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=6.2 l=0.15 nf=2 ad=0.899 as=1.798 pd=0.58 ps=13.56
-* R_S = 82 ohm per side, linp to lxp: 2 x res_high_po w 5.73 l 3.12 (2 x 250 ohm = 125 ohm) in
-* parallel with lvt W 3.1 L 0.15 (746 ohm um / 3.1 um = 241 ohm at tt), one finger, drain on lxp (the
-* coupling side); no DC flows (the coupling MIM blocks it), both ends at the line's level
-XRSp1 linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=3.12
-XRSp2 linp lxp vss sky130_fd_pr__res_high_po w=5.73 l=3.12
-XRSn1 linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=3.12
-XRSn2 linn lxn vss sky130_fd_pr__res_high_po w=5.73 l=3.12
-XMSp lxp vdd linp vss sky130_fd_pr__nfet_01v8_lvt w=3.1 l=0.15 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
-XMSn lxn vdd linn vss sky130_fd_pr__nfet_01v8_lvt w=3.1 l=0.15 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
+* R_T: 3 x res_high_po w 5.73 l 1.9 (3 x 174 ohm = 58 ohm) in parallel with lvt W 6.9 L 0.15 (108 ohm
+* at tt, 746 ohm um), 2 fingers of 3.45 um, drain on the line side: about 38 ohm at tt (est. from
+* the old 41.6 ohm unit's rterm run, scaled; the rterm bench was not rerun)
+XRTp1 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.9
+XRTp2 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.9
+XRTp3 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.9
+XRTn1 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.9
+XRTn2 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.9
+XRTn3 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.9
+XMTp rtp vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=6.9 l=0.15 nf=2 ad=1.0 as=2.0 pd=0.58 ps=14.96
+XMTn rtn vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=6.9 l=0.15 nf=2 ad=1.0 as=2.0 pd=0.58 ps=14.96
 *
-* coupling: 2 x MIM 27.24 x 27.24 um per side in parallel (3.00 pF), top plate on lx
-XCCp1 lxp gp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-XCCp2 lxp gp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-XCCn1 lxn gn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-XCCn2 lxn gn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+* coupling: 2 x MIM 27.24 x 27.24 um per side in parallel (3.00 pF), top plate on the line side
+XCCp1 linp gp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCCp2 linp gp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCCn1 linn gn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCCn2 linn gn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 * MIM bottom-plate parasitic to substrate on the gate nets (est. 2% of each MIM plus 1 fF)
 Cwbpp gp vss 62f
 Cwbpn gn vss 62f
-* gate bias: res_high_po w 0.35 l 100 (about 100 kohm) from vb
-XRBp gp vb vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRBn gn vb vss sky130_fd_pr__res_high_po w=0.35 l=100
+* gate bias: res_high_po w 0.35 l 40 (about 40 kohm) from vb. Against the gate node's 3.7 pF (coupling
+* MIM and gate) tau = 0.15 us at tt and about 0.2 us at slow (est.: the old 100 kohm's 0.37 / 0.5 us
+* scaled by 0.4), so a wake-up from power-down settles the gates well within 1 us (design review
+* Q2); the coupling corner 1 / (2 pi R_B 3 pF) is about 1.3 MHz at tt and stays below the
+* specification's 2 MHz at fast, where the poly is lowest (est. -15 %: about 1.6 MHz).
+XRBp gp vb vss sky130_fd_pr__res_high_po w=0.35 l=40
+XRBn gn vb vss sky130_fd_pr__res_high_po w=0.35 l=40
 * gate DC level vb = Vgs of a pair replica (lvt, W 4 um one finger, 50 uA: about the pair's current
 * density) + 50 uA x 6 kohm (res_high_po w 0.35 l 5.07), so the tail gets about 0.25 V of Vds
 XRS iba vbr vss sky130_fd_pr__res_high_po w=0.35 l=5.07
@@ -110,6 +106,22 @@ XCNp gp dnm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCNn gn dpm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 Cwnp dnm vss 7f
 Cwnn dpm vss 7f
+*
+* cascode-node pole (in place of the old series R_S's low-pass, design notes "Receive path: noise
+* and stability"): a MIM from each segment's drain node to vss, 0.85 pF a side shared as the
+* segments' widths (main 85 %, A 5 %, B 10 %), so the gain steps keep their ratio. Against the
+* cascode's 1/gm (about 30 ohm at tt) it is a real pole near 6 GHz: noiseless, its falling delay
+* offsets the line's rising one over the band, and it rolls off the band above, where the long
+* sections are dispersive, so that a 30 ps edge still reads the band's delay (edge row: 2.46 % at
+* fast, the corner where the pole is highest). Top plate on the drain node, bottom plate on vss
+* (its parasitic is shorted). MIM sizes from C = 2 fF/um2 x area + 0.14 fF/um x perimeter (fitted
+* to the kit's 12 and 14 um squares).
+XCXpm dpm vss sky130_fd_pr__cap_mim_m3_1 w=18.87 l=18.87
+XCXnm dnm vss sky130_fd_pr__cap_mim_m3_1 w=18.87 l=18.87
+XCXpa dpa vss sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
+XCXna dna vss sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
+XCXpb dpb vss sky130_fd_pr__cap_mim_m3_1 w=6.38 l=6.38
+XCXnb dnb vss sky130_fd_pr__cap_mim_m3_1 w=6.38 l=6.38
 *
 * cascodes, nfet_01v8_lvt L 0.15, 0.3 x the segment width (drain swing about 2 x the gate, see above).
 * Side p's pair drives outn (non-inverting overall): the own output of side p is outn.
@@ -157,13 +169,12 @@ XIP1S ga1s ga1x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 
 XCD1X ga1x vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCD1S ga1s vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 *
-* est. wire loads (the coil's leads 3 fF an end, on linp and rt)
+* est. wire loads (linp and rt as before the coil L_T moved out; its ttd_coil instance adds its own
+* 4 fF an end, a few fF of margin)
 Cwlp linp vss 13f
 Cwln linn vss 13f
 Cwrp rtp vss 3f
 Cwrn rtn vss 3f
-Cwxp lxp vss 5f
-Cwxn lxn vss 5f
 Cwgp gp vss 5f
 Cwgn gn vss 5f
 Cwop outp vss 15f

@@ -7,9 +7,9 @@
 *          and ttd_inbias's replica, amplifier and follower currents are copies of it)
 *   iba    PMOS mirror output, sources 50 uA into ttd_amp's gate-bias replica
 *   ibc    PMOS mirror output, sources 50 uA into ttd_cmfb's bias diode
-*   vcmr   output CM reference: vdd minus 50 uA through 23 load units in series (5.15 kohm, 92 x one
-*          amplifier load of 4 units in parallel, 56 ohm): the drop of 4.6 mA in a load, tracking the
-*          res corner, about vdd - 0.26 V. Drives gates only.
+*   vcmr   output CM reference: vdd minus 50 uA through 28 load units in series (6.27 kohm, 112 x one
+*          amplifier load of 4 units in parallel, 56 ohm): the drop of 5.6 mA in a load, tracking the
+*          res corner, about vdd - 0.31 V. Drives gates only.
 *   vdd vss supply
 *
 * Mirrors: nfet_01v8 and pfet_01v8, L 1 for output resistance and matching, finger width 2 um.
@@ -27,7 +27,9 @@ XP1 iba pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=2.32 
 XP2 ibc pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=2.32 ps=10.9
 * vcmr: 50 uA sink (1x) under the load replica
 XN3 vcmr iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-* load replica: 23 x res_high_po w 5.73 l 2.667 (the amplifier's load unit) in series, vdd to vcmr
+* load replica: 28 x res_high_po w 5.73 l 2.667 (the amplifier's load unit) in series, vdd to vcmr:
+* 5.6 mA a side in the amplifier (23 units and 4.6 mA before; 1.2 x the pair's current lowers its
+* noise, design notes "Receive path: noise and stability")
 XRR1 vdd r1 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
 XRR2 r1 r2 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
 XRR3 r2 r3 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
@@ -50,7 +52,12 @@ XRR19 r18 r19 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
 XRR20 r19 r20 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
 XRR21 r20 r21 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
 XRR22 r21 r22 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
-XRR23 r22 vcmr vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR23 r22 r23 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR24 r23 r24 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR25 r24 r25 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR26 r25 r26 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR27 r26 r27 vss sky130_fd_pr__res_high_po w=5.73 l=2.667
+XRR28 r27 vcmr vss sky130_fd_pr__res_high_po w=5.73 l=2.667
 * vcmr filter: MIM 10 x 10 um to vdd, so the reference follows the supply like the outputs
 XCR vcmr vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * est. wire loads

@@ -6,13 +6,16 @@
 * gates (vg) come from the gate-bias loop ttd_inbias, whose replica gate pin (vgr) joins vg here.
 * Signal path: PMOS common-gate input (1/gm = 50 ohm, near R_T 42 ohm) -> end coil 0.5 nH -> four
 * sections (inductance multiplication, x3 capacitor step) -> far-end m-derived half-section
-* (ttd_shaper) -> far R_T with a series coil, series R into the MIM coupling (ttd_amp's input
-* network), NMOS pair with gain step -> out. Tail common-mode feedback; mirror-tree bias.
+* (ttd_shaper) -> far R_T behind the coil L_T (XLTP/XLTN here, R_T in ttd_amp) and the MIM coupling
+* straight into the gates (ttd_amp's input network), NMOS pair with gain step and a cascode-node
+* pole -> out. Tail common-mode feedback; mirror-tree bias.
 * Near end coil: L = Z0^2 x C_end (design review R1): node e0 carries the CG drains and near R_T
 * (about 200 fF). Far end (design review L2, L6): ttd_shaper's series arm (0.936 nH with 399 fF
-* across it) and shunt MIM, with ttd_amp's constant-resistance input network, keep the far end near
-* its termination toward the long sections' corner and roll the channel off near 4 GHz, so that a
+* across it) and shunt MIM, with ttd_amp's input network, keep the far end near its termination
+* toward the long sections' corner; ttd_amp's cascode-node pole rolls the channel off, so that a
 * 30 ps edge reads the delay of the band (it replaces the plain 1 nH end coil).
+* Far coils XLTP/XLTN: L_T = 0.468 nH in series with ttd_amp's R_T (Q = 10 at 2 GHz in ttd_coil), a
+* lumped instance outside the amplifier's cell (LVS refuses ideal elements).
 * Sections 1 and 3 put their bridge on the N line, 2 and 4 (P and N exchanged) on the P line; nodes 0
 * and 4 carry a dummy bridge at code 0 (straight pair on into open nodes, crossed pair off, as a real
 * bridge's end) on the line that has no bridge there, so both lines see the same junctions. Its nodes
@@ -32,6 +35,8 @@ XS3 n2p n2n n3p n3n c3 f0 f1 f2 f3 vdd vss ttd_section
 XS4 n3n n3p n4n n4p c4 f0 f1 f2 f3 vdd vss ttd_section
 XD4 n4n d4o d4a d4b vss vdd vss ttd_hbridge
 XF n4p n4n e4p e4n vss ttd_shaper
-XA e4p e4n outp outn g0 g1 iba vtail vdd vss ttd_amp
+XLTP e4p ftp ttd_coil l=0.468n
+XLTN e4n ftn ttd_coil l=0.468n
+XA e4p e4n ftp ftn outp outn g0 g1 iba vtail vdd vss ttd_amp
 XC outp outn vcmr vtail ibc vdd vss ttd_cmfb
 .ends ttd_channel

@@ -3,6 +3,7 @@
 * est.; the gates are AC-coupled, so the level only moves R_T's current); no ttd_shaper in front; output loaded with 100 ohm differential
 * (through a series-loop port, so an AC drive of the loop also gives Sdd22) and 100 fF per side.
 .include spice/ttd_amp.spice
+.include spice/ttd_coil.spice
 .include spice/ttd_cmfb.spice
 .include spice/ttd_bias.spice
 
@@ -16,7 +17,10 @@ Ribp ibpx ibp 5k
 
 XB iref ibp iba ibc vcmr vddb 0 ttd_bias
 XC outp outn vcmr vtail ibc vddc 0 ttd_cmfb
-XA linp linn outp outn g0 g1 iba vtail vdda 0 ttd_amp
+* far-end coil L_T of each side (in ttd_channel, outside the amplifier's cell)
+XLTP linp linpt ttd_coil l=0.468n
+XLTN linn linnt ttd_coil l=0.468n
+XA linp linn linpt linnt outp outn g0 g1 iba vtail vdda 0 ttd_amp
 
 * line source: 40 mV DC, differential AC 1 V across the pair of sources, 50 ohm per side
 Vsp sp 0 dc 0.04 ac 0.5

@@ -13,7 +13,10 @@
 * differential EMF, T the circuit temperature, T0 = 290 K (the standard's source temperature).
 * Prints nf_1g_db_c{0,4}, nf_max_db_c{0,4} (worst over 0.5 to 2.5 GHz), their worse values nf_1g_db
 * and nf_max_db, res_noise_ratio (a lone res_high_po's noise density squared over 4kTR), and the
-* formula's check on a known attenuator, nf_pad_db against nf_pad_known_db.
+* formula's check on a known attenuator, nf_pad_db against nf_pad_known_db. Writes
+* noise_split_c{0,4}.raw (every device's output noise at 1 GHz), which meas.noise groups by block
+* (input stage, near R_T, line, far-end network, pair, other amplifier devices, loads, CMFB, bias,
+* source) and prints as pct_<block>_c{0,4}, percent of the output noise power.
 .include spice/ttd_section.spice
 .include spice/ttd_channel.spice
 Vdd vdd 0 {vdd}
@@ -125,5 +128,19 @@ wrdata noise_c4.txt nf inoise_spectrum onoise_spectrum
 let nf_1g_db = max(nf_1g_db_c4, noise5.nf_1g_db_c0)
 let nf_max_db = max(nf_max_db_c4, noise5.nf_max_db_c0)
 print nf_1g_db nf_max_db
+* output noise split by device at 1 GHz: one-point analyses with a summary (every device's own
+* output density, onoise_<device>), written as ASCII raw files that meas.noise groups by block;
+* coarse 4 first (the codes are still set), then coarse 0. A one-point analysis makes one plot.
+set filetype=ascii
+setplot op1
+noise v(outp,outn) Vd lin 1 1e9 1e9 1
+write noise_split_c4.raw
+setplot op1
+alter Vc1 dc = 0
+alter Vc2 dc = 0
+alter Vc3 dc = 0
+alter Vc4 dc = 0
+noise v(outp,outn) Vd lin 1 1e9 1e9 1
+write noise_split_c0.raw
 .endc
 .end

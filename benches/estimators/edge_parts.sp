@@ -22,7 +22,10 @@ XS2 n1n n1p n2n n2p c2 f0 f1 f2 f3 vdd vss ttd_section
 XS3 n2p n2n n3p n3n c3 f0 f1 f2 f3 vdd vss ttd_section
 XS4 n3n n3p n4n n4p c4 f0 f1 f2 f3 vdd vss ttd_section
 XD4 n4n d4o d4a d4b vss vdd vss ttd_hbridge
-XA lap lan outp outn g0 g1 iba vtail vdd vss ttd_amp
+* far-end coil L_T of each side (in ttd_channel, outside the amplifier's cell)
+XLTP lap lapt ttd_coil l=0.468n
+XLTN lan lant ttd_coil l=0.468n
+XA lap lan lapt lant outp outn g0 g1 iba vtail vdd vss ttd_amp
 XC outp outn vcmr vtail ibc vdd vss ttd_cmfb
 .ends ttd_channel_cut
 Vdd vdd 0 {vdd}

@@ -6,6 +6,7 @@
 *   current injection (Ii ac 1 into vta): Ti = -i_driver/i_load, i_load = -i(Vi), i_driver = i_load - 1
 *   T = (Tv*Ti - 1)/(Tv + Ti + 2)  (Middlebrook's double injection; T > 0 at DC for negative feedback)
 .include spice/ttd_amp.spice
+.include spice/ttd_coil.spice
 .include spice/ttd_cmfb.spice
 .include spice/ttd_bias.spice
 
@@ -16,7 +17,10 @@ Ribp vdd ibp 5k
 
 XB iref ibp iba ibc vcmr vdd 0 ttd_bias
 XC outp outn vcmr vta ibc vdd 0 ttd_cmfb
-XA linp linn outp outn g0 g1 iba vtb vdd 0 ttd_amp
+* far-end coil L_T of each side (in ttd_channel, outside the amplifier's cell)
+XLTP linp linpt ttd_coil l=0.468n
+XLTN linn linnt ttd_coil l=0.468n
+XA linp linn linpt linnt outp outn g0 g1 iba vtb vdd 0 ttd_amp
 
 * Tian probe
 Vi vtb vta dc 0 ac 0

@@ -109,7 +109,10 @@ Iref vdd iref 50u
 Ribp vdd ibp 5k
 XB iref ibp iba ibc vcmr vdd 0 ttd_bias
 XC outp outn vcmr vtail ibc vdd 0 ttd_cmfb
-XA linp linn outp outn g0 g1 iba vtail vdd 0 ttd_amp
+* far-end coil L_T of each side (in ttd_channel, outside the amplifier's cell)
+XLTP linp linpt ttd_coil l=0.468n
+XLTN linn linnt ttd_coil l=0.468n
+XA linp linn linpt linnt outp outn g0 g1 iba vtail vdd 0 ttd_amp
 Rsp sp linp 50
 Rsn sn linn 50
 Rop outp oa 50

@@ -12,6 +12,7 @@
 * and stuck-state checks (output CM within 0.1 V of vdd or below 0.8 V, amplifier supply below 5 mA,
 * or an input line level below 20 mV, i.e. the CG pair off, fails the deck).
 .include spice/ttd_amp.spice
+.include spice/ttd_coil.spice
 .include spice/ttd_cmfb.spice
 .include spice/ttd_bias.spice
 .include spice/ttd_input.spice
@@ -23,7 +24,10 @@ XB iref ibp iba ibc vcmr vdd 0 ttd_bias
 XI inp inn linp linn vg ibp vdd 0 ttd_input
 XIB inp inn vg vg ibp vdd 0 ttd_inbias
 XC outp outn vcmr vtail ibc vdd 0 ttd_cmfb
-XA linp linn outp outn g0 g1 iba vtail vdda 0 ttd_amp
+* far-end coil L_T of each side (in ttd_channel, outside the amplifier's cell)
+XLTP linp linpt ttd_coil l=0.468n
+XLTN linn linnt ttd_coil l=0.468n
+XA linp linn linpt linnt outp outn g0 g1 iba vtail vdda 0 ttd_amp
 Vsp sp 0 pwl(0 0 1u {0.7*vdd})
 Vsn sn 0 pwl(0 0 1u {0.7*vdd})
 Rsp sp inp 50
