@@ -55,9 +55,9 @@
 * -19 % / +18 % at tt -40 / 85 C). All poly, the group delay tilted by 5 to 6 % at those two
 * crossings; half triode, by 5.4 % at tt and 85 C; a third balances them (design notes, "Crossings:
 * res and cap against the transistors"; benches/design/rterm.sp).
-* R_T: 3 x res_high_po w 5.73 l 1.9 (3 x 174 ohm = 58 ohm) in parallel with lvt W 6.9 L 0.15 (108 ohm
-* at tt, 746 ohm um), 2 fingers of 3.45 um, drain on the line side: about 38 ohm at tt (est. from
-* the old 41.6 ohm unit's rterm run, scaled; the rterm bench was not rerun)
+* R_T: 3 x res_high_po w 5.73 l 1.9 (3 x 180 ohm = 60.1 ohm) in parallel with lvt W 6.9 L 0.15 (108 ohm
+* at tt, 746 ohm um), 2 fingers of 3.45 um, drain on the line side: 38.6 / 39.7 / 35.7 ohm at tt /
+* slow / fast (rterm bench on the sizes of 4603d5d; crossings not rerun)
 XRTp1 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.9
 XRTp2 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.9
 XRTp3 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.9

@@ -908,3 +908,115 @@ nominal run of the Monte Carlo below, and the rerun above).
   for the model against -11.70 to -11.77 dB for the channel at tt, -8.46 to -8.57 against -8.81 to
   -8.93 dB at slow: the model about 0.35 dB high. Not compared: Sdd11, Sdd22, the model's common
   mode (the lines' common-mode inductance is L0 - sgn M by construction, not fitted).
+
+## Receive path: noise and stability
+
+Work of the third design review's L10, Q1 and Q2 on the far end and the amplifier (`ttd_amp`, the
+far end of `ttd_channel`, the vcmr replica string of `ttd_bias`). Every figure below: drawn core
+extracted, every other block schematic, `signoff sim signoff/ttd.toml BENCH --corner C`.
+
+### Stability row (commit c249bd5)
+`benches/rows/stab.sp`: the single-ended four-port S-parameters (ports inp inn outp outn, 50 ohm
+each, outputs AC-coupled through 1 uF) at codes (coarse, fine, gain step) (0, 0, 0), (2, 8, 1) and
+(4, 15, 3), 10 MHz to 40 GHz, 40 points a decade. `meas/stab.py` builds the differential and the
+common-mode two-port (scikit-rf `se2gmm`) and prints the smallest Edwards-Sinsky mu of each and
+their minimum, `stab.mu_min`, which the project row `stability_mu` holds at 1 or more at tt, slow
+and fast. Tests: a matched pad (mu = 1 / a^2), a series resistor (1) and a series -25 ohm (1/3), a
+unilateral amplifier in both port orders (1 / |S22|), a four-port whose modes differ (25 and 4:
+a swap of the modes fails), the worst pick in both orders, short or sparse sweeps, a missing port
+and a NaN.
+- As it was (c249bd5): mu_dd 2.482 / 2.297 / 2.662 and mu_cc 1.341 / 1.393 / 1.359 at tt / slow /
+  fast, as the review had it (2.30 differential, 1.34 common mode). The differential minimum sits at
+  40 GHz, the common-mode one at 10 MHz, both at the sweep's ends.
+- Below the sweep (a scratch copy of the tt deck, 10 kHz to 10 MHz, not a bench): mu_cc falls to
+  1.022 at 10 kHz, the same at all three codes; Scc11 0.79 and Scc22 0.98 with |Scc21| near 2e-6,
+  i.e. a reflecting, nearly passive common mode, not gain. The row keeps the 10 MHz floor.
+
+### Noise: what moved, and the far end as committed (commit 4603d5d)
+The output noise at 1 GHz is now split by block in the noise bench (`benches/design/noise.sp`
+writes one-point `.noise` summaries as raw files, `meas/noise.py` groups every device's own output
+density by its instance and fails on a device it cannot place or on parts that miss the whole by
+more than 0.5 %). As found (c249bd5 with the coil moved out, same circuit): pair 44.8 %, R_S
+35.6 %, as the review said.
+- The series R_S (82 ohm) is gone: its noise reached the gate in full (the coupling MIM and gate
+  close the loop through the line's 21 ohm). Alone that gives 21.33 dB at tt (from 23.65), but the
+  low-pass it made with the gate went with it: edge error 4.53 % at tt, flatness 2.93 %, delay 30 ps
+  shorter.
+- The low-pass is now a MIM from each segment's drain node to vss (0.85 pF a side, shared as the
+  segment widths): a real pole against the cascode's 1/gm, after the gain, so noiseless.
+- R_T 38 ohm (42 before): the cascode pole is lowest at slow, where coarse 0 fine 15's delay then
+  falls across the band; a lower far end holds it.
+- Pair current 1.2 x (5.6 mA a side, replica 28 units): 0.46 dB at tt (21.36 to 20.90 dB in the
+  variant with R_T 42). Width 1.25 x or 0.8 x at the same current moved the NF by -0.03 / +0.12 dB:
+  the pair sits at gm/Id 14 (main segment 57.8 mS at 4.05 mA, Vgs - Vth 0.12 V), so more width buys
+  little and more current is the lever.
+- Gate bias 40 kohm (100 before): tau about 0.15 us at tt and 0.2 us at slow (est., scaled from the
+  old 0.37 / 0.5 us), coupling corner about 1.3 MHz.
+
+Figures of the committed far end (the netlists of 4603d5d, run from its working copy before the
+commit; only comments differ):
+- noise (tt, slow, fast): NF at 1 GHz 21.28 / 18.25 / 24.23 dB at coarse 0 and 21.26 / 18.24 /
+  24.20 dB at coarse 4; worst over 0.5 to 2.5 GHz 21.69 / 18.77 / 24.46 dB. Output noise at tt,
+  coarse 0: pair 66.1 %, far-end network 14.8 %, loads 9.8 %, line 3.2 %, near R_T 3.2 %, input
+  stage 1.2 %, cascodes, tail and code drivers 0.9 %, source 0.77 %, bias 0.08 %, CMFB 0.03 %.
+- stab: mu_dd 2.558 / 2.356 / 2.750, mu_cc 1.265 / 1.223 / 1.332 (the common-mode floor is lower
+  than before at 10 MHz: more current in the same loop).
+- ac, edge (tt, slow, fast and the project rows at fast 1.71 V): see the last list below.
+
+### Three recorded attempts on the 21 dB aim (what, figure, why it missed)
+1. **No R_S, cascode-node pole alone, R_T 42 or 45 ohm** (working copies of c249bd5, tt unless
+   said). R_T 45 and 0.45 pF: 20.61 dB, flatness 2.51 % at tt, but 4.53 % at slow and edge error
+   3.47 % at fast. R_T 42 and 0.55 pF (current 1.2 x): about 20.9 dB (20.90 with 0.45 pF); edge error
+   3.32 % at fast (limit 3). R_T 40 and 0.68 pF: flatness 3.91 % at slow, edge 2.91 % at fast. 0.78 pF: edge 2.39 % at fast but flatness 5.42 % at slow; 1.0 pF: 1.78 % and 7.33 %. Why:
+   the pole is gm of the cascode over a MIM; both move the same way over the corners (low at slow,
+   high at fast), so one size cannot hold slow's coarse 0 fine 15 flatness and fast's edge at once.
+   R_T 50 ohm (0.45 pF): 20.26 dB, but coarse 0 fine 15's flatness is 4.07 % already at tt.
+2. **R_S kept, bypassed by a coil (ttd_coil between the line and the coupling MIM)**: its noise is
+   shorted at 1 GHz and it damps above. 2 nH: 20.82 dB, edge within 2.2 % at every corner, but the
+   coil resonates with the gate's 0.39 pF near 5.6 GHz and the delay rises in band: flatness 10.8 /
+   8.1 / 14.5 % (tt / slow / fast). 0.6 nH with a 0.7 pF pole: 20.88 dB, flatness 4.79 % at slow and
+   edge 3.94 % at fast.
+3. **The shaper's shunt MIM (192 fF) taken out**, the gate's capacitance in its place (0.55 pF
+   pole, R_T 42): flatness 2.13 % at slow, but 4.48 % and edge 4.58 % at fast.
+Committed: no R_S, R_T 38 ohm, 0.85 pF pole, 1.2 x current: 21.28 dB at tt, 0.28 dB over the aim.
+A step-up transformer (the 19 dB stretch) was estimated and not built: its magnetizing inductance
+would have to exceed about 150 nH for a 50 MHz corner at the far end's 46 ohm differential level,
+where an on-chip winding of a few nH cuts in near 2.5 GHz. The NF is on `signoff/pending` with no
+row. The levers left: current (a further 1.2 x costs about 1 mA for about 0.2 dB), a pole whose
+corner moves against the line's tilt (a poly resistor in series with the cascode source, whose
+noise the cascode hides), or a noise-cancelling stage.
+
+### Failures met, with cause and fix
+- **A scratch ngspice run of a signoff deck stopped at "Dsub is negative" (BSIM4 fatal).** Cause:
+  signoff runs ngspice with the kit's compatibility mode (the log's "Compatibility modes selected:
+  hs a"); a bare `ngspice -b run.sp` has none. Fix: a `.spiceinit` with `set ngbehavior=hsa` in the
+  scratch folder.
+- **The noise split put a coil's resistor in no block.** Cause: the first reading of a device name
+  dropped its last level as a kit model name, true for MOS and poly (`xt.xa.xmpm.msky130...`) but
+  not for a plain R inside ttd_coil (`xt.xltn.r1`). Fix: the device's own name is always the last
+  level and is dropped; the block comes from the instances above it (tests hold both kinds).
+- **Noise test's expected share off by 1 %.** Cause: the test's hand sum of its units (written as
+  101) was 100. Fix: the test checks the sum first.
+- **An edit of ttd_amp's wire loads (the coil's leads) was made while the first verification run
+  read the netlists.** Fix: put back at once (a few fF of margin kept instead); that run's netlist
+  (its cells.spice) holds the old loads, and the committed circuit was compared line by line,
+  comments aside, with the one every run below used.
+
+### What was run, and what was not
+Run on the circuit of 4603d5d (`signoff sim signoff/ttd.toml BENCH --corner C`; the slow and fast ac
+and edge runs were made on the working copy just before that commit, the same netlists):
+- ac, tt / slow / fast: coarse span 43.95 / 47.62 / 40.42 ps; flatness 2.34 / 4.38 / 3.03 % (1.73 /
+  1.90 / 1.80 before; worst code coarse 0 fine 15 at slow, coarse 4 fine 0 at fast); fine span
+  8.41 / 9.76 / 6.77 ps; largest fine step 0.71 / 0.78 / 0.62 ps; smallest 0.25 / 0.39 / 0.12 ps;
+  Sdd11 -14.72 / -14.10 / -14.22 dB; gain spread 0.06 / 0.10 / 0.05 dB; Sdd21 at 1 GHz -11.10 /
+  -8.35 / -14.28 dB (-11.7 / -8.8 / -15.0 before); Sdd22 -19.3 / -17.1 / -20.0 dB. Stretch
+  flatness to 3 GHz 3.37 / 5.94 / 4.27 %: **missed at slow** (3.41 % before; a stretch row, it gates
+  nothing).
+- edge: span 44.17 / 47.49 / 41.42 ps, edge against AC 0.50 / 0.29 / 2.46 % (0.64 / 0.65 / 0.03 %
+  before: fast is now the thin one). Project rows at fast 1.71 V: edge against AC 1.99 %,
+  flatness 2.46 %.
+- idd (tt): 16.25 mA at every gain step (14.2 before; the goal of 15 mA is missed by 1.25 mA,
+  the locked 18 mA is met).
+- cmfb: phase margin 86.8 / 85.6 / 88.0 deg. startup: output CM error 3.43 / 3.10 / 3.66 mV, input
+  loop 0.21 / 0.38 / 0.013 mV; output CM 1.477 / 1.353 / 1.603 V.
+- stab and noise: above.
