@@ -1020,3 +1020,14 @@ and edge runs were made on the working copy just before that commit, the same ne
 - cmfb: phase margin 86.8 / 85.6 / 88.0 deg. startup: output CM error 3.43 / 3.10 / 3.66 mV, input
   loop 0.21 / 0.38 / 0.013 mV; output CM 1.477 / 1.353 / 1.603 V.
 - stab and noise: above.
+- model (tt): agreement 1.32 % (0.665 % before; the model's two equal amplifier poles now stand
+  for the cascode-node pole). mc (tt, 30 samples): sigma 0.424 ps (0.42 before).
+- rterm (the R_T of 4603d5d): 38.6 / 39.7 / 35.7 ohm at tt / slow / fast.
+
+Not run: a whole `signoff run` (so neither the planted faults nor the logic and flow rows), the
+crossings (`make crossings`: the flatness misses listed in `signoff/pending` were not rerun, and
+the far end moved them), the model bench at slow and fast, `make mc-long`, the amp_blk and
+input_blk design benches, the estimator `benches/estimators/edge_est.py` (its deck takes the new
+ports, but its model of the far end still holds R_S and is stale), the sparam design bench and the
+datasheet. A wake-up transient (the gate-bias time constant) was not run: its figures are scaled
+estimates.
