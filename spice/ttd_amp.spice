@@ -75,11 +75,12 @@ XCCn2 linn gn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 * MIM bottom-plate parasitic to substrate on the gate nets (est. 2% of each MIM plus 1 fF)
 Cwbpp gp vss 62f
 Cwbpn gn vss 62f
-* gate bias: res_high_po w 0.35 l 40 (about 40 kohm) from vb. Against the gate node's 3.7 pF (coupling
-* MIM and gate) tau = 0.15 us at tt and about 0.2 us at slow (est.: the old 100 kohm's 0.37 / 0.5 us
-* scaled by 0.4), so a wake-up from power-down settles the gates well within 1 us (design review
-* Q2); the coupling corner 1 / (2 pi R_B 3 pF) is about 1.3 MHz at tt and stays below the
-* specification's 2 MHz at fast, where the poly is lowest (est. -15 %: about 1.6 MHz).
+* gate bias: res_high_po w 0.35 l 40 from vb: 40.8 / 43.6 / 37.1 kohm at tt / slow / fast (op of a
+* lone unit at 0.9 V on the kit's corners). Against the gate node's 3.7 pF (coupling MIM and gate)
+* tau = 0.15 us at tt and about 0.17 us at slow (MIM est. +8 % at cap high), so a wake-up from
+* power-down settles the gates well within 1 us (design review Q2; 0.37 / 0.5 us with the old
+* 100 kohm); the coupling corner 1 / (2 pi R_B 3 pF) is 1.3 MHz at tt and about 1.55 MHz at fast
+* (MIM est. -8 % at cap low), below the specification's 2 MHz.
 XRBp gp vb vss sky130_fd_pr__res_high_po w=0.35 l=40
 XRBn gn vb vss sky130_fd_pr__res_high_po w=0.35 l=40
 * gate DC level vb = Vgs of a pair replica (lvt, W 4 um one finger, 50 uA: about the pair's current

@@ -950,8 +950,9 @@ more than 0.5 %). As found (c249bd5 with the coil moved out, same circuit): pair
   variant with R_T 42). Width 1.25 x or 0.8 x at the same current moved the NF by -0.03 / +0.12 dB:
   the pair sits at gm/Id 14 (main segment 57.8 mS at 4.05 mA, Vgs - Vth 0.12 V), so more width buys
   little and more current is the lever.
-- Gate bias 40 kohm (100 before): tau about 0.15 us at tt and 0.2 us at slow (est., scaled from the
-  old 0.37 / 0.5 us), coupling corner about 1.3 MHz.
+- Gate bias 40 kohm (100 before): 40.8 / 43.6 / 37.1 kohm at tt / slow / fast (op of a lone unit,
+  scratch deck on the kit's corners); tau 0.15 us at tt and about 0.17 us at slow against the gate
+  node's 3.7 pF (its MIM corners estimated), coupling corner 1.3 MHz at tt, about 1.55 MHz at fast.
 
 Figures of the committed far end (the netlists of 4603d5d, run from its working copy before the
 commit; only comments differ):
@@ -1029,5 +1030,5 @@ crossings (`make crossings`: the flatness misses listed in `signoff/pending` wer
 the far end moved them), the model bench at slow and fast, `make mc-long`, the amp_blk and
 input_blk design benches, the estimator `benches/estimators/edge_est.py` (its deck takes the new
 ports, but its model of the far end still holds R_S and is stale), the sparam design bench and the
-datasheet. A wake-up transient (the gate-bias time constant) was not run: its figures are scaled
-estimates.
+datasheet. A wake-up transient was not run (no power-down pin on this branch): the gate bias's
+time constant is R from an operating point times an estimated capacitance.
