@@ -83,9 +83,11 @@ Cwbpn gn vss 62f
 * (MIM est. -8 % at cap low), below the specification's 2 MHz.
 XRBp gp vb vss sky130_fd_pr__res_high_po w=0.35 l=40
 XRBn gn vb vss sky130_fd_pr__res_high_po w=0.35 l=40
-* gate DC level vb = Vgs of a pair replica (lvt, W 4 um one finger, 50 uA: about the pair's current
-* density) + 50 uA x 6 kohm (res_high_po w 0.35 l 5.07), so the tail gets about 0.25 V of Vds
-XRS iba vbr vss sky130_fd_pr__res_high_po w=0.35 l=5.07
+* gate DC level vb = Vgs of a pair replica (lvt, W 4 um one finger, 50 uA: 12.5 uA/um, below the
+* pair's 17.5 uA/um) + 50 uA x 7.5 kohm (res_high_po w 0.35 l 6.35), so the tail gets about 0.28 V
+* of Vds: Vds - Vdsat 98 / 137 / 64 mV at tt / slow / fast (op; 6 kohm left 44 / 82 / 11 mV once
+* the pair's current rose to 5.6 mA a side)
+XRS iba vbr vss sky130_fd_pr__res_high_po w=0.35 l=6.35
 XMR vbr vbr vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * vb taken from iba through about 1.9 kohm (res_high_po w 0.35 l 1) with a MIM 10 x 10 um (0.2 pF) to vss
 XRV iba vb vss sky130_fd_pr__res_high_po w=0.35 l=1
