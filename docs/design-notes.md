@@ -936,8 +936,8 @@ and a NaN.
 The output noise at 1 GHz is now split by block in the noise bench (`benches/design/noise.sp`
 writes one-point `.noise` summaries as raw files, `meas/noise.py` groups every device's own output
 density by its instance and fails on a device it cannot place or on parts that miss the whole by
-more than 0.5 %). As found (c249bd5 with the coil moved out, same circuit): pair 44.8 %, R_S
-35.6 %, as the review said.
+more than 0.5 %). The split of the channel as it was (pair 44.8 %, R_S 35.6 %) is the review's; the
+bench's own split was not run on it.
 - The series R_S (82 ohm) is gone: its noise reached the gate in full (the coupling MIM and gate
   close the loop through the line's 21 ohm). Alone that gives 21.33 dB at tt (from 23.65), but the
   low-pass it made with the gate went with it: edge error 4.53 % at tt, flatness 2.93 %, delay 30 ps
@@ -947,22 +947,14 @@ more than 0.5 %). As found (c249bd5 with the coil moved out, same circuit): pair
 - R_T 38 ohm (42 before): the cascode pole is lowest at slow, where coarse 0 fine 15's delay then
   falls across the band; a lower far end holds it.
 - Pair current 1.2 x (5.6 mA a side, replica 28 units): 0.46 dB at tt (21.36 to 20.90 dB in the
-  variant with R_T 42). Width 1.25 x or 0.8 x at the same current moved the NF by -0.03 / +0.12 dB:
-  the pair sits at gm/Id 14 (main segment 57.8 mS at 4.05 mA, Vgs - Vth 0.12 V), so more width buys
-  little and more current is the lever.
+  variant with R_T 42). Width 1.25 x or 0.8 x at the same current moved the NF by -0.03 / +0.11 dB:
+  the pair sat at gm/Id 14 (main segment 57.8 mS at 4.05 mA, Vgs - Vth 0.12 V, op at the old
+  current), so more width buys little and more current is the lever.
 - Gate bias 40 kohm (100 before): 40.8 / 43.6 / 37.1 kohm at tt / slow / fast (op of a lone unit,
   scratch deck on the kit's corners); tau 0.15 us at tt and about 0.17 us at slow against the gate
   node's 3.7 pF (its MIM corners estimated), coupling corner 1.3 MHz at tt, about 1.55 MHz at fast.
 
-Figures of the committed far end (the netlists of 4603d5d, run from its working copy before the
-commit; only comments differ):
-- noise (tt, slow, fast): NF at 1 GHz 21.28 / 18.25 / 24.23 dB at coarse 0 and 21.26 / 18.24 /
-  24.20 dB at coarse 4; worst over 0.5 to 2.5 GHz 21.69 / 18.77 / 24.46 dB. Output noise at tt,
-  coarse 0: pair 66.1 %, far-end network 14.8 %, loads 9.8 %, line 3.2 %, near R_T 3.2 %, input
-  stage 1.2 %, cascodes, tail and code drivers 0.9 %, source 0.77 %, bias 0.08 %, CMFB 0.03 %.
-- stab: mu_dd 2.558 / 2.356 / 2.750, mu_cc 1.265 / 1.223 / 1.332 (the common-mode floor is lower
-  than before at 10 MHz: more current in the same loop).
-- ac, edge (tt, slow, fast and the project rows at fast 1.71 V): see the last list below.
+Figures of the committed far end: the whole list at the end of this section (commit b51bc96).
 
 ### Three recorded attempts on the 21 dB aim (what, figure, why it missed)
 1. **No R_S, cascode-node pole alone, R_T 42 or 45 ohm** (working copies of c249bd5, tt unless
@@ -979,7 +971,8 @@ commit; only comments differ):
    edge 3.94 % at fast.
 3. **The shaper's shunt MIM (192 fF) taken out**, the gate's capacitance in its place (0.55 pF
    pole, R_T 42): flatness 2.13 % at slow, but 4.48 % and edge 4.58 % at fast.
-Committed: no R_S, R_T 38 ohm, 0.85 pF pole, 1.2 x current: 21.28 dB at tt, 0.28 dB over the aim.
+Committed: no R_S, R_T 38 ohm, 0.85 pF pole, 1.2 x current: 21.27 dB at tt (b51bc96), 0.27 dB over
+the aim.
 A step-up transformer (the 19 dB stretch) was estimated and not built: its magnetizing inductance
 would have to exceed about 150 nH for a 50 MHz corner at the far end's 46 ohm differential level,
 where an on-chip winding of a few nH cuts in near 2.5 GHz. The NF is on `signoff/pending` with no
@@ -1003,27 +996,40 @@ noise the cascode hides), or a noise-cancelling stage.
   (its cells.spice) holds the old loads, and the committed circuit was compared line by line,
   comments aside, with the one every run below used.
 
+- **The tail came near triode once the pair's current rose.** Cause: the gates' DC level comes
+  from a 50 uA replica at 12.5 uA/um, and at 5.6 mA a side the pair needs more Vgs, so the tail
+  node fell: Vds - Vdsat 44 / 82 / 11 mV at tt / slow / fast (4603d5d, op). The loop rows still
+  passed. Fix: the replica's series resistor 6 to 7.5 kohm (b51bc96): 98 / 137 / 64 mV.
+
 ### What was run, and what was not
-Run on the circuit of 4603d5d (`signoff sim signoff/ttd.toml BENCH --corner C`; the slow and fast ac
-and edge runs were made on the working copy just before that commit, the same netlists):
-- ac, tt / slow / fast: coarse span 43.95 / 47.62 / 40.42 ps; flatness 2.34 / 4.38 / 3.03 % (1.73 /
-  1.90 / 1.80 before; worst code coarse 0 fine 15 at slow, coarse 4 fine 0 at fast); fine span
-  8.41 / 9.76 / 6.77 ps; largest fine step 0.71 / 0.78 / 0.62 ps; smallest 0.25 / 0.39 / 0.12 ps;
-  Sdd11 -14.72 / -14.10 / -14.22 dB; gain spread 0.06 / 0.10 / 0.05 dB; Sdd21 at 1 GHz -11.10 /
-  -8.35 / -14.28 dB (-11.7 / -8.8 / -15.0 before); Sdd22 -19.3 / -17.1 / -20.0 dB. Stretch
-  flatness to 3 GHz 3.37 / 5.94 / 4.27 %: **missed at slow** (3.41 % before; a stretch row, it gates
-  nothing).
-- edge: span 44.17 / 47.49 / 41.42 ps, edge against AC 0.50 / 0.29 / 2.46 % (0.64 / 0.65 / 0.03 %
-  before: fast is now the thin one). Project rows at fast 1.71 V: edge against AC 1.99 %,
-  flatness 2.46 %.
-- idd (tt): 16.25 mA at every gain step (14.2 before; the goal of 15 mA is missed by 1.25 mA,
-  the locked 18 mA is met).
-- cmfb: phase margin 86.8 / 85.6 / 88.0 deg. startup: output CM error 3.43 / 3.10 / 3.66 mV, input
-  loop 0.21 / 0.38 / 0.013 mV; output CM 1.477 / 1.353 / 1.603 V.
-- stab and noise: above.
+Run on the circuit of b51bc96 (4603d5d with the tail's bias below; `signoff sim signoff/ttd.toml
+BENCH --corner C`, from the working copy of that commit):
+- noise, tt / slow / fast: NF at 1 GHz 21.27 / 18.25 / 24.22 dB at coarse 0 and 21.25 / 18.23 /
+  24.19 dB at coarse 4 (23.65 / 23.63 dB at tt before); worst over 0.5 to 2.5 GHz 21.68 / 18.76 /
+  24.45 dB. Output noise at coarse 0, tt: pair 65.9 %, far-end network 14.8 %, loads 9.8 %, line
+  3.2 %, near R_T 3.2 %, input stage 1.2 %, cascodes, tail and code drivers 0.9 %, source 0.77 %,
+  bias 0.08 %, CMFB 0.03 %; slow: pair 63.1, far 17.0, loads 8.2 %; fast: pair 67.7, far 12.6,
+  loads 12.3 %. Coarse 4 within 0.4 points of coarse 0 in every block.
+- stab: mu_dd 2.558 / 2.356 / 2.750, mu_cc 1.213 / 1.193 / 1.250 (row stability_mu met; the
+  common-mode floor at 10 MHz fell from 1.34 with the pair's current).
+- ac: coarse span 43.95 / 47.62 / 40.43 ps; flatness 2.32 / 4.36 / 3.03 % (1.73 / 1.90 / 1.80 before;
+  worst code coarse 0 fine 15 at slow, coarse 4 fine 0 at fast); Sdd11 -14.72 / -14.10 / -14.22 dB;
+  gain spread 0.06 / 0.10 / 0.05 dB; Sdd21 at 1 GHz -11.13 / -8.42 / -14.30 dB (-11.7 / -8.8 /
+  -15.0 before); Sdd22 -19.4 / -17.1 / -20.0 dB. Stretch flatness to 3 GHz 3.34 / 5.89 / 4.28 %:
+  **missed at slow** (3.41 % before; a stretch row gates nothing). Fine span, steps and
+  monotonicity as at 4603d5d (8.41 / 9.76 / 6.77 ps; steps 0.12 to 0.78 ps).
+- edge: span 44.18 / 47.49 / 41.42 ps, edge against AC 0.52 / 0.27 / 2.47 % (0.64 / 0.65 / 0.03 %
+  before: fast is the thin one now). Project rows at fast 1.71 V: edge against AC 2.01 %, flatness
+  2.47 %.
+- idd (tt): 16.26 mA at every gain step (14.2 before: the 15 mA goal is missed by 1.26 mA; the
+  locked 18 mA is met).
+- cmfb: phase margin 86.3 / 85.2 / 87.4 deg. startup: output CM error 3.28 / 3.01 / 3.44 mV, input
+  loop 0.21 / 0.38 / 0.013 mV; output CM 1.476 / 1.353 / 1.603 V.
 - model (tt): agreement 1.32 % (0.665 % before; the model's two equal amplifier poles now stand
-  for the cascode-node pole). mc (tt, 30 samples): sigma 0.424 ps (0.42 before).
-- rterm (the R_T of 4603d5d): 38.6 / 39.7 / 35.7 ohm at tt / slow / fast.
+  for the cascode-node pole). mc (tt, 30 samples): sigma 0.429 ps (0.42 before).
+- rterm (R_T as built): 38.6 / 39.7 / 35.7 ohm.
+- Operating points (scratch op of the noise deck): tail Vds - Vdsat 98 / 137 / 64 mV; pair main
+  segment Vds 0.59 / 0.44 / 0.76 V against Vdsat 0.13 / 0.10 / 0.15 V.
 
 Not run: a whole `signoff run` (so neither the planted faults nor the logic and flow rows), the
 crossings (`make crossings`: the flatness misses listed in `signoff/pending` were not rerun, and
