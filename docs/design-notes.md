@@ -1033,8 +1033,9 @@ BENCH --corner C`, from the working copy of that commit):
 
 Not run: a whole `signoff run` (so neither the planted faults nor the logic and flow rows), the
 crossings (`make crossings`: the flatness misses listed in `signoff/pending` were not rerun, and
-the far end moved them), the model bench at slow and fast, `make mc-long`, the amp_blk and
-input_blk design benches, the estimator `benches/estimators/edge_est.py` (its deck takes the new
+the far end moved them), the model bench at slow and fast, `make mc-long`, the amp_blk design
+bench at slow and fast (at tt, b51bc96: gain steps 0.49 / 1.66 / 2.70 / 3.62 dB at 1 GHz, Sdd22
+-19.6 dB, 11.57 mA), the input_blk design bench, the estimator `benches/estimators/edge_est.py` (its deck takes the new
 ports, but its model of the far end still holds R_S and is stale), the sparam design bench and the
 datasheet. A wake-up transient was not run (no power-down pin on this branch): the gate bias's
 time constant is R from an operating point times an estimated capacitance.
