@@ -83,7 +83,7 @@ module ttd_channel_model(inp, inn, outp, outn, c1, c2, c3, c4, f0, f1, f2, f3, g
     parameter real ta2 = 2.1791e-11;     // second pole (s)
     parameter real goa = 0.017909;       // output conductance per side (S)
     parameter real coa = 6.6153e-14;     // output capacitance per side (F)
-    parameter real vocm = 0.27;          // output common mode below vdd (ttd_bias's vcmr) (V)
+    parameter real vocm = 0.31;          // output common mode below vdd (ttd_bias's vcmr: 50 uA in 28 load units, 6.27 kohm) (V)
     parameter real vsw = 0.05;           // code pins: width of the smooth switch (V)
 
     real vh, s1, s2, s3, s4, b0, b1, b2, b3, h0, h1;
