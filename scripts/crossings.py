@@ -86,6 +86,9 @@ BENCHES = [
     ("startup", "ttd", "start-up of the common-mode and input loops"),
     ("ac", "ttd", "whole channel, every code (AC rows)"),
     ("edge", "ttd", "whole channel, 30 ps edge"),
+    ("stab", "ttd", "whole channel, four-port S-parameters to 40 GHz (mu factors)"),
+    ("noise", "ttd", "whole channel, noise-figure estimate (.noise)"),
+    ("pd", "ttd", "whole channel in power-down (supply and source current)"),
 ]
 
 
