@@ -39,7 +39,9 @@ Rf2 fs2 f2 1k
 Rf3 fs3 f3 1k
 Rg0 gs0 g0 1k
 Rg1 gs1 g1 1k
-XT inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 iref vdd 0 ttd_channel
+* power-down held low (pd on vss)
+Vpd pd 0 0
+XT inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 pd iref vdd 0 ttd_channel
 .control
 * one thread a run
 set num_threads=1
