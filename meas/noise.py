@@ -14,7 +14,7 @@ bench), and each block's share of the output noise power is printed in percent:
     pct_far_c{C}      far-end network: ttd_shaper (XF), the coils XLT*, ttd_amp's R_T (XRT*,
                       XMT[pn]) and any series resistance of the gate arm (XRS*, XMS*)
     pct_pair_c{C}     ttd_amp's input pair, every segment (XM[pn][MAB])
-    pct_amp_other_c{C}  ttd_amp's cascodes (XC[pn]*), tail (XMT) and gain-code drivers (XI*)
+    pct_amp_other_c{C}  ttd_amp's cascodes (XC[pn]*), tail (XMT) and its power-down clamp (XCTL), gain-code drivers (XI*)
     pct_loads_c{C}    ttd_amp's loads (XRL*)
     pct_cmfb_c{C}     ttd_cmfb (XC)
     pct_bias_c{C}     ttd_bias (XB) and ttd_amp's gate bias (XRB*, XRS, XMR, XRV)
@@ -44,7 +44,7 @@ AMP_RULES = [
     ("pair", r"xm[pn][mab]"),
     ("far", r"xrt[pn]\d*|xmt[pn]|xrs[pn]\d*|xms[pn]"),
     ("loads", r"xrl[pn]\d*"),
-    ("amp_other", r"xc[pn]\w*|xmt|xi[np]\w*"),
+    ("amp_other", r"xc[pn]\w*|xmt|xctl|xi[np]\w*"),
     ("bias", r"xrb[pn]|xrs|xmr|xrv"),
 ]
 INPUT_RULES = [

@@ -49,7 +49,7 @@ save all
 op
 let vd = v(vdda)
 set vdv = "$&vd"
-print v(vtail) v(vcmr) v(xa.tl) v(xa.gp) v(xa.dpm) v(outp) v(outn) v(xc.s1) v(xc.s2) v(xc.x) i(vddc) i(vddb)
+print v(vtail) v(vcmr) v(xa.tl) v(xa.gp) v(xa.dpm) v(outp) v(outn) v(xc.ts) v(xc.d1) v(xc.d2) v(xc.x) i(vddc) i(vddb)
 set fails = 0
 foreach st 0 1 2 3
   if $st = 0
