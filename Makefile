@@ -102,19 +102,22 @@ clean:
 # make datasheet DS_LABEL="signoff run signoff/ttd.toml and signoff/ttd_core.toml, commit abc1234":
 # the generated part of docs/datasheet.md and its curves (docs/datasheet/*.png) from a whole run of
 # both configurations (build/signoff/ttd, build/signoff/ttd_core; DS_RUN, DS_CORE to read others),
-# with the noise bench run here at tt (its label names this commit). DS_LABEL names the whole run.
+# with the noise bench run here at tt, slow and fast (its label names this commit) and the generated
+# docs/receive-path.md (make receive-path) quoted. DS_LABEL names the whole run.
 # make touchstone: the sparam and ac benches at tt, build/touchstone/ttd_c{C}_f{F}.s4p of every code
 # (not committed), and coarse 4 fine 0 read back and checked against the ac bench.
 .PHONY: datasheet touchstone
 DS_RUN ?= build/signoff/ttd
 DS_CORE ?= build/signoff/ttd_core
 DS_NOISE := build/signoff/ttd.sim.noise/spec/noise/tt
+DS_NOISE_ALL := build/signoff/ttd.sim.noise/spec/noise
 datasheet: layout
 	@test -n "$(DS_LABEL)" || { echo 'make datasheet DS_LABEL="<the whole run: command, commit>"'; exit 1; }
-	signoff sim $(CONFIG) noise --corner tt
+	signoff sim $(CONFIG) noise --corner tt,slow,fast
 	$(PYTHON) -m meas.datasheet $(DS_RUN) $(DS_CORE) --doc docs/datasheet.md --png docs/datasheet \
-	  --label "$(DS_LABEL)" --noise $(DS_NOISE) \
-	  --noise-label "signoff sim $(CONFIG) noise --corner tt, commit $$(git rev-parse --short HEAD)"
+	  --label "$(DS_LABEL)" --noise $(DS_NOISE) --noise-corners $(DS_NOISE_ALL) \
+	  --noise-label "signoff sim $(CONFIG) noise --corner tt,slow,fast, commit $$(git rev-parse --short HEAD)" \
+	  --receive-path docs/receive-path.md
 
 touchstone: layout
 	signoff sim $(CONFIG) sparam --corner tt
