@@ -31,3 +31,24 @@ section core (ttd_hbridge, ttd_capbank) extracted, every other block schematic.
 | 1 input common mode moves with corner | yes: the plain CG gate moves about 0.15 V | fixed: stated level vdd x 0.7, ttd_inbias holds the stage there; source current under 0.01 mA a side at the level at every corner (input_blk bench) |
 | 2 planned shaping has no circuit | yes | fixed by L2: ttd_shaper and the amplifier's input network (the first channel's "met without one" was the false operating point of L1) |
 | 3 amplifier output impedance | yes: 90 ohm loads gave 180 ohm | fixed: 56 ohm loads (ttd_amp); the ac bench prints s22_max_db; no project row |
+
+## Third review (the signed-off channel read as a receive path: L9 to L14) and the work orders (Q1 to Q5)
+
+"Issue run" below is the whole `signoff run signoff/ttd.toml` that the README's results table names
+(drawn core extracted, every other block schematic); "receive-path run" is `make receive-path`
+(docs/receive-path.md, design benches at tt, slow, fast); "crossings" is `make crossings`
+(docs/crossings.md, which now includes the kit's two mixed corners, named by what they do).
+
+| finding | shown by | state |
+|---|---|---|
+| L9 the CM error amplifier's tail in triode | ttd_cmfb rebuilt as an NMOS-input symmetrical OTA that senses the output CM directly; the cmfb bench prints the tail current and each device's Vds - Vdsat (`hr_*`, `hr_min_v`); rows cm_phase_margin and startup (issue run) and the cmfb bench at every crossing (crossings) | closed: tail 44.8 to 49.2 uA at every corner and crossing, every device 0.18 V or more above Vdsat (design notes "Receive path: common-mode amplifier and power-down"); both rows met |
+| L10 most of the noise is the output amplifier's | series R_S out of the gate arm, a noiseless drain-node pole in its place, 1.2 x the pair's current; the noise bench splits the output noise by block at tt, slow, fast, coarse 0 and 4 (datasheet) | NF at 1 GHz, tt 21.18 dB (23.65 before); the 21 dB aim missed by 0.18 dB after three recorded attempts (design notes "Receive path: noise and stability"): on `signoff/pending` (noise_figure), no NF row |
+| L11 the channel cannot be turned off | pin pd through the bias tree, both loops and the amplifier; rows pd_current (tt), pd_current_fast, wake_up (tt, slow, fast); planted fault pd_divider_left_on | closed: rows met in the issue run, the fault caught by pd_current |
+| L12 no large-signal or rejection rows on the datasheet | design benches p1db, iip3, rej (with 30 mismatch samples), codesw (receive-path run), quoted by the datasheet | closed: on the datasheet; IIP3 at slow +4.6 dBm under the plan's +5 dBm aim (on `signoff/pending`, iip3_aim) |
+| L13 the input bias loop moves with the signal | ttd_inbias senses its replica only; burst bench and project row burst_gain_dev (tt); p1db bench's settled and first-ns figures (receive-path run) | closed: burst within 0.02 dB at -10 dBm; settled and first-ns P1dB within 1 dB at every corner. Cost: a source 50 mV off the stated level carries about 0.5 mA a side (0.1 mA before) |
+| L14 the vernier does not bridge the coarse step; mismatch is one offset a channel | the datasheet's state map (largest gap between neighbouring states, fit error) | shown on the datasheet; the per-channel trim and the tile are the next work (`signoff/pending`: ttd_trim, ttd_tile) |
+| Q1 the 19 dB aim and no stability guard | stab bench and project row stability_mu at tt, slow, fast (issue run); the step-up estimated and not built (design notes) | stability row met; the common-mode mu's minimum sits at 10 MHz, where the CM loop holds the output (reflecting, passive) |
+| Q2 wake-up against the amplifier's gate bias | gate bias 40 kohm (tau about 0.15 us at tt); wake bench (row wake_up) | met at tt, slow, fast (issue run) |
+| Q3 drawing before the circuit changes; an ideal coil inside ttd_amp | L_T moved out of ttd_amp into ttd_coil instances in ttd_channel | coil moved; the drawing of the active blocks waits for the tile (`signoff/pending`: ttd_in, ttd_amp) |
+| Q4 a plain binary trim cannot stay monotonic | | answered by the tile's trim (next work; `signoff/pending`: ttd_trim) |
+| Q5 CI time | whole CI run timed on a clean clone (README) | within 30 minutes (README) |
