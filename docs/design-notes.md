@@ -1335,3 +1335,95 @@ bench at slow and fast (at tt, b51bc96: gain steps 0.49 / 1.66 / 2.70 / 3.62 dB 
 ports, but its model of the far end still holds R_S and is stale), the sparam design bench and the
 datasheet. A wake-up transient was not run (no power-down pin on this branch): the gate bias's
 time constant is R from an operating point times an estimated capacitance.
+
+## Receive path: the far end at the crossings
+
+Work on the flatness and edge misses that the quieter far end (section above) left at the
+crossings. Aim: gd_flatness <= 5 % and edge_vs_ac <= 3 % at every crossing at its nominal supply.
+**Not met: no change to `ttd_amp` or `ttd_shaper` is committed.** Each attempt below moved a miss
+from one crossing to another; the circuit stays as at commit 99c819a.
+
+Every figure: `signoff sim build/crossings/ttd.toml BENCH --corner C [--at temp=85] -j 1 --out DIR`
+(the scratch configuration that `scripts/crossings.py` writes), on working copies of commit 99c819a
+with only the cascode-node capacitors of `ttd_amp` changed as described; drawn core extracted, every
+other block schematic. gd_flatness is the row at the crossing's nominal supply (the same runs also
+print the fast 1.71 V project row at each crossing, 0.4 to 1.1 points higher; not the aim here).
+
+### Where it stood (99c819a, rerun here)
+tt at 85 C: flatness 6.05 %, worst code coarse 0 fine 15, delay **falling** (-6.1 % at 2.5 GHz
+against 1 GHz). fast, res and cap high: 6.51 %, coarse 0 fine 15, falling (-6.5 %). slow, res and
+cap low: flatness 4.57 % (met), worst coarse 4 fine 4, delay **rising** (coarse 4 fine 0 +4.6 % at
+2.5 GHz); edge against AC **4.17 %** (edge span 42.49 ps against 40.79 ps at 1 GHz). So the two
+flatness misses want the cascode-node pole higher, and slow with res and cap low wants it lower.
+
+### Why the series poly resistor was not built
+The brief's lever, a res_high_po in series with each cascode source (pole (1/gm + R) C, R dominant),
+moves the pole the wrong way at both res and cap crossings. The kit's corner files: res_high_po
+sheet +12.5 % at res high, -12.5 % at res low (tc1 +0.51e-3 /K on top), MIM 2.231 / 1.778 fF/um2
+at cap high / low against 2.00 (+-11 %). At fast with res and cap high, RC rises by about 25 % and
+the pole falls, where the delay already falls; at slow with res and cap low it rises, where the
+delay already rises and the edge reads too much of the band. The MIM of the present pole already
+does this by its +-11 %; the attempts below take that out first.
+
+### Attempts (figures in %; "-" = not run)
+
+| attempt | tt 85 C flat | fast rc high flat | slow rc low flat | slow rc low edge | fast edge |
+|---|---|---|---|---|---|
+| 0. as it stood: MIM 0.85 pF a side | 6.05 | 6.51 | 4.57 | 4.17 | 2.47 (b51bc96, section above) |
+| 1. MOS capacitor, same C at tt | 5.67 | 5.52 | 4.66 | 4.26 | - |
+| 2. MOS capacitor, 0.8 x | 4.41 | 4.29 | 5.42 | 5.05 | 2.81 |
+| 3. MOS 0.38 x with a triode lvt NMOS in series | 3.74 | - | 6.06 | 6.35 | - |
+| 4. MOS capacitor, 0.86 x | 4.77 | 4.64 | 5.21 | 4.81 | - |
+| 5. MOS capacitor, 0.9 x | 5.02 | - | 5.05 | - | - |
+
+1. **MOS capacitor in place of the MIM** (nfet_01v8, gate on the drain node, source, drain and body
+   on vss; L 0.5, main W 174, A 10.2, B 20.5 um, so the segments keep 85 / 5 / 10 %). Why: its
+   capacitance does not follow the MIM corner. A scratch deck (kit's lib, ac at 1 GHz, W 20 L 0.5)
+   read 8.31 fF/um2 at 1.2 V tt, 8.24 at ss -40 C, 8.44 at ff 85 C, and 8.06 at 0.95 V (the drain
+   node sits near 1.2 V at tt, lower at slow). Result: fast rc high -1.0 point, tt 85 C -0.4, but
+   slow rc low's flatness 4.66 % (4.57) and edge 4.26 % (4.17). Not kept: the edge miss grew.
+2. **The same, 0.8 x** (pole higher everywhere): both flatness misses met, with 0.6 and 0.7 points
+   of margin, and fast's edge still met (2.81 %, fast 1.71 V 2.39 %); but slow rc low's flatness
+   missed (5.42 %, rising) and its edge grew to 5.05 %. Not kept: it moves the flatness miss.
+3. **A triode lvt NMOS (gate on vdd, W 35.5 main) between the MOS capacitor and vss**, the
+   capacitor 0.38 x. Why: a triode device's resistance falls when cold and rises when hot, so the
+   capacitor would count more at slow rc low and less at tt 85 C, the direction each wants (small
+   signal: the low-frequency delay stays C/gm, the tilt grows with (1 + k)^3 - k^3, k = R gm). The
+   capacitor was sized from that small-signal rule with 1/gm taken as 30 ohm, and came out far too
+   small: the pole rose everywhere (coarse 0 delay 107 against 116 ps at slow rc low), tt 85 C
+   fell to 3.74 % but slow rc low reached 6.06 % and 6.35 % edge; the spread between the two
+   crossings grew (2.3 points against 1.0 in attempt 2). Not kept, and not re-sized for lack of time.
+4. **MOS 0.86 x**: tt 85 C 4.77 %, fast rc high 4.64 %, but slow rc low 5.21 % and edge 4.81 %.
+5. **MOS 0.9 x** (main W 157, A 9.2, B 18.4 um): the line between attempts 2 and 4 put tt 85 C and
+   slow rc low equal near 5.05 %; the runs read 5.02 % and 5.05 %, both just missed.
+
+### What the attempts show
+- The size of the pole capacitor trades tt at 85 C and fast with res and cap high (both falling)
+  against slow with res and cap low (rising); between attempts 2 and 4 no size meets all three,
+  and the best balance (attempt 5) sits just above 5 %: the worst flatness over the three would
+  fall from 6.51 % to about 5.05 % (fast rc high was not run on attempt 5; between attempts 1 and 4
+  it would read near 4.9 %), but slow rc low, met today, would be missed.
+- slow with res and cap low's edge row is missed at every size tried (4.17 to 6.35 %), lowest at
+  the present MIM, and it grows as the pole there rises (every attempt put that crossing's pole
+  higher than the present one: its coarse 0 delay at 1 GHz fell from 116.35 ps to 115.9 ps in
+  attempt 1 and below). What the edge reads is coarse 4's delay against coarse 0's above the band:
+  at that crossing, as it stood, the span rises from 40.8 ps at 1 GHz to about 44.5 ps at 2.5 GHz
+  (coarse 4 fine 0 +4.6 %, coarse 0 fine 0 +2.9 %). A lower pole there might hold the edge (not
+  shown: no attempt lowered it), but would deepen the falling delay at tt 85 C and fast rc high, so it needs a lever that acts on that
+  crossing alone (the line's end or the terminations, res low), not the pole's size.
+- Levers not tried: a termination that follows neither the res corner nor temperature (the
+  crossings section above names it), the shaper's shunt arm as a PMOS capacitor to vdd (the line's
+  DC level is near 30 mV, so an NMOS one would be in depletion), a cascode biased nearer velocity
+  saturation (gm less dependent on temperature), and attempt 3 re-sized to the present delay.
+
+### Failures met, with cause and fix
+- **Four signoff runs at once at first** (two `signoff sim` commands, each running its bench's two
+  decks in parallel). Cause: each ac or edge bench at a crossing also runs the fast 1.71 V project
+  row's deck, and signoff runs them at once by default. Fix: `-j 1` on every later command.
+
+### What was run, and what was not
+Run: ac at tt 85 C, fast rc high and slow rc low, and edge at slow rc low, for the start and the
+attempts as the table shows; edge at fast (`signoff/ttd.toml`) for attempt 2. Not run on any
+attempt: ac, edge and the project rows at tt, slow and fast, the other crossings (slow 1.89 V, fast
+1.71 V, tt -40 C, mixed), stab, noise, idd, cmfb and startup; the MOS capacitor's noise and its
+effect on the NF were not measured. Nothing of these attempts is in the committed circuit.
