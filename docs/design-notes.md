@@ -1374,7 +1374,7 @@ does this by its +-11 %; the attempts below take that out first.
 | 2. MOS capacitor, 0.8 x | 4.41 | 4.29 | 5.42 | 5.05 | 2.81 |
 | 3. MOS 0.38 x with a triode lvt NMOS in series | 3.74 | - | 6.06 | 6.35 | - |
 | 4. MOS capacitor, 0.86 x | 4.77 | 4.64 | 5.21 | 4.81 | - |
-| 5. MOS capacitor, 0.9 x | 5.02 | 4.89 | 5.05 | - | - |
+| 5. MOS capacitor, 0.9 x | 5.02 | 4.89 | 5.05 | 4.64 | - |
 
 1. **MOS capacitor in place of the MIM** (nfet_01v8, gate on the drain node, source, drain and body
    on vss; L 0.5, main W 174, A 10.2, B 20.5 um, so the segments keep 85 / 5 / 10 %). Why: its
@@ -1396,7 +1396,7 @@ does this by its +-11 %; the attempts below take that out first.
 4. **MOS 0.86 x**: tt 85 C 4.77 %, fast rc high 4.64 %, but slow rc low 5.21 % and edge 4.81 %.
 5. **MOS 0.9 x** (main W 157, A 9.2, B 18.4 um): the line between attempts 2 and 4 put tt 85 C and
    slow rc low equal near 5.05 %; the runs read 5.02 % and 5.05 %, both just missed (fast rc high
-   4.89 %, met).
+   4.89 %, met; slow rc low's edge 4.64 %).
 
 ### What the attempts show
 - The size of the pole capacitor trades tt at 85 C and fast with res and cap high (both falling)
@@ -1423,7 +1423,7 @@ does this by its +-11 %; the attempts below take that out first.
 
 ### What was run, and what was not
 Run: ac at tt 85 C, fast rc high and slow rc low, and edge at slow rc low, for the start and the
-attempts as the table shows (attempt 5's edge at slow rc low was not run); edge at fast (`signoff/ttd.toml`) for attempt 2. Not run on any
+attempts as the table shows; edge at fast (`signoff/ttd.toml`) for attempt 2. Not run on any
 attempt: ac, edge and the project rows at tt, slow and fast, the other crossings (slow 1.89 V, fast
 1.71 V, tt -40 C, mixed), stab, noise, idd, cmfb and startup; the MOS capacitor's noise and its
 effect on the NF were not measured. Nothing of these attempts is in the committed circuit.
