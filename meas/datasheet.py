@@ -232,12 +232,12 @@ SUMMARY_ROWS = [
     ("Power-down current (supply and source)", "pd_current", "uA", "{:.2f}", "settled transient, pd high"),
     ("Power-down current (supply and source)", "pd_current_fast", "uA", "{:.2f}", "settled transient, pd high"),
     ("Wake-up from pd to delay within 0.5 ps and gain within 0.1 dB", "wake_up", "us", "{:.3f}", "1 GHz tone"),
-    ("Gain deviation over a -10 dBm burst, first 100 ns", "burst_gain", "dB", "{:.3f}", "1 GHz tone"),
+    ("Gain deviation over a -10 dBm burst, first 100 ns", "burst_gain_dev", "dB", "{:.3f}", "1 GHz tone"),
     ("Channel matching: sigma of two channels' delay difference", "mismatch", "ps", "{:.2f}", "30 fixed-seed samples, coarse 4 fine 15"),
 ]
 
 
-def summary_table(rows, values, delays, gains, s22):
+def summary_table(rows, values, delays, gains, s22, nf=None):
     """The receive-path summary: frequency range, the delay state map, the row figures a receive-path
     user reads first, gain and output match; every figure from the run, per corner."""
     have = {r["name"] for r in rows}
@@ -273,6 +273,10 @@ def summary_table(rows, values, delays, gains, s22):
     lines.append("| Output return Sdd22, 0.5..2.5 GHz, worst | "
                  + per_corner(lambda c: f"{s22[c]:.1f} dB" if c in s22 else NOT_RUN)
                  + " | the four gain steps |")
+    if nf:
+        lines.append("| Noise figure at 1 GHz, estimate (.noise; no row) | "
+                     + per_corner(lambda c: f"{nf[c]:.2f} dB" if c in nf else NOT_RUN)
+                     + " | coarse 0 and 4, worse of the two; split by block below |")
     for what, name, unit, f, note in SUMMARY_ROWS:
         if name not in have:
             continue
@@ -693,9 +697,14 @@ def build(args):
                f"`{core}/spec/values.csv` and the drawn cells' GDS. Run: {label}. Do not edit this "
                f"part by hand.*")
     out.append("")
-    out.append("### Summary for the receive path (the run above; core extracted, rest schematic)")
+    ncs = noise_corners(args.noise_corners) if args.noise_corners else None
+    nf = {c: max(v[0][0][0], v[0][4][0]) for c, v in ncs.items()} if ncs else None
+    out.append("### Summary for the receive path (the run named above; core extracted, rest schematic)")
     out.append("")
-    out.append(summary_table(rows, values, delays, gains, s22))
+    out.append(summary_table(rows, values, delays, gains, s22, nf))
+    out.append("")
+    out.append("Input P1dB, IIP3, rejection, code switching and the burst at both levels: the section "
+               "\"Large signal, rejection, code switching and burst\" below.")
     out.append("")
     out.append(f"### Every row of the channel (`{args.config}`), signoff verdict of the run: {verdict}")
     out.append("")
@@ -734,7 +743,7 @@ def build(args):
             raise MeasError("--noise-corners needs --noise-label (the noise run's command and commit)")
         out.append(f"### Noise figure, estimate, and its split by block (noise bench; run: {args.noise_label})")
         out.append("")
-        out.append(noise_table(noise_corners(args.noise_corners)))
+        out.append(noise_table(ncs))
         out.append("")
     elif nfs:
         out.append(f"### Noise figure, estimate (noise bench, tt; run: {args.noise_label})")

@@ -427,3 +427,10 @@ def test_receive_path_garbled_fails(tmp_path, body):
     p.write_text(body)
     with pytest.raises(MeasError):
         ds.receive_path_text(p)
+
+
+def test_summary_table_noise_line():
+    text = ds.summary_table([], {}, {"tt": _plane()}, {"tt": {0: (0, -11.0)}}, {"tt": -19.0},
+                            nf={"tt": 21.18, "fast": 24.12})
+    line = next(ln for ln in text.splitlines() if ln.startswith("| Noise figure"))
+    assert "| 21.18 dB | not yet run | 24.12 dB |" in line

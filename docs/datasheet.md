@@ -38,7 +38,8 @@ The 50R at the inputs and the 100R load are the source and the next stage, not p
 | c1..c4 | in, static | coarse thermometer, CMOS 0 / vdd: coarse code n sets c1..cn (n = 0..4). |
 | f0..f3 | in, static | fine word, binary, CMOS 0 / vdd; one word drives all four sections. |
 | g0, g1 | in, static | amplifier gain step, CMOS 0 / vdd: step = 2 g1 + g0; step 3 is the highest gain, steps 2, 1, 0 about 0.9, 1.9, 3.0 dB lower (ttd_amp, estimate in its comments). |
-| iref | in | bias reference, 50 uA pushed in (into a diode NMOS). |
+| pd | in, static | power-down, CMOS 0 / vdd, high = off: every bias off (bias tree, input stage and its gate-bias loop, amplifier, CMFB), the CG gates high, the reference refused; no node floats. Codes keep their meaning. Current with pd high: rows `pd_current` and `pd_current_fast`; wake-up from its falling edge: row `wake_up` (generated tables below). |
+| iref | in | bias reference, 50 uA pushed in (into a diode NMOS behind an lvt switch that opens in power-down). |
 | vdd, vss | supply | 1.71 to 1.89 V; -40 to 85 C. |
 
 The benches drive the code pins from ideal levels through 1 kohm (the drivers' estimate) and push
@@ -60,8 +61,11 @@ No row holds the channel's gain; it is stated below at each corner (|Sdd21| at 1
 ## Supply current
 
 The row `supply_current` below: the largest supply current over the four gain steps, from a settled
-transient at tt (idd bench; input stage about 4.1 mA, amplifier about 9.6 mA, the rest bias and
-loops, from the blocks' comments).
+transient at tt (idd bench; input stage about 4.1 mA, amplifier about 11.6 mA with 5.6 mA a side in
+its pair, the rest bias and loops, from the blocks' comments and the amp_blk design bench). With pd
+high the channel draws microamperes (rows `pd_current`, `pd_current_fast`: supply and source current
+together, from a settled transient, with the bench reference modelled as a kit PMOS mirror that has
+compliance). Supply 1.71 to 1.89 V; temperature -40 to 85 C (the sign-off corners hold both ends).
 
 ## Control logic (`ttd_ctrl`)
 
@@ -75,7 +79,9 @@ Synthesisable SystemVerilog, one clock domain; it drives c1..c4, f0..f3, g0 g1 o
 | load | in | copy the decoded shadow to the outputs on one clock edge; a tile's channels share it |
 | c[4:1], f[3:0], g[1:0] | out | to the channel's pins c1..c4 (thermometer), f0..f3 (fine word), g0 g1 (gain step); straight from flip-flops |
 
-A write and a load on the same edge load the word written before it. Routed by the kit's stock
+A write and a load on the same edge load the word written before it. Power-up state: after rst_n
+the channel sits at coarse 0, fine 0 (the shortest delay) with its gain step; the logic does not
+drive pd (a static pin of the channel today; the four-channel tile's logic will write it). Routed by the kit's stock
 OpenROAD flow on sky130hd (`flow/`, command bench `flow` in the run below): 63 cells, 880.8 um^2 of
 cells, setup slack 5.97 ns (slow: ss, -40 C, 1.60 V) and 7.22 ns (fast: ff, 100 C, 1.95 V), hold
 slack 0.86 / 0.21 ns, each with a 5 % derate; zero routing DRC and antenna violations; the flow
@@ -88,11 +94,12 @@ channel model: 0 failures in 26 checks, and the reset test in Icarus shows no un
 `pre_osdi`), ports `inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 vdd vss`, code pins switched
 smoothly about vdd/2. `ddt` branches only: four sections of coupled flux (L +- M by the bridge's
 state) with their banks and vernier bits, the input stage's conductance and pole, the end coils, the
-far-end shaper, the amplifier's input, gain step and poles. Its default parameters are the tt fit;
-the bench `model` fits them at each corner from block runs (section, bank, dummy bridge, shaper,
+far-end shaper, the amplifier's input, gain step and poles; it has no pd pin. Its default
+parameters are the tt fit of the amplifier before the quieter far end (the model bench does not use
+them: it refits every parameter at each run); the bench `model` fits them at each corner from block runs (section, bank, dummy bridge, shaper,
 input stage, amplifier; core extracted) and compares the model with the channel at every code. In
-the run below its own figures at tt / slow / fast: coarse span 43.79 / 47.41 / 40.32 ps, least fine
-span 8.28 / 9.57 / 6.66 ps, fine step 0.252 to 0.676 / 0.380 to 0.763 / 0.128 to 0.587 ps. It is
+the run below its own figures at tt / slow / fast: coarse span 43.84 / 47.52 / 40.32 ps, least fine
+span 8.25 / 9.60 / 6.60 ps, fine step 0.251 to 0.671 / 0.382 to 0.759 / 0.127 to 0.584 ps. It is
 compared at 1 GHz only: not its flatness, match or common mode. Records made on it, outside CI:
 `docs/model-temp.md` (-40 to 85 C), `docs/model-tile.md` (four-channel tile, 1,000 draws),
 `docs/model-squint.md` (16-element beam squint against a phase shifter).
@@ -112,10 +119,12 @@ l 2.08, 190.6 ohm) reads a noise density squared over 4kTR of 1.000 (printed `re
 and the NF formula with its source and load is checked on a matched 6.02 dB resistive pad a side,
 whose NF is known (1 + (L - 1) T / T0: 6.133 dB at 27 C): it reads 6.133 dB (`nf_pad_db`).
 
-The figure is high (about 24 dB, generated table below): the channel is a lossy passive line between a
-matched common-gate input, whose near termination takes part of the signal, and a low-gain output
-amplifier (|Sdd21| about -12 dB in all at tt); most of the output noise arises after the line's
-loss. No row holds it. The share of each block is not split here.
+The figure (about 21 dB at tt, generated table below, with its split by block) comes from a lossy
+passive line between a matched common-gate input, whose near termination takes part of the signal,
+and a low-gain output amplifier (|Sdd21| about -11 dB in all at tt); most of the output noise arises
+after the line's loss, two thirds of it in the amplifier's pair. No row holds it: the plan's 21 dB
+aim is missed by about 0.2 dB at tt and stands on `signoff/pending` (design notes, "Receive path:
+noise and stability", with its three attempts). It is worst at fast (about 24 dB), best at slow.
 
 ## S-parameters (Touchstone)
 
@@ -153,7 +162,34 @@ in every section, every other block on its schematic). The status column is sign
 on the row in that run.
 
 <!-- GENERATED_BEGIN: meas.datasheet writes from here; edit meas/datasheet.py, not this part -->
-*Generated by `meas/datasheet.py` (`make datasheet`, `python3 -m meas.datasheet build/signoff/ttd build/signoff/ttd_core --doc docs/datasheet.md --png docs/datasheet --label ...`) from `build/signoff/ttd/spec/values.csv`, `build/signoff/ttd/report.json`, the run's wrdata files, `build/signoff/ttd_core/spec/values.csv` and the drawn cells' GDS. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c), commit 86ff4b7. Do not edit this part by hand.*
+*Generated by `meas/datasheet.py` (`make datasheet`, `python3 -m meas.datasheet /work/ci/main/build/signoff/ttd /work/ci/main/build/signoff/ttd_core --doc docs/datasheet.md --png docs/datasheet --label ...`) from `/work/ci/main/build/signoff/ttd/spec/values.csv`, `/work/ci/main/build/signoff/ttd/report.json`, the run's wrdata files, `/work/ci/main/build/signoff/ttd_core/spec/values.csv` and the drawn cells' GDS. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c) inside .ci/run on a clean clone of commit 6357f0e. Do not edit this part by hand.*
+
+### Summary for the receive path (the run named above; core extracted, rest schematic)
+
+| item | tt | slow | fast | conditions |
+|---|---|---|---|---|
+| Frequency range | 0.5 to 2.5 GHz | | | the specified band; flatness, Sdd11 and gain rows hold over it |
+| Delay range at 1 GHz, 80 states (least to most) | 126.1 to 178.5 ps | 131.0 to 188.3 ps | 118.6 to 166.1 ps | coarse 0..4 (thermometer c1..c4) x fine 0..15 (binary f3..f0) |
+| Coarse step (fit) | 10.98 ps | 11.84 ps | 10.14 ps | least-squares state map t0 + coarse T_c + fine T_f |
+| Fine step, LSB (fit) | 0.567 ps | 0.664 ps | 0.461 ps | same fit |
+| Delay error against the state map, peak | 0.226 ps | 0.266 ps | 0.239 ps | 80 states, 1 GHz |
+| Delay error against the state map, rms | 0.118 ps | 0.119 ps | 0.128 ps | 80 states, 1 GHz |
+| Largest gap between neighbouring states | 2.63 ps | 2.23 ps | 3.26 ps | the 80 delays sorted; above the fine step where the vernier does not bridge the coarse step |
+| Gain Sdd21 at 1 GHz, coarse 0 fine 0 | -11.03 dB | -8.32 dB | -14.18 dB | gain step 0; the gain step raises it by up to 3 dB |
+| Output return Sdd22, 0.5..2.5 GHz, worst | -19.3 dB | -17.1 dB | -20.0 dB | the four gain steps |
+| Noise figure at 1 GHz, estimate (.noise; no row) | 21.18 dB | 18.16 dB | 24.12 dB | coarse 0 and 4, worse of the two; split by block below |
+| Group-delay flatness, 0.5..2.5 GHz, worst state (row `gd_flatness`, <= 5 %) | 2.30 % | 4.35 % | 3.05 % | every one of the 80 states |
+| Input return Sdd11, 0.5..2.5 GHz, worst state (row `s11`, <= -8 dB) | -14.7 dB | -14.1 dB | -14.2 dB | every one of the 80 states |
+| Gain spread over the 80 states, 1 GHz (row `gain_spread`, <= 1.5 dB) | 0.06 dB | 0.10 dB | 0.05 dB | gain step of the gain plan |
+| Stability: smallest mu factor, 10 MHz..40 GHz (row `stability_mu`, >= 1 1) | 1.05 | 1.04 | 1.06 | differential and common mode, worse |
+| Supply current (row `supply_current`, <= 18 mA) | 16.34 mA |  |  | settled transient, worst gain step |
+| Power-down current (supply and source) (row `pd_current`, <= 10 uA) | 0.05 uA |  |  | settled transient, pd high |
+| Power-down current (supply and source) (row `pd_current_fast`, <= 50 uA) |  |  | 3.94 uA | settled transient, pd high |
+| Wake-up from pd to delay within 0.5 ps and gain within 0.1 dB (row `wake_up`, <= 1 us) | 0.445 us | 0.664 us | 0.343 us | 1 GHz tone |
+| Gain deviation over a -10 dBm burst, first 100 ns (row `burst_gain_dev`, <= 0.1 dB) | 0.006 dB |  |  | 1 GHz tone |
+| Channel matching: sigma of two channels' delay difference (row `mismatch`, <= 1 ps (sigma, 30 samples)) | 0.41 ps |  |  | 30 fixed-seed samples, coarse 4 fine 15 |
+
+Input P1dB, IIP3, rejection, code switching and the burst at both levels: the section "Large signal, rejection, code switching and burst" below.
 
 ### Every row of the channel (`signoff/ttd.toml`), signoff verdict of the run: PASS
 
@@ -161,30 +197,35 @@ Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast
 
 | row | limit | tt | slow | fast | measured on | signoff |
 |---|---|---|---|---|---|---|
-| `coarse_span`: group delay at 1 GHz, fine code 0: coarse code 4 minus coarse code 0 | >= 36 ps | 43.84 ps | 47.39 ps | 40.43 ps | core extracted, rest schematic | pass |
-| `gd_flatness`: worst \|group delay / its 1 GHz value - 1\| over 0.5 to 2.5 GHz, every coarse and fine code | <= 5 % | 1.730 % | 1.898 % | 1.798 % | core extracted, rest schematic | pass |
-| `fine_span`: smallest fine span (fine 15 minus fine 0 at 1 GHz) over the five coarse codes | >= 6 ps | 8.255 ps | 9.499 ps | 6.708 ps | core extracted, rest schematic | pass |
-| `fine_step`: largest step between adjacent fine codes at 1 GHz, any coarse code | <= 2 ps | 0.6957 ps | 0.7634 ps | 0.6164 ps | core extracted, rest schematic | pass |
-| `fine_monotonic`: smallest step between adjacent fine codes at 1 GHz, any coarse code; below zero is a reversal | >= 0 ps | 0.2498 ps | 0.3804 ps | 0.1224 ps | core extracted, rest schematic | pass |
-| `s11`: worst differential input return (Sdd11) over 0.5 to 2.5 GHz, every code | <= -8 dB | -14.74 dB | -14.11 dB | -14.22 dB | core extracted, rest schematic | pass |
-| `gain_spread`: largest minus smallest \|Sdd21\| at 1 GHz over every coarse and fine code, the gain step of each coarse code applied | <= 1.5 dB | 0.06912 dB | 0.1148 dB | 0.05406 dB | core extracted, rest schematic | pass |
-| `mismatch`: untrimmed group-delay difference of two channel instances at the maximum code (coarse 4, fine 15), 1 GHz | <= 1 ps (sigma, 30 samples) | 0.4240 ps (sigma of 30 samples) |  |  | core extracted, rest schematic | pass |
-| `supply_current`: largest supply current over the gain steps, taken from a settled transient | <= 18 mA | 14.20 mA |  |  | core extracted, rest schematic | pass |
-| `gd_flatness_3ghz`: stretch: group delay within 5% of its 1 GHz value over 0.5 to 3 GHz, every code | <= 5 % | 2.215 % | 3.410 % | 3.226 % | core extracted, rest schematic | stretch: printed, gates nothing |
-| `function_tt`: a 30 ps differential edge from 50 ohm per side: 50% delay at coarse 4 minus coarse 0, fine 0 | >= 36 ps | 43.56 ps |  |  | core extracted, rest schematic | pass |
-| `function`: a 30 ps differential edge from 50 ohm per side: 50% delay at coarse 4 minus coarse 0, fine 0 | >= 36 ps | 43.56 ps | 47.09 ps | 40.44 ps | core extracted, rest schematic | pass |
-| `edge_vs_ac`: \|edge 50% delay span - AC coarse span at 1 GHz\| / AC coarse span, both from the same run | <= 3 % | 0.6376 % | 0.6502 % | 0.03145 % | core extracted, rest schematic | pass |
-| `cm_phase_margin`: phase margin of the amplifier's tail common-mode loop, worst gain step | >= 50 deg | 87.31 deg | 86.58 deg | 88.16 deg | schematic | pass |
-| `startup`: amplifier output common mode against its reference after a 1 us supply ramp and 10 us of settling, worst gain step | <= 50 mV | 3.054 mV | 2.951 mV | 3.088 mV | schematic | pass |
-| `input_loop_phase_margin`: phase margin of the input stage's gate-bias loop (replica and error amplifier), broken at the error amplifier's output, source attached at its stated level and source open, worse of the two | >= 50 deg | 78.62 deg | 83.70 deg | 74.48 deg | schematic | pass |
-| `input_startup`: input stage's gate-bias loop: regulated replica node against its reference after a 1 us supply ramp and 10 us of settling, source attached at its stated level | <= 50 mV | 0.2103 mV | 0.3815 mV | 0.01334 mV | schematic | pass |
-| `model_agreement`: worst \|model - extracted channel\| / extracted group delay at 1 GHz over every code; model fitted from block runs at the same corner | <= 3 % | 0.6650 % | 0.8476 % | 0.5771 % | model | pass |
+| `coarse_span`: group delay at 1 GHz, fine code 0: coarse code 4 minus coarse code 0 | >= 36 ps | 43.95 ps | 47.62 ps | 40.42 ps | core extracted, rest schematic | pass |
+| `gd_flatness`: worst \|group delay / its 1 GHz value - 1\| over 0.5 to 2.5 GHz, every coarse and fine code | <= 5 % | 2.301 % | 4.346 % | 3.050 % | core extracted, rest schematic | pass |
+| `fine_span`: smallest fine span (fine 15 minus fine 0 at 1 GHz) over the five coarse codes | >= 6 ps | 8.408 ps | 9.753 ps | 6.775 ps | core extracted, rest schematic | pass |
+| `fine_step`: largest step between adjacent fine codes at 1 GHz, any coarse code | <= 2 ps | 0.7060 ps | 0.7776 ps | 0.6218 ps | core extracted, rest schematic | pass |
+| `fine_monotonic`: smallest step between adjacent fine codes at 1 GHz, any coarse code; below zero is a reversal | >= 0 ps | 0.2548 ps | 0.3910 ps | 0.1240 ps | core extracted, rest schematic | pass |
+| `s11`: worst differential input return (Sdd11) over 0.5 to 2.5 GHz, every code | <= -8 dB | -14.75 dB | -14.10 dB | -14.20 dB | core extracted, rest schematic | pass |
+| `gain_spread`: largest minus smallest \|Sdd21\| at 1 GHz over every coarse and fine code, the gain step of each coarse code applied | <= 1.5 dB | 0.06052 dB | 0.1013 dB | 0.04816 dB | core extracted, rest schematic | pass |
+| `mismatch`: untrimmed group-delay difference of two channel instances at the maximum code (coarse 4, fine 15), 1 GHz | <= 1 ps (sigma, 30 samples) | 0.4122 ps (sigma of 30 samples) |  |  | core extracted, rest schematic | pass |
+| `supply_current`: largest supply current over the gain steps, taken from a settled transient | <= 18 mA | 16.34 mA |  |  | core extracted, rest schematic | pass |
+| `gd_flatness_3ghz`: stretch: group delay within 5% of its 1 GHz value over 0.5 to 3 GHz, every code | <= 5 % | 3.317 % | 5.880 % | 4.304 % | core extracted, rest schematic | stretch: printed, gates nothing |
+| `function_tt`: a 30 ps differential edge from 50 ohm per side: 50% delay at coarse 4 minus coarse 0, fine 0 | >= 36 ps | 44.18 ps |  |  | core extracted, rest schematic | pass |
+| `function`: a 30 ps differential edge from 50 ohm per side: 50% delay at coarse 4 minus coarse 0, fine 0 | >= 36 ps | 44.18 ps | 47.49 ps | 41.43 ps | core extracted, rest schematic | pass |
+| `edge_vs_ac`: \|edge 50% delay span - AC coarse span at 1 GHz\| / AC coarse span, both from the same run | <= 3 % | 0.5190 % | 0.2643 % | 2.481 % | core extracted, rest schematic | pass |
+| `cm_phase_margin`: phase margin of the amplifier's tail common-mode loop, worst gain step | >= 50 deg | 71.65 deg | 67.76 deg | 75.06 deg | schematic | pass |
+| `startup`: amplifier output common mode against its reference after a 1 us supply ramp and 10 us of settling, worst gain step | <= 50 mV | 1.468 mV | 1.653 mV | 1.297 mV | schematic | pass |
+| `input_loop_phase_margin`: phase margin of the input stage's gate-bias loop (replica and error amplifier), broken at the error amplifier's output, source attached at its stated level and source open, worse of the two | >= 50 deg | 65.69 deg | 72.00 deg | 61.36 deg | schematic | pass |
+| `input_startup`: input stage's gate-bias loop: regulated replica node against its reference after a 1 us supply ramp and 10 us of settling, source attached at its stated level | <= 50 mV | 0.2109 mV | 0.3829 mV | 0.01277 mV | schematic | pass |
+| `model_agreement`: worst \|model - extracted channel\| / extracted group delay at 1 GHz over every code; model fitted from block runs at the same corner | <= 3 % | 1.296 % | 1.553 % | 1.015 % | model | pass |
 | `logic_bench`: mismatches of the self-checking bench against its reference model, plus unknown outputs after reset in Icarus | <= 0 | 0 |  |  | RTL simulation | pass |
 | `logic_setup_slack`: worst setup slack of the routed control logic over the slow and fast corners | >= 0 ns | 5.967 ns |  |  | routed block | pass |
 | `logic_hold_slack`: worst hold slack of the routed control logic over the slow and fast corners | >= 0 ns | 0.2097 ns |  |  | routed block | pass |
 | `logic_violations`: routing, antenna and DRC violations of the routed control logic | <= 0 | 0 |  |  | routed block | pass |
-| `edge_vs_ac_fast_1v71` (project row): \|edge 50% delay span - AC coarse span at 1 GHz\| / AC coarse span, fast corner at 1.71 V | <= 3 % |  |  | 0.3151 % (vdd=1.71) | core extracted, rest schematic | pass |
-| `gd_flatness_fast_1v71` (project row): worst \|group delay / its 1 GHz value - 1\| over 0.5 to 2.5 GHz, every code, fast corner at 1.71 V | <= 5 % |  |  | 1.770 % (vdd=1.71) | core extracted, rest schematic | pass |
+| `pd_current` (project row): supply current plus the source's current (magnitudes) with pd high, averaged over 4 to 5 us of a transient after pd rises at 0.1 us; bench reference a kit PMOS mirror with compliance | <= 10 uA | 0.04960 uA |  |  | core extracted, rest schematic | pass |
+| `pd_current_fast` (project row): as pd_current, at the fast corner | <= 50 uA |  |  | 3.944 uA | core extracted, rest schematic | pass |
+| `wake_up` (project row): from the pd falling edge, time after which every cycle of a 1 GHz tone through the waking channel stays within 0.5 ps of delay and 0.1 dB of gain of the same cycle through a copy that was never off (coarse 2, fine 8, gain step 0) | <= 1 us | 0.4445 us | 0.6645 us | 0.3425 us | core extracted, rest schematic | pass |
+| `edge_vs_ac_fast_1v71` (project row): \|edge 50% delay span - AC coarse span at 1 GHz\| / AC coarse span, fast corner at 1.71 V | <= 3 % |  |  | 2.014 % (vdd=1.71) | core extracted, rest schematic | pass |
+| `gd_flatness_fast_1v71` (project row): worst \|group delay / its 1 GHz value - 1\| over 0.5 to 2.5 GHz, every code, fast corner at 1.71 V | <= 5 % |  |  | 2.492 % (vdd=1.71) | core extracted, rest schematic | pass |
+| `burst_gain_dev` (project row): largest \|gain of a period - settled gain\| over 3 to 100 ns after a 1 GHz tone switches on at -10 dBm available, coarse 0 fine 0 | <= 0.1 dB | 0.006016 dB |  |  | core extracted, rest schematic | pass |
+| `stability_mu` (project row): smallest Edwards-Sinsky mu factor of the differential and the common-mode two-port, 10 MHz to 40 GHz, codes (coarse, fine, gain step) (0, 0, 0), (2, 8, 1), (4, 15, 3) | >= 1 1 | 1.049 1 | 1.037 1 | 1.062 1 | core extracted, rest schematic | pass |
 
 ### The drawn core on its own (`signoff/ttd_core.toml`), signoff verdict: PASS
 
@@ -196,25 +237,150 @@ Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast
 
 | corner | Sdd21 coarse 0 | Sdd21 coarse 1 | Sdd21 coarse 2 | Sdd21 coarse 3 | Sdd21 coarse 4 | gain step | worst Sdd22, 0.5..2.5 GHz, every gain step |
 |---|---|---|---|---|---|---|---|
-| tt | -11.72 dB | -11.70 dB | -11.71 dB | -11.72 dB | -11.71 dB | 0 | -19.8 dB |
-| slow | -8.82 dB | -8.81 dB | -8.83 dB | -8.84 dB | -8.84 dB | 0 | -16.4 dB |
-| fast | -14.99 dB | -14.97 dB | -14.97 dB | -14.97 dB | -14.96 dB | 0 | -23.1 dB |
-| fast_vdd_1.71 | -15.20 dB | -15.18 dB | -15.18 dB | -15.18 dB | -15.17 dB | 0 | -22.9 dB |
+| tt | -11.03 dB | -11.02 dB | -11.02 dB | -11.03 dB | -11.02 dB | 0 | -19.3 dB |
+| slow | -8.32 dB | -8.32 dB | -8.33 dB | -8.34 dB | -8.34 dB | 0 | -17.1 dB |
+| fast | -14.18 dB | -14.16 dB | -14.16 dB | -14.16 dB | -14.15 dB | 0 | -20.0 dB |
+| fast_vdd_1.71 | -14.40 dB | -14.39 dB | -14.39 dB | -14.39 dB | -14.37 dB | 0 | -20.0 dB |
 
 ### Delay at 1 GHz (ac bench, fine 0)
 
 | corner | coarse 0 | coarse 1 | coarse 2 | coarse 3 | coarse 4 | fine span, least over coarse |
 |---|---|---|---|---|---|---|
-| tt | 137.5 ps | 148.4 ps | 159.5 ps | 170.4 ps | 181.3 ps | 8.26 ps |
-| slow | 140.2 ps | 152.1 ps | 164.0 ps | 175.8 ps | 187.6 ps | 9.50 ps |
-| fast | 131.0 ps | 141.1 ps | 151.3 ps | 161.4 ps | 171.4 ps | 6.71 ps |
+| tt | 126.1 ps | 137.0 ps | 148.0 ps | 159.0 ps | 170.1 ps | 8.41 ps |
+| slow | 131.0 ps | 142.8 ps | 154.7 ps | 166.6 ps | 178.6 ps | 9.75 ps |
+| fast | 118.6 ps | 128.7 ps | 138.8 ps | 149.0 ps | 159.0 ps | 6.78 ps |
 
-### Noise figure, estimate (noise bench, tt; run: signoff sim signoff/ttd.toml noise --corner tt, commit 86ff4b7)
+### Noise figure, estimate, and its split by block (noise bench; run: signoff sim signoff/ttd.toml noise --corner tt,slow,fast, commit ed68b36)
 
-| code | NF at 1 GHz | worst NF, 0.5..2.5 GHz |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| NF at 1 GHz, coarse 0 fine 0 | 21.18 dB | 18.16 dB | 24.12 dB |
+| worst NF 0.5..2.5 GHz, coarse 0 | 21.59 dB | 18.63 dB | 24.35 dB |
+| NF at 1 GHz, coarse 4 fine 0 | 21.16 dB | 18.15 dB | 24.09 dB |
+| worst NF 0.5..2.5 GHz, coarse 4 | 21.56 dB | 18.67 dB | 24.25 dB |
+| output noise at 1 GHz, coarse 0: input stage | 1.2 % | 1.7 % | 0.8 % |
+| output noise at 1 GHz, coarse 0: near R_T | 3.2 % | 4.2 % | 2.4 % |
+| output noise at 1 GHz, coarse 0: line | 3.2 % | 3.7 % | 2.7 % |
+| output noise at 1 GHz, coarse 0: far-end network | 14.9 % | 17.1 % | 12.6 % |
+| output noise at 1 GHz, coarse 0: amplifier pair | 65.9 % | 63.0 % | 67.6 % |
+| output noise at 1 GHz, coarse 0: cascodes, tail, code drivers | 0.9 % | 0.8 % | 1.0 % |
+| output noise at 1 GHz, coarse 0: loads | 9.8 % | 8.2 % | 12.2 % |
+| output noise at 1 GHz, coarse 0: CMFB | 0.0 % | 0.0 % | 0.0 % |
+| output noise at 1 GHz, coarse 0: bias | 0.1 % | 0.1 % | 0.1 % |
+| output noise at 1 GHz, coarse 0: source | 0.8 % | 1.2 % | 0.5 % |
+| output noise at 1 GHz, coarse 0: bench (code resistors) | 0.0 % | 0.0 % | 0.0 % |
+| output noise at 1 GHz, coarse 4: input stage | 1.2 % | 1.7 % | 0.9 % |
+| output noise at 1 GHz, coarse 4: near R_T | 3.2 % | 4.2 % | 2.4 % |
+| output noise at 1 GHz, coarse 4: line | 3.3 % | 3.8 % | 2.7 % |
+| output noise at 1 GHz, coarse 4: far-end network | 14.6 % | 16.4 % | 12.6 % |
+| output noise at 1 GHz, coarse 4: amplifier pair | 66.1 % | 63.5 % | 67.6 % |
+| output noise at 1 GHz, coarse 4: cascodes, tail, code drivers | 0.9 % | 0.9 % | 1.0 % |
+| output noise at 1 GHz, coarse 4: loads | 9.8 % | 8.2 % | 12.2 % |
+| output noise at 1 GHz, coarse 4: CMFB | 0.0 % | 0.0 % | 0.0 % |
+| output noise at 1 GHz, coarse 4: bias | 0.1 % | 0.1 % | 0.1 % |
+| output noise at 1 GHz, coarse 4: source | 0.8 % | 1.2 % | 0.5 % |
+| output noise at 1 GHz, coarse 4: bench (code resistors) | 0.0 % | 0.0 % | 0.0 % |
+
+### Large signal, rejection, code switching and burst (design benches, `make receive-path`)
+
+Design benches run through `signoff sim signoff/ttd.toml` on commit 99c819a, 2026-12-23; figures as the benches print them (each run's run.log and post.log). Netlists: the drawn section core (ttd_hbridge, ttd_capbank) extracted, every other block schematic. Corners: tt (1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast (ff, 1.89 V, 85 C, res and cap low). Input power is the available power of the 100 ohm differential source. Benches: `benches/design/p1db.sp`, `iip3.sp`, `rej.sp`, `codesw.sp`, `benches/rows/burst.sp` (design notes, "Receive path: large signal, rejection and switching").
+
+#### Input 1 dB compression (p1db)
+
+Settled: one transient a level, read over [40, 44] ns after the tone starts; first ns: read over [1, 2] ns, before the input stage's gate-bias loop moves. Small-signal Sdd21 from the -20 dBm run.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| 1 GHz, coarse 0: P1dB settled, dBm | -2.85 | -4.24 | -1.48 |
+| 1 GHz, coarse 0: P1dB first ns, dBm | -2.26 | -3.81 | -0.73 |
+| 1 GHz, coarse 0: settled - first ns, dB | -0.58 | -0.42 | -0.75 |
+| 1 GHz, coarse 0: Sdd21 small signal, dB | -11.05 | -8.35 | -14.19 |
+| 1 GHz, coarse 4: P1dB settled, dBm | -2.90 | -4.29 | -1.53 |
+| 1 GHz, coarse 4: P1dB first ns, dBm | -2.32 | -3.86 | -0.78 |
+| 1 GHz, coarse 4: settled - first ns, dB | -0.58 | -0.43 | -0.75 |
+| 1 GHz, coarse 4: Sdd21 small signal, dB | -11.04 | -8.37 | -14.17 |
+| 2 GHz, coarse 0: P1dB settled, dBm | -2.86 | -4.30 | -1.45 |
+| 2 GHz, coarse 0: P1dB first ns, dBm | -2.25 | -3.85 | -0.68 |
+| 2 GHz, coarse 0: settled - first ns, dB | -0.61 | -0.45 | -0.77 |
+| 2 GHz, coarse 0: Sdd21 small signal, dB | -11.59 | -9.00 | -14.54 |
+| 2 GHz, coarse 4: P1dB settled, dBm | -3.05 | -4.44 | -1.68 |
+| 2 GHz, coarse 4: P1dB first ns, dBm | -2.46 | -3.99 | -0.93 |
+| 2 GHz, coarse 4: settled - first ns, dB | -0.59 | -0.45 | -0.74 |
+| 2 GHz, coarse 4: Sdd21 small signal, dB | -11.60 | -9.10 | -14.47 |
+
+#### Third-order intercept (iip3)
+
+Two tones 1.00 and 1.02 GHz, coarse 0, read over one common period (50 ns) after 60 ns; levels -20 and -14 dBm a tone.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| IIP3 from -20 dBm a tone, dBm | 6.09 | 4.91 | 7.33 |
+| IIP3 from -14 dBm a tone, dBm | 6.02 | 4.77 | 7.27 |
+| IM3 slope, dB/dB | 2.99 | 3.00 | 3.00 |
+
+#### Rejection (rej)
+
+AC; differential output against a common-mode EMF on both inputs (cm) and against the supply (sup); PSRR input-referred = differential gain (voutd / vsd) - sup. Nominal netlist at each corner, and below it the worst of 30 fixed-seed mismatch samples at tt (`--samples 30`).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| coarse 0, 0.1 GHz: CM to differential, dB | -82.8 | -79.1 | -86.7 |
+| coarse 0, 0.1 GHz: supply to differential, dB | -65.7 | -65.7 | -66.2 |
+| coarse 0, 0.1 GHz: PSRR input-referred, dB | 48.8 | 51.6 | 46.1 |
+| coarse 0, 1 GHz: CM to differential, dB | -62.4 | -58.9 | -66.4 |
+| coarse 0, 1 GHz: supply to differential, dB | -52.1 | -50.3 | -54.7 |
+| coarse 0, 1 GHz: PSRR input-referred, dB | 35.1 | 36.0 | 34.5 |
+| coarse 0, 2.5 GHz: CM to differential, dB | -51.4 | -48.2 | -55.3 |
+| coarse 0, 2.5 GHz: supply to differential, dB | -40.5 | -38.6 | -43.3 |
+| coarse 0, 2.5 GHz: PSRR input-referred, dB | 22.5 | 23.1 | 22.4 |
+| coarse 4, 0.1 GHz: CM to differential, dB | -79.8 | -75.3 | -85.1 |
+| coarse 4, 0.1 GHz: supply to differential, dB | -66.0 | -66.1 | -66.4 |
+| coarse 4, 0.1 GHz: PSRR input-referred, dB | 49.1 | 51.9 | 46.3 |
+| coarse 4, 1 GHz: CM to differential, dB | -49.8 | -46.1 | -54.7 |
+| coarse 4, 1 GHz: supply to differential, dB | -50.7 | -48.4 | -53.6 |
+| coarse 4, 1 GHz: PSRR input-referred, dB | 33.6 | 34.0 | 33.4 |
+| coarse 4, 2.5 GHz: CM to differential, dB | -41.7 | -38.6 | -45.6 |
+| coarse 4, 2.5 GHz: supply to differential, dB | -39.2 | -37.2 | -41.8 |
+| coarse 4, 2.5 GHz: PSRR input-referred, dB | 21.2 | 21.6 | 21.0 |
+
+Mismatch, tt, 30 samples (worst over samples of the worst over codes and frequencies):
+
+| figure | worst of the samples | samples read |
 |---|---|---|
-| coarse 0, fine 0 | 23.6 dB | 24.9 dB |
-| coarse 4, fine 0 | 23.6 dB | 24.9 dB |
+| CM to differential, dB | -41.3 | 30 |
+| supply to differential, dB | -36.1 | 30 |
+| PSRR input-referred, dB | 18.1 | 30 |
+
+#### Code switching (codesw)
+
+No signal; each bit switched on through its 1 kohm bench resistor with a 100 ps edge, 30 ns apart (coarse 0 -> 1 -> 2 -> 3 -> 4, then fine 0 -> 8 at coarse 4). Glitch: largest excursion of the differential output; settling: to within 0.1 mV.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| c1: glitch, mV | 5.71 | 27.33 | 2.16 |
+| c1: settling, ns | 10.4 | 13.1 | 8.3 |
+| c2: glitch, mV | 5.72 | 27.34 | 2.17 |
+| c2: settling, ns | 10.7 | 13.7 | 8.4 |
+| c3: glitch, mV | 5.26 | 26.43 | 2.00 |
+| c3: settling, ns | 9.3 | 12.0 | 7.4 |
+| c4: glitch, mV | 5.26 | 26.41 | 2.38 |
+| c4: settling, ns | 9.3 | 12.3 | 7.4 |
+| f3: glitch, mV | 0.40 | 0.31 | 0.42 |
+| f3: settling, ns | 0.8 | 0.9 | 0.7 |
+
+#### Burst (burst; project row burst_gain_dev at tt, at most 0.1 dB)
+
+A 1 GHz tone switched on, coarse 0; gain of each period from 3 to 100 ns after the start against the gain settled at 140 to 150 ns.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| -10 dBm: largest gain deviation, dB | 0.006 | 0.005 | 0.006 |
+| -10 dBm: settled gain voutd/vsd, dB | -17.26 | -14.62 | -20.35 |
+| -10 dBm: CG gate step, mV | -0.00 | 0.00 | 0.00 |
+
+At the settled P1dB less 6 dB (-8.8 dBm, tt): largest gain deviation 0.008 dB, CG gate step 0.0 mV.
+
+Runs that failed: 0.
 
 ### Area of the drawn cells (GDS bounding boxes, `make layout`)
 
@@ -229,27 +395,27 @@ Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast
 
 ![Group delay of the five coarse codes (fine 0) over frequency; tt solid, slow dashed, fast dotted; the grey band is the specified 0.5 to 2.5 GHz](datasheet/gd_coarse.png)
 
-*Group delay of the five coarse codes (fine 0) over frequency; tt solid, slow dashed, fast dotted; the grey band is the specified 0.5 to 2.5 GHz. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c), commit 86ff4b7.*
+*Group delay of the five coarse codes (fine 0) over frequency; tt solid, slow dashed, fast dotted; the grey band is the specified 0.5 to 2.5 GHz. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c) inside .ci/run on a clean clone of commit 6357f0e.*
 
 ![Delay added by the fine code at 1 GHz, each coarse code, tt / slow / fast](datasheet/fine_steps.png)
 
-*Delay added by the fine code at 1 GHz, each coarse code, tt / slow / fast. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c), commit 86ff4b7.*
+*Delay added by the fine code at 1 GHz, each coarse code, tt / slow / fast. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c) inside .ci/run on a clean clone of commit 6357f0e.*
 
 ![|Sdd21| and |Sdd11| over frequency, tt: the envelope of all 80 codes and coarse 0 and 4 at fine 0 (red dashed: the -8 dB Sdd11 limit)](datasheet/sparams.png)
 
-*|Sdd21| and |Sdd11| over frequency, tt: the envelope of all 80 codes and coarse 0 and 4 at fine 0 (red dashed: the -8 dB Sdd11 limit). Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c), commit 86ff4b7.*
+*|Sdd21| and |Sdd11| over frequency, tt: the envelope of all 80 codes and coarse 0 and 4 at fine 0 (red dashed: the -8 dB Sdd11 limit). Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c) inside .ci/run on a clean clone of commit 6357f0e.*
 
 ![The 30 ps differential edge at coarse 0 and 4 (fine 0), tt, each trace scaled to its own step](datasheet/edge.png)
 
-*The 30 ps differential edge at coarse 0 and 4 (fine 0), tt, each trace scaled to its own step. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c), commit 86ff4b7.*
+*The 30 ps differential edge at coarse 0 and 4 (fine 0), tt, each trace scaled to its own step. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c) inside .ci/run on a clean clone of commit 6357f0e.*
 
 ![|Sdd21| at 1 GHz at fine 0 over the coarse codes, at each corner run](datasheet/gain_corners.png)
 
-*|Sdd21| at 1 GHz at fine 0 over the coarse codes, at each corner run. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c), commit 86ff4b7.*
+*|Sdd21| at 1 GHz at fine 0 over the coarse codes, at each corner run. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml (signoff 1.6c) inside .ci/run on a clean clone of commit 6357f0e.*
 
 ![Noise figure (estimate from .noise, static codes) over frequency, coarse 0 and 4, tt](datasheet/noise.png)
 
-*Noise figure (estimate from .noise, static codes) over frequency, coarse 0 and 4, tt. Run: signoff sim signoff/ttd.toml noise --corner tt, commit 86ff4b7.*
+*Noise figure (estimate from .noise, static codes) over frequency, coarse 0 and 4, tt. Run: signoff sim signoff/ttd.toml noise --corner tt,slow,fast, commit ed68b36.*
 <!-- GENERATED_END -->
 
 The drawn section core (`make core-png`, from the built GDS): ![the drawn section core: capacitor
