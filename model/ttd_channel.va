@@ -29,8 +29,9 @@ module ttd_channel_model(inp, inn, outp, outn, c1, c2, c3, c4, f0, f1, f2, f3, g
     // internal: shaper coil node, input-stage pole, amplifier poles
     electrical m4p, m4n, xip, xin, a1, a2;
 
-    // Defaults: the tt fit of the model bench (signoff sim signoff/ttd.toml model --corner tt; block
-    // runs with the drawn core extracted, other blocks schematic), rounded to 5 digits.
+    // Defaults: the tt fit of the model bench (signoff run signoff/ttd.toml in .ci/run on a clean clone of
+    // commit 6357f0e, model_card.inc at tt; block runs with the drawn core extracted, other blocks
+    // schematic), rounded to 5 digits.
     // ---- section run (ttd_section between 50 ohm a side); lo = coarse 0 (straight), hi = 1 (crossed)
     parameter real ls_lo = 3.3231e-10;   // series inductance a side, short state, L - M (H)
     parameter real ls_hi = 9.9661e-10;   // series inductance a side, long state, L + M (H)
@@ -67,22 +68,22 @@ module ttd_channel_model(inp, inn, outp, outn, c1, c2, c3, c4, f0, f1, f2, f3, g
     parameter real cshb = 2.0469e-13;
     // ---- input block run (ttd_input with ttd_inbias); kin0: the stated input level / vdd
     parameter real kin0 = 0.7;
-    parameter real gi = 0.022317;        // input conductance (S)
-    parameter real ci = 4.6465e-13;      // input capacitance (F)
-    parameter real gmi = 0.022266;       // transconductance into the line (S)
-    parameter real taui = 1.9139e-12;    // its pole (s)
-    parameter real ge0 = 0.024629;       // near end at e0: near R_T and the drains (S)
-    parameter real ce0 = 8.2557e-14;     // near-end capacitance at e0 (F)
+    parameter real gi = 0.022194;        // input conductance (S)
+    parameter real ci = 4.6294e-13;      // input capacitance (F)
+    parameter real gmi = 0.022344;       // transconductance into the line (S)
+    parameter real taui = 1.9144e-12;    // its pole (s)
+    parameter real ge0 = 0.024623;       // near end at e0: near R_T and the drains (S)
+    parameter real ce0 = 8.2375e-14;     // near-end capacitance at e0 (F)
     // ---- amplifier block run (ttd_amp with ttd_cmfb, ttd_bias)
-    parameter real gai = 0.023884;       // input network conductance at e4, per side (S)
-    parameter real cai = 1.2559e-13;     // input network capacitance at e4, per side (F)
-    parameter real gma = 0.053121;       // differential transconductance, gain step 3 (S)
-    parameter real xa = 0.050357;        // crossed fraction of segment A (when g0 = 0)
-    parameter real xb = 0.10064;         // crossed fraction of segment B (when g1 = 0)
-    parameter real ta1 = 2.1791e-11;     // first pole (s)
-    parameter real ta2 = 2.1791e-11;     // second pole (s)
-    parameter real goa = 0.017909;       // output conductance per side (S)
-    parameter real coa = 6.6153e-14;     // output capacitance per side (F)
+    parameter real gai = 0.025068;       // input network conductance at e4, per side (S)
+    parameter real cai = 1.0302e-13;     // input network capacitance at e4, per side (F)
+    parameter real gma = 0.058589;       // differential transconductance, gain step 3 (S)
+    parameter real xa = 0.050462;        // crossed fraction of segment A (when g0 = 0)
+    parameter real xb = 0.1009;         // crossed fraction of segment B (when g1 = 0)
+    parameter real ta1 = 1.5018e-11;     // first pole (s)
+    parameter real ta2 = 1.5018e-11;     // second pole (s)
+    parameter real goa = 0.018133;       // output conductance per side (S)
+    parameter real coa = 1.4714e-13;     // output capacitance per side (F)
     parameter real vocm = 0.31;          // output common mode below vdd (ttd_bias's vcmr: 50 uA in 28 load units, 6.27 kohm) (V)
     parameter real vsw = 0.05;           // code pins: width of the smooth switch (V)
 
