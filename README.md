@@ -11,8 +11,8 @@ Niknejad), section III.
 
 ```
         PMOS CG    end      sec 1         sec 2         sec 3         sec 4       far end      AC-coupled amplifier
- inp -50R-[input]-+-coil-+-[xfmr|bridge N]-+-[xfmr|bridge P]-+-[xfmr|bridge N]-+-[xfmr|bridge P]-+-[shaper]-+-[R_T+L_T | R_S]-||-[amp: gain g1:0]- outp
- inn -50R-[     ]-+-coil-+      banks      +     banks       +     banks       +     banks       +-[m-der.]-+-[input network]-||-[   tail CMFB   ]- outn
+ inp -50R-[input]-+-coil-+-[xfmr|bridge N]-+-[xfmr|bridge P]-+-[xfmr|bridge N]-+-[xfmr|bridge P]-+-[shaper]-+-[L_T coil+R_T]---||-[amp: gain g1:0]- outp
+ inn -50R-[     ]-+-coil-+      banks      +     banks       +     banks       +     banks       +-[m-der.]-+-[   far R_T   ]---||-[   tail CMFB   ]- outn
         |       R_T  e0      n0   c1        n1   c2           n2   c3          n3   c4          n4        e4                         100R diff load
    [inbias: replica, level-shifted error amplifier] -> vg (CG gates)
  iref -[bias]-> ibp (input, inbias), iba (amplifier), ibc (CMFB), vcmr (output CM reference)
@@ -40,57 +40,63 @@ reference; `ttd_inbias` and `ttd_cmfb` take `pd pdb`. Benches through `tb_channe
 
 ## Results
 
-The channel's figures come from `signoff run signoff/ttd.toml` (signoff 1.6c) of commit 86ff4b7,
-SIGNOFF PASS (later commits changed only docs); the channel's own rows read as in the earlier run of
-4e77994, to every printed digit. In the channel's benches the drawn section core (ttd_hbridge, ttd_capbank) is
-simulated **extracted** (capacitance) in every section and at both line ends, every other block is the
-**schematic** (transistors, kit devices, estimated wire loads). signoff labels such rows "on the
-schematic", since part of the netlist is. Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C,
-res and cap high), fast (ff, 1.89 V, 85 C, res and cap low). The mismatch row is 30 fixed-seed
-samples at tt.
+The channel's figures come from `signoff run signoff/ttd.toml` (signoff 1.6c) inside `.ci/run` on a
+clean clone of commit 6357f0e, SIGNOFF PASS; later commits changed only docs, the pending list's
+wording and the model's default parameters (which no row reads: the model bench refits them). In the
+channel's benches the drawn section core (ttd_hbridge, ttd_capbank) is simulated **extracted**
+(capacitance) in every section and at both line ends, every other block is the **schematic**
+(transistors, kit devices, estimated wire loads). signoff labels such rows "on the schematic", since
+part of the netlist is. Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high),
+fast (ff, 1.89 V, 85 C, res and cap low). The mismatch row is 30 fixed-seed samples at tt.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| coarse span, 1 GHz, fine 0 | >= 36 ps | 43.8 ps | 47.4 ps | 40.4 ps |
-| group delay flatness 0.5..2.5 GHz, every code | <= 5 % | 1.73 % | 1.90 % | 1.80 % |
-| fine span (smallest over coarse codes) | >= 6 ps | 8.26 ps | 9.50 ps | 6.71 ps |
-| largest fine step | <= 2 ps | 0.70 ps | 0.76 ps | 0.62 ps |
-| smallest fine step (monotonic) | >= 0 ps | 0.25 ps | 0.38 ps | 0.12 ps |
+| coarse span, 1 GHz, fine 0 | >= 36 ps | 44.0 ps | 47.6 ps | 40.4 ps |
+| group delay flatness 0.5..2.5 GHz, every code | <= 5 % | 2.30 % | 4.35 % | 3.05 % |
+| fine span (smallest over coarse codes) | >= 6 ps | 8.41 ps | 9.75 ps | 6.78 ps |
+| largest fine step | <= 2 ps | 0.71 ps | 0.78 ps | 0.62 ps |
+| smallest fine step (monotonic) | >= 0 ps | 0.25 ps | 0.39 ps | 0.12 ps |
 | Sdd11 worst, 0.5..2.5 GHz | <= -8 dB | -14.7 dB | -14.1 dB | -14.2 dB |
-| gain spread over all codes, gain plan applied | <= 1.5 dB | 0.07 dB | 0.11 dB | 0.05 dB |
-| mismatch sigma, coarse 4 fine 15, 1 GHz (30 samples) | <= 1 ps | 0.42 ps | | |
-| supply current | <= 18 mA | 14.2 mA | | |
-| stretch: flatness to 3 GHz (gates nothing) | <= 5 % | 2.22 % | 3.41 % | 3.23 % |
-| function: 30 ps edge span, coarse 4 - coarse 0 | >= 36 ps | 43.6 ps | 47.1 ps | 40.4 ps |
-| edge span against AC span | <= 3 % | 0.64 % | 0.65 % | 0.03 % |
-| CM loop phase margin, worst gain step | >= 50 deg | 87.3 deg | 86.6 deg | 88.2 deg |
-| start-up: output CM error after 1 us ramp + 10 us | <= 50 mV | 3.05 mV | 2.95 mV | 3.09 mV |
-| input gate-bias loop phase margin (source attached or open, worse) | >= 50 deg | 78.6 deg | 83.7 deg | 74.5 deg |
-| input start-up: replica against its reference | <= 50 mV | 0.21 mV | 0.38 mV | 0.013 mV |
-| project row: edge against AC at fast, 1.71 V | <= 3 % | | | 0.32 % |
-| project row: flatness at fast, 1.71 V | <= 5 % | | | 1.77 % |
-| model agreement: model against channel, 1 GHz delay, every code | <= 3 % | 0.665 % | 0.848 % | 0.577 % |
-| logic bench: failures (RTL and model in ngspice, reset test in Icarus) | <= 0 | 0 | | |
-| logic setup slack, routed, worst of slow and fast, 5 % derate | >= 0 ns | 5.97 ns | | |
-| logic hold slack, same | >= 0 ns | 0.21 ns | | |
-| logic violations: routing DRC and antenna | <= 0 | 0 | | |
+| gain spread over all codes, gain plan applied | <= 1.5 dB | 0.06 dB | 0.10 dB | 0.05 dB |
+| mismatch sigma, coarse 4 fine 15, 1 GHz (30 samples) | <= 1 ps | 0.41 ps |  |  |
+| supply current | <= 18 mA | 16.3 mA |  |  |
+| stretch: flatness to 3 GHz (gates nothing) | <= 5 % | 3.32 % | 5.88 % | 4.30 % |
+| function: 30 ps edge span, coarse 4 - coarse 0 | >= 36 ps | 44.2 ps | 47.5 ps | 41.4 ps |
+| edge span against AC span | <= 3 % | 0.52 % | 0.26 % | 2.48 % |
+| CM loop phase margin, worst gain step | >= 50 deg | 71.7 deg | 67.8 deg | 75.1 deg |
+| start-up: output CM error after 1 us ramp + 10 us | <= 50 mV | 1.47 mV | 1.65 mV | 1.30 mV |
+| input gate-bias loop phase margin (source attached or open, worse) | >= 50 deg | 65.7 deg | 72.0 deg | 61.4 deg |
+| input start-up: replica against its reference | <= 50 mV | 0.211 mV | 0.383 mV | 0.013 mV |
+| model agreement: model against channel, 1 GHz delay, every code | <= 3 % | 1.30 % | 1.55 % | 1.02 % |
+| logic bench: failures (RTL and model in ngspice, reset test in Icarus) | <= 0 | 0 |  |  |
+| logic setup slack, routed, worst of slow and fast, 5 % derate | >= 0 ns | 5.97 ns |  |  |
+| logic hold slack, same | >= 0 ns | 0.21 ns |  |  |
+| logic violations: routing DRC and antenna | <= 0 | 0 |  |  |
+| project row: edge against AC at fast, 1.71 V | <= 3 % |  |  | 2.01 % |
+| project row: flatness at fast, 1.71 V | <= 5 % |  |  | 2.49 % |
+| project row: stability, smallest mu (differential, common mode), 10 MHz..40 GHz | >= 1 | 1.049 | 1.037 | 1.062 |
+| project row: power-down current (supply and source), tt | <= 10 uA | 0.050 uA |  |  |
+| project row: power-down current, fast | <= 50 uA |  |  | 3.94 uA |
+| project row: wake-up to 0.5 ps and 0.1 dB | <= 1 us | 0.445 us | 0.664 us | 0.343 us |
+| project row: gain deviation over a -10 dBm burst, 100 ns | <= 0.1 dB | 0.006 dB |  |  |
 
 The model row is measured on the model against the channel (core extracted, rest schematic); the
 logic rows on the RTL and on the routed block (their benches bear on no corner: the flow times its
-own slow and fast corners). All four planted faults are caught in the same runs: the bridge's crossed
-pair wired straight (function_tt, 19.1 ps), the f1 vernier drawn at f2's unit size (fine_monotonic,
--0.049 ps at slow; the model bench's fine figures move with it), the logic's thermometer shifted by
-one code (logic_bench, 20 failures), and a crossed strap in the drawn bridge (LVS, below).
+own slow and fast corners). All five planted faults are caught in the same runs: the bridge's crossed
+pair wired straight (function_tt, 18.35 ps), the f1 vernier drawn at f2's unit size (fine_monotonic,
+-0.051 ps at slow; the model bench's fine figures move with it), the logic's thermometer shifted by
+one code (logic_bench, 20 failures), the input loop's reference divider left on in power-down
+(pd_current, 58.5 uA), and a crossed strap in the drawn bridge (LVS, below).
 
-The drawn core alone, `signoff run signoff/ttd_core.toml` of the same commit: SIGNOFF PASS (zero DRC
+The drawn core alone, `signoff run signoff/ttd_core.toml` in the same CI run: SIGNOFF PASS (zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, LVS match, the layout fault caught). One
 section between 50 ohm a side, coarse step at 1 GHz (row section_step, at least 9 ps): **extracted**
-11.06 / 11.95 / 10.28 ps at tt / slow / fast; the schematic of the drawn cells reads 11.41 / 12.33 /
-10.56 ps (`signoff sim signoff/ttd_core.toml section --schematic`, design notes "Drawn core"). Areas:
-ttd_capbank 5052 um^2, ttd_hbridge 787 um^2 (a section holds two banks and one bridge).
+11.06 / 11.95 / 10.28 ps at tt / slow / fast (the section does not hold the blocks changed since).
+Areas: ttd_capbank 5052 um^2, ttd_hbridge 787 um^2 (a section holds two banks and one bridge).
 
-The channel with the drawn cells' schematics (`signoff sim signoff/ttd.toml ac --corner C
---schematic`, same commit; those schematics carry no wire loads) against the run above (extracted):
+The channel with the drawn cells' schematics against the extracted core, from runs of commit 86ff4b7
+(before the receive-path changes; `signoff sim signoff/ttd.toml ac --corner C --schematic`, whose
+schematics carry no wire loads):
 
 | corner | coarse span, schematic / extracted | flatness | fine span |
 |---|---|---|---|
@@ -103,22 +109,50 @@ schematics' old estimates; it costs 1.5 to 2 ps of span and 1.3 to 2.2 ps of fin
 
 Each run also leaves `build/signoff/ttd/spec/table.md` and `values.csv`.
 
+### Receive path (design review L9 to L13)
+- Noise: the far end lost its series R_S (its noise reached the gates in full); a MIM from the
+  amplifier pair's drain nodes to vss makes a noiseless pole in its place, the pair runs at 1.2 x its
+  current (5.6 mA a side), R_T is 38 ohm and L_T a `ttd_coil` instance outside `ttd_amp`. NF at
+  1 GHz (estimate from `.noise`, `signoff sim signoff/ttd.toml noise --corner tt,slow,fast` at commit
+  99c819a): 21.18 / 18.16 / 24.12 dB at tt / slow / fast (23.65 dB at tt before), two thirds of the
+  output noise from the amplifier's pair. The 21 dB aim is missed by 0.18 dB after three recorded
+  attempts: on `signoff/pending`, no NF row. Gain at 1 GHz rose to -11.0 / -8.3 / -14.2 dB.
+- Stability: project row `stability_mu` (four-port S-parameters at three codes, 10 MHz to 40 GHz,
+  differential and common-mode mu): met at every corner and crossing; its minimum, 1.04 to 1.07, is
+  the common mode at 10 MHz, where the CM loop holds the output (a reflecting, passive port).
+- Common-mode error amplifier (`ttd_cmfb`): an NMOS-input symmetrical OTA that senses the output
+  common mode directly; tail 44.8 to 49.2 uA and every device 0.18 V or more above Vdsat at every
+  corner and crossing (the cmfb bench prints them).
+- Power-down: pin `pd`; rows `pd_current` (tt), `pd_current_fast`, `wake_up` (table above); at the
+  crossings 0.02 to 3.9 uA (`docs/crossings.md`).
+- Input bias loop: it senses its replica only (below, "Input level"); the burst row holds the gain
+  within 0.006 dB over 100 ns at -10 dBm.
+- Large signal, rejection and switching (`make receive-path`, `docs/receive-path.md`, design benches at
+  commit 99c819a): input P1dB at 1 GHz -2.85 / -4.24 / -1.48 dBm settled, within 0.42 to 0.77 dB of
+  the first-ns figure at every corner; IIP3 +6.0 / +4.8 / +7.3 dBm (the plan's +5 dBm aim missed at
+  slow: on `signoff/pending`); common mode to differential output -62.4 dB and PSRR 35.1 dB at
+  1 GHz, tt (worst of 30 mismatch samples over codes and frequencies: -41.3 dB and 18.1 dB); the c1
+  toggle glitches 5.7 / 27.3 / 2.2 mV and settles to 0.1 mV in 10.4 / 13.1 / 8.3 ns.
+
 ### Gain and output match
-Channel gain Sdd21 at 1 GHz (gain step 0) and the worst output return Sdd22 over 0.5..2.5 GHz and the
-four gain steps, from the ac bench (drawn core extracted, other blocks schematic): at the corners from
-the run above, at the crossings from `make crossings` of the same commit (`docs/crossings.md`).
+Channel gain Sdd21 at 1 GHz (coarse 0, fine 0, gain step 0) and the worst output return Sdd22 over
+0.5..2.5 GHz and the four gain steps, from the ac bench (drawn core extracted, other blocks
+schematic): at the corners from the CI run above, at the crossings from `make crossings` on the
+circuit of 99c819a (`docs/crossings.md`).
 
 | where | Sdd21 | Sdd22 |
 |---|---|---|
-| tt | -11.7 dB | -19.8 dB |
-| slow | -8.8 dB | -16.4 dB |
-| fast | -15.0 dB | -23.1 dB |
-| slow at 1.89 V | -8.7 dB | -16.4 dB |
-| fast at 1.71 V | -15.2 dB | -22.9 dB |
-| tt at -40 C | -10.4 dB | -20.7 dB |
-| tt at 85 C | -12.9 dB | -18.9 dB |
-| slow, res and cap low | -12.3 dB | -22.7 dB |
-| fast, res and cap high | -11.5 dB | -14.8 dB |
+| tt | -11.0 dB | -19.3 dB |
+| slow | -8.3 dB | -17.1 dB |
+| fast | -14.2 dB | -20.0 dB |
+| slow at 1.89 V | -8.1 dB | -17.1 dB |
+| fast at 1.71 V | -14.4 dB | -20.0 dB |
+| tt at -40 C | -9.7 dB | -19.8 dB |
+| tt at 85 C | -12.2 dB | -18.9 dB |
+| slow, res and cap low | -11.7 dB | -20.6 dB |
+| fast, res and cap high | -10.8 dB | -16.0 dB |
+| mixed sf: NMOS fast, PMOS slow | -11.0 dB | -19.4 dB |
+| mixed fs: NMOS slow, PMOS fast | -11.1 dB | -19.3 dB |
 
 No row holds the gain; the gain step (g1 g0) trims it by up to 3 dB.
 
@@ -137,11 +171,15 @@ source carries under 0.005 mA a side, and every device keeps its headroom (block
 
 ### Crossings and long Monte Carlo
 - `make crossings` runs each block's shortest bench once at slow 1.89 V, fast 1.71 V, tt -40 C and
-  85 C, and slow and fast against the opposite res and cap corner: `docs/crossings.md` (commit
-  4e77994). Every block works at every crossing. The flatness row is met at each crossing at its
-  nominal supply (worst 4.71 % at tt 85 C), but misses where the fast, 1.71 V project row meets a
-  second extreme (5.41 % at tt 85 C 1.71 V, 6.05 % at ff 85 C 1.71 V with res and cap high); the
-  stretch row misses at tt -40 C and slow with res and cap low. Listed in `signoff/pending`.
+  85 C, slow and fast against the opposite res and cap corner, and the kit's two mixed corners at
+  1.8 V and 27 C, named by what they do (design bench `mos_idsat`: the kit's sf section makes the
+  NMOS 5 % faster and the PMOS 11 % slower): `docs/crossings.md`, on the circuit of 99c819a. Every
+  block works at every crossing, and stability, power-down, both loops and the CM amplifier's
+  headroom hold at each. With the quieter far end the channel's delay flatness misses at tt 85 C
+  (6.05 %) and at fast with res and cap high (6.51 %), and the edge row at slow with res and cap low
+  (4.17 %): the far end's drain-node pole moves with gm over the corners, and six recorded attempts
+  on it moved the misses between crossings (design notes, "Receive path: the far end at the
+  crossings"). Listed in `signoff/pending` (crossings), with the stretch row's misses.
 - `make mc-long` runs 300 fixed-seed samples of the mc bench at tt: sigma 0.53 ps, 95 % interval
   0.49 to 0.57 ps (limit 1 ps); most of the spread (65 %) arises between the line's far end and the
   output (far-end network, coupling and amplifier): `docs/mc-long.md` (commit 4e77994).
@@ -160,7 +198,7 @@ coarse code uses the same step:
 - Model: `model/ttd_channel.va`, module `ttd_channel_model`, `ddt` branches only (coupled flux of
   each section by its bridge state, shunt charge of its banks, the input stage, end coils, shaper and
   amplifier). The bench `model` fits it at each corner from block runs (core extracted) and compares
-  it with the channel over all 80 codes; its defaults are the tt fit. Records on the model, outside
+  it with the channel over all 80 codes; its defaults are the tt fit of the CI run above. Records on the model, outside
   CI: `make model-temp` (`docs/model-temp.md`: agreement 0.61 to 0.75 % from -40 to 85 C),
   `make model-tile` (`docs/model-tile.md`: four-channel spread 0.81 ps mean, 1.66 ps at the 99th
   percentile, 1,000 draws from a 10-sample fit), `make model-squint` (`docs/model-squint.md`: a
@@ -172,8 +210,10 @@ coarse code uses the same step:
   word, 26 checks; and a reset test in Icarus); flow `flow/run.sh` (stock ORFS, sky130hd, 10 ns
   clock, 63 cells). Design notes, "Control logic".
 - Datasheet: `docs/datasheet.md`, its tables and curves generated by `make datasheet` from a whole
-  run; a noise-figure estimate from `.noise` (about 24 dB at tt, an estimate: ngspice has no
-  periodic noise); `make touchstone` writes a `.s4p` of every code at tt (not committed).
+  run: a receive-path summary (delay state map with its fit error and largest gap, gain, return
+  losses, NF, power-down, matching), every row, the NF and its split by block at three corners (an
+  estimate from `.noise`: ngspice has no periodic noise), and the receive-path record quoted;
+  `make touchstone` writes a `.s4p` of every code at tt (not committed).
 
 ## Set-up and use
 The project needs `signoff`, the sign-off tool on this machine's PATH; only its last line SIGNOFF
@@ -185,8 +225,10 @@ Yosys, OpenROAD with OpenROAD-flow-scripts (FLOW_HOME) and the SKY130 kit (sky13
   the ac bench at typical and writes `docs/gd_tt.png`).
 - Tests: `make setup check` (the measurement tests, the drawn core from its scripts, the model
   compiled by OpenVAF, then `signoff run` whole on `signoff/ttd.toml` and on `signoff/ttd_core.toml`, then the pending list). CI runs
-  `.ci/run`, which installs what it uses and calls `make setup check`.
-- Outside CI: `make crossings`, `make mc-long`, `make core-png` (the picture of the drawn core),
+  `.ci/run`, which installs what it uses and calls `make setup check` (12.5 minutes on a clean
+  clone here, 8 cores).
+- Outside CI: `make crossings`, `make receive-path` (about 45 minutes: P1dB, IIP3, rejection with
+  30 mismatch samples, code switching and the burst at tt, slow and fast), `make mc-long`, `make core-png` (the picture of the drawn core),
   `make model-temp`, `make model-tile`, `make model-squint`, `make model-png`, `make logic`, `make
   flow`, `make datasheet DS_LABEL="..."`, `make touchstone`.
 

@@ -20,8 +20,8 @@ drives the model through the logic.
 
 ```
         PMOS CG    end      sec 1         sec 2         sec 3         sec 4       far end      AC-coupled amplifier
- inp -50R-[input]-+-coil-+-[xfmr|bridge N]-+-[xfmr|bridge P]-+-[xfmr|bridge N]-+-[xfmr|bridge P]-+-[shaper]-+-[R_T+L_T | R_S]-||-[amp: gain g1:0]- outp
- inn -50R-[     ]-+-coil-+      banks      +     banks       +     banks       +     banks       +-[m-der.]-+-[input network]-||-[   tail CMFB   ]- outn
+ inp -50R-[input]-+-coil-+-[xfmr|bridge N]-+-[xfmr|bridge P]-+-[xfmr|bridge N]-+-[xfmr|bridge P]-+-[shaper]-+-[L_T coil+R_T]---||-[amp: gain g1:0]- outp
+ inn -50R-[     ]-+-coil-+      banks      +     banks       +     banks       +     banks       +-[m-der.]-+-[   far R_T   ]---||-[   tail CMFB   ]- outn
         |       R_T  e0      n0   c1        n1   c2           n2   c3          n3   c4          n4        e4                         100R diff load
    [inbias: replica, level-shifted error amplifier] -> vg (CG gates)
  iref -[bias]-> ibp (input, inbias), iba (amplifier), ibc (CMFB), vcmr (output CM reference)
