@@ -1427,3 +1427,32 @@ attempts as the table shows; edge at fast (`signoff/ttd.toml`) for attempt 2. No
 attempt: ac, edge and the project rows at tt, slow and fast, the other crossings (slow 1.89 V, fast
 1.71 V, tt -40 C, mixed), stab, noise, idd, cmfb and startup; the MOS capacitor's noise and its
 effect on the NF were not measured. Nothing of these attempts is in the committed circuit.
+
+## Receive path: merging the three branches
+
+The common-mode amplifier with power-down, the large-signal benches with the input loop, and the
+quieter far end were built apart and merged here; the whole run of the merge
+(`signoff run signoff/ttd.toml` of commit 6643e8c's parent, then of 6357f0e inside `.ci/run` on a
+clean clone) met every row. Failures met while merging, each with its cause and fix:
+- **vx floated in power-down.** Cause: the power-down work opened ttd_inbias's reference divider at
+  both ends and counted on the input sense resistors to hold vx; the input-loop work removed those
+  resistors. Fix: an NMOS clamp from vx to vss gated by pd (no current in either state).
+- **The power-down fault's patch no longer applied.** Cause: its context held the sense resistors.
+  Fix: the patch made again on the merged block; it now reads 58.5 uA at tt (the divider's upper
+  string into the clamped vx) against 0.05 uA without it.
+- **ttd_amp's tail node held only by leakage in power-down** (the power-down work's finding in a block
+  it did not own). Fix: ttd_amp gets pd and a clamp on its tail node.
+- **The stab bench failed in the whole run** ("Too few parameters for subcircuit ttd_channel"): it was
+  written before the channel had pd. Fix: pd held low in the deck. The crossings run of that moment
+  (and its noise and amp_blk columns) failed for the same kind of reason and was run again.
+- **amp_blk printed nodes of the old CM amplifier** (xc.s1, xc.s2); **the noise split had no block for
+  the amplifier's new clamp** (meas.noise fails on a device it cannot place, as it should). Fixed.
+- **The common-mode mu fell from 1.21 to 1.05 at tt with the merge** (stab bench): its minimum sits
+  at 10 MHz, where the new CM amplifier's loop, with several times the old one's gain, holds the
+  output common mode: Scc22 near 0.95 with Scc21 near zero, a reflecting, passive port (mu of a
+  unilateral two-port is 1 / |S22|). Not an oscillation risk; the row holds at every corner and
+  crossing (1.03 to 1.07).
+
+Not run on the merged circuit: `make mc-long` (its record, docs/mc-long.md, is of commit 4e77994),
+the model records (`make model-temp`, `model-tile`, `model-squint`: their records name older
+commits), `make touchstone`.
