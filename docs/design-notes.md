@@ -1432,8 +1432,8 @@ effect on the NF were not measured. Nothing of these attempts is in the committe
 
 The common-mode amplifier with power-down, the large-signal benches with the input loop, and the
 quieter far end were built apart and merged here; the whole run of the merge
-(`signoff run signoff/ttd.toml` of commit 6643e8c's parent, then of 6357f0e inside `.ci/run` on a
-clean clone) met every row. Failures met while merging, each with its cause and fix:
+(`signoff run signoff/ttd.toml` of commit 6d88f79, then of 6357f0e inside `.ci/run` on a clean
+clone) met every row but the stability row in the first, which could not run (below). Failures met while merging, each with its cause and fix:
 - **vx floated in power-down.** Cause: the power-down work opened ttd_inbias's reference divider at
   both ends and counted on the input sense resistors to hold vx; the input-loop work removed those
   resistors. Fix: an NMOS clamp from vx to vss gated by pd (no current in either state).
