@@ -15,18 +15,6 @@ from meas import burst, codesw, p1db, rx  # noqa: E402
 from meas.common import MeasError, write_table  # noqa: E402
 
 
-def figures(mod, rundir, capsys):
-    rc = mod.main(str(rundir))
-    out = capsys.readouterr().out
-    if rc != 0:
-        assert " = " not in out, "a failed run printed a figure"
-        return rc, {}
-    fig = {}
-    for line in out.splitlines():
-        name, value = line.split(" = ")
-        fig[name] = float(value)
-    return rc, fig
-
 
 # ---------------------------------------------------------------- rx
 
@@ -125,10 +113,10 @@ def write_burst(path, g_final_db, dev_db, tau, f=1e9, tend=151e-9, ton=1e-9):
 
 
 @pytest.mark.parametrize("step,tau", [(0.3, 12e-9), (-0.3, 12e-9), (0.05, 5e-9), (-0.05, 5e-9)])
-def test_burst_reads_the_gain_step(tmp_path, capsys, step, tau):
+def test_burst_reads_the_gain_step(tmp_path, post_run, step, tau):
     # a gain step (either sign) decaying with tau
     write_burst(tmp_path / "burst.txt", -17.0, step, tau)
-    rc, fig = figures(burst, tmp_path, capsys)
+    rc, fig = post_run(burst, tmp_path)
     assert rc == 0
     # the first read period starts 3 ns after the tone: |step| x exp(-3.5 ns / tau), period-averaged
     assert fig["gain_dev_db"] == pytest.approx(abs(step) * math.exp(-3.5e-9 / tau), rel=0.02)
@@ -137,17 +125,17 @@ def test_burst_reads_the_gain_step(tmp_path, capsys, step, tau):
     assert fig["vg_step_mv"] == pytest.approx(-50.0, abs=0.5)
 
 
-def test_burst_not_settled_fails(tmp_path, capsys):
+def test_burst_not_settled_fails(tmp_path, post_run):
     write_burst(tmp_path / "burst.txt", -17.0, 0.3, 200e-9)
-    rc, _ = figures(burst, tmp_path, capsys)
+    rc, _ = post_run(burst, tmp_path)
     assert rc != 0
 
 
-def test_burst_missing_or_short_fails(tmp_path, capsys):
-    rc, _ = figures(burst, tmp_path, capsys)
+def test_burst_missing_or_short_fails(tmp_path, post_run):
+    rc, _ = post_run(burst, tmp_path)
     assert rc != 0
     write_burst(tmp_path / "burst.txt", -17.0, 0.3, 12e-9, tend=100e-9)
-    rc, _ = figures(burst, tmp_path, capsys)
+    rc, _ = post_run(burst, tmp_path)
     assert rc != 0
 
 
@@ -191,10 +179,10 @@ def make_p1db(d, f=1e9, vsat=0.3, vsat_early=0.2, settled_levels=range(-1, 6)):
         write_p1db_run(d / f"p1db_s{i}.txt", p, f, 44.5e-9, vsat=vsat, vsat_early=vsat_early)
 
 
-def test_p1db_settled_and_first_ns(tmp_path, capsys):
+def test_p1db_settled_and_first_ns(tmp_path, post_run):
     pytest.importorskip("scipy")
     make_p1db(tmp_path)
-    rc, fig = figures(p1db, tmp_path, capsys)
+    rc, fig = post_run(p1db, tmp_path)
     assert rc == 0
     want_s = p1db_of_tanh(0.25, 0.3)
     want_e = p1db_of_tanh(0.25, 0.2 + 0.1 * (1 - math.exp(-1.5 / 12)))   # mid first-ns window
@@ -206,15 +194,15 @@ def test_p1db_settled_and_first_ns(tmp_path, capsys):
     assert fig["sdd21_ss_db"] == pytest.approx(20 * math.log10(0.5) - 0.016, abs=0.005)
 
 
-def test_p1db_unbracketed_or_garbled_fails(tmp_path, capsys):
+def test_p1db_unbracketed_or_garbled_fails(tmp_path, post_run):
     make_p1db(tmp_path, vsat=3.0, vsat_early=3.0)   # no compression within the levels
-    rc, _ = figures(p1db, tmp_path, capsys)
+    rc, _ = post_run(p1db, tmp_path)
     assert rc != 0
     d2 = tmp_path / "g"
     d2.mkdir()
     make_p1db(d2)
     (d2 / "p1db_s3.txt").write_text("time vsd\n1 2\n")
-    rc, _ = figures(p1db, d2, capsys)
+    rc, _ = post_run(p1db, d2)
     assert rc != 0
 
 
@@ -240,12 +228,12 @@ def settle_of(g, tau, tol=0.1e-3):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_codesw_glitch_settle_and_worst(tmp_path, capsys, order):
+def test_codesw_glitch_settle_and_worst(tmp_path, post_run, order):
     pytest.importorskip("scipy")
     gl = [5e-3, 2e-3, 1e-3, 3e-3, 0.5e-3][::order]
     ta = [1.5e-9, 1e-9, 0.8e-9, 1.2e-9, 0.5e-9][::order]
     write_codesw(tmp_path / "codesw.txt", gl, ta)
-    rc, fig = figures(codesw, tmp_path, capsys)
+    rc, fig = post_run(codesw, tmp_path)
     assert rc == 0
     for (name, _), g, tau in zip(codesw.TOGGLES.items(), gl, ta):
         assert fig[f"glitch_{name}_mv"] == pytest.approx(g * 1e3, rel=2e-3)
@@ -254,11 +242,11 @@ def test_codesw_glitch_settle_and_worst(tmp_path, capsys, order):
     assert fig["settle_ns"] == pytest.approx(settle_of(5e-3, 1.5e-9) * 1e9, abs=0.01)
 
 
-def test_codesw_dead_pin_or_missing_fails(tmp_path, capsys):
-    rc, _ = figures(codesw, tmp_path, capsys)
+def test_codesw_dead_pin_or_missing_fails(tmp_path, post_run):
+    rc, _ = post_run(codesw, tmp_path)
     assert rc != 0
     write_codesw(tmp_path / "codesw.txt", [1e-3] * 5, [1e-9] * 5, skip_pin="c3")
-    rc, _ = figures(codesw, tmp_path, capsys)
+    rc, _ = post_run(codesw, tmp_path)
     assert rc != 0
 
 
@@ -275,12 +263,12 @@ def write_iip3(path, p, a1=0.3, a3=0.2, a5=0.0, ton=0.5e-9, tend=110.6e-9):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_iip3_of_a_cubic_channel(tmp_path, capsys, order):
+def test_iip3_of_a_cubic_channel(tmp_path, post_run, order):
     from meas import iip3  # noqa: PLC0415
     levels = [-14, -8][::order]                      # files in either order of level
     for i, p in enumerate(levels, start=1):
         write_iip3(tmp_path / f"iip3_l{i}.txt", p)
-    rc, fig = figures(iip3, tmp_path, capsys)
+    rc, fig = post_run(iip3, tmp_path)
     assert rc == 0
     # two tones of amplitude A through a1 x - a3 x^3: fundamental a1 A - (9/4) a3 A^3,
     # IM3 (3/4) a3 A^3 (the intercept of the ideal law is sqrt(4 a1 / (3 a3)): 3.98 dBm)
@@ -293,12 +281,12 @@ def test_iip3_of_a_cubic_channel(tmp_path, capsys, order):
     assert fig["im3_dbc_lo"] == pytest.approx(20 * math.log10(im3 / fund), abs=0.05)
 
 
-def test_iip3_wrong_slope_or_missing_fails(tmp_path, capsys):
+def test_iip3_wrong_slope_or_missing_fails(tmp_path, post_run):
     from meas import iip3  # noqa: PLC0415
     write_iip3(tmp_path / "iip3_l1.txt", -14)
-    rc, _ = figures(iip3, tmp_path, capsys)
+    rc, _ = post_run(iip3, tmp_path)
     assert rc != 0
     # a strong fifth-order term at the higher level: the slope leaves 3 +- 0.3
     write_iip3(tmp_path / "iip3_l2.txt", -2, a5=0.5)
-    rc, _ = figures(iip3, tmp_path, capsys)
+    rc, _ = post_run(iip3, tmp_path)
     assert rc != 0
