@@ -55,13 +55,6 @@ def write_runs(d, delay_err, gain_err_db, t_end=2.02e-6, settled=None, pd_falls=
     return d
 
 
-def run(d, capsys):
-    rc = wake.main(str(d))
-    out = capsys.readouterr().out
-    if rc != 0:
-        assert " = " not in out, "a failed run printed a figure"
-        return rc, {}
-    return rc, {k: float(v) for k, v in (ln.split(" = ") for ln in out.splitlines())}
 
 
 def expo(a, tau):
@@ -70,10 +63,10 @@ def expo(a, tau):
 
 
 
-def test_delay_decay_known_answer(tmp_path, capsys):
+def test_delay_decay_known_answer(tmp_path, post_run):
     # 10 ps decaying with tau 0.2 us: within 0.5 ps after 0.2 ln 20 = 0.599 us; gain 1 dB, tau 0.1 us:
     # within 0.1 dB after 0.1 ln 10 = 0.230 us
-    rc, fig = run(write_runs(tmp_path, expo(10e-12, 0.2e-6), expo(1.0, 0.1e-6)), capsys)
+    rc, fig = post_run(wake, write_runs(tmp_path, expo(10e-12, 0.2e-6), expo(1.0, 0.1e-6)))
     assert rc == 0
     assert fig["wake_delay_us"] == pytest.approx(0.2 * math.log(20), abs=0.002)
     assert fig["wake_gain_us"] == pytest.approx(0.1 * math.log(10), abs=0.002)
@@ -83,10 +76,10 @@ def test_delay_decay_known_answer(tmp_path, capsys):
     assert fig["late_delay_err_ps"] == pytest.approx(10 * math.exp(-(1.0 + 0.5e-3) / 0.2), rel=0.05)
 
 
-def test_gain_dominates_in_the_other_order(tmp_path, capsys):
+def test_gain_dominates_in_the_other_order(tmp_path, post_run):
     # gain -3 dB decaying with tau 0.3 us: 0.3 ln 30 = 1.020 us; delay -10 ps (a sign the other way)
     # with tau 0.1 us: 0.1 ln 20 = 0.300 us
-    rc, fig = run(write_runs(tmp_path, expo(-10e-12, 0.1e-6), expo(-3.0, 0.3e-6)), capsys)
+    rc, fig = post_run(wake, write_runs(tmp_path, expo(-10e-12, 0.1e-6), expo(-3.0, 0.3e-6)))
     assert rc == 0
     assert fig["wake_gain_us"] == pytest.approx(0.3 * math.log(30), abs=0.002)
     assert fig["wake_delay_us"] == pytest.approx(0.1 * math.log(20), abs=0.002)
@@ -94,11 +87,11 @@ def test_gain_dominates_in_the_other_order(tmp_path, capsys):
     assert fig["late_gain_err_db"] == pytest.approx(3 * math.exp(-(1.0 + 0.5e-3) / 0.3), rel=0.05)
 
 
-def test_twice_the_time_constant_reads_twice_the_time(tmp_path, capsys):
+def test_twice_the_time_constant_reads_twice_the_time(tmp_path, post_run):
     (tmp_path / "a").mkdir()
     (tmp_path / "b").mkdir()
-    _, fa = run(write_runs(tmp_path / "a", expo(10e-12, 0.15e-6), expo(1.0, 0.05e-6)), capsys)
-    _, fb = run(write_runs(tmp_path / "b", expo(10e-12, 0.30e-6), expo(1.0, 0.05e-6)), capsys)
+    _, fa = post_run(wake, write_runs(tmp_path / "a", expo(10e-12, 0.15e-6), expo(1.0, 0.05e-6)))
+    _, fb = post_run(wake, write_runs(tmp_path / "b", expo(10e-12, 0.30e-6), expo(1.0, 0.05e-6)))
     assert fb["wake_us"] / fa["wake_us"] == pytest.approx(2.0, abs=0.01)
 
 
@@ -113,52 +106,49 @@ def test_cli_prints_the_figures(tmp_path):
                      "settled_gain_db", "late_delay_err_ps", "late_gain_err_db"]
 
 
-def test_not_settled_within_the_run_fails(tmp_path, capsys):
+def test_not_settled_within_the_run_fails(tmp_path, post_run):
     # tau 0.64 us, 10 ps: 0.64 ln 20 = 1.917 us, 82 ns before the run's end (2.02 us, edge at 20.5 ns),
     # where 100 ns of passing cycles are needed
-    rc, _ = run(write_runs(tmp_path, expo(10e-12, 0.64e-6), expo(1.0, 0.1e-6)), capsys)
+    rc, _ = post_run(wake, write_runs(tmp_path, expo(10e-12, 0.64e-6), expo(1.0, 0.1e-6)))
     assert rc != 0
 
 
-def test_never_off_fails(tmp_path, capsys):
-    rc, _ = run(write_runs(tmp_path, lambda x: 0.0 * x, lambda x: 0.0 * x), capsys)
+def test_never_off_fails(tmp_path, post_run):
+    rc, _ = post_run(wake, write_runs(tmp_path, lambda x: 0.0 * x, lambda x: 0.0 * x))
     assert rc != 0
 
 
-def test_pd_that_never_falls_fails(tmp_path, capsys):
-    rc, _ = run(write_runs(tmp_path, expo(10e-12, 0.2e-6), expo(1.0, 0.1e-6), pd_falls=False),
-                capsys)
+def test_pd_that_never_falls_fails(tmp_path, post_run):
+    rc, _ = post_run(wake, write_runs(tmp_path, expo(10e-12, 0.2e-6), expo(1.0, 0.1e-6), pd_falls=False))
     assert rc != 0
 
 
-def test_unsteady_settled_run_fails(tmp_path, capsys):
+def test_unsteady_settled_run_fails(tmp_path, post_run):
     def drifting(t):
         vsd = 0.05 * np.sin(W * t)
         return vsd, 0.05 * SETTLED_GAIN * np.sin(W * (t - SETTLED_DELAY - 1e-12 * t / 50e-9))
-    rc, _ = run(write_runs(tmp_path, expo(10e-12, 0.2e-6), expo(1.0, 0.1e-6), settled=drifting),
-                capsys)
+    rc, _ = post_run(wake, write_runs(tmp_path, expo(10e-12, 0.2e-6), expo(1.0, 0.1e-6), settled=drifting))
     assert rc != 0
 
 
-def test_missing_file_fails(tmp_path, capsys):
+def test_missing_file_fails(tmp_path, post_run):
     write_runs(tmp_path, expo(10e-12, 0.2e-6), expo(1.0, 0.1e-6))
     (tmp_path / "wake_settled.txt").unlink()
-    rc, _ = run(tmp_path, capsys)
+    rc, _ = post_run(wake, tmp_path)
     assert rc != 0
 
 
-def test_garbled_header_fails(tmp_path, capsys):
+def test_garbled_header_fails(tmp_path, post_run):
     write_runs(tmp_path, expo(10e-12, 0.2e-6), expo(1.0, 0.1e-6))
     p = tmp_path / "wake.txt"
     text = p.read_text().replace("vod", "vxx", 1)
     p.write_text(text)
-    rc, _ = run(tmp_path, capsys)
+    rc, _ = post_run(wake, tmp_path)
     assert rc != 0
 
 
-def test_no_tone_fails(tmp_path, capsys):
+def test_no_tone_fails(tmp_path, post_run):
     def silent(t):
         return 0.0 * t, 0.0 * t
-    rc, _ = run(write_runs(tmp_path, expo(10e-12, 0.2e-6), expo(1.0, 0.1e-6), settled=silent),
-                capsys)
+    rc, _ = post_run(wake, write_runs(tmp_path, expo(10e-12, 0.2e-6), expo(1.0, 0.1e-6), settled=silent))
     assert rc != 0
