@@ -225,7 +225,7 @@ Yosys, OpenROAD with OpenROAD-flow-scripts (FLOW_HOME) and the SKY130 kit (sky13
   the ac bench at typical and writes `docs/gd_tt.png`).
 - Tests: `make setup check` (the measurement tests, the drawn core from its scripts, the model
   compiled by OpenVAF, then `signoff run` whole on `signoff/ttd.toml` and on `signoff/ttd_core.toml`, then the pending list). CI runs
-  `.ci/run`, which installs what it uses and calls `make setup check` (12.5 minutes on a clean
+  `.ci/run`, which installs what it uses and calls `make setup check` (10.4 to 12.5 minutes on a clean
   clone here, 8 cores).
 - Outside CI: `make crossings`, `make receive-path` (about 45 minutes: P1dB, IIP3, rejection with
   30 mismatch samples, code switching and the burst at tt, slow and fast), `make mc-long`, `make core-png` (the picture of the drawn core),
