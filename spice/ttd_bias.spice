@@ -89,4 +89,8 @@ XRR28 r27 vcmr vss sky130_fd_pr__res_high_po w=5.73 l=2.667
 XCR vcmr vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * est. wire loads
 Cwvc vcmr vss 5f
+* pdb runs to every block of the channel (est. 20 fF of wire); the mirror gate nets ir and pg (est.)
+Cwpdb pdb vss 20f
+Cwir ir vss 5f
+Cwpg pg vss 5f
 .ends ttd_bias

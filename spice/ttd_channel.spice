@@ -7,8 +7,8 @@
 * reference switch, so the channel refuses the reference; every bias is off: ttd_bias's mirrors,
 * ttd_input's current sources (ibp at vdd) and CG pair (vg at vdd), ttd_inbias's loop and reference
 * divider, ttd_amp through its bias (iba at vss) and its tail (vtail at vss), ttd_cmfb. Each bias
-* node is held at a rail by a switch or through a resistor (ttd_amp's tail node only by the leakage
-* of its off tail and pair: design notes, "Receive path: common-mode amplifier and power-down"); the
+* node is held at a rail by a switch or through a resistor (ttd_amp's tail node by a clamp of its
+* own: design notes, "Receive path: merging the three branches"); the
 * codes keep their meaning (the bridges', banks' and gain-step drivers are static CMOS on vdd).
 * Input level: the source's DC level is vdd x 0.7 a side (stated; ttd_inbias's reference). The CG
 * gates (vg) come from the gate-bias loop ttd_inbias, whose replica gate pin (vgr) joins vg here.

@@ -61,4 +61,9 @@ XCD2 d2 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * est. wire loads
 Cwcm cm vss 5f
 Cwvt vtail vss 10f
+* the OTA's inner nodes: each a short net between two or three devices of W 8 (est.)
+Cwd1 d1 vss 3f
+Cwd2 d2 vss 3f
+Cwts ts vss 3f
+Cwx x vss 3f
 .ends ttd_cmfb
