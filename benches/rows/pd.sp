@@ -2,7 +2,7 @@
 * (known trap): supply current plus the source's current, as ipd_ua; rows pd_current (tt) and
 * pd_current_fast.
 * The channel starts on (pd low, operating point), pd rises at 0.1 us, and the currents are
-* averaged over 4 to 5 us (the amplifier's gate bias, 100 kohm against about 3.7 pF, has then
+* averaged over 4 to 5 us (the amplifier's gate bias, 40 kohm against about 3.7 pF, has then
 * discharged through more than ten time constants). Before pd rises the channel must draw more than
 * 5 mA (it was on), or the deck fails.
 * Bench reference with compliance (it is not an ideal source into an open node): a kit PMOS mirror,
