@@ -237,7 +237,7 @@ def main():
     rtl = ROOT / "rtl" / "ttd_ctrl.sv"
     va = ROOT / "model" / "ttd_channel.va"
     osdi = OUT / "ttd_channel.osdi"
-    vvp = OUT / "ttd_ctrl_cosim"
+    vvp = OUT / "ttd_ctrl_cosim.vvp"
     rst = OUT / "ttd_ctrl_reset"
 
     steps = [
@@ -277,7 +277,10 @@ def main():
     deck = OUT / "logic_cosim.sp"
     wave = OUT / "logic_out.txt"
     write_stimulus(rows, stim)
-    write_deck(ref, t_stop, stim, vvp, osdi, wave, deck)
+    # the deck names the compiled design by its bare file name (ngspice runs in OUT): ngspice lowercases
+    # the model line's sim_args, so a full path with capitals (a clone under /tmp/tmp.tXrS8...) could
+    # not be opened and the bridge drove nothing
+    write_deck(ref, t_stop, stim, Path(vvp.name), osdi, wave, deck)
     rc = run(["ngspice", "-b", str(deck)], OUT / "ngspice.log", OUT)
     text = (OUT / "ngspice.log").read_text(errors="replace")
     if rc != 0 or "logic_bench_done" not in text or re.search(r"^\s*error", text, re.M | re.I):
