@@ -41,8 +41,11 @@ reference; `ttd_inbias` and `ttd_cmfb` take `pd pdb`. Benches through `tb_channe
 ## Results
 
 The channel's figures come from `signoff run signoff/ttd.toml` (signoff 1.6c) inside `.ci/run` on a
-clean clone of commit 6357f0e, SIGNOFF PASS; later commits changed only docs, the pending list's
-wording and the model's default parameters (which no row reads: the model bench refits them). In the
+clean clone of commit 6357f0e, SIGNOFF PASS. Later commits changed docs, the pending list's wording,
+the model's default parameters (the model bench refits them), the logic bench's way of naming its
+compiled design (design notes, "Receive path: merging the three branches"), and added estimated
+wire loads of 3 to 20 fF on nodes this work created; after those, cm_phase_margin reads 71.0 / 67.0 /
+74.5 deg (cmfb bench runs) against the table's 71.7 / 67.8 / 75.1. In the
 channel's benches the drawn section core (ttd_hbridge, ttd_capbank) is simulated **extracted**
 (capacitance) in every section and at both line ends, every other block is the **schematic**
 (transistors, kit devices, estimated wire loads). signoff labels such rows "on the schematic", since

@@ -1456,3 +1456,12 @@ clone) met every row but the stability row in the first, which could not run (be
 Not run on the merged circuit: `make mc-long` (its record, docs/mc-long.md, is of commit 4e77994),
 the model records (`make model-temp`, `model-tile`, `model-squint`: their records name older
 commits), `make touchstone`.
+- **The logic bench read 26 failures in a clean clone under `/tmp/tmp.X`** (mktemp's folder name has
+  capitals; the clones under /work had none and passed). Cause: ngspice lowercases the `.model` line,
+  sim_args included, so the bridge was handed a path that does not exist ("Unable to open input
+  file"), drove nothing, and the RTL-driven model stayed at code 0. Fix (benches/rows/logic.py): the
+  deck names the compiled design by its bare, lowercase file name and ngspice runs in that folder;
+  the bench then reads 0 failures in such a clone.
+- **Nodes added by this work had no estimated wire load** (the CM amplifier's inner nodes, pdb and the
+  bias mirror gates), found on reading the change again. Fix: 3 to 20 fF each; cm_phase_margin
+  reads 71.0 / 67.0 / 74.5 deg after it (cmfb bench, tt / slow / fast), pd_current_fast 3.94 uA.
