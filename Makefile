@@ -43,7 +43,8 @@ check: test layout model
 	@cat signoff/pending
 
 # Outside CI: each block's shortest bench once at the crossings (slow at 1.89 V, fast at 1.71 V,
-# tt at -40 and 85 C, slow and fast against the opposite res and cap corner); writes docs/crossings.md.
+# tt at -40 and 85 C each at 1.71 and 1.89 V, the kit's sf and fs at 1.8 V 27 C; slow_rclow and
+# fast_rchigh are sign-off corners now, run by every signoff run); writes docs/crossings.md.
 crossings: layout
 	$(PYTHON) scripts/crossings.py -j 4 --out docs/crossings.md
 

@@ -1,14 +1,20 @@
 #!/usr/bin/env python3
 """Crossings: each block's shortest bench, once, at the crossings that the ranges allow, outside CI.
 
-    python3 scripts/crossings.py [-j N] [--out docs/crossings.md]
+    python3 scripts/crossings.py [-j N] [--out docs/crossings.md] [--bench NAME]
 
-The sign-off corners are tt, slow (ss, 1.71 V, -40 C, res and cap high) and fast (ff, 1.89 V, 85 C,
-res and cap low). The crossings are the cases between them: slow at 1.89 V, fast at 1.71 V, tt at
--40 and 85 C, slow and fast with the opposite res and cap corner, and the kit's two mixed process
-corners at 1.8 V and 27 C. The last four need corners that the sign-off configuration has not, so this
-script writes scratch configurations in build/crossings/ that include the project's own
-(signoff/ttd.toml, signoff/ttd_core.toml) and add them.
+The sign-off corners, in the locked limits files, are tt, slow (ss, 1.71 V, -40 C, res and cap
+high), fast (ff, 1.89 V, 85 C, res and cap low), fast_rchigh (ff, 1.71 V, 85 C, res and cap high) and
+slow_rclow (ss, 1.71 V, -40 C, res and cap low). The crossings are the cases between them: slow at
+1.89 V, fast at 1.71 V, tt at -40 C and at 85 C each at 1.71 V and at 1.89 V, and the kit's two
+mixed process corners (sf, fs) at 1.8 V and 27 C. The first six are sign-off corners with the
+supply and temperature set through `signoff sim --at` (given once for each setting); the mixed
+corners are not in the sign-off configuration, so this script writes scratch configurations in
+build/crossings/ that include the project's own (signoff/ttd.toml, signoff/ttd_core.toml) and add them.
+Slow and fast against the opposite res and cap corner were crossings here once; they are sign-off
+corners now (slow_rclow, fast_rchigh in the locked files) and run in every `signoff run`, so they
+are left out (and a scratch configuration may not set a corner of a file it includes to other
+values: this script's fast_rchigh was at 1.89 V, the locked one is at 1.71 V).
 The mixed corners are named in the table by what they do: the design bench mos_idsat runs at tt and
 at each mixed corner first, and each device type is called fast or slow by its saturation current
 against tt's (the kit's section letters read the other way round from the usual order).
@@ -30,36 +36,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SCRATCH = ROOT / "build" / "crossings"
 
-# (label, corner, --at value or None)
+# (label, corner, --at settings: one `--at NAME=VALUE` each, none for the corner as it stands)
 CROSSINGS = [
-    ("slow at 1.89 V", "slow", "vdd=1.89"),
-    ("fast at 1.71 V", "fast", "vdd=1.71"),
-    ("tt at -40 C", "tt", "temp=-40"),
-    ("tt at 85 C", "tt", "temp=85"),
-    ("slow, res and cap low", "slow_rclow", None),
-    ("fast, res and cap high", "fast_rchigh", None),
-    ("mixed sf", "mixed_sf", None),
-    ("mixed fs", "mixed_fs", None),
+    ("slow at 1.89 V", "slow", ("vdd=1.89",)),
+    ("fast at 1.71 V", "fast", ("vdd=1.71",)),
+    ("tt at -40 C, 1.71 V", "tt", ("temp=-40", "vdd=1.71")),
+    ("tt at -40 C, 1.89 V", "tt", ("temp=-40", "vdd=1.89")),
+    ("tt at 85 C, 1.71 V", "tt", ("temp=85", "vdd=1.71")),
+    ("tt at 85 C, 1.89 V", "tt", ("temp=85", "vdd=1.89")),
+    ("mixed sf", "mixed_sf", ()),
+    ("mixed fs", "mixed_fs", ()),
 ]
 MIXED = ("mixed_sf", "mixed_fs")
 
+# Only the mixed corners: slow_rclow and fast_rchigh are in the locked limits files now, and signoff
+# refuses a corner that an included file already sets to other values.
 EXTRA_CORNERS = """
-[[corner]]
-name = "slow_rclow"        # slow and cold transistors against low res and cap
-process = "ss"
-vdd = 1.71
-temp = -40
-res = "low"
-cap = "low"
-
-[[corner]]
-name = "fast_rchigh"       # fast and hot transistors against high res and cap
-process = "ff"
-vdd = 1.89
-temp = 85
-res = "high"
-cap = "high"
-
 [[corner]]
 name = "mixed_sf"          # the kit's sf section at nominal supply and temperature
 process = "sf"
@@ -103,17 +95,27 @@ def write_scratch():
 def run_one(bench, cfg, corner, at):
     cmd = ["signoff", "sim", str((SCRATCH / f"{cfg}.toml").relative_to(ROOT)), bench,
            "--corner", corner, "-j", "1",
-           "--out", str((SCRATCH / "runs" / f"{bench}.{corner}.{at or 'nominal'}").relative_to(ROOT))]
-    if at:
-        cmd += ["--at", at]
+           "--out", str((SCRATCH / "runs" / f"{bench}.{corner}.{'_'.join(at) or 'nominal'}").relative_to(ROOT))]
+    for setting in at:
+        cmd += ["--at", setting]
     try:
         p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=1800)
         out, code = p.stdout + p.stderr, p.returncode
     except subprocess.TimeoutExpired:
         return " ".join(cmd), "timed out after 30 minutes", [], []
+    status, figures, rows = read_output(bench, out, code)
+    return " ".join(cmd), status, figures, rows
+
+
+def read_output(bench, out, code):
+    """signoff sim's status, figure lines and row lines for a bench, from its output and exit code.
+
+    A figure line is the bench's name, the corner, each --at setting as NAME=VALUE (none, one or
+    more), then a colon: "mos_idsat tt temp=85.0 vdd=1.71: idsat_n_ua=2113.5, idsat_p_ua=874.06".
+    """
     figures, rows = [], []
     for line in out.splitlines():
-        m = re.match(rf"^{re.escape(bench)} \S+( \S+=\S+)?: (.*)$", line)
+        m = re.match(rf"^{re.escape(bench)} \S+( \S+=\S+)*: (.*)$", line)
         if m:
             figures.append(m.group(2))
         elif line.startswith("row "):
@@ -126,12 +128,12 @@ def run_one(bench, cfg, corner, at):
         status = f"ran; a row is missed (signoff sim exit {code})"
     else:
         status = "ran"
-    return " ".join(cmd), status, figures, rows
+    return status, figures, rows
 
 
 def idsat(corner):
     """Saturation currents (n, p) in uA of the mos_idsat bench at a corner; raises if not printed."""
-    cmd, status, figures, rows = run_one("mos_idsat", "ttd", corner, None)
+    cmd, status, figures, rows = run_one("mos_idsat", "ttd", corner, ())
     vals = dict(kv.split("=", 1) for f in figures for kv in f.split(", ") if "=" in kv)
     try:
         return float(vals["idsat_n_ua"]), float(vals["idsat_p_ua"])
@@ -152,10 +154,13 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("-j", type=int, default=2, help="benches at once (one ngspice thread each)")
     ap.add_argument("--out", default="docs/crossings.md")
-    ap.add_argument("--bench", action="append", help="only these benches")
+    ap.add_argument("--bench", action="append",
+                    help="only these benches; one not in the list runs on signoff/ttd.toml")
     args = ap.parse_args()
     write_scratch()
     benches = [b for b in BENCHES if not args.bench or b[0] in args.bench]
+    known = {b[0] for b in BENCHES}
+    benches += [(b, "ttd", "not a block bench of this script") for b in args.bench or [] if b not in known]
     ref = idsat("tt")
     names = {}
     for label, corner, at in CROSSINGS:
@@ -179,14 +184,19 @@ def main():
         "Netlists are the schematic, except the drawn core (ttd_hbridge, ttd_capbank), which "
         "signoff simulates extracted wherever its layout is built. Figures and row verdicts are "
         "signoff's own lines, copied; 'failed' means the bench did not run to its figures. "
+        "The crossings are the cases between the five sign-off corners (tt, slow, fast, fast_rchigh, "
+        "slow_rclow): slow at 1.89 V, fast at 1.71 V, tt at -40 C and at 85 C each at 1.71 V and at "
+        "1.89 V, and the kit's mixed corners sf and fs at 1.8 V, 27 C. Slow and fast against the "
+        "opposite res and cap corner are not crossings any more: they are sign-off corners "
+        "(slow_rclow, fast_rchigh) and run in every `signoff run`. "
         "Not run here: Monte Carlo at the crossings. A mixed corner's name says what it does to each "
         "device type: the saturation current of a W 5 um device at 1.8 V against tt's (bench mos_idsat).",
         "",
-        "| crossing | corner | --at |",
+        "| crossing | corner | settings |",
         "|---|---|---|",
     ]
     for label, corner, at in CROSSINGS:
-        lines.append(f"| {names.get(label, label)} | {corner} | {at or ''} |")
+        lines.append(f"| {names.get(label, label)} | {corner} | {' '.join('--at ' + a for a in at)} |")
     lines.append("")
     nfail = 0
     for bench, cfg, what in benches:
