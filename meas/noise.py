@@ -5,24 +5,32 @@
 Reads noise_split_c{0,4}.raw: ngspice ASCII raw files of a one-point `.noise` analysis at 1 GHz
 with a summary, which hold every noise generator's output density and each device's own total
 (onoise_<device>, the root of the sum of its generators' squares) and the whole (onoise_spectrum).
-Each device total is put in one block by its instance path in the channel (XT, the channel, in the
-bench), and each block's share of the output noise power is printed in percent:
+Each device total is put in one block by its path in the channel (XT, the channel, in the bench),
+and each block's share of the output noise power is printed in percent:
 
     pct_input_c{C}    input stage: ttd_input's CG pair and current sources, ttd_inbias
-    pct_near_rt_c{C}  ttd_input's near terminations (XRT*, XMT*)
+    pct_near_rt_c{C}  ttd_input's near terminations (XRT[PN]1..10, XMT[PN]) with their gate line's
+                      MIM and wire load (XCRT, Cwvrt)
     pct_line_c{C}     end coils XL0*, sections XS*, dummy bridges XD*
-    pct_far_c{C}      far-end network: ttd_shaper (XF), the coils XLT*, ttd_amp's R_T (XRT*,
-                      XMT[pn]) and any series resistance of the gate arm (XRS*, XMS*)
+    pct_far_c{C}      far-end network: ttd_shaper (XF), the coils XLT*, ttd_amp's R_T (XRT[pn]1..10,
+                      XMT[pn], their gate line's XCRT and Cwvrt) and any series resistance of the
+                      gate arm (XRS*, XMS*)
     pct_pair_c{C}     ttd_amp's input pair, every segment (XM[pn][MAB])
-    pct_amp_other_c{C}  ttd_amp's cascodes (XC[pn]*), tail (XMT) and its power-down clamp (XCTL), gain-code drivers (XI*)
+    pct_amp_other_c{C}  ttd_amp's cascodes (XC[pn]*), the cascode-node pole's capacitors (XCX[pn][MAB]),
+                      tail (XMT) and its power-down clamp (XCTL), gain-code drivers (XI*)
     pct_loads_c{C}    ttd_amp's loads (XRL*)
     pct_cmfb_c{C}     ttd_cmfb (XC)
     pct_bias_c{C}     ttd_bias (XB) and ttd_amp's gate bias (XRB*, XRS, XMR, XRV)
+    pct_rtref_c{C}    the terminations' servo: ttd_rtref (XR) and its external reference resistor
+                      on the bench side (Rref), whose noise the servo carries to every R_T gate
     pct_source_c{C}   the bench's source resistors (the source's own noise)
     pct_bench_c{C}    every other bench-side device (the code pins' 1 kohm)
 
-A device that fits no block, a raw file without the whole, or blocks that do not add up to the
-whole within 0.5 % fail the run: nothing is printed.
+A device is placed by its whole path below the bench (the element letter dropped): inside ttd_amp
+(XA) and ttd_input (XI) by the name one level down, the instance of a kit device or the element
+itself (so a plain element such as Cwvrt is placed too). A device that fits no block, a raw file
+without the whole, or blocks that do not add up to the whole within 0.5 % fail the run: nothing is
+printed.
 """
 
 import re
@@ -36,19 +44,20 @@ F0 = 1e9
 SUM_TOL = 0.005
 
 BLOCKS = ("input", "near_rt", "line", "far", "pair", "amp_other", "loads", "cmfb", "bias",
-          "source", "bench")
+          "rtref", "source", "bench")
 
-# (block, regular expression on the device path below the channel, lower case, dots between
-# levels; the device's own element letter and model name are stripped first)
+# (block, regular expression on the name one level below the block's instance, lower case; the
+# device's element letter is stripped first). The far and near R_T: ten poly units a side
+# (xrt[pn]1..10), the triode device (xmt[pn]) and their gate line vrt (MIM xcrt, wire load cwvrt).
 AMP_RULES = [
     ("pair", r"xm[pn][mab]"),
-    ("far", r"xrt[pn]\d*|xmt[pn]|xrs[pn]\d*|xms[pn]"),
+    ("far", r"xrt[pn]\d*|xmt[pn]|xcrt|cwvrt|xrs[pn]\d*|xms[pn]"),
     ("loads", r"xrl[pn]\d*"),
-    ("amp_other", r"xc[pn]\w*|xmt|xctl|xi[np]\w*"),
+    ("amp_other", r"xc[pn]\w*|xcx[pn][mab]|xmt|xctl|xi[np]\w*"),
     ("bias", r"xrb[pn]|xrs|xmr|xrv"),
 ]
 INPUT_RULES = [
-    ("near_rt", r"xrt[pn]\d*|xmt[pn]"),
+    ("near_rt", r"xrt[pn]\d*|xmt[pn]|xcrt|cwvrt"),
     ("input", r"x\w+"),
 ]
 CHANNEL_RULES = [
@@ -57,8 +66,11 @@ CHANNEL_RULES = [
     ("input", r"xib"),
     ("cmfb", r"xc"),
     ("bias", r"xb"),
+    ("rtref", r"xr"),
 ]
 SOURCE_DEVICES = ("rsp", "rsn")
+# the external reference resistor of ttd_rtref's pin rref, on the bench side
+RTREF_DEVICES = ("rref",)
 BENCH_RULE = r"r[cfg]\d"
 
 
@@ -126,24 +138,27 @@ def device_totals(vectors):
 
 
 def device_path(name):
-    """The instances that hold a device, from the bench down: 'onoise_r.xt.xa.xrsp1.rbody' ->
-    'xt.xa.xrsp1', 'onoise.m.xt.xa.xmpm.msky130_fd_pr__nfet_01v8_lvt' -> 'xt.xa.xmpm',
-    'onoise_r.xt.xltn.r1' -> 'xt.xltn'; a device of the bench itself keeps its name:
-    'onoise_rsp' -> 'rsp'."""
+    """A device's path from the bench down, its element letter dropped:
+    'onoise_r.xt.xa.xrsp1.rbody' -> 'xt.xa.xrsp1.rbody',
+    'onoise.m.xt.xa.xmpm.msky130_fd_pr__nfet_01v8_lvt' -> 'xt.xa.xmpm.msky130_fd_pr__nfet_01v8_lvt',
+    'onoise_r.xt.xltn.r1' -> 'xt.xltn.r1', a plain element of ttd_input 'onoise_c.xt.xi.cwvrt' ->
+    'xt.xi.cwvrt'; a device of the bench itself keeps its name: 'onoise_rsp' -> 'rsp'."""
     body = re.sub(r"^onoise[._]", "", name)
     parts = body.split(".")
     if len(parts) == 1:
         return parts[0]
-    # the element letter first (m, r, ...), the device's own name last
-    return ".".join(parts[1:-1])
+    # the element letter first (m, r, ...)
+    return ".".join(parts[1:])
 
 
 def classify(path):
-    """Block of a device path (its instances from the bench down, without the device itself), or
-    None. Inside the channel (XT) the block is its instance's; inside ttd_amp (XA) and ttd_input
-    (XI) the device's own instance decides."""
+    """Block of a device path (from the bench down, as device_path gives it), or None. Inside the
+    channel (XT) the block is its instance's; inside ttd_amp (XA) and ttd_input (XI) the name one
+    level down decides: a kit device's instance (xrtp1, xmtp) or a plain element (cwvrt)."""
     if path in SOURCE_DEVICES:
         return "source"
+    if path in RTREF_DEVICES:
+        return "rtref"
     if re.fullmatch(BENCH_RULE, path):
         return "bench"
     parts = path.split(".")

@@ -74,6 +74,8 @@ BENCHES = [
     ("bankq", "ttd", "ttd_capbank (coarse step and Q, vernier)"),
     ("section", "core", "ttd_section with the drawn core extracted (coarse step)"),
     ("amp_blk", "ttd", "ttd_amp, ttd_cmfb, ttd_bias (gain, Sdd22, current)"),
+    ("rtref", "ttd", "ttd_rtref (the terminations' servo, phase margin)"),
+    ("rterm", "ttd", "whole channel, built near and far R_T at the operating point"),
     ("cmfb", "ttd", "tail common-mode loop (phase margin)"),
     ("startup", "ttd", "start-up of the common-mode and input loops"),
     ("ac", "ttd", "whole channel, every code (AC rows)"),

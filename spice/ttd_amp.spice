@@ -39,36 +39,46 @@
 * units' drop from a replica in ttd_bias, about vdd - 0.31 V): about 5.6 mA per side, 11.2 mA in all
 * (1.2 x the old 4.6 mA a side: the pair's noise falls with its gm; noise bench, design notes).
 *
-.subckt ttd_amp linp linn rtp rtn outp outn g0 g1 iba vtail pd vdd vss
+.subckt ttd_amp linp linn rtp rtn outp outn g0 g1 iba vtail vrt pd vdd vss
 *
 * Input network (design review L2, L6, L10): two arms at linp. Arm 1: R_T with the coil L_T in
 * series (R_T + jwL_T, L_T 0.468 nH outside this cell); arm 2: the coupling MIM into the gate path
 * (about 0.39 pF). The gate arm carries no resistor, so no resistor's noise reaches the gate directly;
 * the low-pass that the old R_S made with the gate (the channel rolled off near 4 GHz, so that a
-* 30 ps edge reads the band's delay) now comes from the cascode-node MIMs below, after the gain.
-* R_T = 38 ohm (42 before): the lower far end holds coarse 0 fine 15's group delay at slow, where
-* the cascode-node pole is lowest (flatness 4.38 % at slow; 5.4 % with 42 ohm and that pole sized
-* for the fast corner's edge row: design notes).
-* far-end terminations R_T per side (the line's DC current, about 0.6 mA, flows here through L_T).
-* R_T (and ttd_input's near R_T) are each
-* res_high_po in parallel with an lvt NMOS in triode (gate on vdd) that carries about a third of the
-* conductance. The poly sheet moves about -16 % / +16 % at the crossings of the transistors against
-* the opposite res and cap corner (slow_rclow / fast_rchigh: res corner and tempco); the triode
-* device moves with the transistors and temperature instead (-9 % at ss -40 C, +2 % at ff 85 C,
-* -19 % / +18 % at tt -40 / 85 C). All poly, the group delay tilted by 5 to 6 % at those two
-* crossings; half triode, by 5.4 % at tt and 85 C; a third balances them (design notes, "Crossings:
-* res and cap against the transistors"; benches/design/rterm.sp).
-* R_T: 3 x res_high_po w 5.73 l 1.9 (3 x 180 ohm = 60.1 ohm) in parallel with lvt W 6.9 L 0.15 (108 ohm
-* at tt, 746 ohm um), 2 fingers of 3.45 um, drain on the line side: 38.6 / 39.7 / 35.7 ohm at tt /
-* slow / fast (rterm bench on the sizes of 4603d5d; crossings not rerun)
-XRTp1 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.9
-XRTp2 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.9
-XRTp3 rtp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.9
-XRTn1 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.9
-XRTn2 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.9
-XRTn3 rtn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.9
-XMTp rtp vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=6.9 l=0.15 nf=2 ad=1.0 as=2.0 pd=0.58 ps=14.96
-XMTn rtn vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=6.9 l=0.15 nf=2 ad=1.0 as=2.0 pd=0.58 ps=14.96
+* 30 ps edge reads the band's delay) now comes from the cascode-node MOS capacitors below, after the gain.
+* R_T = 38.6 ohm at tt (42 before): chosen on the earlier, MIM-loaded far end, where the lower far
+* end held coarse 0 fine 15's group delay at slow (design notes, "Receive path: noise and stability").
+* far-end terminations R_T per side (the line's DC current, about 0.6 mA, flows here through L_T),
+* held by ttd_rtref (design review L15): 10 units a side, each a scaled copy of the near R_T's unit
+* (0.95 x its resistance: res_high_po w 1.41 l 2.26, 798 ohm at tt, in parallel with an lvt NMOS
+* finger in triode W 1.76 L 0.15 whose gate is vrt), so that R_T keeps its value of 38.6 ohm at tt.
+* Half of the conductance is poly, half the servoed triode device: the servo makes up the poly's
+* res corner and tempco (about -17 % / +17 % at slow_rclow / fast_rchigh) within vrt's range. The
+* ten triode units are one device of ten fingers; the poly units are separate instances.
+XRTp1 rtp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XRTp2 rtp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XRTp3 rtp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XRTp4 rtp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XRTp5 rtp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XRTp6 rtp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XRTp7 rtp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XRTp8 rtp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XRTp9 rtp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XRTp10 rtp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XRTn1 rtn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XRTn2 rtn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XRTn3 rtn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XRTn4 rtn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XRTn5 rtn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XRTn6 rtn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XRTn7 rtn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XRTn8 rtn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XRTn9 rtn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XRTn10 rtn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.26
+XMTp rtp vrt vss vss sky130_fd_pr__nfet_01v8_lvt w=17.6 l=0.15 nf=10 ad=2.552 as=3.062 pd=2.9 ps=10.52
+XMTn rtn vrt vss vss sky130_fd_pr__nfet_01v8_lvt w=17.6 l=0.15 nf=10 ad=2.552 as=3.062 pd=2.9 ps=10.52
+* vrt decoupling at the triode gates, MIM 16 x 16 um (about 0.5 pF, bottom plate on vss)
+XCRT vrt vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 *
 * coupling: 2 x MIM 27.24 x 27.24 um per side in parallel (3.00 pF), top plate on the line side
 XCCp1 linp gp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
@@ -114,20 +124,23 @@ Cwnp dnm vss 7f
 Cwnn dpm vss 7f
 *
 * cascode-node pole (in place of the old series R_S's low-pass, design notes "Receive path: noise
-* and stability"): a MIM from each segment's drain node to vss, 0.85 pF a side shared as the
-* segments' widths (main 85 %, A 5 %, B 10 %), so the gain steps keep their ratio. Against the
-* cascode's 1/gm (about 30 ohm at tt) it is a real pole near 6 GHz: noiseless, its falling delay
-* offsets the line's rising one over the band, and it rolls off the band above, where the long
-* sections are dispersive, so that a 30 ps edge still reads the band's delay (edge row: 2.46 % at
-* fast, the corner where the pole is highest). Top plate on the drain node, bottom plate on vss
-* (its parasitic is shorted). MIM sizes from C = 2 fF/um2 x area + 0.14 fF/um x perimeter (fitted
-* to the kit's 12 and 14 um squares).
-XCXpm dpm vss sky130_fd_pr__cap_mim_m3_1 w=18.87 l=18.87
-XCXnm dnm vss sky130_fd_pr__cap_mim_m3_1 w=18.87 l=18.87
-XCXpa dpa vss sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
-XCXna dna vss sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
-XCXpb dpb vss sky130_fd_pr__cap_mim_m3_1 w=6.38 l=6.38
-XCXnb dnb vss sky130_fd_pr__cap_mim_m3_1 w=6.38 l=6.38
+* and stability"): a MOS capacitor from each segment's drain node to vss (nfet_01v8 L 0.5, gate on
+* the drain node, source, drain and body on vss; the node sits near 1.1 to 1.2 V, in strong
+* inversion), shared as the segments' widths (main 85 %, A 5 %, B 10 %), so the gain steps keep their
+* ratio. Against the cascode's 1/gm (about 30 ohm at tt) it is a real pole near 6 GHz: noiseless, its
+* falling delay offsets the line's rising one over the band, and it rolls off the band above, where
+* the long sections are dispersive, so that a 30 ps edge still reads the band's delay. A MOS
+* capacitor rather than a MIM (design review P1, P6): its 8.2 to 8.4 fF/um2 hardly moves over the
+* corners, where the MIM's cap corner moved the pole by +-11 % against the terminations (cap high
+* lowered it at fast_rchigh, where the delay already falls; cap low raised it at slow_rclow, where
+* the edge reads above the band). Size 1.1 x the MOS capacitor that matches the old 0.85 pF MIM at
+* tt (three recorded attempts at 1.0, 1.2 and 1.1 x: design notes, "Operating range").
+XCXpm vss dpm vss vss sky130_fd_pr__nfet_01v8 w=191.4 l=0.5 nf=58 ad=27.75 as=28.71 pd=16.82 ps=30.6
+XCXnm vss dnm vss vss sky130_fd_pr__nfet_01v8 w=191.4 l=0.5 nf=58 ad=27.75 as=28.71 pd=16.82 ps=30.6
+XCXpa vss dpa vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.5 nf=4 ad=1.624 as=2.436 pd=1.16 ps=12.94
+XCXna vss dna vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.5 nf=4 ad=1.624 as=2.436 pd=1.16 ps=12.94
+XCXpb vss dpb vss vss sky130_fd_pr__nfet_01v8 w=22.6 l=0.5 nf=6 ad=3.277 as=4.369 pd=1.74 ps=17.39
+XCXnb vss dnb vss vss sky130_fd_pr__nfet_01v8 w=22.6 l=0.5 nf=6 ad=3.277 as=4.369 pd=1.74 ps=17.39
 *
 * cascodes, nfet_01v8_lvt L 0.15, 0.3 x the segment width (drain swing about 2 x the gate, see above).
 * Side p's pair drives outn (non-inverting overall): the own output of side p is outn.
@@ -183,6 +196,7 @@ Cwlp linp vss 13f
 Cwln linn vss 13f
 Cwrp rtp vss 3f
 Cwrn rtn vss 3f
+Cwvrt vrt vss 5f
 Cwgp gp vss 5f
 Cwgn gn vss 5f
 Cwop outp vss 15f

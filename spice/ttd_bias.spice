@@ -11,6 +11,7 @@
 *          and ttd_inbias's replica, amplifier and follower currents are copies of it)
 *   iba    PMOS mirror output, sources 50 uA into ttd_amp's gate-bias replica
 *   ibc    PMOS mirror output, sources 50 uA into ttd_cmfb's bias diode
+*   ibr    NMOS mirror output, sinks 50 uA from ttd_rtref's PMOS diode (the terminations' servo)
 *   vcmr   output CM reference: vdd minus 50 uA through 28 load units in series (6.27 kohm, 112 x one
 *          amplifier load of 4 units in parallel, 56 ohm): the drop of 5.6 mA in a load, tracking the
 *          res corner, about vdd - 0.31 V. Drives gates only.
@@ -20,12 +21,12 @@
 *
 * Power-down (pd high): the reference switch opens and the NMOS mirror gate (ir) is pulled to vss,
 * the PMOS mirror gate (pg) to vdd, so every mirror output is off; ibp is pulled to vdd (ttd_input's
-* and ttd_inbias's PMOS sources off), iba and ibc to vss (ttd_amp's replica and gate bias, ttd_cmfb's
+* and ttd_inbias's PMOS sources off), ibr to vdd (ttd_rtref's PMOS sources off), iba and ibc to vss (ttd_amp's replica and gate bias, ttd_cmfb's
 * bias diode off, each at a rail through a switch); vcmr rises to vdd through the replica string.
 * Switches: nfet_01v8 / pfet_01v8 W 1 L 0.15 (gates only, no current in either state) except the
 * reference switch below.
 *
-.subckt ttd_bias iref pd pdb ibp iba ibc vcmr vdd vss
+.subckt ttd_bias iref pd pdb ibp iba ibc ibr vcmr vdd vss
 * pdb: one CMOS inverter (n W 1, p W 2, L 0.15) drives the pdb gates of the whole channel (eight
 * switch gates, the largest the W 8 reference switch, and their wires, est. under 50 fF: edges well
 * under 1 ns)
@@ -36,16 +37,19 @@ XIVP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 * there (Vth with body effect near 0.85 V) passed 26 uA of the 50 (pd bench); the lvt device keeps
 * about 0.3 V of overdrive, tens of mV of drop (est.)
 XSW iref pdb ir vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16
-* power-down clamps: ir and iba, ibc to vss; pg and ibp to vdd
+* power-down clamps: ir and iba, ibc to vss; pg, ibp and ibr to vdd
 XCIR ir pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCBA iba pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCBC ibc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCPG pg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCBP ibp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCBR ibr pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reference diode, 50 uA
 XN0 ir ir vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
 * ibp: 100 uA sink (2x)
 XN1 ibp ir vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=2.32 ps=10.9
+* ibr: 50 uA sink (1x) for ttd_rtref
+XN4 ibr ir vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
 * PMOS reference branch: 50 uA into the PMOS diode (gate node pg)
 XN2 pg ir vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
 XP0 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=2.32 ps=10.9
@@ -93,4 +97,6 @@ Cwvc vcmr vss 5f
 Cwpdb pdb vss 20f
 Cwir ir vss 5f
 Cwpg pg vss 5f
+* ibr runs to ttd_rtref (est.)
+Cwibr ibr vss 5f
 .ends ttd_bias

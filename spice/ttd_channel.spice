@@ -2,7 +2,8 @@
 * Ports: inp inn (RF in, 100 ohm differential, DC-coupled), outp outn (RF out, 100 ohm differential),
 *        c1..c4 (coarse thermometer: code n sets c1..cn), f0..f3 (fine word, all four sections),
 *        g0 g1 (amplifier gain step), pd (power-down, static CMOS level, high = off), iref (50 uA
-*        reference in), vdd vss.
+*        reference in), rref (the terminations' reference: an external 2.10 kohm, 1 %, to ground;
+*        ttd_rtref), vdd vss.
 * Power-down (design review L11): ttd_bias makes pdb (the channel's one inverter) and opens its
 * reference switch, so the channel refuses the reference; every bias is off: ttd_bias's mirrors,
 * ttd_input's current sources (ibp at vdd) and CG pair (vg at vdd), ttd_inbias's loop and reference
@@ -30,9 +31,10 @@
 * d0o d0b / d4o d4b have no DC path but the off switches.
 * Child not listed in [library] cells: ttd_section (a deck .includes spice/ttd_section.spice before
 * this file).
-.subckt ttd_channel inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 pd iref vdd vss
-XB iref pd pdb ibp iba ibc vcmr vdd vss ttd_bias
-XI inp inn e0p e0n vg ibp vdd vss ttd_input
+.subckt ttd_channel inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 pd iref rref vdd vss
+XB iref pd pdb ibp iba ibc ibr vcmr vdd vss ttd_bias
+XR rref vrt vrt ibr pd vdd vss ttd_rtref
+XI inp inn e0p e0n vg vrt ibp vdd vss ttd_input
 XIB inp inn vg vg ibp pd pdb vdd vss ttd_inbias
 XL0P e0p n0p ttd_coil l=0.5n
 XL0N e0n n0n ttd_coil l=0.5n
@@ -46,5 +48,5 @@ XF n4p n4n e4p e4n vss ttd_shaper
 XC outp outn vcmr vtail ibc pd pdb vdd vss ttd_cmfb
 XLTP e4p ftp ttd_coil l=0.468n
 XLTN e4n ftn ttd_coil l=0.468n
-XA e4p e4n ftp ftn outp outn g0 g1 iba vtail pd vdd vss ttd_amp
+XA e4p e4n ftp ftn outp outn g0 g1 iba vtail vrt pd vdd vss ttd_amp
 .ends ttd_channel

@@ -18,7 +18,7 @@
 * vdd - level (0.51 V at 1.71 V, 0.46 V with the source 50 mV high) against a Vdsat of 0.38 V at
 * fast (run: 0.08 V to spare there).
 * Current: 2 x 2 mA + ibp 0.1 mA.
-.subckt ttd_input inp inn linp linn vg ibp vdd vss
+.subckt ttd_input inp inn linp linn vg vrt ibp vdd vss
 * --- bias diode and current sources (pfet_01v8, L=0.3 for output resistance; unit finger 3 um)
 XMD  ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=0.58 ps=13.16
 * 22 units of the diode's density: about 2 mA; drain cap at the input about 40 fF
@@ -38,26 +38,38 @@ XCG  vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * est. wire load: the gate net along both CGs
 Cwvg vg vss 10f
 
-* --- near-end back-terminations R_T = 42 ohm/side: 7 res_high_po units of 462 ohm (w 2 l 1.61; 66 ohm)
-* in parallel with an lvt NMOS in triode, gate on vdd, W 6.4 L 0.15 (746 ohm um / 6.4 um = 117 ohm at
-* tt), 2 fingers of 3.2 um, drain on the line (DC level about 57 mV): 42 ohm. A third triode, as
-* ttd_amp's R_T and R_S: the pair moves less over the crossings of the transistors against the
-* opposite res and cap corner than poly alone (design notes, "Crossings: res and cap against the
-* transistors").
-XRTP1 linp vss vss sky130_fd_pr__res_high_po w=2 l=1.61
-XRTP2 linp vss vss sky130_fd_pr__res_high_po w=2 l=1.61
-XRTP3 linp vss vss sky130_fd_pr__res_high_po w=2 l=1.61
-XRTP4 linp vss vss sky130_fd_pr__res_high_po w=2 l=1.61
-XRTP5 linp vss vss sky130_fd_pr__res_high_po w=2 l=1.61
-XRTP6 linp vss vss sky130_fd_pr__res_high_po w=2 l=1.61
-XRTP7 linp vss vss sky130_fd_pr__res_high_po w=2 l=1.61
-XRTN1 linn vss vss sky130_fd_pr__res_high_po w=2 l=1.61
-XRTN2 linn vss vss sky130_fd_pr__res_high_po w=2 l=1.61
-XRTN3 linn vss vss sky130_fd_pr__res_high_po w=2 l=1.61
-XRTN4 linn vss vss sky130_fd_pr__res_high_po w=2 l=1.61
-XRTN5 linn vss vss sky130_fd_pr__res_high_po w=2 l=1.61
-XRTN6 linn vss vss sky130_fd_pr__res_high_po w=2 l=1.61
-XRTN7 linn vss vss sky130_fd_pr__res_high_po w=2 l=1.61
-XMTP linp vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.15 nf=2 ad=0.928 as=1.856 pd=0.58 ps=13.96
-XMTN linn vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.15 nf=2 ad=0.928 as=1.856 pd=0.58 ps=13.96
+* --- near-end back-terminations R_T = 42 ohm/side, held by ttd_rtref (design review L15): 10 units
+* a side, each res_high_po w 1.41 l 2.44 (840 ohm at tt) in parallel with one 1.67 um finger of an
+* lvt NMOS in triode, L 0.15, whose gate is vrt (about 840 ohm at tt); ttd_rtref's replica is two
+* such units (its poly drawn wider for matching, the same 840 ohm). Half of the conductance is poly,
+* half the servoed triode device, so the servo can make up the poly's res corner and tempco (-17 %
+* to +17 % at slow_rclow and fast_rchigh) within vrt's range (1.07 to 1.28 V over the five corners).
+* The ten triode units are one device of ten fingers; the poly units are separate instances.
+XRTP1 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XRTP2 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XRTP3 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XRTP4 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XRTP5 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XRTP6 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XRTP7 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XRTP8 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XRTP9 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XRTP10 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XRTN1 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XRTN2 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XRTN3 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XRTN4 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XRTN5 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XRTN6 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XRTN7 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XRTN8 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XRTN9 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XRTN10 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
+XMTP linp vrt vss vss sky130_fd_pr__nfet_01v8_lvt w=16.7 l=0.15 nf=10 ad=2.421 as=2.906 pd=2.9 ps=10.16
+XMTN linn vrt vss vss sky130_fd_pr__nfet_01v8_lvt w=16.7 l=0.15 nf=10 ad=2.421 as=2.906 pd=2.9 ps=10.16
+* vrt decoupling at the triode gates, MIM 16 x 16 um (about 0.5 pF, bottom plate on vss): the gate
+* line stays an AC ground at the terminations whatever the route from ttd_rtref
+XCRT vrt vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* est. wire load: vrt along both terminations
+Cwvrt vrt vss 5f
 .ends ttd_input

@@ -19,7 +19,8 @@ from meas.common import MeasError  # noqa: E402
 DEVICES = [
     ("onoise.m.xt.xa.xmpm.msky130_fd_pr__nfet_01v8_lvt", "pair", 30.0),
     ("onoise.m.xt.xa.xmnm.msky130_fd_pr__nfet_01v8_lvt", "pair", 30.0),
-    ("onoise_r.xt.xa.xrtp1.rbody", "far", 6.0),
+    ("onoise_r.xt.xa.xrtp1.rbody", "far", 5.0),
+    ("onoise_r.xt.xa.xrtn10.rbody", "far", 1.0),
     ("onoise.m.xt.xa.xmtp.msky130_fd_pr__nfet_01v8_lvt", "far", 2.0),
     ("onoise_r.xt.xltp.r1", "far", 0.5),
     ("onoise_r.xt.xf.r1p", "far", 0.5),
@@ -29,14 +30,18 @@ DEVICES = [
     ("onoise_r.xt.xa.xrbp.rbody", "bias", 0.25),
     ("onoise.m.xt.xb.xn0.msky130_fd_pr__nfet_01v8", "bias", 0.25),
     ("onoise.m.xt.xc.xnb.msky130_fd_pr__nfet_01v8", "cmfb", 0.5),
-    ("onoise_r.xt.xi.xrtp1.rbody", "near_rt", 3.0),
+    ("onoise_r.xt.xi.xrtp1.rbody", "near_rt", 2.0),
+    ("onoise_r.xt.xi.xrtn10.rbody", "near_rt", 1.0),
     ("onoise.m.xt.xi.xmtp.msky130_fd_pr__nfet_01v8_lvt", "near_rt", 1.0),
     ("onoise.m.xt.xi.xmcp.msky130_fd_pr__pfet_01v8", "input", 2.0),
     ("onoise.m.xt.xib.xma.msky130_fd_pr__pfet_01v8", "input", 1.0),
     ("onoise_r.xt.xl0p.r1", "line", 1.0),
     ("onoise_r.xt.xs1.xt.r1", "line", 2.0),
     ("onoise.m.xt.xd0.x0.msky130_fd_pr__nfet_01v8_lvt", "line", 1.0),
-    ("onoise_rsp", "source", 4.0),
+    ("onoise.m.xt.xr.xpa.msky130_fd_pr__pfet_01v8", "rtref", 0.5),
+    ("onoise_r.xt.xr.xrp.rbody", "rtref", 0.25),
+    ("onoise_rref", "rtref", 0.25),
+    ("onoise_rsp", "source", 3.0),
     ("onoise_rsn", "source", 2.0),
     ("onoise_rc1", "bench", 0.0),
     ("onoise_rg0", "bench", 1.0),
@@ -84,6 +89,8 @@ def want_shares(devices=DEVICES):
 def test_split_known_shares(tmp_path):
     want = want_shares()
     assert TOTAL == pytest.approx(100) and want["pair"] == pytest.approx(60)
+    # the servo's share: ttd_rtref's devices and the bench's reference resistor
+    assert want["rtref"] == pytest.approx(1.0)
     write_raw(tmp_path / "x.raw")
     shares = noise.split(noise.read_raw_point(tmp_path / "x.raw"))
     for b in noise.BLOCKS:
@@ -92,10 +99,13 @@ def test_split_known_shares(tmp_path):
 
 
 def test_paths_and_blocks():
-    assert noise.device_path("onoise_r.xt.xa.xrsp1.rbody") == "xt.xa.xrsp1"
-    assert noise.device_path("onoise.m.xt.xa.xmpm.msky130_fd_pr__nfet_01v8_lvt") == "xt.xa.xmpm"
-    assert noise.device_path("onoise_r.xt.xltn.r1") == "xt.xltn"
+    assert noise.device_path("onoise_r.xt.xa.xrsp1.rbody") == "xt.xa.xrsp1.rbody"
+    assert (noise.device_path("onoise.m.xt.xa.xmpm.msky130_fd_pr__nfet_01v8_lvt")
+            == "xt.xa.xmpm.msky130_fd_pr__nfet_01v8_lvt")
+    assert noise.device_path("onoise_r.xt.xltn.r1") == "xt.xltn.r1"
+    assert noise.device_path("onoise_c.xt.xi.cwvrt") == "xt.xi.cwvrt"
     assert noise.device_path("onoise_rsp") == "rsp"
+    assert noise.device_path("onoise_rref") == "rref"
     # the amplifier's tail (xmt) against the far terminations' triode devices (xmtp, xmtn), and
     # ttd_input's near R_T against its other devices
     assert noise.classify("xt.xa.xmt") == "amp_other"
@@ -106,6 +116,51 @@ def test_paths_and_blocks():
     assert noise.classify("xt.xa.xrlp4") == "loads"
     assert noise.classify("xt.xq") is None
     assert noise.classify("xt.xa.xzz") is None
+
+
+@pytest.mark.parametrize("path, block", [
+    # near R_T (ttd_input): ten poly units a side, the triode device, the gate line's MIM and wire
+    *[(f"xt.xi.xrt{s}{k}.rbody", "near_rt") for s in "pn" for k in range(1, 11)],
+    ("xt.xi.xmtp.msky130_fd_pr__nfet_01v8_lvt", "near_rt"),
+    ("xt.xi.xmtn.msky130_fd_pr__nfet_01v8_lvt", "near_rt"),
+    ("xt.xi.xcrt.c1", "near_rt"),
+    ("xt.xi.cwvrt", "near_rt"),
+    # far R_T (ttd_amp): the same, against the tail xmt and the cascodes xc[pn]*
+    *[(f"xt.xa.xrt{s}{k}.rbody", "far") for s in "pn" for k in range(1, 11)],
+    ("xt.xa.xmtp.msky130_fd_pr__nfet_01v8_lvt", "far"),
+    ("xt.xa.xmtn.msky130_fd_pr__nfet_01v8_lvt", "far"),
+    ("xt.xa.xcrt.c1", "far"),
+    ("xt.xa.cwvrt", "far"),
+    ("xt.xa.xmt.msky130_fd_pr__nfet_01v8", "amp_other"),
+    ("xt.xa.xcpm.msky130_fd_pr__nfet_01v8_lvt", "amp_other"),
+    # the cascode-node pole's capacitors (MOS capacitors on the segments' drain nodes)
+    ("xt.xa.xcxpm.msky130_fd_pr__nfet_01v8", "amp_other"),
+    ("xt.xa.xcxna.msky130_fd_pr__nfet_01v8", "amp_other"),
+    ("xt.xa.xcxnb.msky130_fd_pr__nfet_01v8", "amp_other"),
+    # the servo: every device of ttd_rtref (XR), and the bench's reference resistor
+    ("xt.xr.xmd.msky130_fd_pr__pfet_01v8", "rtref"),
+    ("xt.xr.xmr.msky130_fd_pr__pfet_01v8", "rtref"),
+    ("xt.xr.xrp.rbody", "rtref"),
+    ("xt.xr.xrm.msky130_fd_pr__nfet_01v8_lvt", "rtref"),
+    ("xt.xr.xn2.msky130_fd_pr__nfet_01v8_lvt", "rtref"),
+    ("rref", "rtref"),
+    # ttd_bias keeps its own devices, the new ibr mirror (xn4) and clamp (xcbr) among them
+    ("xt.xb.xn4.msky130_fd_pr__nfet_01v8", "bias"),
+    ("xt.xb.xcbr.msky130_fd_pr__pfet_01v8", "bias"),
+])
+def test_new_devices_placed(path, block):
+    assert noise.classify(path) == block
+
+
+@pytest.mark.parametrize("path", [
+    "xt.xi.cwvg",            # a plain element of ttd_input that is not the gate line's
+    "xt.xi.rfoo",
+    "xt.xa.rfoo",
+    "xt.xrr.xm1.msky130_fd_pr__nfet_01v8",   # not ttd_rtref's instance
+    "rref2",                 # a bench device other than the reference resistor
+])
+def test_unplaced_devices(path):
+    assert noise.classify(path) is None
 
 
 @pytest.mark.parametrize("order", ["pair_heavy", "loads_heavy"])
@@ -124,8 +179,10 @@ def test_compute_both_codes_unequal(tmp_path, order):
     assert fig["pct_pair_c0"] != pytest.approx(fig["pct_pair_c4"], abs=1.0)
 
 
-def test_unknown_device_fails(tmp_path):
-    devs = DEVICES + [("onoise.m.xt.xq.xm1.msky130_fd_pr__nfet_01v8", "bench", 1.0)]
+@pytest.mark.parametrize("extra", ["onoise.m.xt.xq.xm1.msky130_fd_pr__nfet_01v8",
+                                   "onoise_r.xt.xi.rfoo", "onoise_r.xt.xa.rfoo", "onoise_rref2"])
+def test_unknown_device_fails(tmp_path, extra):
+    devs = DEVICES + [(extra, "bench", 1.0)]
     write_raw(tmp_path / "x.raw", devs, total=TOTAL + 1)
     with pytest.raises(MeasError, match="fits no block"):
         noise.split(noise.read_raw_point(tmp_path / "x.raw"))

@@ -4,12 +4,16 @@
 *        cs1..cs4 fs0..fs3 gs0 gs1 - code levels from the deck's sources, fed through 1 kohm
 *        inp inn outp outn - the channel's pins, for probing; vdd
 * 50 ohm per side at the input; at the output 100 ohm differential (50 + 50 through tdp/tdn, no DC
-* path to ground) and 100 fF per side, the next stage; 50 uA bench reference into iref. Power-down
+* path to ground) and 100 fF per side, the next stage; 50 uA bench reference into iref; the
+* external reference resistor (2.10 kohm) on rref. Power-down
 * pd is held low here (a bench-side 0 V source), so decks through tb_channel run the channel on.
 .include spice/ttd_section.spice
 .include spice/ttd_channel.spice
 .subckt tb_channel sp sn tdp tdn cs1 cs2 cs3 cs4 fs0 fs1 fs2 fs3 gs0 gs1 inp inn outp outn vdd
 Iref vdd iref 50u
+* the terminations' reference resistor on its pin, 2.10 kohm to ground, with 1 pF of pin and board
+Rref rref 0 2.10k
+Cref rref 0 1p
 Vpd pd 0 0
 Rsp sp inp 50
 Rsn sn inn 50
@@ -27,5 +31,5 @@ Rf2 fs2 f2 1k
 Rf3 fs3 f3 1k
 Rg0 gs0 g0 1k
 Rg1 gs1 g1 1k
-XT inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 pd iref vdd 0 ttd_channel
+XT inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 pd iref rref vdd 0 ttd_channel
 .ends tb_channel

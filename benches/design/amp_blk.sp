@@ -2,10 +2,14 @@
 * Line fed differentially from 50 ohm per side at 40 mV DC (the channel's far end sits near 27 mV,
 * est.; the gates are AC-coupled, so the level only moves R_T's current); no ttd_shaper in front; output loaded with 100 ohm differential
 * (through a series-loop port, so an AC drive of the loop also gives Sdd22) and 100 fF per side.
+* From each step's operating point: the amplifier's supply current, the output CM (out_cm_v_g{S}),
+* and the headroom Vds - Vdsat of the tail XMT (hr_xmt_g{S}) and of each conducting cascode
+* (hr_<device>_g{S}, least of them hr_casc_min_v_g{S}), design review P2.
 .include spice/ttd_amp.spice
 .include spice/ttd_coil.spice
 .include spice/ttd_cmfb.spice
 .include spice/ttd_bias.spice
+.include spice/ttd_rtref.spice
 
 Vdda vdda 0 {vdd}
 Vddc vddc 0 {vdd}
@@ -16,12 +20,18 @@ Vibp vddb ibpx 0
 Ribp ibpx ibp 5k
 
 * power-down held low (pd on vss; ttd_bias makes pdb)
-XB iref 0 pdb ibp iba ibc vcmr vddb 0 ttd_bias
+XB iref 0 pdb ibp iba ibc ibr vcmr vddb 0 ttd_bias
+* the terminations' servo (ttd_rtref), fed from ttd_bias's ibr, with its external reference
+* resistor (bench side, as benches/common/tb_channel.spice: 2.10 kohm and 1 pF to ground); on the
+* bias supply vddb, so that vdda carries the amplifier alone
+XR rref vrt vrt ibr 0 vddb 0 ttd_rtref
+Rref rref 0 2.10k
+Cref rref 0 1p
 XC outp outn vcmr vtail ibc 0 pdb vddc 0 ttd_cmfb
 * far-end coil L_T of each side (in ttd_channel, outside the amplifier's cell)
 XLTP linp linpt ttd_coil l=0.468n
 XLTN linn linnt ttd_coil l=0.468n
-XA linp linn linpt linnt outp outn g0 g1 iba vtail 0 vdda 0 ttd_amp
+XA linp linn linpt linnt outp outn g0 g1 iba vtail vrt 0 vdda 0 ttd_amp
 
 * line source: 40 mV DC, differential AC 1 V across the pair of sources, 50 ohm per side
 Vsp sp 0 dc 0.04 ac 0.5
@@ -76,6 +86,47 @@ foreach st 0 1 2 3
   let ocm = (v(outp)+v(outn))/2
   echo "idd_amp_ma_g$st = $&iamp"
   echo "out_cm_v_g$st = $&ocm"
+  * headroom Vds - Vdsat (V) of the tail (XMT) and of each conducting cascode (design review P2); a
+  * cascode whose gain-code gate is low carries no current and is left out. A failed read keeps
+  * its impossible start and fails the deck.
+  let vds = -1
+  let vds = @m.xa.xmt.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat = -1
+  let vdsat = @m.xa.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+  if (vds < 0) | (vdsat < 0)
+    echo "ERROR: step $st tail operating point not read"
+    quit 1
+  end
+  let h = vds - vdsat
+  echo "hr_xmt_g$st = $&h"
+  let hmin = 10
+  let non = 0
+  foreach dv xcpm xcpas xcpax xcpbs xcpbx xcnm xcnas xcnax xcnbs xcnbx
+    let idc = -1
+    let idc = @m.xa.{$dv}.msky130_fd_pr__nfet_01v8_lvt[id]
+    let vds = -1
+    let vds = @m.xa.{$dv}.msky130_fd_pr__nfet_01v8_lvt[vds]
+    let vdsat = -1
+    let vdsat = @m.xa.{$dv}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    if (idc = -1) | (vds < 0) | (vdsat < 0)
+      echo "ERROR: step $st cascode $dv operating point not read"
+      quit 1
+    end
+    if idc > 10u
+      let h = vds - vdsat
+      echo "hr_{$dv}_g$st = $&h"
+      let non = non + 1
+      if h < hmin
+        let hmin = h
+      end
+    end
+  end
+  * two main cascodes and one of each segment's pair on each side: six conducting
+  if non < 6
+    echo "ERROR: step $st only $&non cascodes conduct"
+    quit 1
+  end
+  echo "hr_casc_min_v_g$st = $&hmin"
   ac lin 221 0.4e9 2.6e9
   let h = v(outp,outn)/v(linp,linn)
   let gdb = db(h)

@@ -4,18 +4,28 @@
 * differential EMF 1 V at AC. Bias: 100 uA sunk from ibp, as ttd_bias does. Power-down held low
 * (ttd_inbias's pd on vss, pdb on its supply).
 * Line load per side: 50 ohm at AC (through 1 nF), the far 42 ohm termination at DC (through 1 uH).
+* Near R_T's triode gates (vrt) from a ttd_rtref of each instance's own, 50 uA sunk from its ibr (as
+* ttd_bias does), its external 2.10 kohm and 1 pF on rref (bench side, as
+* benches/common/tb_channel.spice); on a bench supply of their own (vddr), so that the stage's
+* supply current stays its own.
 .include spice/ttd_input.spice
 .include spice/ttd_inbias.spice
+.include spice/ttd_rtref.spice
 .param dv=0
 .param vcm={0.7*vdd+dv}
 * --- 1: driven instance (DC source current, S11, transfer, input capacitance, supply current)
 Vdd1 vdd1 0 {vdd}
+Vddr vddr 0 {vdd}
 Ib1 ibp1 0 100u
 Vsp srcp 0 dc {vcm} ac 0.5
 Vsn srcn 0 dc {vcm} ac -0.5
 Rsp srcp inp 50
 Rsn srcn inn 50
-XI1 inp inn linp linn vg1 ibp1 vdd1 0 ttd_input
+Ibr1 ibr1 0 50u
+XR1 rref1 vrt1 vrt1 ibr1 0 vddr 0 ttd_rtref
+Rref1 rref1 0 2.10k
+Cref1 rref1 0 1p
+XI1 inp inn linp linn vg1 vrt1 ibp1 vdd1 0 ttd_input
 XB1 inp inn vg1 vg1 ibp1 0 vdd1 vdd1 0 ttd_inbias
 Rap linp lap 50
 Cap lap 0 1n
@@ -32,7 +42,11 @@ Vsp2 srcp2 0 dc {vcm}
 Vsn2 srcn2 0 dc {vcm}
 Rsp2 srcp2 inp2 50
 Rsn2 srcn2 inn2 50
-XI2 inp2 inn2 linp2 linn2 vg2 ibp2 vdd2 0 ttd_input
+Ibr2 ibr2 0 50u
+XR2 rref2 vrt2 vrt2 ibr2 0 vddr 0 ttd_rtref
+Rref2 rref2 0 2.10k
+Cref2 rref2 0 1p
+XI2 inp2 inn2 linp2 linn2 vg2 vrt2 ibp2 vdd2 0 ttd_input
 XB2 inp2 inn2 vg2 vg2 ibp2 0 vdd2 vdd2 0 ttd_inbias
 Rap2 linp2 lap2 50
 Cap2 lap2 0 1n
@@ -46,7 +60,11 @@ Iop 0 linp2 dc 0 ac 1
 Ion 0 linn2 dc 0 ac -1
 * --- 3: source open circuit (the stage's own input level)
 Ib3 ibp3 0 100u
-XI3 inp3 inn3 linp3 linn3 vg3 ibp3 vdd2 0 ttd_input
+Ibr3 ibr3 0 50u
+XR3 rref3 vrt3 vrt3 ibr3 0 vddr 0 ttd_rtref
+Rref3 rref3 0 2.10k
+Cref3 rref3 0 1p
+XI3 inp3 inn3 linp3 linn3 vg3 vrt3 ibp3 vdd2 0 ttd_input
 XB3 inp3 inn3 vg3 vg3 ibp3 0 vdd2 vdd2 0 ttd_inbias
 Lfp3 linp3 lfp3 1u
 Rfp3 lfp3 0 42

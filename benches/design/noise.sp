@@ -16,7 +16,9 @@
 * formula's check on a known attenuator, nf_pad_db against nf_pad_known_db. Writes
 * noise_split_c{0,4}.raw (every device's output noise at 1 GHz), which meas.noise groups by block
 * (input stage, near R_T, line, far-end network, pair, other amplifier devices, loads, CMFB, bias,
-* source) and prints as pct_<block>_c{0,4}, percent of the output noise power.
+* the terminations' servo, source) and prints as pct_<block>_c{0,4}, percent of the output noise
+* power. The servo's external reference resistor (Rref, bench side) is noisy at the circuit
+* temperature, as the real part is: meas.noise counts it with ttd_rtref (pct_rtref).
 .include spice/ttd_section.spice
 .include spice/ttd_channel.spice
 Vdd vdd 0 {vdd}
@@ -47,7 +49,11 @@ Rg0 gs0 g0 1k
 Rg1 gs1 g1 1k
 * power-down held low
 Vpd pd 0 0
-XT inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 pd iref vdd 0 ttd_channel
+* the terminations' reference resistor on its pin (as benches/common/tb_channel.spice): 2.10 kohm
+* to ground, with 1 pF of pin and board
+Rref rref 0 2.10k
+Cref rref 0 1p
+XT inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 pd iref rref vdd 0 ttd_channel
 * the circuit temperature in kelvin, for 4kT
 Btk tk 0 V = temper + 273.15
 * poly-resistor noise check: res_high_po w 5.73 l 2.08 (the amplifier's R_T unit, about 191 ohm),

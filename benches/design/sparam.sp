@@ -38,7 +38,11 @@ Rg0 gs0 g0 1k
 Rg1 gs1 g1 1k
 * power-down held low
 Vpd pd 0 0
-XT inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 pd iref vdd 0 ttd_channel
+* the terminations' reference resistor on its pin (as benches/common/tb_channel.spice): 2.10 kohm
+* to ground, with 1 pF of pin and board
+Rref rref 0 2.10k
+Cref rref 0 1p
+XT inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 pd iref rref vdd 0 ttd_channel
 .control
 * one thread a run
 set num_threads=1

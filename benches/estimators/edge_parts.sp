@@ -11,9 +11,10 @@
 .include benches/common/codes.inc
 * ttd_channel_cut copies ttd_channel up to node n4: keep it in step with spice/ttd_channel.spice
 * (power-down tied to vss inside the cut).
-.subckt ttd_channel_cut inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 iref vdd vss n4p n4n lap lan
-XB iref vss pdb ibp iba ibc vcmr vdd vss ttd_bias
-XI inp inn e0p e0n vg ibp vdd vss ttd_input
+.subckt ttd_channel_cut inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 iref rref vdd vss n4p n4n lap lan
+XB iref vss pdb ibp iba ibc ibr vcmr vdd vss ttd_bias
+XR rref vrt vrt ibr vss vdd vss ttd_rtref
+XI inp inn e0p e0n vg vrt ibp vdd vss ttd_input
 XIB inp inn vg vg ibp vss pdb vdd vss ttd_inbias
 XL0P e0p n0p ttd_coil l=0.5n
 XL0N e0n n0n ttd_coil l=0.5n
@@ -27,10 +28,13 @@ XC outp outn vcmr vtail ibc vss pdb vdd vss ttd_cmfb
 * far-end coil L_T of each side (in ttd_channel, outside the amplifier's cell)
 XLTP lap lapt ttd_coil l=0.468n
 XLTN lan lant ttd_coil l=0.468n
-XA lap lan lapt lant outp outn g0 g1 iba vtail vss vdd vss ttd_amp
+XA lap lan lapt lant outp outn g0 g1 iba vtail vrt vss vdd vss ttd_amp
 .ends ttd_channel_cut
 Vdd vdd 0 {vdd}
 Iref vdd iref 50u
+* the terminations' reference resistor on its pin (as benches/common/tb_channel.spice)
+Rref rref 0 2.10k
+Cref rref 0 1p
 Vsp sp 0 dc {0.7*vdd} ac 0.5
 Vsn sn 0 dc {0.7*vdd} ac -0.5
 Rsp sp inp 50
@@ -50,7 +54,7 @@ Rf2 fs2 f2 1k
 Rf3 fs3 f3 1k
 Rg0 gs0 g0 1k
 Rg1 gs1 g1 1k
-XT inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 iref vdd 0 n4p n4n lap lan ttd_channel_cut
+XT inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 iref rref vdd 0 n4p n4n lap lan ttd_channel_cut
 * DC feed: the line's end to the amplifier's input at DC only
 LFp n4p lap 1m
 LFn n4n lap2 1m

@@ -12,6 +12,7 @@
 .include spice/ttd_coil.spice
 .include spice/ttd_cmfb.spice
 .include spice/ttd_bias.spice
+.include spice/ttd_rtref.spice
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 50u
@@ -19,12 +20,17 @@ Iref vdd iref 50u
 Ribp vdd ibp 5k
 
 Vpd pd 0 0
-XB iref pd pdb ibp iba ibc vcmr vdd 0 ttd_bias
+XB iref pd pdb ibp iba ibc ibr vcmr vdd 0 ttd_bias
+* the terminations' servo (ttd_rtref), fed from ttd_bias's ibr, with its external reference
+* resistor (bench side, as benches/common/tb_channel.spice: 2.10 kohm and 1 pF to ground)
+XR rref vrt vrt ibr pd vdd 0 ttd_rtref
+Rref rref 0 2.10k
+Cref rref 0 1p
 XC outp outn vcmr vta ibc pd pdb vdd 0 ttd_cmfb
 * far-end coil L_T of each side (in ttd_channel, outside the amplifier's cell)
 XLTP linp linpt ttd_coil l=0.468n
 XLTN linn linnt ttd_coil l=0.468n
-XA linp linn linpt linnt outp outn g0 g1 iba vtb pd vdd 0 ttd_amp
+XA linp linn linpt linnt outp outn g0 g1 iba vtb vrt pd vdd 0 ttd_amp
 
 * Tian probe
 Vi vtb vta dc 0 ac 0

@@ -3,7 +3,9 @@
 *   copy s: source attached at the stated level (vdd x 0.7) behind 50 ohm a side
 *   copy o: source open (the inputs carry only the stage and its sensing)
 * Each copy: power-down held low (pd on vss, pdb on vdd); bias 100 uA sunk from ibp (as ttd_bias does); line pins loaded by the far termination,
-* 42 ohm a side to vss (the line is short against the loop's frequencies, below 100 MHz).
+* 42 ohm a side to vss (the line is short against the loop's frequencies, below 100 MHz); near R_T's
+* triode gates (vrt) from a ttd_rtref of the copy's own, 50 uA sunk from its ibr (as ttd_bias does),
+* its external 2.10 kohm and 1 pF on rref (bench side, as benches/common/tb_channel.spice).
 * The probe sits in the vg net: ttd_inbias drives node vga, and everything vg drives (ttd_input's CG
 * gates and gate MIM, ttd_inbias's replica gate through its vgr pin) is node vgb.
 *   voltage injection (Vi ac 1): Tv = -v(vga)/v(vgb)
@@ -12,6 +14,7 @@
 * A loop gain that is below 0 dB at DC, or crosses 0 dB other than once, fails the deck.
 .include spice/ttd_input.spice
 .include spice/ttd_inbias.spice
+.include spice/ttd_rtref.spice
 Vdd vdd 0 {vdd}
 
 * copy s: source attached at the stated level
@@ -20,7 +23,11 @@ Vsps sps 0 {0.7*vdd}
 Vsns sns 0 {0.7*vdd}
 Rsps sps inps 50
 Rsns sns inns 50
-XIs inps inns linps linns vgbs ibps vdd 0 ttd_input
+Ibrs ibrs 0 50u
+XRs rrefs vrts vrts ibrs 0 vdd 0 ttd_rtref
+Rrefs rrefs 0 2.10k
+Crefs rrefs 0 1p
+XIs inps inns linps linns vgbs vrts ibps vdd 0 ttd_input
 XBs inps inns vgas vgbs ibps 0 vdd vdd 0 ttd_inbias
 Rlps linps 0 42
 Rlns linns 0 42
@@ -29,7 +36,11 @@ Iis 0 vgas dc 0 ac 0
 
 * copy o: source open
 Ibo ibpo 0 100u
-XIo inpo inno linpo linno vgbo ibpo vdd 0 ttd_input
+Ibro ibro 0 50u
+XRo rrefo vrto vrto ibro 0 vdd 0 ttd_rtref
+Rrefo rrefo 0 2.10k
+Crefo rrefo 0 1p
+XIo inpo inno linpo linno vgbo vrto ibpo vdd 0 ttd_input
 XBo inpo inno vgao vgbo ibpo 0 vdd vdd 0 ttd_inbias
 Rlpo linpo 0 42
 Rlno linno 0 42

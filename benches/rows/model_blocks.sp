@@ -67,13 +67,19 @@ Vhbbn hbbn cm dc 0 ac -0.5
 XHB hbap hban hbbp hbbn 0 ttd_shaper
 * ---- input stage with its gate-bias loop (as benches/design/input_blk.sp): 1, driven from the stated level
 * behind 50 ohm a side, the line's 50 ohm at AC and the far R_T's DC path at its drains; 2, the same
-* with the source quiet and 1 A a side injected at the drains (output admittance)
+* with the source quiet and 1 A a side injected at the drains (output admittance). Each instance's
+* near R_T gates (vrt) from a ttd_rtref of its own, 50 uA sunk from its ibr (as ttd_bias does), its
+* external 2.10 kohm and 1 pF on rref (bench side, as benches/common/tb_channel.spice)
 Ib1 ibp1 0 100u
 Vip1 srcp 0 dc {0.7*vdd} ac 0.5
 Vin1 srcn 0 dc {0.7*vdd} ac -0.5
 Rsp srcp inp 50
 Rsn srcn inn 50
-XI1 inp inn linp linn vg1 ibp1 vdd 0 ttd_input
+Ibr1 ibr1 0 50u
+XR1 rref1 vrt1 vrt1 ibr1 0 vdd 0 ttd_rtref
+Rref1 rref1 0 2.10k
+Cref1 rref1 0 1p
+XI1 inp inn linp linn vg1 vrt1 ibp1 vdd 0 ttd_input
 XB1 inp inn vg1 vg1 ibp1 0 vdd vdd 0 ttd_inbias
 Rap linp lap 50
 Cap lap 0 1n
@@ -88,7 +94,11 @@ Vip2 srcp2 0 dc {0.7*vdd}
 Vin2 srcn2 0 dc {0.7*vdd}
 Rsp2 srcp2 inp2 50
 Rsn2 srcn2 inn2 50
-XI2 inp2 inn2 linp2 linn2 vg2 ibp2 vdd 0 ttd_input
+Ibr2 ibr2 0 50u
+XR2 rref2 vrt2 vrt2 ibr2 0 vdd 0 ttd_rtref
+Rref2 rref2 0 2.10k
+Cref2 rref2 0 1p
+XI2 inp2 inn2 linp2 linn2 vg2 vrt2 ibp2 vdd 0 ttd_input
 XB2 inp2 inn2 vg2 vg2 ibp2 0 vdd vdd 0 ttd_inbias
 Rap2 linp2 lap2 50
 Cap2 lap2 0 1n
@@ -107,12 +117,17 @@ Ion 0 linn2 dc 0 ac -1
 .subckt mamp sp sn outp outn oa ob g0 g1 vdd
 Iref vdd iref 50u
 Ribp vdd ibp 5k
-XB iref 0 pdb ibp iba ibc vcmr vdd 0 ttd_bias
+XB iref 0 pdb ibp iba ibc ibr vcmr vdd 0 ttd_bias
+* far R_T's gates from the terminations' servo, fed from ttd_bias's ibr; its external resistor
+* (bench side, as benches/common/tb_channel.spice)
+XR rref vrt vrt ibr 0 vdd 0 ttd_rtref
+Rref rref 0 2.10k
+Cref rref 0 1p
 XC outp outn vcmr vtail ibc 0 pdb vdd 0 ttd_cmfb
 * far-end coil L_T of each side (in ttd_channel, outside the amplifier's cell)
 XLTP linp linpt ttd_coil l=0.468n
 XLTN linn linnt ttd_coil l=0.468n
-XA linp linn linpt linnt outp outn g0 g1 iba vtail 0 vdd 0 ttd_amp
+XA linp linn linpt linnt outp outn g0 g1 iba vtail vrt 0 vdd 0 ttd_amp
 Rsp sp linp 50
 Rsn sn linn 50
 Rop outp oa 50

@@ -38,7 +38,11 @@ Clp outp 0 100f
 Cln outn 0 100f
 * codes through 1 kohm
 Rc c vdd 1k
-XT inp inn outp outn c c c c c c c c c c pd iref vdd 0 ttd_channel
+* the terminations' reference resistor on its pin (as benches/common/tb_channel.spice): 2.10 kohm
+* to ground, with 1 pF of pin and board
+Rref rref 0 2.10k
+Cref rref 0 1p
+XT inp inn outp outn c c c c c c c c c c pd iref rref vdd 0 ttd_channel
 .control
 * one thread a run
 set num_threads=1

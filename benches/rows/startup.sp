@@ -10,25 +10,36 @@
 * - out_cm_err_mv: output CM against vcmr, worst step;
 * - in_err_mv: the input loop's regulated replica node (ttd_inbias's vr) against its reference (vx),
 *   worst step;
+* - rt_err_pct: the terminations' servo (ttd_rtref, fed from ttd_bias's ibr, which ramps with the
+*   reference; the external 2.10 kohm does not ramp): |v(xr.vrp) / v(rref) - 1| x 100, the replica
+*   node against the reference pin, worst step;
 * and stuck-state checks (output CM within 0.1 V of vdd or below 0.8 V, amplifier supply below 5 mA,
-* or an input line level below 20 mV, i.e. the CG pair off, fails the deck).
+* an input line level below 20 mV, i.e. the CG pair off, the servo's output vrt within 0.15 V of
+* either rail, or the reference pin below 50 mV, i.e. the servo's mirror off, fails the deck).
 .include spice/ttd_amp.spice
 .include spice/ttd_coil.spice
 .include spice/ttd_cmfb.spice
 .include spice/ttd_bias.spice
 .include spice/ttd_input.spice
 .include spice/ttd_inbias.spice
+.include spice/ttd_rtref.spice
 
 .subckt chan vdd vdda g0 g1 outp outn vcmr linp linn
 Iref vdd iref pwl(0 0 1u 50u)
-XB iref 0 pdb ibp iba ibc vcmr vdd 0 ttd_bias
-XI inp inn linp linn vg ibp vdd 0 ttd_input
+XB iref 0 pdb ibp iba ibc ibr vcmr vdd 0 ttd_bias
+* the terminations' servo (ttd_rtref), fed from ttd_bias's ibr (50 uA, ramping with the reference);
+* its external resistor 2.10 kohm and 1 pF to ground (bench side, as benches/common/tb_channel.spice)
+* does not ramp
+XR rref vrt vrt ibr 0 vdd 0 ttd_rtref
+Rref rref 0 2.10k
+Cref rref 0 1p
+XI inp inn linp linn vg vrt ibp vdd 0 ttd_input
 XIB inp inn vg vg ibp 0 pdb vdd 0 ttd_inbias
 XC outp outn vcmr vtail ibc 0 pdb vdd 0 ttd_cmfb
 * far-end coil L_T of each side (in ttd_channel, outside the amplifier's cell)
 XLTP linp linpt ttd_coil l=0.468n
 XLTN linn linnt ttd_coil l=0.468n
-XA linp linn linpt linnt outp outn g0 g1 iba vtail 0 vdda 0 ttd_amp
+XA linp linn linpt linnt outp outn g0 g1 iba vtail vrt 0 vdda 0 ttd_amp
 Vsp sp 0 pwl(0 0 1u {0.7*vdd})
 Vsn sn 0 pwl(0 0 1u {0.7*vdd})
 Rsp sp inp 50
@@ -62,6 +73,7 @@ X3 vdd vda3 vd03 vd13 op3 on3 vr3 lp3 ln3 chan
 set num_threads=1
 save vdd op0 on0 vr0 op1 on1 vr1 op2 on2 vr2 op3 on3 vr3 vm0#branch vm1#branch vm2#branch vm3#branch
 save lp0 ln0 lp1 ln1 lp2 ln2 lp3 ln3 x0.xib.vr x0.xib.vx x1.xib.vr x1.xib.vx x2.xib.vr x2.xib.vx x3.xib.vr x3.xib.vx
+save x0.vrt x0.rref x0.xr.vrp x1.vrt x1.rref x1.xr.vrp x2.vrt x2.rref x2.xr.vrp x3.vrt x3.rref x3.xr.vrp
 tran 5n 11u
 let n = length(time)
 let tend = time[n-1]
@@ -73,6 +85,7 @@ if tend < 10.99e-6
 end
 let ev = vector(4)
 let iv = vector(4)
+let rv = vector(4)
 foreach st 0 1 2 3
   let ie = (v(x{$st}.xib.vr)[n-1] - v(x{$st}.xib.vx)[n-1])*1000
   let iv[$st] = abs(ie)
@@ -103,6 +116,37 @@ foreach st 0 1 2 3
     echo "ERROR: step $st amplifier current $&ia mA, tail off"
     set bad = 1
   end
+  * the terminations' servo: replica node against the reference pin (a failed read keeps its
+  * impossible start, which the checks below refuse)
+  let vt = -1
+  let vt = v(x{$st}.vrt)[n-1]
+  let vx = -1
+  let vx = v(x{$st}.rref)[n-1]
+  let vp = -1
+  let vp = v(x{$st}.xr.vrp)[n-1]
+  echo "vrt_v_g$st = $&vt"
+  let vxm = vx*1000
+  echo "vref_mv_g$st = $&vxm"
+  if vx < 0.05
+    echo "ERROR: step $st reference pin at $&vx V, the servo's mirror off"
+    set bad = 1
+  else
+    if vp < 0
+      echo "ERROR: step $st replica node not read"
+      set bad = 1
+    end
+    let re = abs(vp/vx - 1)*100
+    let rv[$st] = re
+    echo "rt_err_pct_g$st = $&re"
+  end
+  if vt < 0.15
+    echo "ERROR: step $st servo output vrt stuck near vss"
+    set bad = 1
+  end
+  if vt > vde - 0.15
+    echo "ERROR: step $st servo output vrt stuck near vdd"
+    set bad = 1
+  end
 end
 if $bad = 1
   quit 1
@@ -111,5 +155,7 @@ let emax = vecmax(ev)
 echo "out_cm_err_mv = $&emax"
 let imax = vecmax(iv)
 echo "in_err_mv = $&imax"
+let rmax = vecmax(rv)
+echo "rt_err_pct = $&rmax"
 .endc
 .end

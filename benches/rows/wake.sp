@@ -35,7 +35,11 @@ Rhi hi vdd 1k
 Rlo lo 0 1k
 * power-down: pdhi until tedge, low from tedge + 1 ns
 Vpd pd 0 pwl(0 {pdhi} {tedge} {pdhi} {tedge+1n} 0)
-XT inp inn outp outn hi hi lo lo lo lo lo hi lo lo pd iref vdd 0 ttd_channel
+* the terminations' reference resistor on its pin (as benches/common/tb_channel.spice): 2.10 kohm
+* to ground, with 1 pF of pin and board
+Rref rref 0 2.10k
+Cref rref 0 1p
+XT inp inn outp outn hi hi lo lo lo lo lo hi lo lo pd iref rref vdd 0 ttd_channel
 .control
 * one thread a run
 set num_threads=1
