@@ -114,10 +114,10 @@ DS_NOISE := build/signoff/ttd.sim.noise/spec/noise/tt
 DS_NOISE_ALL := build/signoff/ttd.sim.noise/spec/noise
 datasheet: layout
 	@test -n "$(DS_LABEL)" || { echo 'make datasheet DS_LABEL="<the whole run: command, commit>"'; exit 1; }
-	signoff sim $(CONFIG) noise --corner tt,slow,fast
+	signoff sim $(CONFIG) noise --corner tt,slow,fast,fast_rchigh,slow_rclow
 	$(PYTHON) -m meas.datasheet $(DS_RUN) $(DS_CORE) --doc docs/datasheet.md --png docs/datasheet \
 	  --label "$(DS_LABEL)" --noise $(DS_NOISE) --noise-corners $(DS_NOISE_ALL) \
-	  --noise-label "signoff sim $(CONFIG) noise --corner tt,slow,fast, commit $$(git rev-parse --short HEAD)" \
+	  --noise-label "signoff sim $(CONFIG) noise --corner tt,slow,fast,fast_rchigh,slow_rclow, commit $$(git rev-parse --short HEAD)" \
 	  --receive-path docs/receive-path.md
 
 touchstone: layout

@@ -5,15 +5,19 @@
 
 RUN is a `signoff run signoff/ttd.toml` folder (build/signoff/ttd): its spec/values.csv and
 report.json give every row's figure and signoff's status, its benches' wrdata files (spec/ac/CORNER,
-spec/edge/CORNER) the curves. CORE_RUN is the drawn core's run (build/signoff/ttd_core). The rows,
+spec/edge/tt) the curves. CORE_RUN is the drawn core's run (build/signoff/ttd_core). The rows,
 limits and units come from the configurations (signoff/ttd.toml with its included locked file, and
-signoff/ttd_core.toml), in their order. The drawn cells' areas come from their GDS bounding boxes
-(build/layout). NOISE_RUN, if given, is the noise bench's run folder (noise_c0.txt, noise_c4.txt).
+signoff/ttd_core.toml), in their order; their [[corner]] tables must be the five of CORNER_SET
+below, in its order (tt, slow, fast, fast_rchigh, slow_rclow), or nothing is written. The pin table
+is checked against the channel's .subckt line (spice/ttd_channel.spice). The drawn cells' areas come
+from their GDS bounding boxes (build/layout). NOISE_RUN, if given, is the noise bench's run folder
+(noise_c0.txt, noise_c4.txt).
 
 Writes the part of the datasheet between the markers GENERATED_BEGIN and GENERATED_END (the text
-around them stays as written) and the PNGs. A row whose figure is not in the run prints "not yet
-run". The figures are signoff's, as printed; this module judges nothing: the status column is
-signoff's own verdict on the row, read from report.json.
+around them stays as written) and the PNGs. A row held at a corner whose figure is not in the run
+prints "not yet run" there (and its status cell names the corners); a corner the row is not held at
+prints "not held". The figures are signoff's, as printed; this module judges nothing: the status
+column is signoff's own verdict on the row, read from report.json.
 """
 
 import argparse
@@ -33,9 +37,31 @@ from .edge import step_delay, window_mean
 
 GENERATED_BEGIN = "<!-- GENERATED_BEGIN: meas.datasheet writes from here; edit meas/datasheet.py, not this part -->"
 GENERATED_END = "<!-- GENERATED_END -->"
-CORNERS = ("tt", "slow", "fast")
+# The sign-off corners, in the order of every table, curve and text of the datasheet: (name, the
+# conditions as the locked limits files' [[corner]] tables give them, the curves' line style, the
+# style's name in the captions). check_corners() holds the configurations to this list.
+CORNER_SET = (
+    ("tt", {"process": "tt", "vdd": 1.80, "temp": 27}, "-", "solid"),
+    ("slow", {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+     "--", "dashed"),
+    ("fast", {"process": "ff", "vdd": 1.89, "temp": 85, "res": "low", "cap": "low"},
+     ":", "dotted"),
+    ("fast_rchigh", {"process": "ff", "vdd": 1.71, "temp": 85, "res": "high", "cap": "high"},
+     "-.", "dash-dot"),
+    ("slow_rclow", {"process": "ss", "vdd": 1.71, "temp": -40, "res": "low", "cap": "low"},
+     (0, (6, 1.5, 1, 1.5, 1, 1.5)), "dash-dot-dot"),
+)
+CORNERS = tuple(name for name, *_ in CORNER_SET)
+CORNER_WHY = ("The corners fast_rchigh and slow_rclow cross the transistors' corner with the opposite "
+              "res and cap corner at the low supply: the first three did not bound the band's delay "
+              "(design review L15)")
+STYLE = {name: style for name, _, style, _ in CORNER_SET}
+STYLE_NAME = {name: word for name, _, _, word in CORNER_SET}
+# a corner folder of the run outside the five (a --at setting): its line style and the style's name
+OTHER_STYLE = ((0, (1, 3)), "sparsely dotted")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NOT_RUN = "not yet run"
+NOT_HELD = "not held"
 EXTRACTED_MARK = "extracted by Magic"
 F0 = 1e9
 BAND = (0.5e9, 2.5e9)
@@ -68,6 +94,53 @@ def load_rows(config, included=False):
         row["project"] = not included
         rows.append(row)
     return rows
+
+
+def load_corners(config):
+    """[corner table] of a configuration and the files it includes, in order (included first)."""
+    config = Path(config)
+    if not config.is_file():
+        raise MeasError(f"{config}: configuration missing")
+    try:
+        data = tomllib.loads(config.read_text(encoding="utf-8"))
+    except tomllib.TOMLDecodeError as exc:
+        raise MeasError(f"{config}: not TOML ({exc})") from exc
+    out = []
+    inc = data.get("include")
+    for path in ([inc] if isinstance(inc, str) else inc or []):
+        out += load_corners(Path(path))
+    return out + list(data.get("corner", []))
+
+
+CORNER_KEYS = ("process", "vdd", "temp", "res", "cap")
+
+
+def check_corners(config):
+    """Fails unless the configuration's corners are CORNER_SET's, in its order and conditions: the
+    tables, curves and corner text of the datasheet are written for those five."""
+    got = [(c.get("name"), {k: c[k] for k in CORNER_KEYS if k in c}) for c in load_corners(config)]
+    want = [(name, cond) for name, cond, *_ in CORNER_SET]
+    if got != want:
+        raise MeasError(f"{config}: corners {[n for n, _ in got]} (with their conditions) are not "
+                        f"the datasheet's {list(CORNERS)}; update CORNER_SET in meas/datasheet.py")
+
+
+def corner_text(name):
+    """'slow (ss, 1.71 V, -40 C, res and cap high)' of a corner of CORNER_SET."""
+    cond = dict(next(c for n, c, *_ in CORNER_SET if n == name))
+    parts = [cond["process"], f"{cond['vdd']:.2f} V", f"{cond['temp']:g} C"]
+    res, cap = cond.get("res"), cond.get("cap")
+    if res and res == cap:
+        parts.append(f"res and cap {res}")
+    else:
+        parts += [f"{k} {v}" for k, v in (("res", res), ("cap", cap)) if v]
+    return f"{name} ({', '.join(parts)})"
+
+
+def corners_sentence():
+    """The corner list of the text, in CORNER_SET's order, with why the last two are there."""
+    texts = [corner_text(c) for c in CORNERS]
+    return f"Corners: {', '.join(texts[:-1])} and {texts[-1]}. {CORNER_WHY}."
 
 
 def read_values(run):
@@ -161,7 +234,8 @@ def limit_text(row):
 
 
 def row_cells(row, values):
-    """{corner: text} for one row: its figure at each corner that it is held at."""
+    """{corner: text} for one row, every corner of CORNERS: its figure where the run holds one,
+    NOT_RUN where the row is held and the run holds none, NOT_HELD where the row is not held."""
     wanted = row.get("corners", list(CORNERS))
     got = {}
     for where, v, unit, _ in values.get(row["name"], []):
@@ -182,15 +256,17 @@ def row_cells(row, values):
         elif c in wanted:
             cells[c] = NOT_RUN
         else:
-            cells[c] = ""
+            cells[c] = NOT_HELD
     if got:
         raise MeasError(f"row {row['name']}: values at {sorted(got)}, not a corner of this table")
     return cells
 
 
 def rows_table(run, rows, values, status):
-    lines = ["| row | limit | tt | slow | fast | measured on | signoff |",
-             "|---|---|---|---|---|---|---|"]
+    """Markdown: one line a row, a column a corner (CORNERS); the status column is signoff's verdict,
+    followed by the corners where the row is held and the run holds no figure."""
+    lines = ["| row | limit | " + " | ".join(CORNERS) + " | measured on | signoff |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows:
         cells = row_cells(row, values)
         nets = [n for *_, n in values.get(row["name"], [])]
@@ -198,16 +274,19 @@ def rows_table(run, rows, values, status):
             kind = netlist_kind(run, row["figure"], nets)
         else:
             kind = netlist_kind(run, row["figure"], []) if row["figure"].split(".")[0] in (
-                "model", "logic", "flow") else ""
+                "model", "logic", "flow") else NOT_RUN
         st = status.get(row["name"])
         if row.get("stretch"):
             st = "stretch: printed, gates nothing"
         elif st is None:
             st = NOT_RUN if not nets else "not in the report"
+        missing = [c for c in CORNERS if cells[c] == NOT_RUN]
+        if nets and missing:
+            st += f"; {NOT_RUN} at {', '.join(missing)}"
         about = row.get("about", row["name"]).replace("|", "\\|")
         name = f"`{row['name']}`" + (" (project row)" if row["project"] else "")
-        lines.append(f"| {name}: {about} | {limit_text(row)} | {cells['tt']} | {cells['slow']} | "
-                     f"{cells['fast']} | {kind} | {st} |")
+        lines.append(f"| {name}: {about} | {limit_text(row)} | "
+                     + " | ".join(cells[c] for c in CORNERS) + f" | {kind} | {st} |")
     return "\n".join(lines)
 
 
@@ -221,10 +300,12 @@ def row_value(values, name, corner):
 
 # Rows of the summary whose figures come straight from the run: (what, row, unit, format, note).
 # A row that the configuration does not hold is left out; one it holds but the run lacks reads
-# "not yet run".
+# "not yet run" at each corner it is held at, "not held" at the others.
 SUMMARY_ROWS = [
     ("Group-delay flatness, 0.5..2.5 GHz, worst state", "gd_flatness", "%", "{:.2f}", "every one of the 80 states"),
     ("Input return Sdd11, 0.5..2.5 GHz, worst state", "s11", "dB", "{:.1f}", "every one of the 80 states"),
+    ("Termination error, near and far R_T, worst of the four", "rterm_error", "%", "{:.2f}",
+     "servoed by ttd_rtref against the external 2.10 kohm on rref (exact in the benches)"),
     ("Gain spread over the 80 states, 1 GHz", "gain_spread", "dB", "{:.2f}", "gain step of the gain plan"),
     ("Noise figure at 1 GHz (estimate, .noise)", "nf_1g", "dB", "{:.2f}", "coarse 0 and 4, worse of the two"),
     ("Stability: smallest mu factor, 10 MHz..40 GHz", "stability_mu", "", "{:.2f}", "differential and common mode, worse"),
@@ -242,7 +323,8 @@ def summary_table(rows, values, delays, gains, s22, nf=None):
     user reads first, gain and output match; every figure from the run, per corner."""
     have = {r["name"] for r in rows}
     maps = {c: state_map(d) for c, d in delays.items()}
-    lines = ["| item | tt | slow | fast | conditions |", "|---|---|---|---|---|"]
+    lines = ["| item | " + " | ".join(CORNERS) + " | conditions |",
+             "|---|" + "---|" * len(CORNERS) + "---|"]
 
     def per_corner(fn):
         return " | ".join(fn(c) for c in CORNERS)
@@ -250,8 +332,8 @@ def summary_table(rows, values, delays, gains, s22, nf=None):
     def cell(c, key, f="{:.2f}", unit="ps"):
         return f"{f.format(maps[c][key])} {unit}" if c in maps else NOT_RUN
 
-    lines.append("| Frequency range | 0.5 to 2.5 GHz | | | the specified band; flatness, Sdd11 and "
-                 "gain rows hold over it |")
+    lines.append("| Frequency range | " + per_corner(lambda c: "0.5 to 2.5 GHz")
+                 + " | the specified band; flatness, Sdd11 and gain rows hold over it |")
     lines.append("| Delay range at 1 GHz, 80 states (least to most) | "
                  + per_corner(lambda c: f"{maps[c]['lo']:.1f} to {maps[c]['hi']:.1f} ps"
                               if c in maps else NOT_RUN)
@@ -286,16 +368,127 @@ def summary_table(rows, values, delays, gains, s22, nf=None):
         def one(c, name=name, f=f, unit=unit, wanted=wanted):
             v = row_value(values, name, c)
             if v is None:
-                return NOT_RUN if c in wanted else ""
+                return NOT_RUN if c in wanted else NOT_HELD
             return f"{f.format(v)} {unit}".strip()
         lines.append(f"| {what} (row `{name}`, {limit_text(row)}) | " + per_corner(one) + f" | {note} |")
     return "\n".join(lines)
 
 
+# ---------------------------------------------------------------- pins
+
+# The channel's pins in its port order (spice/ttd_channel.spice; check_pins holds the netlist to
+# it): (pins, direction, level and load).
+PINS = (
+    (("inp", "inn"), "RF in",
+     "100 ohm differential, DC-coupled. The source's DC level is vdd x 0.7 a side, behind 50 ohm a "
+     "side (README, \"Input level\"); every bench holds it there."),
+    (("outp", "outn"), "RF out",
+     "100 ohm differential. Output common mode held by the tail CMFB to vcmr; the next stage must "
+     "draw no DC current (AC-coupled, or gates), as the benches' floating 100 ohm load with 100 fF "
+     "a side."),
+    (("c1", "c2", "c3", "c4"), "in, static",
+     "coarse thermometer, CMOS 0 / vdd: coarse code n sets c1..cn (n = 0..4)."),
+    (("f0", "f1", "f2", "f3"), "in, static",
+     "fine word, binary, CMOS 0 / vdd; one word drives all four sections."),
+    (("g0", "g1"), "in, static",
+     "amplifier gain step, CMOS 0 / vdd: step = 2 g1 + g0; step 3 is the highest gain."),
+    (("pd",), "in, static",
+     "power-down, CMOS 0 / vdd, high = off: every bias off (bias tree, input stage and its gate-bias "
+     "loop, amplifier, CMFB, the terminations' servo ttd_rtref, whose output then holds the R_T gates "
+     "at vss), the reference refused; no node floats. Codes keep their meaning. Rows `pd_current`, "
+     "`pd_current_fast`, `wake_up`."),
+    (("iref",), "in",
+     "bias reference, 50 uA pushed in (into a diode NMOS behind an lvt switch that opens in "
+     "power-down)."),
+    (("rref",), "out, to an external resistor",
+     "the terminations' reference: an external resistor of 2.10 kohm, 1 %, temperature coefficient "
+     "100 ppm/K or less, from rref to ground; the channel sources 50 uA into it (about 105 mV). Its "
+     "tolerance and temperature coefficient add directly to both terminations' error (below)."),
+    (("vdd", "vss"), "supply", "1.71 to 1.89 V; -40 to 85 C."),
+)
+PIN_ORDER = tuple(pin for pins, _, _ in PINS for pin in pins)
+CHANNEL_CELL = "ttd_channel"
+
+
+def subckt_ports(netlist, cell=CHANNEL_CELL):
+    """The ports of CELL's .subckt line in NETLIST (continuation lines joined, parameters dropped)."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise MeasError(f"{netlist}: missing")
+    lines = netlist.read_text(encoding="utf-8", errors="replace").splitlines()
+    for i, ln in enumerate(lines):
+        tok = ln.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == cell:
+            ports = tok[2:]
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [t.lower() for t in ports if "=" not in t and t.lower() != "params:"]
+    raise MeasError(f"{netlist}: no .subckt {cell}")
+
+
+def check_pins(netlist):
+    """Fails unless the channel's ports in NETLIST are PIN_ORDER: the pin table is written for them."""
+    ports = subckt_ports(netlist)
+    if tuple(ports) != PIN_ORDER:
+        raise MeasError(f"{netlist}: {CHANNEL_CELL} ports {' '.join(ports)}, the datasheet's pin "
+                        f"table {' '.join(PIN_ORDER)}; update PINS in meas/datasheet.py")
+
+
+def pin_label(pins):
+    return f"{pins[0]}..{pins[-1]}" if len(pins) > 2 else ", ".join(pins)
+
+
+def pin_table():
+    """Markdown: the channel's pins in port order."""
+    lines = ["| pin | direction | level and load |", "|---|---|---|"]
+    for pins, direction, text in PINS:
+        lines.append(f"| {pin_label(pins)} | {direction} | {text} |")
+    return "\n".join(lines)
+
+
+RTERM_ROW = "rterm_error"
+RT_LOOP_ROWS = ("rt_phase_margin", "rt_startup")
+
+
+def rref_text(rows, values):
+    """The paragraph on rref and the block behind it: the termination error's row, its limit and the
+    run's figures at each corner (NOT_RUN where the run holds none); no figure that the run lacks."""
+    byname = {r["name"]: r for r in rows}
+    text = ("**rref and the terminations' servo.** Behind rref is ttd_rtref: it servos a replica of "
+            "one termination unit against the external resistor and drives the triode gates of both "
+            "R_T (near in ttd_input, 42.0 ohm a side; far in ttd_amp, 38.6 ohm a side). The "
+            "resistor's tolerance and temperature coefficient add directly to both terminations' "
+            "error: the benches hold an exact 2.10 kohm, and the specification's rows are judged "
+            "with it. ")
+    row = byname.get(RTERM_ROW)
+    if row is None:
+        text += f"No row of this configuration holds the terminations' error (`{RTERM_ROW}` absent)."
+    else:
+        cells = row_cells(row, values)
+        held = [c for c in CORNERS if cells[c] != NOT_HELD]
+        over = "the five corners" if len(held) == len(CORNERS) else ", ".join(held)
+        bench = row["figure"].split(".")[0]
+        if "max" in row and "min" not in row:
+            within = f"within {row['max']:g} {row.get('unit', '')}".rstrip()
+        else:
+            within = f"to {limit_text(row)}"
+        text += (f"The servo holds both {within} over {over} "
+                 f"({'project ' if row.get('project') else ''}row `{RTERM_ROW}`, bench `{bench}`); "
+                 f"this run: " + ", ".join(f"{c} {cells[c]}" for c in held) + ".")
+    loops = [n for n in RT_LOOP_ROWS if n in byname]
+    if loops:
+        text += (" Its loop's phase margin and its start-up: rows "
+                 + " and ".join(f"`{n}`" for n in loops) + " (below).")
+    return text
+
+
 # ---------------------------------------------------------------- curves' numbers
 
 def ac_corners(run):
-    """{corner name: ac run folder} of RUN, in the order tt, slow, fast, then the others."""
+    """{corner name: ac run folder} of RUN, in the order of CORNERS, then the others (a --at
+    setting's folders) by name; fails without a tt folder (the tt curves)."""
     d = Path(run) / "spec" / "ac"
     if not d.is_dir():
         raise MeasError(f"{d}: missing")
@@ -303,6 +496,8 @@ def ac_corners(run):
     order = [c for c in CORNERS if c in found] + sorted(c for c in found if c not in CORNERS)
     if not order:
         raise MeasError(f"{d}: no corner folders")
+    if "tt" not in found:
+        raise MeasError(f"{d}: no tt corner folder")
     return {c: found[c] for c in order}
 
 
@@ -367,8 +562,9 @@ def noise_figures(noisedir):
 
 def noise_corners(folder):
     """{corner: (nf figures, split)} of the noise bench's corner folders under FOLDER (spec/noise of a
-    `signoff sim ... noise --corner tt,slow,fast` run): nf figures as noise_figures(); split is
-    {name: value} of meas.noise (pct_<block>_c<code>) where the run left its raw files, else None."""
+    `signoff sim ... noise --corner tt,slow,fast,fast_rchigh,slow_rclow` run), the corners of
+    CORNERS that it holds: nf figures as noise_figures(); split is {name: value} of meas.noise
+    (pct_<block>_c<code>) where the run left its raw files, else None. Fails without tt."""
     from . import noise as noise_split
     folder = Path(folder)
     if not folder.is_dir():
@@ -390,25 +586,29 @@ def noise_corners(folder):
 SPLIT_BLOCKS = (("input", "input stage"), ("near_rt", "near R_T"), ("line", "line"),
                 ("far", "far-end network"), ("pair", "amplifier pair"),
                 ("amp_other", "cascodes, tail, code drivers"), ("loads", "loads"), ("cmfb", "CMFB"),
-                ("bias", "bias"), ("source", "source"), ("bench", "bench (code resistors)"))
+                ("bias", "bias"), ("rtref", "terminations' servo (ttd_rtref and the external rref)"),
+                ("source", "source"), ("bench", "bench (code resistors)"))
 
 
 def noise_table(nc):
     """Markdown: NF at 1 GHz and worst in band, coarse 0 and 4, and the output-noise split at 1 GHz
-    by block at each corner of NC (noise_corners())."""
-    cs = [c for c in CORNERS if c in nc]
-    lines = ["| figure | " + " | ".join(cs) + " |", "|---|" + "---|" * len(cs)]
+    by block, a column a corner of CORNERS (NC from noise_corners()); a corner that NC lacks, or a
+    block that its split lacks (a run before the block was split out), reads "not yet run"."""
+    lines = ["| figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+
+    def nf_cells(k, i):
+        return " | ".join(f"{nc[c][0][k][i]:.2f} dB" if c in nc else NOT_RUN for c in CORNERS)
+
     for k in (0, 4):
-        lines.append(f"| NF at 1 GHz, coarse {k} fine 0 | "
-                     + " | ".join(f"{nc[c][0][k][0]:.2f} dB" for c in cs) + " |")
-        lines.append(f"| worst NF 0.5..2.5 GHz, coarse {k} | "
-                     + " | ".join(f"{nc[c][0][k][1]:.2f} dB" for c in cs) + " |")
+        lines.append(f"| NF at 1 GHz, coarse {k} fine 0 | {nf_cells(k, 0)} |")
+        lines.append(f"| worst NF 0.5..2.5 GHz, coarse {k} | {nf_cells(k, 1)} |")
     for k in (0, 4):
         for b, what in SPLIT_BLOCKS:
             cells = []
-            for c in cs:
-                sp = nc[c][1]
-                cells.append(NOT_RUN if sp is None else f"{sp[f'pct_{b}_c{k}']:.1f} %")
+            for c in CORNERS:
+                sp = nc[c][1] if c in nc else None
+                v = None if sp is None else sp.get(f"pct_{b}_c{k}")
+                cells.append(NOT_RUN if v is None else f"{v:.1f} %")
             lines.append(f"| output noise at 1 GHz, coarse {k}: {what} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -468,26 +668,35 @@ def _save(fig, out):
     return Path(out)
 
 
-STYLE = {"tt": "-", "slow": "--", "fast": ":"}
+def style_words(names):
+    """'tt solid, slow dashed, ...' of the corners NAMES, in their order, for a caption."""
+    return ", ".join(f"{n} {STYLE_NAME.get(n, OTHER_STYLE[1])}" for n in names)
+
+
+def curve_caption(names):
+    """The line styles of the corner curves, and the corners of CORNERS that the run lacks."""
+    text = style_words(names)
+    lacking = [c for c in CORNERS if c not in names]
+    if lacking:
+        text += f" ({', '.join(lacking)}: {NOT_RUN})"
+    return text
 
 
 def plot_gd(corners, out, title):
     plt = _plt()
     fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
     colors = plt.rcParams["axes.prop_cycle"].by_key()["color"]
-    for name in CORNERS:
-        if name not in corners:
-            continue
+    names = [n for n in CORNERS if n in corners]
+    for name in names:
         files = find_ac_files(corners[name], fine=[0])
         for c in COARSE:
             g, path = files[(c, 0)]
             f, tau, _, _ = code_response(path)
             ok = np.isfinite(tau)
-            ax.plot(f[ok] / 1e9, tau[ok] * 1e12, STYLE[name], color=colors[c],
-                    label=f"coarse {c}" if name == "tt" else None)
-    for name in CORNERS:
-        if name in corners:
-            ax.plot([], [], STYLE[name], color="k", label=name)
+            ax.plot(f[ok] / 1e9, tau[ok] * 1e12, linestyle=STYLE[name], color=colors[c],
+                    label=f"coarse {c}" if name == names[0] else None)
+    for name in names:
+        ax.plot([], [], linestyle=STYLE[name], color="k", label=name)
     ax.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9", zorder=0)
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("group delay of Sdd21 (ps)")
@@ -498,20 +707,29 @@ def plot_gd(corners, out, title):
 
 
 def plot_fine(delays, out, title):
-    """delays: {corner: {(c, f): ps}}; one panel a corner, the delay added by the fine code."""
+    """delays: {corner: {(c, f): ps}}; one panel a corner (in the order of CORNERS, up to three a
+    line), the delay added by the fine code."""
     plt = _plt()
     names = [c for c in CORNERS if c in delays]
-    fig, axes = plt.subplots(1, len(names), figsize=(8, 5), dpi=100, sharey=True, squeeze=False)
-    for ax, name in zip(axes[0], names):
+    nrows = 1 if len(names) <= 3 else 2
+    ncols = math.ceil(len(names) / nrows)
+    fig, axes = plt.subplots(nrows, ncols, figsize=(8, 5), dpi=100, sharey=True, squeeze=False)
+    flat = [ax for line in axes for ax in line]
+    for ax in flat[len(names):]:
+        ax.set_visible(False)
+    for ax, name in zip(flat, names):
         d = delays[name]
         for c in COARSE:
             y = [d[(c, f)] - d[(c, 0)] for f in FINE]
-            ax.plot(list(FINE), y, "o-", ms=3, label=f"coarse {c} ({d[(c, 0)]:.1f} ps at fine 0)")
+            ax.plot(list(FINE), y, "o-", ms=2 if nrows > 1 else 3,
+                    label=f"coarse {c} ({d[(c, 0)]:.1f} ps at fine 0)")
         ax.set_title(name, fontsize=8)
-        ax.set_xlabel("fine code")
+        ax.set_xlabel("fine code", fontsize=7 if nrows > 1 else 10)
+        if nrows > 1:
+            ax.tick_params(labelsize=7)
         ax.grid(True, alpha=0.3)
-        ax.legend(fontsize=6, loc="upper left")
-    axes[0][0].set_ylabel("group delay at 1 GHz minus its fine-0 value (ps)")
+        ax.legend(fontsize=5 if nrows > 1 else 6, loc="upper left")
+    fig.supylabel("group delay at 1 GHz minus its fine-0 value (ps)", fontsize=8)
     fig.suptitle(title, fontsize=8)
     return _save(fig, out)
 
@@ -592,8 +810,8 @@ def plot_gain(gains, out, title):
     plt = _plt()
     fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
     for i, (name, g) in enumerate(gains.items()):
-        ax.plot(list(COARSE), [g[c][1] for c in COARSE], "o" + STYLE.get(name, "-."),
-                color=f"C{i}", label=name)
+        ax.plot(list(COARSE), [g[c][1] for c in COARSE], marker="o",
+                linestyle=STYLE.get(name, OTHER_STYLE[0]), color=f"C{i}", label=name)
     ax.set_xticks(list(COARSE))
     ax.set_xlabel("coarse code (fine 0, gain step of the gain plan)")
     ax.set_ylabel("|Sdd21| at 1 GHz (dB)")
@@ -644,6 +862,9 @@ def build(args):
     png.mkdir(parents=True, exist_ok=True)
     rel = Path("datasheet") if png.resolve().parent == doc.resolve().parent else png
 
+    check_corners(args.config)
+    check_corners(args.core_config)
+    check_pins(args.netlist)
     rows = load_rows(args.config)
     values = read_values(run)
     status, verdict = read_status(run)
@@ -661,11 +882,15 @@ def build(args):
         gains[c], s22[c] = gain_figures(d)
     edge_tt = run / "spec" / "edge" / "tt"
 
+    five = [c for c in CORNERS if c in acs]
+    lacking = [c for c in CORNERS if c not in acs]
+    lacking_text = f" ({', '.join(lacking)}: {NOT_RUN})" if lacking else ""
     plots = [
-        ("gd_coarse.png", "Group delay of the five coarse codes (fine 0) over frequency; tt solid, "
-         "slow dashed, fast dotted; the grey band is the specified 0.5 to 2.5 GHz",
+        ("gd_coarse.png", "Group delay of the five coarse codes (fine 0) over frequency, a colour a "
+         f"coarse code; {curve_caption(five)}; the grey band is the specified 0.5 to 2.5 GHz",
          lambda p: plot_gd(acs, p, f"Group delay, coarse codes, fine 0\n{tag}")),
-        ("fine_steps.png", "Delay added by the fine code at 1 GHz, each coarse code, tt / slow / fast",
+        ("fine_steps.png", "Delay added by the fine code at 1 GHz, each coarse code, a panel a "
+         f"corner: {' / '.join(five)}{lacking_text}",
          lambda p: plot_fine(delays, p, f"Fine code at 1 GHz\n{tag}")),
         ("sparams.png", "|Sdd21| and |Sdd11| over frequency, tt: the envelope of all 80 codes and "
          "coarse 0 and 4 at fine 0 (red dashed: the -8 dB Sdd11 limit)",
@@ -673,7 +898,8 @@ def build(args):
         ("edge.png", "The 30 ps differential edge at coarse 0 and 4 (fine 0), tt, each trace scaled "
          "to its own step",
          lambda p: plot_edge(edge_tt, p, f"Edge, tt\n{tag}")),
-        ("gain_corners.png", "|Sdd21| at 1 GHz at fine 0 over the coarse codes, at each corner run",
+        ("gain_corners.png", "|Sdd21| at 1 GHz at fine 0 over the coarse codes, at each corner run; "
+         f"{curve_caption(list(gains))}",
          lambda p: plot_gain(gains, p, f"Gain at 1 GHz over corners\n{tag}")),
     ]
     nfs = None
@@ -706,12 +932,20 @@ def build(args):
     out.append("Input P1dB, IIP3, rejection, code switching and the burst at both levels: the section "
                "\"Large signal, rejection, code switching and burst\" below.")
     out.append("")
+    out.append(f"### Pins (`{CHANNEL_CELL}`, in port order, as in `{args.netlist}`)")
+    out.append("")
+    out.append(pin_table())
+    out.append("")
+    out.append(rref_text(rows, values))
+    out.append("")
     out.append(f"### Every row of the channel (`{args.config}`), signoff verdict of the run: {verdict}")
     out.append("")
-    out.append("Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast "
-               "(ff, 1.89 V, 85 C, res and cap low). \"core extracted, rest schematic\": the drawn "
-               "section core (ttd_hbridge, ttd_capbank) extracted (capacitance) in every section, "
-               "every other block its schematic; signoff labels such rows \"on the schematic\".")
+    out.append(corners_sentence() + f" \"{NOT_RUN}\": the row is held at that corner and the run "
+               f"holds no figure for it (its status cell names such corners); \"{NOT_HELD}\": the "
+               "configuration does not hold the row at that corner. \"core extracted, rest "
+               "schematic\": the drawn section core (ttd_hbridge, ttd_capbank) extracted "
+               "(capacitance) in every section, every other block its schematic; signoff labels "
+               "such rows \"on the schematic\".")
     out.append("")
     out.append(rows_table(run, rows, values, status))
     out.append("")
@@ -724,7 +958,11 @@ def build(args):
     out.append("| corner | " + " | ".join(f"Sdd21 coarse {c}" for c in COARSE)
                + " | gain step | worst Sdd22, 0.5..2.5 GHz, every gain step |")
     out.append("|---|" + "---|" * (len(COARSE) + 2))
-    for c, g in gains.items():
+    for c in list(CORNERS) + [c for c in gains if c not in CORNERS]:
+        if c not in gains:
+            out.append(f"| {c} | " + " | ".join([NOT_RUN] * (len(COARSE) + 2)) + " |")
+            continue
+        g = gains[c]
         steps = sorted({g[k][0] for k in COARSE})
         out.append(f"| {c} | " + " | ".join(f"{g[k][1]:.2f} dB" for k in COARSE)
                    + f" | {', '.join(map(str, steps))} | {s22[c]:.1f} dB |")
@@ -733,7 +971,11 @@ def build(args):
     out.append("")
     out.append("| corner | " + " | ".join(f"coarse {c}" for c in COARSE) + " | fine span, least over coarse |")
     out.append("|---|" + "---|" * (len(COARSE) + 1))
-    for c, d in delays.items():
+    for c in CORNERS:
+        if c not in delays:
+            out.append(f"| {c} | " + " | ".join([NOT_RUN] * (len(COARSE) + 1)) + " |")
+            continue
+        d = delays[c]
         span = min(d[(k, 15)] - d[(k, 0)] for k in COARSE)
         out.append(f"| {c} | " + " | ".join(f"{d[(k, 0)]:.1f} ps" for k in COARSE)
                    + f" | {span:.2f} ps |")
@@ -798,10 +1040,13 @@ def main(argv=None):
     ap.add_argument("--config", default="signoff/ttd.toml")
     ap.add_argument("--core-config", default="signoff/ttd_core.toml")
     ap.add_argument("--gds", default="build/layout")
+    ap.add_argument("--netlist", default="spice/ttd_channel.spice",
+                    help="the channel's netlist, whose .subckt ttd_channel line the pin table must match")
     ap.add_argument("--noise", default=None, help="the noise bench's run folder (tt)")
     ap.add_argument("--noise-label", default=None)
     ap.add_argument("--noise-corners", default=None,
-                    help="the noise bench's folder of corner runs (spec/noise: tt, slow, fast)")
+                    help="the noise bench's folder of corner runs (spec/noise: "
+                    + ", ".join(CORNERS) + ")")
     ap.add_argument("--receive-path", default=None,
                     help="the generated receive-path document (docs/receive-path.md) to quote")
     args = ap.parse_args(argv)

@@ -1,9 +1,10 @@
 """Tests of the datasheet generator (python3 -m meas.datasheet): rows and values from a synthetic
-run, the curves' numbers against known answers, the generated part's markers, and inputs that must
-fail."""
+run of the five sign-off corners, the curves' numbers against known answers, the generated part's
+markers, the pin table, and inputs that must fail."""
 
 import json
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -17,7 +18,50 @@ sys.path.insert(0, str(ROOT))
 from meas import datasheet as ds, synth  # noqa: E402
 from meas.common import MeasError, write_table  # noqa: E402
 
-LIMITS = """
+# The five sign-off corners as the locked limits files give them.
+CORNERS_TOML = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.80
+temp = 27
+
+[[corner]]
+name = "slow"
+process = "ss"
+vdd = 1.71
+temp = -40
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "fast"
+process = "ff"
+vdd = 1.89
+temp = 85
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "fast_rchigh"
+process = "ff"
+vdd = 1.71
+temp = 85
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "slow_rclow"
+process = "ss"
+vdd = 1.71
+temp = -40
+res = "low"
+cap = "low"
+"""
+
+FIVE = ("tt", "slow", "fast", "fast_rchigh", "slow_rclow")
+
+LIMITS = CORNERS_TOML + """
 [[spec]]
 name = "coarse_span"
 figure = "ac.coarse_span_ps"
@@ -62,14 +106,54 @@ VALUES = """row,where,value,unit,netlist
 coarse_span,tt,43.83934114,ps,schematic
 coarse_span,slow,47.39368199,ps,schematic
 coarse_span,fast,40.43042113,ps,schematic
+coarse_span,fast_rchigh,41.1021,ps,schematic
+coarse_span,slow_rclow,46.5012,ps,schematic
 mismatch,"tt, sigma of 30 samples",0.4239946,ps,schematic
 stretch3,tt,2.2,%,schematic
 stretch3,slow,3.4,%,schematic
 stretch3,fast,3.2,%,schematic
+stretch3,fast_rchigh,4.1,%,schematic
+stretch3,slow_rclow,2.9,%,schematic
 flat_1v71,fast vdd=1.71,1.769661135,%,schematic
+rterm_error,tt,0.41234,%,schematic
+rterm_error,slow,1.2345,%,schematic
+rterm_error,fast,0.98765,%,schematic
+rterm_error,fast_rchigh,2.0468,%,schematic
+rterm_error,slow_rclow,1.7531,%,schematic
 """
 
-CORE_LIMITS = """
+# the project rows of the terminations' servo, as signoff/ttd.toml holds them
+RT_ROWS = """
+[[spec]]
+name = "rterm_error"
+figure = "rterm.rterm_err_pct"
+max = 3
+unit = "%"
+about = "worst termination error"
+
+[[spec]]
+name = "rt_phase_margin"
+figure = "rtref.pm_deg"
+min = 50
+unit = "deg"
+about = "servo phase margin"
+
+[[spec]]
+name = "rt_startup"
+figure = "startup.rt_err_pct"
+max = 1
+unit = "%"
+about = "servo start-up"
+"""
+
+NETLIST = """* ttd_channel, for the pin check
+.subckt ttd_channel inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3
++ g0 g1 pd iref rref vdd vss
+XB iref pd pdb ibp iba ibc ibr vcmr vdd vss ttd_bias
+.ends ttd_channel
+"""
+
+CORE_LIMITS = CORNERS_TOML + """
 [[spec]]
 name = "section_step"
 figure = "section.step_ps"
@@ -82,7 +166,11 @@ CORE_VALUES = """row,where,value,unit,netlist
 section_step,tt,11.0647,ps,layout
 section_step,slow,11.9483,ps,layout
 section_step,fast,10.2759,ps,layout
+section_step,fast_rchigh,10.4012,ps,layout
+section_step,slow_rclow,11.7733,ps,layout
 """
+
+SCALES = (("tt", 1.0), ("slow", 1.1), ("fast", 0.9), ("fast_rchigh", 0.95), ("slow_rclow", 1.05))
 
 DOC = f"""# title
 
@@ -120,11 +208,13 @@ def project(tmp_path_factory):
     (root / "lim.toml").write_text(LIMITS)
     (root / "cfg.toml").write_text(
         f'include = "{root / "lim.toml"}"\n\n[[spec]]\nname = "flat_1v71"\n'
-        'figure = "ac.gd_flat_pct"\nmax = 5\ncorners = ["fast"]\nunit = "%"\nabout = "project"\n')
+        'figure = "ac.gd_flat_pct"\nmax = 5\ncorners = ["fast"]\nunit = "%"\nabout = "project"\n'
+        + RT_ROWS)
+    (root / "ttd_channel.spice").write_text(NETLIST)
     (root / "core_lim.toml").write_text(CORE_LIMITS)
     (root / "core.toml").write_text(f'include = "{root / "core_lim.toml"}"\n')
     run = root / "ttd"
-    for corner, scale in (("tt", 1.0), ("slow", 1.1), ("fast", 0.9)):
+    for corner, scale in SCALES:
         d = run / "spec" / "ac" / corner
         d.mkdir(parents=True)
         synth.write_ac_set(d, tau=lambda c, fi, s=scale: s * tau_of(c, fi), gain_db=gain_of,
@@ -140,7 +230,7 @@ def project(tmp_path_factory):
     (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {"spec": {"items": [
         {"name": "coarse_span", "status": "pass"}, {"name": "mismatch", "status": "pass"},
         {"name": "model_agreement", "status": "fail"}, {"name": "logic_bench", "status": "fail"},
-        {"name": "flat_1v71", "status": "pass"}]}}}))
+        {"name": "flat_1v71", "status": "pass"}, {"name": "rterm_error", "status": "pass"}]}}}))
     core = root / "ttd_core"
     (core / "spec").mkdir(parents=True)
     (core / "spec" / "values.csv").write_text(CORE_VALUES)
@@ -158,21 +248,31 @@ def project(tmp_path_factory):
         write_table(noise / f"noise_c{c}.txt", "frequency", f,
                     [("nf", nf), ("inoise_spectrum", np.full(len(f), 1e-8)),
                      ("onoise_spectrum", np.full(len(f), 1e-9))])
+    for corner, base in (("tt", 21.0), ("slow", 18.0), ("fast", 24.0), ("fast_rchigh", 23.0),
+                         ("slow_rclow", 19.0)):
+        _nf_folder(root / "noise_corners" / corner, base)
     return root
 
 
 def test_rows_and_cells(project):
     rows = ds.load_rows(project / "cfg.toml")
     assert [r["name"] for r in rows] == ["coarse_span", "mismatch", "stretch3", "model_agreement",
-                                         "logic_bench", "flat_1v71"]
+                                         "logic_bench", "flat_1v71", "rterm_error",
+                                         "rt_phase_margin", "rt_startup"]
     values = ds.read_values(project / "ttd")
     byname = {r["name"]: r for r in rows}
     cells = ds.row_cells(byname["coarse_span"], values)
-    assert cells == {"tt": "43.84 ps", "slow": "47.39 ps", "fast": "40.43 ps"}
+    assert cells == {"tt": "43.84 ps", "slow": "47.39 ps", "fast": "40.43 ps",
+                     "fast_rchigh": "41.10 ps", "slow_rclow": "46.50 ps"}
     cells = ds.row_cells(byname["mismatch"], values)
-    assert cells == {"tt": "0.4240 ps (sigma of 30 samples)", "slow": "", "fast": ""}
+    assert cells == {"tt": "0.4240 ps (sigma of 30 samples)", "slow": ds.NOT_HELD, "fast": ds.NOT_HELD,
+                     "fast_rchigh": ds.NOT_HELD, "slow_rclow": ds.NOT_HELD}
     assert ds.row_cells(byname["model_agreement"], values) == {c: ds.NOT_RUN for c in ds.CORNERS}
-    assert ds.row_cells(byname["logic_bench"], values) == {"tt": ds.NOT_RUN, "slow": "", "fast": ""}
+    assert ds.row_cells(byname["logic_bench"], values) == {
+        "tt": ds.NOT_RUN, "slow": ds.NOT_HELD, "fast": ds.NOT_HELD, "fast_rchigh": ds.NOT_HELD,
+        "slow_rclow": ds.NOT_HELD}
+    assert ds.row_cells(byname["rterm_error"], values)["slow_rclow"] == "1.753 %"
+    assert ds.row_cells(byname["rt_startup"], values) == {c: ds.NOT_RUN for c in ds.CORNERS}
     assert ds.row_cells(byname["flat_1v71"], values)["fast"] == "1.770 % (vdd=1.71)"
     assert ds.limit_text(byname["coarse_span"]) == ">= 36 ps"
     assert ds.limit_text(byname["mismatch"]) == "<= 1 ps (sigma, 30 samples)"
@@ -250,7 +350,7 @@ def run_main(project, doc, png, *extra):
         [sys.executable, "-m", "meas.datasheet", str(project / "ttd"), str(project / "ttd_core"),
          "--doc", str(doc), "--png", str(png), "--label", "signoff run test, commit abc1234",
          "--config", str(project / "cfg.toml"), "--core-config", str(project / "core.toml"),
-         "--gds", str(project / "gds"), *extra],
+         "--gds", str(project / "gds"), "--netlist", str(project / "ttd_channel.spice"), *extra],
         cwd=ROOT, capture_output=True, text=True, timeout=300)
 
 
@@ -270,6 +370,29 @@ def test_entry_point(project, tmp_path):
     assert "| coarse 4, fine 0 | 24.0 dB | 26.2 dB |" in text
     for name in ("gd_coarse", "fine_steps", "sparams", "edge", "gain_corners", "noise"):
         assert matplotlib.image.imread(png / f"{name}.png").shape[:2] == (500, 800)
+    # every table a column a corner, in order, and the corner text with why the last two are there
+    assert "| row | limit | tt | slow | fast | fast_rchigh | slow_rclow | measured on | signoff |" in text
+    assert "| item | tt | slow | fast | fast_rchigh | slow_rclow | conditions |" in text
+    assert ("fast_rchigh (ff, 1.71 V, 85 C, res and cap high) and slow_rclow (ss, 1.71 V, -40 C, "
+            "res and cap low)") in text
+    assert "did not bound the band's delay (design review L15)" in text
+    for c in FIVE:
+        assert re.search(rf"^\| {c} \| -[\d.]+ dB \|", text, re.M)     # gain table, a line a corner
+        assert re.search(rf"^\| {c} \| [\d.]+ ps \|", text, re.M)      # delay table
+    # the curves' captions name every corner's line style
+    assert ("tt solid, slow dashed, fast dotted, fast_rchigh dash-dot, slow_rclow dash-dot-dot"
+            in text)
+    assert "tt / slow / fast / fast_rchigh / slow_rclow" in text
+    # the pin table, in port order, with rref, and the termination row's figures from the run
+    assert "| rref | out, to an external resistor | the terminations' reference: an external " in text
+    assert ("The servo holds both within 3 % over the five corners (project row `rterm_error`, "
+            "bench `rterm`); this run: tt 0.4123 %, slow 1.234 %, fast 0.9877 %, "
+            "fast_rchigh 2.047 %, slow_rclow 1.753 %.") in text
+    # no blank cell in the summary, pin and rows tables: a figure, "not yet run" or "not held"
+    part = text[text.index("### Summary"):text.index("### Gain and output match")]
+    for ln in part.splitlines():
+        if ln.startswith("|") and not ln.startswith("|---"):
+            assert all(cell.strip() for cell in ln.strip("|").split(" | ")), ln
 
 
 def test_missing_values_fail_and_leave_doc(project, tmp_path):
@@ -373,14 +496,16 @@ def test_summary_table_rows_and_missing():
     text = ds.summary_table(rows, values, delays, gains, s22)
     lines = text.splitlines()
     flat = next(ln for ln in lines if "`gd_flatness`" in ln)
-    assert "| 1.73 % | 1.90 % | not yet run |" in flat
+    assert "| 1.73 % | 1.90 % | not yet run | not yet run | not yet run |" in flat
     idd = next(ln for ln in lines if "`supply_current`" in ln)
-    assert "| not yet run |  |  |" in idd                  # held at tt only, not in the run
+    # held at tt only, not in the run: not yet run at tt, not held at the others (no blank)
+    assert "| not yet run | not held | not held | not held | not held |" in idd
     assert "`nf_1g`" not in text                              # not a row of this configuration
     coarse = next(ln for ln in lines if ln.startswith("| Coarse step"))
-    assert "| 11.00 ps | 12.00 ps | not yet run |" in coarse
+    assert "| 11.00 ps | 12.00 ps | not yet run | not yet run | not yet run |" in coarse
     gain = next(ln for ln in lines if ln.startswith("| Gain Sdd21"))
-    assert "-11.72 dB | -8.82 dB | not yet run" in gain
+    assert "-11.72 dB | -8.82 dB | not yet run | not yet run | not yet run" in gain
+    assert lines[0] == "| item | tt | slow | fast | fast_rchigh | slow_rclow | conditions |"
 
 
 # ---------------------------------------------------------------- noise corners and receive path
@@ -402,8 +527,10 @@ def test_noise_corners_table(tmp_path):
     assert nc["tt"][1] is None                     # no raw files: no split
     text = ds.noise_table(nc)
     row = next(ln for ln in text.splitlines() if ln.startswith("| NF at 1 GHz, coarse 4"))
-    assert row == "| NF at 1 GHz, coarse 4 fine 0 | 25.00 dB | 22.00 dB |"
-    assert "| output noise at 1 GHz, coarse 0: amplifier pair | not yet run | not yet run |" in text
+    assert row == ("| NF at 1 GHz, coarse 4 fine 0 | 25.00 dB | 22.00 dB | not yet run | not yet run | "
+                   "not yet run |")
+    assert ("| output noise at 1 GHz, coarse 0: amplifier pair | not yet run | not yet run | "
+            "not yet run | not yet run | not yet run |") in text
 
 
 def test_noise_corners_without_tt_fails(tmp_path):
@@ -433,4 +560,122 @@ def test_summary_table_noise_line():
     text = ds.summary_table([], {}, {"tt": _plane()}, {"tt": {0: (0, -11.0)}}, {"tt": -19.0},
                             nf={"tt": 21.18, "fast": 24.12})
     line = next(ln for ln in text.splitlines() if ln.startswith("| Noise figure"))
-    assert "| 21.18 dB | not yet run | 24.12 dB |" in line
+    assert "| 21.18 dB | not yet run | 24.12 dB | not yet run | not yet run |" in line
+
+
+# ---------------------------------------------------------------- five corners, pins
+
+def test_corner_list_is_the_locked_files():
+    assert ds.CORNERS == FIVE
+    # the locked limits files carry the same five, in order, with the same conditions
+    ds.check_corners(ROOT / "signoff" / "ttd.limits.toml")
+    ds.check_corners(ROOT / "signoff" / "ttd_core.limits.toml")
+    text = ds.corners_sentence()
+    assert text.startswith("Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), "
+                           "fast (ff, 1.89 V, 85 C, res and cap low), fast_rchigh (ff, 1.71 V, 85 C, "
+                           "res and cap high) and slow_rclow (ss, 1.71 V, -40 C, res and cap low).")
+    assert "design review L15" in text
+    # each corner its own line style, named in the captions
+    assert len({repr(ds.STYLE[c]) for c in FIVE}) == 5 and ds.OTHER_STYLE[0] not in ds.STYLE.values()
+    assert len({ds.STYLE_NAME[c] for c in FIVE}) == 5
+
+
+def test_corners_other_than_the_five_fail(tmp_path):
+    three = CORNERS_TOML.split("[[corner]]\nname = \"fast_rchigh\"")[0]
+    (tmp_path / "old.toml").write_text(three)
+    with pytest.raises(MeasError, match="corners"):
+        ds.check_corners(tmp_path / "old.toml")
+    (tmp_path / "hot.toml").write_text(CORNERS_TOML.replace("temp = 85", "temp = 100", 1))
+    with pytest.raises(MeasError, match="corners"):
+        ds.check_corners(tmp_path / "hot.toml")
+    (tmp_path / "lim.toml").write_text(CORNERS_TOML)
+    (tmp_path / "cfg.toml").write_text(f'include = "{tmp_path / "lim.toml"}"\n')
+    ds.check_corners(tmp_path / "cfg.toml")                    # corners from the included file
+
+
+def test_row_missing_at_one_corner_is_not_run():
+    row = {"name": "coarse_span", "figure": "ac.coarse_span_ps", "min": 36, "unit": "ps",
+           "about": "coarse span", "project": False}
+    values = {"coarse_span": [(c, 40.0 + i, "ps", "schematic") for i, c in enumerate(FIVE[:-1])]}
+    assert ds.row_cells(row, values) == {"tt": "40.00 ps", "slow": "41.00 ps", "fast": "42.00 ps",
+                                         "fast_rchigh": "43.00 ps", "slow_rclow": ds.NOT_RUN}
+    # signoff's own verdict is printed, and the corner without a figure is named beside it
+    line = ds.rows_table(Path("/nonexistent"), [row], values, {"coarse_span": "pass"}).splitlines()[2]
+    assert line.endswith("| 43.00 ps | not yet run | schematic | pass; not yet run at slow_rclow |")
+
+
+def test_run_missing_a_corner_is_not_run(project, tmp_path):
+    import shutil
+    p = tmp_path / "proj"
+    shutil.copytree(project, p)
+    vals = p / "ttd" / "spec" / "values.csv"
+    vals.write_text("".join(ln for ln in vals.read_text().splitlines(keepends=True)
+                            if not ln.startswith(("coarse_span,slow_rclow", "rterm_error,slow_rclow"))))
+    shutil.rmtree(p / "ttd" / "spec" / "ac" / "slow_rclow")
+    shutil.rmtree(p / "noise_corners" / "slow_rclow")
+    doc = tmp_path / "datasheet.md"
+    doc.write_text(DOC)
+    r = run_main(p, doc, tmp_path / "png", "--noise", str(p / "noise"), "--noise-corners",
+                 str(p / "noise_corners"), "--noise-label", "noise run, commit abc1234")
+    assert r.returncode == 0, r.stderr
+    text = doc.read_text()
+    lines = text.splitlines()
+    coarse = next(ln for ln in lines if ln.startswith("| `coarse_span`"))
+    assert coarse.endswith("| 43.84 ps | 47.39 ps | 40.43 ps | 41.10 ps | not yet run | "
+                           "core extracted, rest schematic | pass; not yet run at slow_rclow |")
+    assert "46.50 ps" not in text                              # the dropped figure is nowhere
+    nr = "not yet run"
+    assert f"| slow_rclow | {' | '.join([nr] * 7)} |" in lines          # gain table
+    assert f"| slow_rclow | {' | '.join([nr] * 6)} |" in lines          # delay table
+    rng = next(ln for ln in lines if ln.startswith("| Delay range"))
+    assert f"ps | {nr} | coarse 0..4" in rng
+    nf = next(ln for ln in lines if ln.startswith("| NF at 1 GHz, coarse 0 fine 0"))
+    assert nf == "| NF at 1 GHz, coarse 0 fine 0 | 21.00 dB | 18.00 dB | 24.00 dB | 23.00 dB | not yet run |"
+    assert "fast_rchigh dash-dot (slow_rclow: not yet run)" in text     # the curves' caption
+    assert "slow_rclow 1.753 %" not in text and "slow_rclow not yet run." in text
+    # no blank cell reads as a pass in the summary, pin and rows tables
+    part = text[text.index("### Summary"):text.index("### Gain and output match")]
+    for ln in part.splitlines():
+        if ln.startswith("|") and not ln.startswith("|---"):
+            assert all(cell.strip() for cell in ln.strip("|").split(" | ")), ln
+
+
+def test_pin_table_holds_rref():
+    assert ds.PIN_ORDER == ("inp", "inn", "outp", "outn", "c1", "c2", "c3", "c4", "f0", "f1", "f2",
+                            "f3", "g0", "g1", "pd", "iref", "rref", "vdd", "vss")
+    lines = ds.pin_table().splitlines()
+    assert lines[0] == "| pin | direction | level and load |"
+    names = [ln.split(" | ")[0].lstrip("| ") for ln in lines[2:]]
+    assert names.index("rref") == names.index("iref") + 1 and names[-1] == "vdd, vss"
+    rref = next(ln for ln in lines if ln.startswith("| rref |"))
+    for want in ("2.10 kohm", "1 %", "100 ppm/K or less", "to ground", "50 uA", "105 mV"):
+        assert want in rref, want
+    text = ds.rref_text([], {})
+    for want in ("ttd_rtref", "replica of one termination unit", "ttd_input, 42.0 ohm a side",
+                 "ttd_amp, 38.6 ohm a side", "add directly to both terminations' error",
+                 "exact 2.10 kohm", "`rterm_error` absent"):
+        assert want in text, want
+
+
+def test_pins_checked_against_the_netlist(tmp_path):
+    ds.check_pins(ROOT / "spice" / "ttd_channel.spice")           # the channel as it stands
+    (tmp_path / "new.spice").write_text(NETLIST)
+    ds.check_pins(tmp_path / "new.spice")                         # continuation lines joined
+    (tmp_path / "old.spice").write_text(NETLIST.replace(" rref", ""))
+    with pytest.raises(MeasError, match="rref"):
+        ds.check_pins(tmp_path / "old.spice")
+    (tmp_path / "other.spice").write_text(".subckt ttd_amp a b\n.ends\n")
+    with pytest.raises(MeasError, match="no .subckt"):
+        ds.check_pins(tmp_path / "other.spice")
+
+
+def test_noise_split_block_missing_is_not_run():
+    nfs = {0: (20.0, 21.0), 4: (20.5, 21.5)}
+    split = {f"pct_{b}_c{k}": 5.0 for b, _ in ds.SPLIT_BLOCKS if b != "rtref" for k in (0, 4)}
+    text = ds.noise_table({"tt": (nfs, split), "fast_rchigh": (nfs, None)})
+    line = next(ln for ln in text.splitlines() if "terminations' servo" in ln and "coarse 0" in ln)
+    assert line.endswith("| not yet run | not yet run | not yet run | not yet run | not yet run |")
+    line = next(ln for ln in text.splitlines() if ln.startswith("| output noise at 1 GHz, coarse 4: loads"))
+    assert line.endswith("| 5.0 % | not yet run | not yet run | not yet run | not yet run |")
+    nf = next(ln for ln in text.splitlines() if ln.startswith("| NF at 1 GHz, coarse 4"))
+    assert nf == "| NF at 1 GHz, coarse 4 fine 0 | 20.50 dB | not yet run | not yet run | 20.50 dB | not yet run |"
