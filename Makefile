@@ -103,7 +103,7 @@ clean:
 # make datasheet DS_LABEL="signoff run signoff/ttd.toml and signoff/ttd_core.toml, commit abc1234":
 # the generated part of docs/datasheet.md and its curves (docs/datasheet/*.png) from a whole run of
 # both configurations (build/signoff/ttd, build/signoff/ttd_core; DS_RUN, DS_CORE to read others),
-# with the noise bench run here at tt, slow and fast (its label names this commit) and the generated
+# with the noise bench run here at the five corners (its label names this commit) and the generated
 # docs/receive-path.md (make receive-path) quoted. DS_LABEL names the whole run.
 # make touchstone: the sparam and ac benches at tt, build/touchstone/ttd_c{C}_f{F}.s4p of every code
 # (not committed), and coarse 4 fine 0 read back and checked against the ac bench.
