@@ -49,7 +49,7 @@
 * R_T = 38.6 ohm at tt (42 before): chosen on the earlier, MIM-loaded far end, where the lower far
 * end held coarse 0 fine 15's group delay at slow (design notes, "Receive path: noise and stability").
 * far-end terminations R_T per side (the line's DC current, about 0.6 mA, flows here through L_T),
-* held by ttd_rtref (design review L15): 10 units a side, each a scaled copy of the near R_T's unit
+* held by ttd_rtref (design review L15): 10 units a side, each a scaled copy of ttd_rtref's replica unit
 * (0.95 x its resistance: res_high_po w 1.41 l 2.26, 798 ohm at tt, in parallel with an lvt NMOS
 * finger in triode W 1.76 L 0.15 whose gate is vrt), so that R_T keeps its value of 38.6 ohm at tt.
 * Half of the conductance is poly, half the servoed triode device: the servo makes up the poly's

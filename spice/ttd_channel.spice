@@ -13,7 +13,7 @@
 * codes keep their meaning (the bridges', banks' and gain-step drivers are static CMOS on vdd).
 * Input level: the source's DC level is vdd x 0.7 a side (stated; ttd_inbias's reference). The CG
 * gates (vg) come from the gate-bias loop ttd_inbias, whose replica gate pin (vgr) joins vg here.
-* Signal path: PMOS common-gate input (1/gm = 50 ohm, near R_T 42 ohm) -> end coil 0.5 nH -> four
+* Signal path: PMOS common-gate input (1/gm = 50 ohm, near R_T 43.4 ohm) -> end coil 0.5 nH -> four
 * sections (inductance multiplication, x3 capacitor step) -> far-end m-derived half-section
 * (ttd_shaper) -> far R_T behind the coil L_T (XLTP/XLTN here, R_T in ttd_amp) and the MIM coupling
 * straight into the gates (ttd_amp's input network), NMOS pair with gain step and a cascode-node

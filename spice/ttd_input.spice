@@ -2,7 +2,7 @@
 * Ports: inp inn  - RF inputs, DC-coupled from the 50 ohm/side source at the stated input level
 *                   vdd x 0.7 (1.26 V at 1.8 V; ttd_inbias holds the stage there)
 *        linp linn - CG drains = the line's near end (node e0, before the 0.5 nH end coil),
-*                    back-terminated by R_T = 42 ohm/side to vss
+*                    back-terminated by R_T = 43.4 ohm/side to vss (held by ttd_rtref through vrt)
 *        vg        - CG gates, driven by ttd_inbias's error amplifier (the gate-bias loop closes here)
 *        ibp       - bias: PMOS diode from vdd here; the bias block sinks 100 uA from it; ttd_inbias
 *                    mirrors its replica and error-amplifier currents from the same net
@@ -38,35 +38,37 @@ XCG  vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * est. wire load: the gate net along both CGs
 Cwvg vg vss 10f
 
-* --- near-end back-terminations R_T = 42 ohm/side, held by ttd_rtref (design review L15): 10 units
-* a side, each res_high_po w 1.41 l 2.44 (840 ohm at tt) in parallel with one 1.67 um finger of an
-* lvt NMOS in triode, L 0.15, whose gate is vrt (about 840 ohm at tt); ttd_rtref's replica is two
-* such units (its poly drawn wider for matching, the same 840 ohm). Half of the conductance is poly,
-* half the servoed triode device, so the servo can make up the poly's res corner and tempco (-17 %
-* to +17 % at slow_rclow and fast_rchigh) within vrt's range (1.07 to 1.28 V over the five corners).
-* The ten triode units are one device of ten fingers; the poly units are separate instances.
-XRTP1 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XRTP2 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XRTP3 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XRTP4 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XRTP5 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XRTP6 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XRTP7 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XRTP8 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XRTP9 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XRTP10 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XRTN1 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XRTN2 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XRTN3 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XRTN4 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XRTN5 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XRTN6 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XRTN7 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XRTN8 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XRTN9 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XRTN10 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.44
-XMTP linp vrt vss vss sky130_fd_pr__nfet_01v8_lvt w=16.7 l=0.15 nf=10 ad=2.421 as=2.906 pd=2.9 ps=10.16
-XMTN linn vrt vss vss sky130_fd_pr__nfet_01v8_lvt w=16.7 l=0.15 nf=10 ad=2.421 as=2.906 pd=2.9 ps=10.16
+* --- near-end back-terminations R_T = 43.4 ohm/side at tt (rterm bench), held by ttd_rtref (design
+* review L15): 10 units a side, each 1.025 x ttd_rtref's replica unit: res_high_po w 1.41 l 2.53
+* (861 ohm at tt) in parallel with one 1.63 um finger of an lvt NMOS in triode, L 0.15, whose gate is
+* vrt. 1.025 x rather than 1 x (42.3 ohm): the higher near end sends more of the CG's signal current
+* into the line, and the NF at tt stays at 21.17 dB (21.31 at 1 x; 21.18 before the servo: noise
+* bench, design notes "Operating range"). Half of the conductance is poly, half the servoed triode
+* device, so the servo can make up the poly's res corner and tempco (-17 % to +17 % at slow_rclow and
+* fast_rchigh) within vrt's range (1.07 to 1.27 V over the five corners: rterm bench). The ten
+* triode units are one device of ten fingers; the poly units are separate instances.
+XRTP1 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XRTP2 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XRTP3 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XRTP4 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XRTP5 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XRTP6 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XRTP7 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XRTP8 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XRTP9 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XRTP10 linp vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XRTN1 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XRTN2 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XRTN3 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XRTN4 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XRTN5 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XRTN6 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XRTN7 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XRTN8 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XRTN9 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XRTN10 linn vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
+XMTP linp vrt vss vss sky130_fd_pr__nfet_01v8_lvt w=16.3 l=0.15 nf=10 ad=2.364 as=2.836 pd=2.9 ps=10
+XMTN linn vrt vss vss sky130_fd_pr__nfet_01v8_lvt w=16.3 l=0.15 nf=10 ad=2.364 as=2.836 pd=2.9 ps=10
 * vrt decoupling at the triode gates, MIM 16 x 16 um (about 0.5 pF, bottom plate on vss): the gate
 * line stays an AC ground at the terminations whatever the route from ttd_rtref
 XCRT vrt vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16

@@ -16,11 +16,11 @@
 *
 * Servo: the replica (two termination units in parallel, 210 ohm at its design point: two
 * res_high_po of 840 ohm in parallel with an lvt NMOS W 3.34 L 0.15, two fingers of the 1.67 um unit
-* of which the near R_T holds 10 a side and the far R_T 10 scaled ones) carries I_rep = 10 x I_ext
+* of which the near R_T holds 10 a side scaled 1.025 x and the far R_T 10 scaled 0.95 x) carries I_rep = 10 x I_ext
 * from the same PMOS mirror, so the loop holds the replica at R_ext / 10 = 210 ohm whatever the
 * mirror's absolute current: V_rep = V_ext = 105 mV. At 105 mV the replica's large-signal
 * conductance is that of a termination at about 52 mV, between the near end's DC level and the far
-* end's (about 38 and 25 mV).
+* end's (about 54 and 24 mV at tt: rterm bench).
 * Error amplifier: two stages, PMOS input pair (the inputs sit at 105 mV), lvt NMOS mirror, lvt NMOS
 * common-source second stage with a PMOS source, Miller capacitor. Loop gain: A1 A2 x dV_rep/dvrt.
 * Matching (what sets each channel's R_T): the replica's poly is w 5.73 l 13.5 (the same 840 ohm as

@@ -14,12 +14,14 @@
 * scratch copy (tt): a bench-side copy of each termination (the same devices at the DC level and
 * vrt read here) driven with AC at 1 kHz to 1 MHz read 42.113 / 38.561 ohm near / far, this deck's
 * method on the copy 42.11 / 38.56; gds alone in place of R_mos read 39.82 / 36.30.
-* Design values (the signed-off channel's tt values, which the servo keeps at every corner):
-*   R_near = 42.0 ohm: ttd_input's near R_T before the servo (7 res_high_po w 2 l 1.61 in parallel
-*            with an lvt NMOS W 6.4 L 0.15, gate on vdd: 42 ohm at tt);
+* Design values (the values at tt, which the servo keeps at every corner):
+*   R_near = 43.4 ohm: ttd_input's near R_T, ten units of 1.025 x the replica's unit (this bench at
+*            tt); 42 ohm before the servo (7 res_high_po w 2 l 1.61 in parallel with an lvt NMOS
+*            W 6.4 L 0.15, gate on vdd), raised by 2.5 % so that the NF at tt did not rise with the
+*            servoed terminations (design notes, "Operating range");
 *   R_far  = 38.6 ohm: ttd_amp's far R_T before the servo (3 res_high_po w 5.73 l 1.9 in parallel
 *            with an lvt NMOS W 6.9 L 0.15, gate on vdd: 38.6 ohm at tt, the rterm design bench on
-*            the sizes of 4603d5d).
+*            the sizes of 4603d5d), which the servo keeps (ten units of 0.95 x the replica's unit).
 * Prints r_near_p_ohm, r_near_n_ohm, r_far_p_ohm, r_far_n_ohm, their poly and MOS halves
 * (r_<end>_<side>_poly_ohm, _mos_ohm; the MOS's series resistances _mos_series_ohm), vrt_v (the
 * servo's output), vref_mv (the reference pin), the line's DC level at each termination
@@ -40,7 +42,7 @@ set num_threads=1
 save vdd xt.xt.e0p xt.xt.e0n xt.xt.ftp xt.xt.ftn xt.xt.vrt xt.rref
 op
 * the design values of the header
-let rnear = 42.0
+let rnear = 43.4
 let rfar = 38.6
 set bad = 0
 let vh = v(vdd)
