@@ -457,7 +457,7 @@ def rref_text(rows, values):
     run's figures at each corner (NOT_RUN where the run holds none); no figure that the run lacks."""
     byname = {r["name"]: r for r in rows}
     text = ("**rref and the terminations' servo.** Behind rref is ttd_rtref: it servos a replica of "
-            "one termination unit against the external resistor and drives the triode gates of both "
+            "two termination units against the external resistor and drives the triode gates of both "
             "R_T (near in ttd_input, 43.4 ohm a side; far in ttd_amp, 38.6 ohm a side). The "
             "resistor's tolerance and temperature coefficient add directly to both terminations' "
             "error: the benches hold an exact 2.10 kohm, and the specification's rows are judged "

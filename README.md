@@ -15,11 +15,12 @@ Niknejad), section III.
  inn -50R-[     ]-+-coil-+      banks      +     banks       +     banks       +     banks       +-[m-der.]-+-[   far R_T   ]---||-[   tail CMFB   ]- outn
         |       R_T  e0      n0   c1        n1   c2           n2   c3          n3   c4          n4        e4                         100R diff load
    [inbias: replica, level-shifted error amplifier] -> vg (CG gates)
- iref -[bias]-> ibp (input, inbias), iba (amplifier), ibc (CMFB), vcmr (output CM reference)
+ iref -[bias]-> ibp (input, inbias), iba (amplifier), ibc (CMFB), ibr (rtref), vcmr (output CM reference)
+ rref -[rtref: replica of two R_T units servoed to R_ext / 10]-> vrt (triode gates of the near and far R_T)
 ```
 
 Blocks, one a file in `spice/`: ttd_input, ttd_inbias, ttd_coil, ttd_xfmr, ttd_hbridge (drawn),
-ttd_capbank (drawn), ttd_section, ttd_shaper, ttd_amp, ttd_cmfb, ttd_bias, ttd_channel. The drawn
+ttd_capbank (drawn), ttd_section, ttd_shaper, ttd_amp, ttd_cmfb, ttd_bias, ttd_rtref, ttd_channel. The drawn
 section core: Magic Tcl scripts on the kit's device generators in `layout/` (`make layout` writes
 `build/layout/`; picture `docs/core.png`). Benches (plain ngspice decks) in `benches/`, one folder a use:
 `benches/rows/` holds the benches whose figures the sign-off rows judge, `benches/design/` the design
@@ -34,8 +35,17 @@ OpenROAD flow in `flow/`. The datasheet: `docs/datasheet.md`.
 own (joined to `vg` in `ttd_channel`), so that the inbias bench can break the whole loop at the error
 amplifier's output.
 
-Power-down: `ttd_channel` has a pin `pd` after g1 (`... g0 g1 pd iref vdd vss`; static CMOS, high =
-off). `ttd_bias` (ports `iref pd pdb ...`) makes pdb with the channel's one inverter and refuses the
+Terminations' reference: `ttd_channel` has a pin `rref` after iref (`... g0 g1 pd iref rref vdd
+vss`) for an external resistor of 2.10 kohm (1 %, 100 ppm/K or less) to ground, which the benches
+hold exact, as they hold the 50 uA reference. Behind it `ttd_rtref` (ports `rref vrt vrr ibr pd vdd
+vss`) sources 50 uA into the resistor and 500 uA into a replica of two termination units, and its
+error amplifier drives vrt, the gate of every triode device of the near R_T (ttd_input, 43.4 ohm a
+side) and the far R_T (ttd_amp, 38.6 ohm a side), until the replica is R_ext / 10: both R_T then hold
+their value over temperature, supply and the res corner (design review L15; row rterm_error). Its
+replica gate vrr is a pin of its own (joined to vrt in `ttd_channel`), so that the rtref bench can
+break the loop; `ttd_input` and `ttd_amp` gained the port vrt, `ttd_bias` the output ibr.
+
+Power-down: `ttd_channel` has a pin `pd` after g1 (static CMOS, high = off). `ttd_bias` (ports `iref pd pdb ...`) makes pdb with the channel's one inverter and refuses the
 reference; `ttd_inbias` and `ttd_cmfb` take `pd pdb`. Benches through `tb_channel` hold pd low.
 
 ## Results

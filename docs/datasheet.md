@@ -24,26 +24,19 @@ drives the model through the logic.
  inn -50R-[     ]-+-coil-+      banks      +     banks       +     banks       +     banks       +-[m-der.]-+-[   far R_T   ]---||-[   tail CMFB   ]- outn
         |       R_T  e0      n0   c1        n1   c2           n2   c3          n3   c4          n4        e4                         100R diff load
    [inbias: replica, level-shifted error amplifier] -> vg (CG gates)
- iref -[bias]-> ibp (input, inbias), iba (amplifier), ibc (CMFB), vcmr (output CM reference)
+ iref -[bias]-> ibp (input, inbias), iba (amplifier), ibc (CMFB), ibr (rtref), vcmr (output CM reference)
+ rref -[rtref: replica of two R_T units servoed to R_ext / 10]-> vrt (triode gates of the near and far R_T)
 ```
 
 The 50R at the inputs and the 100R load are the source and the next stage, not part of the IP.
 
 ## Pins (`ttd_channel`)
 
-| pin | direction | level and load |
-|---|---|---|
-| inp, inn | RF in | 100 ohm differential, DC-coupled. The source's DC level is **vdd x 0.7 a side** (1.197 V at 1.71 V, 1.26 V at 1.80 V, 1.323 V at 1.89 V), behind 50 ohm a side; at that level the source carries under 0.015 mA a side (README, "Input level"). Every bench holds it there. |
-| outp, outn | RF out | 100 ohm differential (res_high_po loads of 56 ohm a side). Output common mode about vdd - 0.27 V, held by the tail CMFB to vcmr; the next stage must draw no DC current (AC-coupled, or gates), as the benches' floating 100 ohm load with 100 fF a side. |
-| c1..c4 | in, static | coarse thermometer, CMOS 0 / vdd: coarse code n sets c1..cn (n = 0..4). |
-| f0..f3 | in, static | fine word, binary, CMOS 0 / vdd; one word drives all four sections. |
-| g0, g1 | in, static | amplifier gain step, CMOS 0 / vdd: step = 2 g1 + g0; step 3 is the highest gain, steps 2, 1, 0 about 0.9, 1.9, 3.0 dB lower (ttd_amp, estimate in its comments). |
-| pd | in, static | power-down, CMOS 0 / vdd, high = off: every bias off (bias tree, input stage and its gate-bias loop, amplifier, CMFB), the CG gates high, the reference refused; no node floats. Codes keep their meaning. Current with pd high: rows `pd_current` and `pd_current_fast`; wake-up from its falling edge: row `wake_up` (generated tables below). |
-| iref | in | bias reference, 50 uA pushed in (into a diode NMOS behind an lvt switch that opens in power-down). |
-| vdd, vss | supply | 1.71 to 1.89 V; -40 to 85 C. |
-
-The benches drive the code pins from ideal levels through 1 kohm (the drivers' estimate) and push
-50 uA into iref from an ideal source.
+The pin table, in the channel's port order, is generated with the figures below ("Pins"), and the
+generator fails unless its order is that of `spice/ttd_channel.spice`. The benches drive the code
+pins from ideal levels through 1 kohm (the drivers' estimate), push 50 uA into iref from an ideal
+source, and hold an exact 2.10 kohm from rref to ground (the terminations' reference, with 1 pF of
+pin and board).
 
 ## Gain plan
 
@@ -61,8 +54,11 @@ No row holds the channel's gain; it is stated below at each corner (|Sdd21| at 1
 ## Supply current
 
 The row `supply_current` below: the largest supply current over the four gain steps, from a settled
-transient at tt (idd bench; input stage about 4.1 mA, amplifier about 11.6 mA with 5.6 mA a side in
-its pair, the rest bias and loops, from the blocks' comments and the amp_blk design bench). With pd
+transient at tt (idd bench). Of it, the amplifier draws 11.63 mA (amp_blk design bench at tt) and
+the input stage with its loop 4.49 mA (input_blk design bench at tt; both a helper's runs on the
+first servo, whose currents are those of the kept circuit); the terminations' servo ttd_rtref about
+0.65 mA by its sizes (50 uA in its diode, 50 uA into rref, 500 uA into its replica, 50 uA in its
+amplifier), the rest bias. With pd
 high the channel draws microamperes (rows `pd_current`, `pd_current_fast`: supply and source current
 together, from a settled transient, with the bench reference modelled as a kit PMOS mirror that has
 compliance). Supply 1.71 to 1.89 V; temperature -40 to 85 C (the sign-off corners hold both ends).

@@ -1465,3 +1465,105 @@ commits), `make touchstone`.
 - **Nodes added by this work had no estimated wire load** (the CM amplifier's inner nodes, pdb and the
   bias mirror gates), found on reading the change again. Fix: 3 to 20 fF each; cm_phase_margin
   reads 71.0 / 67.0 / 74.5 deg after it (cmfb bench, tt / slow / fast), pd_current_fast 3.94 uA.
+
+## Operating range: five corners, the terminations' servo, the pole
+
+Work of the fourth review's L15 and P1, P2, P5, P6. The locked files now carry five corners: tt,
+slow, fast, fast_rchigh (ff, 1.71 V, 85 C, res and cap high) and slow_rclow (ss, 1.71 V, -40 C, res
+and cap low). Every figure below: drawn core extracted, every other block schematic, from
+`signoff sim signoff/ttd.toml BENCH --corner C` on working copies, or from the whole runs named.
+Where it started (the review's runs of commit 3c4e4b4, not rerun here): flatness 7.68 % at
+fast_rchigh, edge against AC 4.17 % at slow_rclow, 6.05 % flatness at tt 85 C.
+
+### The terminations' servo (ttd_rtref)
+- A new pin rref for an external 2.10 kohm (1 %) to ground; the benches hold it fixed, as they
+  hold the 50 uA reference. ttd_rtref sources 50 uA into it (105 mV) and 10 x that into a replica
+  of two termination units (210 ohm); a two-stage error amplifier (PMOS pair, inputs at 105 mV)
+  drives vrt, the gate of every triode device of both R_T, until the replica equals R_ext / 10.
+- Each R_T is now ten units a side, half of the conductance res_high_po and half a servoed lvt
+  triode NMOS (L 0.15): the servo needs range both ways (P1). vrt sits at 1.07 to 1.27 V over the
+  five corners (rterm bench), so it is not at a rail anywhere: at fast_rchigh, where the poly is
+  17 % high and the triode weakest, it rises to 1.27 V of the 1.71 V supply.
+- Why half and half: an lvt triode device's conductance at a gate of 1.0 to 1.2 V hardly moves with
+  the transistor corner and temperature (a scratch sweep, W 10 L 0.15 at 50 mV: 5.69 / 5.72 / 5.82
+  mS at tt / slow / fast with the gate at 1.0 V), so a small gate range makes up the poly's
+  -17 % / +17 % (poly unit 707 / 997 ohm against 850 at tt at slow_rclow / fast_rchigh).
+- Near R_T 1.025 x the replica's unit (43.4 ohm at tt), far R_T 0.95 x (38.7 ohm): the far end keeps
+  its old tt value; the near end went up 2.5 % for the noise figure (below).
+- Built R_T (row rterm_error, bench rterm: small signal from the channel's operating point, with the
+  kit's NMOS series resistances; gds alone would read about 6 % low): within 1.7 % of the design
+  values at the five corners (the whole run below) and at every crossing (docs/crossings.md).
+- Rows of the loop: rt_phase_margin (rtref bench: Tian probe at the amplifier's output, loaded by
+  the replica gate and a real ttd_input's and ttd_amp's terminations), rt_startup (startup bench,
+  replica against V_ext after a cold ramp). Power-down: ttd_bias pulls ibr to vdd and clamps hold
+  vrt, o1 and the tail at vss; pd_current is unchanged (0.051 uA at tt).
+
+### Failures met, with cause and fix
+1. **The mismatch row read 1.18 ps with the first servo** (limit 1; 0.41 before), mc bench at tt,
+   30 samples. Cause: each channel's servo sets both its R_T, and +2 % on both R_T moves coarse 4
+   fine 15 by 0.64 ps (a scratch copy of the mc deck with R_ext raised 2 %). The first replica (one
+   unit: res_high_po w 1.41 l 2.44 and a W 1.67 triode finger) and error amplifier (pair W 60 L 2,
+   mirror W 8 L 2) moved R_T by 1.8 % (sigma, 30 samples of a scratch deck of the servo with copies
+   of both terminations). The kit's poly head mismatch (6.3 % / sqrt(w) of a head that is a quarter
+   of a narrow unit) and the amplifier's mirror made most of it (scratch runs with each part made
+   four times larger: the amplifier 1.8 -> 1.45 %, the mirror 1.8 -> 1.78 %; a lone W 3.34 triode
+   device varies 1.5 % and two narrow poly units 1.2 %, one sigma). Fix: a replica of two units with
+   its poly drawn w 5.73 l 13.5 (the same 840 ohm), the pair W 120 L 4, the mirror W 16 L 8, the
+   current mirror L 4: R_T sigma 0.85 %, the mismatch row 0.646 ps. The replica's L 0.15 triode
+   device stays as it is so that it tracks the terminations; it now sets most of what is left.
+2. **The loop's phase margin fell to 28 deg at slow_rclow** with a long second stage (lvt W 32 L 8,
+   matched to the long mirror): its 2 pF on the first stage's output put the second pole near the
+   crossover. Fix: second stage W 16 L 2 (it leaves 0.2 to 0.3 % of systematic error), Miller
+   capacitor 1 pF.
+3. **The wake-up grew to 0.86 us at tt** (limit 1 us; 0.47 before) with a 2 pF reservoir on vrt and
+   a 1.5 pF Miller capacitor: the servo settled in about 0.5 us. Fix: reservoir 0.5 pF (each
+   termination keeps its own 0.5 pF at its gates) and Miller 1 pF: crossover 1.5 to 4.3 MHz, phase
+   margin 57 to 74 deg, wake-up 0.62 to 0.76 us at the five corners.
+4. **The NF at tt rose to 21.31 dB** with the servoed terminations at 1 x the unit (21.18 before;
+   the issue allows no rise): the gain at 1 GHz fell 0.13 dB. Two levers, noise and ac benches at
+   tt: far R_T 0.975 x: 21.18 dB but flatness 3.24 % at tt, 4.12 % at fast_rchigh; near R_T 1.05 x:
+   21.04 dB, flatness 3.13 / 4.00 %. Kept: near R_T 1.025 x, 21.17 dB.
+5. **meas.noise failed on the MOS capacitors** ("fits no block"), as it should on a device it
+   cannot place. Fix: they count with the amplifier's cascodes and tail.
+6. **The review's substitution is not reproduced at tt 85 C.** With both R_T ideal at their tt
+   values it read 1.90 % there (review L15); the servoed terminations hold within 0.7 % there
+   (crossings) and read 4.18 % with the old MIM pole (a scratch run), 4.45 to 4.73 % with the MOS
+   pole. The cause was not found in this work; the substitution was not rerun here.
+
+### The pole re-centred (P1, P6): three recorded attempts
+The drain-node pole keeps a true roll-off (no resistor in series with its capacitor, P6). A MOS
+capacitor (nfet_01v8 L 0.5, gate on the drain node) takes the MIM's cap corner (+-11 %) out:
+cap high lowered the pole at fast_rchigh, where the delay falls, and cap low raised it at
+slow_rclow, where the edge reads above the band. Flatness (limit 5, aim 4) and edge against AC
+(limit 3, aim 2.5) in %, ac and edge benches at the five corners ("-": not run); attempts 0 to 3
+with the first servo and the near R_T at 1 x:
+
+| circuit | flat tt | slow | fast | fast_rchigh | slow_rclow | edge tt | slow | fast | fast_rchigh | slow_rclow |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0. servo, MIM pole as it was | 2.28 | 2.75 | 1.46 | 4.20 | 2.12 | 0.60 | 0.19 | 1.91 | 0.91 | **3.04** |
+| 1. MOS capacitor, the MIM's value at tt | 1.99 | - | - | 2.93 | 2.18 | 0.69 | - | 1.66 | - | **3.10** |
+| 2. MOS capacitor 1.2 x | 3.29 | - | 3.24 | 4.32 | 1.46 | 0.34 | - | 1.31 | 0.91 | 2.53 |
+| 3. MOS capacitor 1.1 x (kept) | 2.62 | 1.60 | 2.54 | 3.61 | 1.80 | 0.50 | 0.21 | 1.47 | 0.86 | 2.81 |
+| kept, final servo, near 1.025 x | 2.93 | 2.07 | 2.79 | 3.80 | 1.48 | 0.40 | 0.09 | 1.38 | 0.92 | 2.65 |
+
+A lower pole (larger capacitor) lowers the edge error at slow_rclow and raises the falling
+flatness elsewhere; by the line through attempts 1 to 3 the flatness aim at fast_rchigh wants 1.15 x
+or less and the edge aim at slow_rclow 1.21 x or more, so no size meets both aims. 1.1 x meets both
+rows with margin at the five corners and the flatness aim at all five.
+**Aims missed** (rows met): edge against AC at slow_rclow, 2.65 % against the 2.5 % aim; flatness at
+tt 85 C, 4.73 % at 1.8 V and 4.66 % at 1.71 V (scratch ac run of the kept circuit; the crossings
+table has the 1.71 and 1.89 V figures) against the 4 % aim. Both are on `signoff/pending`.
+
+### Amplifier headroom over the five corners (P2)
+The amplifier's gm is not held (the terminations meet the rows alone). amp_blk bench, gain step 0
+(helper run on the kept far end): output CM 1.474 / 1.352 / 1.601 / 1.333 / 1.438 V at tt / slow /
+fast / fast_rchigh / slow_rclow; tail Vds - Vdsat 0.098 / 0.136 / 0.063 / 0.135 / 0.058 V; smallest
+cascode Vds - Vdsat 0.396 / 0.475 / 0.310 / 0.224 / 0.558 V. The tail's 58 mV at slow_rclow is the
+tightest.
+
+### What was run, and what was not
+Run: the whole `signoff run` of both configurations on commit c83aecc (near R_T 1 x; SIGNOFF PASS,
+15.8 minutes beside a crossings run) and on the kept circuit (README); `make crossings` on both.
+Not run on the kept circuit: `make receive-path` (P1dB, IIP3, rejection), `make mc-long`, the model
+records; the design benches amp_blk, p1db, rej, codesw and iip3 ran once at tt on the first servo
+(a helper's runs, not recorded beyond the figures above).
