@@ -70,10 +70,8 @@ GAIN_STEPS = range(4)
 
 # ---------------------------------------------------------------- rows and values
 
-def load_rows(config, included=False):
-    """[row] of a configuration and the files it includes, in order (included files first). Each
-    row: name, figure, min, max, unit, about, corners, at, stretch, statistic, samples, and
-    project (True for a row of the configuration itself, not of an included, locked file)."""
+def read_config(config):
+    """(the parsed TOML of a configuration, [the paths it includes]); fails on a missing or garbled file."""
     config = Path(config)
     if not config.is_file():
         raise MeasError(f"{config}: configuration missing")
@@ -81,10 +79,18 @@ def load_rows(config, included=False):
         data = tomllib.loads(config.read_text(encoding="utf-8"))
     except tomllib.TOMLDecodeError as exc:
         raise MeasError(f"{config}: not TOML ({exc})") from exc
-    rows = []
     inc = data.get("include")
-    for path in ([inc] if isinstance(inc, str) else inc or []):
-        rows += load_rows(Path(path), included=True)
+    return data, [Path(p) for p in ([inc] if isinstance(inc, str) else inc or [])]
+
+
+def load_rows(config, included=False):
+    """[row] of a configuration and the files it includes, in order (included files first). Each
+    row: name, figure, min, max, unit, about, corners, at, stretch, statistic, samples, and
+    project (True for a row of the configuration itself, not of an included, locked file)."""
+    data, includes = read_config(config)
+    rows = []
+    for path in includes:
+        rows += load_rows(path, included=True)
     for spec in data.get("spec", []):
         if "name" not in spec or "figure" not in spec:
             raise MeasError(f"{config}: a [[spec]] without name or figure")
@@ -98,17 +104,10 @@ def load_rows(config, included=False):
 
 def load_corners(config):
     """[corner table] of a configuration and the files it includes, in order (included first)."""
-    config = Path(config)
-    if not config.is_file():
-        raise MeasError(f"{config}: configuration missing")
-    try:
-        data = tomllib.loads(config.read_text(encoding="utf-8"))
-    except tomllib.TOMLDecodeError as exc:
-        raise MeasError(f"{config}: not TOML ({exc})") from exc
+    data, includes = read_config(config)
     out = []
-    inc = data.get("include")
-    for path in ([inc] if isinstance(inc, str) else inc or []):
-        out += load_corners(Path(path))
+    for path in includes:
+        out += load_corners(path)
     return out + list(data.get("corner", []))
 
 

@@ -651,7 +651,7 @@ def test_pin_table_holds_rref():
     for want in ("2.10 kohm", "1 %", "100 ppm/K or less", "to ground", "50 uA", "105 mV"):
         assert want in rref, want
     text = ds.rref_text([], {})
-    for want in ("ttd_rtref", "replica of one termination unit", "ttd_input, 43.4 ohm a side",
+    for want in ("ttd_rtref", "replica of two termination units", "ttd_input, 43.4 ohm a side",
                  "ttd_amp, 38.6 ohm a side", "add directly to both terminations' error",
                  "exact 2.10 kohm", "`rterm_error` absent"):
         assert want in text, want

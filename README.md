@@ -50,61 +50,75 @@ reference; `ttd_inbias` and `ttd_cmfb` take `pd pdb`. Benches through `tb_channe
 
 ## Results
 
-The channel's figures come from `signoff run signoff/ttd.toml` (signoff 1.6c) inside `.ci/run` on a
-clean clone of commit 6357f0e, SIGNOFF PASS. Later commits changed docs, the pending list's wording,
-the model's default parameters (the model bench refits them), the logic bench's way of naming its
-compiled design (design notes, "Receive path: merging the three branches"), and added estimated
-wire loads of 3 to 20 fF on nodes this work created; after those, cm_phase_margin reads 71.0 / 67.0 /
-74.5 deg (cmfb bench runs) against the table's 71.7 / 67.8 / 75.1. In the
+The channel's figures come from `signoff run signoff/ttd.toml` of commit 9fd98f9 (a whole run on
+the development machine, 16.4 minutes on 8 cores shared with a crossings run), SIGNOFF PASS; the
+clean-clone CI run named under "Set-up and use" gave the same verdict. Later commits changed docs,
+the pending list and the crossings script's bench list. In the
 channel's benches the drawn section core (ttd_hbridge, ttd_capbank) is simulated **extracted**
 (capacitance) in every section and at both line ends, every other block is the **schematic**
 (transistors, kit devices, estimated wire loads). signoff labels such rows "on the schematic", since
-part of the netlist is. Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high),
-fast (ff, 1.89 V, 85 C, res and cap low). The mismatch row is 30 fixed-seed samples at tt.
+part of the netlist is. Corners (every locked file): tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C,
+res and cap high), fast (ff, 1.89 V, 85 C, res and cap low), fast_rchigh (ff, 1.71 V, 85 C, res and
+cap high) and slow_rclow (ss, 1.71 V, -40 C, res and cap low); the last two were added because the
+first three did not bound the band's delay (design review L15). The mismatch row is 30 fixed-seed
+samples at tt.
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| coarse span, 1 GHz, fine 0 | >= 36 ps | 44.0 ps | 47.6 ps | 40.4 ps |
-| group delay flatness 0.5..2.5 GHz, every code | <= 5 % | 2.30 % | 4.35 % | 3.05 % |
-| fine span (smallest over coarse codes) | >= 6 ps | 8.41 ps | 9.75 ps | 6.78 ps |
-| largest fine step | <= 2 ps | 0.71 ps | 0.78 ps | 0.62 ps |
-| smallest fine step (monotonic) | >= 0 ps | 0.25 ps | 0.39 ps | 0.12 ps |
-| Sdd11 worst, 0.5..2.5 GHz | <= -8 dB | -14.7 dB | -14.1 dB | -14.2 dB |
-| gain spread over all codes, gain plan applied | <= 1.5 dB | 0.06 dB | 0.10 dB | 0.05 dB |
-| mismatch sigma, coarse 4 fine 15, 1 GHz (30 samples) | <= 1 ps | 0.41 ps |  |  |
-| supply current | <= 18 mA | 16.3 mA |  |  |
-| stretch: flatness to 3 GHz (gates nothing) | <= 5 % | 3.32 % | 5.88 % | 4.30 % |
-| function: 30 ps edge span, coarse 4 - coarse 0 | >= 36 ps | 44.2 ps | 47.5 ps | 41.4 ps |
-| edge span against AC span | <= 3 % | 0.52 % | 0.26 % | 2.48 % |
-| CM loop phase margin, worst gain step | >= 50 deg | 71.7 deg | 67.8 deg | 75.1 deg |
-| start-up: output CM error after 1 us ramp + 10 us | <= 50 mV | 1.47 mV | 1.65 mV | 1.30 mV |
-| input gate-bias loop phase margin (source attached or open, worse) | >= 50 deg | 65.7 deg | 72.0 deg | 61.4 deg |
-| input start-up: replica against its reference | <= 50 mV | 0.211 mV | 0.383 mV | 0.013 mV |
-| model agreement: model against channel, 1 GHz delay, every code | <= 3 % | 1.30 % | 1.55 % | 1.02 % |
-| logic bench: failures (RTL and model in ngspice, reset test in Icarus) | <= 0 | 0 |  |  |
-| logic setup slack, routed, worst of slow and fast, 5 % derate | >= 0 ns | 5.97 ns |  |  |
-| logic hold slack, same | >= 0 ns | 0.21 ns |  |  |
-| logic violations: routing DRC and antenna | <= 0 | 0 |  |  |
-| project row: edge against AC at fast, 1.71 V | <= 3 % |  |  | 2.01 % |
-| project row: flatness at fast, 1.71 V | <= 5 % |  |  | 2.49 % |
-| project row: stability, smallest mu (differential, common mode), 10 MHz..40 GHz | >= 1 | 1.049 | 1.037 | 1.062 |
-| project row: power-down current (supply and source), tt | <= 10 uA | 0.050 uA |  |  |
-| project row: power-down current, fast | <= 50 uA |  |  | 3.94 uA |
-| project row: wake-up to 0.5 ps and 0.1 dB | <= 1 us | 0.445 us | 0.664 us | 0.343 us |
-| project row: gain deviation over a -10 dBm burst, 100 ns | <= 0.1 dB | 0.006 dB |  |  |
+| row | limit | tt | slow | fast | fast_rchigh | slow_rclow |
+|---|---|---|---|---|---|---|
+| coarse span, 1 GHz, fine 0 | >= 36 ps | 43.9 ps | 47.7 ps | 40.3 ps | 47.6 ps | 40.6 ps |
+| group delay flatness 0.5..2.5 GHz, every code | <= 5 % | 2.93 % | 2.07 % | 2.79 % | 3.80 % | 1.48 % |
+| fine span (smallest over coarse codes) | >= 6 ps | 8.38 ps | 9.75 ps | 6.95 ps | 10.24 ps | 6.68 ps |
+| largest fine step | <= 2 ps | 0.70 ps | 0.77 ps | 0.63 ps | 0.82 ps | 0.64 ps |
+| smallest fine step (monotonic) | >= 0 ps | 0.25 ps | 0.39 ps | 0.13 ps | 0.38 ps | 0.15 ps |
+| Sdd11 worst, 0.5..2.5 GHz | <= -8 dB | -14.7 dB | -14.1 dB | -14.1 dB | -14.0 dB | -14.2 dB |
+| gain spread over all codes, gain plan applied | <= 1.5 dB | 0.06 dB | 0.08 dB | 0.06 dB | 0.10 dB | 0.07 dB |
+| stretch: flatness to 3 GHz (gates nothing) | <= 5 % | 4.09 % | 2.91 % | 3.88 % | 5.06 % | 2.24 % |
+| function: 30 ps edge span, coarse 4 - coarse 0 | >= 36 ps | 44.1 ps | 47.8 ps | 40.9 ps | 47.2 ps | 41.7 ps |
+| edge span against AC span | <= 3 % | 0.40 % | 0.09 % | 1.38 % | 0.92 % | 2.65 % |
+| CM loop phase margin, worst gain step | >= 50 deg | 71.0 deg | 67.2 deg | 74.4 deg | 68.0 deg | 75.1 deg |
+| start-up: output CM error after 1 us ramp + 10 us | <= 50 mV | 1.47 mV | 1.65 mV | 1.30 mV | 1.46 mV | 1.88 mV |
+| input gate-bias loop phase margin (source attached or open, worse) | >= 50 deg | 65.7 deg | 72.0 deg | 61.4 deg | 70.7 deg | 62.9 deg |
+| input start-up: replica against its reference | <= 50 mV | 0.211 mV | 0.383 mV | 0.013 mV | 0.072 mV | 0.383 mV |
+| model agreement: model against channel, 1 GHz delay, every code | <= 3 % | 1.49 % | 1.72 % | 1.25 % | 1.59 % | 1.55 % |
+| project row: built R_T against design (43.4 / 38.6 ohm), worst of four | <= 3 % | 0.32 % | 1.41 % | 1.75 % | 1.07 % | 0.72 % |
+| project row: terminations' servo phase margin | >= 50 deg | 68.3 deg | 64.3 deg | 68.6 deg | 74.3 deg | 56.8 deg |
+| project row: terminations' servo start-up, replica against V_ext | <= 1 % | 0.25 % | 0.18 % | 0.31 % | 0.32 % | 0.17 % |
+| project row: stability, smallest mu (differential, common mode), 10 MHz..40 GHz | >= 1 | 1.048 | 1.036 | 1.061 | 1.052 | 1.048 |
+| project row: wake-up to 0.5 ps and 0.1 dB | <= 1 us | 0.683 us | 0.738 us | 0.619 us | 0.756 us | 0.678 us |
+| mismatch sigma, coarse 4 fine 15, 1 GHz (30 samples) | <= 1 ps | 0.64 ps |  |  |  |  |
+| supply current | <= 18 mA | 16.96 mA |  |  |  |  |
+| logic bench: failures (RTL and model in ngspice, reset test in Icarus) | <= 0 | 0 |  |  |  |  |
+| logic setup slack, routed, worst of slow and fast, 5 % derate | >= 0 ns | 5.97 ns |  |  |  |  |
+| logic hold slack, same | >= 0 ns | 0.21 ns |  |  |  |  |
+| logic violations: routing DRC and antenna | <= 0 | 0 |  |  |  |  |
+| project row: edge against AC at fast, 1.71 V | <= 3 % |  |  | 1.26 % |  |  |
+| project row: flatness at fast, 1.71 V | <= 5 % |  |  | 2.84 % |  |  |
+| project row: power-down current (supply and source), tt | <= 10 uA | 0.051 uA |  |  |  |  |
+| project row: power-down current, fast | <= 50 uA |  |  | 3.94 uA |  |  |
+| project row: gain deviation over a -10 dBm burst, 100 ns | <= 0.1 dB | 0.006 dB |  |  |  |  |
+
+Supply current at every corner (idd bench, `signoff sim signoff/ttd.toml idd --corner ...` on
+9fd98f9; the row holds tt): 16.96 / 16.64 / 17.23 / 16.91 / 16.68 mA at tt / slow / fast /
+fast_rchigh / slow_rclow. NF at 1 GHz, coarse 0 (noise bench at the five corners, datasheet):
+21.17 / 18.58 / 23.22 / 23.25 / 18.89 dB (21.18 dB at tt before this work).
+
+Aims of this work missed (rows met; `signoff/pending`): edge against AC at slow_rclow, 2.65 %
+against the 2.5 % aim; flatness at tt 85 C, 4.66 % at 1.71 V and 4.73 % at 1.89 V (docs/crossings.md)
+against the 4 % aim. The stretch row misses at fast_rchigh (5.06 %) and at three crossings.
 
 The model row is measured on the model against the channel (core extracted, rest schematic); the
 logic rows on the RTL and on the routed block (their benches bear on no corner: the flow times its
 own slow and fast corners). All five planted faults are caught in the same runs: the bridge's crossed
-pair wired straight (function_tt, 18.35 ps), the f1 vernier drawn at f2's unit size (fine_monotonic,
--0.051 ps at slow; the model bench's fine figures move with it), the logic's thermometer shifted by
+pair wired straight (function_tt, 18.39 ps), the f1 vernier drawn at f2's unit size (fine_monotonic,
+-0.050 ps at slow; the model bench's fine figures move with it), the logic's thermometer shifted by
 one code (logic_bench, 20 failures), the input loop's reference divider left on in power-down
 (pd_current, 58.5 uA), and a crossed strap in the drawn bridge (LVS, below).
 
-The drawn core alone, `signoff run signoff/ttd_core.toml` in the same CI run: SIGNOFF PASS (zero DRC
+The drawn core alone, `signoff run signoff/ttd_core.toml` of the same commit: SIGNOFF PASS (zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, LVS match, the layout fault caught). One
 section between 50 ohm a side, coarse step at 1 GHz (row section_step, at least 9 ps): **extracted**
-11.06 / 11.95 / 10.28 ps at tt / slow / fast (the section does not hold the blocks changed since).
+11.06 / 11.95 / 10.28 / 11.92 / 10.31 ps at tt / slow / fast / fast_rchigh / slow_rclow (the section
+does not hold the blocks changed since).
 Areas: ttd_capbank 5052 um^2, ttd_hbridge 787 um^2 (a section holds two banks and one bridge).
 
 The channel with the drawn cells' schematics against the extracted core, from runs of commit 86ff4b7
@@ -129,7 +143,9 @@ Each run also leaves `build/signoff/ttd/spec/table.md` and `values.csv`.
   1 GHz (estimate from `.noise`, `signoff sim signoff/ttd.toml noise --corner tt,slow,fast` at commit
   99c819a): 21.18 / 18.16 / 24.12 dB at tt / slow / fast (23.65 dB at tt before), two thirds of the
   output noise from the amplifier's pair. The 21 dB aim is missed by 0.18 dB after three recorded
-  attempts: on `signoff/pending`, no NF row. Gain at 1 GHz rose to -11.0 / -8.3 / -14.2 dB.
+  attempts: on `signoff/pending`, no NF row. Gain at 1 GHz rose to -11.0 / -8.3 / -14.2 dB. With
+  the servoed terminations (commit 9fd98f9, noise bench at the five corners, datasheet) the NF at
+  1 GHz reads 21.17 / 18.58 / 23.22 / 23.25 / 18.89 dB at tt / slow / fast / fast_rchigh / slow_rclow.
 - Stability: project row `stability_mu` (four-port S-parameters at three codes, 10 MHz to 40 GHz,
   differential and common-mode mu): met at every corner and crossing; its minimum, 1.04 to 1.07, is
   the common mode at 10 MHz, where the CM loop holds the output (a reflecting, passive port).
@@ -137,7 +153,8 @@ Each run also leaves `build/signoff/ttd/spec/table.md` and `values.csv`.
   common mode directly; tail 44.8 to 49.2 uA and every device 0.18 V or more above Vdsat at every
   corner and crossing (the cmfb bench prints them).
 - Power-down: pin `pd`; rows `pd_current` (tt), `pd_current_fast`, `wake_up` (table above); at the
-  crossings 0.02 to 3.9 uA (`docs/crossings.md`).
+  crossings 0.02 to 2.9 uA (`docs/crossings.md`). The terminations' servo is off then too (ibr at
+  vdd, vrt clamped to vss: the terminations are their poly alone).
 - Input bias loop: it senses its replica only (below, "Input level"); the burst row holds the gain
   within 0.006 dB over 100 ns at -10 dBm.
 - Large signal, rejection and switching (`make receive-path`, `docs/receive-path.md`, design benches at
@@ -150,22 +167,24 @@ Each run also leaves `build/signoff/ttd/spec/table.md` and `values.csv`.
 ### Gain and output match
 Channel gain Sdd21 at 1 GHz (coarse 0, fine 0, gain step 0) and the worst output return Sdd22 over
 0.5..2.5 GHz and the four gain steps, from the ac bench (drawn core extracted, other blocks
-schematic): at the corners from the CI run above, at the crossings from `make crossings` on the
-circuit of 99c819a (`docs/crossings.md`).
+schematic): at the corners from the whole run above (the datasheet's table), at the crossings from
+`make crossings` on the circuit of 9fd98f9 (`docs/crossings.md`).
 
 | where | Sdd21 | Sdd22 |
 |---|---|---|
 | tt | -11.0 dB | -19.3 dB |
-| slow | -8.3 dB | -17.1 dB |
-| fast | -14.2 dB | -20.0 dB |
-| slow at 1.89 V | -8.1 dB | -17.1 dB |
-| fast at 1.71 V | -14.4 dB | -20.0 dB |
-| tt at -40 C | -9.7 dB | -19.8 dB |
-| tt at 85 C | -12.2 dB | -18.9 dB |
-| slow, res and cap low | -11.7 dB | -20.6 dB |
-| fast, res and cap high | -10.8 dB | -16.0 dB |
-| mixed sf: NMOS fast, PMOS slow | -11.0 dB | -19.4 dB |
-| mixed fs: NMOS slow, PMOS fast | -11.1 dB | -19.3 dB |
+| slow | -8.7 dB | -17.1 dB |
+| fast | -13.2 dB | -19.7 dB |
+| fast_rchigh | -12.4 dB | -16.0 dB |
+| slow_rclow | -10.1 dB | -20.5 dB |
+| slow at 1.89 V | -8.2 dB | -17.1 dB |
+| fast at 1.71 V | -13.7 dB | -19.7 dB |
+| tt at -40 C, 1.71 V | -9.0 dB | -19.7 dB |
+| tt at -40 C, 1.89 V | -8.6 dB | -19.7 dB |
+| tt at 85 C, 1.71 V | -13.2 dB | -18.9 dB |
+| tt at 85 C, 1.89 V | -12.6 dB | -18.9 dB |
+| mixed sf: NMOS fast, PMOS slow | -10.7 dB | -19.4 dB |
+| mixed fs: NMOS slow, PMOS fast | -11.3 dB | -19.3 dB |
 
 No row holds the gain; the gain step (g1 g0) trims it by up to 3 dB.
 
@@ -183,16 +202,18 @@ source carries under 0.005 mA a side, and every device keeps its headroom (block
 "Input level and its bias loop").
 
 ### Crossings and long Monte Carlo
-- `make crossings` runs each block's shortest bench once at slow 1.89 V, fast 1.71 V, tt -40 C and
-  85 C, slow and fast against the opposite res and cap corner, and the kit's two mixed corners at
-  1.8 V and 27 C, named by what they do (design bench `mos_idsat`: the kit's sf section makes the
-  NMOS 5 % faster and the PMOS 11 % slower): `docs/crossings.md`, on the circuit of 99c819a. Every
-  block works at every crossing, and stability, power-down, both loops and the CM amplifier's
-  headroom hold at each. With the quieter far end the channel's delay flatness misses at tt 85 C
-  (6.05 %) and at fast with res and cap high (6.51 %), and the edge row at slow with res and cap low
-  (4.17 %): the far end's drain-node pole moves with gm over the corners, and six recorded attempts
-  on it moved the misses between crossings (design notes, "Receive path: the far end at the
-  crossings"). Listed in `signoff/pending` (crossings), with the stretch row's misses.
+- `make crossings` runs each block's shortest bench once at slow 1.89 V, fast 1.71 V, tt at -40 C
+  and at 85 C each at 1.71 and 1.89 V, and the kit's two mixed corners at 1.8 V and 27 C, named by
+  what they do (design bench `mos_idsat`: the kit's sf section makes the NMOS 5 % faster and the
+  PMOS 11 % slower): `docs/crossings.md`, on the circuit of 9fd98f9 (run in a separate worktree;
+  the "uncommitted changes" its header names were docs/crossings.md itself, the table of the run
+  before). The two crossings of the transistors against the opposite res and cap corner are sign-off
+  corners now (fast_rchigh, slow_rclow) and left out. Every block works at every crossing; every
+  row is met at each; the terminations hold within 1.8 % (rterm), the servo's phase margin is 56 deg
+  or more, stability mu 1.03 or more. Flatness reads 4.66 / 4.73 % at tt 85 C (1.71 / 1.89 V; the
+  4 % aim missed, on `signoff/pending`), 3.6 % at the mixed fs corner and 2.8 % or less elsewhere;
+  edge against AC 1.5 % or less. The stretch row (gates nothing) misses at tt 85 C (6.4 / 6.5 %)
+  and at the mixed fs corner (5.01 %).
 - `make mc-long` runs 300 fixed-seed samples of the mc bench at tt: sigma 0.53 ps, 95 % interval
   0.49 to 0.57 ps (limit 1 ps); most of the spread (65 %) arises between the line's far end and the
   output (far-end network, coupling and amplifier): `docs/mc-long.md` (commit 4e77994).

@@ -1491,8 +1491,9 @@ fast_rchigh, edge against AC 4.17 % at slow_rclow, 6.05 % flatness at tt 85 C.
 - Near R_T 1.025 x the replica's unit (43.4 ohm at tt), far R_T 0.95 x (38.7 ohm): the far end keeps
   its old tt value; the near end went up 2.5 % for the noise figure (below).
 - Built R_T (row rterm_error, bench rterm: small signal from the channel's operating point, with the
-  kit's NMOS series resistances; gds alone would read about 6 % low): within 1.7 % of the design
-  values at the five corners (the whole run below) and at every crossing (docs/crossings.md).
+  kit's NMOS series resistances; gds alone would read about 6 % low): within 1.75 % of the design
+  values at the five corners (0.32 / 1.41 / 1.75 / 1.07 / 0.72 %, whole run of 9fd98f9) and within
+  1.74 % at every crossing (docs/crossings.md).
 - Rows of the loop: rt_phase_margin (rtref bench: Tian probe at the amplifier's output, loaded by
   the replica gate and a real ttd_input's and ttd_amp's terminations), rt_startup (startup bench,
   replica against V_ext after a cold ramp). Power-down: ttd_bias pulls ibr to vdd and clamps hold
@@ -1563,7 +1564,8 @@ tightest.
 
 ### What was run, and what was not
 Run: the whole `signoff run` of both configurations on commit c83aecc (near R_T 1 x; SIGNOFF PASS,
-15.8 minutes beside a crossings run) and on the kept circuit (README); `make crossings` on both.
+15.8 minutes beside a crossings run) and on the kept circuit, commit 9fd98f9 (SIGNOFF PASS, 16.4
+minutes; the README's table); `make crossings` on both (docs/crossings.md is the kept circuit's).
 Not run on the kept circuit: `make receive-path` (P1dB, IIP3, rejection), `make mc-long`, the model
 records; the design benches amp_blk, p1db, rej, codesw and iip3 ran once at tt on the first servo
 (a helper's runs, not recorded beyond the figures above).
