@@ -16,20 +16,21 @@
 *
 * Servo: the replica (two termination units in parallel, 210 ohm at its design point: two
 * res_high_po of 840 ohm in parallel with an lvt NMOS W 3.34 L 0.15, two fingers of the 1.67 um unit
-* of which the near R_T holds 10 a side scaled 1.025 x and the far R_T 10 scaled 0.95 x) carries I_rep = 10 x I_ext
-* from the same PMOS mirror, so the loop holds the replica at R_ext / 10 = 210 ohm whatever the
-* mirror's absolute current: V_rep = V_ext = 105 mV. At 105 mV the replica's large-signal
-* conductance is that of a termination at about 52 mV, between the near end's DC level and the far
-* end's (about 54 and 24 mV at tt: rterm bench).
+* of which the near R_T holds 10 a side scaled 1.025 x and the far R_T 10 scaled 0.95 x) carries
+* I_rep = 10 x I_ext from the same PMOS mirror, so the loop holds the replica at R_ext / 10 = 210
+* ohm whatever the mirror's absolute current: V_rep = V_ext = 105 mV. At 105 mV the replica's large-
+* signal conductance is that of a termination at about 52 mV, between the near end's DC level and
+* the far end's (about 54 and 24 mV at tt: rterm bench).
 * Error amplifier: two stages, PMOS input pair (the inputs sit at 105 mV), lvt NMOS mirror, lvt NMOS
 * common-source second stage with a PMOS source, Miller capacitor. Loop gain: A1 A2 x dV_rep/dvrt.
 * Matching (what sets each channel's R_T): the replica's poly is w 5.73 l 13.5 (the same 840 ohm as
-* a termination's w 1.41 l 2.44 unit, but the kit's head mismatch, 6.3 % / sqrt(w) of a head that
-* is a quarter of the narrow unit, falls from about 1.8 % to 0.3 % of a unit); the error amplifier's
-* pair and mirror are long and wide; the replica's triode device stays at the terminations' L 0.15
-* so that it tracks them (its W 3.34 then sets most of what is left: about 1.5 % of its conductance,
-* one sigma). A first cut with a one-unit replica and small amplifier devices moved R_T by 1.8 %
-* (sigma, 30 samples) and the mismatch row to 1.18 ps (design notes, "Operating range").
+* the unit w 1.41 l 2.44 of which the terminations' units are scaled copies, but the kit's head
+* mismatch, 6.3 % / sqrt(w) of a head that is a quarter of the narrow unit, falls from about 1.8 %
+* to 0.3 % of a unit); the error amplifier's pair and mirror are long and wide; the replica's triode
+* device stays at the terminations' L 0.15 so that it tracks them (its W 3.34 then sets most of what
+* is left: about 1.5 % of its conductance, one sigma). A first cut with a one-unit replica and small
+* amplifier devices moved R_T by 1.8 % (sigma, 30 samples) and the mismatch row to 1.18 ps (design
+* notes, "Operating range").
 *
 .subckt ttd_rtref rref vrt vrr ibr pd vdd vss
 * --- PMOS mirror from ibr (pfet_01v8 L 4 for matching and output resistance, finger W 4 um;
@@ -62,9 +63,11 @@ XNB  o1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=4 ad=2.32 as=3.48 pd=
 * second pole stays well above the loop's crossover; its density differs from the mirror's, which
 * leaves 0.2 to 0.3 % of systematic error: rtref bench)
 XN2  vrt o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=1.16 ps=17.74
-* Miller capacitor, MIM 27 x 27 um (about 1.5 pF), and the gate line's reservoir on vrt, MIM 31 x 31
-* um (about 2 pF, bottom plate on vss); with the terminations' own 2 x 0.5 pF the loop crosses over
-* near 1 to 3 MHz
+* Miller capacitor, MIM 22 x 22 um (about 1 pF), and the gate line's reservoir on vrt, MIM 16 x 16
+* um (about 0.5 pF, bottom plate on vss); with the terminations' own 2 x 0.5 pF at their gates the
+* loop crosses over at 1.5 to 4.3 MHz with 57 to 74 deg of phase margin over the five corners
+* (rtref bench), and the servo settles within the wake-up row (0.62 to 0.76 us). A 1.5 pF Miller
+* capacitor and a 2 pF reservoir gave 62 deg and more but a wake-up of 0.86 us at tt (design notes).
 XCC  vrt o1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCL  vrt vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 *

@@ -1515,7 +1515,7 @@ fast_rchigh, edge against AC 4.17 % at slow_rclow, 6.05 % flatness at tt 85 C.
 2. **The loop's phase margin fell to 28 deg at slow_rclow** with a long second stage (lvt W 32 L 8,
    matched to the long mirror): its 2 pF on the first stage's output put the second pole near the
    crossover. Fix: second stage W 16 L 2 (it leaves 0.2 to 0.3 % of systematic error), Miller
-   capacitor 1 pF.
+   capacitor 1.5 pF (1 pF after the next failure).
 3. **The wake-up grew to 0.86 us at tt** (limit 1 us; 0.47 before) with a 2 pF reservoir on vrt and
    a 1.5 pF Miller capacitor: the servo settled in about 0.5 us. Fix: reservoir 0.5 pF (each
    termination keeps its own 0.5 pF at its gates) and Miller 1 pF: crossover 1.5 to 4.3 MHz, phase
