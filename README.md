@@ -259,8 +259,11 @@ Yosys, OpenROAD with OpenROAD-flow-scripts (FLOW_HOME) and the SKY130 kit (sky13
   the ac bench at typical and writes `docs/gd_tt.png`).
 - Tests: `make setup check` (the measurement tests, the drawn core from its scripts, the model
   compiled by OpenVAF, then `signoff run` whole on `signoff/ttd.toml` and on `signoff/ttd_core.toml`, then the pending list). CI runs
-  `.ci/run`, which installs what it uses and calls `make setup check` (10.4 to 12.5 minutes on a clean
-  clone here, 8 cores).
+  `.ci/run`, which installs what it uses and calls `make setup check`. With the five corners:
+  13.9 minutes on a clean clone of commit 9928cf8 under /tmp/CiRunZQ0z (a path with capitals), with
+  an empty HOME and CI=true, 8 cores: 333 tests passed, SIGNOFF PASS on both configurations, its
+  values.csv equal to the README's run in every row and corner (10.4 to 12.5 minutes with three
+  corners before).
 - Outside CI: `make crossings`, `make receive-path` (about 45 minutes: P1dB, IIP3, rejection with
   30 mismatch samples, code switching and the burst at tt, slow and fast), `make mc-long`, `make core-png` (the picture of the drawn core),
   `make model-temp`, `make model-tile`, `make model-squint`, `make model-png`, `make logic`, `make
