@@ -41,7 +41,8 @@ XMD  ibr ibr vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=16 ad=9.28 as=10.44 pd=
 XME  rref ibr vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=16 ad=9.28 as=10.44 pd=4.64 ps=21.22
 * I_rep, 500 uA (10 x) into the replica node vrp
 XMR  vrp ibr vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=4 nf=160 ad=92.8 as=93.96 pd=46.4 ps=62.98
-* error amplifier tail, 25 uA
+* error amplifier tail, 25 uA (|Vds| - |Vdsat| 0.15 V at slow, its least; every saturated device
+* here keeps 0.15 V or more at the five corners: rtref bench)
 XMT  ts ibr vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=8 ad=4.64 as=5.8 pd=2.32 ps=18.9
 * second-stage source, 25 uA
 XMS  vrt ibr vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=8 ad=4.64 as=5.8 pd=2.32 ps=18.9

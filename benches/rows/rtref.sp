@@ -16,7 +16,8 @@
 *   current injection (Ii ac 1 into vta): Ti = -i_driver/i_load, i_load = -i(Vi), i_driver = i_load - 1
 *   T = (Tv*Ti - 1)/(Tv + Ti + 2)  (T > 0 at DC for negative feedback)
 * Prints vrt_v, vref_mv (the reference pin), rt_err_pct (|v(xr.vrp)/v(rref) - 1| x 100 at the
-* operating point), loop_dc_db (the loop gain at 10 Hz), ugf_mhz and pm_deg. A loop gain below 0 dB
+* operating point), each saturated device's headroom (hr_<device>, hr_min_v), loop_dc_db (the loop
+* gain at 10 Hz), ugf_mhz and pm_deg. A loop gain below 0 dB
 * at DC, or crossing 0 dB other than once, fails the deck, as does vrt within 0.15 V of a rail.
 .include spice/ttd_amp.spice
 .include spice/ttd_coil.spice
@@ -87,6 +88,28 @@ let re = abs(vp/vx - 1)*100
 echo "rt_err_pct = $&re"
 let lcm = (v(linp) + v(linn))/2*1000
 echo "line_mv = $&lcm"
+* headroom |Vds| - |Vdsat| in V of every saturated device of the servo (hr_<device>, least of them
+* hr_min_v): the loop's own rows would not show a source or a pair device pushed into triode
+let hmin = 10
+foreach dv xmd xme xmr xmt xms xpa xpb
+  let h = abs(@m.xr.{$dv}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xr.{$dv}.msky130_fd_pr__pfet_01v8[vdsat])
+  echo "hr_{$dv} = $&h"
+  if h < hmin
+    let hmin = h
+  end
+end
+foreach dv xna xnb xn2
+  let h = abs(@m.xr.{$dv}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xr.{$dv}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  echo "hr_{$dv} = $&h"
+  if h < hmin
+    let hmin = h
+  end
+end
+if hmin > 9
+  echo "ERROR: no device headroom read"
+  quit 1
+end
+echo "hr_min_v = $&hmin"
 * run 1: voltage injection
 alter @vi[acmag] = 1
 alter @ii[acmag] = 0

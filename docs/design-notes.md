@@ -1499,6 +1499,11 @@ fast_rchigh, edge against AC 4.17 % at slow_rclow, 6.05 % flatness at tt 85 C.
   replica against V_ext after a cold ramp). Power-down: ttd_bias pulls ibr to vdd and clamps hold
   vrt, o1 and the tail at vss; pd_current is unchanged (0.051 uA at tt).
 
+- Headroom of the servo's saturated devices, |Vds| - |Vdsat| (rtref bench at the five corners,
+  commit after 9928cf8, the same circuit): 0.15 V or more everywhere; the least are the amplifier's
+  tail at slow and slow_rclow (0.153 V) and the second stage's source at fast_rchigh (0.153 V, where
+  vrt is highest, 1.27 V); the pair 0.39 V or more, the mirrors 0.33 V or more.
+
 ### Failures met, with cause and fix
 1. **The mismatch row read 1.18 ps with the first servo** (limit 1; 0.41 before), mc bench at tt,
    30 samples. Cause: each channel's servo sets both its R_T, and +2 % on both R_T moves coarse 4
