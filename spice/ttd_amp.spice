@@ -45,12 +45,13 @@
 * series (R_T + jwL_T, L_T 0.468 nH outside this cell); arm 2: the coupling MIM into the gate path
 * (about 0.39 pF). The gate arm carries no resistor, so no resistor's noise reaches the gate directly;
 * the low-pass that the old R_S made with the gate (the channel rolled off near 4 GHz, so that a
-* 30 ps edge reads the band's delay) now comes from the cascode-node MOS capacitors below, after the gain.
+* 30 ps edge reads the band's delay) now comes from the cascode-node MOS capacitors below, after
+* the gain.
 * R_T = 38.6 ohm at tt (42 before): chosen on the earlier, MIM-loaded far end, where the lower far
 * end held coarse 0 fine 15's group delay at slow (design notes, "Receive path: noise and stability").
 * far-end terminations R_T per side (the line's DC current, about 0.6 mA, flows here through L_T),
-* held by ttd_rtref (design review L15): 10 units a side, each a scaled copy of ttd_rtref's replica unit
-* (0.95 x its resistance: res_high_po w 1.41 l 2.26, 798 ohm at tt, in parallel with an lvt NMOS
+* held by ttd_rtref (design review L15): 10 units a side, each a scaled copy of ttd_rtref's replica
+* unit (0.95 x its resistance: res_high_po w 1.41 l 2.26, 798 ohm at tt, in parallel with an lvt NMOS
 * finger in triode W 1.76 L 0.15 whose gate is vrt), so that R_T keeps its value of 38.6 ohm at tt.
 * Half of the conductance is poly, half the servoed triode device: the servo makes up the poly's
 * res corner and tempco (about -17 % / +17 % at slow_rclow / fast_rchigh) within vrt's range. The
@@ -125,16 +126,18 @@ Cwnn dpm vss 7f
 *
 * cascode-node pole (in place of the old series R_S's low-pass, design notes "Receive path: noise
 * and stability"): a MOS capacitor from each segment's drain node to vss (nfet_01v8 L 0.5, gate on
-* the drain node, source, drain and body on vss; the node sits near 1.1 to 1.2 V, in strong
-* inversion), shared as the segments' widths (main 85 %, A 5 %, B 10 %), so the gain steps keep their
-* ratio. Against the cascode's 1/gm (about 30 ohm at tt) it is a real pole near 6 GHz: noiseless, its
-* falling delay offsets the line's rising one over the band, and it rolls off the band above, where
-* the long sections are dispersive, so that a 30 ps edge still reads the band's delay. A MOS
-* capacitor rather than a MIM (design review P1, P6): its 8.2 to 8.4 fF/um2 hardly moves over the
-* corners, where the MIM's cap corner moved the pole by +-11 % against the terminations (cap high
-* lowered it at fast_rchigh, where the delay already falls; cap low raised it at slow_rclow, where
-* the edge reads above the band). Size 1.1 x the MOS capacitor that matches the old 0.85 pF MIM at
-* tt (three recorded attempts at 1.0, 1.2 and 1.1 x: design notes, "Operating range").
+* the drain node, source, drain and body on vss), shared as the segments' widths (main 85 %, A 5 %,
+* B 10 %), so the gain steps keep their ratio. Against the cascode's 1/gm (about 30 ohm at tt, est.)
+* it is a real pole of a few GHz: noiseless, its falling delay offsets the line's rising one over
+* the band, and it rolls off the band above, where the long sections are dispersive, so that a 30 ps
+* edge still reads the band's delay. A MOS capacitor rather than a MIM (design review P1, P6): it
+* has no cap corner, where the MIM's +-11 % lowered the pole at fast_rchigh (cap high), where the
+* delay already falls. It moves with its own level instead: the drain node sits at 0.88 / 0.72 /
+* 1.04 / 0.86 / 0.72 V at tt / slow / fast / fast_rchigh / slow_rclow (channel operating point,
+* coarse 0), and the main segment's capacitor reads 756 / 682 / 781 / 753 / 685 fF there (ac at 1
+* GHz of the device at that level): 10 % low at the cold ss corners, near its threshold, about as
+* the MIM's cap low was at slow_rclow (design notes, "Operating range"). Size 1.1 x the attempts'
+* first MOS capacitor (three recorded attempts at 1.0, 1.2 and 1.1 x).
 XCXpm vss dpm vss vss sky130_fd_pr__nfet_01v8 w=191.4 l=0.5 nf=58 ad=27.75 as=28.71 pd=16.82 ps=30.6
 XCXnm vss dnm vss vss sky130_fd_pr__nfet_01v8 w=191.4 l=0.5 nf=58 ad=27.75 as=28.71 pd=16.82 ps=30.6
 XCXpa vss dpa vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.5 nf=4 ad=1.624 as=2.436 pd=1.16 ps=12.94

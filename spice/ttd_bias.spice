@@ -21,8 +21,9 @@
 *
 * Power-down (pd high): the reference switch opens and the NMOS mirror gate (ir) is pulled to vss,
 * the PMOS mirror gate (pg) to vdd, so every mirror output is off; ibp is pulled to vdd (ttd_input's
-* and ttd_inbias's PMOS sources off), ibr to vdd (ttd_rtref's PMOS sources off), iba and ibc to vss (ttd_amp's replica and gate bias, ttd_cmfb's
-* bias diode off, each at a rail through a switch); vcmr rises to vdd through the replica string.
+* and ttd_inbias's PMOS sources off), ibr to vdd (ttd_rtref's PMOS sources off), iba and ibc to
+* vss (ttd_amp's replica and gate bias, ttd_cmfb's bias diode off, each at a rail through a
+* switch); vcmr rises to vdd through the replica string.
 * Switches: nfet_01v8 / pfet_01v8 W 1 L 0.15 (gates only, no current in either state) except the
 * reference switch below.
 *

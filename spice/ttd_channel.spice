@@ -7,7 +7,8 @@
 * Power-down (design review L11): ttd_bias makes pdb (the channel's one inverter) and opens its
 * reference switch, so the channel refuses the reference; every bias is off: ttd_bias's mirrors,
 * ttd_input's current sources (ibp at vdd) and CG pair (vg at vdd), ttd_inbias's loop and reference
-* divider, ttd_amp through its bias (iba at vss) and its tail (vtail at vss), ttd_cmfb. Each bias
+* divider, ttd_amp through its bias (iba at vss) and its tail (vtail at vss), ttd_cmfb, ttd_rtref
+* (ibr at vdd; vrt, and with it every termination's triode gate, clamped to vss). Each bias
 * node is held at a rail by a switch or through a resistor (ttd_amp's tail node by a clamp of its
 * own: design notes, "Receive path: merging the three branches"); the
 * codes keep their meaning (the bridges', banks' and gain-step drivers are static CMOS on vdd).

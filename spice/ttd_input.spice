@@ -9,8 +9,8 @@
 *        vdd vss
 * Operation: a PMOS current source (22:1 from the ibp diode, about 2 mA) feeds each input node;
 * the CG PMOS (body to source) passes it to the line: 2 mA into the near R_T in parallel with the
-* line (about 43 ohm a side of switch and winding) and the far R_T, about 28 ohm: line CM about
-* 57 mV at e0, 27 mV at the far end (est.).
+* line (about 43 ohm a side of switch and winding) and the far R_T: line CM 54 mV at e0 and 24 mV
+* at the far end at tt, 50 to 56 mV and 24 to 25 mV over the five corners (channel operating point).
 * 1/gm of the CG (about 20 mS) matches the 50 ohm source. Both CG gates sit on vg, a common-mode
 * node only: differentially it is a virtual ground, and the MIM below grounds it at RF.
 * Headroom: the CG needs |Vgs| of about 1.0 V at 2 mA at ss, -40 C (0.78 tt, 0.53 ff at 85 C), so

@@ -1529,18 +1529,33 @@ fast_rchigh, edge against AC 4.17 % at slow_rclow, 6.05 % flatness at tt 85 C.
    the issue allows no rise): the gain at 1 GHz fell 0.13 dB. Two levers, noise and ac benches at
    tt: far R_T 0.975 x: 21.18 dB but flatness 3.24 % at tt, 4.12 % at fast_rchigh; near R_T 1.05 x:
    21.04 dB, flatness 3.13 / 4.00 %. Kept: near R_T 1.025 x, 21.17 dB.
-5. **meas.noise failed on the MOS capacitors** ("fits no block"), as it should on a device it
+5. **The MOS capacitor's comment claimed a level it does not have** (found on reading the change
+   again, after the whole runs). It said the drain node sits near 1.1 to 1.2 V, in strong inversion,
+   and that the capacitance hardly moves over the corners (8.2 to 8.4 fF/um2, a scratch run at
+   1.2 V of an earlier session). The channel's operating point puts the node at 0.88 / 0.72 / 1.04
+   / 0.86 / 0.72 V at tt / slow / fast / fast_rchigh / slow_rclow (a scratch op of the channel,
+   coarse 0), and the main segment's capacitor there reads 756 / 682 / 781 / 753 / 685 fF (ac at
+   1 GHz of the device at each level): 10 % low at the two cold ss corners, near its threshold.
+   Cause: the claim was carried from the earlier attempts' notes without a run at the node's level.
+   So the MOS capacitor takes out the cap-high error at fast_rchigh (-0.4 % against the MIM's
+   +11 %) but not the low one at slow_rclow (-9 % against -11 %); that is why its edge row moved
+   little. Fix: the comment and these notes now give the run's figures; the rows' figures are from
+   runs of this circuit and stand. Not tried: a capacitor whose level does not fall cold (a PMOS
+   capacitor to vdd, or the MOS capacitor's source and drain on a lower node), the next lever for
+   the edge aim at slow_rclow.
+6. **meas.noise failed on the MOS capacitors** ("fits no block"), as it should on a device it
    cannot place. Fix: they count with the amplifier's cascodes and tail.
-6. **The review's substitution is not reproduced at tt 85 C.** With both R_T ideal at their tt
+7. **The review's substitution is not reproduced at tt 85 C.** With both R_T ideal at their tt
    values it read 1.90 % there (review L15); the servoed terminations hold within 0.7 % there
    (crossings) and read 4.18 % with the old MIM pole (a scratch run), 4.45 to 4.73 % with the MOS
    pole. The cause was not found in this work; the substitution was not rerun here.
 
 ### The pole re-centred (P1, P6): three recorded attempts
 The drain-node pole keeps a true roll-off (no resistor in series with its capacitor, P6). A MOS
-capacitor (nfet_01v8 L 0.5, gate on the drain node) takes the MIM's cap corner (+-11 %) out:
-cap high lowered the pole at fast_rchigh, where the delay falls, and cap low raised it at
-slow_rclow, where the edge reads above the band. Flatness (limit 5, aim 4) and edge against AC
+capacitor (nfet_01v8 L 0.5, gate on the drain node) has no cap corner: the MIM's cap high lowered
+the pole at fast_rchigh, where the delay falls, and its cap low raised it at slow_rclow, where the
+edge reads above the band. It helps at fast_rchigh only (see the failure below: at the cold ss
+corners its own level lowers it about as much as the MIM's cap low did). Flatness (limit 5, aim 4) and edge against AC
 (limit 3, aim 2.5) in %, ac and edge benches at the five corners ("-": not run); attempts 0 to 3
 with the first servo and the near R_T at 1 x:
 

@@ -64,7 +64,7 @@ power-down) belong to the next work and are not answered here.
 | finding | shown by | state |
 |---|---|---|
 | L15 the three corners do not bound the band's delay; the terminations set it | the two corners in every locked file; ttd_rtref servos both R_T against the external resistor on pin rref (rows rterm_error, rt_phase_margin, rt_startup); the drain-node pole a MOS capacitor; five-corner run and crossings | closed for the rows: every row met at the five corners; R_T within 3 % at every corner and crossing. The aims are missed at two places (flatness 4 % at tt 85 C, edge 2.5 % at slow_rclow): `signoff/pending` (flatness_aim, edge_aim) |
-| P1 fixed terminations alone do not show the edge row met at slow_rclow | the pole's capacitance corner taken out (MOS capacitor, three recorded attempts in the design notes "Operating range"); edge bench at the five corners | edge row met at slow_rclow (five-corner run); its 2.5 % aim missed there |
+| P1 fixed terminations alone do not show the edge row met at slow_rclow | the pole's capacitor a MOS capacitor (no cap corner; its own level lowers it 10 % at the cold ss corners, design notes "Operating range", with three recorded attempts on its size); edge bench at the five corners | edge row met at slow_rclow (five-corner run); its 2.5 % aim missed there |
 | P2 a tail that rises hot fights the CM loop | the amplifier's gm is not held; amp_blk bench prints the output CM and the tail's and cascodes' Vds - Vdsat at the five corners (design notes) | no gm hold built; tail headroom 58 to 136 mV over the five corners |
 | P5 one work order held three | this work is the operating range alone; CI timed at five corners (README) | CI within 30 minutes (README) |
 | P6 a resistor in series with the pole capacitor makes a shelf | the pole keeps a true roll-off (MOS capacitor, no series resistor); stability row rerun at the five corners after the change (stab bench, five-corner run) | met: stability_mu 1.036 or more |
