@@ -116,6 +116,30 @@ proc inverter {n xi yi} {
     R m1 [expr {$xi-0.335}] [expr {$yi-3.2}] [expr {$xi-0.105}] [expr {$yi-2.0}]
 }
 
+# an inverter with a weak pull-down (pfet 0.84 / 0.15 as above, nfet 0.42 / ln), the make-before-
+# break drivers' (spice/ttd_hbridge.spice): same pins, rails and pmos as `inverter`. The long nmos's
+# strips sit at +-(ln/2 + 0.03 .. 0.26) and its gate pad spans +-(ln/2 - 0.02), so the drains join
+# on a bar further right (ln/2 + 0.40 .. 0.63), clear of the pad, reached at the strips' heights;
+# the output leaves to the right at yi-0.55..-0.3 as before (a caller's stub from xi+0.52 meets it).
+proc inverter_slow {n xi yi ln} {
+    dev MP$n sky130_fd_pr__pfet_01v8 $xi [expr {$yi+1.0}] w 0.84 l 0.15 nf 1 guard 1 topc 0 botc 1
+    dev MN$n sky130_fd_pr__nfet_01v8 $xi [expr {$yi-1.8}] w 0.42 l $ln nf 1 guard 0 topc 1 botc 0
+    set h [expr {$ln/2.0}]
+    # gate: pmos pad to nmos pad; input leaves to the left
+    R m1 [expr {$xi-0.145}] [expr {$yi-1.585}] [expr {$xi+0.145}] [expr {$yi+0.555}]
+    R m1 [expr {$xi-1.4}] [expr {$yi-0.55}] [expr {$xi+0.145}] [expr {$yi-0.3}]
+    # drains: nmos strip out to the right, up the bar, back in to the pmos strip
+    R m1 [expr {$xi+$h+0.03}] [expr {$yi-2.165}] [expr {$xi+$h+0.63}] [expr {$yi-1.745}]
+    R m1 [expr {$xi+$h+0.40}] [expr {$yi-2.165}] [expr {$xi+$h+0.63}] [expr {$yi+1.0}]
+    R m1 [expr {$xi+0.105}] [expr {$yi+0.76}] [expr {$xi+$h+0.63}] [expr {$yi+1.0}]
+    # pmos source up to the vdd rail; the n-tap ring joins it through an mcon on its bare li corner
+    R m1 [expr {$xi-0.335}] [expr {$yi+1.0}] [expr {$xi-0.105}] [expr {$yi+2.5}]
+    R mcon [expr {$xi-0.685}] [expr {$yi+1.99}] [expr {$xi-0.515}] [expr {$yi+2.16}]
+    R m1 [expr {$xi-0.745}] [expr {$yi+1.93}] [expr {$xi-0.105}] [expr {$yi+2.22}]
+    # nmos source down to the vss rail
+    R m1 [expr {$xi-$h-0.26}] [expr {$yi-3.2}] [expr {$xi-$h-0.03}] [expr {$yi-2.0}]
+}
+
 # the end of a cell's script: report its box, count Magic's full DRC (unless NODRC is set), and
 # write build/layout/NAME.gds and NAME.mag (flat, above) with its hierarchical views beside them
 proc finish {name} {

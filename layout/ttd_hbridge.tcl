@@ -8,7 +8,9 @@
 #   y = -3.45, -5.25 m3 lines `a`, `b`: every source of both rows lands on one of them
 #   y = -8.6         row 2: MS2A MX2A MX2B MS2B (ABBA), drains on `out` (m2 bus, lower half)
 #   y = -12.2, -13.6 RS2, RX2
-#   x = -12, -8.5    the two inverters (c -> cn -> cp); a substrate guard ring round it all.
+#   x = -15.5, -12, -8.5  the drivers: c -> cn (straight pair), c -> ci -> cp (crossed pair), the
+#                    two gate drivers with a weak pull-down (make before break); a substrate guard
+#                    ring round it all.
 # Each switch is two halves of 9 fingers (4 um each) in ABBA order, so the straight and the crossed
 # pair of a row share one centroid: both states see the same gradients.
 set ROOT [pwd]
@@ -125,18 +127,27 @@ foreach y [list $YRX1 $YRX2] {
 }
 R m3 -6.03 [expr {$YRX2-0.2}] -5.57 [expr {$YRX1+0.2}]
 
-# ---- drivers: two minimum inverters, c -> cn (straight pair) -> cp (crossed pair) ----
+# ---- drivers: c -> cn (slow inverter 1, straight pair); c -> ci (minimum inverter 0) -> cp (slow
+# inverter 2, crossed pair): each gate driver pulls up fast and down slowly (make before break) ----
 set YI -4.0
-inverter 1 -12.0 $YI
-inverter 2 -8.5 $YI
+set LN 1.1
+inverter_slow 1 -15.5 $YI $LN
+inverter 0 -12.0 $YI
+inverter_slow 2 -8.5 $YI $LN
 # rails
-R m1 -13.6 [expr {$YI+2.5}] -7.0 [expr {$YI+2.8}]
-R m1 -14.5 [expr {$YI-3.5}] -7.0 [expr {$YI-3.2}]
-# cn: inverter 1 out to inverter 2 in, and up to the cn line
+R m1 -17.1 [expr {$YI+2.5}] -7.0 [expr {$YI+2.8}]
+R m1 -18.0 [expr {$YI-3.5}] -7.0 [expr {$YI-3.2}]
+# ci: inverter 0 out to inverter 2 in (m1)
 R m1 -11.48 [expr {$YI-0.55}] -9.9 [expr {$YI-0.3}]
-v1 -10.6 [expr {$YI-0.425}]
-R m2 -10.79 [expr {$YI-0.425}] -10.41 -1.8
-R m2 -10.79 -2.2 -4.6 -1.8
+# c: inverter 0's input to inverter 1's input on m2 below the cn riser
+v1 -13.2 [expr {$YI-0.425}]
+v1 -16.6 [expr {$YI-0.425}]
+R m2 -16.79 [expr {$YI-0.615}] -13.01 [expr {$YI-0.235}]
+# cn: inverter 1's output bar up on m2 to the cn line
+set XB [expr {-15.5 + $LN/2.0 + 0.515}]
+v1 $XB [expr {$YI+0.8}]
+R m2 [expr {$XB-0.19}] [expr {$YI+0.8}] [expr {$XB+0.19}] -1.8
+R m2 [expr {$XB-0.19}] -2.2 -4.6 -1.8
 # cp: inverter 2 out to the cp line
 R m1 -7.98 [expr {$YI-0.55}] -5.6 [expr {$YI-0.3}]
 v1 -5.8 [expr {$YI-0.425}]
@@ -145,7 +156,7 @@ v2 -5.8 [expr {$YI-0.425}]
 R m1 -13.6 [expr {$YI-0.55}] -13.4 [expr {$YI-0.3}]
 
 # ---- substrate guard ring (vss) round the cell ----
-pguard -14.5 -15.0 21.0 6.5
+pguard -18.0 -15.0 21.0 6.5
 
 # ---- ports, labelled on metal in the top cell, in the schematic's order ----
 pin in m2 19.5 [expr {$Y1+1.05}] 1
@@ -154,6 +165,6 @@ pin a m3 19.5 [expr {([lindex $LA 0]+[lindex $LA 1])/2.0}] 3
 pin b m3 19.5 [expr {([lindex $LB 0]+[lindex $LB 1])/2.0}] 4
 pin c m1 -13.5 [expr {$YI-0.425}] 5
 pin vdd m1 -13.0 [expr {$YI+2.65}] 6
-pin vss m1 -14.5 0.0 7
+pin vss m1 -18.0 0.0 7
 
 finish ttd_hbridge

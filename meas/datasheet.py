@@ -348,9 +348,20 @@ def summary_table(rows, values, delays, gains, s22, nf=None):
     lines.append("| Largest gap between neighbouring states | " + per_corner(lambda c: cell(c, "gap"))
                  + " | the 80 delays sorted; above the fine step where the vernier does not bridge "
                  "the coarse step |")
+    # the gain step that the ac runs applied at coarse 0 (their tables name it), so that the note
+    # says the step of the run it describes
+    steps = sorted({gains[c][0][0] for c in gains if 0 in gains[c]})
+    if not steps:
+        gain_note = "gain step of the gain plan"
+    elif steps == [3]:
+        gain_note = "gain step 3 (the gain plan); the lower steps lower it by up to about 3 dB"
+    elif len(steps) == 1:
+        gain_note = f"gain step {steps[0]}; step 3 is the highest gain, about 3 dB above step 0"
+    else:
+        gain_note = "gain steps " + " / ".join(str(g) for g in steps) + " (the corners' runs differ)"
     lines.append("| Gain Sdd21 at 1 GHz, coarse 0 fine 0 | "
                  + per_corner(lambda c: f"{gains[c][0][1]:.2f} dB" if c in gains and 0 in gains[c] else NOT_RUN)
-                 + " | gain step 0; the gain step raises it by up to 3 dB |")
+                 + f" | {gain_note} |")
     lines.append("| Output return Sdd22, 0.5..2.5 GHz, worst | "
                  + per_corner(lambda c: f"{s22[c]:.1f} dB" if c in s22 else NOT_RUN)
                  + " | the four gain steps |")
@@ -376,37 +387,73 @@ def summary_table(rows, values, delays, gains, s22, nf=None):
 # ---------------------------------------------------------------- pins
 
 # The channel's pins in its port order (spice/ttd_channel.spice; check_pins holds the netlist to
-# it): (pins, direction, level and load).
+# it): (pins, direction, level and load, state in power-down). The power-down states are from the
+# power-down operating points and 60 us transients of the channel at tt and fast (design notes,
+# "Switching, gain and power-down") and from the review's S-parameters in power-down (design review
+# L19: Sdd11 -0.1 dB, Sdd22 -19 to -38 dB).
 PINS = (
     (("inp", "inn"), "RF in",
      "100 ohm differential, DC-coupled. The source's DC level is vdd x 0.7 a side, behind 50 ohm a "
-     "side (README, \"Input level\"); every bench holds it there."),
+     "side (README, \"Input level\"; its supply dependence below the table); every bench holds it "
+     "there.",
+     "an open: about 0.24 pF differential (Sdd11 -0.1 dB); the source's DC current is counted in "
+     "`pd_current` (tens of nA at tt)"),
     (("outp", "outn"), "RF out",
      "100 ohm differential. Output common mode held by the tail CMFB to vcmr; the next stage must "
      "draw no DC current (AC-coupled, or gates), as the benches' floating 100 ohm load with 100 fF "
-     "a side."),
+     "a side.",
+     "at vdd through the loads, still terminated (Sdd22 -19 to -38 dB)"),
     (("c1", "c2", "c3", "c4"), "in, static",
-     "coarse thermometer, CMOS 0 / vdd: coarse code n sets c1..cn (n = 0..4)."),
+     "coarse thermometer, CMOS 0 / vdd: coarse code n sets c1..cn (n = 0..4). A change makes before "
+     "it breaks (rows `code_step`, `code_settle`).",
+     "keep their meaning (CMOS gates on vdd)"),
     (("f0", "f1", "f2", "f3"), "in, static",
-     "fine word, binary, CMOS 0 / vdd; one word drives all four sections."),
+     "fine word, binary, CMOS 0 / vdd; one word drives all four sections.",
+     "keep their meaning"),
     (("g0", "g1"), "in, static",
-     "amplifier gain step, CMOS 0 / vdd: step = 2 g1 + g0; step 3 is the highest gain."),
+     "amplifier gain step, CMOS 0 / vdd: step = 2 g1 + g0; step 3 is the highest gain and the gain "
+     "plan's. A change turns the new cascode on before the old one off.",
+     "keep their meaning"),
     (("pd",), "in, static",
      "power-down, CMOS 0 / vdd, high = off: every bias off (bias tree, input stage and its gate-bias "
      "loop, amplifier, CMFB, the terminations' servo ttd_rtref, whose output then holds the R_T gates "
-     "at vss), the reference refused; no node floats. Codes keep their meaning. Rows `pd_current`, "
-     "`pd_current_fast`, `wake_up`."),
+     "at vss), the reference refused. Every node a wake-up starts from is held at a rail by a switch "
+     "or a resistor (design review L19); the dummy bridges' open nodes at the line's two ends "
+     "(d0o, d0b, d4o, d4b) have no DC path by design, on or off. Codes keep their meaning. Rows "
+     "`pd_current`, `pd_current_fast`, `wake_up`.",
+     "high"),
     (("iref",), "in",
      "bias reference, 50 uA pushed in (into a diode NMOS behind an lvt switch that opens in "
-     "power-down)."),
+     "power-down).",
+     "refused (the switch is open)"),
     (("rref",), "out, to an external resistor",
      "the terminations' reference: an external resistor of 2.10 kohm, 1 %, temperature coefficient "
      "100 ppm/K or less, from rref to ground; the channel sources 50 uA into it (about 105 mV). Its "
-     "tolerance and temperature coefficient add directly to both terminations' error (below)."),
-    (("vdd", "vss"), "supply", "1.71 to 1.89 V; -40 to 85 C."),
+     "tolerance and temperature coefficient add directly to both terminations' error (below).",
+     "no current: at ground through the external resistor"),
+    (("vdd", "vss"), "supply", "1.71 to 1.89 V; -40 to 85 C.",
+     "rows `pd_current` and `pd_current_fast`"),
 )
-PIN_ORDER = tuple(pin for pins, _, _ in PINS for pin in pins)
+PIN_ORDER = tuple(pin for pins, _, _, _ in PINS for pin in pins)
 CHANNEL_CELL = "ttd_channel"
+
+
+# The stated input level and its supply dependence (design review L20): operating points of the
+# channel at tt with the source behind 50 ohm a side (a helper's runs on the circuit of this issue,
+# design notes "Switching, gain and power-down").
+INPUT_LEVEL_TEXT = (
+    "**Input level and the supply.** The stated DC level at inp and inn is vdd x 0.7 a side: "
+    "1.197 V at 1.71 V, 1.26 V at 1.8 V, 1.323 V at 1.89 V. It follows the supply because the "
+    "channel's reference divides vdd (the level sits 0.2 to 2.1 mV under vdd x 0.7 over the "
+    "corners). A source at the stated level exchanges 0.009 mA a side with the channel at tt (0.004 "
+    "to 0.025 mA over the corners); an open input settles at the level. A source off the level sees "
+    "about 10 mS a side: +50 / -50 mV draws 0.53 / 0.50 mA a side. A source held at a fixed 1.26 V "
+    "sits 63 mV above the level at 1.71 V and 63 mV below it at 1.89 V, outside the +-50 mV the "
+    "stage is sized for: it drives 0.67 mA a side into the inputs at 1.71 V and takes 0.63 mA a side "
+    "at 1.89 V, and the input devices then carry 2.54 / 1.33 mA instead of about 1.9 mA. A source "
+    "at vdd - 0.54 V (1.26 V at 1.8 V) sits 27 mV below the level at 1.71 V and 27 mV above it at "
+    "1.89 V, half the +-50 mV budget, and exchanges 0.28 mA a side (out of the inputs at 1.71 V, "
+    "into them at 1.89 V). Operating points of the channel at tt, 50 ohm a side.")
 
 
 def subckt_ports(netlist, cell=CHANNEL_CELL):
@@ -441,9 +488,9 @@ def pin_label(pins):
 
 def pin_table():
     """Markdown: the channel's pins in port order."""
-    lines = ["| pin | direction | level and load |", "|---|---|---|"]
-    for pins, direction, text in PINS:
-        lines.append(f"| {pin_label(pins)} | {direction} | {text} |")
+    lines = ["| pin | direction | level and load | in power-down |", "|---|---|---|---|"]
+    for pins, direction, text, off in PINS:
+        lines.append(f"| {pin_label(pins)} | {direction} | {text} | {off} |")
     return "\n".join(lines)
 
 
@@ -934,6 +981,8 @@ def build(args):
     out.append(f"### Pins (`{CHANNEL_CELL}`, in port order, as in `{args.netlist}`)")
     out.append("")
     out.append(pin_table())
+    out.append("")
+    out.append(INPUT_LEVEL_TEXT)
     out.append("")
     out.append(rref_text(rows, values))
     out.append("")

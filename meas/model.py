@@ -34,6 +34,10 @@ F0 = 1e9
 W0 = 2 * math.pi * F0
 COARSE = range(5)
 FINE = range(16)
+# The gain plan's step (README "Gain plan"; rtl/ttd_ctrl.sv's gain_plan): step 3 at every coarse code.
+# The model has one input network, one pair of poles and one output admittance for its four steps:
+# they are read from the amplifier at this step, where the channel and the model are compared.
+PLAN_STEP = 3
 
 # Ideal elements of the netlist, the same at every corner (no run reads them better):
 L_COIL = 0.5e-9                         # ttd_coil in ttd_channel, l = 0.5n
@@ -184,8 +188,9 @@ def fit_input(f, v, path=""):
 
 def fit_amp(steps, fo, vo, path=""):
     """Amplifier (ttd_amp with ttd_cmfb, ttd_bias): input admittance at the
-    line side gai + jw cai (step 0); output admittance goa + jw coa (the output
-    drive less the bench's 100 fF); transconductance = the outputs' short-
+    line side gai + jw cai and the two poles, at the gain plan's step
+    (PLAN_STEP); output admittance goa + jw coa (the output drive, made at that
+    step, less the bench's 100 fF); transconductance = the outputs' short-
     circuit current over the input voltage, gm / (1 + jw t)^2 with two equal
     poles from its group delay; gm at each gain step gives the crossed fractions
     of segments A (g0 = 0) and B (g1 = 0): gm = gm3 (1 - 2 (xa (1-g0) + xb (1-g1)))."""
@@ -207,7 +212,7 @@ def fit_amp(steps, fo, vo, path=""):
             raise MeasError(f"{path}: step {g}: transconductance {gt[i]:g} is not in phase")
         t = two_equal_poles(delay_of(f, gt, path))
         gms[g] = (abs(gt[i]) * (1 + (W0 * t) ** 2), t)
-        if g == 0:
+        if g == PLAN_STEP:
             yai = v["iai"] / v["vai"]
             out.update(gai=yai[i].real, cai=slope(f, yai.imag, path), ta1=t, ta2=t)
     if sorted(gms) != [0, 1, 2, 3]:

@@ -17,7 +17,7 @@ import sys
 from pathlib import Path
 
 from .common import MeasError
-from .model import COARSE, FINE, agreement_pct, code_figures
+from .model import COARSE, FINE, PLAN_STEP, agreement_pct, code_figures
 
 RUN = re.compile(r"^(\w+)_temp_(-?[0-9.]+)$")
 
@@ -67,8 +67,8 @@ def table(runs, label):
         f"Made by `make model-temp`: {label}.",
         "At each temperature the model bench fits the model's parameters from its block runs (drawn",
         "core extracted, other blocks schematic) and runs the channel and the fitted model over the 80",
-        "codes at 1 GHz (group delay by the centred difference at 999 / 1001 MHz, gain step 0). The",
-        "model's figures, then its worst disagreement with the channel at that temperature.",
+        f"codes at 1 GHz (group delay by the centred difference at 999 / 1001 MHz, gain step {PLAN_STEP}).",
+        "The model's figures, then its worst disagreement with the channel at that temperature.",
         "",
         "| temp (C) | coarse 0 fine 0 (ps) | coarse 4 fine 15 (ps) | coarse span (ps) | fine span, least (ps) "
         "| fine step, largest (ps) | fine step, smallest (ps) | model vs channel, worst (%) |",

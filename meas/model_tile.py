@@ -29,7 +29,7 @@ from pathlib import Path
 import numpy as np
 
 from .common import MeasError
-from .model import COARSE, FINE, read_card, run_model
+from .model import COARSE, FINE, PLAN_STEP, read_card, run_model
 
 # parameters of the line's sections and banks (shared by the model's four sections)
 LINE = ("ls_", "rs_", "ca_", "cb_", "ga_", "gb_", "cf", "gf", "cdum")
@@ -119,7 +119,7 @@ def table(codes, tau0, res, nsamples, label):
         "model's parameters sample by sample; the model's sensitivities (one model run a parameter,",
         "moved by its sigma) turn them into delay deviations; the line's part is divided by four in",
         "variance (four sections drawn apart); 1,000 fixed-seed draws of four channels from that",
-        "normal law. Group delay at 1 GHz, gain step 0. Linear in the deviations.",
+        f"normal law. Group delay at 1 GHz, gain step {PLAN_STEP} (the gain plan). Linear in the deviations.",
         "",
         "| coarse | fine | delay (ps) | one channel, sigma (ps) | two channels' difference, sigma (ps) "
         "| four channels' spread, mean (ps) | spread, 99th percentile (ps) |",

@@ -31,16 +31,18 @@ module ttd_ctrl (
     output logic [1:0] g            // gain step, g[i] to pin gi
 );
 
-    // ---- gain plan: gain step (g1 g0) for the saturated coarse code. Every coarse code uses step 0
-    // today: the line's loss does not change with the code (gain spread 0.07 dB at tt with one
-    // step). A case table rather than a parameter array, which Icarus does not take.
+    // ---- gain plan: gain step (g1 g0) for the saturated coarse code. Every code uses step 3, the
+    // highest gain, which crosses none of the pair (NF at 1 GHz, tt, noise bench: 19.14 dB, 21.17 at
+    // step 0); one step serves every code (gain spread 0.06 to 0.10 dB over the corners), and the
+    // lower steps trim the gain down by up to about 3 dB. A case table rather than a parameter
+    // array, which Icarus does not take.
     function automatic logic [1:0] gain_plan(input logic [2:0] coarse);
         case (coarse)
-            3'd0:    gain_plan = 2'd0;
-            3'd1:    gain_plan = 2'd0;
-            3'd2:    gain_plan = 2'd0;
-            3'd3:    gain_plan = 2'd0;
-            default: gain_plan = 2'd0;      // coarse 4 (the caller saturates)
+            3'd0:    gain_plan = 2'd3;
+            3'd1:    gain_plan = 2'd3;
+            3'd2:    gain_plan = 2'd3;
+            3'd3:    gain_plan = 2'd3;
+            default: gain_plan = 2'd3;      // coarse 4 (the caller saturates)
         endcase
     endfunction
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Receive path: the large-signal, rejection and switching design benches at tt, slow and fast.
+"""Receive path: the large-signal and rejection design benches and the burst bench at tt, slow and fast.
 
     python3 scripts/receive_path.py [-j 2] [--out docs/receive-path.md] [--bench NAME ...]
 
@@ -8,7 +8,6 @@ Runs, each through `signoff sim signoff/ttd.toml` with its own --out under build
   iip3    third-order intercept at 1 GHz, coarse 0
   rej     common mode and supply to differential output, 0.1 / 1 / 2.5 GHz; nominal at each
           corner, and 30 fixed-seed mismatch samples at tt (worst of the samples)
-  codesw  glitch and settling of each coarse bit and the fine MSB
   burst   gain over the first 100 ns of a 1 GHz tone at -10 dBm (the project row's bench), and at
           tt at the settled P1dB (1 GHz, coarse 0, this run's) less 6 dB
 and writes a markdown table of the figures that the benches print (each run folder's run.log and
@@ -122,7 +121,7 @@ def main():
     ap.add_argument("--table-only", action="store_true",
                     help="run nothing; write the table from the run folders in build/receive_path")
     args = ap.parse_args()
-    want = set(args.bench or ["p1db", "iip3", "rej", "codesw", "burst"])
+    want = set(args.bench or ["p1db", "iip3", "rej", "burst"])
     # the commit is read before the runs start (the netlists and benches are those of this
     # checkout) and kept in build/receive_path/commit.txt, which --table-only reads back
     RUNS.mkdir(parents=True, exist_ok=True)
@@ -151,8 +150,6 @@ def main():
                 jobs[("iip3", c)] = ex.submit(run, "iip3", c, table_only=args.table_only)
             if "rej" in want:
                 jobs[("rej", c)] = ex.submit(run, "rej", c, table_only=args.table_only)
-            if "codesw" in want:
-                jobs[("codesw", c)] = ex.submit(run, "codesw", c, table_only=args.table_only)
             if "burst" in want:
                 jobs[("burst", c)] = ex.submit(run, "burst", c, table_only=args.table_only)
         if "rej" in want:
@@ -182,7 +179,7 @@ def main():
         "drawn section core (ttd_hbridge, ttd_capbank) extracted, every other block schematic. "
         "Corners: tt (1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast (ff, 1.89 V, "
         "85 C, res and cap low). Input power is the available power of the 100 ohm differential "
-        "source. Benches: `benches/design/p1db.sp`, `iip3.sp`, `rej.sp`, `codesw.sp`, "
+        "source. Benches: `benches/design/p1db.sp`, `iip3.sp`, `rej.sp`, "
         "`benches/rows/burst.sp` (design notes, \"Receive path: large signal, rejection and "
         "switching\").",
         "",
@@ -243,15 +240,6 @@ def main():
                 w = (max(vals) if largest else min(vals)) if vals else None
                 L.append(f"| {what} | {fmt(w, 1)} | {len(vals)} |")
             L.append("")
-    if "codesw" in want:
-        L += ["## Code switching (codesw)", "",
-              "No signal; each bit switched on through its 1 kohm bench resistor with a 100 ps edge, "
-              "30 ns apart (coarse 0 -> 1 -> 2 -> 3 -> 4, then fine 0 -> 8 at coarse 4). Glitch: "
-              "largest excursion of the differential output; settling: to within 0.1 mV.", "", head]
-        for b in ("c1", "c2", "c3", "c4", "f3"):
-            L.append(row(f"{b}: glitch, mV", lambda c: ("codesw", c), f"glitch_{b}_mv"))
-            L.append(row(f"{b}: settling, ns", lambda c: ("codesw", c), f"settle_{b}_ns", 1))
-        L.append("")
     if "burst" in want:
         L += ["## Burst (burst; project row burst_gain_dev at tt, at most 0.1 dB)", "",
               "A 1 GHz tone switched on, coarse 0; gain of each period from 3 to 100 ns after the "

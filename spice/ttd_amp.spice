@@ -12,8 +12,9 @@
 *   iba        bias input: ttd_bias sources 50 uA into a replica diode here (sets the gate DC level)
 *   vtail      tail NMOS gate, driven by ttd_cmfb (the common-mode loop closes here)
 *   pd         power-down (high = off): iba stops (ttd_bias) and ttd_cmfb pulls vtail to vss, so the
-*              pair and tail carry nothing; a clamp here holds the tail node tl at vss, which would
-*              otherwise be held only by leakage (every other node has a resistor or a diode to a rail)
+*              pair and tail carry nothing; clamps here hold the tail node tl at vss and the six
+*              segment drain nodes at vdd, which would otherwise be held only by leakage (every
+*              other node has a resistor or a diode to a rail)
 *   vdd vss    supply
 *
 * Signal path per side: line -> 3.0 pF MIM -> gate; gates biased at vb through 40 kohm (coupling
@@ -36,8 +37,9 @@
 * project row stability_mu (benches/rows/stab.sp): the smallest mu factor of the differential and
 * common-mode two-ports, 10 MHz to 40 GHz, at least 1.
 * Current: the common-mode loop sets the tail so that the output CM equals vcmr (vdd minus 28 load
-* units' drop from a replica in ttd_bias, about vdd - 0.31 V): about 5.6 mA per side, 11.2 mA in all
-* (1.2 x the old 4.6 mA a side: the pair's noise falls with its gm; noise bench, design notes).
+* units' drop from a replica in ttd_bias; 1.473 V, vdd - 0.327 V, at tt): 5.8 mA per side, 11.6 mA in
+* all at tt (amp_blk bench, every gain step; 1.25 x the old 4.6 mA a side: the pair's noise falls
+* with its gm; noise bench, design notes).
 *
 .subckt ttd_amp linp linn rtp rtn outp outn g0 g1 iba vtail vrt pd vdd vss
 *
@@ -98,9 +100,9 @@ Cwbpn gn vss 62f
 XRBp gp vb vss sky130_fd_pr__res_high_po w=0.35 l=40
 XRBn gn vb vss sky130_fd_pr__res_high_po w=0.35 l=40
 * gate DC level vb = Vgs of a pair replica (lvt, W 4 um one finger, 50 uA: 12.5 uA/um, below the
-* pair's 17.5 uA/um) + 50 uA x 7.5 kohm (res_high_po w 0.35 l 6.35), so the tail gets about 0.28 V
+* pair's 18.2 uA/um at tt) + 50 uA x 7.5 kohm (res_high_po w 0.35 l 6.35), so the tail gets about 0.28 V
 * of Vds: Vds - Vdsat 98 / 137 / 64 mV at tt / slow / fast (op; 6 kohm left 44 / 82 / 11 mV once
-* the pair's current rose to 5.6 mA a side)
+* the pair's current rose to 5.6 to 5.8 mA a side)
 XRS iba vbr vss sky130_fd_pr__res_high_po w=0.35 l=6.35
 XMR vbr vbr vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * vb taken from iba through about 1.9 kohm (res_high_po w 0.35 l 1) with a MIM 10 x 10 um (0.2 pF) to vss
@@ -160,10 +162,25 @@ XCnAX outn ga0x dna vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15 nf=2 ad=0.696 a
 XCnBS outp ga1s dnb vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=1.16 ps=11.34
 XCnBX outn ga1x dnb vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=1.16 ps=11.34
 *
-* tail: nfet_01v8 W 400 L 0.25 (9.6 mA, saturated from about 0.18 V), gate from the CM loop
+* tail: nfet_01v8 W 400 L 0.25 (11.6 mA at tt, amp_blk bench; Vds 0.284 V, 98 mV above Vdsat),
+* gate from the CM loop
 XMT tl vtail vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.25 nf=40 ad=58 as=60.9 pd=11.6 ps=52.18
 * power-down clamp of tl (nfet_01v8 W 1 L 0.15, off in operation; no current in either state)
 XCTL tl pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* power-down clamps of the six segment drain nodes (design review L19): with pd high the pair and
+* its cascodes carry nothing and these nodes sat where leakage put them, still drifting at 60 us.
+* Each is pulled to vdd by a pfet_01v8 W 1 L 0.15 whose gate is pdl (pd inverted here): to vdd,
+* not vss, since the main cascode's gate is tied to vdd and would conduct from the load into a
+* clamp to vss. In operation the clamps are off (gate at vdd, about 1 fF each on nodes that carry
+* the 0.7 pF pole capacitors); in power-down the cascodes then see no Vgs and stay off.
+XPDI pdl pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDIP pdl pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XKpm dpm pdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKpa dpa pdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKpb dpb pdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKnm dnm pdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKna dna pdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKnb dnb pdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
 * loads: 4 x res_high_po w 5.73 l 2.667 in parallel per side (4 x 224 ohm = 56 ohm; 56 rather than
 * 50 ohm buys 0.4 dB of gain; Sdd22 -19.8 dB tt, -16.3 slow, -23.1 fast: ac bench, signoff sim);
@@ -177,19 +194,28 @@ XRLn2 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=2.667
 XRLn3 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=2.667
 XRLn4 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=2.667
 *
-* gain code drivers: two CMOS inverters per bit (n W 1, p W 2, L 0.15); gaNs high = straight,
-* gaNx high = crossed. Each cascode gate line has a MIM 10 x 10 um (0.2 pF) to vss so that it stays
-* an AC ground.
-XIN0X ga0x g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=0.58 ps=3.16
+* gain code drivers (design review L18): each cascode gate line has its own inverter fed from a
+* clean node (ga0x from g0, ga0s from g0 through a minimum inverter g0i), so neither line waits on
+* the other. Each driver turns its cascode on fast and off slowly: a strong pull-up (pfet W 2 L 0.15,
+* about 2 kohm against the line's 0.2 pF MIM) and a weak pull-down (nfet W 0.42 L 1, tens of kohm),
+* so the new cascode conducts before the old one lets go (make before break) and a segment's drain
+* never loses both cascodes. During the overlap the segment's current splits between the outputs:
+* the gain passes between its two values and the drain node stays put. Each cascode gate line has a
+* MIM 10 x 10 um (0.2 pF) to vss so that it stays an AC ground.
+XIN0I g0i g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=0.58 ps=3.16
+XIP0I g0i g0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
+XIN0X ga0x g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIP0X ga0x g0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
-XIN0S ga0s ga0x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=0.58 ps=3.16
-XIP0S ga0s ga0x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
+XIN0S ga0s g0i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP0S ga0s g0i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
 XCD0X ga0x vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCD0S ga0s vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XIN1X ga1x g1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=0.58 ps=3.16
+XIN1I g1i g1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=0.58 ps=3.16
+XIP1I g1i g1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
+XIN1X ga1x g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIP1X ga1x g1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
-XIN1S ga1s ga1x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=0.58 ps=3.16
-XIP1S ga1s ga1x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
+XIN1S ga1s g1i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP1S ga1s g1i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16
 XCD1X ga1x vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCD1S ga1s vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 *

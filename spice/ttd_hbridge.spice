@@ -12,7 +12,19 @@
 * ad = as = 5 x 1.16 = 5.8 um2, pd = ps = 4 x 0.58 + (4 + 2 x 0.29) = 6.9 um.
 * Each gate is fed through its own res_high_po (0.35 x 20 um, about 19 kohm): at RF the gate follows
 * its channel, so the gate capacitance (about 90 fF a switch) does not load the line
-* (1/(2*pi*0.5 GHz*90 fF) = 3.5 kohm << 19 kohm). Codes are static, so the RC (2 ns) costs nothing.
+* (1/(2*pi*0.5 GHz*90 fF) = 3.5 kohm << 19 kohm).
+* Make before break (design review L16): the line's DC (about 0.6 mA a side) flows through every
+* bridge, so a code change must never leave the section without a conducting pair. Each pair's
+* driver turns it on fast and off slowly: the pull-up is the minimum pfet (0.84 / 0.15) and the
+* pull-down a weak nfet (0.42 / 1.1), so a gate rises through about 19 kohm and falls through that
+* and the nfet's tens of kohm; the crossed driver takes its input from its own minimum inverter
+* (ci), not from the straight pair's gate line, so neither waits on the other. The pairs then
+* overlap while the old gate falls, and the sum of their conductances stays near one pair's. The
+* pull-down's length is the minimax of one section carrying 0.6 mA through a c edge both ways
+* (design bench bridge_sw, schematic, tt / slow / fast): L 0.15 with the old drivers (break before
+* make) moved the line's drop by 7.8 / 29.0 / - mV; L 0.5 / 0.7 / 0.8 / 1.0 / 2.0 with a 1.68 um
+* pull-up, and 1.0 / 1.25 / 1.5 with this pull-up, all within 1.4 to 3.6 mV (design notes,
+* "Switching, gain and power-down").
 * Drawn (layout/ttd_hbridge.tcl): no estimated wire loads here; the extracted netlist carries them.
 .subckt ttd_hbridge in out a b c vdd vss
 MS1A in gs1 a vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=6.9 ps=6.9
@@ -27,10 +39,11 @@ XRS1 cn gs1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRS2 cn gs2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRX1 cp gx1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRX2 cp gx2 vss sky130_fd_pr__res_high_po w=0.35 l=20
-* drivers: minimum inverters (static code; they only charge the gates through 19 kohm)
-* cn = not c drives the straight pair, cp = c the crossed pair
-MN1 cn c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* drivers: cn = not c drives the straight pair, cp = c the crossed pair (through ci = not c)
+MN0 ci c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+MP0 ci c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+MN1 cn c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 MP1 cn c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-MN2 cp cn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-MP2 cp cn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+MN2 cp ci vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+MP2 cp ci vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends ttd_hbridge

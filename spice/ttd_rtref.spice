@@ -73,11 +73,14 @@ XCC  vrt o1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCL  vrt vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 *
 * --- power-down clamps (nfet_01v8 W 1 L 0.15; no current in either state): vrt (the terminations
-* then are their poly alone), o1 and the tail node ts to vss; ttd_bias holds ibr at vdd, so every
-* PMOS source here is off
+* then are their poly alone), o1, the tail node ts and the mirror's diode node d1 to vss; ttd_bias
+* holds ibr at vdd, so every PMOS source here is off. d1's clamp (design review L19): without it
+* d1 sat where leakage put it, 0.27 V falling to 0.18 V from 5 to 60 us at tt (a helper's power-down
+* transient of the channel, design notes "Switching, gain and power-down").
 XCVT vrt pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCO1 o1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCTS ts pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCD1 d1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
 * est. wire loads
 Cwrf rref vss 5f

@@ -644,7 +644,7 @@ def test_pin_table_holds_rref():
     assert ds.PIN_ORDER == ("inp", "inn", "outp", "outn", "c1", "c2", "c3", "c4", "f0", "f1", "f2",
                             "f3", "g0", "g1", "pd", "iref", "rref", "vdd", "vss")
     lines = ds.pin_table().splitlines()
-    assert lines[0] == "| pin | direction | level and load |"
+    assert lines[0] == "| pin | direction | level and load | in power-down |"
     names = [ln.split(" | ")[0].lstrip("| ") for ln in lines[2:]]
     assert names.index("rref") == names.index("iref") + 1 and names[-1] == "vdd, vss"
     rref = next(ln for ln in lines if ln.startswith("| rref |"))

@@ -21,10 +21,10 @@ def test_fine_word_bits():
     assert (pins["f3"], pins["f2"], pins["f1"], pins["f0"]) == (1, 0, 1, 0)
 
 
-def test_gain_plan_step_zero_everywhere():
+def test_gain_plan_step_three_everywhere():
     for code in range(8):
         pins = logic.decode(code, 15)
-        assert (pins["g1"], pins["g0"]) == (0, 0)
+        assert (pins["g1"], pins["g0"]) == (1, 1)
 
 
 def test_sequence_expectations():

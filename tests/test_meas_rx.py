@@ -1,5 +1,5 @@
 """Known-answer tests of the receive-path measurement code (meas.rx, meas.burst,
-meas.p1db, meas.codesw) on synthetic signals."""
+meas.p1db, meas.codesw, meas.codesettle) on synthetic signals."""
 
 import math
 import sys
@@ -208,15 +208,23 @@ def test_p1db_unbracketed_or_garbled_fails(tmp_path, post_run):
 
 # ---------------------------------------------------------------- codesw
 
-def write_codesw(path, glitches, taus, vdd=1.8, skip_pin=None):
-    t = np.arange(0, 155e-9 + 1e-13, 5e-12)
+def write_codesw(path, steps, taus, vdd=1.8, skip_pin=None, tail=None):
+    """Synthetic codesw.txt: after each toggle a pulse g (x/tau) e exp(-x/tau) on voutd; each
+    toggle's pin moves in its direction 0.3 ns after it (skip_pin: that pin never moves). tail: a
+    slow ramp added over the last window (not settled)."""
+    t = np.arange(0, codesw.T0 + 12 * codesw.TW + 1e-13, 20e-12)
     v = np.zeros_like(t)
-    pins = {}
-    for (name, ts), g, tau in zip(codesw.TOGGLES.items(), glitches, taus):
-        on = t >= ts
-        v = v + np.where(on, g * np.exp(-(t - ts) / tau) * (t - ts) / tau * math.e, 0.0)
-        pins[name] = np.where(t >= ts + 0.3e-9, vdd, 0.0) if name != skip_pin else np.zeros_like(t)
-    cols = [("voutd", v)] + [(n, pins[n]) for n in ("c1", "c2", "c3", "c4", "f3")]
+    lev = {"c1": 0.0, "c2": 0.0, "c3": 0.0, "c4": 0.0, "g0": vdd, "g1": vdd}
+    pins = {k: np.full_like(t, x) for k, x in lev.items()}
+    for (name, pin, sign, ts), g, tau in zip(codesw.toggle_times(), steps, taus):
+        x = np.clip(t - ts, 0.0, None)
+        v = v + g * np.exp(-x / tau) * x / tau * math.e
+        if pin != skip_pin:
+            pins[pin] = np.where(t >= ts + 0.3e-9, vdd if sign > 0 else 0.0, pins[pin])
+    if tail is not None:
+        ts = codesw.toggle_times()[-1][3]
+        v = v + np.where(t > ts + 20e-9, tail * (t - ts - 20e-9) / 60e-9, 0.0)
+    cols = [("voutd", v)] + [(n, pins[n]) for n in ("c1", "c2", "c3", "c4", "g0", "g1")]
     cols.append(("vsup", np.full_like(t, vdd)))
     write_table(path, "time", t, cols)
 
@@ -228,25 +236,92 @@ def settle_of(g, tau, tol=0.1e-3):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_codesw_glitch_settle_and_worst(tmp_path, post_run, order):
+def test_codesw_step_settle_and_worst(tmp_path, post_run, order):
     pytest.importorskip("scipy")
-    gl = [5e-3, 2e-3, 1e-3, 3e-3, 0.5e-3][::order]
-    ta = [1.5e-9, 1e-9, 0.8e-9, 1.2e-9, 0.5e-9][::order]
-    write_codesw(tmp_path / "codesw.txt", gl, ta)
+    st = [5e-3, 2e-3, 1e-3, 3e-3, 0.5e-3, 2.5e-3, 1.5e-3, 0.7e-3, 0.3e-3, 0.4e-3, 0.6e-3, 0.2e-3][::order]
+    ta = [1.5e-9, 1e-9, 0.8e-9, 1.2e-9, 0.5e-9, 2e-9, 1.1e-9, 0.9e-9, 0.6e-9, 0.7e-9, 1e-9, 0.4e-9][::order]
+    write_codesw(tmp_path / "codesw.txt", st, ta)
     rc, fig = post_run(codesw, tmp_path)
     assert rc == 0
-    for (name, _), g, tau in zip(codesw.TOGGLES.items(), gl, ta):
-        assert fig[f"glitch_{name}_mv"] == pytest.approx(g * 1e3, rel=2e-3)
-        assert fig[f"settle_{name}_ns"] == pytest.approx(settle_of(g, tau) * 1e9, abs=0.01)
-    assert fig["glitch_mv"] == pytest.approx(5.0, rel=2e-3)
-    assert fig["settle_ns"] == pytest.approx(settle_of(5e-3, 1.5e-9) * 1e9, abs=0.01)
+    for (name, _, _), g, tau in zip(codesw.SEQUENCE, st, ta):
+        assert fig[f"step_{name}_mv"] == pytest.approx(g * 1e3, rel=2e-3)
+        assert fig[f"settle_{name}_ns"] == pytest.approx(settle_of(g, tau) * 1e9, abs=0.03)
+    assert fig["step_mv"] == pytest.approx(5.0, rel=2e-3)
+    worst = max(settle_of(g, tau) for g, tau in zip(st, ta))
+    assert fig["settle_ns"] == pytest.approx(worst * 1e9, abs=0.03)
 
 
-def test_codesw_dead_pin_or_missing_fails(tmp_path, post_run):
+def test_codesw_dead_pin_missing_or_unsettled_fails(tmp_path, post_run):
     rc, _ = post_run(codesw, tmp_path)
     assert rc != 0
-    write_codesw(tmp_path / "codesw.txt", [1e-3] * 5, [1e-9] * 5, skip_pin="c3")
+    write_codesw(tmp_path / "codesw.txt", [1e-3] * 12, [1e-9] * 12, skip_pin="g1")
     rc, _ = post_run(codesw, tmp_path)
+    assert rc != 0
+    write_codesw(tmp_path / "codesw.txt", [1e-3] * 12, [1e-9] * 12, tail=0.5e-3)
+    rc, _ = post_run(codesw, tmp_path)
+    assert rc != 0
+
+
+# ---------------------------------------------------------------- codesettle
+
+def write_codesettle(path, dtaus, dgains, settles, vdd=1.8, amp=0.05, never=None, drift=None):
+    """Synthetic codesettle.txt: a 1 GHz tone vsd; vod the tone delayed by tau(t) with gain g(t),
+    each toggle moving tau by dtau and g by dgain (dB) in a linear ramp over its settle time;
+    `never`: that toggle's index changes nothing; `drift`: that toggle's state keeps moving."""
+    from meas import codesettle  # noqa: PLC0415
+    t = np.arange(0, codesettle.T0 + 12 * codesettle.TW + 1e-13, 5e-12)
+    tau = np.full_like(t, 60e-12)
+    gdb = np.full_like(t, -8.0)
+    lev = {"c1": 0.0, "c2": 0.0, "c3": 0.0, "c4": 0.0, "g0": vdd, "g1": vdd}
+    pins = {k: np.full_like(t, x) for k, x in lev.items()}
+    for k, ((name, pin, sign, ts), dt, dg, s) in enumerate(
+            zip(codesw.toggle_times(codesettle.T0, codesettle.TW), dtaus, dgains, settles)):
+        if k == never:
+            dt, dg = 0.0, 0.0
+        frac = np.clip((t - ts) / s, 0.0, 1.0)
+        tau = tau + dt * frac
+        gdb = gdb + dg * frac
+        if k == drift:
+            ramp = np.clip((t - ts) / codesettle.TW, 0.0, 1.0)
+            tau = tau + 2e-12 * ramp * (t < ts + codesettle.TW)
+        pins[pin] = np.where(t >= ts + 0.3e-9, vdd if sign > 0 else 0.0, pins[pin])
+    vsd = amp * np.sin(2 * np.pi * 1e9 * t)
+    vod = amp * 10 ** (gdb / 20) * np.sin(2 * np.pi * 1e9 * (t - tau))
+    cols = [("vsd", vsd), ("vod", vod)] + [(n, pins[n]) for n in ("c1", "c2", "c3", "c4", "g0", "g1")]
+    cols.append(("vsup", np.full_like(t, vdd)))
+    write_table(path, "time", t, cols)
+
+
+def test_codesettle_settle_and_changes(tmp_path, post_run):
+    from meas import codesettle  # noqa: PLC0415
+    dtaus = [9e-12] * 4 + [-9e-12] * 4 + [0.0] * 4
+    dgains = [0.0] * 8 + [-1.0, 1.0, -2.0, 2.0]
+    settles = [4e-9, 6e-9, 3e-9, 5e-9, 7e-9, 2e-9, 8e-9, 4e-9, 3e-9, 2e-9, 5e-9, 6e-9]
+    write_codesettle(tmp_path / "codesettle.txt", dtaus, dgains, settles)
+    rc, fig = post_run(codesettle, tmp_path)
+    assert rc == 0
+    for (name, _, _), dt, dg, s in zip(codesw.SEQUENCE, dtaus, dgains, settles):
+        # a linear ramp of d over s: within tol once (1 - x/s) |d| <= tol; the last failing
+        # period ends on the next whole ns
+        tol_frac = min(0.5e-12 / abs(dt) if dt else 1.0, 0.1 / abs(dg) if dg else 1.0)
+        want = math.ceil(round(s * (1 - tol_frac) * 1e9, 6))
+        assert fig[f"settle_{name}_ns"] == pytest.approx(want, abs=1.01)
+        assert fig[f"dtau_{name}_ps"] == pytest.approx(dt * 1e12, abs=0.02)
+        assert fig[f"dgain_{name}_db"] == pytest.approx(dg, abs=0.005)
+    assert fig["settle_ns"] == pytest.approx(max(fig[f"settle_{n}_ns"] for n, _, _ in codesw.SEQUENCE))
+
+
+def test_codesettle_unchanged_or_drifting_fails(tmp_path, post_run):
+    from meas import codesettle  # noqa: PLC0415
+    rc, _ = post_run(codesettle, tmp_path)
+    assert rc != 0
+    dtaus = [9e-12] * 4 + [-9e-12] * 4 + [0.0] * 4
+    dgains = [0.0] * 8 + [-1.0, 1.0, -2.0, 2.0]
+    write_codesettle(tmp_path / "codesettle.txt", dtaus, dgains, [3e-9] * 12, never=2)
+    rc, _ = post_run(codesettle, tmp_path)
+    assert rc != 0
+    write_codesettle(tmp_path / "codesettle.txt", dtaus, dgains, [3e-9] * 12, drift=5)
+    rc, _ = post_run(codesettle, tmp_path)
     assert rc != 0
 
 

@@ -3,7 +3,8 @@
 * response V(out)/V(source) is the product of the ratios of differential voltages at the source EMF,
 * the input pins, node e0 (after the input stage), n4 (the line's far end), e4 (after ttd_shaper), the
 * amplifier's gate gp/gn (after the input network and coupling) and the output, so its group delay is
-* the sum of those ratios'. Codes coarse 0 and 4, fine 0 and 15, gain step 0; the ac bench's grid.
+* the sum of those ratios'. Codes coarse 0 and 4, fine 0 and 15, each coarse code at its gain step
+* from the gain plan (step 3); the ac bench's grid.
 * benches/design/gd_split.py reads the tables (split_c{C}_f{F}.txt) and prints the split at 0.5..2.5 GHz.
 * Same sources and loads as the ac bench.
 .include benches/common/tb_channel.spice
@@ -23,12 +24,29 @@ set wr_vecnames
 op
 let vh = v(vdd)
 set vhs = "$&vh"
+* gain plan (README): coarse 0 and coarse 4
+set gp0 = 3
+set gp4 = 3
 foreach cc 0 4
+  set gs = $gp0
   if $cc = 4
     alter Vc1 dc = $vhs
     alter Vc2 dc = $vhs
     alter Vc3 dc = $vhs
     alter Vc4 dc = $vhs
+    set gs = $gp4
+  end
+  alter Vg0 dc = 0
+  alter Vg1 dc = 0
+  if $gs = 1
+    alter Vg0 dc = $vhs
+  end
+  if $gs = 2
+    alter Vg1 dc = $vhs
+  end
+  if $gs = 3
+    alter Vg0 dc = $vhs
+    alter Vg1 dc = $vhs
   end
   foreach ff 0 15
     alter Vf0 dc = 0

@@ -1,5 +1,5 @@
 * iip3: third-order intercept at 1 GHz, two tones of equal available power at 1.00 and 1.02 GHz (common
-* period 50 ns), coarse code ccode (default 0; fine 0, gain step 0, the gain plan) (design bench; no
+* period 50 ns), coarse code ccode (default 0; fine 0, gain step 3, the gain plan) (design bench; no
 * row reads it). Two levels a tone, 6 dB apart (meas.iip3 checks the third-order slope between them);
 * each run starts from the operating point (`reset`: coupled-inductor trap after a `tran`), the tones
 * switched on at zero phase at ton = 0.5 ns and read over one common period after 60 ns of settling
@@ -16,9 +16,11 @@ Vsp2 sp2 0 dc 0 sin(0 {amp/2} {f2} {ton} 0 0)
 Vsn1 sn sn2 dc {0.7*vdd} sin({0.7*vdd} {-amp/2} {f1} {ton} 0 0)
 Vsn2 sn2 0 dc 0 sin(0 {-amp/2} {f2} {ton} 0 0)
 Vt tdp tdn 0
+* codes: coarse ccode (all four thermometer bits alike), fine 0, gain step 3 (g0 g1 high)
 Vcc cc 0 {ccode/4*vdd}
 Vlo lo 0 0
-XT sp sn tdp tdn cc cc cc cc lo lo lo lo lo lo inp inn outp outn vdd tb_channel
+Vhi hi 0 {vdd}
+XT sp sn tdp tdn cc cc cc cc lo lo lo lo hi hi inp inn outp outn vdd tb_channel
 .control
 * one thread a run
 set num_threads=1

@@ -8,7 +8,7 @@
 * differential with 100 fF a side (the next stage), the 50 ohm load resistors noiseless (noisy=0):
 * their noise belongs to the next stage's noise figure, not to this one's. Codes through 1 kohm (the
 * code drivers, noisy), bench reference 50 uA (an ideal source, noiseless: the reference's own noise
-* is not counted). Gain plan (README): gain step 0 at coarse 0 and 4.
+* is not counted). Gain plan (README): gain step 3 at coarse 0 and 4 (set gp0, gp4 below).
 * NF = 10 log10(1 + (Sin - 4kT.100)/(4kT0.100)): Sin is .noise's input-referred density at the
 * differential EMF, T the circuit temperature, T0 = 290 K (the standard's source temperature).
 * Prints nf_1g_db_c{0,4}, nf_max_db_c{0,4} (worst over 0.5 to 2.5 GHz), their worse values nf_1g_db
@@ -109,7 +109,23 @@ let nf_pad_known_db = 10 * log10(1 + 3 * op1.tkel / 290)
 print nf_pad_db nf_pad_known_db
 setplot op1
 alter Vr dc = 0
-* the channel at coarse 0, fine 0, gain step 0; plots noise5/6. Grid: 10 MHz steps, index 50 = 1 GHz
+* gain plan (README): gain step (2*g1 + g0) of coarse 0 and coarse 4
+set gp0 = 3
+set gp4 = 3
+* the channel at coarse 0, fine 0, its gain step; plots noise5/6. Grid: 10 MHz steps, index 50 = 1 GHz
+set gs = $gp0
+alter Vg0 dc = 0
+alter Vg1 dc = 0
+if $gs = 1
+  alter Vg0 dc = $vhs
+end
+if $gs = 2
+  alter Vg1 dc = $vhs
+end
+if $gs = 3
+  alter Vg0 dc = $vhs
+  alter Vg1 dc = $vhs
+end
 noise v(outp,outn) Vd lin 201 0.5e9 2.5e9
 setplot noise5
 let nf = 10 * log10(1 + (inoise_spectrum^2 - op1.s_src) / op1.s_std)
@@ -118,12 +134,25 @@ let nf_1g_db_c0 = nf[50]
 let nf_max_db_c0 = vecmax(nf)
 print f_1g_c0 nf_1g_db_c0 nf_max_db_c0
 wrdata noise_c0.txt nf inoise_spectrum onoise_spectrum
-* coarse 4 (c1..c4 on), fine 0, gain step 0; plots noise7/8
+* coarse 4 (c1..c4 on), fine 0, its gain step; plots noise7/8
 setplot op1
 alter Vc1 dc = $vhs
 alter Vc2 dc = $vhs
 alter Vc3 dc = $vhs
 alter Vc4 dc = $vhs
+set gs = $gp4
+alter Vg0 dc = 0
+alter Vg1 dc = 0
+if $gs = 1
+  alter Vg0 dc = $vhs
+end
+if $gs = 2
+  alter Vg1 dc = $vhs
+end
+if $gs = 3
+  alter Vg0 dc = $vhs
+  alter Vg1 dc = $vhs
+end
 noise v(outp,outn) Vd lin 201 0.5e9 2.5e9
 setplot noise7
 let nf = 10 * log10(1 + (inoise_spectrum^2 - op1.s_src) / op1.s_std)
@@ -148,6 +177,19 @@ alter Vc1 dc = 0
 alter Vc2 dc = 0
 alter Vc3 dc = 0
 alter Vc4 dc = 0
+set gs = $gp0
+alter Vg0 dc = 0
+alter Vg1 dc = 0
+if $gs = 1
+  alter Vg0 dc = $vhs
+end
+if $gs = 2
+  alter Vg1 dc = $vhs
+end
+if $gs = 3
+  alter Vg0 dc = $vhs
+  alter Vg1 dc = $vhs
+end
 noise v(outp,outn) Vd lin 1 1e9 1e9 1
 write noise_split_c0.raw
 .endc

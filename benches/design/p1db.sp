@@ -1,5 +1,5 @@
 * p1db: input 1 dB compression of the channel at one frequency fin and coarse code ccode (0 or 4; fine
-* 0, gain step 0, the gain plan), from transients of one tone a level (design bench; no row reads it).
+* 0, gain step 3, the gain plan), from transients of one tone a level (design bench; no row reads it).
 * `make receive-path` runs it at fin = 1e9, 2e9 and ccode = 0, 4 (signoff sim --at).
 * Input level: available power of the 100 ohm differential source (EMF amplitude sqrt(8 x 100 x P)),
 * the stated level vdd x 0.7 a side, tone switched on at zero phase at ton.
@@ -20,12 +20,13 @@ Vdd vdd 0 {vdd}
 Vsp sp 0 dc {0.7*vdd} sin({0.7*vdd} {amp/2} {fin} {ton} 0 0)
 Vsn sn 0 dc {0.7*vdd} sin({0.7*vdd} {-amp/2} {fin} {ton} 0 0)
 Vt tdp tdn 0
-* codes: coarse 0 or 4 (all four thermometer bits alike), fine 0, gain step 0 (gain plan)
+* codes: coarse 0 or 4 (all four thermometer bits alike), fine 0, gain step 3 (gain plan: g0 g1 high)
 Vcc cc 0 {ccode/4*vdd}
 Vlo lo 0 0
+Vhi hi 0 {vdd}
 * the frequency in GHz as a node voltage, written with the tables (meas.p1db reads it)
 Vfg nfg 0 {fin/1e9}
-XT sp sn tdp tdn cc cc cc cc lo lo lo lo lo lo inp inn outp outn vdd tb_channel
+XT sp sn tdp tdn cc cc cc cc lo lo lo lo hi hi inp inn outp outn vdd tb_channel
 .control
 * one thread a run
 set num_threads=1

@@ -1,9 +1,9 @@
 * rej: rejection of input common mode and of supply ripple at the differential output, AC at 0.1, 1
-* and 2.5 GHz, coarse 0 and 4 (fine 0, gain step 0, the gain plan) (design bench; no row reads it).
+* and 2.5 GHz, coarse 0 and 4 (fine 0, gain step 3, the gain plan) (design bench; no row reads it).
 * Three drives, one at a time (superposition; AC only, so no transient before any analysis):
 *   d: differential EMF 1 V (0.5 and -0.5 a side): gain voutd / vsd
 *   c: common-mode EMF 1 V on both sides: cm_db = 20 log |voutd / vcm|
-*   s: 1 V on the supply (the source's DC level and the bench reference stay put):
+*   s: 1 V on the supply (the source's DC level, the bench reference and the code pins stay put):
 *      sup_db = 20 log |voutd / vdd|; input-referred PSRR = 20 log |voutd/vsd| - sup_db
 * With `--samples 30` each sample is one mismatch draw: the nominal netlist is symmetric but for the
 * bridges on alternate lines, and mismatch decides the common-mode figure.
@@ -12,9 +12,11 @@ Vdd vdd 0 dc {vdd} ac 0
 Vsp sp 0 dc {0.7*vdd} ac 0
 Vsn sn 0 dc {0.7*vdd} ac 0
 Vt tdp tdn 0
+* codes: coarse 0 or 4 (Vcc, set below), fine 0, gain step 3 (g0 g1 high)
 Vcc cc 0 0
 Vlo lo 0 0
-XT sp sn tdp tdn cc cc cc cc lo lo lo lo lo lo inp inn outp outn vdd tb_channel
+Vhi hi 0 {vdd}
+XT sp sn tdp tdn cc cc cc cc lo lo lo lo hi hi inp inn outp outn vdd tb_channel
 .control
 * one thread a run
 set num_threads=1

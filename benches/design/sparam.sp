@@ -53,11 +53,11 @@ op
 let vh = v(vdd)
 set vhs = "$&vh"
 * gain plan (README): gain step (2*g1 + g0) of each coarse code 0..4
-set gp0 = 0
-set gp1 = 0
-set gp2 = 0
-set gp3 = 0
-set gp4 = 0
+set gp0 = 3
+set gp1 = 3
+set gp2 = 3
+set gp3 = 3
+set gp4 = 3
 foreach cc 0 1 2 3 4
   alter Vc1 dc = 0
   alter Vc2 dc = 0

@@ -2,7 +2,8 @@
 * reads its tables). The channel cut at the line's last node n4, before ttd_shaper: the line's open
 * voltage and differential back impedance there, and the amplifier's input impedance and transfer
 * (its input network and far R_T inside), AC 10 MHz to 40 GHz in 10 MHz steps, at coarse 0 and 4
-* (fine 0) and at coarse 0 fine 15, gain step 0. It prints no figure; run it with the kit header of
+* (fine 0) and at coarse 0 fine 15, each at its gain step from the gain plan (step 3; the amplifier's
+* own run, last, keeps coarse 0's). It prints no figure; run it with the kit header of
 * a signoff run of the edge bench (benches/estimators/edge_est.py says how).
 * A 1 mH bench coil joins n4 to the amplifier's input at DC only, so the line keeps its DC current
 * and level (less ttd_shaper's 1.1 ohm); at the swept frequencies the two halves are apart.
@@ -76,13 +77,18 @@ op
 let vh = v(vdd)
 set vhs = "$&vh"
 print v(n4p) v(lap) v(inp)
+* gain plan (README): coarse 0 and coarse 4
+set gp0 = 3
+set gp4 = 3
 * codes: 0 and 4 (coarse, fine 0), and 5 = coarse 0 fine 15 (the flatness row's worst code)
 foreach cc 0 4 5
+  set gs = $gp0
   if $cc = 4
     alter Vc1 dc = $vhs
     alter Vc2 dc = $vhs
     alter Vc3 dc = $vhs
     alter Vc4 dc = $vhs
+    set gs = $gp4
   end
   if $cc = 5
     alter Vc1 dc = 0
@@ -93,6 +99,18 @@ foreach cc 0 4 5
     alter Vf1 dc = $vhs
     alter Vf2 dc = $vhs
     alter Vf3 dc = $vhs
+  end
+  alter Vg0 dc = 0
+  alter Vg1 dc = 0
+  if $gs = 1
+    alter Vg0 dc = $vhs
+  end
+  if $gs = 2
+    alter Vg1 dc = $vhs
+  end
+  if $gs = 3
+    alter Vg0 dc = $vhs
+    alter Vg1 dc = $vhs
   end
   * 1: the line's open voltage at n4 (source on)
   alter Vsp ac = 0.5

@@ -1,8 +1,8 @@
-* burst: a 1 GHz tone switched on through the channel (coarse 0, fine 0, gain step 0), gain cycle by
-* cycle over the first 100 ns against the settled gain (design review L13: the input stage's gate-bias
-* loop re-centres under signal). Level pdbm: available power of the 100 ohm differential source, -10
-* dBm for the project row burst_gain_dev; `--at pdbm=X` for other levels (make receive-path runs the
-* settled input P1dB at 1 GHz less 6 dB as well).
+* burst: a 1 GHz tone switched on through the channel (coarse 0, fine 0, gain step 3: the gain plan),
+* gain cycle by cycle over the first 100 ns against the settled gain (design review L13: the input
+* stage's gate-bias loop re-centres under signal). Level pdbm: available power of the 100 ohm
+* differential source, -10 dBm for the project row burst_gain_dev; `--at pdbm=X` for other levels
+* (make receive-path runs the settled input P1dB at 1 GHz less 6 dB as well).
 * The tone starts at zero phase at ton (no step in the source) and runs 150 ns: the gain over the last
 * 10 ns is the settled gain (meas.burst checks that it no longer moves). One analysis only: no
 * operating point is solved after a `tran` (coupled-inductor trap).
@@ -16,7 +16,9 @@ Vsp sp 0 dc {0.7*vdd} sin({0.7*vdd} {amp/2} {fin} {ton} 0 0)
 Vsn sn 0 dc {0.7*vdd} sin({0.7*vdd} {-amp/2} {fin} {ton} 0 0)
 Vt tdp tdn 0
 Vlo lo 0 0
-XT sp sn tdp tdn lo lo lo lo lo lo lo lo lo lo inp inn outp outn vdd tb_channel
+Vhi hi 0 {vdd}
+* codes: coarse 0, fine 0 (low), gain step 3 (g0 g1 high, the gain plan)
+XT sp sn tdp tdn lo lo lo lo lo lo lo lo hi hi inp inn outp outn vdd tb_channel
 .control
 * one thread a run
 set num_threads=1

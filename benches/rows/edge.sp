@@ -23,8 +23,8 @@ op
 let vh = v(vdd)
 set vhs = "$&vh"
 * gain plan (README): coarse 0 and coarse 4
-set gp0 = 0
-set gp4 = 0
+set gp0 = 3
+set gp4 = 3
 foreach cc 0 4
   reset
   alter Vc1 dc = 0

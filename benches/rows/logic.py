@@ -39,8 +39,9 @@ TOL_PS = 0.05
 # by under 0.1 %; 0.5 % catches a wrong gain step, and the delay check the rest.
 TOL_AMP = 0.005
 
-# Gain plan (README "Gain plan"): gain step for coarse 0..4; every code uses step 0 today.
-GAIN_PLAN = {0: 0, 1: 0, 2: 0, 3: 0, 4: 0}
+# Gain plan (README "Gain plan"): gain step for coarse 0..4; every code uses step 3, the highest
+# gain, no segment of the amplifier's pair crossed (the lowest noise figure of the four steps).
+GAIN_PLAN = {0: 3, 1: 3, 2: 3, 3: 3, 4: 3}
 
 
 def decode(coarse, fine):

@@ -1,7 +1,7 @@
 // Reset test of ttd_ctrl in Icarus (benches/rows/logic.py): every input but rst_n unknown (X) or
 // floating (Z), reset held, then released with the port idle. After reset every output must be
 // known (no X, no Z) and at its reset value: coarse 0 (c = 0000), fine 0, and the gain step of
-// coarse 0 (the gain plan in the README: step 0). Prints reset_failures = N.
+// coarse 0 (the gain plan in the README: step 3). Prints reset_failures = N.
 `timescale 1ns / 1ps
 
 module ttd_ctrl_reset_tb;
@@ -17,7 +17,7 @@ module ttd_ctrl_reset_tb;
 
     localparam logic [4:1] C_RESET = 4'b0000;
     localparam logic [3:0] F_RESET = 4'd0;
-    localparam logic [1:0] G_RESET = 2'd0;      // gain plan, coarse 0
+    localparam logic [1:0] G_RESET = 2'd3;      // gain plan, coarse 0: step 3 (g1 g0 = 11)
 
     ttd_ctrl dut (.*);
 

@@ -13,9 +13,9 @@ Vt1 tdp1 tdn1 dc 0 ac 0
 Vsp2 sp2 0 dc {0.7*vdd} ac 0.5
 Vsn2 sn2 0 dc {0.7*vdd} ac -0.5
 Vt2 tdp2 tdn2 dc 0 ac 0
-* gain plan (README): coarse 4 runs at gain step 0
-XT1 sp1 sn1 tdp1 tdn1 hi hi hi hi hi hi hi hi lo lo inp1 inn1 outp1 outn1 vdd tb_channel
-XT2 sp2 sn2 tdp2 tdn2 hi hi hi hi hi hi hi hi lo lo inp2 inn2 outp2 outn2 vdd tb_channel
+* gain plan (README): coarse 4 runs at gain step 3 (g0 g1 high)
+XT1 sp1 sn1 tdp1 tdn1 hi hi hi hi hi hi hi hi hi hi inp1 inn1 outp1 outn1 vdd tb_channel
+XT2 sp2 sn2 tdp2 tdn2 hi hi hi hi hi hi hi hi hi hi inp2 inn2 outp2 outn2 vdd tb_channel
 .control
 * one thread a run
 set num_threads=1

@@ -112,8 +112,10 @@ Iop 0 linp2 dc 0 ac 1
 Ion 0 linn2 dc 0 ac -1
 * ---- amplifier with its CM loop and bias (as benches/design/amp_blk.sp): at each gain step (instance
 * a{G}) driven from 50 ohm a side at 40 mV, output 100 ohm differential (as a loop through a quiet
-* source between oa and ob) and 100 fF a side; the step-0 instance a0 is also driven at its output
-* (second AC of each sweep, input sources quiet)
+* source between oa and ob) and 100 fF a side; the instance at the gain plan's step, a3, is also
+* driven at its output (second AC of each sweep, its input sources quiet; its N-side source carries a
+* phase of 180 degrees, so that `alter ... acmag` keeps the drive odd). meas/model.py reads the input
+* network, the poles and the output admittance at that step (PLAN_STEP), gm at all four.
 .subckt mamp sp sn outp outn oa ob g0 g1 vdd
 Iref vdd iref 50u
 Ribp vdd ibp 5k
@@ -136,7 +138,7 @@ Clp outp 0 100f
 Cln outn 0 100f
 .ends mamp
 Va0p a0p 0 dc 0.04 ac 0.5
-Va0n a0n 0 dc 0.04 ac 0.5 180
+Va0n a0n 0 dc 0.04 ac -0.5
 Va0o a0oa a0ob dc 0
 XA0 a0p a0n a0op a0on a0oa a0ob lo lo vdd mamp
 Va1p a1p 0 dc 0.04 ac 0.5
@@ -148,7 +150,7 @@ Va2n a2n 0 dc 0.04 ac -0.5
 Va2o a2oa a2ob dc 0
 XA2 a2p a2n a2op a2on a2oa a2ob lo vdd vdd mamp
 Va3p a3p 0 dc 0.04 ac 0.5
-Va3n a3n 0 dc 0.04 ac -0.5
+Va3n a3n 0 dc 0.04 ac 0.5 180
 Va3o a3oa a3ob dc 0
 XA3 a3p a3n a3op a3on a3oa a3ob vdd vdd vdd mamp
 .control
@@ -184,9 +186,9 @@ foreach sw 1 2
       alter v{$s}bp acmag = $pb
       alter v{$s}bn acmag = $pb
     end
-    alter va0p acmag = $pa
-    alter va0n acmag = $pa
-    alter va0o acmag = $po
+    alter va3p acmag = $pa
+    alter va3n acmag = $pa
+    alter va3o acmag = $po
     if $sw = 1
       ac lin 3 0.999e9 1.001e9
     else
@@ -231,9 +233,10 @@ foreach sw 1 2
         wrdata amp_g{$g}_{$sx}.txt iai vai vao
       end
     else
-      * amplifier at step 0 driven at its output: I_p - I_n into the output, output voltage
-      let iao = 2*(v(a0oa) - v(a0op))/50
-      let vao = v(a0op) - v(a0on)
+      * amplifier at the plan's step 3 driven at its output: I_p - I_n into the output, output
+      * voltage
+      let iao = 2*(v(a3oa) - v(a3op))/50
+      let vao = v(a3op) - v(a3on)
       wrdata ampout_{$sx}.txt iao vao
     end
   end

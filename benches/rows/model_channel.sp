@@ -1,8 +1,9 @@
 * model_channel: the channel itself for the model bench (meas/model.py composes this deck with
 * signoff's header and netlist): transistors, drawn core extracted, in the ac bench's surroundings
 * (benches/common/tb_channel.spice: vdd x 0.7 behind 50 ohm a side, 100 ohm differential and 100 fF a side at
-* the output, codes through 1 kohm). Every code (5 coarse x 16 fine) at 999 / 1000 / 1001 MHz, gain
-* step 0 at every coarse code (the gain plan); writes ch_c{C}_f{F}.txt (vsd, voutd).
+* the output, codes through 1 kohm). Every code (5 coarse x 16 fine) at 999 / 1000 / 1001 MHz, each
+* coarse code at its gain step from the gain plan (step 3 at every code); writes ch_c{C}_f{F}.txt
+* (vsd, voutd).
 .include benches/common/tb_channel.spice
 .include benches/common/codes.inc
 Vdd vdd 0 {vdd}
@@ -19,9 +20,12 @@ set wr_vecnames
 op
 let vh = v(vdd)
 set vhs = "$&vh"
-* gain plan: step 0 at every coarse code
-alter Vg0 dc = 0
-alter Vg1 dc = 0
+* gain plan (README): gain step (2*g1 + g0) of each coarse code 0..4
+set gp0 = 3
+set gp1 = 3
+set gp2 = 3
+set gp3 = 3
+set gp4 = 3
 foreach cc 0 1 2 3 4
   alter Vc1 dc = 0
   alter Vc2 dc = 0
@@ -38,6 +42,33 @@ foreach cc 0 1 2 3 4
   end
   if $cc > 3
     alter Vc4 dc = $vhs
+  end
+  if $cc = 0
+    set gs = $gp0
+  end
+  if $cc = 1
+    set gs = $gp1
+  end
+  if $cc = 2
+    set gs = $gp2
+  end
+  if $cc = 3
+    set gs = $gp3
+  end
+  if $cc = 4
+    set gs = $gp4
+  end
+  alter Vg0 dc = 0
+  alter Vg1 dc = 0
+  if $gs = 1
+    alter Vg0 dc = $vhs
+  end
+  if $gs = 2
+    alter Vg1 dc = $vhs
+  end
+  if $gs = 3
+    alter Vg0 dc = $vhs
+    alter Vg1 dc = $vhs
   end
   foreach b3 0 1
     alter Vf3 dc = 0

@@ -1,6 +1,7 @@
 * model_model: the Verilog-A channel model (model/ttd_channel.va) in the same surroundings as
 * benches/rows/model_channel.sp: 50 ohm a side from vdd x 0.7, 100 ohm differential and 100 fF a side at the
-* output, codes through 1 kohm, gain step 0. meas/model.py writes the fitted model card
+* output, codes through 1 kohm, the gain plan's step at each coarse code (step 3 at every code, as
+* model_channel.sp). meas/model.py writes the fitted model card
 * (model_card.inc) into the run folder and the deck's osdi line. Every code at 999 / 1000 / 1001 MHz;
 * writes md_c{C}_f{F}.txt (vsd, voutd).
 .include model_card.inc
@@ -36,8 +37,12 @@ set wr_vecnames
 op
 let vh = v(vdd)
 set vhs = "$&vh"
-alter Vg0 dc = 0
-alter Vg1 dc = 0
+* gain plan (README): gain step (2*g1 + g0) of each coarse code 0..4
+set gp0 = 3
+set gp1 = 3
+set gp2 = 3
+set gp3 = 3
+set gp4 = 3
 foreach cc 0 1 2 3 4
   alter Vc1 dc = 0
   alter Vc2 dc = 0
@@ -54,6 +59,33 @@ foreach cc 0 1 2 3 4
   end
   if $cc > 3
     alter Vc4 dc = $vhs
+  end
+  if $cc = 0
+    set gs = $gp0
+  end
+  if $cc = 1
+    set gs = $gp1
+  end
+  if $cc = 2
+    set gs = $gp2
+  end
+  if $cc = 3
+    set gs = $gp3
+  end
+  if $cc = 4
+    set gs = $gp4
+  end
+  alter Vg0 dc = 0
+  alter Vg1 dc = 0
+  if $gs = 1
+    alter Vg0 dc = $vhs
+  end
+  if $gs = 2
+    alter Vg1 dc = $vhs
+  end
+  if $gs = 3
+    alter Vg0 dc = $vhs
+    alter Vg1 dc = $vhs
   end
   foreach b3 0 1
     alter Vf3 dc = 0

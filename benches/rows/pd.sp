@@ -2,9 +2,16 @@
 * (known trap): supply current plus the source's current, as ipd_ua; rows pd_current (tt) and
 * pd_current_fast.
 * The channel starts on (pd low, operating point), pd rises at 0.1 us, and the currents are
-* averaged over 4 to 5 us (the amplifier's gate bias, 40 kohm against about 3.7 pF, has then
-* discharged through more than ten time constants). Before pd rises the channel must draw more than
-* 5 mA (it was on), or the deck fails.
+* averaged over 4 to 5 us, where the current has settled: with every node of the channel held at a
+* rail by a switch or a resistor in power-down (design review L19), 1 us averages of a 60 us
+* transient come within 2 % of the power-down operating point from the 2 to 3 us window on at tt
+* and from 1 to 2 us at fast (pdnodes runs, steps of 20 ns or less). While a node was held only by
+* leakage (the amplifier's cascode drain nodes, charging for tens of us), the tt figure fell from
+* 0.047 uA at 4 to 5 us to 0.025 at 39 to 40 us. So the deck also averages 3 to 4 us and fails
+* unless the two windows agree within 2 % or 1 nA: a node left to leakage shows as an unsettled
+* current here, not as a low figure later. Steps of 20 ns or less (known trap: a power-down current
+* from a transient). Before pd rises the channel must draw more than 5 mA (it was on), or the deck
+* fails.
 * Bench reference with compliance (it is not an ideal source into an open node): a kit PMOS mirror,
 * pfet_01v8 W 40 L 1 (a Vsg of 1.1 V or less at slow), whose diode takes the bench's ideal 50 uA from a bench supply of its own
 * (vddr, the chip's reference generator, shared by every channel, not counted), and whose output
@@ -78,6 +85,13 @@ if ionma < 5
   echo "ERROR: the channel was not on before power-down ($&ionma mA)"
   quit 1
 end
+* settling: the supply current over the window before, 3 to 4 us
+let idd34 = 1
+meas tran idd34 avg vdd#branch from=3u to=4u
+if idd34 = 1
+  echo "ERROR: the supply current over 3 to 4 us was not measured"
+  quit 1
+end
 let idd = 1
 let isp = 1
 let isn = 1
@@ -88,6 +102,17 @@ meas tran isn avg vsn#branch from=4u to=5u
 meas tran iir avg viref#branch from=4u to=5u
 if (idd = 1) | (isp = 1) | (isn = 1) | (iir = -1)
   echo "ERROR: a power-down current was not measured"
+  quit 1
+end
+let dset = abs(idd - idd34)
+let dlim = 0.02*abs(idd)
+if dlim < 1e-9
+  let dlim = 1e-9
+end
+let dpct = 100*dset/abs(idd)
+echo "idd_settle_pct = $&dpct"
+if dset > dlim
+  echo "ERROR: the power-down supply current has not settled: 3 to 4 us and 4 to 5 us differ by $&dpct %"
   quit 1
 end
 let iddua = abs(idd)*1e6

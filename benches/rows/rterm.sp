@@ -2,8 +2,9 @@
 * terminations' servo (ttd_rtref; design review L15); row rterm_error.
 * The channel through tb_channel (as benches/rows/idd.sp): the stated input level (vdd x 0.7) behind
 * 50 ohm a side, 100 ohm differential and 100 fF a side at the output, bench reference 50 uA, the
-* external 2.10 kohm on rref; coarse 0, fine 0, gain step 0, pd low. One `op` (no tran: the
-* coupled-inductor trap does not arise), and from it, at each termination's own DC level:
+* external 2.10 kohm on rref; coarse 0, fine 0, gain step 3 (the gain plan), pd low. Two `op`s (no
+* tran: the coupled-inductor trap does not arise): the first reads the supply for the gain pins' high
+* level, the second is the channel at its code, and from it, at each termination's own DC level:
 *   near R_T a side (ttd_input): XRTP1..10 / XRTN1..10 res_high_po units in parallel with XMTP / XMTN
 *   far R_T a side (ttd_amp):    XRTp1..10 / XRTn1..10 res_high_po units in parallel with XMTp / XMTn
 * R = 1 / (1 / R_mos + sum over the units of I_k / V): each poly unit's conductance is I / V of its
@@ -40,6 +41,24 @@ XT sp sn tdp tdn cs1 cs2 cs3 cs4 fs0 fs1 fs2 fs3 gs0 gs1 inp inn outp outn vdd t
 * one thread a run
 set num_threads=1
 save vdd xt.xt.e0p xt.xt.e0n xt.xt.ftp xt.xt.ftn xt.xt.vrt xt.rref
+op
+let vh0 = v(vdd)
+set vhs = "$&vh0"
+* gain plan (README): gain step (2*g1 + g0) of coarse 0
+set gp0 = 3
+set gs = $gp0
+alter Vg0 dc = 0
+alter Vg1 dc = 0
+if $gs = 1
+  alter Vg0 dc = $vhs
+end
+if $gs = 2
+  alter Vg1 dc = $vhs
+end
+if $gs = 3
+  alter Vg0 dc = $vhs
+  alter Vg1 dc = $vhs
+end
 op
 * the design values of the header
 let rnear = 43.4

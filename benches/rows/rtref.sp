@@ -10,8 +10,8 @@
 * with ttd_inbias, ttd_cmfb, the far coils L_T and ttd_amp; the input stage's line pins feed the
 * amplifier's line pins directly; the stated input level (vdd x 0.7) behind 50 ohm a side; 50 uA
 * bench reference into iref; the external 2.10 kohm and 1 pF on rref (bench side, as
-* benches/common/tb_channel.spice); output 100 ohm differential and 100 fF a side; gain step 0
-* (gain pins through 1 kohm to vss); power-down held low.
+* benches/common/tb_channel.spice); output 100 ohm differential and 100 fF a side; gain step 3, the
+* gain plan (gain pins through 1 kohm to vdd); power-down held low.
 *   voltage injection (Vi ac 1): Tv = -v(vta)/v(vtb)
 *   current injection (Ii ac 1 into vta): Ti = -i_driver/i_load, i_load = -i(Vi), i_driver = i_load - 1
 *   T = (Tv*Ti - 1)/(Tv + Ti + 2)  (T > 0 at DC for negative feedback)
@@ -51,9 +51,9 @@ Rsn sn inn 50
 Rl outp outn 100
 Clp outp 0 100f
 Cln outn 0 100f
-* gain step 0: gain pins through 1 kohm to vss
-Rg0 g0 0 1k
-Rg1 g1 0 1k
+* gain step 3 (the gain plan): gain pins through 1 kohm to vdd
+Rg0 g0 vdd 1k
+Rg1 g1 vdd 1k
 
 .control
 * one thread a run

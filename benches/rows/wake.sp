@@ -10,9 +10,9 @@
 * also applies the new pdhi.
 * Surroundings as benches/rows/pd.sp: the stated input level (vdd x 0.7) behind 50 ohm a side,
 * 100 ohm differential and 100 fF a side at the output, a bench reference with compliance (kit PMOS
-* mirror, pfet_01v8 W 40 L 1, diode on the bench supply vddr); codes coarse 2, fine 8, gain step 0
-* through 1 kohm. Tone: 25 mV a side (50 mV differential EMF), small signal. A wake-up longer than
-* about 1.9 us cannot be read and fails the post script.
+* mirror, pfet_01v8 W 40 L 1, diode on the bench supply vddr); codes coarse 2, fine 8, gain step 3
+* (the gain plan) through 1 kohm. Tone: 25 mV a side (50 mV differential EMF), small signal. A
+* wake-up longer than about 1.9 us cannot be read and fails the post script.
 .include spice/ttd_section.spice
 .include spice/ttd_channel.spice
 .param tedge=20n
@@ -30,7 +30,7 @@ Rsn sn inn 50
 Rl outp outn 100
 Clp outp 0 100f
 Cln outn 0 100f
-* codes: coarse 2 (c1 c2 high), fine 8 (f3 high), gain step 0
+* codes: coarse 2 (c1 c2 high), fine 8 (f3 high), gain step 3 (g0 g1 high, the gain plan)
 Rhi hi vdd 1k
 Rlo lo 0 1k
 * power-down: pdhi until tedge, low from tedge + 1 ns
@@ -39,7 +39,7 @@ Vpd pd 0 pwl(0 {pdhi} {tedge} {pdhi} {tedge+1n} 0)
 * to ground, with 1 pF of pin and board
 Rref rref 0 2.10k
 Cref rref 0 1p
-XT inp inn outp outn hi hi lo lo lo lo lo hi lo lo pd iref rref vdd 0 ttd_channel
+XT inp inn outp outn hi hi lo lo lo lo lo hi hi hi pd iref rref vdd 0 ttd_channel
 .control
 * one thread a run
 set num_threads=1

@@ -1589,3 +1589,98 @@ minutes; the README's table); `make crossings` on both (docs/crossings.md is the
 Not run on the kept circuit: `make receive-path` (P1dB, IIP3, rejection), `make mc-long`, the model
 records; the design benches amp_blk, p1db, rej, codesw and iip3 ran once at tt on the first servo
 (a helper's runs, not recorded beyond the figures above).
+
+## Switching, gain and power-down
+
+Work of the fourth review's L16 to L20 and P3, P4. Figures: drawn core extracted, every other block
+schematic, from `signoff sim signoff/ttd.toml BENCH --corner C` on working copies (named "scratch"
+where the deck was a scratch copy), or from the whole run named at the end.
+
+### Gain plan (L17)
+Every coarse code now runs at gain step 3, the highest (rtl/ttd_ctrl.sv's gain_plan, the logic
+bench, every channel bench). One step for every code is right, since the line's loss does not change
+with the code: the gain spread over the 80 states with one step is 0.06 to 0.10 dB at the five
+corners (row gain_spread, limit 1.5 dB), so the row needs no per-code trim and the highest step
+leaves it met. The steps below 3 stay as a downward gain trim of up to about 3 dB. NF at 1 GHz, tt,
+coarse 0 (noise bench, scratch decks with the gain pins set): 21.17 dB at step 0, 19.70 dB at step 2,
+19.14 dB at step 3. The noise figure now has a row, noise_figure (tt, at most 21 dB, aim 19).
+
+### Code changes without a step (L16, L18, P3, P4)
+- **Why the bridges still carry DC.** The line's common mode is set by the input stage's current
+  into both terminations (the specification's plan), and about 0.6 mA a side reaches the far R_T
+  through every bridge. Blocking it at the far end would take a capacitor in series with the far
+  R_T whose reactance stays well under 38.6 ohm at 0.5 GHz: about 80 pF a side (1/(2 pi 0.5 GHz
+  80 pF) = 4 ohm), some 40,000 um2 of MIM a side, and the far end would be open below about 50 MHz.
+  Not built; the bridges make before they break instead.
+- **Make before break.** The old drivers (c -> cn -> cp, minimum inverters) drove the straight and
+  crossed gates through 19 kohm each in opposition, so the gates crossed near mid-supply, where
+  neither lvt pair conducts well; the crossed pair's driver also waited on the straight gate line.
+  Now each gate driver pulls up through the minimum pfet and down through a weak nfet (0.42 / 1.1),
+  and the crossed driver takes its input from an inverter of its own (ci). The new pair's gate rises
+  with the 19 kohm RC while the old one falls more slowly, so the sum of the two pairs' conductances
+  stays near one pair's. Design bench bridge_sw (one section carrying 0.6 mA, schematic): the line's
+  drop moved by 7.8 / 29.0 mV at tt / slow with the old drivers, and by 0.8 to 2.5 mV both ways at
+  the five corners with the kept ones (largest: fast, -2.49 mV, both pairs on together).
+- **Its length.** The weak nfet's length sets how long the old pair stays on. A scratch copy of the
+  section with the drivers' sizes as parameters, bridge_sw's deck, largest |excursion| at tt / slow /
+  fast in mV: pull-up 1.68 um with L 0.5: 1.65 / 3.20 / -; L 0.7: 1.47 / 2.32 / 2.19; L 0.8: 1.75 /
+  1.97 / 2.42; L 1.0: 2.19 / 1.43 / 2.77; L 2.0: 3.55 / 2.96 / -; the minimum pull-up (0.84 um) with
+  L 1.0: 1.47 / 2.69 / 2.27; L 1.25: 2.13 / 1.65 / 2.76; L 1.5: 2.60 / 1.52 / 3.12. Kept: the
+  minimum pull-up (the drawn inverter's pfet) with L 1.1.
+- **Gain bits (L18).** Each cascode gate line of segments A and B now has its own driver from a
+  clean node (g0, or g0 through a minimum inverter), with a strong pull-up (pfet W 2) and a weak
+  pull-down (nfet 0.42 / 1); the old chain turned the old cascode off before the new one on for a
+  rising bit. The new cascode now conducts first; while both conduct the segment's current splits
+  between the outputs and the drain node stays put. codesw bench: a gain bit moves the differential
+  output by 0.02 mV or less.
+- **Rows.** codesw (no tone: twelve toggles, c1 to c4 up and down, g0 and g1 down and up, at step 3,
+  one every 80 ns; the step against the value before and a final value read as the mean of the
+  window's last 30 ns, which must hold within 0.1 mV) gives code_step (every corner, at most 10 mV,
+  aim 5) and code_step_tt (tt, at most 5 mV, the aim); codesettle (a 1 GHz tone, the same toggles
+  every 40 ns, delay and gain of each period against the window's own final state, as the wake-up
+  is read) gives code_settle (every corner, at most 20 ns, aim 10). P3's reading: the step with no
+  tone, the settling with a tone as delay and gain.
+- **Planted fault.** tests/faults/bridge_break_before_make.patch puts the old drive back in the
+  bridge's netlist and its layout script (the crossed driver from cn, both pull-downs at minimum
+  length). codesw at tt with it (the layout rebuilt from the patched script): 8.08 mV; row
+  code_step_tt fails. Without it 2.38 mV.
+
+### Failures met, with cause and fix
+1. **The codesettle aim of 10 ns is missed** (row met). Three recorded attempts on the bridge drive's
+   pull-down length (codesettle at tt, codesw at slow; drawn bridge rebuilt for each, copies of the
+   tree): L 1.1: 12 ns, step 2.42 mV at slow; L 0.8: 11 ns, 3.98 mV; L 0.6: 10 ns, 5.57 mV (over the
+   step's 5 mV aim). A shorter overlap settles sooner but opens the line at slow; no length meets
+   both aims. Kept L 1.1; on `signoff/pending` as code_settle_aim. The gain bits settle in 1 to 3 ns.
+2. **The first settle check was wrong by design** (P3): a settling helper that wants the output
+   within 0.1 mV of its last 2 ns can never pass with a tone on. The no-tone and tone readings are
+   now two benches.
+3. **A first fault patch was too close to its row.** With only the pull-downs' length put back
+   (the crossed driver still fed from its own inverter ci), codesw at tt read 5.27 mV against
+   code_step_tt's 5 mV. The kept patch puts the old drive back whole, the crossed driver fed from
+   the straight gate line cn as before (8.08 mV).
+
+### Power-down (L19)
+With pd high, nodes that sat where leakage put them (a helper's power-down operating points and
+60 us transients of the channel, tt, fast, tt at 1.71 and 1.89 V; voltage at 5 us -> 60 us at tt):
+ttd_inbias nb 0.314 -> 0.212 V, sr 1.234 -> 1.310 V, sx about 0, va 0.187 -> 0.102 V (not on the
+review's list); ttd_cmfb ts 1.354 -> 1.420 V, x 0.324 V; the amplifier's six segment drain nodes
+1.468 -> 1.533 V; ttd_rtref's d1 0.271 -> 0.178 V. Each now has a clamp (W 1, L 0.15) gated by pd
+or its inverse, to the rail that keeps every device off: nb, sx, va, x and d1 to vss; sr, ts and the
+drain nodes to vdd (sr's follower, ts's pair and the main cascode, whose gate is tied to vdd, would
+conduct into a clamp at vss). The amplifier's drain clamps are pfets driven by an inverter of pd in
+ttd_amp. The dummy bridges' open nodes (d0o, d0b, d4o, d4b) have no DC path by design, on or off;
+the datasheet lists them. With the clamps the tt current settles within 2 % of the power-down
+operating point from 2 us (from 26 us without the amplifier's clamps, within 5 % from 40 us), so
+the pd rows keep their 4 to 5 us window and the deck now fails unless its 3 to 4 us average agrees
+within 2 % or 1 nA. pd_current 0.028 uA at tt, 4.47 uA at fast (0.050 and 3.94 before: the fast
+figure rises by the pair's leakage with its drains at vdd). The wake-up is unchanged (0.68 us at
+tt). The pins' states in power-down are on the datasheet.
+
+### Comments and the input level (L20)
+Figures now in the comments come from runs of this circuit: the amplifier's tail 11.63 mA at tt
+(5.82 mA a side; 11.55 to 11.72 mA over the five corners; Vds 0.280 to 0.284 V, 98 mV over Vdsat),
+vcmr at vdd - 0.327 V at tt (vdd - 0.274 to 0.379 V over the corners), ttd_cmfb's current per square
+and margins (67 to 75 deg), ttd_inbias's reference (the level sits 0.2 to 2.1 mV under vdd x 0.7).
+A source held at vdd minus a constant (1.26 V at 1.8 V) sits 27 mV off the level at 1.71 and 1.89 V
+and exchanges 0.28 mA a side; a source at a fixed 1.26 V sits 63 mV off and exchanges 0.63 to 0.67
+mA a side. The datasheet states both under the pin table.
