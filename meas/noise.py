@@ -17,7 +17,8 @@ and each block's share of the output noise power is printed in percent:
                       gate arm (XRS*, XMS*)
     pct_pair_c{C}     ttd_amp's input pair, every segment (XM[pn][MAB])
     pct_amp_other_c{C}  ttd_amp's cascodes (XC[pn]*), the cascode-node pole's capacitors (XCX[pn][MAB]),
-                      tail (XMT) and its power-down clamp (XCTL), gain-code drivers (XI*)
+                      tail (XMT), the power-down clamps of the tail and the segment drains (XCTL,
+                      XK[pn][MAB]) with their inverter (XPDI*), gain-code drivers (XI*)
     pct_loads_c{C}    ttd_amp's loads (XRL*)
     pct_cmfb_c{C}     ttd_cmfb (XC)
     pct_bias_c{C}     ttd_bias (XB) and ttd_amp's gate bias (XRB*, XRS, XMR, XRV)
@@ -53,7 +54,7 @@ AMP_RULES = [
     ("pair", r"xm[pn][mab]"),
     ("far", r"xrt[pn]\d*|xmt[pn]|xcrt|cwvrt|xrs[pn]\d*|xms[pn]"),
     ("loads", r"xrl[pn]\d*"),
-    ("amp_other", r"xc[pn]\w*|xcx[pn][mab]|xmt|xctl|xi[np]\w*"),
+    ("amp_other", r"xc[pn]\w*|xcx[pn][mab]|xmt|xctl|xi[np]\w*|xk[pn][mab]|xpdi\w*"),
     ("bias", r"xrb[pn]|xrs|xmr|xrv"),
 ]
 INPUT_RULES = [

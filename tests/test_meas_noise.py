@@ -137,6 +137,12 @@ def test_paths_and_blocks():
     ("xt.xa.xcxpm.msky130_fd_pr__nfet_01v8", "amp_other"),
     ("xt.xa.xcxna.msky130_fd_pr__nfet_01v8", "amp_other"),
     ("xt.xa.xcxnb.msky130_fd_pr__nfet_01v8", "amp_other"),
+    # the power-down clamps of the segment drains and their inverter, the gain bits' drivers
+    ("xt.xa.xknb.msky130_fd_pr__pfet_01v8", "amp_other"),
+    ("xt.xa.xkpm.msky130_fd_pr__pfet_01v8", "amp_other"),
+    ("xt.xa.xpdi.msky130_fd_pr__nfet_01v8", "amp_other"),
+    ("xt.xa.xpdip.msky130_fd_pr__pfet_01v8", "amp_other"),
+    ("xt.xa.xin0i.msky130_fd_pr__nfet_01v8", "amp_other"),
     # the servo: every device of ttd_rtref (XR), and the bench's reference resistor
     ("xt.xr.xmd.msky130_fd_pr__pfet_01v8", "rtref"),
     ("xt.xr.xmr.msky130_fd_pr__pfet_01v8", "rtref"),

@@ -220,13 +220,17 @@ source carries under 0.005 mA a side, and every device keeps its headroom (block
 
 ### Gain plan
 One gain step (g1 g0) for each coarse code; the benches apply it, and so does the control logic's
-look-up (`gain_plan` in `rtl/ttd_ctrl.sv`).
-The line's loss does not change with the code (gain spread 0.07 dB at tt with one step), so every
-coarse code uses the same step:
+look-up (`gain_plan` in `rtl/ttd_ctrl.sv`; `tests/test_gain_plan.py` holds the benches' plan to the
+RTL's). The line's loss does not change with the code (gain spread 0.06 to 0.10 dB at the five
+corners with one step), so every coarse code uses the same step, and it is the highest: step 3,
+where no segment of the amplifier's pair is crossed (design review L17). At step 0, 15 % of the
+pair was crossed, cancelling 30 % of the signal current while keeping all of its noise: NF at 1 GHz,
+tt, 21.17 dB at step 0, 19.70 dB at step 2, 19.14 dB at step 3 (noise bench). The lower steps stay
+as a downward gain trim of up to about 3 dB.
 
 | coarse code | 0 | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|---|
-| gain step | 0 | 0 | 0 | 0 | 0 |
+| gain step | 3 | 3 | 3 | 3 | 3 |
 
 ### Model, control logic and datasheet
 - Model: `model/ttd_channel.va`, module `ttd_channel_model`, `ddt` branches only (coupled flux of
