@@ -50,10 +50,12 @@ reference; `ttd_inbias` and `ttd_cmfb` take `pd pdb`. Benches through `tb_channe
 
 ## Results
 
-The channel's figures come from `signoff run signoff/ttd.toml` of commit 9fd98f9 (a whole run on
-the development machine, 16.4 minutes on 8 cores shared with a crossings run), SIGNOFF PASS; the
-clean-clone CI run named under "Set-up and use" gave the same verdict. Later commits changed docs,
-the pending list and the crossings script's bench list. In the
+The channel's figures come from `signoff run signoff/ttd.toml` of commit c93eceb (a whole run on
+the development machine, 22.8 minutes on 8 cores). Every row was met in it; its verdict was SIGNOFF
+FAIL on one item alone: the noise bench's post script refused the amplifier's new power-down clamps
+("fits no block"), so noise_figure got no value there. The next commit places them; the post script
+on that run's own noise folder then reads 19.14 dB (the row's figure in the table), and the
+clean-clone CI run named under "Set-up and use" gave SIGNOFF PASS. In the
 channel's benches the drawn section core (ttd_hbridge, ttd_capbank) is simulated **extracted**
 (capacitance) in every section and at both line ends, every other block is the **schematic**
 (transistors, kit devices, estimated wire loads). signoff labels such rows "on the schematic", since
@@ -65,61 +67,72 @@ samples at tt.
 
 | row | limit | tt | slow | fast | fast_rchigh | slow_rclow |
 |---|---|---|---|---|---|---|
-| coarse span, 1 GHz, fine 0 | >= 36 ps | 43.9 ps | 47.7 ps | 40.3 ps | 47.6 ps | 40.6 ps |
-| group delay flatness 0.5..2.5 GHz, every code | <= 5 % | 2.93 % | 2.07 % | 2.79 % | 3.80 % | 1.48 % |
-| fine span (smallest over coarse codes) | >= 6 ps | 8.38 ps | 9.75 ps | 6.95 ps | 10.24 ps | 6.68 ps |
-| largest fine step | <= 2 ps | 0.70 ps | 0.77 ps | 0.63 ps | 0.82 ps | 0.64 ps |
+| coarse span, 1 GHz, fine 0 | >= 36 ps | 43.9 ps | 47.8 ps | 40.3 ps | 47.6 ps | 40.6 ps |
+| group delay flatness 0.5..2.5 GHz, every code | <= 5 % | 2.38 % | 1.52 % | 2.33 % | 3.15 % | 1.66 % |
+| fine span (smallest over coarse codes) | >= 6 ps | 8.39 ps | 9.76 ps | 6.96 ps | 10.25 ps | 6.69 ps |
+| largest fine step | <= 2 ps | 0.71 ps | 0.77 ps | 0.63 ps | 0.82 ps | 0.64 ps |
 | smallest fine step (monotonic) | >= 0 ps | 0.25 ps | 0.39 ps | 0.13 ps | 0.38 ps | 0.15 ps |
 | Sdd11 worst, 0.5..2.5 GHz | <= -8 dB | -14.7 dB | -14.1 dB | -14.1 dB | -14.0 dB | -14.2 dB |
 | gain spread over all codes, gain plan applied | <= 1.5 dB | 0.06 dB | 0.08 dB | 0.06 dB | 0.10 dB | 0.07 dB |
-| stretch: flatness to 3 GHz (gates nothing) | <= 5 % | 4.09 % | 2.91 % | 3.88 % | 5.06 % | 2.24 % |
-| function: 30 ps edge span, coarse 4 - coarse 0 | >= 36 ps | 44.1 ps | 47.8 ps | 40.9 ps | 47.2 ps | 41.7 ps |
-| edge span against AC span | <= 3 % | 0.40 % | 0.09 % | 1.38 % | 0.92 % | 2.65 % |
-| CM loop phase margin, worst gain step | >= 50 deg | 71.0 deg | 67.2 deg | 74.4 deg | 68.0 deg | 75.1 deg |
+| stretch: flatness to 3 GHz (gates nothing) | <= 5 % | 3.37 % | 2.18 % | 3.25 % | 4.21 % | 2.31 % |
+| function: 30 ps edge span, coarse 4 - coarse 0 | >= 36 ps | 44.2 ps | 48.0 ps | 41.0 ps | 47.3 ps | 41.9 ps |
+| edge span against AC span | <= 3 % | 0.66 % | 0.46 % | 1.60 % | 0.76 % | 2.99 % |
+| CM loop phase margin, worst gain step | >= 50 deg | 70.9 deg | 67.1 deg | 74.3 deg | 67.9 deg | 75.1 deg |
 | start-up: output CM error after 1 us ramp + 10 us | <= 50 mV | 1.47 mV | 1.65 mV | 1.30 mV | 1.46 mV | 1.88 mV |
-| input gate-bias loop phase margin (source attached or open, worse) | >= 50 deg | 65.7 deg | 72.0 deg | 61.4 deg | 70.7 deg | 62.9 deg |
-| input start-up: replica against its reference | <= 50 mV | 0.211 mV | 0.383 mV | 0.013 mV | 0.072 mV | 0.383 mV |
-| model agreement: model against channel, 1 GHz delay, every code | <= 3 % | 1.49 % | 1.72 % | 1.25 % | 1.59 % | 1.55 % |
+| input gate-bias loop phase margin (source attached or open, worse) | >= 50 deg | 65.7 deg | 72.0 deg | 61.3 deg | 70.6 deg | 62.9 deg |
+| input start-up: replica against its reference | <= 50 mV | 0.210 mV | 0.383 mV | 0.071 mV | 0.020 mV | 0.383 mV |
+| model agreement: model against channel, 1 GHz delay, every code | <= 3 % | 1.50 % | 1.74 % | 1.26 % | 1.62 % | 1.56 % |
 | project row: built R_T against design (43.4 / 38.6 ohm), worst of four | <= 3 % | 0.32 % | 1.41 % | 1.75 % | 1.07 % | 0.72 % |
 | project row: terminations' servo phase margin | >= 50 deg | 68.3 deg | 64.3 deg | 68.6 deg | 74.3 deg | 56.8 deg |
 | project row: terminations' servo start-up, replica against V_ext | <= 1 % | 0.25 % | 0.18 % | 0.31 % | 0.32 % | 0.17 % |
 | project row: stability, smallest mu (differential, common mode), 10 MHz..40 GHz | >= 1 | 1.048 | 1.036 | 1.061 | 1.052 | 1.048 |
-| project row: wake-up to 0.5 ps and 0.1 dB | <= 1 us | 0.683 us | 0.738 us | 0.619 us | 0.756 us | 0.678 us |
-| mismatch sigma, coarse 4 fine 15, 1 GHz (30 samples) | <= 1 ps | 0.64 ps |  |  |  |  |
+| project row: wake-up to 0.5 ps and 0.1 dB | <= 1 us | 0.684 us | 0.740 us | 0.620 us | 0.759 us | 0.677 us |
+| project row: code step, no tone, every coarse and gain bit both ways | <= 10 mV | 2.38 mV | 2.42 mV | 2.75 mV | 2.35 mV | 1.82 mV |
+| project row: code change settled to 0.5 ps and 0.1 dB, 1 GHz tone | <= 20 ns | 12 ns | 11 ns | 12 ns | 14 ns | 10 ns |
+| mismatch sigma, coarse 4 fine 15, 1 GHz (30 samples) | <= 1 ps | 0.73 ps |  |  |  |  |
 | supply current | <= 18 mA | 16.96 mA |  |  |  |  |
 | logic bench: failures (RTL and model in ngspice, reset test in Icarus) | <= 0 | 0 |  |  |  |  |
-| logic setup slack, routed, worst of slow and fast, 5 % derate | >= 0 ns | 5.97 ns |  |  |  |  |
+| logic setup slack, routed, worst of slow and fast, 5 % derate | >= 0 ns | 5.98 ns |  |  |  |  |
 | logic hold slack, same | >= 0 ns | 0.21 ns |  |  |  |  |
 | logic violations: routing DRC and antenna | <= 0 | 0 |  |  |  |  |
-| project row: edge against AC at fast, 1.71 V | <= 3 % |  |  | 1.26 % |  |  |
-| project row: flatness at fast, 1.71 V | <= 5 % |  |  | 2.84 % |  |  |
-| project row: power-down current (supply and source), tt | <= 10 uA | 0.051 uA |  |  |  |  |
-| project row: power-down current, fast | <= 50 uA |  |  | 3.94 uA |  |  |
+| project row: edge against AC at fast, 1.71 V | <= 3 % |  |  | 1.47 % |  |  |
+| project row: flatness at fast, 1.71 V | <= 5 % |  |  | 2.39 % |  |  |
+| project row: power-down current (supply and source), tt | <= 10 uA | 0.028 uA |  |  |  |  |
+| project row: power-down current, fast | <= 50 uA |  |  | 4.47 uA |  |  |
 | project row: gain deviation over a -10 dBm burst, 100 ns | <= 0.1 dB | 0.006 dB |  |  |  |  |
+| project row: code step at tt, against the 5 mV aim | <= 5 mV | 2.38 mV |  |  |  |  |
+| project row: noise figure at 1 GHz, worse of coarse 0 and 4 (estimate) | <= 21 dB | 19.14 dB |  |  |  |  |
 
 Supply current at every corner (idd bench, `signoff sim signoff/ttd.toml idd --corner ...` on
-9fd98f9; the row holds tt): 16.96 / 16.64 / 17.23 / 16.91 / 16.68 mA at tt / slow / fast /
-fast_rchigh / slow_rclow. NF at 1 GHz, coarse 0 (noise bench at the five corners, datasheet):
-21.17 / 18.58 / 23.22 / 23.25 / 18.89 dB (21.18 dB at tt before this work).
+9fd98f9, the same bias since; the row holds tt): 16.96 / 16.64 / 17.23 / 16.91 / 16.68 mA at tt /
+slow / fast / fast_rchigh / slow_rclow. NF at 1 GHz, worse of coarse 0 and 4, at the gain plan's
+step 3 (noise bench at the five corners, `signoff sim signoff/ttd.toml noise --corner ...` on
+commit a1a18c0, datasheet): 19.14 / 16.73 / 21.04 / 21.12 / 16.96 dB (21.17 / 18.58 / 23.22 /
+23.25 / 18.89 dB at step 0). The row noise_figure holds tt (at most 21 dB, aim 19).
 
-Aims of this work missed (rows met; `signoff/pending`): edge against AC at slow_rclow, 2.65 %
-against the 2.5 % aim; flatness at tt 85 C, 4.66 % at 1.71 V and 4.73 % at 1.89 V (docs/crossings.md)
-against the 4 % aim. The stretch row misses at fast_rchigh (5.06 %) and at three crossings.
+Aims missed (rows met; `signoff/pending`): edge against AC at slow_rclow, 2.99 % against the 2.5 %
+aim (the row's 3 % met with 0.01 % to spare: it read 2.65 % with the gain plan at step 0, and the
+move to step 3 raised it, cause not found); flatness at tt 85 C, 4.66 % at 1.71 V and 4.73 % at
+1.89 V on the circuit of 9fd98f9 (docs/crossings.md, not rerun since) against the 4 % aim; a coarse
+change settles in 10 to 14 ns against the 10 ns aim (row code_settle, 20 ns).
 
 The model row is measured on the model against the channel (core extracted, rest schematic); the
 logic rows on the RTL and on the routed block (their benches bear on no corner: the flow times its
-own slow and fast corners). All five planted faults are caught in the same runs: the bridge's crossed
-pair wired straight (function_tt, 18.39 ps), the f1 vernier drawn at f2's unit size (fine_monotonic,
--0.050 ps at slow; the model bench's fine figures move with it), the logic's thermometer shifted by
-one code (logic_bench, 20 failures), the input loop's reference divider left on in power-down
-(pd_current, 58.5 uA), and a crossed strap in the drawn bridge (LVS, below).
+own slow and fast corners). All six planted faults are caught in the same runs: the bridge's crossed
+pair wired straight (function_tt), the f1 vernier drawn at f2's unit size (fine_monotonic), the
+logic's thermometer shifted by one code (logic_bench), the input loop's reference divider left on
+in power-down (pd_current, 58.45 uA at tt in a helper's run), the bridge drive put back to break
+before make (code_step_tt, 8.08 mV at tt in a scratch run), and a crossed strap in the drawn bridge
+(LVS, below).
 
-The drawn core alone, `signoff run signoff/ttd_core.toml` of the same commit: SIGNOFF PASS (zero DRC
-errors in the kit's KLayout deck and in Magic's full rules, LVS match, the layout fault caught). One
-section between 50 ohm a side, coarse step at 1 GHz (row section_step, at least 9 ps): **extracted**
-11.06 / 11.95 / 10.28 / 11.92 / 10.31 ps at tt / slow / fast / fast_rchigh / slow_rclow (the section
-does not hold the blocks changed since).
-Areas: ttd_capbank 5052 um^2, ttd_hbridge 787 um^2 (a section holds two banks and one bridge).
+The drawn core alone, `signoff run signoff/ttd_core.toml` on the bridge of c93eceb (a run of its
+working tree before the commit, with the same bridge, bank and scripts): SIGNOFF PASS (zero DRC
+errors in the kit's KLayout deck and in Magic's full rules, LVS match with the new drivers, the
+layout fault caught). One section between 50 ohm a side, coarse step at 1 GHz (row section_step, at
+least 9 ps): **extracted** 11.07 / 11.95 / 10.28 / 11.92 / 10.31 ps at tt / slow / fast /
+fast_rchigh / slow_rclow.
+Areas: ttd_capbank 5052 um^2, ttd_hbridge 864 um^2 (787 before its make-before-break drivers; a
+section holds two banks and one bridge).
 
 The channel with the drawn cells' schematics against the extracted core, from runs of commit 86ff4b7
 (before the receive-path changes; `signoff sim signoff/ttd.toml ac --corner C --schematic`, whose
@@ -135,6 +148,29 @@ The drawn wiring adds 125 fF (bridge) and 171 fF (bank) of capacitance a section
 schematics' old estimates; it costs 1.5 to 2 ps of span and 1.3 to 2.2 ps of fine span.
 
 Each run also leaves `build/signoff/ttd/spec/table.md` and `values.csv`.
+
+### Switching, gain and power-down (design review L16 to L20)
+- Gain plan at step 3 for every code ("Gain plan" below); row noise_figure (tt, at most 21 dB).
+- Coarse changes make before they break: each bridge gate driver pulls up fast through the minimum
+  pfet and down slowly through a weak nfet (0.42 / 1.1 um), the crossed driver fed from an inverter
+  of its own, so the new pair conducts before the old lets go (the line carries about 0.6 mA of DC
+  through every bridge; blocking it at the far end would take about 80 pF a side, not built). The
+  gain bits' cascode gate lines are driven the same way. Rows (benches `codesw`, no tone, and
+  `codesettle`, a 1 GHz tone; twelve toggles: c1 to c4 up and down, g0 and g1 down and up):
+  `code_step` 1.8 to 2.8 mV at the five corners (26.7 mV at slow and 5.7 mV at tt with the old
+  drive at step 0, the review's figures), `code_step_tt` 2.38 mV against the 5 mV aim, `code_settle`
+  10 to 14 ns (limit 20, aim 10: on `signoff/pending`). Planted fault: the old drive put back in the
+  bridge's netlist and layout (8.08 mV at tt). Design bench `bridge_sw`: one section's drop moves by
+  2.5 mV or less through a c edge (7.8 / 29.0 mV at tt / slow with the old drive).
+- Power-down: clamps on every node a wake-up starts from (ttd_inbias nb, sx, va, sr; ttd_cmfb ts,
+  x; the amplifier's six segment drains; ttd_rtref d1); the dummy bridges' open nodes have no DC
+  path by design and are listed on the datasheet, with each pin's state in power-down (the input an
+  open of about 0.24 pF differential, the output at vdd and terminated). The pd rows read 4 to 5 us,
+  where the current has settled (the bench fails unless 3 to 4 us agrees within 2 %): 0.028 uA at
+  tt, 4.47 uA at fast.
+- Comments carry the circuit's figures (the amplifier's tail 11.6 mA, vcmr at vdd - 0.33 V at tt);
+  the datasheet states how the input level moves with the supply and the source current a fixed or
+  vdd-referred source causes. Design notes, "Switching, gain and power-down".
 
 ### Receive path (design review L9 to L13)
 - Noise: the far end lost its series R_S (its noise reached the gates in full); a MIM from the

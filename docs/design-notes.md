@@ -1684,3 +1684,27 @@ and margins (67 to 75 deg), ttd_inbias's reference (the level sits 0.2 to 2.1 mV
 A source held at vdd minus a constant (1.26 V at 1.8 V) sits 27 mV off the level at 1.71 and 1.89 V
 and exchanges 0.28 mA a side; a source at a fixed 1.26 V sits 63 mV off and exchanges 0.63 to 0.67
 mA a side. The datasheet states both under the pin table.
+
+### What moved with the gain plan at step 3 (whole run of c93eceb against that of 9fd98f9)
+- Flatness fell at every corner: 2.38 / 1.52 / 2.33 / 3.15 / 1.66 % (2.93 / 2.07 / 2.79 / 3.80 /
+  1.48 %); the stretch row to 3 GHz reads 4.21 % at fast_rchigh (5.06 %).
+- **Edge against AC rose: 0.66 / 0.46 / 1.60 / 0.76 / 2.99 %** (0.40 / 0.09 / 1.38 / 0.92 / 2.65 %).
+  The row (3 %) is met at slow_rclow with 0.01 % to spare. A helper's runs at tt on the circuit
+  before the switching changes moved only by the gain step (0.40 -> 0.66 % at tt), so the step, not
+  the new drivers, moved it. The edge is small signal (100 mV differential EMF), so compression is
+  not the cause; why the crossed segments' removal changes the edge's 50 % delays against the
+  band's was not found. Not fixed; edge_aim on `signoff/pending` carries the figure.
+- Mismatch row: 0.73 ps (0.64): the A and B segments now add to the output with their own mismatch
+  instead of subtracting it. Limit 1 ps.
+- Gain at 1 GHz rose about 3.1 dB (Sdd21 -7.85 dB at tt, coarse 0, a helper's ac run); NF 19.14 dB
+  at tt; P1dB and IIP3 at step 3 in docs/receive-path.md.
+
+### What was run, and what was not
+Run: the whole `signoff run signoff/ttd.toml` of c93eceb (every row met; its verdict FAIL only on
+the noise post script, which refused the new clamps: fixed in a1a18c0, and the post then read the
+run's own noise folder: 19.14 dB); `signoff run signoff/ttd_core.toml` on the new bridge (PASS, LVS
+match); the noise bench at the five corners and `make receive-path` on a1a18c0; the attempts and
+fault runs named above on copies of the tree. Not rerun on this circuit: `make crossings`, `make
+mc-long`, the model records (model-temp, model-tile, model-squint), `make touchstone`. The model's
+default parameters in model/ttd_channel.va stay the tt fit of commit 6357f0e, as their comment says
+(the model bench fits its own at every corner, at step 3 now).

@@ -59,7 +59,8 @@ section core (ttd_hbridge, ttd_capbank) extracted, every other block schematic.
 (tt, slow, fast, fast_rchigh, slow_rclow; drawn core extracted, every other block schematic);
 "crossings" is `make crossings` (docs/crossings.md: slow at 1.89 V, fast at 1.71 V, tt at -40 and
 85 C at 1.71 and 1.89 V, the kit's mixed corners). L16 to L20, P3 and P4 (switching, gain plan,
-power-down) belong to the next work and are not answered here.
+power-down) are answered by the next work, in the last rows below; there "whole run" is the run of
+commit c93eceb that the README's table names (design notes, "Switching, gain and power-down").
 
 | finding | shown by | state |
 |---|---|---|
@@ -68,3 +69,10 @@ power-down) belong to the next work and are not answered here.
 | P2 a tail that rises hot fights the CM loop | the amplifier's gm is not held; amp_blk bench prints the output CM and the tail's and cascodes' Vds - Vdsat at the five corners (design notes) | no gm hold built; tail headroom 58 to 136 mV over the five corners |
 | P5 one work order held three | this work is the operating range alone; CI timed at five corners (README) | CI within 30 minutes (README) |
 | P6 a resistor in series with the pole capacitor makes a shelf | the pole keeps a true roll-off (MOS capacitor, no series resistor); stability row rerun at the five corners after the change (stab bench, five-corner run) | met: stability_mu 1.036 or more |
+| L16 a coarse change opens the line; its DC makes a 27 mV step | the bridges make before they break (weak pull-down gate drivers, the crossed driver from an inverter of its own; no DC block: about 80 pF a side); benches codesw (no tone) and codesettle (1 GHz tone), rows code_step (every corner), code_step_tt, code_settle; design bench bridge_sw; planted fault bridge_break_before_make (whole run) | closed for the rows: step 1.8 to 2.8 mV at the five corners (aim 5 met), settling 10 to 14 ns (limit 20; the 10 ns aim missed after three recorded attempts: `signoff/pending`, code_settle_aim); the fault reads 8.08 mV at tt (code_step_tt, 5 mV) |
+| L17 the gain plan sits at the lowest step | gain plan at step 3 for every code (RTL, logic bench, every bench; tests/test_gain_plan.py); row noise_figure (tt); noise bench at the five corners; P1dB and IIP3 rerun at step 3 (`make receive-path`) | NF 19.14 dB at tt (row at most 21 met; aim 19 missed by 0.14 dB), 16.73 to 21.12 dB over the five corners; gain spread unchanged (0.06 to 0.10 dB) |
+| L18 gain-bit changes break before they make | each cascode gate line driven from a clean node with a strong pull-up and a weak pull-down; g0 and g1 both ways in codesw and codesettle | a gain bit moves the output by 0.02 mV or less and settles in 1 to 3 ns (whole run) |
+| L19 nodes held by leakage in power-down; pins' states undocumented; pd read before it settles | clamps on ttd_inbias nb, sx, va, sr, ttd_cmfb ts, x, the amplifier's six drains and ttd_rtref d1; the datasheet's pin table has each pin's state in power-down and lists the dummy bridges' open nodes; pd bench fails unless 3 to 4 us and 4 to 5 us agree within 2 % | pd_current 0.028 uA at tt, 4.47 uA at fast, wake-up 0.62 to 0.76 us (whole run) |
+| L20 numbers in comments the circuit no longer has | comments of ttd_amp, ttd_cmfb, ttd_bias, ttd_inbias, ttd_input from runs of this circuit (amp_blk, operating points); the datasheet's input-level paragraph | done; the remaining old figures in ttd_input's comments (NF history) are named as the runs of their time |
+| P3 the code-switch row could not run as written | the step read with no tone against a 30 ns final window; the settling read with a tone as delay and gain, as the wake-up | both rows run at the five corners (whole run) |
+| P4 make-before-break trades the dip for a bump | the overlap's length set by the pull-down's length, chosen as the minimax of the line's excursion over tt, slow and fast (bridge_sw, scratch sweep of eight sizes); measured at the plan's step | bump 2.5 mV or less at a section, 2.8 mV or less at the output |
