@@ -183,7 +183,8 @@ XKna dna pdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 XKnb dnb pdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
 * loads: 4 x res_high_po w 5.73 l 2.667 in parallel per side (4 x 224 ohm = 56 ohm; 56 rather than
-* 50 ohm buys 0.4 dB of gain; Sdd22 -19.8 dB tt, -16.3 slow, -23.1 fast: ac bench, signoff sim);
+* 50 ohm buys 0.4 dB of gain; worst Sdd22 over the four gain steps -19.3 / -17.1 / -19.7 / -16.0 /
+* -20.5 dB at tt / slow / fast / fast_rchigh / slow_rclow: ac bench, whole run of c93eceb);
 * ttd_bias's vcmr replica uses the same unit
 XRLp1 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=2.667
 XRLp2 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=2.667

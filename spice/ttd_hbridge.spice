@@ -21,10 +21,11 @@
 * (ci), not from the straight pair's gate line, so neither waits on the other. The pairs then
 * overlap while the old gate falls, and the sum of their conductances stays near one pair's. The
 * pull-down's length is the minimax of one section carrying 0.6 mA through a c edge both ways
-* (design bench bridge_sw, schematic, tt / slow / fast): L 0.15 with the old drivers (break before
-* make) moved the line's drop by 7.8 / 29.0 / - mV; L 0.5 / 0.7 / 0.8 / 1.0 / 2.0 with a 1.68 um
-* pull-up, and 1.0 / 1.25 / 1.5 with this pull-up, all within 1.4 to 3.6 mV (design notes,
-* "Switching, gain and power-down").
+* (schematic, tt / slow / fast): the old drivers (break before make) moved the line's drop by 7.8 /
+* 29.0 mV at tt / slow (design bench bridge_sw); a scratch copy of that deck with the drivers' sizes
+* as parameters gave a worst excursion of 2.3 to 3.6 mV over the three corners for L 0.5 to 2.0 with
+* a 1.68 um pull-up and L 1.0 to 1.5 with this one (design notes, "Switching, gain and
+* power-down"); L 1.1 here: 2.49 mV or less at the five corners (bridge_sw).
 * Drawn (layout/ttd_hbridge.tcl): no estimated wire loads here; the extracted netlist carries them.
 .subckt ttd_hbridge in out a b c vdd vss
 MS1A in gs1 a vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=6.9 ps=6.9

@@ -193,12 +193,12 @@ Each run also leaves `build/signoff/ttd/spec/table.md` and `values.csv`.
   vdd, vrt clamped to vss: the terminations are their poly alone).
 - Input bias loop: it senses its replica only (below, "Input level"); the burst row holds the gain
   within 0.006 dB over 100 ns at -10 dBm.
-- Large signal, rejection and switching (`make receive-path`, `docs/receive-path.md`, design benches at
-  commit 99c819a): input P1dB at 1 GHz -2.85 / -4.24 / -1.48 dBm settled, within 0.42 to 0.77 dB of
-  the first-ns figure at every corner; IIP3 +6.0 / +4.8 / +7.3 dBm (the plan's +5 dBm aim missed at
-  slow: on `signoff/pending`); common mode to differential output -62.4 dB and PSRR 35.1 dB at
-  1 GHz, tt (worst of 30 mismatch samples over codes and frequencies: -41.3 dB and 18.1 dB); the c1
-  toggle glitches 5.7 / 27.3 / 2.2 mV and settles to 0.1 mV in 10.4 / 13.1 / 8.3 ns.
+- Large signal and rejection (`make receive-path`, `docs/receive-path.md`, design benches on commit
+  a1a18c0, gain step 3): input P1dB at 1 GHz -2.01 / -3.15 / -0.89 dBm settled at tt / slow / fast
+  (-2.85 / -4.24 / -1.48 at step 0), 0.7 to 1.1 dB under the first-ns figure; IIP3 +6.6 / +5.6 /
+  +7.7 dBm (the plan's +5 dBm aim now met at slow: +4.8 at step 0); common mode to differential
+  output -58.7 dB and PSRR 35.3 dB at 1 GHz, coarse 0, tt (worst of 30 mismatch samples over codes
+  and frequencies: -37.9 dB and 19.3 dB). Code switching now has rows (above).
 
 ### Gain and output match
 Channel gain Sdd21 at 1 GHz (coarse 0, fine 0, gain step 0) and the worst output return Sdd22 over
@@ -299,13 +299,18 @@ Yosys, OpenROAD with OpenROAD-flow-scripts (FLOW_HOME) and the SKY130 kit (sky13
   the ac bench at typical and writes `docs/gd_tt.png`).
 - Tests: `make setup check` (the measurement tests, the drawn core from its scripts, the model
   compiled by OpenVAF, then `signoff run` whole on `signoff/ttd.toml` and on `signoff/ttd_core.toml`, then the pending list). CI runs
-  `.ci/run`, which installs what it uses and calls `make setup check`. With the five corners:
-  13.9 minutes on a clean clone of commit 9928cf8 under /tmp/CiRunZQ0z (a path with capitals), with
-  an empty HOME and CI=true, 8 cores: 333 tests passed, SIGNOFF PASS on both configurations, its
-  values.csv equal to the README's run in every row and corner (10.4 to 12.5 minutes with three
-  corners before).
-- Outside CI: `make crossings`, `make receive-path` (about 45 minutes: P1dB, IIP3, rejection with
-  30 mismatch samples, code switching and the burst at tt, slow and fast), `make mc-long`, `make core-png` (the picture of the drawn core),
+  `.ci/run`, which installs what it uses and calls `make setup check`. CI's time, on clean clones (a path with capitals, an
+  empty HOME, CI=true, shared/ beside it, 8 cores): before the switching rows landed, 17.0 minutes
+  on commit f4a83c0 (/tmp/CiLastLOY4: 333 tests passed, SIGNOFF PASS on both configurations);
+  after them, 29.7 minutes on commit c44ebe2 (/tmp/CiRun9SgB: 360 tests passed, SIGNOFF PASS on
+  both; its values.csv equals the README's run of c93eceb in every entry the two share, and adds
+  noise_figure, 19.14 dB). That second run shared the machine with `make receive-path` for its first
+  nine minutes, so it is an upper figure; the whole `signoff run signoff/ttd.toml` alone took 22.8
+  minutes. The rows added here (codesw and codesettle at five corners, noise at tt, the code-step
+  fault) take most of the rise: the faults 722 s and the rows 1004 s in that run, 546 s and 822 s
+  in the whole run alone. Within the 30 minutes, with little to spare.
+- Outside CI: `make crossings`, `make receive-path` (about 25 minutes with -j 6: P1dB, IIP3,
+  rejection with 30 mismatch samples and the burst at tt, slow and fast), `make mc-long`, `make core-png` (the picture of the drawn core),
   `make model-temp`, `make model-tile`, `make model-squint`, `make model-png`, `make logic`, `make
   flow`, `make datasheet DS_LABEL="..."`, `make touchstone`.
 

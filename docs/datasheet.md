@@ -42,14 +42,25 @@ pin and board).
 
 One gain step for each coarse code, applied by the benches and by the control logic's look-up
 (`gain_plan` in `rtl/ttd_ctrl.sv`).
-The line's loss does not change with the code, so every coarse code uses gain step 0 (the lowest):
+The line's loss does not change with the code (gain spread 0.06 to 0.10 dB at the five corners with
+one step), so every coarse code uses the same step, the highest, where no segment of the
+amplifier's pair is crossed (design review L17; NF 19.14 dB at tt against 21.17 dB at step 0):
 
 | coarse code | 0 | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|---|
-| gain step (2 g1 + g0) | 0 | 0 | 0 | 0 | 0 |
+| gain step (2 g1 + g0) | 3 | 3 | 3 | 3 | 3 |
 
 No row holds the channel's gain; it is stated below at each corner (|Sdd21| at 1 GHz, with the
-100 fF a side of the next stage), and the gain step trims it by up to 3 dB.
+100 fF a side of the next stage), and the lower gain steps trim it down by up to about 3 dB.
+
+## Code changes
+
+Every code pin may change while a signal passes. A coarse bit's bridge makes before it breaks (each
+gate driver pulls up fast and down slowly), and a gain bit turns its new cascode on before the old
+one off. With no tone, the largest differential output step over twelve toggles (c1 to c4 up and
+down, g0 and g1 down and up, at step 3) is row `code_step` (at most 10 mV, aim 5 mV); with a 1 GHz
+tone, the time until delay and gain stay within 0.5 ps and 0.1 dB of the final state is row
+`code_settle` (at most 20 ns, aim 10 ns). Figures in the rows table below.
 
 ## Supply current
 
@@ -70,7 +81,7 @@ Synthesisable SystemVerilog, one clock domain; it drives c1..c4, f0..f3, g0 g1 o
 | pin | direction | function |
 |---|---|---|
 | clk | in | register clock; timed at 10 ns (100 MHz) |
-| rst_n | in | asynchronous clear, active low: coarse 0, fine 0, gain step of coarse 0 (shortest delay) |
+| rst_n | in | asynchronous clear, active low: coarse 0, fine 0, gain step of coarse 0 (3; shortest delay) |
 | wr_en, wr_coarse[2:0], wr_fine[3:0] | in | write the word into the shadow register (coarse 5..7 act as 4) |
 | load | in | copy the decoded shadow to the outputs on one clock edge; a tile's channels share it |
 | c[4:1], f[3:0], g[1:0] | out | to the channel's pins c1..c4 (thermometer), f0..f3 (fine word), g0 g1 (gain step); straight from flip-flops |
@@ -94,8 +105,9 @@ far-end shaper, the amplifier's input, gain step and poles; it has no pd pin. It
 parameters are the tt fit of the amplifier before the quieter far end (the model bench does not use
 them: it refits every parameter at each run); the bench `model` fits them at each corner from block runs (section, bank, dummy bridge, shaper,
 input stage, amplifier; core extracted) and compares the model with the channel at every code. In
-the run below its own figures at tt / slow / fast: coarse span 43.84 / 47.52 / 40.32 ps, least fine
-span 8.25 / 9.60 / 6.60 ps, fine step 0.251 to 0.671 / 0.382 to 0.759 / 0.127 to 0.584 ps. It is
+the run below (gain step 3) its own figures at tt / slow / fast: coarse span 43.84 / 47.64 / 40.30
+ps, least fine span 8.22 / 9.59 / 6.78 ps, fine step 0.250 to 0.669 / 0.382 to 0.749 / 0.130 to
+0.591 ps. It is
 compared at 1 GHz only: not its flatness, match or common mode. Records made on it, outside CI:
 `docs/model-temp.md` (-40 to 85 C), `docs/model-tile.md` (four-channel tile, 1,000 draws),
 `docs/model-squint.md` (16-element beam squint against a phase shifter).
@@ -103,7 +115,7 @@ compared at 1 GHz only: not its flatness, match or common mode. Records made on 
 ## Noise figure (estimate)
 
 From the design bench `noise` (`benches/design/noise.sp`, `signoff sim signoff/ttd.toml noise --corner tt`),
-at coarse 0 and 4, fine 0, gain step 0. It is an **estimate**: ngspice has no periodic noise
+at coarse 0 and 4, fine 0, gain step 3 (the gain plan). It is an **estimate**: ngspice has no periodic noise
 analysis, and the codes are static pins here, so this is the small-signal noise (`.noise`) of the
 DC-biased channel, core extracted and the rest schematic. The source is one differential EMF behind
 50 ohm a side (noisy, at the circuit's temperature); the load is the next stage, 100 ohm
@@ -115,12 +127,12 @@ l 2.08, 190.6 ohm) reads a noise density squared over 4kTR of 1.000 (printed `re
 and the NF formula with its source and load is checked on a matched 6.02 dB resistive pad a side,
 whose NF is known (1 + (L - 1) T / T0: 6.133 dB at 27 C): it reads 6.133 dB (`nf_pad_db`).
 
-The figure (about 21 dB at tt, generated table below, with its split by block) comes from a lossy
+The figure (about 19 dB at tt, generated table below, with its split by block) comes from a lossy
 passive line between a matched common-gate input, whose near termination takes part of the signal,
-and a low-gain output amplifier (|Sdd21| about -11 dB in all at tt); most of the output noise arises
-after the line's loss, two thirds of it in the amplifier's pair. No row holds it: the plan's 21 dB
-aim is missed by about 0.2 dB at tt and stands on `signoff/pending` (design notes, "Receive path:
-noise and stability", with its three attempts). It is worst at fast (about 24 dB), best at slow.
+and a low-gain output amplifier (|Sdd21| about -8 dB in all at tt); most of the output noise arises
+after the line's loss, about half of it in the amplifier's pair. The project row `noise_figure`
+holds it at tt (at most 21 dB; aim 19 dB, missed by 0.14 dB). It is worst at fast and fast_rchigh
+(about 21 dB), best at the cold ss corners.
 
 ## S-parameters (Touchstone)
 
@@ -158,51 +170,53 @@ in every section, every other block on its schematic). The status column is sign
 on the row in that run.
 
 <!-- GENERATED_BEGIN: meas.datasheet writes from here; edit meas/datasheet.py, not this part -->
-*Generated by `meas/datasheet.py` (`make datasheet`, `python3 -m meas.datasheet build/signoff/ttd build/signoff/ttd_core --doc docs/datasheet.md --png docs/datasheet --label ...`) from `build/signoff/ttd/spec/values.csv`, `build/signoff/ttd/report.json`, the run's wrdata files, `build/signoff/ttd_core/spec/values.csv` and the drawn cells' GDS. Run: signoff run signoff/ttd.toml and signoff run signoff/ttd_core.toml, commit 9fd98f9 (SIGNOFF PASS both; 16.4 minutes for ttd on 8 shared cores). Do not edit this part by hand.*
+*Generated by `meas/datasheet.py` (`make datasheet`, `python3 -m meas.datasheet /tmp/CiRun9SgB/main/build/signoff/ttd /tmp/CiRun9SgB/main/build/signoff/ttd_core --doc docs/datasheet.md --png docs/datasheet --label ...`) from `/tmp/CiRun9SgB/main/build/signoff/ttd/spec/values.csv`, `/tmp/CiRun9SgB/main/build/signoff/ttd/report.json`, the run's wrdata files, `/tmp/CiRun9SgB/main/build/signoff/ttd_core/spec/values.csv` and the drawn cells' GDS. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml in .ci/run on a clean clone of commit c44ebe2 (SIGNOFF PASS both). Do not edit this part by hand.*
 
 ### Summary for the receive path (the run named above; core extracted, rest schematic)
 
 | item | tt | slow | fast | fast_rchigh | slow_rclow | conditions |
 |---|---|---|---|---|---|---|
 | Frequency range | 0.5 to 2.5 GHz | 0.5 to 2.5 GHz | 0.5 to 2.5 GHz | 0.5 to 2.5 GHz | 0.5 to 2.5 GHz | the specified band; flatness, Sdd11 and gain rows hold over it |
-| Delay range at 1 GHz, 80 states (least to most) | 127.6 to 179.9 ps | 126.5 to 184.1 ps | 126.0 to 173.4 ps | 130.4 to 188.3 ps | 122.8 to 170.2 ps | coarse 0..4 (thermometer c1..c4) x fine 0..15 (binary f3..f0) |
+| Delay range at 1 GHz, 80 states (least to most) | 127.4 to 179.8 ps | 126.2 to 183.7 ps | 125.9 to 173.4 ps | 130.3 to 188.1 ps | 122.6 to 170.1 ps | coarse 0..4 (thermometer c1..c4) x fine 0..15 (binary f3..f0) |
 | Coarse step (fit) | 10.97 ps | 11.90 ps | 10.10 ps | 11.86 ps | 10.17 ps | least-squares state map t0 + coarse T_c + fine T_f |
-| Fine step, LSB (fit) | 0.565 ps | 0.660 ps | 0.469 ps | 0.693 ps | 0.452 ps | same fit |
-| Delay error against the state map, peak | 0.227 ps | 0.253 ps | 0.232 ps | 0.227 ps | 0.258 ps | 80 states, 1 GHz |
-| Delay error against the state map, rms | 0.119 ps | 0.116 ps | 0.128 ps | 0.116 ps | 0.125 ps | 80 states, 1 GHz |
-| Largest gap between neighbouring states | 2.66 ps | 2.30 ps | 3.09 ps | 1.67 ps | 3.53 ps | the 80 delays sorted; above the fine step where the vernier does not bridge the coarse step |
-| Gain Sdd21 at 1 GHz, coarse 0 fine 0 | -10.98 dB | -8.71 dB | -13.20 dB | -12.35 dB | -10.09 dB | gain step 0; the gain step raises it by up to 3 dB |
+| Fine step, LSB (fit) | 0.566 ps | 0.661 ps | 0.470 ps | 0.694 ps | 0.453 ps | same fit |
+| Delay error against the state map, peak | 0.227 ps | 0.255 ps | 0.230 ps | 0.229 ps | 0.259 ps | 80 states, 1 GHz |
+| Delay error against the state map, rms | 0.119 ps | 0.117 ps | 0.129 ps | 0.116 ps | 0.125 ps | 80 states, 1 GHz |
+| Largest gap between neighbouring states | 2.66 ps | 2.30 ps | 3.09 ps | 1.66 ps | 3.52 ps | the 80 delays sorted; above the fine step where the vernier does not bridge the coarse step |
+| Gain Sdd21 at 1 GHz, coarse 0 fine 0 | -7.84 dB | -5.58 dB | -10.04 dB | -9.18 dB | -6.97 dB | gain step 3 (the gain plan); the lower steps lower it by up to about 3 dB |
 | Output return Sdd22, 0.5..2.5 GHz, worst | -19.3 dB | -17.1 dB | -19.7 dB | -16.0 dB | -20.5 dB | the four gain steps |
-| Noise figure at 1 GHz, estimate (.noise; no row) | 21.17 dB | 18.58 dB | 23.22 dB | 23.25 dB | 18.89 dB | coarse 0 and 4, worse of the two; split by block below |
-| Group-delay flatness, 0.5..2.5 GHz, worst state (row `gd_flatness`, <= 5 %) | 2.93 % | 2.07 % | 2.79 % | 3.80 % | 1.48 % | every one of the 80 states |
+| Noise figure at 1 GHz, estimate (.noise; no row) | 19.14 dB | 16.73 dB | 21.04 dB | 21.12 dB | 16.96 dB | coarse 0 and 4, worse of the two; split by block below |
+| Group-delay flatness, 0.5..2.5 GHz, worst state (row `gd_flatness`, <= 5 %) | 2.38 % | 1.52 % | 2.33 % | 3.15 % | 1.66 % | every one of the 80 states |
 | Input return Sdd11, 0.5..2.5 GHz, worst state (row `s11`, <= -8 dB) | -14.7 dB | -14.1 dB | -14.1 dB | -14.0 dB | -14.2 dB | every one of the 80 states |
 | Termination error, near and far R_T, worst of the four (row `rterm_error`, <= 3 %) | 0.32 % | 1.41 % | 1.75 % | 1.07 % | 0.72 % | servoed by ttd_rtref against the external 2.10 kohm on rref (exact in the benches) |
 | Gain spread over the 80 states, 1 GHz (row `gain_spread`, <= 1.5 dB) | 0.06 dB | 0.08 dB | 0.06 dB | 0.10 dB | 0.07 dB | gain step of the gain plan |
 | Stability: smallest mu factor, 10 MHz..40 GHz (row `stability_mu`, >= 1 1) | 1.05 | 1.04 | 1.06 | 1.05 | 1.05 | differential and common mode, worse |
 | Supply current (row `supply_current`, <= 18 mA) | 16.96 mA | not held | not held | not held | not held | settled transient, worst gain step |
-| Power-down current (supply and source) (row `pd_current`, <= 10 uA) | 0.05 uA | not held | not held | not held | not held | settled transient, pd high |
-| Power-down current (supply and source) (row `pd_current_fast`, <= 50 uA) | not held | not held | 3.94 uA | not held | not held | settled transient, pd high |
-| Wake-up from pd to delay within 0.5 ps and gain within 0.1 dB (row `wake_up`, <= 1 us) | 0.683 us | 0.738 us | 0.619 us | 0.756 us | 0.678 us | 1 GHz tone |
+| Power-down current (supply and source) (row `pd_current`, <= 10 uA) | 0.03 uA | not held | not held | not held | not held | settled transient, pd high |
+| Power-down current (supply and source) (row `pd_current_fast`, <= 50 uA) | not held | not held | 4.47 uA | not held | not held | settled transient, pd high |
+| Wake-up from pd to delay within 0.5 ps and gain within 0.1 dB (row `wake_up`, <= 1 us) | 0.684 us | 0.740 us | 0.620 us | 0.759 us | 0.677 us | 1 GHz tone |
 | Gain deviation over a -10 dBm burst, first 100 ns (row `burst_gain_dev`, <= 0.1 dB) | 0.006 dB | not held | not held | not held | not held | 1 GHz tone |
-| Channel matching: sigma of two channels' delay difference (row `mismatch`, <= 1 ps (sigma, 30 samples)) | 0.64 ps | not held | not held | not held | not held | 30 fixed-seed samples, coarse 4 fine 15 |
+| Channel matching: sigma of two channels' delay difference (row `mismatch`, <= 1 ps (sigma, 30 samples)) | 0.73 ps | not held | not held | not held | not held | 30 fixed-seed samples, coarse 4 fine 15 |
 
 Input P1dB, IIP3, rejection, code switching and the burst at both levels: the section "Large signal, rejection, code switching and burst" below.
 
 ### Pins (`ttd_channel`, in port order, as in `spice/ttd_channel.spice`)
 
-| pin | direction | level and load |
-|---|---|---|
-| inp, inn | RF in | 100 ohm differential, DC-coupled. The source's DC level is vdd x 0.7 a side, behind 50 ohm a side (README, "Input level"); every bench holds it there. |
-| outp, outn | RF out | 100 ohm differential. Output common mode held by the tail CMFB to vcmr; the next stage must draw no DC current (AC-coupled, or gates), as the benches' floating 100 ohm load with 100 fF a side. |
-| c1..c4 | in, static | coarse thermometer, CMOS 0 / vdd: coarse code n sets c1..cn (n = 0..4). |
-| f0..f3 | in, static | fine word, binary, CMOS 0 / vdd; one word drives all four sections. |
-| g0, g1 | in, static | amplifier gain step, CMOS 0 / vdd: step = 2 g1 + g0; step 3 is the highest gain. |
-| pd | in, static | power-down, CMOS 0 / vdd, high = off: every bias off (bias tree, input stage and its gate-bias loop, amplifier, CMFB, the terminations' servo ttd_rtref, whose output then holds the R_T gates at vss), the reference refused; no node floats. Codes keep their meaning. Rows `pd_current`, `pd_current_fast`, `wake_up`. |
-| iref | in | bias reference, 50 uA pushed in (into a diode NMOS behind an lvt switch that opens in power-down). |
-| rref | out, to an external resistor | the terminations' reference: an external resistor of 2.10 kohm, 1 %, temperature coefficient 100 ppm/K or less, from rref to ground; the channel sources 50 uA into it (about 105 mV). Its tolerance and temperature coefficient add directly to both terminations' error (below). |
-| vdd, vss | supply | 1.71 to 1.89 V; -40 to 85 C. |
+| pin | direction | level and load | in power-down |
+|---|---|---|---|
+| inp, inn | RF in | 100 ohm differential, DC-coupled. The source's DC level is vdd x 0.7 a side, behind 50 ohm a side (README, "Input level"; its supply dependence below the table); every bench holds it there. | an open: about 0.24 pF differential (Sdd11 -0.1 dB); the source's DC current is counted in `pd_current` (tens of nA at tt) |
+| outp, outn | RF out | 100 ohm differential. Output common mode held by the tail CMFB to vcmr; the next stage must draw no DC current (AC-coupled, or gates), as the benches' floating 100 ohm load with 100 fF a side. | at vdd through the loads, still terminated (Sdd22 -19 to -38 dB) |
+| c1..c4 | in, static | coarse thermometer, CMOS 0 / vdd: coarse code n sets c1..cn (n = 0..4). A change makes before it breaks (rows `code_step`, `code_settle`). | keep their meaning (CMOS gates on vdd) |
+| f0..f3 | in, static | fine word, binary, CMOS 0 / vdd; one word drives all four sections. | keep their meaning |
+| g0, g1 | in, static | amplifier gain step, CMOS 0 / vdd: step = 2 g1 + g0; step 3 is the highest gain and the gain plan's. A change turns the new cascode on before the old one off. | keep their meaning |
+| pd | in, static | power-down, CMOS 0 / vdd, high = off: every bias off (bias tree, input stage and its gate-bias loop, amplifier, CMFB, the terminations' servo ttd_rtref, whose output then holds the R_T gates at vss), the reference refused. Every node a wake-up starts from is held at a rail by a switch or a resistor (design review L19); the dummy bridges' open nodes at the line's two ends (d0o, d0b, d4o, d4b) have no DC path by design, on or off. Codes keep their meaning. Rows `pd_current`, `pd_current_fast`, `wake_up`. | high |
+| iref | in | bias reference, 50 uA pushed in (into a diode NMOS behind an lvt switch that opens in power-down). | refused (the switch is open) |
+| rref | out, to an external resistor | the terminations' reference: an external resistor of 2.10 kohm, 1 %, temperature coefficient 100 ppm/K or less, from rref to ground; the channel sources 50 uA into it (about 105 mV). Its tolerance and temperature coefficient add directly to both terminations' error (below). | no current: at ground through the external resistor |
+| vdd, vss | supply | 1.71 to 1.89 V; -40 to 85 C. | rows `pd_current` and `pd_current_fast` |
 
-**rref and the terminations' servo.** Behind rref is ttd_rtref: it servos a replica of two termination units against the external resistor and drives the triode gates of both R_T (near in ttd_input, 43.4 ohm a side; far in ttd_amp, 38.6 ohm a side). The resistor's tolerance and temperature coefficient add directly to both terminations' error: the benches hold an exact 2.10 kohm, and the specification's rows are judged with it. The servo holds both within 3 % over the five corners (project row `rterm_error`, bench `rterm`); this run: tt 0.3225 %, slow 1.405 %, fast 1.745 %, fast_rchigh 1.070 %, slow_rclow 0.7197 %. Its loop's phase margin and its start-up: rows `rt_phase_margin` and `rt_startup` (below).
+**Input level and the supply.** The stated DC level at inp and inn is vdd x 0.7 a side: 1.197 V at 1.71 V, 1.26 V at 1.8 V, 1.323 V at 1.89 V. It follows the supply because the channel's reference divides vdd (the level sits 0.2 to 2.1 mV under vdd x 0.7 over the corners). A source at the stated level exchanges 0.009 mA a side with the channel at tt (0.004 to 0.025 mA over the corners); an open input settles at the level. A source off the level sees about 10 mS a side: +50 / -50 mV draws 0.53 / 0.50 mA a side. A source held at a fixed 1.26 V sits 63 mV above the level at 1.71 V and 63 mV below it at 1.89 V, outside the +-50 mV the stage is sized for: it drives 0.67 mA a side into the inputs at 1.71 V and takes 0.63 mA a side at 1.89 V, and the input devices then carry 2.54 / 1.33 mA instead of about 1.9 mA. A source at vdd - 0.54 V (1.26 V at 1.8 V) sits 27 mV below the level at 1.71 V and 27 mV above it at 1.89 V, half the +-50 mV budget, and exchanges 0.28 mA a side (out of the inputs at 1.71 V, into them at 1.89 V). Operating points of the channel at tt, 50 ohm a side.
+
+**rref and the terminations' servo.** Behind rref is ttd_rtref: it servos a replica of two termination units against the external resistor and drives the triode gates of both R_T (near in ttd_input, 43.4 ohm a side; far in ttd_amp, 38.6 ohm a side). The resistor's tolerance and temperature coefficient add directly to both terminations' error: the benches hold an exact 2.10 kohm, and the specification's rows are judged with it. The servo holds both within 3 % over the five corners (project row `rterm_error`, bench `rterm`); this run: tt 0.3225 %, slow 1.405 %, fast 1.746 %, fast_rchigh 1.071 %, slow_rclow 0.7197 %. Its loop's phase margin and its start-up: rows `rt_phase_margin` and `rt_startup` (below).
 
 ### Every row of the channel (`signoff/ttd.toml`), signoff verdict of the run: PASS
 
@@ -210,102 +224,106 @@ Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast
 
 | row | limit | tt | slow | fast | fast_rchigh | slow_rclow | measured on | signoff |
 |---|---|---|---|---|---|---|---|---|
-| `coarse_span`: group delay at 1 GHz, fine code 0: coarse code 4 minus coarse code 0 | >= 36 ps | 43.93 ps | 47.75 ps | 40.34 ps | 47.60 ps | 40.64 ps | core extracted, rest schematic | pass |
-| `gd_flatness`: worst \|group delay / its 1 GHz value - 1\| over 0.5 to 2.5 GHz, every coarse and fine code | <= 5 % | 2.925 % | 2.071 % | 2.792 % | 3.800 % | 1.484 % | core extracted, rest schematic | pass |
-| `fine_span`: smallest fine span (fine 15 minus fine 0 at 1 GHz) over the five coarse codes | >= 6 ps | 8.377 ps | 9.751 ps | 6.954 ps | 10.24 ps | 6.682 ps | core extracted, rest schematic | pass |
-| `fine_step`: largest step between adjacent fine codes at 1 GHz, any coarse code | <= 2 ps | 0.7043 ps | 0.7679 ps | 0.6338 ps | 0.8187 ps | 0.6375 ps | core extracted, rest schematic | pass |
-| `fine_monotonic`: smallest step between adjacent fine codes at 1 GHz, any coarse code; below zero is a reversal | >= 0 ps | 0.2538 ps | 0.3930 ps | 0.1260 ps | 0.3788 ps | 0.1520 ps | core extracted, rest schematic | pass |
+| `coarse_span`: group delay at 1 GHz, fine code 0: coarse code 4 minus coarse code 0 | >= 36 ps | 43.93 ps | 47.76 ps | 40.34 ps | 47.61 ps | 40.65 ps | core extracted, rest schematic | pass |
+| `gd_flatness`: worst \|group delay / its 1 GHz value - 1\| over 0.5 to 2.5 GHz, every coarse and fine code | <= 5 % | 2.384 % | 1.520 % | 2.330 % | 3.149 % | 1.658 % | core extracted, rest schematic | pass |
+| `fine_span`: smallest fine span (fine 15 minus fine 0 at 1 GHz) over the five coarse codes | >= 6 ps | 8.387 ps | 9.763 ps | 6.964 ps | 10.25 ps | 6.689 ps | core extracted, rest schematic | pass |
+| `fine_step`: largest step between adjacent fine codes at 1 GHz, any coarse code | <= 2 ps | 0.7051 ps | 0.7690 ps | 0.6346 ps | 0.8204 ps | 0.6381 ps | core extracted, rest schematic | pass |
+| `fine_monotonic`: smallest step between adjacent fine codes at 1 GHz, any coarse code; below zero is a reversal | >= 0 ps | 0.2540 ps | 0.3935 ps | 0.1262 ps | 0.3794 ps | 0.1522 ps | core extracted, rest schematic | pass |
 | `s11`: worst differential input return (Sdd11) over 0.5 to 2.5 GHz, every code | <= -8 dB | -14.74 dB | -14.09 dB | -14.14 dB | -14.04 dB | -14.16 dB | core extracted, rest schematic | pass |
-| `gain_spread`: largest minus smallest \|Sdd21\| at 1 GHz over every coarse and fine code, the gain step of each coarse code applied | <= 1.5 dB | 0.06114 dB | 0.08448 dB | 0.06025 dB | 0.09898 dB | 0.06703 dB | core extracted, rest schematic | pass |
-| `mismatch`: untrimmed group-delay difference of two channel instances at the maximum code (coarse 4, fine 15), 1 GHz | <= 1 ps (sigma, 30 samples) | 0.6444 ps (sigma of 30 samples) | not held | not held | not held | not held | core extracted, rest schematic | pass |
+| `gain_spread`: largest minus smallest \|Sdd21\| at 1 GHz over every coarse and fine code, the gain step of each coarse code applied | <= 1.5 dB | 0.06107 dB | 0.08460 dB | 0.06030 dB | 0.09912 dB | 0.06693 dB | core extracted, rest schematic | pass |
+| `mismatch`: untrimmed group-delay difference of two channel instances at the maximum code (coarse 4, fine 15), 1 GHz | <= 1 ps (sigma, 30 samples) | 0.7266 ps (sigma of 30 samples) | not held | not held | not held | not held | core extracted, rest schematic | pass |
 | `supply_current`: largest supply current over the gain steps, taken from a settled transient | <= 18 mA | 16.96 mA | not held | not held | not held | not held | core extracted, rest schematic | pass |
-| `gd_flatness_3ghz`: stretch: group delay within 5% of its 1 GHz value over 0.5 to 3 GHz, every code | <= 5 % | 4.091 % | 2.913 % | 3.876 % | 5.058 % | 2.236 % | core extracted, rest schematic | stretch: printed, gates nothing |
-| `function_tt`: a 30 ps differential edge from 50 ohm per side: 50% delay at coarse 4 minus coarse 0, fine 0 | >= 36 ps | 44.11 ps | not held | not held | not held | not held | core extracted, rest schematic | pass |
-| `function`: a 30 ps differential edge from 50 ohm per side: 50% delay at coarse 4 minus coarse 0, fine 0 | >= 36 ps | 44.11 ps | 47.79 ps | 40.90 ps | 47.16 ps | 41.72 ps | core extracted, rest schematic | pass |
-| `edge_vs_ac`: \|edge 50% delay span - AC coarse span at 1 GHz\| / AC coarse span, both from the same run | <= 3 % | 0.4039 % | 0.09062 % | 1.378 % | 0.9179 % | 2.649 % | core extracted, rest schematic | pass |
-| `cm_phase_margin`: phase margin of the amplifier's tail common-mode loop, worst gain step | >= 50 deg | 70.97 deg | 67.19 deg | 74.36 deg | 67.98 deg | 75.14 deg | schematic | pass |
-| `startup`: amplifier output common mode against its reference after a 1 us supply ramp and 10 us of settling, worst gain step | <= 50 mV | 1.468 mV | 1.653 mV | 1.297 mV | 1.460 mV | 1.875 mV | schematic | pass |
-| `input_loop_phase_margin`: phase margin of the input stage's gate-bias loop (replica and error amplifier), broken at the error amplifier's output, source attached at its stated level and source open, worse of the two | >= 50 deg | 65.69 deg | 72.00 deg | 61.36 deg | 70.65 deg | 62.88 deg | schematic | pass |
-| `input_startup`: input stage's gate-bias loop: regulated replica node against its reference after a 1 us supply ramp and 10 us of settling, source attached at its stated level | <= 50 mV | 0.2109 mV | 0.3829 mV | 0.01277 mV | 0.07189 mV | 0.3826 mV | schematic | pass |
-| `model_agreement`: worst \|model - extracted channel\| / extracted group delay at 1 GHz over every code; model fitted from block runs at the same corner | <= 3 % | 1.487 % | 1.720 % | 1.253 % | 1.595 % | 1.554 % | model | pass |
+| `gd_flatness_3ghz`: stretch: group delay within 5% of its 1 GHz value over 0.5 to 3 GHz, every code | <= 5 % | 3.369 % | 2.182 % | 3.254 % | 4.209 % | 2.313 % | core extracted, rest schematic | stretch: printed, gates nothing |
+| `function_tt`: a 30 ps differential edge from 50 ohm per side: 50% delay at coarse 4 minus coarse 0, fine 0 | >= 36 ps | 44.22 ps | not held | not held | not held | not held | core extracted, rest schematic | pass |
+| `function`: a 30 ps differential edge from 50 ohm per side: 50% delay at coarse 4 minus coarse 0, fine 0 | >= 36 ps | 44.22 ps | 47.98 ps | 40.99 ps | 47.25 ps | 41.86 ps | core extracted, rest schematic | pass |
+| `edge_vs_ac`: \|edge 50% delay span - AC coarse span at 1 GHz\| / AC coarse span, both from the same run | <= 3 % | 0.6561 % | 0.4607 % | 1.597 % | 0.7588 % | 2.988 % | core extracted, rest schematic | pass |
+| `cm_phase_margin`: phase margin of the amplifier's tail common-mode loop, worst gain step | >= 50 deg | 70.92 deg | 67.12 deg | 74.32 deg | 67.93 deg | 75.09 deg | schematic | pass |
+| `startup`: amplifier output common mode against its reference after a 1 us supply ramp and 10 us of settling, worst gain step | <= 50 mV | 1.468 mV | 1.653 mV | 1.298 mV | 1.461 mV | 1.875 mV | schematic | pass |
+| `input_loop_phase_margin`: phase margin of the input stage's gate-bias loop (replica and error amplifier), broken at the error amplifier's output, source attached at its stated level and source open, worse of the two | >= 50 deg | 65.68 deg | 71.99 deg | 61.35 deg | 70.64 deg | 62.86 deg | schematic | pass |
+| `input_startup`: input stage's gate-bias loop: regulated replica node against its reference after a 1 us supply ramp and 10 us of settling, source attached at its stated level | <= 50 mV | 0.2105 mV | 0.3829 mV | 0.07095 mV | 0.02039 mV | 0.3825 mV | schematic | pass |
+| `model_agreement`: worst \|model - extracted channel\| / extracted group delay at 1 GHz over every code; model fitted from block runs at the same corner | <= 3 % | 1.502 % | 1.739 % | 1.265 % | 1.621 % | 1.562 % | model | pass |
 | `logic_bench`: mismatches of the self-checking bench against its reference model, plus unknown outputs after reset in Icarus | <= 0 | 0 | not held | not held | not held | not held | RTL simulation | pass |
-| `logic_setup_slack`: worst setup slack of the routed control logic over the slow and fast corners | >= 0 ns | 5.967 ns | not held | not held | not held | not held | routed block | pass |
-| `logic_hold_slack`: worst hold slack of the routed control logic over the slow and fast corners | >= 0 ns | 0.2097 ns | not held | not held | not held | not held | routed block | pass |
+| `logic_setup_slack`: worst setup slack of the routed control logic over the slow and fast corners | >= 0 ns | 5.976 ns | not held | not held | not held | not held | routed block | pass |
+| `logic_hold_slack`: worst hold slack of the routed control logic over the slow and fast corners | >= 0 ns | 0.2089 ns | not held | not held | not held | not held | routed block | pass |
 | `logic_violations`: routing, antenna and DRC violations of the routed control logic | <= 0 | 0 | not held | not held | not held | not held | routed block | pass |
-| `rterm_error` (project row): worst \|R / R_design - 1\| of the four built terminations (near and far, each side) at small signal from the whole channel's operating point (coarse 0, fine 0, gain step 0); R_design 43.4 ohm near, 38.6 ohm far (their values at tt) | <= 3 % | 0.3225 % | 1.405 % | 1.745 % | 1.070 % | 0.7197 % | core extracted, rest schematic | pass |
-| `rt_phase_margin` (project row): phase margin of the servo's loop, broken at the error amplifier's output vrt by a Tian probe (Middlebrook's double injection), loaded by the replica gate and a real ttd_input's and ttd_amp's termination gates at their DC state | >= 50 deg | 68.27 deg | 64.32 deg | 68.59 deg | 74.32 deg | 56.77 deg | schematic | pass |
-| `rt_startup` (project row): \|v(replica node) / v(rref) - 1\| of ttd_rtref 10 us after a 1 us supply ramp (the 50 uA ramps with the supply, the external 2.10 kohm does not), worst gain step; a servo output within 0.15 V of a rail fails the bench | <= 1 % | 0.2478 % | 0.1764 % | 0.3118 % | 0.3241 % | 0.1714 % | schematic | pass |
-| `pd_current` (project row): supply current plus the source's current (magnitudes) with pd high, averaged over 4 to 5 us of a transient after pd rises at 0.1 us; bench reference a kit PMOS mirror with compliance | <= 10 uA | 0.05128 uA | not held | not held | not held | not held | core extracted, rest schematic | pass |
-| `pd_current_fast` (project row): as pd_current, at the fast corner | <= 50 uA | not held | not held | 3.944 uA | not held | not held | core extracted, rest schematic | pass |
-| `wake_up` (project row): from the pd falling edge, time after which every cycle of a 1 GHz tone through the waking channel stays within 0.5 ps of delay and 0.1 dB of gain of the same cycle through a copy that was never off (coarse 2, fine 8, gain step 0) | <= 1 us | 0.6835 us | 0.7375 us | 0.6185 us | 0.7565 us | 0.6785 us | core extracted, rest schematic | pass |
-| `edge_vs_ac_fast_1v71` (project row): \|edge 50% delay span - AC coarse span at 1 GHz\| / AC coarse span, fast corner at 1.71 V | <= 3 % | not held | not held | 1.257 % (vdd=1.71) | not held | not held | core extracted, rest schematic | pass |
-| `gd_flatness_fast_1v71` (project row): worst \|group delay / its 1 GHz value - 1\| over 0.5 to 2.5 GHz, every code, fast corner at 1.71 V | <= 5 % | not held | not held | 2.842 % (vdd=1.71) | not held | not held | core extracted, rest schematic | pass |
-| `burst_gain_dev` (project row): largest \|gain of a period - settled gain\| over 3 to 100 ns after a 1 GHz tone switches on at -10 dBm available, coarse 0 fine 0 | <= 0.1 dB | 0.006081 dB | not held | not held | not held | not held | core extracted, rest schematic | pass |
+| `rterm_error` (project row): worst \|R / R_design - 1\| of the four built terminations (near and far, each side) at small signal from the whole channel's operating point (coarse 0, fine 0, gain step 3 from the gain plan); R_design 43.4 ohm near, 38.6 ohm far (their values at tt) | <= 3 % | 0.3225 % | 1.405 % | 1.746 % | 1.071 % | 0.7197 % | core extracted, rest schematic | pass |
+| `rt_phase_margin` (project row): phase margin of the servo's loop, broken at the error amplifier's output vrt by a Tian probe (Middlebrook's double injection), loaded by the replica gate and a real ttd_input's and ttd_amp's termination gates at their DC state | >= 50 deg | 68.26 deg | 64.32 deg | 68.59 deg | 74.32 deg | 56.76 deg | schematic | pass |
+| `rt_startup` (project row): \|v(replica node) / v(rref) - 1\| of ttd_rtref 10 us after a 1 us supply ramp (the 50 uA ramps with the supply, the external 2.10 kohm does not), worst gain step; a servo output within 0.15 V of a rail fails the bench | <= 1 % | 0.2478 % | 0.1764 % | 0.3119 % | 0.3241 % | 0.1714 % | schematic | pass |
+| `pd_current` (project row): supply current plus the source's current (magnitudes) with pd high, averaged over 4 to 5 us of a transient after pd rises at 0.1 us, where it has settled (the deck fails unless the 3 to 4 us average agrees within 2 % or 1 nA); bench reference a kit PMOS mirror with compliance | <= 10 uA | 0.02782 uA | not held | not held | not held | not held | core extracted, rest schematic | pass |
+| `pd_current_fast` (project row): as pd_current, at the fast corner | <= 50 uA | not held | not held | 4.469 uA | not held | not held | core extracted, rest schematic | pass |
+| `wake_up` (project row): from the pd falling edge, time after which every cycle of a 1 GHz tone through the waking channel stays within 0.5 ps of delay and 0.1 dB of gain of the same cycle through a copy that was never off (coarse 2, fine 8, gain step 3 from the gain plan) | <= 1 us | 0.6845 us | 0.7395 us | 0.6195 us | 0.7595 us | 0.6775 us | core extracted, rest schematic | pass |
+| `edge_vs_ac_fast_1v71` (project row): \|edge 50% delay span - AC coarse span at 1 GHz\| / AC coarse span, fast corner at 1.71 V | <= 3 % | not held | not held | 1.465 % (vdd=1.71) | not held | not held | core extracted, rest schematic | pass |
+| `gd_flatness_fast_1v71` (project row): worst \|group delay / its 1 GHz value - 1\| over 0.5 to 2.5 GHz, every code, fast corner at 1.71 V | <= 5 % | not held | not held | 2.390 % (vdd=1.71) | not held | not held | core extracted, rest schematic | pass |
+| `burst_gain_dev` (project row): largest \|gain of a period - settled gain\| over 3 to 100 ns after a 1 GHz tone switches on at -10 dBm available, coarse 0 fine 0 | <= 0.1 dB | 0.006089 dB | not held | not held | not held | not held | core extracted, rest schematic | pass |
 | `stability_mu` (project row): smallest Edwards-Sinsky mu factor of the differential and the common-mode two-port, 10 MHz to 40 GHz, codes (coarse, fine, gain step) (0, 0, 0), (2, 8, 1), (4, 15, 3) | >= 1 1 | 1.048 1 | 1.036 1 | 1.061 1 | 1.052 1 | 1.048 1 | core extracted, rest schematic | pass |
+| `code_step` (project row): largest \|differential output - its value before\| or \|- its final value\| after any of twelve code toggles (c1 to c4 up and down, g0 and g1 down and up; gain step 3, fine 0), no tone, the source at the stated level; final value the mean of the last 30 ns of each 80 ns window (aim 5 mV) | <= 10 mV | 2.378 mV | 2.419 mV | 2.746 mV | 2.349 mV | 1.824 mV | core extracted, rest schematic | pass |
+| `code_step_tt` (project row): as code_step, at the typical corner, against the aim of 5 mV | <= 5 mV | 2.378 mV | not held | not held | not held | not held | core extracted, rest schematic | pass |
+| `code_settle` (project row): after each of the twelve code toggles of code_step, with a 1 GHz tone of 25 mV a side: the end of the last tone period whose delay is more than 0.5 ps or gain more than 0.1 dB off the toggle's final state (the mean of its periods from 25 ns after it) less the toggle; worst toggle (aim 10 ns) | <= 20 ns | 12.00 ns | 11.00 ns | 12.00 ns | 14.00 ns | 10.00 ns | core extracted, rest schematic | pass |
+| `noise_figure` (project row): noise-figure estimate at 1 GHz from .noise of the DC-biased channel (ngspice has no periodic noise analysis), the worse of coarse 0 and 4 (fine 0, gain step 3 from the gain plan); source 100 ohm differential at the circuit temperature, output 100 ohm noiseless and 100 fF a side, T0 = 290 K (aim 19 dB) | <= 21 dB | 19.14 dB | not held | not held | not held | not held | core extracted, rest schematic | pass |
 
 ### The drawn core on its own (`signoff/ttd_core.toml`), signoff verdict: PASS
 
 | row | limit | tt | slow | fast | fast_rchigh | slow_rclow | measured on | signoff |
 |---|---|---|---|---|---|---|---|---|
-| `section_step`: one section (lumped transformer, drawn bridge and banks, extracted) between 50 ohm per side: group delay at 1 GHz, fine code 0, coarse bit 1 minus coarse bit 0; a quarter of the channel's 36 ps coarse span | >= 9 ps | 11.06 ps | 11.95 ps | 10.28 ps | 11.92 ps | 10.30 ps | extracted | pass |
+| `section_step`: one section (lumped transformer, drawn bridge and banks, extracted) between 50 ohm per side: group delay at 1 GHz, fine code 0, coarse bit 1 minus coarse bit 0; a quarter of the channel's 36 ps coarse span | >= 9 ps | 11.07 ps | 11.95 ps | 10.28 ps | 11.92 ps | 10.31 ps | extracted | pass |
 
 ### Gain and output match (ac bench, fine 0, gain step of the gain plan)
 
 | corner | Sdd21 coarse 0 | Sdd21 coarse 1 | Sdd21 coarse 2 | Sdd21 coarse 3 | Sdd21 coarse 4 | gain step | worst Sdd22, 0.5..2.5 GHz, every gain step |
 |---|---|---|---|---|---|---|---|
-| tt | -10.98 dB | -10.97 dB | -10.98 dB | -10.99 dB | -10.97 dB | 0 | -19.3 dB |
-| slow | -8.71 dB | -8.71 dB | -8.72 dB | -8.73 dB | -8.72 dB | 0 | -17.1 dB |
-| fast | -13.20 dB | -13.18 dB | -13.18 dB | -13.18 dB | -13.17 dB | 0 | -19.7 dB |
-| fast_rchigh | -12.35 dB | -12.34 dB | -12.36 dB | -12.37 dB | -12.37 dB | 0 | -16.0 dB |
-| slow_rclow | -10.09 dB | -10.07 dB | -10.07 dB | -10.07 dB | -10.06 dB | 0 | -20.5 dB |
-| fast_vdd_1.71 | -13.66 dB | -13.65 dB | -13.65 dB | -13.65 dB | -13.64 dB | 0 | -19.7 dB |
+| tt | -7.84 dB | -7.83 dB | -7.84 dB | -7.84 dB | -7.83 dB | 3 | -19.3 dB |
+| slow | -5.58 dB | -5.58 dB | -5.59 dB | -5.60 dB | -5.59 dB | 3 | -17.1 dB |
+| fast | -10.04 dB | -10.02 dB | -10.03 dB | -10.03 dB | -10.01 dB | 3 | -19.7 dB |
+| fast_rchigh | -9.18 dB | -9.18 dB | -9.19 dB | -9.20 dB | -9.20 dB | 3 | -16.0 dB |
+| slow_rclow | -6.97 dB | -6.95 dB | -6.95 dB | -6.95 dB | -6.94 dB | 3 | -20.5 dB |
+| fast_vdd_1.71 | -10.51 dB | -10.49 dB | -10.50 dB | -10.50 dB | -10.48 dB | 3 | -19.7 dB |
 
 ### Delay at 1 GHz (ac bench, fine 0)
 
 | corner | coarse 0 | coarse 1 | coarse 2 | coarse 3 | coarse 4 | fine span, least over coarse |
 |---|---|---|---|---|---|---|
-| tt | 127.6 ps | 138.5 ps | 149.5 ps | 160.5 ps | 171.5 ps | 8.38 ps |
-| slow | 126.5 ps | 138.4 ps | 150.3 ps | 162.2 ps | 174.3 ps | 9.75 ps |
-| fast | 126.0 ps | 136.0 ps | 146.1 ps | 156.2 ps | 166.3 ps | 6.95 ps |
-| fast_rchigh | 130.4 ps | 142.2 ps | 154.2 ps | 166.1 ps | 178.0 ps | 10.24 ps |
-| slow_rclow | 122.8 ps | 132.9 ps | 143.0 ps | 153.2 ps | 163.4 ps | 6.68 ps |
+| tt | 127.4 ps | 138.3 ps | 149.3 ps | 160.3 ps | 171.3 ps | 8.39 ps |
+| slow | 126.2 ps | 138.0 ps | 149.9 ps | 161.9 ps | 173.9 ps | 9.76 ps |
+| fast | 125.9 ps | 136.0 ps | 146.1 ps | 156.2 ps | 166.3 ps | 6.96 ps |
+| fast_rchigh | 130.3 ps | 142.1 ps | 154.0 ps | 166.0 ps | 177.9 ps | 10.25 ps |
+| slow_rclow | 122.6 ps | 132.7 ps | 142.9 ps | 153.0 ps | 163.2 ps | 6.69 ps |
 
-### Noise figure, estimate, and its split by block (noise bench; run: signoff sim signoff/ttd.toml noise --corner tt,slow,fast,fast_rchigh,slow_rclow, commit 5d8fc13)
+### Noise figure, estimate, and its split by block (noise bench; run: signoff sim signoff/ttd.toml noise --corner tt,slow,fast,fast_rchigh,slow_rclow, commit a1a18c0)
 
 | figure | tt | slow | fast | fast_rchigh | slow_rclow |
 |---|---|---|---|---|---|
-| NF at 1 GHz, coarse 0 fine 0 | 21.17 dB | 18.58 dB | 23.22 dB | 23.25 dB | 18.89 dB |
-| worst NF 0.5..2.5 GHz, coarse 0 | 21.61 dB | 18.91 dB | 23.71 dB | 23.81 dB | 19.17 dB |
-| NF at 1 GHz, coarse 4 fine 0 | 21.15 dB | 18.56 dB | 23.19 dB | 23.25 dB | 18.85 dB |
-| worst NF 0.5..2.5 GHz, coarse 4 | 21.58 dB | 18.95 dB | 23.61 dB | 23.92 dB | 19.06 dB |
-| output noise at 1 GHz, coarse 0: input stage | 1.2 % | 1.5 % | 1.0 % | 1.0 % | 1.4 % |
-| output noise at 1 GHz, coarse 0: near R_T | 3.4 % | 4.3 % | 2.9 % | 2.8 % | 4.1 % |
-| output noise at 1 GHz, coarse 0: line | 3.2 % | 3.5 % | 2.8 % | 3.1 % | 3.3 % |
-| output noise at 1 GHz, coarse 0: far-end network | 15.4 % | 17.7 % | 13.5 % | 14.1 % | 16.9 % |
-| output noise at 1 GHz, coarse 0: amplifier pair | 65.3 % | 63.0 % | 65.8 % | 67.4 % | 62.0 % |
-| output noise at 1 GHz, coarse 0: cascodes, tail, code drivers | 1.0 % | 0.7 % | 1.3 % | 1.3 % | 0.7 % |
-| output noise at 1 GHz, coarse 0: loads | 9.7 % | 8.1 % | 12.0 % | 9.6 % | 10.5 % |
+| NF at 1 GHz, coarse 0 fine 0 | 19.14 dB | 16.73 dB | 21.04 dB | 21.12 dB | 16.96 dB |
+| worst NF 0.5..2.5 GHz, coarse 0 | 19.37 dB | 16.86 dB | 21.33 dB | 21.47 dB | 17.05 dB |
+| NF at 1 GHz, coarse 4 fine 0 | 19.10 dB | 16.70 dB | 21.01 dB | 21.11 dB | 16.92 dB |
+| worst NF 0.5..2.5 GHz, coarse 4 | 19.32 dB | 16.86 dB | 21.23 dB | 21.54 dB | 16.96 dB |
+| output noise at 1 GHz, coarse 0: input stage | 1.9 % | 2.3 % | 1.7 % | 1.7 % | 2.2 % |
+| output noise at 1 GHz, coarse 0: near R_T | 5.4 % | 6.6 % | 4.8 % | 4.6 % | 6.4 % |
+| output noise at 1 GHz, coarse 0: line | 5.1 % | 5.3 % | 4.6 % | 5.0 % | 5.0 % |
+| output noise at 1 GHz, coarse 0: far-end network | 24.5 % | 27.1 % | 22.2 % | 23.0 % | 26.4 % |
+| output noise at 1 GHz, coarse 0: amplifier pair | 53.4 % | 50.1 % | 55.0 % | 56.1 % | 49.6 % |
+| output noise at 1 GHz, coarse 0: cascodes, tail, code drivers | 0.8 % | 0.5 % | 1.0 % | 1.0 % | 0.5 % |
+| output noise at 1 GHz, coarse 0: loads | 7.6 % | 6.1 % | 9.6 % | 7.6 % | 8.0 % |
 | output noise at 1 GHz, coarse 0: CMFB | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
-| output noise at 1 GHz, coarse 0: bias | 0.1 % | 0.1 % | 0.1 % | 0.1 % | 0.1 % |
+| output noise at 1 GHz, coarse 0: bias | 0.1 % | 0.1 % | 0.2 % | 0.1 % | 0.2 % |
 | output noise at 1 GHz, coarse 0: terminations' servo (ttd_rtref and the external rref) | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
-| output noise at 1 GHz, coarse 0: source | 0.8 % | 1.1 % | 0.6 % | 0.6 % | 1.0 % |
+| output noise at 1 GHz, coarse 0: source | 1.3 % | 1.7 % | 1.0 % | 1.0 % | 1.6 % |
 | output noise at 1 GHz, coarse 0: bench (code resistors) | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
-| output noise at 1 GHz, coarse 4: input stage | 1.2 % | 1.5 % | 1.0 % | 1.0 % | 1.4 % |
-| output noise at 1 GHz, coarse 4: near R_T | 3.4 % | 4.3 % | 2.9 % | 2.8 % | 4.1 % |
-| output noise at 1 GHz, coarse 4: line | 3.2 % | 3.6 % | 2.8 % | 3.2 % | 3.3 % |
-| output noise at 1 GHz, coarse 4: far-end network | 15.0 % | 17.1 % | 13.4 % | 13.6 % | 16.7 % |
-| output noise at 1 GHz, coarse 4: amplifier pair | 65.5 % | 63.4 % | 65.9 % | 67.7 % | 62.0 % |
-| output noise at 1 GHz, coarse 4: cascodes, tail, code drivers | 1.0 % | 0.7 % | 1.3 % | 1.3 % | 0.7 % |
-| output noise at 1 GHz, coarse 4: loads | 9.8 % | 8.2 % | 12.0 % | 9.6 % | 10.5 % |
+| output noise at 1 GHz, coarse 4: input stage | 1.9 % | 2.3 % | 1.7 % | 1.7 % | 2.2 % |
+| output noise at 1 GHz, coarse 4: near R_T | 5.5 % | 6.7 % | 4.8 % | 4.6 % | 6.5 % |
+| output noise at 1 GHz, coarse 4: line | 5.2 % | 5.5 % | 4.6 % | 5.2 % | 5.1 % |
+| output noise at 1 GHz, coarse 4: far-end network | 24.0 % | 26.3 % | 22.0 % | 22.2 % | 26.1 % |
+| output noise at 1 GHz, coarse 4: amplifier pair | 53.7 % | 50.6 % | 55.1 % | 56.6 % | 49.7 % |
+| output noise at 1 GHz, coarse 4: cascodes, tail, code drivers | 0.8 % | 0.5 % | 1.0 % | 1.0 % | 0.5 % |
+| output noise at 1 GHz, coarse 4: loads | 7.6 % | 6.2 % | 9.6 % | 7.6 % | 8.0 % |
 | output noise at 1 GHz, coarse 4: CMFB | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
-| output noise at 1 GHz, coarse 4: bias | 0.1 % | 0.1 % | 0.1 % | 0.1 % | 0.1 % |
+| output noise at 1 GHz, coarse 4: bias | 0.1 % | 0.1 % | 0.2 % | 0.1 % | 0.2 % |
 | output noise at 1 GHz, coarse 4: terminations' servo (ttd_rtref and the external rref) | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
-| output noise at 1 GHz, coarse 4: source | 0.8 % | 1.1 % | 0.6 % | 0.6 % | 1.1 % |
+| output noise at 1 GHz, coarse 4: source | 1.3 % | 1.7 % | 1.0 % | 1.0 % | 1.6 % |
 | output noise at 1 GHz, coarse 4: bench (code resistors) | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
 
 ### Large signal, rejection, code switching and burst (design benches, `make receive-path`)
 
-Design benches run through `signoff sim signoff/ttd.toml` on commit 99c819a, 2026-12-23; figures as the benches print them (each run's run.log and post.log). Netlists: the drawn section core (ttd_hbridge, ttd_capbank) extracted, every other block schematic. Corners: tt (1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast (ff, 1.89 V, 85 C, res and cap low). Input power is the available power of the 100 ohm differential source. Benches: `benches/design/p1db.sp`, `iip3.sp`, `rej.sp`, `codesw.sp`, `benches/rows/burst.sp` (design notes, "Receive path: large signal, rejection and switching").
+Design benches run through `signoff sim signoff/ttd.toml` on commit a1a18c0, 2026-12-23; figures as the benches print them (each run's run.log and post.log). Netlists: the drawn section core (ttd_hbridge, ttd_capbank) extracted, every other block schematic. Corners: tt (1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast (ff, 1.89 V, 85 C, res and cap low). Input power is the available power of the 100 ohm differential source. Benches: `benches/design/p1db.sp`, `iip3.sp`, `rej.sp`, `benches/rows/burst.sp` (design notes, "Receive path: large signal, rejection and switching").
 
 #### Input 1 dB compression (p1db)
 
@@ -313,22 +331,22 @@ Settled: one transient a level, read over [40, 44] ns after the tone starts; fir
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| 1 GHz, coarse 0: P1dB settled, dBm | -2.85 | -4.24 | -1.48 |
-| 1 GHz, coarse 0: P1dB first ns, dBm | -2.26 | -3.81 | -0.73 |
-| 1 GHz, coarse 0: settled - first ns, dB | -0.58 | -0.42 | -0.75 |
-| 1 GHz, coarse 0: Sdd21 small signal, dB | -11.05 | -8.35 | -14.19 |
-| 1 GHz, coarse 4: P1dB settled, dBm | -2.90 | -4.29 | -1.53 |
-| 1 GHz, coarse 4: P1dB first ns, dBm | -2.32 | -3.86 | -0.78 |
-| 1 GHz, coarse 4: settled - first ns, dB | -0.58 | -0.43 | -0.75 |
-| 1 GHz, coarse 4: Sdd21 small signal, dB | -11.04 | -8.37 | -14.17 |
-| 2 GHz, coarse 0: P1dB settled, dBm | -2.86 | -4.30 | -1.45 |
-| 2 GHz, coarse 0: P1dB first ns, dBm | -2.25 | -3.85 | -0.68 |
-| 2 GHz, coarse 0: settled - first ns, dB | -0.61 | -0.45 | -0.77 |
-| 2 GHz, coarse 0: Sdd21 small signal, dB | -11.59 | -9.00 | -14.54 |
-| 2 GHz, coarse 4: P1dB settled, dBm | -3.05 | -4.44 | -1.68 |
-| 2 GHz, coarse 4: P1dB first ns, dBm | -2.46 | -3.99 | -0.93 |
-| 2 GHz, coarse 4: settled - first ns, dB | -0.59 | -0.45 | -0.74 |
-| 2 GHz, coarse 4: Sdd21 small signal, dB | -11.60 | -9.10 | -14.47 |
+| 1 GHz, coarse 0: P1dB settled, dBm | -2.01 | -3.15 | -0.89 |
+| 1 GHz, coarse 0: P1dB first ns, dBm | -1.13 | -2.45 | 0.16 |
+| 1 GHz, coarse 0: settled - first ns, dB | -0.88 | -0.71 | -1.05 |
+| 1 GHz, coarse 0: Sdd21 small signal, dB | -7.86 | -5.61 | -10.05 |
+| 1 GHz, coarse 4: P1dB settled, dBm | -2.14 | -3.30 | -1.00 |
+| 1 GHz, coarse 4: P1dB first ns, dBm | -1.28 | -2.62 | 0.02 |
+| 1 GHz, coarse 4: settled - first ns, dB | -0.86 | -0.68 | -1.02 |
+| 1 GHz, coarse 4: Sdd21 small signal, dB | -7.85 | -5.62 | -10.03 |
+| 2 GHz, coarse 0: P1dB settled, dBm | -2.20 | -3.43 | -1.01 |
+| 2 GHz, coarse 0: P1dB first ns, dBm | -1.35 | -2.78 | 0.01 |
+| 2 GHz, coarse 0: settled - first ns, dB | -0.85 | -0.66 | -1.02 |
+| 2 GHz, coarse 0: Sdd21 small signal, dB | -8.40 | -6.06 | -10.59 |
+| 2 GHz, coarse 4: P1dB settled, dBm | -2.50 | -3.70 | -1.35 |
+| 2 GHz, coarse 4: P1dB first ns, dBm | -1.71 | -3.10 | -0.42 |
+| 2 GHz, coarse 4: settled - first ns, dB | -0.79 | -0.61 | -0.93 |
+| 2 GHz, coarse 4: Sdd21 small signal, dB | -8.40 | -6.13 | -10.53 |
 
 #### Third-order intercept (iip3)
 
@@ -336,9 +354,9 @@ Two tones 1.00 and 1.02 GHz, coarse 0, read over one common period (50 ns) after
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| IIP3 from -20 dBm a tone, dBm | 6.09 | 4.91 | 7.33 |
-| IIP3 from -14 dBm a tone, dBm | 6.02 | 4.77 | 7.27 |
-| IM3 slope, dB/dB | 2.99 | 3.00 | 3.00 |
+| IIP3 from -20 dBm a tone, dBm | 6.64 | 5.69 | 7.66 |
+| IIP3 from -14 dBm a tone, dBm | 6.57 | 5.56 | 7.62 |
+| IM3 slope, dB/dB | 2.99 | 3.01 | 2.99 |
 
 #### Rejection (rej)
 
@@ -346,49 +364,32 @@ AC; differential output against a common-mode EMF on both inputs (cm) and agains
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| coarse 0, 0.1 GHz: CM to differential, dB | -82.8 | -79.1 | -86.7 |
-| coarse 0, 0.1 GHz: supply to differential, dB | -65.7 | -65.7 | -66.2 |
-| coarse 0, 0.1 GHz: PSRR input-referred, dB | 48.8 | 51.6 | 46.1 |
-| coarse 0, 1 GHz: CM to differential, dB | -62.4 | -58.9 | -66.4 |
-| coarse 0, 1 GHz: supply to differential, dB | -52.1 | -50.3 | -54.7 |
-| coarse 0, 1 GHz: PSRR input-referred, dB | 35.1 | 36.0 | 34.5 |
-| coarse 0, 2.5 GHz: CM to differential, dB | -51.4 | -48.2 | -55.3 |
-| coarse 0, 2.5 GHz: supply to differential, dB | -40.5 | -38.6 | -43.3 |
-| coarse 0, 2.5 GHz: PSRR input-referred, dB | 22.5 | 23.1 | 22.4 |
-| coarse 4, 0.1 GHz: CM to differential, dB | -79.8 | -75.3 | -85.1 |
-| coarse 4, 0.1 GHz: supply to differential, dB | -66.0 | -66.1 | -66.4 |
-| coarse 4, 0.1 GHz: PSRR input-referred, dB | 49.1 | 51.9 | 46.3 |
-| coarse 4, 1 GHz: CM to differential, dB | -49.8 | -46.1 | -54.7 |
-| coarse 4, 1 GHz: supply to differential, dB | -50.7 | -48.4 | -53.6 |
-| coarse 4, 1 GHz: PSRR input-referred, dB | 33.6 | 34.0 | 33.4 |
-| coarse 4, 2.5 GHz: CM to differential, dB | -41.7 | -38.6 | -45.6 |
-| coarse 4, 2.5 GHz: supply to differential, dB | -39.2 | -37.2 | -41.8 |
-| coarse 4, 2.5 GHz: PSRR input-referred, dB | 21.2 | 21.6 | 21.0 |
+| coarse 0, 0.1 GHz: CM to differential, dB | -79.0 | -75.7 | -82.3 |
+| coarse 0, 0.1 GHz: supply to differential, dB | -62.6 | -62.9 | -62.6 |
+| coarse 0, 0.1 GHz: PSRR input-referred, dB | 48.9 | 51.4 | 46.7 |
+| coarse 0, 1 GHz: CM to differential, dB | -58.7 | -55.5 | -62.3 |
+| coarse 0, 1 GHz: supply to differential, dB | -49.1 | -47.6 | -51.0 |
+| coarse 0, 1 GHz: PSRR input-referred, dB | 35.3 | 36.0 | 34.9 |
+| coarse 0, 2.5 GHz: CM to differential, dB | -47.8 | -44.7 | -51.7 |
+| coarse 0, 2.5 GHz: supply to differential, dB | -37.5 | -35.4 | -39.9 |
+| coarse 0, 2.5 GHz: PSRR input-referred, dB | 22.7 | 23.0 | 22.9 |
+| coarse 4, 0.1 GHz: CM to differential, dB | -76.3 | -72.2 | -80.8 |
+| coarse 4, 0.1 GHz: supply to differential, dB | -62.9 | -63.4 | -62.9 |
+| coarse 4, 0.1 GHz: PSRR input-referred, dB | 49.2 | 51.9 | 47.0 |
+| coarse 4, 1 GHz: CM to differential, dB | -46.6 | -43.3 | -50.5 |
+| coarse 4, 1 GHz: supply to differential, dB | -47.9 | -45.8 | -50.2 |
+| coarse 4, 1 GHz: PSRR input-referred, dB | 34.0 | 34.2 | 34.2 |
+| coarse 4, 2.5 GHz: CM to differential, dB | -38.5 | -35.6 | -41.8 |
+| coarse 4, 2.5 GHz: supply to differential, dB | -36.4 | -34.1 | -38.9 |
+| coarse 4, 2.5 GHz: PSRR input-referred, dB | 21.6 | 21.6 | 22.0 |
 
 Mismatch, tt, 30 samples (worst over samples of the worst over codes and frequencies):
 
 | figure | worst of the samples | samples read |
 |---|---|---|
-| CM to differential, dB | -41.3 | 30 |
-| supply to differential, dB | -36.1 | 30 |
-| PSRR input-referred, dB | 18.1 | 30 |
-
-#### Code switching (codesw)
-
-No signal; each bit switched on through its 1 kohm bench resistor with a 100 ps edge, 30 ns apart (coarse 0 -> 1 -> 2 -> 3 -> 4, then fine 0 -> 8 at coarse 4). Glitch: largest excursion of the differential output; settling: to within 0.1 mV.
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| c1: glitch, mV | 5.71 | 27.33 | 2.16 |
-| c1: settling, ns | 10.4 | 13.1 | 8.3 |
-| c2: glitch, mV | 5.72 | 27.34 | 2.17 |
-| c2: settling, ns | 10.7 | 13.7 | 8.4 |
-| c3: glitch, mV | 5.26 | 26.43 | 2.00 |
-| c3: settling, ns | 9.3 | 12.0 | 7.4 |
-| c4: glitch, mV | 5.26 | 26.41 | 2.38 |
-| c4: settling, ns | 9.3 | 12.3 | 7.4 |
-| f3: glitch, mV | 0.40 | 0.31 | 0.42 |
-| f3: settling, ns | 0.8 | 0.9 | 0.7 |
+| CM to differential, dB | -37.9 | 30 |
+| supply to differential, dB | -33.8 | 30 |
+| PSRR input-referred, dB | 19.3 | 30 |
 
 #### Burst (burst; project row burst_gain_dev at tt, at most 0.1 dB)
 
@@ -396,11 +397,11 @@ A 1 GHz tone switched on, coarse 0; gain of each period from 3 to 100 ns after t
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| -10 dBm: largest gain deviation, dB | 0.006 | 0.005 | 0.006 |
-| -10 dBm: settled gain voutd/vsd, dB | -17.26 | -14.62 | -20.35 |
-| -10 dBm: CG gate step, mV | -0.00 | 0.00 | 0.00 |
+| -10 dBm: largest gain deviation, dB | 0.006 | 0.005 | 0.007 |
+| -10 dBm: settled gain voutd/vsd, dB | -14.05 | -11.84 | -16.20 |
+| -10 dBm: CG gate step, mV | 0.00 | 0.00 | 0.00 |
 
-At the settled P1dB less 6 dB (-8.8 dBm, tt): largest gain deviation 0.008 dB, CG gate step 0.0 mV.
+At the settled P1dB less 6 dB (-8.0 dBm, tt): largest gain deviation 0.010 dB, CG gate step 0.0 mV.
 
 Runs that failed: 0.
 
@@ -408,36 +409,36 @@ Runs that failed: 0.
 
 | cell | width | height | area |
 |---|---|---|---|
-| ttd_hbridge | 35.92 um | 21.92 um | 787 um^2 |
+| ttd_hbridge | 39.42 um | 21.92 um | 864 um^2 |
 | ttd_capbank | 136.84 um | 36.92 um | 5052 um^2 |
-| a section's drawn core (two banks, one bridge), sum of boxes | | | 10892 um^2 |
-| the channel's drawn cells (four sections, two end bridges), sum of boxes | | | 45141 um^2 |
+| a section's drawn core (two banks, one bridge), sum of boxes | | | 10968 um^2 |
+| the channel's drawn cells (four sections, two end bridges), sum of boxes | | | 45602 um^2 |
 
 ### Curves
 
 ![Group delay of the five coarse codes (fine 0) over frequency, a colour a coarse code; tt solid, slow dashed, fast dotted, fast_rchigh dash-dot, slow_rclow dash-dot-dot; the grey band is the specified 0.5 to 2.5 GHz](datasheet/gd_coarse.png)
 
-*Group delay of the five coarse codes (fine 0) over frequency, a colour a coarse code; tt solid, slow dashed, fast dotted, fast_rchigh dash-dot, slow_rclow dash-dot-dot; the grey band is the specified 0.5 to 2.5 GHz. Run: signoff run signoff/ttd.toml and signoff run signoff/ttd_core.toml, commit 9fd98f9 (SIGNOFF PASS both; 16.4 minutes for ttd on 8 shared cores).*
+*Group delay of the five coarse codes (fine 0) over frequency, a colour a coarse code; tt solid, slow dashed, fast dotted, fast_rchigh dash-dot, slow_rclow dash-dot-dot; the grey band is the specified 0.5 to 2.5 GHz. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml in .ci/run on a clean clone of commit c44ebe2 (SIGNOFF PASS both).*
 
 ![Delay added by the fine code at 1 GHz, each coarse code, a panel a corner: tt / slow / fast / fast_rchigh / slow_rclow](datasheet/fine_steps.png)
 
-*Delay added by the fine code at 1 GHz, each coarse code, a panel a corner: tt / slow / fast / fast_rchigh / slow_rclow. Run: signoff run signoff/ttd.toml and signoff run signoff/ttd_core.toml, commit 9fd98f9 (SIGNOFF PASS both; 16.4 minutes for ttd on 8 shared cores).*
+*Delay added by the fine code at 1 GHz, each coarse code, a panel a corner: tt / slow / fast / fast_rchigh / slow_rclow. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml in .ci/run on a clean clone of commit c44ebe2 (SIGNOFF PASS both).*
 
 ![|Sdd21| and |Sdd11| over frequency, tt: the envelope of all 80 codes and coarse 0 and 4 at fine 0 (red dashed: the -8 dB Sdd11 limit)](datasheet/sparams.png)
 
-*|Sdd21| and |Sdd11| over frequency, tt: the envelope of all 80 codes and coarse 0 and 4 at fine 0 (red dashed: the -8 dB Sdd11 limit). Run: signoff run signoff/ttd.toml and signoff run signoff/ttd_core.toml, commit 9fd98f9 (SIGNOFF PASS both; 16.4 minutes for ttd on 8 shared cores).*
+*|Sdd21| and |Sdd11| over frequency, tt: the envelope of all 80 codes and coarse 0 and 4 at fine 0 (red dashed: the -8 dB Sdd11 limit). Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml in .ci/run on a clean clone of commit c44ebe2 (SIGNOFF PASS both).*
 
 ![The 30 ps differential edge at coarse 0 and 4 (fine 0), tt, each trace scaled to its own step](datasheet/edge.png)
 
-*The 30 ps differential edge at coarse 0 and 4 (fine 0), tt, each trace scaled to its own step. Run: signoff run signoff/ttd.toml and signoff run signoff/ttd_core.toml, commit 9fd98f9 (SIGNOFF PASS both; 16.4 minutes for ttd on 8 shared cores).*
+*The 30 ps differential edge at coarse 0 and 4 (fine 0), tt, each trace scaled to its own step. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml in .ci/run on a clean clone of commit c44ebe2 (SIGNOFF PASS both).*
 
 ![|Sdd21| at 1 GHz at fine 0 over the coarse codes, at each corner run; tt solid, slow dashed, fast dotted, fast_rchigh dash-dot, slow_rclow dash-dot-dot, fast_vdd_1.71 sparsely dotted](datasheet/gain_corners.png)
 
-*|Sdd21| at 1 GHz at fine 0 over the coarse codes, at each corner run; tt solid, slow dashed, fast dotted, fast_rchigh dash-dot, slow_rclow dash-dot-dot, fast_vdd_1.71 sparsely dotted. Run: signoff run signoff/ttd.toml and signoff run signoff/ttd_core.toml, commit 9fd98f9 (SIGNOFF PASS both; 16.4 minutes for ttd on 8 shared cores).*
+*|Sdd21| at 1 GHz at fine 0 over the coarse codes, at each corner run; tt solid, slow dashed, fast dotted, fast_rchigh dash-dot, slow_rclow dash-dot-dot, fast_vdd_1.71 sparsely dotted. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml in .ci/run on a clean clone of commit c44ebe2 (SIGNOFF PASS both).*
 
 ![Noise figure (estimate from .noise, static codes) over frequency, coarse 0 and 4, tt](datasheet/noise.png)
 
-*Noise figure (estimate from .noise, static codes) over frequency, coarse 0 and 4, tt. Run: signoff sim signoff/ttd.toml noise --corner tt,slow,fast,fast_rchigh,slow_rclow, commit 5d8fc13.*
+*Noise figure (estimate from .noise, static codes) over frequency, coarse 0 and 4, tt. Run: signoff sim signoff/ttd.toml noise --corner tt,slow,fast,fast_rchigh,slow_rclow, commit a1a18c0.*
 <!-- GENERATED_END -->
 
 The drawn section core (`make core-png`, from the built GDS): ![the drawn section core: capacitor

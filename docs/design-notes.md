@@ -1696,8 +1696,11 @@ mA a side. The datasheet states both under the pin table.
   band's was not found. Not fixed; edge_aim on `signoff/pending` carries the figure.
 - Mismatch row: 0.73 ps (0.64): the A and B segments now add to the output with their own mismatch
   instead of subtracting it. Limit 1 ps.
-- Gain at 1 GHz rose about 3.1 dB (Sdd21 -7.85 dB at tt, coarse 0, a helper's ac run); NF 19.14 dB
-  at tt; P1dB and IIP3 at step 3 in docs/receive-path.md.
+- Gain at 1 GHz rose about 3.1 dB (Sdd21 -7.86 dB at tt, coarse 0); NF 19.14 dB at tt. `make
+  receive-path` on a1a18c0: P1dB settled -2.01 / -3.15 / -0.89 dBm at tt / slow / fast (-2.85 /
+  -4.24 / -1.48 at step 0), IIP3 +6.6 / +5.6 / +7.7 dBm (+6.0 / +4.8 / +7.3): the +5 dBm aim at
+  slow is met now, and its pending line is gone. Common mode to differential at 1 GHz, coarse 4,
+  tt rose to -46.6 dB (-49.8), with the gain.
 
 ### What was run, and what was not
 Run: the whole `signoff run signoff/ttd.toml` of c93eceb (every row met; its verdict FAIL only on

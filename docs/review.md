@@ -44,7 +44,7 @@ section core (ttd_hbridge, ttd_capbank) extracted, every other block schematic.
 | L9 the CM error amplifier's tail in triode | ttd_cmfb rebuilt as an NMOS-input symmetrical OTA that senses the output CM directly; the cmfb bench prints the tail current and each device's Vds - Vdsat (`hr_*`, `hr_min_v`); rows cm_phase_margin and startup (issue run) and the cmfb bench at every crossing (crossings) | closed: tail 44.8 to 49.2 uA at every corner and crossing, every device 0.18 V or more above Vdsat (design notes "Receive path: common-mode amplifier and power-down"); both rows met |
 | L10 most of the noise is the output amplifier's | series R_S out of the gate arm, a noiseless drain-node pole in its place, 1.2 x the pair's current; the noise bench splits the output noise by block at tt, slow, fast, coarse 0 and 4 (datasheet) | NF at 1 GHz, tt 21.18 dB (23.65 before); the 21 dB aim missed by 0.18 dB after three recorded attempts (design notes "Receive path: noise and stability"): on `signoff/pending` (noise_figure), no NF row |
 | L11 the channel cannot be turned off | pin pd through the bias tree, both loops and the amplifier; rows pd_current (tt), pd_current_fast, wake_up (tt, slow, fast); planted fault pd_divider_left_on | closed: rows met in the issue run, the fault caught by pd_current |
-| L12 no large-signal or rejection rows on the datasheet | design benches p1db, iip3, rej (with 30 mismatch samples), codesw (receive-path run), quoted by the datasheet | closed: on the datasheet; IIP3 at slow +4.6 dBm under the plan's +5 dBm aim (on `signoff/pending`, iip3_aim) |
+| L12 no large-signal or rejection rows on the datasheet | design benches p1db, iip3, rej (with 30 mismatch samples), codesw (receive-path run), quoted by the datasheet | closed: on the datasheet; IIP3 at slow +4.6 dBm then, under the plan's +5 dBm aim; +5.6 dBm at the gain plan's step 3 (receive-path run of a1a18c0), the aim met; codesw is a row bench now (L16) |
 | L13 the input bias loop moves with the signal | ttd_inbias senses its replica only; burst bench and project row burst_gain_dev (tt); p1db bench's settled and first-ns figures (receive-path run) | closed: burst within 0.02 dB at -10 dBm; settled and first-ns P1dB within 1 dB at every corner. Cost: a source 50 mV off the stated level carries about 0.5 mA a side (0.1 mA before) |
 | L14 the vernier does not bridge the coarse step; mismatch is one offset a channel | the datasheet's state map (largest gap between neighbouring states, fit error) | shown on the datasheet; the per-channel trim and the tile are the next work (`signoff/pending`: ttd_trim, ttd_tile) |
 | Q1 the 19 dB aim and no stability guard | stab bench and project row stability_mu at tt, slow, fast (issue run); the step-up estimated and not built (design notes) | stability row met; the common-mode mu's minimum sits at 10 MHz, where the CM loop holds the output (reflecting, passive) |
