@@ -308,7 +308,9 @@ Yosys, OpenROAD with OpenROAD-flow-scripts (FLOW_HOME) and the SKY130 kit (sky13
   nine minutes, so it is an upper figure; the whole `signoff run signoff/ttd.toml` alone took 22.8
   minutes. The rows added here (codesw and codesettle at five corners, noise at tt, the code-step
   fault) take most of the rise: the faults 722 s and the rows 1004 s in that run, 546 s and 822 s
-  in the whole run alone. Within the 30 minutes, with little to spare.
+  in the whole run alone. Within the 30 minutes, with little to spare. On commit b4e7589 (the
+  datasheet's commit; those after it change docs only), alone on the machine: 28.1 minutes
+  (/tmp/CiFinalBanO: 360 tests passed, SIGNOFF PASS on both, values.csv equal to c44ebe2's).
 - Outside CI: `make crossings`, `make receive-path` (about 25 minutes with -j 6: P1dB, IIP3,
   rejection with 30 mismatch samples and the burst at tt, slow and fast), `make mc-long`, `make core-png` (the picture of the drawn core),
   `make model-temp`, `make model-tile`, `make model-squint`, `make model-png`, `make logic`, `make

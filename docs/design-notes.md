@@ -1705,8 +1705,9 @@ mA a side. The datasheet states both under the pin table.
 ### What was run, and what was not
 Run: the whole `signoff run signoff/ttd.toml` of c93eceb (every row met; its verdict FAIL only on
 the noise post script, which refused the new clamps: fixed in a1a18c0, and the post then read the
-run's own noise folder: 19.14 dB); `signoff run signoff/ttd_core.toml` on the new bridge (PASS, LVS
-match); the noise bench at the five corners and `make receive-path` on a1a18c0; the attempts and
+run's own noise folder: 19.14 dB); `.ci/run` on a clean clone of c44ebe2 (SIGNOFF PASS on both
+configurations, 360 tests, 29.7 minutes, its values.csv equal to c93eceb's run where they share an
+entry); `signoff run signoff/ttd_core.toml` on the new bridge (PASS, LVS match); the noise bench at the five corners and `make receive-path` on a1a18c0; the attempts and
 fault runs named above on copies of the tree. Not rerun on this circuit: `make crossings`, `make
 mc-long`, the model records (model-temp, model-tile, model-squint), `make touchstone`. The model's
 default parameters in model/ttd_channel.va stay the tt fit of commit 6357f0e, as their comment says
