@@ -1,8 +1,10 @@
 # hardtruedelay: build and check targets. `signoff` (on PATH) is the project's sign-off tool.
 CONFIG := signoff/ttd.toml
+# the design benches (no row reads them), outside CI's sign-off; it includes CONFIG
+DESIGN_CONFIG := benches/design/design.toml
 PYTHON ?= python3
 
-.PHONY: setup sim test check clean crossings mc-long layout core-png
+.PHONY: setup sim test check clean crossings mc-long layout core-png trim-png
 
 # Python packages the measurement code imports.
 setup:
@@ -17,7 +19,7 @@ sim: layout
 # The drawn section core (bridge and banks): Magic Tcl scripts on the kit's generators write
 # build/layout/CELL.gds (flat) and .mag; signoff/ttd_core.toml and the layout keys in ttd.toml read them.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := ttd_hbridge ttd_capbank
+LAYOUT_CELLS := ttd_hbridge ttd_capbank ttd_trim
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
@@ -29,18 +31,28 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 core-png: layout
 	klayout -zz -r layout/core_png.py -rd out=docs/core.png -rd gds="build/layout/ttd_capbank.gds build/layout/ttd_hbridge.gds"
 
+# Picture of the drawn trim bank (docs/trim.png) from the built GDS, by KLayout.
+trim-png: layout
+	klayout -zz -r layout/core_png.py -rd out=docs/trim.png -rd gds="build/layout/ttd_trim.gds"
+
 # Known-answer tests of the measurement code.
 test:
 	$(PYTHON) -m pytest tests -q
 
-# What CI runs: the tests, the drawn core from its scripts, then the whole sign-off of every
-# configuration (the channel, and the drawn core on its own), and the pending list.
-CORE_CONFIG := signoff/ttd_core.toml
+# What CI runs: the tests, the drawn cells from their scripts, then the whole sign-off of every
+# configuration (the channel, the drawn core on its own, the drawn trim on its own), and the pending
+# list. The three sign-off runs go at once (their runs and faults share the machine's cores; the
+# channel's run is the long one), each printing its whole output when it ends (make -O); any
+# failure fails the target.
+SIGNOFF_CONFIGS := signoff/ttd.toml signoff/ttd_core.toml signoff/ttd_trim.toml
 check: test layout model
-	signoff run $(CONFIG)
-	signoff run $(CORE_CONFIG)
+	$(MAKE) --no-print-directory -O -k -j3 $(SIGNOFF_CONFIGS:signoff/%.toml=signoff-run-%)
 	@echo "--- signoff/pending (figures and parts not yet met or built) ---"
 	@cat signoff/pending
+
+.PHONY: $(SIGNOFF_CONFIGS:signoff/%.toml=signoff-run-%)
+$(SIGNOFF_CONFIGS:signoff/%.toml=signoff-run-%): signoff-run-%:
+	signoff run signoff/$*.toml
 
 # Outside CI: each block's shortest bench once at the crossings (slow at 1.89 V, fast at 1.71 V,
 # tt at -40 and 85 C each at 1.71 and 1.89 V, the kit's sf and fs at 1.8 V 27 C; slow_rclow and
@@ -121,10 +133,10 @@ datasheet: layout
 	  --receive-path docs/receive-path.md
 
 touchstone: layout
-	signoff sim $(CONFIG) sparam --corner tt
+	signoff sim $(DESIGN_CONFIG) sparam --corner tt
 	signoff sim $(CONFIG) ac --corner tt
-	$(PYTHON) -m meas.touchstone build/signoff/ttd.sim.sparam/spec/sparam/tt build/touchstone \
-	  --label "signoff sim $(CONFIG) sparam --corner tt, commit $$(git rev-parse --short HEAD), core extracted, rest schematic" \
+	$(PYTHON) -m meas.touchstone build/signoff/ttd_design.sim.sparam/spec/sparam/tt build/touchstone \
+	  --label "signoff sim $(DESIGN_CONFIG) sparam --corner tt, commit $$(git rev-parse --short HEAD), core extracted, rest schematic" \
 	  --check-ac build/signoff/ttd.sim.ac/spec/ac/tt --check 4 0
 
 # --- logic ---

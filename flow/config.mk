@@ -1,11 +1,12 @@
-# ORFS configuration of the control logic (rtl/ttd_ctrl.sv) on sky130hd; flow/run.sh sets
-# WORK_HOME (every output outside the repository) and FLOW_HOME's Makefile reads this file.
-export DESIGN_NAME     = ttd_ctrl
-export DESIGN_NICKNAME = ttd_ctrl
+# ORFS configuration of the tile's control logic (rtl/ttd_tile_ctrl.sv: four rtl/ttd_ctrl.sv) on
+# sky130hd; flow/run.sh sets WORK_HOME (every output outside the repository) and FLOW_HOME's
+# Makefile reads this file.
+export DESIGN_NAME     = ttd_tile_ctrl
+export DESIGN_NICKNAME = ttd_tile_ctrl
 export PLATFORM        = sky130hd
 
 export FLOW_DIR_LOGIC  := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
-export VERILOG_FILES   = $(FLOW_DIR_LOGIC)../rtl/ttd_ctrl.sv
+export VERILOG_FILES   = $(FLOW_DIR_LOGIC)../rtl/ttd_ctrl.sv $(FLOW_DIR_LOGIC)../rtl/ttd_tile_ctrl.sv
 export SDC_FILE        = $(FLOW_DIR_LOGIC)constraint.sdc
 # the SDC again, under a name of our own: SDC_FILE is unset by the time POST_CTS_TCL runs
 export TTD_SDC         = $(FLOW_DIR_LOGIC)constraint.sdc
@@ -13,11 +14,13 @@ export TTD_SDC         = $(FLOW_DIR_LOGIC)constraint.sdc
 # SystemVerilog (always_ff, functions with logic) through Yosys's built-in slang reader
 export SYNTH_HDL_FRONTEND = slang
 
-# About 35 cells: a fixed 80 x 80 um die with a 60 um core holds two met4 and two met5 stripes
-# of the stock grid (pitch 27 um) and the 23 pins along its edges with room to spare.
-export DIE_AREA  = 0 0 80 80
-export CORE_AREA = 10 10 70 70
-export PLACE_DENSITY = 0.30
+# Four channels of 31 flip-flops each (shadow 14, outputs 17) and their enables, some 400 cells
+# of about 6,000 um^2 (one run of flow/run.sh on this design: 384 cells, 5663 um^2): a fixed
+# 160 x 160 um die with a 140 um core (19,600 um^2, under a third filled) holds the stock power
+# grid and the 88 pins along its 640 um of edge with room to spare.
+export DIE_AREA  = 0 0 160 160
+export CORE_AREA = 10 10 150 150
+export PLACE_DENSITY = 0.35
 
 # Two corners, as the sign-off times them: slow = ss, -40 C, 1.60 V (the channel's slow corner is
 # ss, -40 C, 1.71 V: the library below it); fast = ff, 100 C, 1.95 V (channel fast: ff, 85 C,

@@ -1,8 +1,8 @@
-# Timing constraints of ttd_ctrl (flow/config.mk).
+# Timing constraints of ttd_tile_ctrl (flow/config.mk).
 # Clock 10 ns (100 MHz): the port is a tile's configuration register, written from the chip's
 # serial control bus at a few tens of MHz at most; the code pins are static between loads, so
 # nothing gains from a faster clock, and 10 ns leaves the slow corner wide margin.
-current_design ttd_ctrl
+current_design ttd_tile_ctrl
 
 set clk_period 10.0
 create_clock -name clk -period $clk_period [get_ports clk]

@@ -1,5 +1,5 @@
 #!/bin/sh
-# The control logic through the stock ORFS flow on sky130hd, then its sign-off timing.
+# The tile's control logic (ttd_tile_ctrl) through the stock ORFS flow on sky130hd, then its sign-off timing.
 #   flow/run.sh [OUT]     OUT: $SIGNOFF_DIR under signoff (command bench `flow`), else build/flow
 # Every output of the flow lands in OUT (WORK_HOME), none in the repository or in $FLOW_HOME.
 # Prints setup_slack_ns, hold_slack_ns (worst over the slow and fast corners, 5 % derate, routed
@@ -24,8 +24,9 @@ make -C "$FLOW_HOME" -f "$FLOW_HOME/Makefile" \
     finish > "$OUT/flow.log" 2>&1 || { tail -30 "$OUT/flow.log"; echo "flow failed (log $OUT/flow.log)"; exit 1; }
 end=$(date +%s)
 
-RES=$OUT/results/sky130hd/ttd_ctrl/base
-REP=$OUT/reports/sky130hd/ttd_ctrl/base
+DESIGN=ttd_tile_ctrl         # flow/config.mk's DESIGN_NICKNAME
+RES=$OUT/results/sky130hd/$DESIGN/base
+REP=$OUT/reports/sky130hd/$DESIGN/base
 for f in "$RES/6_final.odb" "$RES/6_final.spef" "$RES/6_final.sdc" "$REP/5_route_drc.rpt"; do
     [ -f "$f" ] || { echo "missing: $f"; exit 1; }
 done

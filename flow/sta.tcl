@@ -1,4 +1,4 @@
-# Sign-off timing of the routed ttd_ctrl at one corner (flow/run.sh runs it once for slow, once for
+# Sign-off timing of the routed ttd_tile_ctrl at one corner (flow/run.sh runs it once for slow, once for
 # fast, so that one corner is loaded at a time): the final database with its extracted parasitics
 # (6_final.spef) and a 5 % derate (early 0.95, late 1.05). Env: RESULTS_DIR, LIB, CORNER.
 # Prints the corner's worst setup and hold slack, then the antenna violations of the final

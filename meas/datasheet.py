@@ -414,6 +414,12 @@ PINS = (
      "amplifier gain step, CMOS 0 / vdd: step = 2 g1 + g0; step 3 is the highest gain and the gain "
      "plan's. A change turns the new cascode on before the old one off.",
      "keep their meaning"),
+    (("t0", "t1", "t2", "t3", "t4", "t5"), "in, static",
+     "delay trim word, binary, CMOS 0 / vdd, t5 the MSB: code k switches k equal units of the MIM "
+     "trim (ttd_trim) in at the near end e0 on both lines, adding about k x 0.074 ps at tt (rows "
+     "`trim_range`, `trim_lsb`; monotonic: `signoff/ttd_trim.toml`). Mid-code 32 is the benches' "
+     "and the tile's reset value.",
+     "keep their meaning"),
     (("pd",), "in, static",
      "power-down, CMOS 0 / vdd, high = off: every bias off (bias tree, input stage and its gate-bias "
      "loop, amplifier, CMFB, the terminations' servo ttd_rtref, whose output then holds the R_T gates "
@@ -428,9 +434,11 @@ PINS = (
      "refused (the switch is open)"),
     (("rref",), "out, to an external resistor",
      "the terminations' reference: an external resistor of 2.10 kohm, 1 %, temperature coefficient "
-     "100 ppm/K or less, from rref to ground; the channel sources 50 uA into it (about 105 mV). Its "
+     "100 ppm/K or less, from rref to the channel's vss at the chip (a return of its own, as the tile's "
+     "rrefg pin: a ground lead's drop between the resistor's return and vss enters both R_T at about 1 % "
+     "per mV); the channel sources 50 uA into it (about 105 mV). Its "
      "tolerance and temperature coefficient add directly to both terminations' error (below).",
-     "no current: at ground through the external resistor"),
+     "no current: at vss through the external resistor"),
     (("vdd", "vss"), "supply", "1.71 to 1.89 V; -40 to 85 C.",
      "rows `pd_current` and `pd_current_fast`"),
 )

@@ -6,9 +6,10 @@ the channel (transistors, drawn core extracted) at 1 GHz over every code.
 
 Three decks, each composed with signoff's header and netlist (the kit's models
 at the corner, the cells as signed off) and run by ngspice in $SIGNOFF_DIR:
-  benches/rows/model_blocks.sp   section, bank, dummy bridge, shaper, input stage and
-                            amplifier, alone (the fit reads only these);
-  benches/rows/model_channel.sp  the channel, 80 codes, 999 / 1000 / 1001 MHz;
+  benches/rows/model_blocks.sp   section, bank, trim bank, dummy bridge, shaper, input
+                            stage and amplifier, alone (the fit reads only these);
+  benches/rows/model_channel.sp  the channel, 80 codes, 999 / 1000 / 1001 MHz, trim at
+                            mid-code 32;
   benches/rows/model_model.sp    the fitted model in the same surroundings.
 The fit never reads the channel's result. Figures: gd_err_pct (worst
 |model - channel| / channel group delay at 1 GHz over the 80 codes) and the
@@ -39,10 +40,13 @@ FINE = range(16)
 # they are read from the amplifier at this step, where the channel and the model are compared.
 PLAN_STEP = 3
 
-# Ideal elements of the netlist, the same at every corner (no run reads them better):
-L_COIL = 0.5e-9                         # ttd_coil in ttd_channel, l = 0.5n
-R_COIL = 2 * math.pi * 2e9 * L_COIL / 10  # its Q = 10 at 2 GHz
+# Ideal elements of the netlist, the same at every corner (no run reads them better). The end
+# coil's inductance is read from the channel's netlist (end_coil() below: XL0P's l=), so that a
+# refit of the coil reaches the model; its R follows from the Q that ttd_coil sets.
+CHANNEL_NETLIST = ROOT / "spice" / "ttd_channel.spice"
+Q_COIL = 10.0                           # ttd_coil: Q = 10 at 2 GHz
 C_LEAD = 4e-15                          # ttd_coil's estimated lead capacitance, an end
+TRIM_TOP = 63                           # the trim word's top code (ttd_trim, 6 bits)
 K_IN = 0.7                              # stated input level, x vdd (ttd_inbias's reference)
 # Bench loads of benches/rows/model_blocks.sp, per side
 C_LOAD_OUT = 100e-15                    # the amplifier's next stage, a side
@@ -50,6 +54,31 @@ R_LOAD_OUT = 50.0                       # 100 ohm differential
 
 
 # ---------------------------------------------------------------- fitting (pure numpy)
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def end_coil(path=CHANNEL_NETLIST):
+    """(L, R) of the near-end coil: the l= of ttd_channel's XL0P and XL0N (both must
+    agree), R from ttd_coil's Q of 10 at 2 GHz."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasError(f"{path}: missing")
+    vals = {}
+    for ln in path.read_text().splitlines():
+        m = re.match(r"^\s*(XL0[PN])\s+\S+\s+\S+\s+ttd_coil\s+l\s*=\s*([0-9.eE+-]+?)([fpnum]?)\s*$",
+                     ln, re.IGNORECASE)
+        if m:
+            vals[m.group(1).upper()] = float(m.group(2)) * SUFFIX[m.group(3).lower()]
+    if sorted(vals) != ["XL0N", "XL0P"]:
+        raise MeasError(f"{path}: end coils XL0P and XL0N not found as 'ttd_coil l=...' (found {sorted(vals)})")
+    if vals["XL0P"] != vals["XL0N"]:
+        raise MeasError(f"{path}: XL0P and XL0N differ ({vals['XL0P']:g}, {vals['XL0N']:g})")
+    l = vals["XL0P"]
+    if not 0 < l < 1e-7:
+        raise MeasError(f"{path}: end coil l = {l:g} H")
+    return l, 2 * math.pi * 2e9 * l / Q_COIL
+
 
 def centre(f, path=""):
     """Index of the 1 GHz point, with a neighbour each side."""
@@ -254,6 +283,14 @@ def fit_all(d):
         cb, gb = shunt(f, kb["ik"], kb["vk"], f"bank f{b}")
         p[f"cf{b}"] = cb - c0
         p[f"gf{b}"] = gb - g0
+    f, t0 = rd("trim_r0_n.txt", ["itr", "vtr"])
+    ct0, _ = shunt(f, t0["itr"], t0["vtr"], "trim code 0")
+    f, tt = rd(f"trim_r{TRIM_TOP}_n.txt", ["itr", "vtr"])
+    ctt, _ = shunt(f, tt["itr"], tt["vtr"], f"trim code {TRIM_TOP}")
+    if not (ct0 > 0 and ctt > ct0):
+        raise MeasError(f"trim: code {TRIM_TOP} ({ctt:g} F) is not above code 0 ({ct0:g} F)")
+    p["ctr0"] = ct0
+    p["ctru"] = (ctt - ct0) / TRIM_TOP
     f, dm = rd("dummy_n.txt", ["idum", "vdum"])
     cd, _ = shunt(f, dm["idum"], dm["vdum"], "dummy bridge")
     p["cdum"] = cd / 2          # on one line only: half of it in the per-side model
@@ -267,7 +304,8 @@ def fit_all(d):
     amp = fit_amp(steps, fo, vo, "amplifier")
     amp.pop("gm_steps")
     p.update(amp)
-    p.update(lc0=L_COIL, rc0=R_COIL, ccl=C_LEAD, kin0=K_IN)
+    lc0, rc0 = end_coil()
+    p.update(lc0=lc0, rc0=rc0, ccl=C_LEAD, kin0=K_IN)
     for k, val in p.items():
         if not math.isfinite(val):
             raise MeasError(f"fitted {k} is not finite")
@@ -405,7 +443,7 @@ def compute(d):
     codes = [f"{c}_f{fi}.txt" for c in COARSE for fi in FINE]
     # 1: block runs, 2: fit
     compose("benches/rows/model_blocks.sp", d / "model_blocks.sp", kit)
-    run_ngspice(d / "model_blocks.sp", d, ["amp_g0_n.txt", "shaper_hb_w.txt"])
+    run_ngspice(d / "model_blocks.sp", d, ["amp_g0_n.txt", "shaper_hb_w.txt", f"trim_r{TRIM_TOP}_n.txt"])
     p = fit_all(d)
     (d / "model_card.inc").write_text(
         f"* fitted by meas/model.py from benches/rows/model_blocks.sp at {os.environ.get('SIGNOFF_CORNER', '?')}\n"

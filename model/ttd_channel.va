@@ -1,7 +1,8 @@
 // ttd_channel_model: behavioural model of the true-time-delay channel (spice/ttd_channel.spice).
 // Ports: inp inn (RF in, 50 ohm a side), outp outn (RF out), c1..c4 (coarse thermometer), f0..f3
-// (fine word, f3 the MSB), g0 g1 (gain step 2*g1 + g0), vdd vss. Code pins are voltages, each
-// switched smoothly about V(vdd,vss)/2.
+// (fine word, f3 the MSB), g0 g1 (gain step 2*g1 + g0), t0..t5 (trim word, binary, t5 the MSB),
+// vdd vss. Code pins are voltages, each switched smoothly about V(vdd,vss)/2.
+// (The channel's pd, iref and rref pins have no counterpart: the model is the channel on.)
 // ddt branches only (coupled-inductor flux and shunt charge): no cross, timer, transition, idtmod
 // or absdelay. Every element value is per side (the P and N lines are alike for a differential
 // wave); parameters are the tt values fitted from block runs by meas/model.py (signoff bench
@@ -9,6 +10,7 @@
 //
 // Signal path, as the circuit:
 //   inp -[input stage: conductance gi, ci; transconductance gmi with pole taui]-> e0 (near R_T: ge0, ce0)
+//   e0 also carries the trim bank (ttd_trim): ctr0 + code x ctru a side, code = 32 t5 + ... + t0
 //   e0 -[end coil lc0 + rc0]-> n0 -[section 1]-> n1 -[2]-> n2 -[3]-> n3 -[4]-> n4
 //   n4 -[shaper: lsh + rsh with csh across; shunt csha at n4, cshb at e4]-> e4
 //   e4 -[amplifier input network gai, cai; gain gma x (1 - 2 x crossed fraction), poles ta1 ta2]-> out
@@ -21,9 +23,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ttd_channel_model(inp, inn, outp, outn, c1, c2, c3, c4, f0, f1, f2, f3, g0, g1, vdd, vss);
-    inout inp, inn, outp, outn, c1, c2, c3, c4, f0, f1, f2, f3, g0, g1, vdd, vss;
-    electrical inp, inn, outp, outn, c1, c2, c3, c4, f0, f1, f2, f3, g0, g1, vdd, vss;
+module ttd_channel_model(inp, inn, outp, outn, c1, c2, c3, c4, f0, f1, f2, f3, g0, g1,
+                         t0, t1, t2, t3, t4, t5, vdd, vss);
+    inout inp, inn, outp, outn, c1, c2, c3, c4, f0, f1, f2, f3, g0, g1, t0, t1, t2, t3, t4, t5, vdd, vss;
+    electrical inp, inn, outp, outn, c1, c2, c3, c4, f0, f1, f2, f3, g0, g1, t0, t1, t2, t3, t4, t5, vdd, vss;
     // line nodes, P and N sides
     electrical e0p, e0n, n0p, n0n, n1p, n1n, n2p, n2n, n3p, n3n, n4p, n4n, e4p, e4n;
     // internal: shaper coil node, input-stage pole, amplifier poles
@@ -56,9 +59,9 @@ module ttd_channel_model(inp, inn, outp, outn, c1, c2, c3, c4, f0, f1, f2, f3, g
     parameter real gf3 = 4.9211e-06;
     // ---- bridge run: the dummy bridge at nodes 0 and 4 (code 0), its per-side share (half)
     parameter real cdum = 9.7607e-14;
-    // ---- end coil (ttd_coil, l = 0.5 nH; Q = 10 at 2 GHz; 4 fF a lead): the netlist's values
-    parameter real lc0 = 5e-10;
-    parameter real rc0 = 0.62832;
+    // ---- end coil (ttd_coil, l = 1.25 nH; Q = 10 at 2 GHz; 4 fF a lead): the netlist's values
+    parameter real lc0 = 1.25e-9;
+    parameter real rc0 = 1.57080;
     parameter real ccl = 4e-15;
     // ---- shaper run (ttd_shaper): series coil with its R, capacitance across, shunt at both ends
     parameter real lsh = 9.36e-10;
@@ -74,6 +77,10 @@ module ttd_channel_model(inp, inn, outp, outn, c1, c2, c3, c4, f0, f1, f2, f3, g
     parameter real taui = 1.9144e-12;    // its pole (s)
     parameter real ge0 = 0.024623;       // near end at e0: near R_T and the drains (S)
     parameter real ce0 = 8.2375e-14;     // near-end capacitance at e0 (F)
+    // ---- trim run (ttd_trim alone, codes 0 and 63): its capacitance at e0 a side, code 0 (the
+    // off switches' share) and the unit that each code step adds
+    parameter real ctr0 = 5.1434e-14;   // tt fit: signoff sim model --corner tt, build/hC/model_tt (not a CI run)
+    parameter real ctru = 3.4433e-15;
     // ---- amplifier block run (ttd_amp with ttd_cmfb, ttd_bias)
     parameter real gai = 0.025068;       // input network conductance at e4, per side (S)
     parameter real cai = 1.0302e-13;     // input network capacitance at e4, per side (F)
@@ -87,7 +94,7 @@ module ttd_channel_model(inp, inn, outp, outn, c1, c2, c3, c4, f0, f1, f2, f3, g
     parameter real vocm = 0.31;          // output common mode below vdd (ttd_bias's vcmr: 50 uA in 28 load units, 6.27 kohm) (V)
     parameter real vsw = 0.05;           // code pins: width of the smooth switch (V)
 
-    real vh, s1, s2, s3, s4, b0, b1, b2, b3, h0, h1;
+    real vh, s1, s2, s3, s4, b0, b1, b2, b3, h0, h1, ktr, ctr;
     real l0, mm, sg1, sg2, sg3, sg4;
     real ca1, ca2, ca3, ca4, cb1, cb2, cb3, cb4, gaa1, gaa2, gaa3, gaa4, gbb1, gbb2, gbb3, gbb4;
     real r1, r2, r3, r4, cv, gv, vin0, gm;
@@ -119,6 +126,14 @@ module ttd_channel_model(inp, inn, outp, outn, c1, c2, c3, c4, f0, f1, f2, f3, g
         b3 = 0.5 * (1 + tanh((V(f3, vss) - vh) / vsw));
         h0 = 0.5 * (1 + tanh((V(g0, vss) - vh) / vsw));
         h1 = 0.5 * (1 + tanh((V(g1, vss) - vh) / vsw));
+        // trim code 0..63, each bit through the same smooth switch
+        ktr = 0.5 * (1 + tanh((V(t0, vss) - vh) / vsw))
+            + 2 * 0.5 * (1 + tanh((V(t1, vss) - vh) / vsw))
+            + 4 * 0.5 * (1 + tanh((V(t2, vss) - vh) / vsw))
+            + 8 * 0.5 * (1 + tanh((V(t3, vss) - vh) / vsw))
+            + 16 * 0.5 * (1 + tanh((V(t4, vss) - vh) / vsw))
+            + 32 * 0.5 * (1 + tanh((V(t5, vss) - vh) / vsw));
+        ctr = ctr0 + ktr * ctru;
 
         // ---- section values from the states
         l0 = (ls_hi + ls_lo) / 2;        // self inductance a side
@@ -154,6 +169,9 @@ module ttd_channel_model(inp, inn, outp, outn, c1, c2, c3, c4, f0, f1, f2, f3, g
         I(xin, vss) <+ V(xin, vss) - (V(inn, vss) - vin0) + taui * ddt(V(xin, vss));
         I(e0p, vss) <+ -gmi * V(xip, vss) + ge0 * V(e0p, vss) + ce0 * ddt(V(e0p, vss));
         I(e0n, vss) <+ -gmi * V(xin, vss) + ge0 * V(e0n, vss) + ce0 * ddt(V(e0n, vss));
+        // trim bank at the near end: shunt charge of the code's capacitance
+        I(e0p, vss) <+ ddt(ctr * V(e0p, vss));
+        I(e0n, vss) <+ ddt(ctr * V(e0n, vss));
 
         // ---- end coil
         V(lp0) <+ rc0 * I(lp0) + lc0 * ddt(I(lp0));

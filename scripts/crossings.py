@@ -88,7 +88,7 @@ BENCHES = [
 
 def write_scratch():
     SCRATCH.mkdir(parents=True, exist_ok=True)
-    ttd = ['include = "signoff/ttd.toml"', 'name = "ttd_crossings"', EXTRA_CORNERS]
+    ttd = ['include = "benches/design/design.toml"', 'name = "ttd_crossings"', EXTRA_CORNERS]
     (SCRATCH / "ttd.toml").write_text("\n".join(ttd))
     core = ['include = "signoff/ttd_core.toml"', 'name = "ttd_core_crossings"', EXTRA_CORNERS]
     (SCRATCH / "core.toml").write_text("\n".join(core))

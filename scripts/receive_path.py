@@ -3,7 +3,7 @@
 
     python3 scripts/receive_path.py [-j 2] [--out docs/receive-path.md] [--bench NAME ...]
 
-Runs, each through `signoff sim signoff/ttd.toml` with its own --out under build/receive_path/:
+Runs, each through `signoff sim benches/design/design.toml` (the design benches; it includes signoff/ttd.toml) with its own --out under build/receive_path/:
   p1db    input P1dB settled and in the first ns, 1 and 2 GHz, coarse 0 and 4 (--at fin, ccode)
   iip3    third-order intercept at 1 GHz, coarse 0
   rej     common mode and supply to differential output, 0.1 / 1 / 2.5 GHz; nominal at each
@@ -26,7 +26,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/ttd.toml"
+CONFIG = "benches/design/design.toml"   # the design benches and, through its include, the channel's row benches
 RUNS = ROOT / "build" / "receive_path"
 CORNERS = ["tt", "slow", "fast"]
 

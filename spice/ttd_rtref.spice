@@ -4,7 +4,9 @@
 * and the res corner (design review L15).
 *
 * Ports
-*   rref   pin for the external reference resistor R_ext = 2.10 kohm (1 %) to ground; this block
+*   rref   pin for the external reference resistor R_ext = 2.10 kohm (1 %) to the channel's vss (its own return
+*          at the chip: the replica sits on vss, so an offset between the resistor's return and vss
+*          adds to V_ext; the tile's rrefg pin); this block
 *          sources I_ext = 50 uA into it (V_ext = 105 mV)
 *   vrt    the terminations' gate (output of the servo's error amplifier): every triode device of
 *          the near and far R_T, and the replica here through vrr

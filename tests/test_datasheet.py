@@ -148,7 +148,7 @@ about = "servo start-up"
 
 NETLIST = """* ttd_channel, for the pin check
 .subckt ttd_channel inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3
-+ g0 g1 pd iref rref vdd vss
++ g0 g1 t0 t1 t2 t3 t4 t5 pd iref rref vdd vss
 XB iref pd pdb ibp iba ibc ibr vcmr vdd vss ttd_bias
 .ends ttd_channel
 """
@@ -642,13 +642,13 @@ def test_run_missing_a_corner_is_not_run(project, tmp_path):
 
 def test_pin_table_holds_rref():
     assert ds.PIN_ORDER == ("inp", "inn", "outp", "outn", "c1", "c2", "c3", "c4", "f0", "f1", "f2",
-                            "f3", "g0", "g1", "pd", "iref", "rref", "vdd", "vss")
+                            "f3", "g0", "g1", "t0", "t1", "t2", "t3", "t4", "t5", "pd", "iref", "rref", "vdd", "vss")
     lines = ds.pin_table().splitlines()
     assert lines[0] == "| pin | direction | level and load | in power-down |"
     names = [ln.split(" | ")[0].lstrip("| ") for ln in lines[2:]]
     assert names.index("rref") == names.index("iref") + 1 and names[-1] == "vdd, vss"
     rref = next(ln for ln in lines if ln.startswith("| rref |"))
-    for want in ("2.10 kohm", "1 %", "100 ppm/K or less", "to ground", "50 uA", "105 mV"):
+    for want in ("2.10 kohm", "1 %", "100 ppm/K or less", "to the channel's vss", "50 uA", "105 mV"):
         assert want in rref, want
     text = ds.rref_text([], {})
     for want in ("ttd_rtref", "replica of two termination units", "ttd_input, 43.4 ohm a side",

@@ -28,6 +28,7 @@ TRUE = {
     "cf0": 5e-15, "cf1": 11e-15, "cf2": 18e-15, "cf3": 39e-15,
     "gf0": 0.7e-6, "gf1": 1.4e-6, "gf2": 2.5e-6, "gf3": 4.9e-6,
     "cdum": 98e-15,
+    "ctr0": 51e-15, "ctru": 3.4e-15,
     "lsh": 0.95e-9, "rsh": 1.18, "csh": 400e-15, "csha": 4e-15, "cshb": 205e-15,
     "gi": 22.3e-3, "ci": 465e-15, "gmi": 22.3e-3, "taui": 1.9e-12,
     "ge0": 24.6e-3, "ce0": 83e-15,
@@ -88,6 +89,10 @@ def write_blocks(d, p=TRUE, skip=()):
         y = G_BANK0 + p[f"gf{b}"] + 1j * w * (C_BANK0 + p[f"cf{b}"])
         put(f"bank_kf{b}_n.txt", FN, [("ik", y * vk), ("vk", vk)])
     put("dummy_n.txt", FN, [("idum", 2j * w * p["cdum"] * vk), ("vdum", vk)])
+    vt = (0.48 + 0.02j) * np.ones(3)
+    for code in (0, 63):
+        yt = 2e-6 * code / 63 + 1j * w * (p["ctr0"] + code * p["ctru"])
+        put(f"trim_r{code}_n.txt", FN, [("itr", yt * vt), ("vtr", vt)])
     ww = w_of(FW)
     ys = 1 / (p["rsh"] + 1j * ww * p["lsh"]) + 1j * ww * p["csh"]
     y11 = ys + 1j * ww * p["csha"]
@@ -121,8 +126,28 @@ def test_fit_all_returns_the_known_elements(tmp_path):
     p = model.fit_all(tmp_path)
     for k, want in TRUE.items():
         assert p[k] == pytest.approx(want, rel=2e-3, abs=1e-18), k
-    # the ideal elements of the netlist pass through
-    assert p["lc0"] == 0.5e-9 and p["kin0"] == 0.7
+    # the ideal elements of the netlist pass through: the end coil as ttd_channel's XL0P has it
+    lc0, rc0 = model.end_coil()
+    assert p["lc0"] == lc0 and p["rc0"] == pytest.approx(2 * math.pi * 2e9 * lc0 / 10)
+    assert p["kin0"] == 0.7
+
+
+def test_end_coil_read_from_the_netlist(tmp_path):
+    net = tmp_path / "ch.spice"
+    net.write_text("XL0P e0p n0p ttd_coil l=0.62n\nXL0N e0n n0n ttd_coil l=0.62n\n")
+    assert model.end_coil(net)[0] == pytest.approx(0.62e-9)
+    net.write_text("XL0P e0p n0p ttd_coil l=0.62n\nXL0N e0n n0n ttd_coil l=0.5n\n")
+    with pytest.raises(MeasError, match="differ"):
+        model.end_coil(net)
+    net.write_text("XL0P e0p n0p ttd_coil\n")
+    with pytest.raises(MeasError, match="not found"):
+        model.end_coil(net)
+
+
+def test_trim_table_missing_fails(tmp_path):
+    write_blocks(tmp_path, skip=("trim_r63_n.txt",))
+    with pytest.raises(MeasError, match="trim_r63_n.txt"):
+        model.fit_all(tmp_path)
 
 
 def test_dummy_bridge_counts_half_per_side(tmp_path):

@@ -10,6 +10,21 @@
 .include spice/ttd_section.spice
 .include spice/ttd_channel.spice
 .subckt tb_channel sp sn tdp tdn cs1 cs2 cs3 cs4 fs0 fs1 fs2 fs3 gs0 gs1 inp inn outp outn vdd
++ params: tr0=0 tr1=0 tr2=0 tr3=0 tr4=0 tr5=1
+* trim word: bench-side levels tr0..tr5 (0 or 1) x vdd through 1 kohm; mid-code 32 (t5 alone) unless
+* an instance sets them
+Vtr0 ts0 0 {tr0*vdd}
+Vtr1 ts1 0 {tr1*vdd}
+Vtr2 ts2 0 {tr2*vdd}
+Vtr3 ts3 0 {tr3*vdd}
+Vtr4 ts4 0 {tr4*vdd}
+Vtr5 ts5 0 {tr5*vdd}
+Rt0 ts0 t0 1k
+Rt1 ts1 t1 1k
+Rt2 ts2 t2 1k
+Rt3 ts3 t3 1k
+Rt4 ts4 t4 1k
+Rt5 ts5 t5 1k
 Iref vdd iref 50u
 * the terminations' reference resistor on its pin, 2.10 kohm to ground, with 1 pF of pin and board
 Rref rref 0 2.10k
@@ -31,5 +46,5 @@ Rf2 fs2 f2 1k
 Rf3 fs3 f3 1k
 Rg0 gs0 g0 1k
 Rg1 gs1 g1 1k
-XT inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 pd iref rref vdd 0 ttd_channel
+XT inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 t0 t1 t2 t3 t4 t5 pd iref rref vdd 0 ttd_channel
 .ends tb_channel

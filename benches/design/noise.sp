@@ -53,7 +53,10 @@ Vpd pd 0 0
 * to ground, with 1 pF of pin and board
 Rref rref 0 2.10k
 Cref rref 0 1p
-XT inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 pd iref rref vdd 0 ttd_channel
+* trim at mid-code 32 (t5 alone), as tb_channel
+Rt5 t5 vdd 1k
+Rt0 tlo 0 1k
+XT inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 tlo tlo tlo tlo tlo t5 pd iref rref vdd 0 ttd_channel
 * the circuit temperature in kelvin, for 4kT
 Btk tk 0 V = temper + 273.15
 * poly-resistor noise check: res_high_po w 5.73 l 2.08 (the amplifier's R_T unit, about 191 ohm),

@@ -9,6 +9,9 @@ Vsp sp 0 dc {0.7*vdd} ac 0.5
 Vsn sn 0 dc {0.7*vdd} ac -0.5
 Vt tdp tdn dc 0 ac 0
 XT sp sn tdp tdn cs1 cs2 cs3 cs4 fs0 fs1 fs2 fs3 gs0 gs1 inp inn outp outn vdd tb_channel
+* KLU sparse solver: the default solver's figures (ac bench at tt: every figure equal to its printed
+* digits), about three times faster on the channel with the drawn trim (design notes, "Tile and trim")
+.option klu
 .control
 * one thread a run
 set num_threads=1

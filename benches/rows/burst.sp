@@ -19,6 +19,9 @@ Vlo lo 0 0
 Vhi hi 0 {vdd}
 * codes: coarse 0, fine 0 (low), gain step 3 (g0 g1 high, the gain plan)
 XT sp sn tdp tdn lo lo lo lo lo lo lo lo hi hi inp inn outp outn vdd tb_channel
+* KLU sparse solver: the default solver's figures (ac bench at tt: every figure equal to its printed
+* digits), about three times faster on the channel with the drawn trim (design notes, "Tile and trim")
+.option klu
 .control
 * one thread a run
 set num_threads=1

@@ -51,6 +51,9 @@ Vg1 g1s 0 0
 Rg0 g0s g0 1k
 Rg1 g1s g1 1k
 
+* KLU sparse solver: the default solver's figures (ac bench at tt: every figure equal to its printed
+* digits), about three times faster on the channel with the drawn trim (design notes, "Tile and trim")
+.option klu
 .control
 * one thread a run
 set num_threads=1

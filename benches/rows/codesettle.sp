@@ -23,6 +23,9 @@ Vc4 cs4 0 pwl(0 0 {t0+3*tw} 0 {t0+3*tw+0.1n} {vdd} {t0+4*tw} {vdd} {t0+4*tw+0.1n
 Vg0 gs0 0 pwl(0 {vdd} {t0+8*tw} {vdd} {t0+8*tw+0.1n} 0 {t0+9*tw} 0 {t0+9*tw+0.1n} {vdd})
 Vg1 gs1 0 pwl(0 {vdd} {t0+10*tw} {vdd} {t0+10*tw+0.1n} 0 {t0+11*tw} 0 {t0+11*tw+0.1n} {vdd})
 XT sp sn tdp tdn cs1 cs2 cs3 cs4 lo lo lo lo gs0 gs1 inp inn outp outn vdd tb_channel
+* KLU sparse solver: the default solver's figures (ac bench at tt: every figure equal to its printed
+* digits), about three times faster on the channel with the drawn trim (design notes, "Tile and trim")
+.option klu
 .control
 * one thread a run
 set num_threads=1

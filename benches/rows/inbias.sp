@@ -47,6 +47,9 @@ Rlno linno 0 42
 Vio vgbo vgao dc 0 ac 0
 Iio 0 vgao dc 0 ac 0
 
+* KLU sparse solver: the default solver's figures (ac bench at tt: every figure equal to its printed
+* digits), about three times faster on the channel with the drawn trim (design notes, "Tile and trim")
+.option klu
 .control
 * one thread a run
 set num_threads=1

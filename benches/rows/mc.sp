@@ -16,6 +16,9 @@ Vt2 tdp2 tdn2 dc 0 ac 0
 * gain plan (README): coarse 4 runs at gain step 3 (g0 g1 high)
 XT1 sp1 sn1 tdp1 tdn1 hi hi hi hi hi hi hi hi hi hi inp1 inn1 outp1 outn1 vdd tb_channel
 XT2 sp2 sn2 tdp2 tdn2 hi hi hi hi hi hi hi hi hi hi inp2 inn2 outp2 outn2 vdd tb_channel
+* KLU sparse solver: the default solver's figures (ac bench at tt: every figure equal to its printed
+* digits), about three times faster on the channel with the drawn trim (design notes, "Tile and trim")
+.option klu
 .control
 * one thread a run
 set num_threads=1

@@ -1,6 +1,7 @@
 * model_blocks: the block runs that the channel model's parameters come from (bench `model`,
 * meas/model.py composes this deck with signoff's header and netlist and fits the tables).
-* Every block at the bench's corner, drawn core extracted; one operating point, two AC sweeps:
+* Section, bank, trim bank, dummy bridge, shaper, input stage and amplifier, each at the bench's corner,
+* drawn core extracted; one operating point, two AC sweeps:
 * 999 / 1000 / 1001 MHz (the fit's point and its centred difference) and 0.5 to 2.5 GHz (the shaper's
 * coil and capacitance apart). Line blocks sit at the line's 40 mV common mode (benches/rows/section.sp).
 * Per-side admittances are read from a differential drive: Y = (I_p - I_n) / (V_p - V_n).
@@ -51,6 +52,20 @@ XKF2 kf2p kf2n lo lo lo vdd lo vdd 0 ttd_capbank
 Vkf3p kf3p cm dc 0 ac 0.5
 Vkf3n kf3n cm dc 0 ac -0.5
 XKF3 kf3p kf3n lo lo lo lo vdd vdd 0 ttd_capbank
+* ---- trim bank (ttd_trim) at the near end's line level (e0, about 50 mV), between 50 ohm a side:
+* code 0 (t low: the off switches' share) and code 63 (every unit on); meas/model.py reads each
+* instance's per-side capacitance at its pins (the model's ctr0 and ctru = (C63 - C0) / 63)
+Vcmt cmt 0 0.05
+Vr0p r0sp cmt dc 0 ac 0.5
+Vr0n r0sn cmt dc 0 ac -0.5
+Rr0p r0sp r0p 50
+Rr0n r0sn r0n 50
+XR0 r0p r0n lo lo lo lo lo lo vdd 0 ttd_trim
+Vr63p r63sp cmt dc 0 ac 0.5
+Vr63n r63sn cmt dc 0 ac -0.5
+Rr63p r63sp r63p 50
+Rr63n r63sn r63n 50
+XR63 r63p r63n vdd vdd vdd vdd vdd vdd vdd 0 ttd_trim
 * ---- dummy bridge of the line ends (ttd_channel XD0 / XD4): code 0, other pins open
 Vdb db cm dc 0 ac 1
 XDB db dbo dba dbb lo vdd 0 ttd_hbridge
@@ -153,6 +168,9 @@ Va3p a3p 0 dc 0.04 ac 0.5
 Va3n a3n 0 dc 0.04 ac 0.5 180
 Va3o a3oa a3ob dc 0
 XA3 a3p a3n a3op a3on a3oa a3ob vdd vdd vdd mamp
+* KLU sparse solver: the default solver's figures (ac bench at tt: every figure equal to its printed
+* digits), about three times faster on the channel with the drawn trim (design notes, "Tile and trim")
+.option klu
 .control
 * one thread a run
 set num_threads=1
@@ -207,6 +225,11 @@ foreach sw 1 2
         let ik = i(v{$k}n) - i(v{$k}p)
         let vk = v({$k}p) - v({$k}n)
         wrdata bank_{$k}_{$sx}.txt ik vk
+      end
+      foreach r r0 r63
+        let itr = i(v{$r}n) - i(v{$r}p)
+        let vtr = v({$r}p) - v({$r}n)
+        wrdata trim_{$r}_{$sx}.txt itr vtr
       end
       let idum = -i(vdb)
       let vdum = v(db) - v(cm)

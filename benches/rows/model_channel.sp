@@ -1,7 +1,8 @@
 * model_channel: the channel itself for the model bench (meas/model.py composes this deck with
 * signoff's header and netlist): transistors, drawn core extracted, in the ac bench's surroundings
 * (benches/common/tb_channel.spice: vdd x 0.7 behind 50 ohm a side, 100 ohm differential and 100 fF a side at
-* the output, codes through 1 kohm). Every code (5 coarse x 16 fine) at 999 / 1000 / 1001 MHz, each
+* the output, codes through 1 kohm, the trim at tb_channel's default mid-code 32). Every code
+* (5 coarse x 16 fine) at 999 / 1000 / 1001 MHz, each
 * coarse code at its gain step from the gain plan (step 3 at every code); writes ch_c{C}_f{F}.txt
 * (vsd, voutd).
 .include benches/common/tb_channel.spice
@@ -11,6 +12,9 @@ Vsp sp 0 dc {0.7*vdd} ac 0.5
 Vsn sn 0 dc {0.7*vdd} ac -0.5
 Vt tdp tdn dc 0 ac 0
 XT sp sn tdp tdn cs1 cs2 cs3 cs4 fs0 fs1 fs2 fs3 gs0 gs1 inp inn outp outn vdd tb_channel
+* KLU sparse solver: the default solver's figures (ac bench at tt: every figure equal to its printed
+* digits), about three times faster on the channel with the drawn trim (design notes, "Tile and trim")
+.option klu
 .control
 * one thread a run
 set num_threads=1

@@ -1,7 +1,7 @@
 * model_model: the Verilog-A channel model (model/ttd_channel.va) in the same surroundings as
 * benches/rows/model_channel.sp: 50 ohm a side from vdd x 0.7, 100 ohm differential and 100 fF a side at the
 * output, codes through 1 kohm, the gain plan's step at each coarse code (step 3 at every code, as
-* model_channel.sp). meas/model.py writes the fitted model card
+* model_channel.sp), the trim at mid-code 32 (t5 alone, as tb_channel's default). meas/model.py writes the fitted model card
 * (model_card.inc) into the run folder and the deck's osdi line. Every code at 999 / 1000 / 1001 MHz;
 * writes md_c{C}_f{F}.txt (vsd, voutd).
 .include model_card.inc
@@ -26,7 +26,20 @@ Rf2 fs2 f2 1k
 Rf3 fs3 f3 1k
 Rg0 gs0 g0 1k
 Rg1 gs1 g1 1k
-NCH inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 vdd 0 ttd_model
+* trim word at mid-code 32 (t5 alone) through 1 kohm, as benches/common/tb_channel.spice
+Vtr0 ts0 0 0
+Vtr1 ts1 0 0
+Vtr2 ts2 0 0
+Vtr3 ts3 0 0
+Vtr4 ts4 0 0
+Vtr5 ts5 0 {vdd}
+Rt0 ts0 t0 1k
+Rt1 ts1 t1 1k
+Rt2 ts2 t2 1k
+Rt3 ts3 t3 1k
+Rt4 ts4 t4 1k
+Rt5 ts5 t5 1k
+NCH inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 t0 t1 t2 t3 t4 t5 vdd 0 ttd_model
 .control
 * one thread a run
 set num_threads=1

@@ -20,7 +20,7 @@
 * current (iref_ua prints it).
 * Source: the stated input level (vdd x 0.7) behind 50 ohm a side, left driving (the array's
 * preceding stage stays on); output 100 ohm differential and 100 fF a side (no DC path to ground);
-* codes coarse 4, fine 15, gain step 3 (every code driver high) through 1 kohm.
+* codes coarse 4, fine 15, gain step 3, trim 63 (every code driver high) through 1 kohm.
 * ipd_ua = |supply current| + |source current, p side| + |source current, n side| (each in uA):
 * a current that flows from the supply into the source counts twice, never zero.
 .include spice/ttd_section.spice
@@ -49,7 +49,10 @@ Rc c vdd 1k
 * to ground, with 1 pF of pin and board
 Rref rref 0 2.10k
 Cref rref 0 1p
-XT inp inn outp outn c c c c c c c c c c pd iref rref vdd 0 ttd_channel
+XT inp inn outp outn c c c c c c c c c c c c c c c c pd iref rref vdd 0 ttd_channel
+* KLU sparse solver: the default solver's figures (ac bench at tt: every figure equal to its printed
+* digits), about three times faster on the channel with the drawn trim (design notes, "Tile and trim")
+.option klu
 .control
 * one thread a run
 set num_threads=1

@@ -55,6 +55,9 @@ Cln outn 0 100f
 Rg0 g0 vdd 1k
 Rg1 g1 vdd 1k
 
+* KLU sparse solver: the default solver's figures (ac bench at tt: every figure equal to its printed
+* digits), about three times faster on the channel with the drawn trim (design notes, "Tile and trim")
+.option klu
 .control
 * one thread a run
 set num_threads=1

@@ -45,7 +45,13 @@ Vpd pd 0 0
 * to ground, with 1 pF of pin and board
 Rref rref 0 2.10k
 Cref rref 0 1p
-XT inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 pd iref rref vdd 0 ttd_channel
+* trim at mid-code 32 (t5 alone), as tb_channel
+Rt5 t5 vdd 1k
+Rt0 tlo 0 1k
+XT inp inn outp outn c1 c2 c3 c4 f0 f1 f2 f3 g0 g1 tlo tlo tlo tlo tlo t5 pd iref rref vdd 0 ttd_channel
+* KLU sparse solver: the default solver's figures (ac bench at tt: every figure equal to its printed
+* digits), about three times faster on the channel with the drawn trim (design notes, "Tile and trim")
+.option klu
 .control
 * one thread a run
 set num_threads=1

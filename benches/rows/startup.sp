@@ -68,6 +68,9 @@ Rg13 vd13 vdd 1k
 Vm3 vdd vda3 0
 X3 vdd vda3 vd03 vd13 op3 on3 vr3 lp3 ln3 chan
 
+* KLU sparse solver: the default solver's figures (ac bench at tt: every figure equal to its printed
+* digits), about three times faster on the channel with the drawn trim (design notes, "Tile and trim")
+.option klu
 .control
 * one thread a run
 set num_threads=1

@@ -39,7 +39,10 @@ Vpd pd 0 pwl(0 {pdhi} {tedge} {pdhi} {tedge+1n} 0)
 * to ground, with 1 pF of pin and board
 Rref rref 0 2.10k
 Cref rref 0 1p
-XT inp inn outp outn hi hi lo lo lo lo lo hi hi hi pd iref rref vdd 0 ttd_channel
+XT inp inn outp outn hi hi lo lo lo lo lo hi hi hi lo lo lo lo lo hi pd iref rref vdd 0 ttd_channel
+* KLU sparse solver: the default solver's figures (ac bench at tt: every figure equal to its printed
+* digits), about three times faster on the channel with the drawn trim (design notes, "Tile and trim")
+.option klu
 .control
 * one thread a run
 set num_threads=1

@@ -7,24 +7,41 @@ group delay flat from 0.5 to 2.5 GHz, a coarse span of at least 36 ps in five th
 that reverses the secondary of a 1:1 transformer (k = 0.5), while a switched MIM bank changes the
 shunt capacitance by 3, so the delay changes and Z0 holds at 50 ohm a side. The technique is that of
 "Broadband Variable Passive Delay Elements Based on an Inductance Multiplication Technique" (Adabi and
-Niknejad), section III.
+Niknejad), section III. Four channels make a tile (`ttd_tile`), each with a 6-bit delay trim at its
+near end that aligns the four, one reference and supply for the four, and the tile's control logic:
+
+```
+                    ttd_tile (spice/ttd_tile.spice)
+  iref (50 uA) -[ttd_tilebias: four matched copies]-> iref of each channel
+  inp_k inn_k -[ttd_channel k, k = 0..3: input | trim t0..t5 at e0 | four sections | far end | amp]- outp_k outn_k
+  rref_k -[2.10 kohm]- rrefg (the reference resistors' own return, joined to vss in the tile)
+  vdd vss: one supply, 1.0 nF MOS (damped) + 0.24 nF MIM on-chip decoupling
+  ttd_tile_ctrl (rtl/ttd_tile_ctrl.sv): word (coarse, fine, trim, pd; gain from the plan) by 2-bit
+  address into each channel's shadow; one load strobe updates all four
+```
+
+One channel (`ttd_channel`):
 
 ```
         PMOS CG    end      sec 1         sec 2         sec 3         sec 4       far end      AC-coupled amplifier
  inp -50R-[input]-+-coil-+-[xfmr|bridge N]-+-[xfmr|bridge P]-+-[xfmr|bridge N]-+-[xfmr|bridge P]-+-[shaper]-+-[L_T coil+R_T]---||-[amp: gain g1:0]- outp
  inn -50R-[     ]-+-coil-+      banks      +     banks       +     banks       +     banks       +-[m-der.]-+-[   far R_T   ]---||-[   tail CMFB   ]- outn
-        |       R_T  e0      n0   c1        n1   c2           n2   c3          n3   c4          n4        e4                         100R diff load
+        |   R_T, trim e0     n0   c1        n1   c2           n2   c3          n3   c4          n4        e4                         100R diff load
    [inbias: replica, level-shifted error amplifier] -> vg (CG gates)
  iref -[bias]-> ibp (input, inbias), iba (amplifier), ibc (CMFB), ibr (rtref), vcmr (output CM reference)
  rref -[rtref: replica of two R_T units servoed to R_ext / 10]-> vrt (triode gates of the near and far R_T)
+ t0..t5 -[trim: 6-bit MIM DAC, 63 equal units a line, at e0; end coil 1.25 nH refitted for its mid-code]
 ```
 
 Blocks, one a file in `spice/`: ttd_input, ttd_inbias, ttd_coil, ttd_xfmr, ttd_hbridge (drawn),
-ttd_capbank (drawn), ttd_section, ttd_shaper, ttd_amp, ttd_cmfb, ttd_bias, ttd_rtref, ttd_channel. The drawn
-section core: Magic Tcl scripts on the kit's device generators in `layout/` (`make layout` writes
-`build/layout/`; picture `docs/core.png`). Benches (plain ngspice decks) in `benches/`, one folder a use:
+ttd_capbank (drawn), ttd_trim (drawn), ttd_section, ttd_shaper, ttd_amp, ttd_cmfb, ttd_bias, ttd_rtref, ttd_channel;
+the tile's ttd_tilebias and ttd_tile. The drawn
+section core and trim: Magic Tcl scripts on the kit's device generators in `layout/` (`make layout` writes
+`build/layout/`; pictures `docs/core.png`, `docs/trim.png`). Benches (plain ngspice decks) in `benches/`, one folder a use:
 `benches/rows/` holds the benches whose figures the sign-off rows judge, `benches/design/` the design
-benches that no row reads (block operating points, noise, S-parameters, large signal),
+benches that no row reads (block operating points, S-parameters, large signal; their configuration
+`benches/design/design.toml` includes the channel's and stays outside CI's sign-off; the noise
+bench lives there too but its row is in `signoff/ttd.toml`),
 `benches/estimators/` the hand estimators behind a choice of sizes, and `benches/common/` the bench
 surroundings and code tables that they include. Measurement
 code (Python, numpy, scikit-rf) in `meas/`, with its tests in `tests/`. The channel's Verilog-A
@@ -234,7 +251,7 @@ the CG gates (design review L13; until this issue it mixed the sensed input leve
 off the level carries about 0.5 mA a side (0.1 mA with the old mixing), and the settled P1dB is the
 first-ns one (design notes, "Receive path: large signal, rejection and switching"). At the level the
 source carries under 0.005 mA a side, and every device keeps its headroom (block bench `input_blk`,
-`signoff sim signoff/ttd.toml input_blk`, schematic; the headroom table is in the design notes,
+`signoff sim benches/design/design.toml input_blk`, schematic; the headroom table is in the design notes,
 "Input level and its bias loop").
 
 ### Crossings and long Monte Carlo
