@@ -158,3 +158,16 @@ flow:
 .PHONY: receive-path
 receive-path: layout
 	$(PYTHON) scripts/receive_path.py -j 2 --out docs/receive-path.md
+
+# --- tile ---
+# Outside CI: the trim held over temperature and corner. The tiles of the trim search of a whole
+# run (TRIM_RUN, build/signoff/ttd by default) simulated again with the codes it chose at tt 27 C,
+# at tt -40 and 85 C, slow and fast (the first TRIM_DRAWS draws); writes docs/trim-temp.md.
+.PHONY: trim-temp
+TRIM_RUN ?= build/signoff/ttd
+TRIM_DRAWS ?= 4
+trim-temp: layout
+	@test -n "$(TRIM_LABEL)" || { echo 'make trim-temp TRIM_LABEL="<the run that chose the codes>"'; exit 1; }
+	$(PYTHON) scripts/trim_temp.py --codes $(TRIM_RUN)/spec/trim/tt/trim_draws.csv --draws $(TRIM_DRAWS) \
+	  --out docs/trim-temp.md --label "$(TRIM_LABEL)"
+

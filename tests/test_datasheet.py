@@ -240,6 +240,7 @@ def project(tmp_path_factory):
     gds.mkdir()
     make_gds(gds / "ttd_hbridge.gds", 10.0, 20.0)
     make_gds(gds / "ttd_capbank.gds", 30.0, 40.0)
+    make_gds(gds / "ttd_trim.gds", 50.0, 20.0)
     noise = root / "noise"
     noise.mkdir()
     f = np.arange(50, 251) * 1e7
