@@ -62,7 +62,7 @@ INPUT_RULES = [
     ("input", r"x\w+"),
 ]
 CHANNEL_RULES = [
-    ("line", r"xl0[pn]|xs\d|xd\d"),
+    ("line", r"xl0[pn]|xs\d|xd\d|xtr"),
     ("far", r"xf|xlt[pn]"),
     ("input", r"xib"),
     ("cmfb", r"xc"),
@@ -72,7 +72,7 @@ CHANNEL_RULES = [
 SOURCE_DEVICES = ("rsp", "rsn")
 # the external reference resistor of ttd_rtref's pin rref, on the bench side
 RTREF_DEVICES = ("rref",)
-BENCH_RULE = r"r[cfg]\d"
+BENCH_RULE = r"r[cfgt]\d"
 
 
 def read_raw_point(path):

@@ -22,10 +22,11 @@ drives the model through the logic.
         PMOS CG    end      sec 1         sec 2         sec 3         sec 4       far end      AC-coupled amplifier
  inp -50R-[input]-+-coil-+-[xfmr|bridge N]-+-[xfmr|bridge P]-+-[xfmr|bridge N]-+-[xfmr|bridge P]-+-[shaper]-+-[L_T coil+R_T]---||-[amp: gain g1:0]- outp
  inn -50R-[     ]-+-coil-+      banks      +     banks       +     banks       +     banks       +-[m-der.]-+-[   far R_T   ]---||-[   tail CMFB   ]- outn
-        |       R_T  e0      n0   c1        n1   c2           n2   c3          n3   c4          n4        e4                         100R diff load
+        |   R_T, trim e0     n0   c1        n1   c2           n2   c3          n3   c4          n4        e4                         100R diff load
    [inbias: replica, level-shifted error amplifier] -> vg (CG gates)
  iref -[bias]-> ibp (input, inbias), iba (amplifier), ibc (CMFB), ibr (rtref), vcmr (output CM reference)
  rref -[rtref: replica of two R_T units servoed to R_ext / 10]-> vrt (triode gates of the near and far R_T)
+ t0..t5 -[trim: 6-bit MIM DAC at e0, 63 equal units a line; end coil 1.25 nH]
 ```
 
 The 50R at the inputs and the 100R load are the source and the next stage, not part of the IP.
@@ -36,7 +37,9 @@ The pin table, in the channel's port order, is generated with the figures below 
 generator fails unless its order is that of `spice/ttd_channel.spice`. The benches drive the code
 pins from ideal levels through 1 kohm (the drivers' estimate), push 50 uA into iref from an ideal
 source, and hold an exact 2.10 kohm from rref to ground (the terminations' reference, with 1 pF of
-pin and board).
+pin and board; in the single-channel benches the channel's vss is that ground: on a chip the
+resistor returns to the channel's vss, as the tile's rrefg pin). The trim pins sit at mid-code 32
+(t5 high) in every bench but actrim (codes 0 and 63) and the tile's.
 
 ## Gain plan
 
@@ -74,26 +77,78 @@ high the channel draws microamperes (rows `pd_current`, `pd_current_fast`: suppl
 together, from a settled transient, with the bench reference modelled as a kit PMOS mirror that has
 compliance). Supply 1.71 to 1.89 V; temperature -40 to 85 C (the sign-off corners hold both ends).
 
-## Control logic (`ttd_ctrl`)
+## Control logic (`ttd_tile_ctrl`)
 
-Synthesisable SystemVerilog, one clock domain; it drives c1..c4, f0..f3, g0 g1 of one channel.
+Synthesisable SystemVerilog (`rtl/ttd_tile_ctrl.sv`, four `rtl/ttd_ctrl.sv`), one clock domain; it
+drives the code pins of a tile's four channels. A word is written by address into that channel's
+shadow register; one load strobe copies all four shadows, decoded, to the outputs on one clock edge.
 
 | pin | direction | function |
 |---|---|---|
 | clk | in | register clock; timed at 10 ns (100 MHz) |
-| rst_n | in | asynchronous clear, active low: coarse 0, fine 0, gain step of coarse 0 (3; shortest delay) |
-| wr_en, wr_coarse[2:0], wr_fine[3:0] | in | write the word into the shadow register (coarse 5..7 act as 4) |
-| load | in | copy the decoded shadow to the outputs on one clock edge; a tile's channels share it |
-| c[4:1], f[3:0], g[1:0] | out | to the channel's pins c1..c4 (thermometer), f0..f3 (fine word), g0 g1 (gain step); straight from flip-flops |
+| rst_n | in | asynchronous clear, active low, every channel: coarse 0, fine 0, gain step of coarse 0 (3), trim 32 (mid-code), pd low (on) |
+| wr_en, wr_addr[1:0] | in | write the word into channel wr_addr's shadow register (the others keep theirs) |
+| wr_coarse[2:0] | in | coarse code 0..7 (5..7 act as 4): the thermometer c1..c4 |
+| wr_fine[3:0] | in | fine word 0..15, binary, f3 the MSB |
+| wr_trim[5:0] | in | trim word 0..63, binary, t5 the MSB |
+| wr_pd | in | power-down, high = off |
+| load | in | every channel's shadow, decoded, to its outputs on one clock edge |
+| c[15:0], f[15:0], g[7:0], t[23:0], pd[3:0] | out | channel n: c[4n+3:4n] = c4..c1, f[4n+3:4n] = f3..f0, g[2n+1:2n] = g1 g0 (the gain plan's step for the coarse code: 3 at every code), t[6n+5:6n] = t5..t0, pd[n]; straight from flip-flops |
 
-A write and a load on the same edge load the word written before it. Power-up state: after rst_n
-the channel sits at coarse 0, fine 0 (the shortest delay) with its gain step; the logic does not
-drive pd (a static pin of the channel today; the four-channel tile's logic will write it). Routed by the kit's stock
-OpenROAD flow on sky130hd (`flow/`, command bench `flow` in the run below): 63 cells, 880.8 um^2 of
-cells, setup slack 5.97 ns (slow: ss, -40 C, 1.60 V) and 7.22 ns (fast: ff, 100 C, 1.95 V), hold
-slack 0.86 / 0.21 ns, each with a 5 % derate; zero routing DRC and antenna violations; the flow
-took 0.8 minutes. Its bench (`logic`) runs the RTL under Icarus inside ngspice (d_cosim) against the
-channel model: 0 failures in 26 checks, and the reset test in Icarus shows no unknown output.
+Steering the tile: four writes (one an address, in any order), then one load. A write and a load
+on the same edge load the shadow as it was before that edge. Reset release is timed as a port
+input; the block has no reset synchroniser. Routed by the kit's stock OpenROAD flow on sky130hd
+(`flow/`, command bench `flow`; figures in the rows table below: setup and hold slack at the slow
+and fast corners with a 5 % derate, routing DRC and antenna violations). Its bench (`logic`) runs the
+tile's RTL under Icarus inside ngspice (d_cosim), one ngspice run a channel, each simulating the
+whole tile's word sequence, against a channel model driven from that channel's words as computed in
+Python (48 checks), and a reset test of the tile in Icarus; two planted faults (the thermometer
+shifted by one code, a channel's address decoded onto its neighbour's) are caught.
+
+## Tile (`ttd_tile`)
+
+Four channels, each with its delay trim, one 50 uA reference for the tile (`ttd_tilebias` copies it
+into the four channels' iref pins), one supply, and the tile's on-chip decoupling (1.0 nF of MOS
+capacitance in eight segments, each behind its own 8 ohm poly resistor, and 0.24 nF of MIM over it,
+sized against a package loop of 2 nH and 0.4 ohm: hand estimate, no impedance bench).
+
+| pins | function |
+|---|---|
+| inp_k inn_k, outp_k outn_k (k = 0..3) | channel k's RF in and out, as a channel's |
+| c1_k..c4_k, f0_k..f3_k, g0_k g1_k, t0_k..t5_k, pd_k | channel k's codes, gain step, trim word and power-down (from `ttd_tile_ctrl`) |
+| rref_k | channel k's terminations' reference: an external 2.10 kohm, 1 %, from rref_k to rrefg |
+| rrefg | the four reference resistors' return, joined to vss inside the tile (a metal-1 strap); on the board it must touch nothing else (it carries their 200 uA only) |
+| iref | the tile's reference, 50 uA into the pin |
+| vdd, vss | one supply, 1.71 to 1.89 V |
+
+Why rrefg: each channel's terminations' servo holds its replica, which sits on the channel's vss,
+at the rref pin's voltage. Returned to the board's ground behind the package's ground lead, the
+resistors saw the lead's drop (the tile's 65 mA in 0.2 ohm, 13 mV), every R_T sat about 12 % low
+and a neighbour's power-down moved a channel's delay by 1.43 ps; on a return of their own, 0.013 ps
+(tileiso bench, schematic tile with the drawn core and trim extracted, helper runs at tt).
+
+Trim: each channel's 6-bit trim (`ttd_trim`, drawn, 8,882 um^2; every bit made of copies of one
+unit, so its codes are monotonic at every corner: `signoff/ttd_trim.toml`, SIGNOFF PASS) adds code x
+LSB to the channel's delay at every code. Alone between 50 ohm a side (extracted, trimbank bench of
+that configuration): LSB 0.079 / 0.096 / 0.061 / 0.096 / 0.064 ps and range 5.00 / 6.03 / 3.87 /
+6.07 / 4.04 ps at tt / slow / fast / fast_rchigh / slow_rclow. In the channel its range and LSB are
+the rows `trim_range` and `trim_lsb` below (actrim bench). Choose a channel's code by reading its
+delay at one reference code at two trim codes (its own LSB) and aligning the four; the trim
+search's rows below (`trim_spread`, `trim_margin`) hold it on ten fixed-seed mismatch draws of the
+tile at tt, the trimmed tile simulated again at coarse 0, 2, 4 with fine 0 and 15.
+
+Isolation and interaction (rows `tile_coupling`, `tile_delay_shift` below, tileiso bench at tt, with
+the package leads; AC of settled states): from one channel's input to another's output, and a
+neighbour's code or power-down against a channel's 1 GHz delay. The schematic tile has no mutual
+inductance between channels' coils and no substrate, so the coupling figure bounds only what the
+schematic shares (supply, leads, bias, reference).
+
+Supply current of the tile (design bench tile_idd, tt, with the package leads, a helper's run on
+the circuit before the trim's dense drawing and the end coil's refit): 64.95 mA with the four
+channels on, 0.125 uA with all four in power-down.
+
+Not yet recorded: the trim held over temperature (the codes chosen at tt and 27 C, the tile run at
+-40 and 85 C and at slow and fast: `make trim-temp`, design bench trim_hold); on `signoff/pending`.
 
 ## Model (`ttd_channel_model`)
 
@@ -154,9 +209,9 @@ data and are not committed.
 
 ## Area
 
-The drawn section core only (generated table below: GDS bounding boxes of `make layout`). The
-transformers, end coils, input stage, bias loop, far-end network and amplifier are not drawn; their
-area is not given here.
+The drawn section core and the drawn trim only (generated table below: GDS bounding boxes of `make
+layout`). The transformers, end coils, input stage, bias loop, far-end network, amplifier and the
+tile's bias copies and decoupling are not drawn; their area is not given here.
 
 ## Figures
 
@@ -166,7 +221,7 @@ which leave `build/signoff/ttd` and `build/signoff/ttd_core`), its wrdata files,
 and the noise bench run by the same target. A row that the run holds no figure for prints "not yet
 run", never a number; each figure's column "measured on" says model, schematic,
 extracted, or "core extracted, rest schematic" (the channel benches: the drawn section core extracted
-in every section, every other block on its schematic). The status column is signoff's own verdict
+in every section and the drawn trim at the near end, every other block on its schematic). The status column is signoff's own verdict
 on the row in that run.
 
 <!-- GENERATED_BEGIN: meas.datasheet writes from here; edit meas/datasheet.py, not this part -->

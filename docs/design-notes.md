@@ -1712,3 +1712,129 @@ fault runs named above on copies of the tree. Not rerun on this circuit: `make c
 mc-long`, the model records (model-temp, model-tile, model-squint), `make touchstone`. The model's
 default parameters in model/ttd_channel.va stay the tt fit of commit 6357f0e, as their comment says
 (the model bench fits its own at every corner, at step 3 now).
+
+## Tile and trim
+
+Work of the tile issue: the per-channel delay trim, the four-channel tile with its bias copies and
+decoupling, the tile's control logic, the trim search, isolation. Figures: the drawn core and the
+drawn trim extracted, every other block schematic, from `signoff sim CONFIG BENCH --corner C` on
+copies of the tree, or from the runs named at the end.
+
+### The trim bank (ttd_trim)
+- **Where.** An interior line node has no room (its fixed part, about 175 to 210 fF, is above the
+  133 fF that 50 ohm needs with 0.333 nH), so the trim sits at the near end e0, beside the input
+  stage, and the end coil is refitted for it (below).
+- **Word and unit.** A first unit of two 2 x 2 um MIMs in series around one switch stepped 4.36 fF,
+  0.109 ps between 50 ohm a side at tt (trimbank bench, schematic): over the 0.1 ps LSB. The kept
+  unit is three such MIMs in series with two lvt switches (W 1 um) between them, line - MIM -
+  switch - MIM - switch - MIM - vss, so that no node holds plates only: 0.0856 ps at tt on the
+  schematic. 31 steps of it would not reach 3 ps, so the word has 6 bits; bit k is 2^k copies of
+  the one unit, each its own instance with its own switch (design review Q4: every bit scales with
+  its unit count at every corner). Two minimum inverters drive each bit's gate line.
+- **Drawn** (layout/ttd_trim.tcl): 8 rows of 16 half units in the order P N N P P N N P; each bit's
+  P and N units sit in pairs symmetric about the array's centre (bit 5 on a checkerboard), so every
+  bit's P and N units share one centroid (bit 0, one unit a side, sits one place from the centre);
+  no bit sits at one edge only. Each half unit is a 5.2 x 10.5 um tile with its three MIMs stacked
+  in a column and its two switches beside them; each row's m4 line runs straight over the first
+  MIMs' top plates. The MIMs are painted by the script (capm, top contact, m3 plate), not placed
+  from the kit's generator, whose plate carries a via3 pad that holds the pitch at about 5.26 um;
+  they extract as cap_mim_m3_1 w=2 l=2 and LVS matches. The switches and drivers come from the
+  generators. Area 8,882 um^2. `signoff run signoff/ttd_trim.toml`: SIGNOFF PASS (DRC 0 in both
+  decks, LVS match, trim_monotonic met at the five corners, the planted fault caught).
+- **Extracted** (trimbank bench of signoff/ttd_trim.toml, between 50 ohm a side, 1 GHz; tt / slow /
+  fast / fast_rchigh / slow_rclow): LSB 0.0793 / 0.0958 / 0.0614 / 0.0964 / 0.0642 ps; range 5.00 /
+  6.03 / 3.87 / 6.07 / 4.04 ps; smallest step 0.0777 / 0.0935 / 0.0601 / 0.0942 / 0.0627 ps; every
+  step within 0.074 LSB of the mean. Code 0 adds 3.51 ps at tt (about 140 fF a side: about 37 fF
+  of line, about 1.6 fF a unit through the first MIM's bottom plate and the switch junction, which
+  the unit's topology fixes).
+
+### Failures met, with cause and fix
+1. **A unit of two MIMs stepped 0.109 ps**, over the 0.1 ps LSB (schematic). Fix: three MIMs in
+   series with two switches (0.0856 ps schematic, 0.0793 ps drawn).
+2. **The first drawing coupled the two lines.** Line p on m5 and line n on m4 over every row, with
+   the gate lines of the row above under them: code 0 read 15.8 ps at tt extracted (130 fF of p to
+   n coupling, 50 fF to the gate lines). Redrawn with one m4 line a row, rows in the order P N N P
+   and the gate lines out from under the lines: 6.06 ps, but 272 x 120 um (32,787 um^2), with about
+   1 mm of line a side (80 fF each).
+3. **That drawing was too large and too heavy for the near end** (about 240 fF a side at code 0,
+   8.4 ps at mid-code). Redrawn dense (the MIMs of a unit stacked in a column, the line 0.4 mm a
+   side): 8,882 um^2, 3.51 ps at code 0, the kept drawing.
+4. **The tile's wide cosimulation hung.** The logic bench's first cut ran the tile's RTL through one
+   d_cosim of 20 inputs and 68 outputs beside eight channel models; ngspice spun inside the Icarus
+   bridge's step near the first clock edge (the wide cosimulation alone ran; the models alone ran).
+   Cause not found; fix: one ngspice run a channel through a 17-bit wrapper (each still simulates
+   the whole tile's word sequence), and a time-out on every run, so that a hang fails the bench.
+
+### The near end refitted
+The trim adds about 240 fF a side at its mid-code, extracted, to e0's 200 fF, so Z0^2 x C_end is
+about 1.1 nH against the 0.5 nH coil that was there. Three recorded attempts on the coil (ac at
+fast_rchigh and slow_rclow, edge at slow_rclow, the drawn trim and core extracted, trim at 32):
+L0 1.1 / 1.25 / 1.4 nH: flatness at fast_rchigh 2.50 / 1.76 / 1.68 %, at slow_rclow 2.21 / 2.73 /
+3.25 %; edge against AC at slow_rclow 2.53 / 2.05 / 1.58 %; Sdd11 within 0.05 dB of each other.
+Kept 1.25 nH: it meets the operating range's edge aim (2.5 %) at slow_rclow with the flatness at
+both crossings under 3 %. The coil a little above Z0^2 x C_end leaves the near end slightly
+inductive, which lifts the band's top against the band-limit pole; the same sweep on the schematic
+trim (0.9 / 1.0 / 1.1 nH) moved the figures the same way. Moving the coil also met the two aims
+that stood on `signoff/pending`: edge_aim (2.99 % at slow_rclow before) and flatness_aim at tt 85 C
+(below).
+
+### The tile (ttd_tile)
+- **Bias copies** (ttd_tilebias): one diode takes the tile's 50 uA, four matched outputs feed the
+  channels' iref pins; a channel in power-down refuses its copy and the other three hold (design
+  bench tile_bias: 0.74 ppm when one opens).
+- **Decoupling**: 1.0 nF of MOS capacitance in eight segments, each behind its own 8 ohm poly
+  resistor, and 0.24 nF of MIM over it (hand estimate against the package's 2 nH and 0.4 ohm loop:
+  resonance near 110 MHz, about 1.9 ohm at the peak, 0.54 ohm at 1 GHz; no impedance bench was run).
+- **References**: each channel keeps its own 2.10 kohm (its servo sources 50 uA into it).
+- **Failure met: a neighbour's power-down moved a channel's delay by 1.46 ps** (and its gain by
+  0.42 dB), against the 0.05 ps row. Cause, found by substitution (helper runs at tt: ideal bias
+  copies changed nothing; leads shorted removed it; the resistors returned to the tile's vss cut it
+  to 0.022 ps): the reference resistors went to the board's ground, but ttd_rtref servos its replica
+  on the tile's vss, 13 mV above the board through the ground lead (65 mA in 0.2 ohm). The offset set
+  every R_T about 12 % low, and a neighbour's 17 mA step moved it. Fix: a pin of its own for the
+  resistors' return (rrefg, joined to vss inside the tile by a metal-1 strap), reached on the board
+  by a lead that carries only their 200 uA. The channel's and ttd_rtref's comments and the
+  datasheet's pin table now say that R_ext returns to the channel's vss at the chip.
+- **Failure met: the tile's operating point took 46 s**: direct Newton failed and ngspice stepped
+  gmin. Source stepping alone (`.option noopiter gminsteps=0`, with KLU) reaches the same point
+  within 1 uV in 7.6 s (helper timing runs, tt). It failed in one or two ops of ninety in the trim
+  search (ngspice then falls back to a transient op, 0.22 ps off): such a state is run again in a
+  deck whose first op steps gmin, and a transient op fails the bench.
+
+### The trim search (bench trim)
+Ten fixed-seed draws of the tile (seeds 7001 to 7010, forty channels) at tt with the package leads.
+Each channel's delay at coarse 2 fine 8 is read at trim 32 and 0 (its own LSB); the codes that
+bring the four to one delay are chosen (the common delay on a fine grid for the largest margin to
+0 and 63); the trimmed tile is simulated again at coarse 0, 2, 4 with fine 0 and 15. The same seed
+repeats a tile (checked in every draw), two seeds differ.
+
+### CI time
+The channel with the drawn trim has about twice the transistors of the channel before (the trim's
+252 switches), and the tile's benches are new. Measures taken, each run and kept: KLU in every row
+deck but the noise bench's (the ac bench at tt with KLU gave every figure equal to its printed
+digits against the default solver, in about a third of the time under the same load); the design
+benches (no row reads them) moved to benches/design/design.toml, outside the sign-off run; the
+planted vernier fault aimed at a short bench (fine: the vernier at coarse 0, 16 operating points
+against the ac bench's 84; the fault reads -0.046 ps there at tt, caught); the three sign-off runs
+at once under make -O -j3.
+Even so, the whole CI run takes longer than the issue's 30 minutes (figures at the end of this
+section): on `signoff/pending` as ci_time.
+
+### The vernier and the coarse step (L14)
+The fine span (6.8 to 10.5 ps over the corners) stays under the coarse step (about 10 to 12 ps), so
+the sorted delays keep their holes; the bank was not enlarged here (the review's estimate: 1.5 times
+today's vernier at fast, with S11 and flatness to be held, a redraw of the drawn bank). The holes are
+recorded in docs/vernier-holes.md (scripts/vernier_holes.py) from the run named there.
+
+### The model's trim input
+model/ttd_channel.va gained the trim pins t0..t5 and a trim capacitance at e0, off part plus code x
+unit (ctr0, ctru), fitted by meas/model.py from a trim block run (ttd_trim between 50 ohm a side at
+codes 0 and 63, in model_blocks.sp); the channel and the model run at trim 32. The model's default
+parameters stay the tt fit of 6357f0e, with the end coil's lc0 set to the netlist's 1.25 nH and the
+trim's ctr0 51 fF and ctru 3.44 fF from a helper's model run on the schematic trim: moving every
+default to the tt card of the CI run of 7e92571 (the drawn trim's 140 fF and 3.20 fF) brought two
+words of the logic bench within 0.04 ps of each other, and the defaults were put back rather than
+change the logic bench again after its CI run. (The same coincidence, with lc0 moved to 1.25 nH,
+failed that CI run's logic bench: 0.028 ps between two words of load 3; two of its fine words were
+swapped, f76590d.)
+The model bench fits its own parameters at every corner, so the model row does not use them.
