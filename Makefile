@@ -51,8 +51,10 @@ check: test layout model
 	@cat signoff/pending
 
 .PHONY: $(SIGNOFF_CONFIGS:signoff/%.toml=signoff-run-%)
+# Each run starts clear of this make's flags: MAKEFLAGS (-j3 -k -O and the jobserver) would reach
+# the makes inside the runs (the flow bench's OpenROAD-flow-scripts make failed under them in CI).
 $(SIGNOFF_CONFIGS:signoff/%.toml=signoff-run-%): signoff-run-%:
-	signoff run signoff/$*.toml
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml
 
 # Outside CI: each block's shortest bench once at the crossings (slow at 1.89 V, fast at 1.71 V,
 # tt at -40 and 85 C each at 1.71 and 1.89 V, the kit's sf and fs at 1.8 V 27 C; slow_rclow and
@@ -91,7 +93,7 @@ model-png: layout model
 model-tile: layout model
 	signoff sim $(CONFIG) model --corner tt --samples 10 -j 2 --out build/model_mc
 	$(PYTHON) -m meas.model_tile build/model_mc --work build/model_tile --out docs/model-tile.md \
-	  --label "signoff sim $(CONFIG) model --corner tt --samples 10, commit $$(git rev-parse --short HEAD), block runs with the drawn core extracted, other blocks schematic"
+	  --label "signoff sim $(CONFIG) model --corner tt --samples 10, commit $$(git rev-parse --short HEAD), block runs with the drawn core and trim extracted, other blocks schematic"
 
 # Outside CI (about 20 minutes): the model bench at tt from -40 to 85 C in 5 C steps, the model's
 # parameters fitted at each temperature from its block runs; writes docs/model-temp.md.

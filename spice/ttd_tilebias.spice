@@ -15,7 +15,7 @@
 * one a channel. A channel in power-down opens its own reference switch (ttd_bias): its copy's
 * drain rises to vdd, the device falls into triode at zero current, and nothing is drawn from the
 * shared gate node pg but the gate's capacitance, so the other three copies do not move (the
-* tile_idd design bench prints the four copies with one channel off).
+* tile_bias design bench prints the four copies with one channel off).
 * Mirrors: nfet_01v8 / pfet_01v8 at L 1 as in ttd_bias (output resistance, matching), finger width
 * 2 um, every copy its own instance (its own mismatch draw). The PMOS copies are W 16: the diode's
 * copies read 48.05 uA each into 0.82 V at tt (tile_bias design bench, schematic), 4 % under the

@@ -67,14 +67,17 @@ reference; `ttd_inbias` and `ttd_cmfb` take `pd pdb`. Benches through `tb_channe
 
 ## Results
 
-The channel's figures come from `signoff run signoff/ttd.toml` of commit c93eceb (a whole run on
-the development machine, 22.8 minutes on 8 cores). Every row was met in it; its verdict was SIGNOFF
-FAIL on one item alone: the noise bench's post script refused the amplifier's new power-down clamps
-("fits no block"), so noise_figure got no value there. The next commit places them; the post script
-on that run's own noise folder then reads 19.14 dB (the row's figure in the table), and the
-clean-clone CI run named under "Set-up and use" gave SIGNOFF PASS. In the
-channel's benches the drawn section core (ttd_hbridge, ttd_capbank) is simulated **extracted**
-(capacitance) in every section and at both line ends, every other block is the **schematic**
+The channel's figures come from the whole `signoff run signoff/ttd.toml` inside the clean-clone CI
+run of commit b31fac8 named under "Set-up and use" its benches' run folders, read by the benches' own post
+scripts: that run, and the clean-clone run of 7e92571 (the same circuit: the commits between change
+the logic bench's words and the noise post script only), were stopped before their ends, so the
+table merges their finished benches with `signoff sim signoff/ttd.toml BENCH` runs of the working
+tree of b31fac8 for actrim (five corners), noise and fine (tt), and the flow's figures from `sh
+flow/run.sh` on that tree; an empty cell: not run on this circuit (code_settle at every corner,
+code_step at slow_rclow). The mismatch row is the spread of that run's 30 samples (0.50 ps; 0.51
+ps as a sample sigma). The tile's rows: tileiso from `signoff sim signoff/ttd.toml tileiso --corner tt` and trim from `signoff sim signoff/ttd.toml trim --corner tt`, both on the working tree of b31fac8. In the channel's benches the drawn section core (ttd_hbridge, ttd_capbank) is simulated **extracted**
+(capacitance) in every section and at both line ends, the drawn trim (ttd_trim) extracted at the near
+end, every other block is the **schematic**
 (transistors, kit devices, estimated wire loads). signoff labels such rows "on the schematic", since
 part of the netlist is. Corners (every locked file): tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C,
 res and cap high), fast (ff, 1.89 V, 85 C, res and cap low), fast_rchigh (ff, 1.71 V, 85 C, res and
@@ -84,65 +87,85 @@ samples at tt.
 
 | row | limit | tt | slow | fast | fast_rchigh | slow_rclow |
 |---|---|---|---|---|---|---|
-| coarse span, 1 GHz, fine 0 | >= 36 ps | 43.9 ps | 47.8 ps | 40.3 ps | 47.6 ps | 40.6 ps |
-| group delay flatness 0.5..2.5 GHz, every code | <= 5 % | 2.38 % | 1.52 % | 2.33 % | 3.15 % | 1.66 % |
-| fine span (smallest over coarse codes) | >= 6 ps | 8.39 ps | 9.76 ps | 6.96 ps | 10.25 ps | 6.69 ps |
-| largest fine step | <= 2 ps | 0.71 ps | 0.77 ps | 0.63 ps | 0.82 ps | 0.64 ps |
-| smallest fine step (monotonic) | >= 0 ps | 0.25 ps | 0.39 ps | 0.13 ps | 0.38 ps | 0.15 ps |
-| Sdd11 worst, 0.5..2.5 GHz | <= -8 dB | -14.7 dB | -14.1 dB | -14.1 dB | -14.0 dB | -14.2 dB |
-| gain spread over all codes, gain plan applied | <= 1.5 dB | 0.06 dB | 0.08 dB | 0.06 dB | 0.10 dB | 0.07 dB |
-| stretch: flatness to 3 GHz (gates nothing) | <= 5 % | 3.37 % | 2.18 % | 3.25 % | 4.21 % | 2.31 % |
-| function: 30 ps edge span, coarse 4 - coarse 0 | >= 36 ps | 44.2 ps | 48.0 ps | 41.0 ps | 47.3 ps | 41.9 ps |
-| edge span against AC span | <= 3 % | 0.66 % | 0.46 % | 1.60 % | 0.76 % | 2.99 % |
+| coarse span, 1 GHz, fine 0 | >= 36 ps | 44.1 ps | 48.0 ps | 40.5 ps | 47.9 ps | 40.7 ps |
+| group delay flatness 0.5..2.5 GHz, every code | <= 5 % | 1.50 % | 2.61 % | 1.62 % | 1.76 % | 2.73 % |
+| fine span (smallest over coarse codes) | >= 6 ps | 8.61 ps | 9.99 ps | 7.14 ps | 10.51 ps | 6.85 ps |
+| largest fine step | <= 2 ps | 0.72 ps | 0.78 ps | 0.65 ps | 0.84 ps | 0.65 ps |
+| smallest fine step (monotonic) | >= 0 ps | 0.26 ps | 0.40 ps | 0.13 ps | 0.39 ps | 0.16 ps |
+| Sdd11 worst, 0.5..2.5 GHz | <= -8 dB | -14.7 dB | -14.1 dB | -14.2 dB | -14.1 dB | -14.1 dB |
+| gain spread over all codes, gain plan applied | <= 1.5 dB | 0.06 dB | 0.08 dB | 0.05 dB | 0.09 dB | 0.06 dB |
+| stretch: flatness to 3 GHz (gates nothing) | <= 5 % | 2.20 % | 3.86 % | 2.35 % | 2.13 % | 3.76 % |
+| function: 30 ps edge span, coarse 4 - coarse 0 | >= 36 ps | 44.2 ps | 47.9 ps | 40.9 ps | 47.5 ps | 41.5 ps |
+| edge span against AC span | <= 3 % | 0.28 % | 0.08 % | 1.15 % | 0.85 % | 2.05 % |
 | CM loop phase margin, worst gain step | >= 50 deg | 70.9 deg | 67.1 deg | 74.3 deg | 67.9 deg | 75.1 deg |
 | start-up: output CM error after 1 us ramp + 10 us | <= 50 mV | 1.47 mV | 1.65 mV | 1.30 mV | 1.46 mV | 1.88 mV |
 | input gate-bias loop phase margin (source attached or open, worse) | >= 50 deg | 65.7 deg | 72.0 deg | 61.3 deg | 70.6 deg | 62.9 deg |
 | input start-up: replica against its reference | <= 50 mV | 0.210 mV | 0.383 mV | 0.071 mV | 0.020 mV | 0.383 mV |
-| model agreement: model against channel, 1 GHz delay, every code | <= 3 % | 1.50 % | 1.74 % | 1.26 % | 1.62 % | 1.56 % |
-| project row: built R_T against design (43.4 / 38.6 ohm), worst of four | <= 3 % | 0.32 % | 1.41 % | 1.75 % | 1.07 % | 0.72 % |
+| model agreement: model against channel, 1 GHz delay, every code | <= 3 % | 1.32 % | 1.52 % | 1.11 % | 1.42 % | 1.38 % |
+| project row: built R_T against design (43.4 / 38.6 ohm), worst of four | <= 3 % | 0.30 % | 1.43 % | 1.73 % | 1.05 % | 0.75 % |
 | project row: terminations' servo phase margin | >= 50 deg | 68.3 deg | 64.3 deg | 68.6 deg | 74.3 deg | 56.8 deg |
 | project row: terminations' servo start-up, replica against V_ext | <= 1 % | 0.25 % | 0.18 % | 0.31 % | 0.32 % | 0.17 % |
 | project row: stability, smallest mu (differential, common mode), 10 MHz..40 GHz | >= 1 | 1.048 | 1.036 | 1.061 | 1.052 | 1.048 |
-| project row: wake-up to 0.5 ps and 0.1 dB | <= 1 us | 0.684 us | 0.740 us | 0.620 us | 0.759 us | 0.677 us |
-| project row: code step, no tone, every coarse and gain bit both ways | <= 10 mV | 2.38 mV | 2.42 mV | 2.75 mV | 2.35 mV | 1.82 mV |
-| project row: code change settled to 0.5 ps and 0.1 dB, 1 GHz tone | <= 20 ns | 12 ns | 11 ns | 12 ns | 14 ns | 10 ns |
-| mismatch sigma, coarse 4 fine 15, 1 GHz (30 samples) | <= 1 ps | 0.73 ps |  |  |  |  |
+| project row: wake-up to 0.5 ps and 0.1 dB | <= 1 us | 0.688 us | 0.741 us | 0.624 us | 0.769 us | 0.677 us |
+| project row: code step, no tone, every coarse and gain bit both ways | <= 10 mV | 2.38 mV | 2.38 mV | 2.76 mV | 2.37 mV |  |
+| project row: code change settled to 0.5 ps and 0.1 dB, 1 GHz tone | <= 20 ns |  |  |  |  |  |
+| project row: flatness at the trim's codes 0 and 63 | <= 5 % | 1.96 % | 2.73 % | 2.07 % | 2.66 % | 3.21 % |
+| project row: Sdd11 at the trim's codes 0 and 63 | <= -8 dB | -14.7 dB | -14.0 dB | -14.1 dB | -14.0 dB | -14.1 dB |
+| project row: coarse span at the trim's codes 0 and 63 | >= 36 ps | 44.0 ps | 47.8 ps | 40.4 ps | 47.7 ps | 40.7 ps |
+| project row: fine span at the trim's codes 0 and 63 | >= 6 ps | 8.54 ps | 9.82 ps | 7.06 ps | 10.31 ps | 6.77 ps |
+| project row: trim range in the channel (code 63 - code 0, smallest over four codes) | >= 3 ps | 4.44 ps | 5.05 ps | 3.85 ps | 5.13 ps | 3.76 ps |
+| project row: trim LSB in the channel (largest) | <= 0.1 ps | 0.0783 ps |  |  |  |  |
+| mismatch sigma, coarse 4 fine 15, 1 GHz (30 samples) | <= 1 ps | 0.50 ps |  |  |  |  |
 | supply current | <= 18 mA | 16.96 mA |  |  |  |  |
-| logic bench: failures (RTL and model in ngspice, reset test in Icarus) | <= 0 | 0 |  |  |  |  |
-| logic setup slack, routed, worst of slow and fast, 5 % derate | >= 0 ns | 5.98 ns |  |  |  |  |
+| logic bench: failures (tile RTL and models in ngspice, reset test in Icarus) | <= 0 | 0 |  |  |  |  |
+| logic setup slack, routed, worst of slow and fast, 5 % derate | >= 0 ns | 5.01 ns |  |  |  |  |
 | logic hold slack, same | >= 0 ns | 0.21 ns |  |  |  |  |
 | logic violations: routing DRC and antenna | <= 0 | 0 |  |  |  |  |
-| project row: edge against AC at fast, 1.71 V | <= 3 % |  |  | 1.47 % |  |  |
-| project row: flatness at fast, 1.71 V | <= 5 % |  |  | 2.39 % |  |  |
-| project row: power-down current (supply and source), tt | <= 10 uA | 0.028 uA |  |  |  |  |
-| project row: power-down current, fast | <= 50 uA |  |  | 4.47 uA |  |  |
+| project row: edge against AC at fast, 1.71 V | <= 3 % |  |  | 1.02 % |  |  |
+| project row: flatness at fast, 1.71 V | <= 5 % |  |  | 1.59 % |  |  |
+| project row: power-down current (supply and source), tt | <= 10 uA | 0.029 uA |  |  |  |  |
+| project row: power-down current, fast | <= 50 uA |  |  | 4.66 uA |  |  |
 | project row: gain deviation over a -10 dBm burst, 100 ns | <= 0.1 dB | 0.006 dB |  |  |  |  |
 | project row: code step at tt, against the 5 mV aim | <= 5 mV | 2.38 mV |  |  |  |  |
-| project row: noise figure at 1 GHz, worse of coarse 0 and 4 (estimate) | <= 21 dB | 19.14 dB |  |  |  |  |
+| project row: noise figure at 1 GHz, worse of coarse 0 and 4 (estimate) | <= 21 dB | 19.20 dB |  |  |  |  |
+| project row: smallest fine step at coarse 0 (fine bench, the vernier fault's row) | >= 0 ps | 0.26 ps |  |  |  |  |
+| project row: tile, coupling between channels, 0.5..2.5 GHz | <= -40 dB | -104.7 dB |  |  |  |  |
+| project row: tile, a neighbour's code or pd against a channel's delay | <= 0.05 ps | 0.013 ps |  |  |  |  |
+| project row: tile, trimmed spread, worst of 10 draws and 6 codes | <= 0.2 ps | 0.157 ps |  |  |  |  |
+| project row: tile, trim range's margin beyond the codes used | >= 1 LSB | 19 LSB |  |  |  |  |
 
 Supply current at every corner (idd bench, `signoff sim signoff/ttd.toml idd --corner ...` on
 9fd98f9, the same bias since; the row holds tt): 16.96 / 16.64 / 17.23 / 16.91 / 16.68 mA at tt /
 slow / fast / fast_rchigh / slow_rclow. NF at 1 GHz, worse of coarse 0 and 4, at the gain plan's
-step 3 (noise bench at the five corners, `signoff sim signoff/ttd.toml noise --corner ...` on
-commit a1a18c0, datasheet): 19.14 / 16.73 / 21.04 / 21.12 / 16.96 dB (21.17 / 18.58 / 23.22 /
-23.25 / 18.89 dB at step 0). The row noise_figure holds tt (at most 21 dB, aim 19).
+step 3 (noise bench at the five corners, `signoff sim signoff/ttd.toml noise --corner ...` on the
+working tree of f76590d, the circuit of the CI run, with the trim): 19.20 / 16.80 / 21.10 / 21.19 /
+17.02 dB (19.14 / 16.73 / 21.04 / 21.12 / 16.96 dB before the trim). The row noise_figure holds tt
+(at most 21 dB, aim 19).
 
-Aims missed (rows met; `signoff/pending`): edge against AC at slow_rclow, 2.99 % against the 2.5 %
-aim (the row's 3 % met with 0.01 % to spare: it read 2.65 % with the gain plan at step 0, and the
-move to step 3 raised it, cause not found); flatness at tt 85 C, 4.66 % at 1.71 V and 4.73 % at
-1.89 V on the circuit of 9fd98f9 (docs/crossings.md, not rerun since) against the 4 % aim; a coarse
-change settles in 10 to 14 ns against the 10 ns aim (row code_settle, 20 ns).
+Aims: the refitted end coil met two that stood on `signoff/pending`: edge against AC at slow_rclow
+now reads 2.05 % against the 2.5 % aim (2.99 % before), and flatness at tt 85 C 2.51 % at 1.71 V and
+2.53 % at 1.89 V against the 4 % aim (4.66 / 4.73 % on 9fd98f9; `signoff sim signoff/ttd.toml ac
+--corner tt --at temp=85 --at vdd=1.71,1.89` on the working tree of f76590d; the stretch to 3 GHz
+3.30 / 3.35 %). The other crossings of docs/crossings.md were not rerun on this circuit. Still
+missed (rows met; `signoff/pending`): a coarse change settles in 10 to 14 ns against the 10 ns aim
+(row code_settle, 20 ns; the table); the trimmed spread's 0.1 ps aim (row trim_spread).
 
 The model row is measured on the model against the channel (core extracted, rest schematic); the
 logic rows on the RTL and on the routed block (their benches bear on no corner: the flow times its
-own slow and fast corners). All six planted faults are caught in the same runs: the bridge's crossed
-pair wired straight (function_tt), the f1 vernier drawn at f2's unit size (fine_monotonic), the
-logic's thermometer shifted by one code (logic_bench), the input loop's reference divider left on
-in power-down (pd_current, 58.45 uA at tt in a helper's run), the bridge drive put back to break
-before make (code_step_tt, 8.08 mV at tt in a scratch run), and a crossed strap in the drawn bridge
+own slow and fast corners). The planted faults of the three configurations (caught in earlier whole runs and helpers' runs; not in a whole run of this circuit: the three CI runs of this issue were stopped before their fault stage): the
+bridge's crossed pair wired straight (function_tt), the f1 vernier drawn at f2's unit size (now
+aimed at the short fine bench's row fine_monotonic_c0: -0.046 ps at tt in a scratch run, against
+0.263 without it), the logic's thermometer shifted by one code and a channel's address decoded onto
+its neighbour (logic_bench: 30 and 15 failures in a helper's runs), the input loop's reference
+divider left on in power-down (pd_current), the bridge drive put back to break before make
+(code_step_tt), a crossed strap in the drawn bridge and a trim unit's gates on the wrong bit line
 (LVS, below).
 
-The drawn core alone, `signoff run signoff/ttd_core.toml` on the bridge of c93eceb (a run of its
+In the clean-clone CI run of b31fac8 (its ttd_core and ttd_trim sign-offs ended before the stop,
+the tests too: 405 passed): `signoff run signoff/ttd_core.toml` SIGNOFF PASS (6 passed, the lock
+included) and `signoff run signoff/ttd_trim.toml` SIGNOFF PASS (6 passed: DRC 0 in both decks, LVS
+match, trim_monotonic extracted at the five corners, the trim's layout fault caught; trim area
+8,881.7 um^2). The drawn core alone, `signoff run signoff/ttd_core.toml` on the bridge of c93eceb (a run of its
 working tree before the commit, with the same bridge, bank and scripts): SIGNOFF PASS (zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, LVS match with the new drivers, the
 layout fault caught). One section between 50 ohm a side, coarse step at 1 GHz (row section_step, at
@@ -165,6 +188,39 @@ The drawn wiring adds 125 fF (bridge) and 171 fF (bank) of capacitance a section
 schematics' old estimates; it costs 1.5 to 2 ps of span and 1.3 to 2.2 ps of fine span.
 
 Each run also leaves `build/signoff/ttd/spec/table.md` and `values.csv`.
+
+### Tile and trim (design review L14, Q3 to Q5)
+- Trim `ttd_trim`: a 6-bit MIM DAC on both lines at the near end e0; bit k is 2^k copies of one unit
+  (line - MIM - switch - MIM - switch - MIM - vss, 2 x 2 um MIMs, lvt switches W 1 um), so its
+  codes are monotonic at every corner. Drawn (`layout/ttd_trim.tcl`, 8,882 um^2, units
+  common-centroid across P and N; picture `docs/trim.png`) and signed off alone in
+  `signoff/ttd_trim.toml` (row trim_monotonic, extracted, between 50 ohm a side; planted fault: a
+  unit's gates on the wrong bit line, LVS). Alone, extracted (trimbank bench): LSB 0.079 / 0.096 /
+  0.061 / 0.096 / 0.064 ps and range 5.00 / 6.03 / 3.87 / 6.07 / 4.04 ps at tt / slow / fast /
+  fast_rchigh / slow_rclow; code 0 adds 3.5 ps (about 140 fF a side). In the channel: rows
+  trim_range and trim_lsb (actrim bench; table above). Every other channel bench holds it at 32.
+- The end coil refitted for the trim's mid-code: 1.25 nH (0.5 before); three recorded attempts
+  (design notes, "Tile and trim").
+- Tile `ttd_tile`: four channels, `ttd_tilebias` (one 50 uA reference, four copies), one supply
+  with 1.0 nF damped MOS and 0.24 nF MIM decoupling, each channel's own 2.10 kohm on a return pin of
+  its own (rrefg; returned through the ground lead, it moved a neighbour's delay by 1.43 ps). Bench
+  side (`benches/common/tb_tile.spice`): 1 nH and 0.2 ohm in each supply and ground lead. Supply
+  current 64.95 mA on, 0.125 uA with all four in power-down (design bench tile_idd, tt, a helper's
+  run before the trim's dense drawing).
+- Rows at tt (table above): tile_coupling and tile_delay_shift (bench tileiso, AC of settled states
+  with the leads), trim_spread and trim_margin (bench trim: ten fixed-seed draws of the tile, forty
+  channels, codes chosen at coarse 2 fine 8 from each channel's delay at trim 32 and 0, the trimmed
+  tile simulated again at coarse 0, 2, 4 with fine 0 and 15; per-draw table trim_draws.csv in its
+  run folder). Trim search (`signoff sim signoff/ttd.toml trim --corner tt`, working tree of
+  b31fac8): trimmed spread 0.157 ps worst (rms 0.067 ps) against 1.738 ps untrimmed; codes 19 to 44
+  (margin 19 codes); the trim's LSB in the channel 0.071 ps at coarse 2 fine 8; two states retried
+  (source stepping failed, rerun with gmin stepping). The 0.1 ps aim is missed (`signoff/pending`).
+- Control logic `rtl/ttd_tile_ctrl.sv`: each channel's word (coarse, fine, trim, pd; gain from the
+  plan) written by a 2-bit address into its shadow, one load for all four, reset to coarse 0, fine
+  0, trim 32, pd low; bench `logic` (one ngspice run a channel through a narrow cosimulation, each
+  simulating the whole tile's sequence) and the stock ORFS flow route it.
+- The vernier still does not reach the coarse step (design review L14): holes recorded in
+  `docs/vernier-holes.md`. The trim held over temperature (`make trim-temp`) is not recorded yet.
 
 ### Switching, gain and power-down (design review L16 to L20)
 - Gain plan at step 3 for every code ("Gain plan" below); row noise_figure (tt, at most 21 dB).
@@ -289,17 +345,22 @@ as a downward gain trim of up to about 3 dB.
 - Model: `model/ttd_channel.va`, module `ttd_channel_model`, `ddt` branches only (coupled flux of
   each section by its bridge state, shunt charge of its banks, the input stage, end coils, shaper and
   amplifier). The bench `model` fits it at each corner from block runs (core extracted) and compares
-  it with the channel over all 80 codes; its defaults are the tt fit of the CI run above. Records on the model, outside
+  it with the channel over all 80 codes; its defaults are the tt fit of the CI run of 6357f0e, with the end coil's 1.25 nH and the trim's parameters from a helper's tt run on the schematic trim (design notes, "Tile and trim"). Records on the model, outside
   CI: `make model-temp` (`docs/model-temp.md`: agreement 0.61 to 0.75 % from -40 to 85 C),
-  `make model-tile` (`docs/model-tile.md`: four-channel spread 0.81 ps mean, 1.66 ps at the 99th
-  percentile, 1,000 draws from a 10-sample fit), `make model-squint` (`docs/model-squint.md`: a
+  `make model-tile` (`docs/model-tile.md`, rerun on the channel with its trim at mid-code, commit
+  f76590d: the untrimmed four-channel spread 0.48 to 0.50 ps mean, 0.97 to 1.01 ps at the 99th
+  percentile, 1,000 draws from a 10-sample fit; 0.81 and 1.66 ps before; the model's linear split,
+  against the trim search's 1.74 ps worst untrimmed spread of ten transistor-level tiles), `make model-squint` (`docs/model-squint.md`: a
   16-element line steered to 30 deg stays at 30 deg from 0.5 to 2.5 GHz with the channel's codes, a
   phase shifter set at 1.5 GHz squints to 48.6 and 17.5 deg at 1 and 2.5 GHz). Design notes, "Model".
-- Control logic: `rtl/ttd_ctrl.sv` (shadow register, load strobe, thermometer saturating at 4, fine
-  word, gain-plan table, reset to 0 / 0); bench `logic` (`benches/rows/logic.py`: the RTL under Icarus
-  through ngspice's d_cosim drives the model, checked against a second model driven from the written
-  word, 26 checks; and a reset test in Icarus); flow `flow/run.sh` (stock ORFS, sky130hd, 10 ns
-  clock, 63 cells). Design notes, "Control logic".
+- Control logic: `rtl/ttd_tile_ctrl.sv` over four `rtl/ttd_ctrl.sv` (per channel a shadow register
+  written by address, one common load strobe, thermometer saturating at 4, fine word, trim word, pd,
+  gain-plan table, reset to coarse 0, fine 0, trim 32, pd low); bench `logic`
+  (`benches/rows/logic.py`: the tile's RTL under Icarus through ngspice's d_cosim drives the model,
+  one ngspice run a channel, each against a second model driven from that channel's words as
+  computed in Python, 48 checks, every run with a time-out; and a reset test in Icarus); flow
+  `flow/run.sh` (stock ORFS, sky130hd, 10 ns clock, 384 cells in a helper's run). Design notes,
+  "Control logic" and "Tile and trim".
 - Datasheet: `docs/datasheet.md`, its tables and curves generated by `make datasheet` from a whole
   run: a receive-path summary (delay state map with its fit error and largest gap, gain, return
   losses, NF, power-down, matching), every row, the NF and its split by block at three corners (an
@@ -314,21 +375,15 @@ Yosys, OpenROAD with OpenROAD-flow-scripts (FLOW_HOME) and the SKY130 kit (sky13
 
 - Main job, on a fresh machine: `make setup sim` (installs the Python packages, draws the core, runs
   the ac bench at typical and writes `docs/gd_tt.png`).
-- Tests: `make setup check` (the measurement tests, the drawn core from its scripts, the model
-  compiled by OpenVAF, then `signoff run` whole on `signoff/ttd.toml` and on `signoff/ttd_core.toml`, then the pending list). CI runs
-  `.ci/run`, which installs what it uses and calls `make setup check`. CI's time, on clean clones (a path with capitals, an
-  empty HOME, CI=true, shared/ beside it, 8 cores): before the switching rows landed, 17.0 minutes
-  on commit f4a83c0 (/tmp/CiLastLOY4: 333 tests passed, SIGNOFF PASS on both configurations);
-  after them, 29.7 minutes on commit c44ebe2 (/tmp/CiRun9SgB: 360 tests passed, SIGNOFF PASS on
-  both; its values.csv equals the README's run of c93eceb in every entry the two share, and adds
-  noise_figure, 19.14 dB). That second run shared the machine with `make receive-path` for its first
-  nine minutes, so it is an upper figure; the whole `signoff run signoff/ttd.toml` alone took 22.8
-  minutes. The rows added here (codesw and codesettle at five corners, noise at tt, the code-step
-  fault) take most of the rise: the faults 722 s and the rows 1004 s in that run, 546 s and 822 s
-  in the whole run alone. Within the 30 minutes, with little to spare. On commit b4e7589 (the
-  datasheet's commit; those after it change docs only), alone on the machine: 28.1 minutes
-  (/tmp/CiFinalBanO: 360 tests passed, SIGNOFF PASS on both, values.csv equal to c44ebe2's).
-- Outside CI: `make crossings`, `make receive-path` (about 25 minutes with -j 6: P1dB, IIP3,
+- Tests: `make setup check` (the measurement tests, the drawn cells from their scripts, the model
+  compiled by OpenVAF, then `signoff run` whole on `signoff/ttd.toml`, `signoff/ttd_core.toml` and
+  `signoff/ttd_trim.toml` at once, each printing its output when it ends, then the pending list).
+  CI runs `.ci/run`, which installs what it uses and calls `make setup check`. CI's time, on clean
+  clones (a path with capitals, an empty HOME, CI=true, shared/ beside it, 8 cores): 28.1 minutes
+  before the tile (b4e7589); this issue's three clean-clone runs (7e92571, f76590d, b31fac8) were each stopped before their end: the first when its logic bench failed (two words 0.028 ps apart once the end coil moved), the second when its noise post script refused the trim's devices, the third at the stop, 27 minutes into the channel's sign-off with its row benches still running, and its flow bench failed there: OpenROAD-flow-scripts' make inherited `make check`'s -j3 -k -O (MAKEFLAGS); the last commit runs each sign-off clear of them (`sh flow/run.sh` with those flags failed, without them met its rows in 2.1 minutes). No clean-clone CI of the last commit ran in this session; the whole run takes over 30 minutes (`signoff/pending`: ci_time).
+- Design benches (no row reads them) run through their own configuration, which includes the
+  channel's: `signoff sim benches/design/design.toml NAME --corner C` (outside CI's sign-off).
+- Outside CI: `make crossings`, `make trim-temp TRIM_LABEL="..."` (the trim held over temperature), `make trim-png`, `make receive-path` (about 25 minutes with -j 6: P1dB, IIP3,
   rejection with 30 mismatch samples and the burst at tt, slow and fast), `make mc-long`, `make core-png` (the picture of the drawn core),
   `make model-temp`, `make model-tile`, `make model-squint`, `make model-png`, `make logic`, `make
   flow`, `make datasheet DS_LABEL="..."`, `make touchstone`.

@@ -1817,8 +1817,14 @@ benches (no row reads them) moved to benches/design/design.toml, outside the sig
 planted vernier fault aimed at a short bench (fine: the vernier at coarse 0, 16 operating points
 against the ac bench's 84; the fault reads -0.046 ps there at tt, caught); the three sign-off runs
 at once under make -O -j3.
-Even so, the whole CI run takes longer than the issue's 30 minutes (figures at the end of this
-section): on `signoff/pending` as ci_time.
+Even so, the whole CI run takes longer than the issue's 30 minutes: the clean-clone run of b31fac8
+had spent 27 minutes in the channel's sign-off, with the row benches codesettle, noise, actrim,
+fine, tileiso and trim and the fault stage still to run, when it was stopped at the session's end
+(28.1 minutes in all before the tile); on `signoff/pending` as ci_time. That run's flow bench
+failed: OpenROAD-flow-scripts' make inherited the -j3 -k -O of `make check`'s three parallel
+sign-off runs through MAKEFLAGS (`sh flow/run.sh` with those flags failed; without them it met its
+rows, 2.1 minutes); each sign-off run now starts with MAKEFLAGS cleared. No clean-clone run of that
+fix ended in this session.
 
 ### The vernier and the coarse step (L14)
 The fine span (6.8 to 10.5 ps over the corners) stays under the coarse step (about 10 to 12 ps), so
@@ -1838,3 +1844,18 @@ change the logic bench again after its CI run. (The same coincidence, with lc0 m
 failed that CI run's logic bench: 0.028 ps between two words of load 3; two of its fine words were
 swapped, f76590d.)
 The model bench fits its own parameters at every corner, so the model row does not use them.
+
+### What was run, and what was not
+Run: the trim bank's trimbank bench at the five corners (schematic; and extracted, in helpers'
+runs of both drawings); `signoff run signoff/ttd_trim.toml` (SIGNOFF PASS, in helpers' runs and in
+CI); the end coil's sweeps (ac and edge benches at the corners, copies of the tree, on the schematic
+trim and on each drawing); the ac bench at tt 85 C, 1.71 and 1.89 V on the kept circuit; the noise
+bench at the five corners on the kept circuit (NF 19.20 / 16.80 / 21.10 / 21.19 / 17.02 dB at tt /
+slow / fast / fast_rchigh / slow_rclow); the tileiso, trim and tile_idd benches at tt (helpers'
+runs, and tileiso and trim in CI); the logic bench and its two faults, the flow (helpers' runs, and
+in CI); `make model-tile` and `make model-squint` on the model with its trim input; three clean-clone
+CI runs (the first two stopped: the logic bench's word coincidence and the noise post script's
+classification of the trim's devices were found in them and mended). Not run: `make crossings`
+(only its tt 85 C cases, above), `make mc-long`, `make receive-path`, `make touchstone`, `make
+trim-temp` (built, not run), an impedance bench of the tile's decoupling, a transient of a
+neighbour's code change in the tile (the rows read settled states).

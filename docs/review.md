@@ -76,3 +76,13 @@ commit c93eceb that the README's table names (design notes, "Switching, gain and
 | L20 numbers in comments the circuit no longer has | comments of ttd_amp, ttd_cmfb, ttd_bias, ttd_inbias, ttd_input from runs of this circuit (amp_blk, operating points); the datasheet's input-level paragraph | done; the remaining old figures in ttd_input's comments (NF history) are named as the runs of their time |
 | P3 the code-switch row could not run as written | the step read with no tone against a 30 ns final window; the settling read with a tone as delay and gain, as the wake-up | both rows run at the five corners (whole run) |
 | P4 make-before-break trades the dip for a bump | the overlap's length set by the pull-down's length, chosen as the minimax of the line's excursion over tt, slow and fast (bridge_sw, scratch sweep of eight sizes); measured at the plan's step | bump 2.5 mV or less at a section, 2.8 mV or less at the output |
+
+## The tile issue (L14, Q3 to Q5 answered)
+
+| finding | what was built or run | result |
+|---|---|---|
+| L14 mismatch is one offset a channel | the per-channel trim (ttd_trim at e0) and the trim search over ten fixed-seed tile draws (bench trim, rows trim_spread, trim_margin) | rows in the README's table; the 0.1 ps aim on `signoff/pending` (trim_spread_aim) |
+| L14 the vernier does not bridge the coarse step | the sorted delays' holes recorded (docs/vernier-holes.md); the bank not enlarged | open: the holes stay |
+| Q3 the trim needs an end node's budget | the trim at the near end e0, the end coil refitted (1.25 nH; three recorded attempts); rows at the trim's extremes (actrim) | met at the five corners; the edge and tt 85 C flatness aims met with it |
+| Q4 a plain binary trim cannot stay monotonic | every bit of copies of one unit, drawn common-centroid; signoff/ttd_trim.toml (row trim_monotonic, extracted) with a layout fault | SIGNOFF PASS |
+| Q5 CI time | KLU in the row decks, design benches outside the sign-off run, the vernier fault on a short bench, the three sign-off runs at once | over 30 minutes (`signoff/pending`: ci_time) |
