@@ -19,17 +19,19 @@ sim: layout
 # The drawn section core (bridge and banks): Magic Tcl scripts on the kit's generators write
 # build/layout/CELL.gds (flat) and .mag; signoff/ttd_core.toml and the layout keys in ttd.toml read them.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := ttd_hbridge ttd_capbank ttd_trim
+LAYOUT_CELLS := ttd_hbridge ttd_capbank ttd_coarsebank ttd_trim
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout-$*.log 2>&1 || { tail -20 build/layout-$*.log; exit 1; }
 	@grep -A1 '^DRC ' build/layout-$*.log
 	@test -f $@
+# the two half banks share their procs
+build/layout/ttd_capbank.gds build/layout/ttd_coarsebank.gds: layout/bank.tcl
 
 # Picture of the drawn core (docs/core.png) from the built GDS, by KLayout.
 core-png: layout
-	klayout -zz -r layout/core_png.py -rd out=docs/core.png -rd gds="build/layout/ttd_capbank.gds build/layout/ttd_hbridge.gds"
+	klayout -zz -r layout/core_png.py -rd out=docs/core.png -rd gds="build/layout/ttd_capbank.gds build/layout/ttd_coarsebank.gds build/layout/ttd_hbridge.gds"
 
 # Picture of the drawn trim bank (docs/trim.png) from the built GDS, by KLayout.
 trim-png: layout

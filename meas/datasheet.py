@@ -999,7 +999,7 @@ def build(args):
     out.append(corners_sentence() + f" \"{NOT_RUN}\": the row is held at that corner and the run "
                f"holds no figure for it (its status cell names such corners); \"{NOT_HELD}\": the "
                "configuration does not hold the row at that corner. \"core extracted, rest "
-               "schematic\": the drawn section core (ttd_hbridge, ttd_capbank) extracted "
+               "schematic\": the drawn section core (ttd_hbridge, ttd_capbank, ttd_coarsebank) extracted "
                "(capacitance) in every section and the drawn trim (ttd_trim) at the near end, every "
                "other block its schematic; signoff labels "
                "such rows \"on the schematic\".")
@@ -1062,12 +1062,12 @@ def build(args):
     out.append("| cell | width | height | area |")
     out.append("|---|---|---|---|")
     areas = {}
-    for cell in ("ttd_hbridge", "ttd_capbank", "ttd_trim"):
+    for cell in ("ttd_hbridge", "ttd_capbank", "ttd_coarsebank", "ttd_trim"):
         w, h = gds_area(Path(args.gds) / f"{cell}.gds")
         areas[cell] = w * h
         out.append(f"| {cell} | {w:.2f} um | {h:.2f} um | {w * h:.0f} um^2 |")
-    sec = 2 * areas["ttd_capbank"] + areas["ttd_hbridge"]
-    out.append(f"| a section's drawn core (two banks, one bridge), sum of boxes | | | {sec:.0f} um^2 |")
+    sec = areas["ttd_capbank"] + areas["ttd_coarsebank"] + areas["ttd_hbridge"]
+    out.append(f"| a section's drawn core (its two half banks, one bridge), sum of boxes | | | {sec:.0f} um^2 |")
     out.append(f"| the channel's drawn cells (four sections, two end bridges, the trim), sum of boxes | | | "
                f"{4 * sec + 2 * areas['ttd_hbridge'] + areas['ttd_trim']:.0f} um^2 |")
     out.append("")

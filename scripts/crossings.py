@@ -183,7 +183,7 @@ def main():
         "",
         f"Each block's shortest bench, run once through `signoff sim` at each crossing, on commit "
         f"{commit}{' with uncommitted changes' if dirty else ''}, {datetime.date.today().isoformat()}. "
-        "Netlists are the schematic, except the drawn core (ttd_hbridge, ttd_capbank), which "
+        "Netlists are the schematic, except the drawn core (ttd_hbridge, ttd_capbank, ttd_coarsebank), which "
         "signoff simulates extracted wherever its layout is built. Figures and row verdicts are "
         "signoff's own lines, copied; 'failed' means the bench did not run to its figures. "
         "The crossings are the cases between the five sign-off corners (tt, slow, fast, fast_rchigh, "

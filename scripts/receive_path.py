@@ -176,7 +176,7 @@ def main():
         f"Design benches run through `signoff sim {CONFIG}` on {src}, "
         f"{datetime.date.today().isoformat()}; figures as the benches print them (each run's run.log "
         "and post.log). Netlists: the "
-        "drawn section core (ttd_hbridge, ttd_capbank) extracted, every other block schematic. "
+        "drawn section core (ttd_hbridge, ttd_capbank, ttd_coarsebank) extracted, every other block schematic. "
         "Corners: tt (1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast (ff, 1.89 V, "
         "85 C, res and cap low). Input power is the available power of the 100 ohm differential "
         "source. Benches: `benches/design/p1db.sp`, `iip3.sp`, `rej.sp`, "

@@ -1,13 +1,18 @@
-* ttd_capbank: half capacitor bank of one section, both lines (p, n).
+* ttd_capbank: half capacitor bank at the b end of a section, both lines (p, n): coarse bit and vernier.
 * Ports: p n (line nodes), c (coarse bit: 1 = long state, coarse capacitors in), f0..f3 (vernier word,
-* binary, f3 the MSB), vdd vss. A section has one at each end (pi); the vernier acts in the `b` bank.
+* binary, f3 the MSB), vdd vss. The section's a end carries ttd_coarsebank, this bank's coarse part
+* alone.
 * MIM (cap_mim_m3_1) top plate (c0) on the line, bottom plate on the switch. C = 2 fF/um^2 (w+0.15)(l+0.15).
 * Bank Q run (benches/design/bankq.sp, schematic, tt): off 27 fF a side (with W = 16 um coarse switch), coarse
 * step 96 fF, Q 32; vernier full scale 65 fF at tt but 46 fF at fast (cap low shrinks small MIMs most),
 * so the vernier was enlarged by 1.3 and the coarse switch cut to 12 um (Q back into 15..30, less residue).
-* Coarse: 106 fF MIM per side, switched between the P and N bottom plates, so each side sees R_sw/2;
-*   with the node's fixed part (bridge 146 fF, two bank residues, wires: about 210 fF) a node between two
-*   long sections holds about 400 fF (C_hi, Z0 = 50 ohm with L + M = 1 nH).
+* Coarse: 106 fF MIM per side, switched between the P and N bottom plates, so each side sees R_sw/2.
+*   Sized against a fixed part of about 210 fF a side (bridge, bank residues, wires), to make 400 fF
+*   long (C_hi, Z0 = 50 ohm with L + M = 1 nH). As built (sectionlc bench of signoff/ttd_core.toml,
+*   extracted, tt) a section holds 264 fF a side short and 447 fF long: the coarse step is 184 fF (two
+*   half banks' MIMs through their switches), the fixed part larger than the sizing allowed (the
+*   bridge's junctions about 63 fF, the banks' line and bottom-plate wiring, this bank's vernier held
+*   off), so Z0 is 35.5 ohm short and 47.1 ohm long.
 *   Switch W = 12 um lvt: about 62 ohm, 31 ohm a side, Q about 24 at 2.5 GHz (window 15..30, design
 *   review R7). Minimum pull-downs give the bottom plates a DC level when on.
 * Vernier (per side, nominal MIM values; sized for >= 6 ps of fine span at the fast corner, R8):

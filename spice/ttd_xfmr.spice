@@ -2,8 +2,11 @@
 * Ports: p1 p2 (primary, in series with one line), s1 s2 (secondary, reversed by the H-bridge in the
 * other line). Dots at p1 and s1. The kit has no inductor model: ideal coupled L with series R.
 * L_self = 0.667 nH a winding, k = 0.5 (M = 0.333 nH): a differential wave sees L - M = 0.333 nH with
-* the secondary straight and L + M = 1.0 nH crossed (ratio 3); with C = 133 / 400 fF per side Z0 = 50
-* ohm both ways and the long state's delay is 20 ps (corner 2/sqrt(LC) = 2*pi*15.9 GHz).
+* the secondary straight and L + M = 1.0 nH crossed (ratio 3). The built section (drawn bridge and
+* banks extracted; its two-port at 1 GHz read as a pi a side, sectionlc bench of
+* signoff/ttd_core.toml, tt) holds 0.333 / 0.994 nH and 264 / 447 fF a side short / long: Z0 35.5 /
+* 47.1 ohm, the long state's sqrt(LC) 21.1 ps and its corner 2/sqrt(LC) 2*pi*15.1 GHz (14.3 GHz at
+* slow, the lowest of the five corners; row section_corner, at least 14).
 .subckt ttd_xfmr p1 p2 s1 s2
 L1 p1 pm 0.667n
 * Q = 10 at 2 GHz: R = 2*pi*2e9*0.667n/10 = 0.838 ohm a winding

@@ -240,6 +240,7 @@ def project(tmp_path_factory):
     gds.mkdir()
     make_gds(gds / "ttd_hbridge.gds", 10.0, 20.0)
     make_gds(gds / "ttd_capbank.gds", 30.0, 40.0)
+    make_gds(gds / "ttd_coarsebank.gds", 10.0, 30.0)
     make_gds(gds / "ttd_trim.gds", 50.0, 20.0)
     noise = root / "noise"
     noise.mkdir()
@@ -368,6 +369,11 @@ def test_entry_point(project, tmp_path):
     assert "commit abc1234" in text and ds.NOT_RUN in text
     assert "| tt | -6.00 dB | -7.00 dB | -8.00 dB | -9.00 dB | -10.00 dB | 0 | -14.0 dB |" in text
     assert "| ttd_capbank | 30.00 um | 40.00 um | 1200 um^2 |" in text
+    assert "| ttd_coarsebank | 10.00 um | 30.00 um | 300 um^2 |" in text
+    # a section: its two half banks and one bridge (1200 + 300 + 200); the channel: four sections,
+    # two end bridges and the trim (4 x 1700 + 2 x 200 + 1000)
+    assert "| a section's drawn core (its two half banks, one bridge), sum of boxes | | | 1700 um^2 |" in text
+    assert "sum of boxes | | | 8200 um^2 |" in text
     assert "| coarse 4, fine 0 | 24.0 dB | 26.2 dB |" in text
     for name in ("gd_coarse", "fine_steps", "sparams", "edge", "gain_corners", "noise"):
         assert matplotlib.image.imread(png / f"{name}.png").shape[:2] == (500, 800)

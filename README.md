@@ -34,8 +34,9 @@ One channel (`ttd_channel`):
 ```
 
 Blocks, one a file in `spice/`: ttd_input, ttd_inbias, ttd_coil, ttd_xfmr, ttd_hbridge (drawn),
-ttd_capbank (drawn), ttd_trim (drawn), ttd_section, ttd_shaper, ttd_amp, ttd_cmfb, ttd_bias, ttd_rtref, ttd_channel;
-the tile's ttd_tilebias and ttd_tile. The drawn
+ttd_capbank (drawn; a section's b-end half bank: coarse bit and vernier), ttd_coarsebank (drawn; the
+a-end half bank: the coarse bit alone), ttd_trim (drawn), ttd_section, ttd_shaper, ttd_amp, ttd_cmfb,
+ttd_bias, ttd_rtref, ttd_channel; the tile's ttd_tilebias and ttd_tile. The drawn
 section core and trim: Magic Tcl scripts on the kit's device generators in `layout/` (`make layout` writes
 `build/layout/`; pictures `docs/core.png`, `docs/trim.png`). Benches (plain ngspice decks) in `benches/`, one folder a use:
 `benches/rows/` holds the benches whose figures the sign-off rows judge, `benches/design/` the design

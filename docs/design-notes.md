@@ -1859,3 +1859,88 @@ classification of the trim's devices were found in them and mended). Not run: `m
 (only its tt 85 C cases, above), `make mc-long`, `make receive-path`, `make touchstone`, `make
 trim-temp` (built, not run), an impedance bench of the tile's decoupling, a transient of a
 neighbour's code change in the tile (the rows read settled states).
+
+## A section's corner (the long state's 2/sqrt(LC))
+
+Work of the fault report on the section's corner: the specification's Technique asks that a
+section's longest delay keep its corner 2/sqrt(LC) above 14 GHz. Figures: `signoff sim CONFIG BENCH
+--corner C` on the working tree, the drawn bridge and banks extracted, every other block schematic.
+
+### The row
+- Bench `sectionlc` of `signoff/ttd_core.toml` (`benches/rows/sectionlc.sp`, post `meas/sectionlc.py`):
+  section 1 as ttd_channel instances it (lumped ttd_xfmr, drawn ttd_hbridge and banks), code pins
+  through 1 kohm, the line at its 40 mV level, driven differentially through 50 ohm a side from
+  each end in turn. The two drives give the admittance matrix a side; read as a pi, L = Im(B)/w
+  and C = Im(Y1 + Y2)/w at 1 GHz, both states. Row `section_corner`: the long state's (coarse bit
+  1, fine 0) 2/sqrt(LC) at least 14 GHz at the five corners. Tests (`tests/test_meas_sectionlc.py`):
+  a lossy pi (1 nH with 10 ohm, 200 fF with 5 kohm across at each end) reads 1.000 nH, 400.0 fF,
+  15.92 GHz; an uneven pi sums its ends; missing, garbled, truncated, one-drive and non-reciprocal
+  tables, a grid without 1 GHz and a capacitive series arm all fail.
+- On the circuit of a4d1ec7 the bench gave the fault report's table (L 0.993 / 0.995 / 0.993 /
+  0.992 / 0.995 nH, C 496 / 545 / 447 / 516 / 476 fF a side, corner 14.35 / 13.67 / 15.12 / 14.08
+  / 14.63 GHz at tt / slow / fast / fast_rchigh / slow_rclow): missed at slow. The short state held
+  312 fF a side at tt against the about 210 fF that the coarse MIMs' sizing allowed.
+
+### Where the section's capacitance sat
+Substitution at tt on copies of the sectionlc run's netlist (one kind of element removed at a time;
+C a side, long / short, against 496 / 312 fF):
+- the banks' extracted wiring: 94 / 106 fF (the lines to vss 29, line to line 13, the bottom plates
+  and switch nodes 35 / 56);
+- the vernier's off residue (MIMs in series with their floating bottom plates), both banks: 53 /
+  52 fF; the a bank's alone, with its bottom-plate wiring, 33 / 33 fF;
+- the bridge's junctions 63 / 63 fF, its wiring 10 / 10 fF; the transformer's estimated leads 6 fF.
+The a bank carried a whole vernier whose word was tied to 0 (the section used one bank cell at both
+ends): fixed capacitance with no use.
+
+### Fix: the a end's bank carries the coarse bit alone
+`ttd_coarsebank` (`spice/ttd_coarsebank.spice`, `layout/ttd_coarsebank.tcl`): the coarse slice of
+ttd_capbank, device for device. The banks' drawing procs moved to `layout/bank.tcl`, which both
+scripts source (ttd_capbank's GDS came out the same, .mag compared). Area 1,429 um^2 against
+ttd_capbank's 5,052. `signoff run signoff/ttd_core.toml`: SIGNOFF PASS (DRC 0 in both decks, LVS
+match of the three cells, the layout fault caught).
+
+| corner | C long a side | corner 2/sqrt(LC) | C short | section_step |
+|---|---|---|---|---|
+| tt | 447 fF | 15.09 GHz | 264 fF | 11.06 ps |
+| slow | 495 fF | 14.34 GHz | 279 fF | 11.95 ps |
+| fast | 399 fF | 15.98 GHz | 245 fF | 10.25 ps |
+| fast_rchigh | 466 fF | 14.80 GHz | 251 fF | 11.90 ps |
+| slow_rclow | 429 fF | 15.41 GHz | 274 fF | 10.30 ps |
+
+L stays 0.333 / 0.994 nH (short / long); L and C stay within 0.64 % of their 1 GHz values from 0.5
+to 2.5 GHz. The step barely moves (both states lose the same capacitance; section_step 11.07 /
+11.95 / 10.28 / 11.92 / 10.31 ps before). Z0 rises toward 50 ohm in both states (35.5 / 47.1 ohm
+short / long at tt, 32.6 / 44.8 before). One attempt: the first cut met the row at every corner.
+
+Weighed and not built: smaller coarse MIMs (they lower the long state alone, about 0.8 ps of step a
+section at fast for the same 35 fF, and the coarse span at fast, 40.5 ps against 36, has the least
+room); narrower bridge switches (their junctions are the largest fixed share, but R_on and the
+line's loss rise); the banks' lines moved away from the substrate (a redraw of both banks for
+part of their 29 fF).
+
+With the vernier at its full word (fine 15) the long state holds more: its corner reads 14.01 /
+13.21 / 14.93 GHz at tt / slow / fast (scratch copies of the sectionlc deck with the word at 15).
+The row reads the long state at fine 0, as the fault report defines it; the vernier steps the
+shunt capacitance at fixed inductance on top of it.
+
+### What moved in the channel
+The ac, edge, codesettle, stab, actrim and noise benches at the five corners, the trim, fine and
+model benches at tt and the logic bench (before / after, tt / slow / fast / fast_rchigh /
+slow_rclow):
+- coarse span 44.1 / 48.0 / 40.5 / 47.9 / 40.7 ps before, 44.0 / 48.0 / 40.3 / 47.9 / 40.5 after;
+- flatness 1.50 / 2.61 / 1.62 / 1.76 / 2.73 % before, 1.87 / 3.05 / 1.64 / 1.27 / 2.95 % after: the
+  delay's rise toward 2.5 GHz grew at the cold corners and fell at the hot high-capacitance one.
+  Its cause was not isolated by substitution; the near end's coil (1.25 nH) was fitted on the old
+  line, and no refit was tried (every row holds);
+- fine span 8.61 / 9.99 / 7.14 / 10.51 / 6.85 ps before, 8.82 / 10.28 / 7.25 / 10.81 / 6.97 after;
+- Sdd11 within 0.1 dB; edge against AC 0.33 / 0.09 / 1.17 / 0.55 / 1.76 % (2.05 % at slow_rclow
+  before); code_settle 11 / 11 / 12 / 14 / 10 ns (12 at tt before, the rest the same);
+  stability mu 1.036 or more, as before; NF at 1 GHz 19.20 / 16.80 / 21.10 / 21.19 / 17.02 dB, as
+  before;
+- trim rows (actrim): flatness at the trim's extremes 2.38 / 3.14 / 2.09 / 1.87 / 3.44 % (1.96 /
+  2.73 / 2.07 / 2.66 / 3.21 before), trim range in the channel 3.93 ps or more (3.76), LSB at tt
+  0.081 ps (0.078);
+- tile trim search at tt: trimmed spread 0.157 ps (0.157 before), untrimmed 1.50 ps (1.74);
+- model agreement at tt 1.25 % (1.32 %), with the model's section defaults refitted (the section
+  run's twelve parameters from this tt fit; ca, the a end's shunt, 108 / 199 fF a side against
+  155 / 247 fF); the logic bench 0 failures with them.

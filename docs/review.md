@@ -3,7 +3,7 @@
 One row for each finding of the design review of the plan (R1 to R8), of the review of the first
 whole channel (L1 to L8), and each case of the second review, with the run or test that shows it and
 its state. "README's run" is the whole `signoff run` that the README's results table names: the drawn
-section core (ttd_hbridge, ttd_capbank) extracted, every other block schematic.
+section core (ttd_hbridge, ttd_capbank, ttd_coarsebank) extracted, every other block schematic.
 
 | finding | shown by | state |
 |---|---|---|
@@ -86,3 +86,4 @@ commit c93eceb that the README's table names (design notes, "Switching, gain and
 | Q3 the trim needs an end node's budget | the trim at the near end e0, the end coil refitted (1.25 nH; three recorded attempts); rows at the trim's extremes (actrim) | met at the five corners; the edge and tt 85 C flatness aims met with it |
 | Q4 a plain binary trim cannot stay monotonic | every bit of copies of one unit, drawn common-centroid; signoff/ttd_trim.toml (row trim_monotonic, extracted) with a layout fault | SIGNOFF PASS |
 | Q5 CI time | KLU in the row decks, design benches outside the sign-off run, the vernier fault on a short bench, the three sign-off runs at once | over 30 minutes (`signoff/pending`: ci_time) |
+| A section's long-state corner 2/sqrt(LC) under 14 GHz at slow (fault report) | row section_corner (sectionlc bench, signoff/ttd_core.toml); the a-end bank ttd_coarsebank holds the coarse bit alone | met: 14.34 GHz or more at the five corners |
