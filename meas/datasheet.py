@@ -395,7 +395,8 @@ PINS = (
     (("inp", "inn"), "RF in",
      "100 ohm differential, DC-coupled. The source's DC level is vdd x 0.7 a side, behind 50 ohm a "
      "side (README, \"Input level\"; its supply dependence below the table); every bench holds it "
-     "there.",
+     "there, and the specification's rows are shown with the source at the level (the one case run "
+     "off it: below the table).",
      "an open: about 0.24 pF differential (Sdd11 -0.1 dB); the source's DC current is counted in "
      "`pd_current` (tens of nA at tt)"),
     (("outp", "outn"), "RF out",
@@ -430,7 +431,10 @@ PINS = (
      "high"),
     (("iref",), "in",
      "bias reference, 50 uA pushed in (into a diode NMOS behind an lvt switch that opens in "
-     "power-down).",
+     "power-down). The rows are shown with exactly 50 uA; no tolerance that holds every row is "
+     "shown. One case off it was run: 47.5 uA (5 % low) at ss, 1.89 V, 85 C with res and cap high, "
+     "flatness 4.02 % against the 5 % limit (3.74 % at 50 uA; the ac bench with its reference at "
+     "47.5 uA, `signoff sim` at the slow corner with vdd 1.89 V and 85 C, circuit of cb8805a).",
      "refused (the switch is open)"),
     (("rref",), "out, to an external resistor",
      "the terminations' reference: an external resistor of 2.10 kohm, 1 %, temperature coefficient "
@@ -461,7 +465,12 @@ INPUT_LEVEL_TEXT = (
     "at 1.89 V, and the input devices then carry 2.54 / 1.33 mA instead of about 1.9 mA. A source "
     "at vdd - 0.54 V (1.26 V at 1.8 V) sits 27 mV below the level at 1.71 V and 27 mV above it at "
     "1.89 V, half the +-50 mV budget, and exchanges 0.28 mA a side (out of the inputs at 1.71 V, "
-    "into them at 1.89 V). Operating points of the channel at tt, 50 ohm a side.")
+    "into them at 1.89 V). Operating points of the channel at tt, 50 ohm a side. The +-50 mV is the "
+    "input devices' current budget, not a range the rows are shown over: the specification's rows "
+    "are shown with the source at the level. One case off it was run: the source 50 mV above the "
+    "level at ss, 1.89 V, 85 C with res and cap high, flatness 3.89 % against the 5 % limit (3.74 % "
+    "at the level; the ac bench with the source's DC moved, `signoff sim` at the slow corner with "
+    "vdd 1.89 V and 85 C, circuit of cb8805a); no other row was run off the level.")
 
 
 def subckt_ports(netlist, cell=CHANNEL_CELL):

@@ -45,9 +45,10 @@ resistor returns to the channel's vss, as the tile's rrefg pin). The trim pins s
 
 One gain step for each coarse code, applied by the benches and by the control logic's look-up
 (`gain_plan` in `rtl/ttd_ctrl.sv`).
-The line's loss does not change with the code (gain spread 0.06 to 0.10 dB at the five corners with
-one step), so every coarse code uses the same step, the highest, where no segment of the
-amplifier's pair is crossed (design review L17; NF 19.14 dB at tt against 21.17 dB at step 0):
+The line's loss does not change with the code (gain spread 0.04 to 0.08 dB at the five corners with
+one step: row `gain_spread` below), so every coarse code uses the same step, the highest, where no
+segment of the amplifier's pair is crossed (design review L17; noise bench at tt on the channel
+before its trim: NF 19.14 dB at step 3 against 21.17 dB at step 0):
 
 | coarse code | 0 | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|---|
@@ -118,14 +119,14 @@ sized against a package loop of 2 nH and 0.4 ohm: hand estimate, no impedance be
 | c1_k..c4_k, f0_k..f3_k, g0_k g1_k, t0_k..t5_k, pd_k | channel k's codes, gain step, trim word and power-down (from `ttd_tile_ctrl`) |
 | rref_k | channel k's terminations' reference: an external 2.10 kohm, 1 %, from rref_k to rrefg |
 | rrefg | the four reference resistors' return, joined to vss inside the tile (a metal-1 strap); on the board it must touch nothing else (it carries their 200 uA only) |
-| iref | the tile's reference, 50 uA into the pin |
+| iref | the tile's reference, 50 uA into the pin, copied to each channel's iref; the rows are shown with exactly 50 uA (a reference 5 % low: the channel's pin iref, below) |
 | vdd, vss | one supply, 1.71 to 1.89 V |
 
 Why rrefg: each channel's terminations' servo holds its replica, which sits on the channel's vss,
 at the rref pin's voltage. Returned to the board's ground behind the package's ground lead, the
 resistors saw the lead's drop (the tile's 65 mA in 0.2 ohm, 13 mV), every R_T sat about 12 % low
-and a neighbour's power-down moved a channel's delay by 1.43 ps; on a return of their own, 0.013 ps
-(tileiso bench, schematic tile with the drawn core and trim extracted, helper runs at tt).
+and a neighbour's power-down moved a channel's delay by 1.43 ps (tileiso bench, helper runs at tt
+in the tile issue); on a return of their own, 0.018 ps (row `tile_delay_shift` below).
 
 Trim: each channel's 6-bit trim (`ttd_trim`, drawn, 8,882 um^2; every bit made of copies of one
 unit, so its codes are monotonic at every corner: `signoff/ttd_trim.toml`, SIGNOFF PASS) adds code x
@@ -157,12 +158,13 @@ Not yet recorded: the trim held over temperature (the codes chosen at tt and 27 
 smoothly about vdd/2. `ddt` branches only: four sections of coupled flux (L +- M by the bridge's
 state) with their banks and vernier bits, the input stage's conductance and pole, the end coils, the
 far-end shaper, the amplifier's input, gain step and poles; it has no pd pin. Its default
-parameters are the tt fit of the amplifier before the quieter far end (the model bench does not use
-them: it refits every parameter at each run); the bench `model` fits them at each corner from block runs (section, bank, dummy bridge, shaper,
+parameters are tt fits (the section's from the circuit of cb8805a, the amplifier's from before the
+quieter far end; the model bench does not use them: it refits every parameter at each run); the bench `model` fits them at each corner from block runs (section, bank, dummy bridge, shaper,
 input stage, amplifier; core extracted) and compares the model with the channel at every code. In
-the run below (gain step 3) its own figures at tt / slow / fast: coarse span 43.84 / 47.64 / 40.30
-ps, least fine span 8.22 / 9.59 / 6.78 ps, fine step 0.250 to 0.669 / 0.382 to 0.749 / 0.130 to
-0.591 ps. It is
+the run below (gain step 3) its own figures at tt / slow / fast / fast_rchigh / slow_rclow: coarse
+span 43.79 / 47.70 / 40.09 / 47.55 / 40.40 ps, least fine span 8.54 / 10.08 / 7.04 / 10.59 / 6.77
+ps, fine step 0.261 to 0.701 / 0.403 to 0.778 / 0.136 to 0.619 / 0.392 to 0.829 / 0.157 to 0.627
+ps. It is
 compared at 1 GHz only: not its flatness, match or common mode. Records made on it, outside CI:
 `docs/model-temp.md` (-40 to 85 C), `docs/model-tile.md` (four-channel tile, 1,000 draws),
 `docs/model-squint.md` (16-element beam squint against a phase shifter).
@@ -224,40 +226,34 @@ extracted, or "core extracted, rest schematic" (the channel benches: the drawn s
 in every section and the drawn trim at the near end, every other block on its schematic). The status column is signoff's own verdict
 on the row in that run.
 
-**Not regenerated for the tile and trim.** The generated part below is still that of the CI run of
-c44ebe2, the channel before the trim (no trim pins in its pin table, none of the trim's and tile's
-rows, the end coil at 0.5 nH). No whole run of the trimmed channel ended in the tile issue (the
-README's "Set-up and use" says why); the hand-written sections above ("Pins" through "Area") and the
-README's rows table carry the trimmed channel's figures, each with its run.
-
 <!-- GENERATED_BEGIN: meas.datasheet writes from here; edit meas/datasheet.py, not this part -->
-*Generated by `meas/datasheet.py` (`make datasheet`, `python3 -m meas.datasheet /tmp/CiRun9SgB/main/build/signoff/ttd /tmp/CiRun9SgB/main/build/signoff/ttd_core --doc docs/datasheet.md --png docs/datasheet --label ...`) from `/tmp/CiRun9SgB/main/build/signoff/ttd/spec/values.csv`, `/tmp/CiRun9SgB/main/build/signoff/ttd/report.json`, the run's wrdata files, `/tmp/CiRun9SgB/main/build/signoff/ttd_core/spec/values.csv` and the drawn cells' GDS. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml in .ci/run on a clean clone of commit c44ebe2 (SIGNOFF PASS both). Do not edit this part by hand.*
+*Generated by `meas/datasheet.py` (`make datasheet`, `python3 -m meas.datasheet /tmp/CIRun/Clone/main/build/signoff/ttd /tmp/CIRun/Clone/main/build/signoff/ttd_core --doc docs/datasheet.md --png docs/datasheet --label ...`) from `/tmp/CIRun/Clone/main/build/signoff/ttd/spec/values.csv`, `/tmp/CIRun/Clone/main/build/signoff/ttd/report.json`, the run's wrdata files, `/tmp/CIRun/Clone/main/build/signoff/ttd_core/spec/values.csv` and the drawn cells' GDS. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml in the clean-clone CI run (.ci/run) of commit cb8805a. Do not edit this part by hand.*
 
 ### Summary for the receive path (the run named above; core extracted, rest schematic)
 
 | item | tt | slow | fast | fast_rchigh | slow_rclow | conditions |
 |---|---|---|---|---|---|---|
 | Frequency range | 0.5 to 2.5 GHz | 0.5 to 2.5 GHz | 0.5 to 2.5 GHz | 0.5 to 2.5 GHz | 0.5 to 2.5 GHz | the specified band; flatness, Sdd11 and gain rows hold over it |
-| Delay range at 1 GHz, 80 states (least to most) | 127.4 to 179.8 ps | 126.2 to 183.7 ps | 125.9 to 173.4 ps | 130.3 to 188.1 ps | 122.6 to 170.1 ps | coarse 0..4 (thermometer c1..c4) x fine 0..15 (binary f3..f0) |
-| Coarse step (fit) | 10.97 ps | 11.90 ps | 10.10 ps | 11.86 ps | 10.17 ps | least-squares state map t0 + coarse T_c + fine T_f |
-| Fine step, LSB (fit) | 0.566 ps | 0.661 ps | 0.470 ps | 0.694 ps | 0.453 ps | same fit |
-| Delay error against the state map, peak | 0.227 ps | 0.255 ps | 0.230 ps | 0.229 ps | 0.259 ps | 80 states, 1 GHz |
-| Delay error against the state map, rms | 0.119 ps | 0.117 ps | 0.129 ps | 0.116 ps | 0.125 ps | 80 states, 1 GHz |
-| Largest gap between neighbouring states | 2.66 ps | 2.30 ps | 3.09 ps | 1.66 ps | 3.52 ps | the 80 delays sorted; above the fine step where the vernier does not bridge the coarse step |
-| Gain Sdd21 at 1 GHz, coarse 0 fine 0 | -7.84 dB | -5.58 dB | -10.04 dB | -9.18 dB | -6.97 dB | gain step 3 (the gain plan); the lower steps lower it by up to about 3 dB |
+| Delay range at 1 GHz, 80 states (least to most) | 134.6 to 187.5 ps | 134.1 to 192.4 ps | 132.6 to 180.3 ps | 137.7 to 196.4 ps | 129.7 to 177.3 ps | coarse 0..4 (thermometer c1..c4) x fine 0..15 (binary f3..f0) |
+| Coarse step (fit) | 11.02 ps | 11.98 ps | 10.10 ps | 11.98 ps | 10.15 ps | least-squares state map t0 + coarse T_c + fine T_f |
+| Fine step, LSB (fit) | 0.593 ps | 0.692 ps | 0.492 ps | 0.728 ps | 0.474 ps | same fit |
+| Delay error against the state map, peak | 0.299 ps | 0.238 ps | 0.345 ps | 0.305 ps | 0.302 ps | 80 states, 1 GHz |
+| Delay error against the state map, rms | 0.134 ps | 0.105 ps | 0.160 ps | 0.135 ps | 0.141 ps | 80 states, 1 GHz |
+| Largest gap between neighbouring states | 2.20 ps | 1.64 ps | 2.88 ps | 1.03 ps | 3.24 ps | the 80 delays sorted; above the fine step where the vernier does not bridge the coarse step |
+| Gain Sdd21 at 1 GHz, coarse 0 fine 0 | -7.88 dB | -5.63 dB | -10.08 dB | -9.22 dB | -7.00 dB | gain step 3 (the gain plan); the lower steps lower it by up to about 3 dB |
 | Output return Sdd22, 0.5..2.5 GHz, worst | -19.3 dB | -17.1 dB | -19.7 dB | -16.0 dB | -20.5 dB | the four gain steps |
-| Noise figure at 1 GHz, estimate (.noise; no row) | 19.14 dB | 16.73 dB | 21.04 dB | 21.12 dB | 16.96 dB | coarse 0 and 4, worse of the two; split by block below |
-| Group-delay flatness, 0.5..2.5 GHz, worst state (row `gd_flatness`, <= 5 %) | 2.38 % | 1.52 % | 2.33 % | 3.15 % | 1.66 % | every one of the 80 states |
-| Input return Sdd11, 0.5..2.5 GHz, worst state (row `s11`, <= -8 dB) | -14.7 dB | -14.1 dB | -14.1 dB | -14.0 dB | -14.2 dB | every one of the 80 states |
-| Termination error, near and far R_T, worst of the four (row `rterm_error`, <= 3 %) | 0.32 % | 1.41 % | 1.75 % | 1.07 % | 0.72 % | servoed by ttd_rtref against the external 2.10 kohm on rref (exact in the benches) |
-| Gain spread over the 80 states, 1 GHz (row `gain_spread`, <= 1.5 dB) | 0.06 dB | 0.08 dB | 0.06 dB | 0.10 dB | 0.07 dB | gain step of the gain plan |
+| Noise figure at 1 GHz, estimate (.noise; no row) | 19.20 dB | 16.80 dB | 21.10 dB | 21.19 dB | 17.02 dB | coarse 0 and 4, worse of the two; split by block below |
+| Group-delay flatness, 0.5..2.5 GHz, worst state (row `gd_flatness`, <= 5 %) | 1.87 % | 3.05 % | 1.64 % | 1.27 % | 2.95 % | every one of the 80 states |
+| Input return Sdd11, 0.5..2.5 GHz, worst state (row `s11`, <= -8 dB) | -14.8 dB | -14.1 dB | -14.2 dB | -14.1 dB | -14.2 dB | every one of the 80 states |
+| Termination error, near and far R_T, worst of the four (row `rterm_error`, <= 3 %) | 0.30 % | 1.43 % | 1.73 % | 1.05 % | 0.75 % | servoed by ttd_rtref against the external 2.10 kohm on rref (exact in the benches) |
+| Gain spread over the 80 states, 1 GHz (row `gain_spread`, <= 1.5 dB) | 0.04 dB | 0.07 dB | 0.04 dB | 0.08 dB | 0.04 dB | gain step of the gain plan |
 | Stability: smallest mu factor, 10 MHz..40 GHz (row `stability_mu`, >= 1 1) | 1.05 | 1.04 | 1.06 | 1.05 | 1.05 | differential and common mode, worse |
 | Supply current (row `supply_current`, <= 18 mA) | 16.96 mA | not held | not held | not held | not held | settled transient, worst gain step |
 | Power-down current (supply and source) (row `pd_current`, <= 10 uA) | 0.03 uA | not held | not held | not held | not held | settled transient, pd high |
-| Power-down current (supply and source) (row `pd_current_fast`, <= 50 uA) | not held | not held | 4.47 uA | not held | not held | settled transient, pd high |
-| Wake-up from pd to delay within 0.5 ps and gain within 0.1 dB (row `wake_up`, <= 1 us) | 0.684 us | 0.740 us | 0.620 us | 0.759 us | 0.677 us | 1 GHz tone |
+| Power-down current (supply and source) (row `pd_current_fast`, <= 50 uA) | not held | not held | 4.15 uA | not held | not held | settled transient, pd high |
+| Wake-up from pd to delay within 0.5 ps and gain within 0.1 dB (row `wake_up`, <= 1 us) | 0.682 us | 0.740 us | 0.617 us | 0.755 us | 0.677 us | 1 GHz tone |
 | Gain deviation over a -10 dBm burst, first 100 ns (row `burst_gain_dev`, <= 0.1 dB) | 0.006 dB | not held | not held | not held | not held | 1 GHz tone |
-| Channel matching: sigma of two channels' delay difference (row `mismatch`, <= 1 ps (sigma, 30 samples)) | 0.73 ps | not held | not held | not held | not held | 30 fixed-seed samples, coarse 4 fine 15 |
+| Channel matching: sigma of two channels' delay difference (row `mismatch`, <= 1 ps (sigma, 30 samples)) | 0.58 ps | not held | not held | not held | not held | 30 fixed-seed samples, coarse 4 fine 15 |
 
 Input P1dB, IIP3, rejection, code switching and the burst at both levels: the section "Large signal, rejection, code switching and burst" below.
 
@@ -265,121 +261,134 @@ Input P1dB, IIP3, rejection, code switching and the burst at both levels: the se
 
 | pin | direction | level and load | in power-down |
 |---|---|---|---|
-| inp, inn | RF in | 100 ohm differential, DC-coupled. The source's DC level is vdd x 0.7 a side, behind 50 ohm a side (README, "Input level"; its supply dependence below the table); every bench holds it there. | an open: about 0.24 pF differential (Sdd11 -0.1 dB); the source's DC current is counted in `pd_current` (tens of nA at tt) |
+| inp, inn | RF in | 100 ohm differential, DC-coupled. The source's DC level is vdd x 0.7 a side, behind 50 ohm a side (README, "Input level"; its supply dependence below the table); every bench holds it there, and the specification's rows are shown with the source at the level (the one case run off it: below the table). | an open: about 0.24 pF differential (Sdd11 -0.1 dB); the source's DC current is counted in `pd_current` (tens of nA at tt) |
 | outp, outn | RF out | 100 ohm differential. Output common mode held by the tail CMFB to vcmr; the next stage must draw no DC current (AC-coupled, or gates), as the benches' floating 100 ohm load with 100 fF a side. | at vdd through the loads, still terminated (Sdd22 -19 to -38 dB) |
 | c1..c4 | in, static | coarse thermometer, CMOS 0 / vdd: coarse code n sets c1..cn (n = 0..4). A change makes before it breaks (rows `code_step`, `code_settle`). | keep their meaning (CMOS gates on vdd) |
 | f0..f3 | in, static | fine word, binary, CMOS 0 / vdd; one word drives all four sections. | keep their meaning |
 | g0, g1 | in, static | amplifier gain step, CMOS 0 / vdd: step = 2 g1 + g0; step 3 is the highest gain and the gain plan's. A change turns the new cascode on before the old one off. | keep their meaning |
+| t0..t5 | in, static | delay trim word, binary, CMOS 0 / vdd, t5 the MSB: code k switches k equal units of the MIM trim (ttd_trim) in at the near end e0 on both lines, adding about k x 0.074 ps at tt (rows `trim_range`, `trim_lsb`; monotonic: `signoff/ttd_trim.toml`). Mid-code 32 is the benches' and the tile's reset value. | keep their meaning |
 | pd | in, static | power-down, CMOS 0 / vdd, high = off: every bias off (bias tree, input stage and its gate-bias loop, amplifier, CMFB, the terminations' servo ttd_rtref, whose output then holds the R_T gates at vss), the reference refused. Every node a wake-up starts from is held at a rail by a switch or a resistor (design review L19); the dummy bridges' open nodes at the line's two ends (d0o, d0b, d4o, d4b) have no DC path by design, on or off. Codes keep their meaning. Rows `pd_current`, `pd_current_fast`, `wake_up`. | high |
-| iref | in | bias reference, 50 uA pushed in (into a diode NMOS behind an lvt switch that opens in power-down). | refused (the switch is open) |
-| rref | out, to an external resistor | the terminations' reference: an external resistor of 2.10 kohm, 1 %, temperature coefficient 100 ppm/K or less, from rref to ground; the channel sources 50 uA into it (about 105 mV). Its tolerance and temperature coefficient add directly to both terminations' error (below). | no current: at ground through the external resistor |
+| iref | in | bias reference, 50 uA pushed in (into a diode NMOS behind an lvt switch that opens in power-down). The rows are shown with exactly 50 uA; no tolerance that holds every row is shown. One case off it was run: 47.5 uA (5 % low) at ss, 1.89 V, 85 C with res and cap high, flatness 4.02 % against the 5 % limit (3.74 % at 50 uA; the ac bench with its reference at 47.5 uA, `signoff sim` at the slow corner with vdd 1.89 V and 85 C, circuit of cb8805a). | refused (the switch is open) |
+| rref | out, to an external resistor | the terminations' reference: an external resistor of 2.10 kohm, 1 %, temperature coefficient 100 ppm/K or less, from rref to the channel's vss at the chip (a return of its own, as the tile's rrefg pin: a ground lead's drop between the resistor's return and vss enters both R_T at about 1 % per mV); the channel sources 50 uA into it (about 105 mV). Its tolerance and temperature coefficient add directly to both terminations' error (below). | no current: at vss through the external resistor |
 | vdd, vss | supply | 1.71 to 1.89 V; -40 to 85 C. | rows `pd_current` and `pd_current_fast` |
 
-**Input level and the supply.** The stated DC level at inp and inn is vdd x 0.7 a side: 1.197 V at 1.71 V, 1.26 V at 1.8 V, 1.323 V at 1.89 V. It follows the supply because the channel's reference divides vdd (the level sits 0.2 to 2.1 mV under vdd x 0.7 over the corners). A source at the stated level exchanges 0.009 mA a side with the channel at tt (0.004 to 0.025 mA over the corners); an open input settles at the level. A source off the level sees about 10 mS a side: +50 / -50 mV draws 0.53 / 0.50 mA a side. A source held at a fixed 1.26 V sits 63 mV above the level at 1.71 V and 63 mV below it at 1.89 V, outside the +-50 mV the stage is sized for: it drives 0.67 mA a side into the inputs at 1.71 V and takes 0.63 mA a side at 1.89 V, and the input devices then carry 2.54 / 1.33 mA instead of about 1.9 mA. A source at vdd - 0.54 V (1.26 V at 1.8 V) sits 27 mV below the level at 1.71 V and 27 mV above it at 1.89 V, half the +-50 mV budget, and exchanges 0.28 mA a side (out of the inputs at 1.71 V, into them at 1.89 V). Operating points of the channel at tt, 50 ohm a side.
+**Input level and the supply.** The stated DC level at inp and inn is vdd x 0.7 a side: 1.197 V at 1.71 V, 1.26 V at 1.8 V, 1.323 V at 1.89 V. It follows the supply because the channel's reference divides vdd (the level sits 0.2 to 2.1 mV under vdd x 0.7 over the corners). A source at the stated level exchanges 0.009 mA a side with the channel at tt (0.004 to 0.025 mA over the corners); an open input settles at the level. A source off the level sees about 10 mS a side: +50 / -50 mV draws 0.53 / 0.50 mA a side. A source held at a fixed 1.26 V sits 63 mV above the level at 1.71 V and 63 mV below it at 1.89 V, outside the +-50 mV the stage is sized for: it drives 0.67 mA a side into the inputs at 1.71 V and takes 0.63 mA a side at 1.89 V, and the input devices then carry 2.54 / 1.33 mA instead of about 1.9 mA. A source at vdd - 0.54 V (1.26 V at 1.8 V) sits 27 mV below the level at 1.71 V and 27 mV above it at 1.89 V, half the +-50 mV budget, and exchanges 0.28 mA a side (out of the inputs at 1.71 V, into them at 1.89 V). Operating points of the channel at tt, 50 ohm a side. The +-50 mV is the input devices' current budget, not a range the rows are shown over: the specification's rows are shown with the source at the level. One case off it was run: the source 50 mV above the level at ss, 1.89 V, 85 C with res and cap high, flatness 3.89 % against the 5 % limit (3.74 % at the level; the ac bench with the source's DC moved, `signoff sim` at the slow corner with vdd 1.89 V and 85 C, circuit of cb8805a); no other row was run off the level.
 
-**rref and the terminations' servo.** Behind rref is ttd_rtref: it servos a replica of two termination units against the external resistor and drives the triode gates of both R_T (near in ttd_input, 43.4 ohm a side; far in ttd_amp, 38.6 ohm a side). The resistor's tolerance and temperature coefficient add directly to both terminations' error: the benches hold an exact 2.10 kohm, and the specification's rows are judged with it. The servo holds both within 3 % over the five corners (project row `rterm_error`, bench `rterm`); this run: tt 0.3225 %, slow 1.405 %, fast 1.746 %, fast_rchigh 1.071 %, slow_rclow 0.7197 %. Its loop's phase margin and its start-up: rows `rt_phase_margin` and `rt_startup` (below).
+**rref and the terminations' servo.** Behind rref is ttd_rtref: it servos a replica of two termination units against the external resistor and drives the triode gates of both R_T (near in ttd_input, 43.4 ohm a side; far in ttd_amp, 38.6 ohm a side). The resistor's tolerance and temperature coefficient add directly to both terminations' error: the benches hold an exact 2.10 kohm, and the specification's rows are judged with it. The servo holds both within 3 % over the five corners (project row `rterm_error`, bench `rterm`); this run: tt 0.3009 %, slow 1.434 %, fast 1.728 %, fast_rchigh 1.053 %, slow_rclow 0.7477 %. Its loop's phase margin and its start-up: rows `rt_phase_margin` and `rt_startup` (below).
 
 ### Every row of the channel (`signoff/ttd.toml`), signoff verdict of the run: PASS
 
-Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast (ff, 1.89 V, 85 C, res and cap low), fast_rchigh (ff, 1.71 V, 85 C, res and cap high) and slow_rclow (ss, 1.71 V, -40 C, res and cap low). The corners fast_rchigh and slow_rclow cross the transistors' corner with the opposite res and cap corner at the low supply: the first three did not bound the band's delay (design review L15). "not yet run": the row is held at that corner and the run holds no figure for it (its status cell names such corners); "not held": the configuration does not hold the row at that corner. "core extracted, rest schematic": the drawn section core (ttd_hbridge, ttd_capbank) extracted (capacitance) in every section, every other block its schematic; signoff labels such rows "on the schematic".
+Corners: tt (tt, 1.80 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high), fast (ff, 1.89 V, 85 C, res and cap low), fast_rchigh (ff, 1.71 V, 85 C, res and cap high) and slow_rclow (ss, 1.71 V, -40 C, res and cap low). The corners fast_rchigh and slow_rclow cross the transistors' corner with the opposite res and cap corner at the low supply: the first three did not bound the band's delay (design review L15). "not yet run": the row is held at that corner and the run holds no figure for it (its status cell names such corners); "not held": the configuration does not hold the row at that corner. "core extracted, rest schematic": the drawn section core (ttd_hbridge, ttd_capbank, ttd_coarsebank) extracted (capacitance) in every section and the drawn trim (ttd_trim) at the near end, every other block its schematic; signoff labels such rows "on the schematic".
 
 | row | limit | tt | slow | fast | fast_rchigh | slow_rclow | measured on | signoff |
 |---|---|---|---|---|---|---|---|---|
-| `coarse_span`: group delay at 1 GHz, fine code 0: coarse code 4 minus coarse code 0 | >= 36 ps | 43.93 ps | 47.76 ps | 40.34 ps | 47.61 ps | 40.65 ps | core extracted, rest schematic | pass |
-| `gd_flatness`: worst \|group delay / its 1 GHz value - 1\| over 0.5 to 2.5 GHz, every coarse and fine code | <= 5 % | 2.384 % | 1.520 % | 2.330 % | 3.149 % | 1.658 % | core extracted, rest schematic | pass |
-| `fine_span`: smallest fine span (fine 15 minus fine 0 at 1 GHz) over the five coarse codes | >= 6 ps | 8.387 ps | 9.763 ps | 6.964 ps | 10.25 ps | 6.689 ps | core extracted, rest schematic | pass |
-| `fine_step`: largest step between adjacent fine codes at 1 GHz, any coarse code | <= 2 ps | 0.7051 ps | 0.7690 ps | 0.6346 ps | 0.8204 ps | 0.6381 ps | core extracted, rest schematic | pass |
-| `fine_monotonic`: smallest step between adjacent fine codes at 1 GHz, any coarse code; below zero is a reversal | >= 0 ps | 0.2540 ps | 0.3935 ps | 0.1262 ps | 0.3794 ps | 0.1522 ps | core extracted, rest schematic | pass |
-| `s11`: worst differential input return (Sdd11) over 0.5 to 2.5 GHz, every code | <= -8 dB | -14.74 dB | -14.09 dB | -14.14 dB | -14.04 dB | -14.16 dB | core extracted, rest schematic | pass |
-| `gain_spread`: largest minus smallest \|Sdd21\| at 1 GHz over every coarse and fine code, the gain step of each coarse code applied | <= 1.5 dB | 0.06107 dB | 0.08460 dB | 0.06030 dB | 0.09912 dB | 0.06693 dB | core extracted, rest schematic | pass |
-| `mismatch`: untrimmed group-delay difference of two channel instances at the maximum code (coarse 4, fine 15), 1 GHz | <= 1 ps (sigma, 30 samples) | 0.7266 ps (sigma of 30 samples) | not held | not held | not held | not held | core extracted, rest schematic | pass |
+| `coarse_span`: group delay at 1 GHz, fine code 0: coarse code 4 minus coarse code 0 | >= 36 ps | 44.03 ps | 47.97 ps | 40.27 ps | 47.95 ps | 40.52 ps | core extracted, rest schematic | pass |
+| `gd_flatness`: worst \|group delay / its 1 GHz value - 1\| over 0.5 to 2.5 GHz, every coarse and fine code | <= 5 % | 1.865 % | 3.053 % | 1.642 % | 1.265 % | 2.949 % | core extracted, rest schematic | pass |
+| `fine_span`: smallest fine span (fine 15 minus fine 0 at 1 GHz) over the five coarse codes | >= 6 ps | 8.822 ps | 10.28 ps | 7.246 ps | 10.81 ps | 6.965 ps | core extracted, rest schematic | pass |
+| `fine_step`: largest step between adjacent fine codes at 1 GHz, any coarse code | <= 2 ps | 0.7324 ps | 0.7994 ps | 0.6596 ps | 0.8530 ps | 0.6640 ps | core extracted, rest schematic | pass |
+| `fine_monotonic`: smallest step between adjacent fine codes at 1 GHz, any coarse code; below zero is a reversal | >= 0 ps | 0.2676 ps | 0.4143 ps | 0.1320 ps | 0.4007 ps | 0.1586 ps | core extracted, rest schematic | pass |
+| `s11`: worst differential input return (Sdd11) over 0.5 to 2.5 GHz, every code | <= -8 dB | -14.79 dB | -14.14 dB | -14.21 dB | -14.08 dB | -14.20 dB | core extracted, rest schematic | pass |
+| `gain_spread`: largest minus smallest \|Sdd21\| at 1 GHz over every coarse and fine code, the gain step of each coarse code applied | <= 1.5 dB | 0.04452 dB | 0.06688 dB | 0.03724 dB | 0.07753 dB | 0.04211 dB | core extracted, rest schematic | pass |
+| `mismatch`: untrimmed group-delay difference of two channel instances at the maximum code (coarse 4, fine 15), 1 GHz | <= 1 ps (sigma, 30 samples) | 0.5816 ps (sigma of 30 samples) | not held | not held | not held | not held | core extracted, rest schematic | pass |
 | `supply_current`: largest supply current over the gain steps, taken from a settled transient | <= 18 mA | 16.96 mA | not held | not held | not held | not held | core extracted, rest schematic | pass |
-| `gd_flatness_3ghz`: stretch: group delay within 5% of its 1 GHz value over 0.5 to 3 GHz, every code | <= 5 % | 3.369 % | 2.182 % | 3.254 % | 4.209 % | 2.313 % | core extracted, rest schematic | stretch: printed, gates nothing |
-| `function_tt`: a 30 ps differential edge from 50 ohm per side: 50% delay at coarse 4 minus coarse 0, fine 0 | >= 36 ps | 44.22 ps | not held | not held | not held | not held | core extracted, rest schematic | pass |
-| `function`: a 30 ps differential edge from 50 ohm per side: 50% delay at coarse 4 minus coarse 0, fine 0 | >= 36 ps | 44.22 ps | 47.98 ps | 40.99 ps | 47.25 ps | 41.86 ps | core extracted, rest schematic | pass |
-| `edge_vs_ac`: \|edge 50% delay span - AC coarse span at 1 GHz\| / AC coarse span, both from the same run | <= 3 % | 0.6561 % | 0.4607 % | 1.597 % | 0.7588 % | 2.988 % | core extracted, rest schematic | pass |
+| `gd_flatness_3ghz`: stretch: group delay within 5% of its 1 GHz value over 0.5 to 3 GHz, every code | <= 5 % | 2.742 % | 4.583 % | 2.560 % | 2.000 % | 4.269 % | core extracted, rest schematic | stretch: printed, gates nothing |
+| `function_tt`: a 30 ps differential edge from 50 ohm per side: 50% delay at coarse 4 minus coarse 0, fine 0 | >= 36 ps | 44.18 ps | not held | not held | not held | not held | core extracted, rest schematic | pass |
+| `function`: a 30 ps differential edge from 50 ohm per side: 50% delay at coarse 4 minus coarse 0, fine 0 | >= 36 ps | 44.18 ps | 47.93 ps | 40.74 ps | 47.69 ps | 41.23 ps | core extracted, rest schematic | pass |
+| `edge_vs_ac`: \|edge 50% delay span - AC coarse span at 1 GHz\| / AC coarse span, both from the same run | <= 3 % | 0.3290 % | 0.08546 % | 1.167 % | 0.5495 % | 1.763 % | core extracted, rest schematic | pass |
 | `cm_phase_margin`: phase margin of the amplifier's tail common-mode loop, worst gain step | >= 50 deg | 70.92 deg | 67.12 deg | 74.32 deg | 67.93 deg | 75.09 deg | schematic | pass |
 | `startup`: amplifier output common mode against its reference after a 1 us supply ramp and 10 us of settling, worst gain step | <= 50 mV | 1.468 mV | 1.653 mV | 1.298 mV | 1.461 mV | 1.875 mV | schematic | pass |
 | `input_loop_phase_margin`: phase margin of the input stage's gate-bias loop (replica and error amplifier), broken at the error amplifier's output, source attached at its stated level and source open, worse of the two | >= 50 deg | 65.68 deg | 71.99 deg | 61.35 deg | 70.64 deg | 62.86 deg | schematic | pass |
 | `input_startup`: input stage's gate-bias loop: regulated replica node against its reference after a 1 us supply ramp and 10 us of settling, source attached at its stated level | <= 50 mV | 0.2105 mV | 0.3829 mV | 0.07095 mV | 0.02039 mV | 0.3825 mV | schematic | pass |
-| `model_agreement`: worst \|model - extracted channel\| / extracted group delay at 1 GHz over every code; model fitted from block runs at the same corner | <= 3 % | 1.502 % | 1.739 % | 1.265 % | 1.621 % | 1.562 % | model | pass |
+| `model_agreement`: worst \|model - extracted channel\| / extracted group delay at 1 GHz over every code; model fitted from block runs at the same corner | <= 3 % | 1.249 % | 1.467 % | 1.035 % | 1.346 % | 1.315 % | model | pass |
 | `logic_bench`: mismatches of the self-checking bench against its reference model, plus unknown outputs after reset in Icarus | <= 0 | 0 | not held | not held | not held | not held | RTL simulation | pass |
-| `logic_setup_slack`: worst setup slack of the routed control logic over the slow and fast corners | >= 0 ns | 5.976 ns | not held | not held | not held | not held | routed block | pass |
-| `logic_hold_slack`: worst hold slack of the routed control logic over the slow and fast corners | >= 0 ns | 0.2089 ns | not held | not held | not held | not held | routed block | pass |
+| `logic_setup_slack`: worst setup slack of the routed control logic over the slow and fast corners | >= 0 ns | 5.013 ns | not held | not held | not held | not held | routed block | pass |
+| `logic_hold_slack`: worst hold slack of the routed control logic over the slow and fast corners | >= 0 ns | 0.2078 ns | not held | not held | not held | not held | routed block | pass |
 | `logic_violations`: routing, antenna and DRC violations of the routed control logic | <= 0 | 0 | not held | not held | not held | not held | routed block | pass |
-| `rterm_error` (project row): worst \|R / R_design - 1\| of the four built terminations (near and far, each side) at small signal from the whole channel's operating point (coarse 0, fine 0, gain step 3 from the gain plan); R_design 43.4 ohm near, 38.6 ohm far (their values at tt) | <= 3 % | 0.3225 % | 1.405 % | 1.746 % | 1.071 % | 0.7197 % | core extracted, rest schematic | pass |
+| `rterm_error` (project row): worst \|R / R_design - 1\| of the four built terminations (near and far, each side) at small signal from the whole channel's operating point (coarse 0, fine 0, gain step 3 from the gain plan); R_design 43.4 ohm near, 38.6 ohm far (their values at tt) | <= 3 % | 0.3009 % | 1.434 % | 1.728 % | 1.053 % | 0.7477 % | core extracted, rest schematic | pass |
 | `rt_phase_margin` (project row): phase margin of the servo's loop, broken at the error amplifier's output vrt by a Tian probe (Middlebrook's double injection), loaded by the replica gate and a real ttd_input's and ttd_amp's termination gates at their DC state | >= 50 deg | 68.26 deg | 64.32 deg | 68.59 deg | 74.32 deg | 56.76 deg | schematic | pass |
 | `rt_startup` (project row): \|v(replica node) / v(rref) - 1\| of ttd_rtref 10 us after a 1 us supply ramp (the 50 uA ramps with the supply, the external 2.10 kohm does not), worst gain step; a servo output within 0.15 V of a rail fails the bench | <= 1 % | 0.2478 % | 0.1764 % | 0.3119 % | 0.3241 % | 0.1714 % | schematic | pass |
-| `pd_current` (project row): supply current plus the source's current (magnitudes) with pd high, averaged over 4 to 5 us of a transient after pd rises at 0.1 us, where it has settled (the deck fails unless the 3 to 4 us average agrees within 2 % or 1 nA); bench reference a kit PMOS mirror with compliance | <= 10 uA | 0.02782 uA | not held | not held | not held | not held | core extracted, rest schematic | pass |
-| `pd_current_fast` (project row): as pd_current, at the fast corner | <= 50 uA | not held | not held | 4.469 uA | not held | not held | core extracted, rest schematic | pass |
-| `wake_up` (project row): from the pd falling edge, time after which every cycle of a 1 GHz tone through the waking channel stays within 0.5 ps of delay and 0.1 dB of gain of the same cycle through a copy that was never off (coarse 2, fine 8, gain step 3 from the gain plan) | <= 1 us | 0.6845 us | 0.7395 us | 0.6195 us | 0.7595 us | 0.6775 us | core extracted, rest schematic | pass |
-| `edge_vs_ac_fast_1v71` (project row): \|edge 50% delay span - AC coarse span at 1 GHz\| / AC coarse span, fast corner at 1.71 V | <= 3 % | not held | not held | 1.465 % (vdd=1.71) | not held | not held | core extracted, rest schematic | pass |
-| `gd_flatness_fast_1v71` (project row): worst \|group delay / its 1 GHz value - 1\| over 0.5 to 2.5 GHz, every code, fast corner at 1.71 V | <= 5 % | not held | not held | 2.390 % (vdd=1.71) | not held | not held | core extracted, rest schematic | pass |
-| `burst_gain_dev` (project row): largest \|gain of a period - settled gain\| over 3 to 100 ns after a 1 GHz tone switches on at -10 dBm available, coarse 0 fine 0 | <= 0.1 dB | 0.006089 dB | not held | not held | not held | not held | core extracted, rest schematic | pass |
+| `pd_current` (project row): supply current plus the source's current (magnitudes) with pd high, averaged over 4 to 5 us of a transient after pd rises at 0.1 us, where it has settled (the deck fails unless the 3 to 4 us average agrees within 2 % or 1 nA); bench reference a kit PMOS mirror with compliance | <= 10 uA | 0.02539 uA | not held | not held | not held | not held | core extracted, rest schematic | pass |
+| `pd_current_fast` (project row): as pd_current, at the fast corner | <= 50 uA | not held | not held | 4.155 uA | not held | not held | core extracted, rest schematic | pass |
+| `wake_up` (project row): from the pd falling edge, time after which every cycle of a 1 GHz tone through the waking channel stays within 0.5 ps of delay and 0.1 dB of gain of the same cycle through a copy that was never off (coarse 2, fine 8, gain step 3 from the gain plan) | <= 1 us | 0.6825 us | 0.7395 us | 0.6165 us | 0.7555 us | 0.6775 us | core extracted, rest schematic | pass |
+| `edge_vs_ac_fast_1v71` (project row): \|edge 50% delay span - AC coarse span at 1 GHz\| / AC coarse span, fast corner at 1.71 V | <= 3 % | not held | not held | 1.057 % (vdd=1.71) | not held | not held | core extracted, rest schematic | pass |
+| `gd_flatness_fast_1v71` (project row): worst \|group delay / its 1 GHz value - 1\| over 0.5 to 2.5 GHz, every code, fast corner at 1.71 V | <= 5 % | not held | not held | 1.673 % (vdd=1.71) | not held | not held | core extracted, rest schematic | pass |
+| `burst_gain_dev` (project row): largest \|gain of a period - settled gain\| over 3 to 100 ns after a 1 GHz tone switches on at -10 dBm available, coarse 0 fine 0 | <= 0.1 dB | 0.006061 dB | not held | not held | not held | not held | core extracted, rest schematic | pass |
 | `stability_mu` (project row): smallest Edwards-Sinsky mu factor of the differential and the common-mode two-port, 10 MHz to 40 GHz, codes (coarse, fine, gain step) (0, 0, 0), (2, 8, 1), (4, 15, 3) | >= 1 1 | 1.048 1 | 1.036 1 | 1.061 1 | 1.052 1 | 1.048 1 | core extracted, rest schematic | pass |
-| `code_step` (project row): largest \|differential output - its value before\| or \|- its final value\| after any of twelve code toggles (c1 to c4 up and down, g0 and g1 down and up; gain step 3, fine 0), no tone, the source at the stated level; final value the mean of the last 30 ns of each 80 ns window (aim 5 mV) | <= 10 mV | 2.378 mV | 2.419 mV | 2.746 mV | 2.349 mV | 1.824 mV | core extracted, rest schematic | pass |
-| `code_step_tt` (project row): as code_step, at the typical corner, against the aim of 5 mV | <= 5 mV | 2.378 mV | not held | not held | not held | not held | core extracted, rest schematic | pass |
-| `code_settle` (project row): after each of the twelve code toggles of code_step, with a 1 GHz tone of 25 mV a side: the end of the last tone period whose delay is more than 0.5 ps or gain more than 0.1 dB off the toggle's final state (the mean of its periods from 25 ns after it) less the toggle; worst toggle (aim 10 ns) | <= 20 ns | 12.00 ns | 11.00 ns | 12.00 ns | 14.00 ns | 10.00 ns | core extracted, rest schematic | pass |
-| `noise_figure` (project row): noise-figure estimate at 1 GHz from .noise of the DC-biased channel (ngspice has no periodic noise analysis), the worse of coarse 0 and 4 (fine 0, gain step 3 from the gain plan); source 100 ohm differential at the circuit temperature, output 100 ohm noiseless and 100 fF a side, T0 = 290 K (aim 19 dB) | <= 21 dB | 19.14 dB | not held | not held | not held | not held | core extracted, rest schematic | pass |
+| `code_step` (project row): largest \|differential output - its value before\| or \|- its final value\| after any of twelve code toggles (c1 to c4 up and down, g0 and g1 down and up; gain step 3, fine 0), no tone, the source at the stated level; final value the mean of the last 30 ns of each 80 ns window (aim 5 mV) | <= 10 mV | 2.440 mV | 2.383 mV | 2.813 mV | 2.389 mV | 1.877 mV | core extracted, rest schematic | pass |
+| `code_step_tt` (project row): as code_step, at the typical corner, against the aim of 5 mV | <= 5 mV | 2.440 mV | not held | not held | not held | not held | core extracted, rest schematic | pass |
+| `code_settle` (project row): after each of the twelve code toggles of code_step, with a 1 GHz tone of 25 mV a side: the end of the last tone period whose delay is more than 0.5 ps or gain more than 0.1 dB off the toggle's final state (the mean of its periods from 25 ns after it) less the toggle; worst toggle (aim 10 ns) | <= 20 ns | 11.00 ns | 11.00 ns | 12.00 ns | 14.00 ns | 10.00 ns | core extracted, rest schematic | pass |
+| `noise_figure` (project row): noise-figure estimate at 1 GHz from .noise of the DC-biased channel (ngspice has no periodic noise analysis), the worse of coarse 0 and 4 (fine 0, gain step 3 from the gain plan); source 100 ohm differential at the circuit temperature, output 100 ohm noiseless and 100 fF a side, T0 = 290 K (aim 19 dB) | <= 21 dB | 19.20 dB | not held | not held | not held | not held | core extracted, rest schematic | pass |
+| `fine_monotonic_c0` (project row): smallest step of the 1 GHz group delay between neighbouring fine codes at coarse 0, trim 32, gain step 3 | >= 0 ps | 0.2687 ps | not held | not held | not held | not held | core extracted, rest schematic | pass |
+| `trim_flatness` (project row): worst \|group delay / its 1 GHz value - 1\| over 0.5 to 2.5 GHz at trim codes 0 and 63, coarse 0 and 4, fine 0 and 15 | <= 5 % | 2.383 % | 3.144 % | 2.092 % | 1.872 % | 3.444 % | core extracted, rest schematic | pass |
+| `trim_s11` (project row): worst Sdd11 over 0.5 to 2.5 GHz at trim codes 0 and 63, coarse 0 and 4, fine 0 and 15 | <= -8 dB | -14.74 dB | -14.09 dB | -14.17 dB | -14.02 dB | -14.17 dB | core extracted, rest schematic | pass |
+| `trim_coarse_span` (project row): coarse 4 less coarse 0 at fine 0, 1 GHz group delay, the smaller of trim codes 0 and 63 | >= 36 ps | 43.95 ps | 47.81 ps | 40.25 ps | 47.74 ps | 40.51 ps | core extracted, rest schematic | pass |
+| `trim_fine_span` (project row): fine 15 less fine 0 at coarse 0 and 4, 1 GHz group delay, smallest over trim codes 0 and 63 | >= 6 ps | 8.703 ps | 10.12 ps | 7.172 ps | 10.62 ps | 6.889 ps | core extracted, rest schematic | pass |
+| `trim_range` (project row): 1 GHz group delay at trim code 63 less code 0, in the channel, smallest over coarse 0 and 4, fine 0 and 15 | >= 3 ps | 4.665 ps | 5.326 ps | 4.019 ps | 5.410 ps | 3.934 ps | core extracted, rest schematic | pass |
+| `trim_lsb` (project row): the trim's range in the channel over its 63 steps (code 63 less code 0, 1 GHz), largest over coarse 0 and 4, fine 0 and 15 | <= 0.1 ps | 0.08135 ps | not held | not held | not held | not held | core extracted, rest schematic | pass |
+| `tile_coupling` (project row): worst \|2 v_out,k / v_s\| from the driven channel's source to each other channel's differential output over 0.5 to 2.5 GHz (channel 0 driven, then channel 1 with channel 0 at coarse 2, 0, 4 and in power-down), package leads of 1 nH and 0.2 ohm in supply and ground, schematic: no mutual inductance between channels' coils, no substrate | <= -40 dB | -105.9 dB | not held | not held | not held | not held | core extracted, rest schematic | pass |
+| `tile_delay_shift` (project row): largest minus smallest 1 GHz group delay of channel 1 (coarse 2, fine 8) while channel 0 is at coarse 2, 0, 4 and in power-down, each an op + AC of the tile with its package leads | <= 0.05 ps | 0.01792 ps | not held | not held | not held | not held | core extracted, rest schematic | pass |
+| `trim_spread` (project row): worst over ten fixed-seed mismatch draws of the tile and over coarse 0, 2, 4 with fine 0 and 15 of the trimmed spread within the tile (largest minus smallest 1 GHz group delay), trim codes chosen at coarse 2 fine 8 and the trimmed tile simulated again | <= 0.2 ps | 0.1570 ps | not held | not held | not held | not held | core extracted, rest schematic | pass |
+| `trim_margin` (project row): smallest margin of any draw's trim codes to 0 or 63, in codes | >= 1 LSB | 21.00 LSB | not held | not held | not held | not held | core extracted, rest schematic | pass |
 
 ### The drawn core on its own (`signoff/ttd_core.toml`), signoff verdict: PASS
 
 | row | limit | tt | slow | fast | fast_rchigh | slow_rclow | measured on | signoff |
 |---|---|---|---|---|---|---|---|---|
-| `section_step`: one section (lumped transformer, drawn bridge and banks, extracted) between 50 ohm per side: group delay at 1 GHz, fine code 0, coarse bit 1 minus coarse bit 0; a quarter of the channel's 36 ps coarse span | >= 9 ps | 11.07 ps | 11.95 ps | 10.28 ps | 11.92 ps | 10.31 ps | extracted | pass |
+| `section_step`: one section (lumped transformer, drawn bridge and banks, extracted) between 50 ohm per side: group delay at 1 GHz, fine code 0, coarse bit 1 minus coarse bit 0; a quarter of the channel's 36 ps coarse span | >= 9 ps | 11.06 ps | 11.95 ps | 10.25 ps | 11.90 ps | 10.30 ps | extracted | pass |
+| `section_corner` (project row): one section as ttd_channel instances it (lumped transformer, drawn bridge and banks, extracted) in its long state (coarse bit 1, fine 0), line at 40 mV: its differential two-port a side at 1 GHz, driven through 50 ohm a side from each end in turn, read as a pi (series L = Im(B)/w, shunt C = Im(Y1 + Y2)/w); figure 2/sqrt(LC) as a frequency | >= 14 GHz | 15.09 GHz | 14.34 GHz | 15.98 GHz | 14.80 GHz | 15.41 GHz | extracted | pass |
 
 ### Gain and output match (ac bench, fine 0, gain step of the gain plan)
 
 | corner | Sdd21 coarse 0 | Sdd21 coarse 1 | Sdd21 coarse 2 | Sdd21 coarse 3 | Sdd21 coarse 4 | gain step | worst Sdd22, 0.5..2.5 GHz, every gain step |
 |---|---|---|---|---|---|---|---|
-| tt | -7.84 dB | -7.83 dB | -7.84 dB | -7.84 dB | -7.83 dB | 3 | -19.3 dB |
-| slow | -5.58 dB | -5.58 dB | -5.59 dB | -5.60 dB | -5.59 dB | 3 | -17.1 dB |
-| fast | -10.04 dB | -10.02 dB | -10.03 dB | -10.03 dB | -10.01 dB | 3 | -19.7 dB |
-| fast_rchigh | -9.18 dB | -9.18 dB | -9.19 dB | -9.20 dB | -9.20 dB | 3 | -16.0 dB |
-| slow_rclow | -6.97 dB | -6.95 dB | -6.95 dB | -6.95 dB | -6.94 dB | 3 | -20.5 dB |
-| fast_vdd_1.71 | -10.51 dB | -10.49 dB | -10.50 dB | -10.50 dB | -10.48 dB | 3 | -19.7 dB |
+| tt | -7.88 dB | -7.87 dB | -7.88 dB | -7.88 dB | -7.87 dB | 3 | -19.3 dB |
+| slow | -5.63 dB | -5.63 dB | -5.64 dB | -5.65 dB | -5.64 dB | 3 | -17.1 dB |
+| fast | -10.08 dB | -10.07 dB | -10.07 dB | -10.07 dB | -10.06 dB | 3 | -19.7 dB |
+| fast_rchigh | -9.22 dB | -9.22 dB | -9.23 dB | -9.24 dB | -9.24 dB | 3 | -16.0 dB |
+| slow_rclow | -7.00 dB | -6.99 dB | -6.99 dB | -7.00 dB | -6.99 dB | 3 | -20.5 dB |
+| fast_vdd_1.71 | -10.54 dB | -10.53 dB | -10.53 dB | -10.54 dB | -10.53 dB | 3 | -19.7 dB |
 
 ### Delay at 1 GHz (ac bench, fine 0)
 
 | corner | coarse 0 | coarse 1 | coarse 2 | coarse 3 | coarse 4 | fine span, least over coarse |
 |---|---|---|---|---|---|---|
-| tt | 127.4 ps | 138.3 ps | 149.3 ps | 160.3 ps | 171.3 ps | 8.39 ps |
-| slow | 126.2 ps | 138.0 ps | 149.9 ps | 161.9 ps | 173.9 ps | 9.76 ps |
-| fast | 125.9 ps | 136.0 ps | 146.1 ps | 156.2 ps | 166.3 ps | 6.96 ps |
-| fast_rchigh | 130.3 ps | 142.1 ps | 154.0 ps | 166.0 ps | 177.9 ps | 10.25 ps |
-| slow_rclow | 122.6 ps | 132.7 ps | 142.9 ps | 153.0 ps | 163.2 ps | 6.69 ps |
+| tt | 134.6 ps | 145.6 ps | 156.7 ps | 167.7 ps | 178.6 ps | 8.82 ps |
+| slow | 134.1 ps | 146.1 ps | 158.2 ps | 170.2 ps | 182.1 ps | 10.28 ps |
+| fast | 132.6 ps | 142.7 ps | 152.9 ps | 163.0 ps | 172.9 ps | 7.25 ps |
+| fast_rchigh | 137.7 ps | 149.6 ps | 161.8 ps | 173.8 ps | 185.6 ps | 10.81 ps |
+| slow_rclow | 129.7 ps | 139.9 ps | 150.1 ps | 160.2 ps | 170.2 ps | 6.97 ps |
 
-### Noise figure, estimate, and its split by block (noise bench; run: signoff sim signoff/ttd.toml noise --corner tt,slow,fast,fast_rchigh,slow_rclow, commit a1a18c0)
+### Noise figure, estimate, and its split by block (noise bench; run: signoff sim signoff/ttd.toml noise --corner tt,slow,fast,fast_rchigh,slow_rclow, commit cb8805a)
 
 | figure | tt | slow | fast | fast_rchigh | slow_rclow |
 |---|---|---|---|---|---|
-| NF at 1 GHz, coarse 0 fine 0 | 19.14 dB | 16.73 dB | 21.04 dB | 21.12 dB | 16.96 dB |
-| worst NF 0.5..2.5 GHz, coarse 0 | 19.37 dB | 16.86 dB | 21.33 dB | 21.47 dB | 17.05 dB |
-| NF at 1 GHz, coarse 4 fine 0 | 19.10 dB | 16.70 dB | 21.01 dB | 21.11 dB | 16.92 dB |
-| worst NF 0.5..2.5 GHz, coarse 4 | 19.32 dB | 16.86 dB | 21.23 dB | 21.54 dB | 16.96 dB |
+| NF at 1 GHz, coarse 0 fine 0 | 19.20 dB | 16.80 dB | 21.10 dB | 21.19 dB | 17.02 dB |
+| worst NF 0.5..2.5 GHz, coarse 0 | 19.38 dB | 16.90 dB | 21.33 dB | 21.50 dB | 17.05 dB |
+| NF at 1 GHz, coarse 4 fine 0 | 19.18 dB | 16.78 dB | 21.09 dB | 21.17 dB | 17.00 dB |
+| worst NF 0.5..2.5 GHz, coarse 4 | 19.32 dB | 16.87 dB | 21.24 dB | 21.53 dB | 17.03 dB |
 | output noise at 1 GHz, coarse 0: input stage | 1.9 % | 2.3 % | 1.7 % | 1.7 % | 2.2 % |
-| output noise at 1 GHz, coarse 0: near R_T | 5.4 % | 6.6 % | 4.8 % | 4.6 % | 6.4 % |
-| output noise at 1 GHz, coarse 0: line | 5.1 % | 5.3 % | 4.6 % | 5.0 % | 5.0 % |
-| output noise at 1 GHz, coarse 0: far-end network | 24.5 % | 27.1 % | 22.2 % | 23.0 % | 26.4 % |
-| output noise at 1 GHz, coarse 0: amplifier pair | 53.4 % | 50.1 % | 55.0 % | 56.1 % | 49.6 % |
-| output noise at 1 GHz, coarse 0: cascodes, tail, code drivers | 0.8 % | 0.5 % | 1.0 % | 1.0 % | 0.5 % |
-| output noise at 1 GHz, coarse 0: loads | 7.6 % | 6.1 % | 9.6 % | 7.6 % | 8.0 % |
+| output noise at 1 GHz, coarse 0: near R_T | 5.3 % | 6.5 % | 4.7 % | 4.5 % | 6.3 % |
+| output noise at 1 GHz, coarse 0: line | 5.0 % | 5.3 % | 4.5 % | 5.0 % | 5.0 % |
+| output noise at 1 GHz, coarse 0: far-end network | 25.0 % | 27.7 % | 22.7 % | 23.5 % | 26.9 % |
+| output noise at 1 GHz, coarse 0: amplifier pair | 53.1 % | 49.8 % | 54.7 % | 55.8 % | 49.2 % |
+| output noise at 1 GHz, coarse 0: cascodes, tail, code drivers | 0.7 % | 0.5 % | 1.0 % | 1.0 % | 0.5 % |
+| output noise at 1 GHz, coarse 0: loads | 7.5 % | 6.1 % | 9.5 % | 7.5 % | 8.0 % |
 | output noise at 1 GHz, coarse 0: CMFB | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
 | output noise at 1 GHz, coarse 0: bias | 0.1 % | 0.1 % | 0.2 % | 0.1 % | 0.2 % |
 | output noise at 1 GHz, coarse 0: terminations' servo (ttd_rtref and the external rref) | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
-| output noise at 1 GHz, coarse 0: source | 1.3 % | 1.7 % | 1.0 % | 1.0 % | 1.6 % |
+| output noise at 1 GHz, coarse 0: source | 1.2 % | 1.7 % | 1.0 % | 0.9 % | 1.6 % |
 | output noise at 1 GHz, coarse 0: bench (code resistors) | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
 | output noise at 1 GHz, coarse 4: input stage | 1.9 % | 2.3 % | 1.7 % | 1.7 % | 2.2 % |
-| output noise at 1 GHz, coarse 4: near R_T | 5.5 % | 6.7 % | 4.8 % | 4.6 % | 6.5 % |
-| output noise at 1 GHz, coarse 4: line | 5.2 % | 5.5 % | 4.6 % | 5.2 % | 5.1 % |
-| output noise at 1 GHz, coarse 4: far-end network | 24.0 % | 26.3 % | 22.0 % | 22.2 % | 26.1 % |
-| output noise at 1 GHz, coarse 4: amplifier pair | 53.7 % | 50.6 % | 55.1 % | 56.6 % | 49.7 % |
-| output noise at 1 GHz, coarse 4: cascodes, tail, code drivers | 0.8 % | 0.5 % | 1.0 % | 1.0 % | 0.5 % |
-| output noise at 1 GHz, coarse 4: loads | 7.6 % | 6.2 % | 9.6 % | 7.6 % | 8.0 % |
+| output noise at 1 GHz, coarse 4: near R_T | 5.4 % | 6.5 % | 4.7 % | 4.5 % | 6.3 % |
+| output noise at 1 GHz, coarse 4: line | 5.1 % | 5.5 % | 4.5 % | 5.1 % | 5.0 % |
+| output noise at 1 GHz, coarse 4: far-end network | 24.7 % | 27.1 % | 22.7 % | 22.9 % | 26.9 % |
+| output noise at 1 GHz, coarse 4: amplifier pair | 53.3 % | 50.2 % | 54.7 % | 56.2 % | 49.3 % |
+| output noise at 1 GHz, coarse 4: cascodes, tail, code drivers | 0.7 % | 0.5 % | 1.0 % | 1.0 % | 0.5 % |
+| output noise at 1 GHz, coarse 4: loads | 7.6 % | 6.1 % | 9.6 % | 7.6 % | 8.0 % |
 | output noise at 1 GHz, coarse 4: CMFB | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
 | output noise at 1 GHz, coarse 4: bias | 0.1 % | 0.1 % | 0.2 % | 0.1 % | 0.2 % |
 | output noise at 1 GHz, coarse 4: terminations' servo (ttd_rtref and the external rref) | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
-| output noise at 1 GHz, coarse 4: source | 1.3 % | 1.7 % | 1.0 % | 1.0 % | 1.6 % |
+| output noise at 1 GHz, coarse 4: source | 1.3 % | 1.7 % | 1.0 % | 0.9 % | 1.6 % |
 | output noise at 1 GHz, coarse 4: bench (code resistors) | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
 
 ### Large signal, rejection, code switching and burst (design benches, `make receive-path`)
@@ -472,34 +481,36 @@ Runs that failed: 0.
 |---|---|---|---|
 | ttd_hbridge | 39.42 um | 21.92 um | 864 um^2 |
 | ttd_capbank | 136.84 um | 36.92 um | 5052 um^2 |
-| a section's drawn core (two banks, one bridge), sum of boxes | | | 10968 um^2 |
-| the channel's drawn cells (four sections, two end bridges), sum of boxes | | | 45602 um^2 |
+| ttd_coarsebank | 38.70 um | 36.92 um | 1429 um^2 |
+| ttd_trim | 101.02 um | 87.92 um | 8882 um^2 |
+| a section's drawn core (its two half banks, one bridge), sum of boxes | | | 7345 um^2 |
+| the channel's drawn cells (four sections, two end bridges, the trim), sum of boxes | | | 39990 um^2 |
 
 ### Curves
 
 ![Group delay of the five coarse codes (fine 0) over frequency, a colour a coarse code; tt solid, slow dashed, fast dotted, fast_rchigh dash-dot, slow_rclow dash-dot-dot; the grey band is the specified 0.5 to 2.5 GHz](datasheet/gd_coarse.png)
 
-*Group delay of the five coarse codes (fine 0) over frequency, a colour a coarse code; tt solid, slow dashed, fast dotted, fast_rchigh dash-dot, slow_rclow dash-dot-dot; the grey band is the specified 0.5 to 2.5 GHz. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml in .ci/run on a clean clone of commit c44ebe2 (SIGNOFF PASS both).*
+*Group delay of the five coarse codes (fine 0) over frequency, a colour a coarse code; tt solid, slow dashed, fast dotted, fast_rchigh dash-dot, slow_rclow dash-dot-dot; the grey band is the specified 0.5 to 2.5 GHz. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml in the clean-clone CI run (.ci/run) of commit cb8805a.*
 
 ![Delay added by the fine code at 1 GHz, each coarse code, a panel a corner: tt / slow / fast / fast_rchigh / slow_rclow](datasheet/fine_steps.png)
 
-*Delay added by the fine code at 1 GHz, each coarse code, a panel a corner: tt / slow / fast / fast_rchigh / slow_rclow. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml in .ci/run on a clean clone of commit c44ebe2 (SIGNOFF PASS both).*
+*Delay added by the fine code at 1 GHz, each coarse code, a panel a corner: tt / slow / fast / fast_rchigh / slow_rclow. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml in the clean-clone CI run (.ci/run) of commit cb8805a.*
 
 ![|Sdd21| and |Sdd11| over frequency, tt: the envelope of all 80 codes and coarse 0 and 4 at fine 0 (red dashed: the -8 dB Sdd11 limit)](datasheet/sparams.png)
 
-*|Sdd21| and |Sdd11| over frequency, tt: the envelope of all 80 codes and coarse 0 and 4 at fine 0 (red dashed: the -8 dB Sdd11 limit). Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml in .ci/run on a clean clone of commit c44ebe2 (SIGNOFF PASS both).*
+*|Sdd21| and |Sdd11| over frequency, tt: the envelope of all 80 codes and coarse 0 and 4 at fine 0 (red dashed: the -8 dB Sdd11 limit). Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml in the clean-clone CI run (.ci/run) of commit cb8805a.*
 
 ![The 30 ps differential edge at coarse 0 and 4 (fine 0), tt, each trace scaled to its own step](datasheet/edge.png)
 
-*The 30 ps differential edge at coarse 0 and 4 (fine 0), tt, each trace scaled to its own step. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml in .ci/run on a clean clone of commit c44ebe2 (SIGNOFF PASS both).*
+*The 30 ps differential edge at coarse 0 and 4 (fine 0), tt, each trace scaled to its own step. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml in the clean-clone CI run (.ci/run) of commit cb8805a.*
 
 ![|Sdd21| at 1 GHz at fine 0 over the coarse codes, at each corner run; tt solid, slow dashed, fast dotted, fast_rchigh dash-dot, slow_rclow dash-dot-dot, fast_vdd_1.71 sparsely dotted](datasheet/gain_corners.png)
 
-*|Sdd21| at 1 GHz at fine 0 over the coarse codes, at each corner run; tt solid, slow dashed, fast dotted, fast_rchigh dash-dot, slow_rclow dash-dot-dot, fast_vdd_1.71 sparsely dotted. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml in .ci/run on a clean clone of commit c44ebe2 (SIGNOFF PASS both).*
+*|Sdd21| at 1 GHz at fine 0 over the coarse codes, at each corner run; tt solid, slow dashed, fast dotted, fast_rchigh dash-dot, slow_rclow dash-dot-dot, fast_vdd_1.71 sparsely dotted. Run: signoff run signoff/ttd.toml and signoff/ttd_core.toml in the clean-clone CI run (.ci/run) of commit cb8805a.*
 
 ![Noise figure (estimate from .noise, static codes) over frequency, coarse 0 and 4, tt](datasheet/noise.png)
 
-*Noise figure (estimate from .noise, static codes) over frequency, coarse 0 and 4, tt. Run: signoff sim signoff/ttd.toml noise --corner tt,slow,fast,fast_rchigh,slow_rclow, commit a1a18c0.*
+*Noise figure (estimate from .noise, static codes) over frequency, coarse 0 and 4, tt. Run: signoff sim signoff/ttd.toml noise --corner tt,slow,fast,fast_rchigh,slow_rclow, commit cb8805a.*
 <!-- GENERATED_END -->
 
 The drawn section core (`make core-png`, from the built GDS): ![the drawn section core: capacitor

@@ -1940,7 +1940,28 @@ slow_rclow):
 - trim rows (actrim): flatness at the trim's extremes 2.38 / 3.14 / 2.09 / 1.87 / 3.44 % (1.96 /
   2.73 / 2.07 / 2.66 / 3.21 before), trim range in the channel 3.93 ps or more (3.76), LSB at tt
   0.081 ps (0.078);
+- flatness at ss, 1.89 V, 85 C with res and cap high (the slow corner with `--at vdd=1.89 --at
+  temp=85`): 4.83 % before, 3.74 % after; with the source 50 mV above its level 5.01 % (a miss) before,
+  3.89 % after; with the bench's reference 5 % low (47.5 uA) 5.09 % (a miss) before, 4.02 % after
+  (scratch copies of the ac bench with the source's DC or the reference moved, `signoff sim` on a
+  worktree of a4d1ec7 and on this circuit); at tt 85 C 1.68 / 1.74 % at 1.71 / 1.89 V (2.51 / 2.53 %
+  before);
 - tile trim search at tt: trimmed spread 0.157 ps (0.157 before), untrimmed 1.50 ps (1.74);
+- mismatch: the row's 30 samples read a sigma of 0.58 ps (0.51 ps before); 300 samples (the mc bench
+  at tt, the same method on a worktree of a4d1ec7 and on this circuit, `make mc-long`) read 0.570 ps
+  before and 0.562 ps after (95 % intervals 0.53 to 0.62 and 0.52 to 0.61 ps): the 30-sample move is
+  the draws' sampling, not the change;
 - model agreement at tt 1.25 % (1.32 %), with the model's section defaults refitted (the section
   run's twelve parameters from this tt fit; ca, the a end's shunt, 108 / 199 fF a side against
   155 / 247 fF); the logic bench 0 failures with them.
+
+### What was run, and what was not
+Run: the sectionlc and section benches at the five corners before (a4d1ec7) and after; the
+substitution copies at tt; `signoff run signoff/ttd_core.toml`; the ac, edge, codesettle, stab,
+actrim and noise benches at the five corners, the trim, fine and model benches at tt and the logic
+bench on the working tree; the ac bench at tt and slow at 85 C and 1.71 / 1.89 V and the two
+scratch copies above; the clean-clone CI run of cb8805a (SIGNOFF PASS for the three
+configurations, 38.9 minutes), whose figures the README's rows table and the datasheet's generated
+part carry; `make mc-long` on this circuit and on a worktree of a4d1ec7. Not run on this circuit:
+`make crossings` (but the tt 85 C cases), `make receive-path`,
+`make model-temp`, `make model-tile`, `make model-squint`, `make touchstone`, `make trim-temp`.
