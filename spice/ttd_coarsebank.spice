@@ -3,8 +3,9 @@
 * The coarse part of ttd_capbank, device for device (the same MIM units, switch, pull-downs and
 * drivers; its header has their sizing): 107 fF a side switched between the P and N bottom plates.
 * The vernier acts in the b end's bank (ttd_capbank) only, so the a end carries none: an a-end
-* vernier held at word 0 was fixed capacitance, its off residue about 26 fF a side at tt with its
-* bottom-plate wiring (section two-port, sectionlc bench; design notes, "A section's corner").
+* vernier held at word 0 was fixed capacitance, its off residue 33 fF a side at tt with its
+* bottom-plate wiring (substitution on the sectionlc bench's extracted section; design notes, "A
+* section's corner").
 * Drawn (layout/ttd_coarsebank.tcl: the coarse slice of layout/ttd_capbank.tcl): no estimated wire
 * loads here; the extracted netlist carries them.
 .subckt ttd_coarsebank p n c vdd vss

@@ -3,11 +3,12 @@
 * Why (design review L2, L6): the plain end coil (1 nH into the amplifier's 0.4 pF and R_T) ends the
 * line on a full shunt C, so the far end's match falls off as a long section's image impedance rises
 * toward its corner (2/sqrt(LC) of the built long section: 15.1 GHz at tt, 14.3 to 16.0 GHz over the
-* five corners, sectionlc bench of signoff/ttd_core.toml); the echo between the ends ripples coarse 4's delay by about +-4 ps with
-* a 5 GHz period, and a 30 ps edge reads that band. This half-section's series arm is a coil with a
-* MIM across it (a transmission zero near 8 GHz, as an m-derived half-section has), and its shunt
-* arm a MIM at the output; with ttd_amp's gate network (R_T with a series coil in one arm, a series
-* res_high_po into the coupling MIM in the other, a constant-resistance pair) the far end stays near
+* five corners, sectionlc bench of signoff/ttd_core.toml); the echo between the ends ripples coarse
+* 4's delay by about +-4 ps with a 5 GHz period, and a 30 ps edge reads that band. This
+* half-section's series arm is a coil with a MIM across it (a transmission zero near 8 GHz, as an
+* m-derived half-section has), and its shunt arm a MIM at the output; with ttd_amp's gate network
+* (R_T with a series coil in one arm, a series res_high_po into the coupling MIM in the other, a
+* constant-resistance pair) the far end stays near
 * its termination well above the band and the channel rolls off smoothly (-3 dB near 4 GHz), so the
 * edge no longer reads the dispersive band. The line faces this half-section only as loaded by
 * ttd_amp's constant-resistance network (est.: 42 ohm at 1 GHz to 35 ohm at 6 GHz, |X| < 4 ohm, tt);

@@ -1,5 +1,5 @@
-* sectionlc: section 1 as ttd_channel instances it (lumped ttd_xfmr, drawn ttd_hbridge and
-* ttd_capbank), its differential two-port from 0.5 to 2.5 GHz in the short (c 0) and long (c 1)
+* sectionlc: section 1 as ttd_channel instances it (lumped ttd_xfmr, drawn ttd_hbridge, ttd_capbank
+* and ttd_coarsebank), its differential two-port from 0.5 to 2.5 GHz in the short (c 0) and long (c 1)
 * states, fine code 0; post meas.sectionlc reads it as a pi a side (series L, shunt C) and prints
 * the long state's corner 2/sqrt(LC) (row section_corner).
 * Each end in turn is driven by a differential EMF of 1 (0.5 a side) behind 50 ohm a side, the
