@@ -1,6 +1,9 @@
 # ttd_coarsebank.tcl: draws the half bank of spice/ttd_coarsebank.spice (the a end of a section:
 # the coarse bit alone) with the kit's generators: the coarse slice of layout/ttd_capbank.tcl, the
-# same units, switch, pull-downs and drivers (procs and floorplan: layout/bank.tcl).
+# same units, switch, pull-downs and drivers (procs and floorplan: layout/bank.tcl). Matching: the
+# coarse bit's four MIM units (two a side, 5.01 um) sit in one row in the order P N N P, so the P and
+# N lines' capacitors share one centroid; the switch between the two bottom-plate nets is one device
+# (4 fingers), its two pull-downs beside it.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #        layout/ttd_coarsebank.tcl   (from the project root; `make layout`). Writes build/layout/.
 set ROOT [pwd]

@@ -1912,8 +1912,8 @@ to 2.5 GHz. The step barely moves (both states lose the same capacitance; sectio
 11.95 / 10.28 / 11.92 / 10.31 ps before). Z0 rises toward 50 ohm in both states (35.5 / 47.1 ohm
 short / long at tt, 32.6 / 44.8 before). One attempt: the first cut met the row at every corner.
 
-Weighed and not built: smaller coarse MIMs (they lower the long state alone, about 0.8 ps of step a
-section at fast for the same 35 fF, and the coarse span at fast, 40.5 ps against 36, has the least
+Weighed and not built: smaller coarse MIMs (they lower the long state alone: by a hand estimate
+from tau = sqrt(LC), about 0.8 ps of step a section at fast for 35 fF, not run; and the coarse span at fast, 40.5 ps against 36, has the least
 room); narrower bridge switches (their junctions are the largest fixed share, but R_on and the
 line's loss rise); the banks' lines moved away from the substrate (a redraw of both banks for
 part of their 29 fF).
