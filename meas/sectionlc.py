@@ -1,10 +1,12 @@
 """Post script of the sectionlc bench: one section's series L and shunt C a side,
-read from its two-port as a pi, and the corner 2/sqrt(LC) (row section_corner).
+read from its two-port as a pi, and the corner 2/sqrt(LC) of the long state (row
+section_corner) and of the longest (row section_corner_longest).
 
     SIGNOFF_DIR=run/folder python3 -m meas.sectionlc
 
-Reads sectionlc_c{C}_d{D}.txt (frequency, e1d, v1d, e2d, v2d; complex) for
-C = 0 (short state) and 1 (long state), D = 1 and 2 (the end driven), as
+Reads sectionlc_{S}_d{D}.txt (frequency, e1d, v1d, e2d, v2d; complex) for
+S = c0 (short state: coarse bit 0, fine 0), c1 (long: coarse bit 1, fine 0)
+and c1f15 (longest: coarse bit 1, fine 15), D = 1 and 2 (the end driven), as
 written by benches/rows/sectionlc.sp: each end behind 50 ohm a side, eKd the
 differential EMF at end K and vKd its differential port voltage.
 
@@ -22,9 +24,15 @@ section is reciprocal), which catches a table from another circuit or a
 swapped file.
 
 Prints, at 1 GHz: l_long_nh, c_long_ff, corner_ghz (the long state's corner),
+l_longest_nh, c_longest_ff, corner_longest_ghz (the longest state's),
+c_vernier_ff (what the vernier's full word adds: c_longest_ff - c_long_ff),
 l_short_nh, c_short_ff, corner_short_ghz; and lc_dev_pct, the largest
-|L(f) / L(1 GHz) - 1| or |C(f) / C(1 GHz) - 1| of either state over
+|L(f) / L(1 GHz) - 1| or |C(f) / C(1 GHz) - 1| of any state over
 0.5..2.5 GHz (how far the section is from a lumped pi in the band).
+
+The vernier adds shunt capacitance, so the longest state must read more C than
+the long one by at least VERNIER_MIN_F; less means the fine word did not reach
+the section (a tied or misnamed source in the deck), and the script fails.
 """
 
 import math
@@ -39,6 +47,8 @@ BAND = (0.5e9, 2.5e9)
 VECTORS = ["e1d", "v1d", "e2d", "v2d"]
 R_SIDE = 50.0
 RECIP_TOL = 0.02
+VERNIER_MIN_F = 1e-15
+STATES = (("c1", "long"), ("c1f15", "longest"), ("c0", "short"))
 
 
 def port_vi(v):
@@ -79,14 +89,14 @@ def pi_lc(f, y, path=""):
     return np.imag(b) / w, np.imag(shunt) / w
 
 
-def state(rundir, c):
-    """(f, L(f), C(f)) of state c."""
+def state(rundir, s):
+    """(f, L(f), C(f)) of state s (c0, c1 or c1f15)."""
     tabs = []
     for d in (1, 2):
-        p = rundir / f"sectionlc_c{c}_d{d}.txt"
+        p = rundir / f"sectionlc_{s}_d{d}.txt"
         tabs.append(read_ac(p, VECTORS))
     (f1, v1), (f2, v2) = tabs
-    where = rundir / f"sectionlc_c{c}_d*.txt"
+    where = rundir / f"sectionlc_{s}_d*.txt"
     lf, cf = pi_lc(f1, admittance(f1, v1, f2, v2, where), where)
     return f1, lf, cf, where
 
@@ -98,8 +108,8 @@ def corner_hz(l, c):
 def compute(rundir):
     out = {}
     dev = 0.0
-    for c, tag in ((1, "long"), (0, "short")):
-        f, lf, cf, where = state(rundir, c)
+    for s, tag in STATES:
+        f, lf, cf, where = state(rundir, s)
         i = index_at(f, F0, where, centred=False)
         l0, c0 = float(lf[i]), float(cf[i])
         if not (l0 > 0 and c0 > 0):
@@ -109,9 +119,16 @@ def compute(rundir):
         dev = max(dev, float(np.max(np.abs(lf[band] / l0 - 1.0))),
                   float(np.max(np.abs(cf[band] / c0 - 1.0))))
         out[tag] = (l0, c0)
-    (ll, cl), (ls, cs) = out["long"], out["short"]
+    (ll, cl), (lx, cx), (ls, cs) = out["long"], out["longest"], out["short"]
+    if not cx - cl >= VERNIER_MIN_F:
+        raise MeasError(f"{rundir}: the longest state (fine 15) reads {cx * 1e15:.1f} fF a side, "
+                        f"the long state (fine 0) {cl * 1e15:.1f} fF: the vernier's word did not "
+                        "reach the section")
     return [("l_long_nh", ll * 1e9), ("c_long_ff", cl * 1e15),
             ("corner_ghz", corner_hz(ll, cl) / 1e9),
+            ("l_longest_nh", lx * 1e9), ("c_longest_ff", cx * 1e15),
+            ("corner_longest_ghz", corner_hz(lx, cx) / 1e9),
+            ("c_vernier_ff", (cx - cl) * 1e15),
             ("l_short_nh", ls * 1e9), ("c_short_ff", cs * 1e15),
             ("corner_short_ghz", corner_hz(ls, cs) / 1e9),
             ("lc_dev_pct", dev * 100.0)]

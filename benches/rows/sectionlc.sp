@@ -1,12 +1,14 @@
 * sectionlc: section 1 as ttd_channel instances it (lumped ttd_xfmr, drawn ttd_hbridge, ttd_capbank
-* and ttd_coarsebank), its differential two-port from 0.5 to 2.5 GHz in the short (c 0) and long (c 1)
-* states, fine code 0; post meas.sectionlc reads it as a pi a side (series L, shunt C) and prints
-* the long state's corner 2/sqrt(LC) (row section_corner).
+* and ttd_coarsebank), its differential two-port from 0.5 to 2.5 GHz in three states: short (c 0,
+* fine 0), long (c 1, fine 0) and longest (c 1, fine 15: the vernier's full word adds shunt
+* capacitance at fixed inductance, the section's most delay); post meas.sectionlc reads each as a pi
+* a side (series L, shunt C) and prints the corners 2/sqrt(LC) of the long state (row
+* section_corner) and of the longest (row section_corner_longest).
 * Each end in turn is driven by a differential EMF of 1 (0.5 a side) behind 50 ohm a side, the
 * other end's source at 0 behind its 50 ohm a side; both at the line's 40 mV common mode (the level
 * that the input stage's current sets in the channel). Coarse bit and fine word through 1 kohm from
-* static sources. Files sectionlc_c{C}_d{D}.txt: e1d v1d e2d v2d (each end's differential EMF and
-* port voltage) with end D = 1 or 2 driven.
+* static sources. Files sectionlc_{S}_d{D}.txt: e1d v1d e2d v2d (each end's differential EMF and
+* port voltage) with end D = 1 or 2 driven, state S = c0, c1 or c1f15.
 .include spice/ttd_section.spice
 .include spice/ttd_xfmr.spice
 Vdd vdd 0 {vdd}
@@ -36,9 +38,15 @@ set wr_vecnames
 op
 let vh = v(vdd)
 set vhs = "$&vh"
-foreach cc 0 1
-  if $cc = 1
+foreach st 0 1 2
+  set tag = c0
+  if $st = 1
+    set tag = c1
     alter Vc dc = $vhs
+  end
+  if $st = 2
+    set tag = c1f15
+    alter Vf dc = $vhs
   end
   * end 1 driven
   alter V1p ac = 0.5
@@ -50,7 +58,7 @@ foreach cc 0 1
   let v1d = v(ap) - v(an)
   let e2d = v(s2p) - v(s2n)
   let v2d = v(bp) - v(bn)
-  wrdata sectionlc_c{$cc}_d1.txt e1d v1d e2d v2d
+  wrdata sectionlc_{$tag}_d1.txt e1d v1d e2d v2d
   * end 2 driven
   alter V1p ac = 0
   alter V1n ac = 0
@@ -61,7 +69,7 @@ foreach cc 0 1
   let v1d = v(ap) - v(an)
   let e2d = v(s2p) - v(s2n)
   let v2d = v(bp) - v(bn)
-  wrdata sectionlc_c{$cc}_d2.txt e1d v1d e2d v2d
+  wrdata sectionlc_{$tag}_d2.txt e1d v1d e2d v2d
 end
 .endc
 .end
