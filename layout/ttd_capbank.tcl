@@ -14,8 +14,8 @@ load $TOP
 
 # slices: MIM sides and switches as in the schematic
 set X 0.0
-dbit C 5.01 3 4 $X c {XCCP1 XCCP2 XCCN1 XCCN2 MCS MCDP MCDN}
-set X [expr {$X + 4*(5.01+3.26)}]
+dbit C 4.69 3 4 $X c {XCCP1 XCCP2 XCCN1 XCCN2 MCS MCDP MCDN}
+set X [expr {$X + 4*(4.69+3.26)}]
 dbit F3 3.385 4 2 $X f3 {XC3P1 XC3P2 XC3N1 XC3N2 M3S M3DP M3DN}
 set X [expr {$X + 4*(3.385+3.26)}]
 dbit F2 2.36 4 1 $X f2 {XC2P1 XC2P2 XC2N1 XC2N2 M2S M2DP M2DN}

@@ -11,7 +11,7 @@
 #   x = -15.5, -12, -8.5  the drivers: c -> cn (straight pair), c -> ci -> cp (crossed pair), the
 #                    two gate drivers with a weak pull-down (make before break); a substrate guard
 #                    ring round it all.
-# Each switch is two halves of 9 fingers (4 um each) in ABBA order, so the straight and the crossed
+# Each switch is two halves of 9 fingers (WF = 3 um each) in ABBA order, so the straight and the crossed
 # pair of a row share one centroid: both states see the same gradients.
 set ROOT [pwd]
 source $ROOT/layout/common.tcl
@@ -20,30 +20,33 @@ cellname create $TOP
 load $TOP
 
 set P 5.3          ;# unit pitch: 9 fingers (4.61 um of diffusion) + gate strap + spacing
+set WF 3           ;# finger width (um); the rows' y offsets below follow its half, HW
+set HW [expr {$WF/2.0}]
 set Y1 0.0         ;# row 1 (in)
 set Y2 -8.6        ;# row 2 (out)
 set LA {-3.8 -3.1} ;# m3 line a
 set LB {-5.6 -4.9} ;# m3 line b
 
-# one half switch: 9 fingers, w = 4 um each; drains on the even strips, sources on the odd ones.
+# one half switch: 9 fingers of WF each; drains on the even strips, sources on the odd ones.
 # dsgn = +1: drains via'd in the upper half (row 1); -1: in the lower half (row 2)
 proc half {name xc yc dsgn} {
-    dev $name sky130_fd_pr__nfet_01v8_lvt $xc $yc w 4 l 0.15 nf 9 guard 0
+    global WF HW
+    dev $name sky130_fd_pr__nfet_01v8_lvt $xc $yc w $WF l 0.15 nf 9 guard 0
     for {set k 0} {$k <= 9} {incr k} {
         set x [expr {$xc + ($k - 4.5) * 0.48}]
         set s [expr {($k % 2 == 0) ? $dsgn : -$dsgn}]
-        set ya [expr {$yc + $s * 0.45}]; set yb [expr {$yc + $s * 1.65}]
+        set ya [expr {$yc + $s * 0.45}]; set yb [expr {$yc + $s * ($HW - 0.35)}]
         set y1 [expr {min($ya,$yb)}]; set y2 [expr {max($ya,$yb)}]
         R via1 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2
         R m1 [expr {$x-0.13}] [expr {$y1-0.06}] [expr {$x+0.13}] [expr {$y2+0.06}]
     }
     # source bar (m2) over the odd strips
-    set ya [expr {$yc - $dsgn * 0.35}]; set yb [expr {$yc - $dsgn * 1.75}]
+    set ya [expr {$yc - $dsgn * 0.35}]; set yb [expr {$yc - $dsgn * ($HW - 0.25)}]
     R m2 [expr {$xc-1.88}] [expr {min($ya,$yb)}] [expr {$xc+2.36}] [expr {max($ya,$yb)}]
     # gate strap (m1): top and bottom pad rows joined by a side bar on the left
-    R m1 [expr {$xc-2.7}] [expr {$yc+2.16}] [expr {$xc+2.065}] [expr {$yc+2.39}]
-    R m1 [expr {$xc-2.7}] [expr {$yc-2.39}] [expr {$xc+2.065}] [expr {$yc-2.16}]
-    R m1 [expr {$xc-2.7}] [expr {$yc-2.39}] [expr {$xc-2.47}] [expr {$yc+2.39}]
+    R m1 [expr {$xc-2.7}] [expr {$yc+$HW+0.16}] [expr {$xc+2.065}] [expr {$yc+$HW+0.39}]
+    R m1 [expr {$xc-2.7}] [expr {$yc-$HW-0.39}] [expr {$xc+2.065}] [expr {$yc-$HW-0.16}]
+    R m1 [expr {$xc-2.7}] [expr {$yc-$HW-0.39}] [expr {$xc-2.47}] [expr {$yc+$HW+0.39}]
 }
 
 # source stub: m2 from a half's source bar to its m3 line, with a via2 there
@@ -63,22 +66,22 @@ for {set c 0} {$c < 4} {incr c} {
     half [lindex $r2 $c] $xc $Y2 -1
     # row 1 sources: straight (MS1) on a, crossed (MX1) on b; stub on the left half
     set l1 [expr {($c == 0 || $c == 3) ? $LA : $LB}]
-    stub [expr {$xc-1.7}] [expr {$xc-0.3}] [expr {$Y1-1.75}] $l1
+    stub [expr {$xc-1.7}] [expr {$xc-0.3}] [expr {$Y1-$HW+0.25}] $l1
     # row 2 sources: straight (MS2) on b, crossed (MX2) on a; stub on the right half
     set l2 [expr {($c == 0 || $c == 3) ? $LB : $LA}]
-    stub [expr {$xc+0.3}] [expr {$xc+2.1}] [expr {$Y2+1.75}] $l2
+    stub [expr {$xc+0.3}] [expr {$xc+2.1}] [expr {$Y2+$HW-0.25}] $l2
 }
 # drain buses (m2): in (row 1), out (row 2), run out to the right for the port labels
-R m2 -2.36 [expr {$Y1+0.35}] 20.0 [expr {$Y1+1.75}]
-R m2 -2.36 [expr {$Y2-1.75}] 20.0 [expr {$Y2-0.35}]
+R m2 -2.36 [expr {$Y1+0.35}] 20.0 [expr {$Y1+$HW-0.25}]
+R m2 -2.36 [expr {$Y2-$HW+0.25}] 20.0 [expr {$Y2-0.35}]
 # m3 lines a and b
 R m3 -3.0 [lindex $LA 0] 20.0 [lindex $LA 1]
 R m3 -3.0 [lindex $LB 0] 20.0 [lindex $LB 1]
 
 # crossed halves sit side by side: join their gate straps (top and bottom) across the gap
 foreach yc [list $Y1 $Y2] {
-    R m1 [expr {$P+2.0}] [expr {$yc+2.16}] [expr {2*$P-2.47}] [expr {$yc+2.39}]
-    R m1 [expr {$P+2.0}] [expr {$yc-2.39}] [expr {2*$P-2.47}] [expr {$yc-2.16}]
+    R m1 [expr {$P+2.0}] [expr {$yc+$HW+0.16}] [expr {2*$P-2.47}] [expr {$yc+$HW+0.39}]
+    R m1 [expr {$P+2.0}] [expr {$yc-$HW-0.39}] [expr {2*$P-2.47}] [expr {$yc-$HW-0.16}]
 }
 
 # ---- gate resistors, each beside (along) its switch's row ----
@@ -95,7 +98,7 @@ foreach {yc sg} [list $Y1 1 $Y2 -1] {
     set yl [expr {$yc + $sg*2.73}]
     foreach c {0 3} {
         set xc [expr {$c * $P}]
-        R m1 [expr {$xc-0.2}] [expr {min($yc+$sg*2.16,$yc+$sg*2.95)}] [expr {$xc+0.2}] [expr {max($yc+$sg*2.16,$yc+$sg*2.95)}]
+        R m1 [expr {$xc-0.2}] [expr {min($yc+$sg*($HW+0.16),$yc+$sg*2.95)}] [expr {$xc+0.2}] [expr {max($yc+$sg*($HW+0.16),$yc+$sg*2.95)}]
         v1 $xc $yl
     }
     R m2 -0.3 [expr {$yl-0.23}] 19.5 [expr {$yl+0.23}]
@@ -106,7 +109,7 @@ foreach {yc sg} [list $Y1 1 $Y2 -1] {
 # crossed gates: m1 up from the joined strap (over RS), m2 line, up to the resistor's right end
 foreach {yc sg} [list $Y1 1 $Y2 -1] {
     set yl [expr {$yc + $sg*4.3}]
-    R m1 7.5 [expr {min($yc+$sg*2.16,$yl)}] 7.85 [expr {max($yc+$sg*2.16,$yl)}]
+    R m1 7.5 [expr {min($yc+$sg*($HW+0.16),$yl)}] 7.85 [expr {max($yc+$sg*($HW+0.16),$yl)}]
     v1 7.675 $yl
     R m2 7.3 [expr {$yl-0.23}] 19.5 [expr {$yl+0.23}]
     set yr [expr {$yc + $sg*5.0}]

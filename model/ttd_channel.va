@@ -34,22 +34,22 @@ module ttd_channel_model(inp, inn, outp, outn, c1, c2, c3, c4, f0, f1, f2, f3, g
 
     // Defaults: the tt fit of the model bench (signoff run signoff/ttd.toml in .ci/run on a clean clone of
     // commit 6357f0e, model_card.inc at tt; block runs with the drawn core extracted, other blocks
-    // schematic), rounded to 5 digits; the section run's twelve from the tt fit of the section with
-    // its coarse-only a-end bank (ttd_coarsebank; signoff sim signoff/ttd.toml model --corner tt on
-    // that circuit, before its commit).
+    // schematic), rounded to 5 digits; the section run's twelve and the bridge run's cdum from the
+    // tt fit of the section with its bridge at W = 54 um and coarse MIMs of 94 fF a side (signoff
+    // sim signoff/ttd.toml model --corner tt on that circuit, before its commit).
     // ---- section run (ttd_section between 50 ohm a side); lo = coarse 0 (straight), hi = 1 (crossed)
-    parameter real ls_lo = 3.3299e-10;   // series inductance a side, short state, L - M (H)
-    parameter real ls_hi = 9.9727e-10;   // series inductance a side, long state, L + M (H)
-    parameter real rs_lo = 10.171;       // series resistance a side (winding, bridge R_on) (ohm)
-    parameter real rs_hi = 10.174;
-    parameter real ca_lo = 1.0796e-13;   // a-end shunt: coarse-only half bank, bridge and winding ends (F)
-    parameter real ca_hi = 1.9939e-13;
-    parameter real cb_lo = 1.5466e-13;   // b-end shunt, vernier word 0 (F)
-    parameter real cb_hi = 2.4656e-13;
-    parameter real ga_lo = 3.0643e-05;   // a-end shunt conductance (bank switch loss) (S)
-    parameter real ga_hi = 4.7358e-05;
-    parameter real gb_lo = 3.3491e-05;   // b-end shunt conductance (S)
-    parameter real gb_hi = 4.7344e-05;
+    parameter real ls_lo = 3.3606e-10;   // series inductance a side, short state, L - M (H)
+    parameter real ls_hi = 9.9564e-10;   // series inductance a side, long state, L + M (H)
+    parameter real rs_lo = 13.075;       // series resistance a side (winding, bridge R_on) (ohm)
+    parameter real rs_hi = 13.070;
+    parameter real ca_lo = 8.8585e-14;   // a-end shunt: coarse-only half bank, bridge and winding ends (F)
+    parameter real ca_hi = 1.6742e-13;
+    parameter real cb_lo = 1.3545e-13;   // b-end shunt, vernier word 0 (F)
+    parameter real cb_hi = 2.1464e-13;
+    parameter real ga_lo = 2.5366e-05;   // a-end shunt conductance (bank switch loss) (S)
+    parameter real ga_hi = 3.8354e-05;
+    parameter real gb_lo = 2.7511e-05;   // b-end shunt conductance (S)
+    parameter real gb_hi = 3.8234e-05;
     // ---- bank run (ttd_capbank alone): capacitance and conductance that each vernier bit adds
     parameter real cf0 = 4.9901e-15;
     parameter real cf1 = 1.0786e-14;
@@ -60,7 +60,7 @@ module ttd_channel_model(inp, inn, outp, outn, c1, c2, c3, c4, f0, f1, f2, f3, g
     parameter real gf2 = 2.4809e-06;
     parameter real gf3 = 4.9211e-06;
     // ---- bridge run: the dummy bridge at nodes 0 and 4 (code 0), its per-side share (half)
-    parameter real cdum = 9.7607e-14;
+    parameter real cdum = 7.4698e-14;
     // ---- end coil (ttd_coil, l = 1.25 nH; Q = 10 at 2 GHz; 4 fF a lead): the netlist's values
     parameter real lc0 = 1.25e-9;
     parameter real rc0 = 1.57080;

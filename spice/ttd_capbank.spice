@@ -6,13 +6,15 @@
 * Bank Q run (benches/design/bankq.sp, schematic, tt): off 27 fF a side (with W = 16 um coarse switch), coarse
 * step 96 fF, Q 32; vernier full scale 65 fF at tt but 46 fF at fast (cap low shrinks small MIMs most),
 * so the vernier was enlarged by 1.3 and the coarse switch cut to 12 um (Q back into 15..30, less residue).
-* Coarse: 106 fF MIM per side, switched between the P and N bottom plates, so each side sees R_sw/2.
-*   Sized against a fixed part of about 210 fF a side (bridge, bank residues, wires), to make 400 fF
-*   long (C_hi, Z0 = 50 ohm with L + M = 1 nH). As built (sectionlc bench of signoff/ttd_core.toml,
-*   extracted, tt) a section holds 264 fF a side short and 447 fF long: the coarse step is 184 fF (two
-*   half banks' MIMs through their switches), the fixed part larger than the sizing allowed (the
-*   bridge's junctions about 63 fF, the banks' line and bottom-plate wiring, this bank's vernier held
-*   off), so Z0 is 35.5 ohm short and 47.1 ohm long.
+* Coarse: 94 fF MIM per side (two units of 4.69 um), switched between the P and N bottom plates, so
+*   each side sees R_sw/2. Sized against the section as built, its longest delay (coarse bit 1,
+*   fine 15) against the specification's corner 2/sqrt(LC) of 14 GHz at slow (cap high). The plan's
+*   107 fF (2 x 5.01 um) was sized to make 400 fF a side long at fine 0 over a fixed part of about
+*   210 fF; the built fixed part was larger, and the longest state read 13.2 GHz at slow. With the bridge at W = 54 um (ttd_hbridge) the
+*   sectionlc bench of signoff/ttd_core.toml (extracted, tt) reads 225 fF a side short, 383 fF long
+*   and 456 fF longest: Z0 38.6 / 50.9 / 46.6 ohm, the longest corner 15.0 GHz at tt and 14.1 at
+*   slow. Smaller MIMs cost coarse span at fast (cap low), the row with least room (design notes, "A
+*   section's longest delay").
 *   Switch W = 12 um lvt: about 62 ohm, 31 ohm a side, Q about 24 at 2.5 GHz (window 15..30, design
 *   review R7). Minimum pull-downs give the bottom plates a DC level when on.
 * Vernier (per side, nominal MIM values; sized for >= 6 ps of fine span at the fast corner, R8):
@@ -26,16 +28,16 @@
 * in parallel, so that each bit's P and N units sit in one row in ABBA order (P N N P: common
 * centroid across the lines); f1 and f0 keep one MIM a place, in the order PA NA NB PB. Unit sides
 * hold each capacitor at its value at tt (model: 2.00 fF/um2 and 0.19 fF/um of perimeter):
-* 7.15 -> 2 x 5.01 um (106.9 -> 107.0 fF), 4.85 -> 2 x 3.385 (50.2 -> 50.3), 3.4 -> 2 x 2.36
-* (25.35 -> 25.36). Two units have more perimeter than one, so at the corners they differ by
+* 2 x 4.69 um (93.7 fF a side; 2 x 5.01 um, 107.0 fF, before the section's corner was sized),
+* 4.85 -> 2 x 3.385 (50.2 -> 50.3), 3.4 -> 2 x 2.36 (25.35 -> 25.36). Two units have more perimeter than one, so at the corners they differ by
 * +0.8 to +1.4% (slow, cap high) and -1.2 to -2.3% (fast, cap low; f2 the most, -0.5 fF).
 * No estimated wire loads here: the extracted netlist carries them (and the bottom plates' own).
 .subckt ttd_capbank p n c f0 f1 f2 f3 vdd vss
 * --- coarse ---
-XCCP1 p bcp sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01
-XCCP2 p bcp sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01
-XCCN1 n bcn sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01
-XCCN2 n bcn sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01
+XCCP1 p bcp sky130_fd_pr__cap_mim_m3_1 w=4.69 l=4.69
+XCCP2 p bcp sky130_fd_pr__cap_mim_m3_1 w=4.69 l=4.69
+XCCN1 n bcn sky130_fd_pr__cap_mim_m3_1 w=4.69 l=4.69
+XCCN2 n bcn sky130_fd_pr__cap_mim_m3_1 w=4.69 l=4.69
 MCS bcp gc bcn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74
 MCDP bcp gc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 MCDN bcn gc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
