@@ -31,8 +31,9 @@ only (known trap). Source stepping alone failed in one or two ops of ninety
 fine 0 in the second; ngspice then fell back to a transient op, 0.22 ps off
 on draw 6): a state whose
 source stepping fails is run again, with the states after it, in a deck of its
-own whose first op steps gmin first (the figure `retried` counts them). A run
-whose op fell back to a transient op fails.
+own whose first op steps gmin first, and so again where a later state of that
+deck fails (the figure `retried` counts them; draw 4 of the CI run of d21e5e7
+needed two). A run whose op fell back to a transient op fails.
 
 Choice of codes: each channel's trim moves its delay by its own LSB a code; the
 codes are those that bring the four to one delay at the reference code (each
@@ -187,24 +188,30 @@ def run_states(dd, stem, seed, states, header, netlist, vdd):
     """Compose and run one deck of states. Where source stepping fails in a
     state (ngspice then falls back to a transient op, which fails the run), the
     states from that one on are run again in STEM_retry.sp, that state's op by
-    gmin then source stepping; that run must pass outright. Returns the names
-    of the states retried."""
+    gmin then source stepping; where a later state of that deck fails its
+    source stepping in turn, the states from it on go to STEM_retry2.sp the same
+    way, and so on. A retried state whose own op (gmin then source stepping)
+    fails, or any other failure, fails the run. Returns the names of the states
+    retried."""
     deck = Path(dd) / f"{stem}.sp"
     compose(deck, seed, states, header, netlist, vdd)
-    try:
-        run_ngspice(deck, [s[0] + ".txt" for s in states])
-        return []
-    except MeasError:
-        idx = failed_stepping(deck.with_suffix(".log"))
-        if idx is None or not 0 <= idx < len(states):
-            raise
-    rest = states[idx:]
-    for name, _ in rest:                   # the first run's tables of these states are not used
-        (Path(dd) / f"{name}.txt").unlink(missing_ok=True)
-    retry = Path(dd) / f"{stem}_retry.sp"
-    compose(retry, seed, rest, header, netlist, vdd, robust_first=True)
-    run_ngspice(retry, [s[0] + ".txt" for s in rest])
-    return [rest[0][0]]
+    todo, retried, n = states, [], 0
+    while True:
+        try:
+            run_ngspice(deck, [s[0] + ".txt" for s in todo])
+            return retried
+        except MeasError:
+            idx = failed_stepping(deck.with_suffix(".log"))
+            # a retry deck's first state already stepped gmin: its failure is not retried
+            if idx is None or not 0 <= idx < len(todo) or (n and idx == 0):
+                raise
+        todo = todo[idx:]
+        for name, _ in todo:               # the failed run's tables of these states are not used
+            (Path(dd) / f"{name}.txt").unlink(missing_ok=True)
+        n += 1
+        deck = Path(dd) / (f"{stem}_retry.sp" if n == 1 else f"{stem}_retry{n}.sp")
+        compose(deck, seed, todo, header, netlist, vdd, robust_first=True)
+        retried.append(todo[0][0])
 
 
 def delays(path):

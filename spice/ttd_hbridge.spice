@@ -34,7 +34,8 @@
 * 29.0 mV at tt / slow (design bench bridge_sw); a scratch copy of that deck with the drivers' sizes
 * as parameters gave a worst excursion of 2.3 to 3.6 mV over the three corners for L 0.5 to 2.0 with
 * a 1.68 um pull-up and L 1.0 to 1.5 with this one (design notes, "Switching, gain and
-* power-down"); L 1.1 here: 2.49 mV or less at the five corners (bridge_sw).
+* power-down"); L 1.1 here: 2.93 mV or less at the five corners with the 54 um switches (2.49 at
+* 72 um; bridge_sw).
 * Drawn (layout/ttd_hbridge.tcl): no estimated wire loads here; the extracted netlist carries them.
 .subckt ttd_hbridge in out a b c vdd vss
 MS1A in gs1 a vss sky130_fd_pr__nfet_01v8_lvt w=27 l=0.15 nf=9 ad=4.35 as=4.35 pd=5.9 ps=5.9

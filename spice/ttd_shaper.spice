@@ -2,8 +2,9 @@
 * Ports: ap an (line's last node, n4), bp bn (the amplifier's input, where ttd_amp's R_T sits), vss.
 * Why (design review L2, L6): the plain end coil (1 nH into the amplifier's 0.4 pF and R_T) ends the
 * line on a full shunt C, so the far end's match falls off as a long section's image impedance rises
-* toward its corner (2/sqrt(LC) of the built long section: 15.1 GHz at tt, 14.3 to 16.0 GHz over the
-* five corners, sectionlc bench of signoff/ttd_core.toml); the echo between the ends ripples coarse
+* toward its corner (2/sqrt(LC) of the built section's longest delay, coarse bit 1 fine 15: 15.0 GHz
+* at tt, 14.1 to 16.0 GHz over the five corners; 16.3 GHz at tt at fine 0; sectionlc bench of
+* signoff/ttd_core.toml); the echo between the ends ripples coarse
 * 4's delay by about +-4 ps with a 5 GHz period, and a 30 ps edge reads that band. This
 * half-section's series arm is a coil with a MIM across it (a transmission zero near 8 GHz, as an
 * m-derived half-section has), and its shunt arm a MIM at the output; with ttd_amp's gate network

@@ -4,9 +4,10 @@
 * L_self = 0.667 nH a winding, k = 0.5 (M = 0.333 nH): a differential wave sees L - M = 0.333 nH with
 * the secondary straight and L + M = 1.0 nH crossed (ratio 3). The built section (drawn bridge and
 * banks extracted; its two-port at 1 GHz read as a pi a side, sectionlc bench of
-* signoff/ttd_core.toml, tt) holds 0.333 / 0.994 nH and 264 / 447 fF a side short / long: Z0 35.5 /
-* 47.1 ohm, the long state's sqrt(LC) 21.1 ps and its corner 2/sqrt(LC) 2*pi*15.1 GHz (14.3 GHz at
-* slow, the lowest of the five corners; row section_corner, at least 14).
+* signoff/ttd_core.toml, tt) holds 0.336 / 0.992 nH and 225 / 383 fF a side short / long, 456 fF
+* with the vernier at its full word (the longest delay): Z0 38.6 / 50.9 / 46.6 ohm, the longest
+* state's sqrt(LC) 21.2 ps and its corner 2/sqrt(LC) 2*pi*15.0 GHz (14.1 GHz at slow, the lowest
+* of the five corners; row section_corner_longest, at least 14).
 .subckt ttd_xfmr p1 p2 s1 s2
 L1 p1 pm 0.667n
 * Q = 10 at 2 GHz: R = 2*pi*2e9*0.667n/10 = 0.838 ohm a winding

@@ -230,6 +230,45 @@ def test_run_states_retries_from_the_failed_state(tmp_path, monkeypatch):
     assert lines.count("option gminsteps=1") == 1
 
 
+def test_run_states_retries_again_where_the_retry_fails_later(tmp_path, monkeypatch):
+    # the retry deck's second state fails its source stepping too: a second retry from it
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LEAVES)
+    states = trim.trimmed_states(np.array([30, 31, 33, 34]))
+    runs = []
+
+    def fake(deck, expect):
+        name = Path(deck).name
+        runs.append((name, list(expect)))
+        if name in ("trimmed.sp", "trimmed_retry.sp"):
+            Path(deck).with_suffix(".log").write_text(
+                "Note: Starting source stepping\n" * 2 + "Warning: source stepping failed\n")
+            raise MeasError("ngspice failed")
+    monkeypatch.setattr(trim, "run_ngspice", fake)
+    got = trim.run_states(tmp_path, "trimmed", 7001, states, "/x/h.spice", str(netlist), 1.8)
+    assert got == [states[1][0], states[2][0]]
+    assert [r[0] for r in runs] == ["trimmed.sp", "trimmed_retry.sp", "trimmed_retry2.sp"]
+    assert runs[2][1] == [s[0] + ".txt" for s in states[2:]]
+
+
+def test_run_states_retried_state_failing_again_fails(tmp_path, monkeypatch):
+    # the retried state's own op (gmin, then source stepping) fails: no further retry
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LEAVES)
+    states = trim.trimmed_states(np.array([30, 31, 33, 34]))
+    runs = []
+
+    def fake(deck, expect):
+        runs.append(Path(deck).name)
+        Path(deck).with_suffix(".log").write_text(
+            "Note: Starting source stepping\n" + "Warning: source stepping failed\n")
+        raise MeasError("ngspice failed")
+    monkeypatch.setattr(trim, "run_ngspice", fake)
+    with pytest.raises(MeasError):
+        trim.run_states(tmp_path, "trimmed", 7001, states, "/x/h.spice", str(netlist), 1.8)
+    assert runs == ["trimmed.sp", "trimmed_retry.sp"]
+
+
 def test_run_states_other_failure_not_retried(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(LEAVES)

@@ -70,9 +70,12 @@ reference; `ttd_inbias` and `ttd_cmfb` take `pd pdb`. Benches through `tb_channe
 ## Results
 
 The channel's figures come from the whole `signoff run signoff/ttd.toml` inside the clean-clone CI
-run of commit cb8805a named under "Set-up and use" (SIGNOFF PASS), read from its report and run
-folders (spec/values.csv); the tile's rows (tileiso, trim) and the logic and flow rows are from the
-same run. In the channel's benches the drawn section core (ttd_hbridge, ttd_capbank, ttd_coarsebank) is simulated **extracted**
+run of commit d21e5e7 named under "Set-up and use", read from its report and run folders
+(spec/values.csv); the tile's rows (tileiso) and the logic and flow rows are from the same run.
+That run met every row it measured, but its trim bench stopped (one draw's op fell back to a
+transient op twice, and the bench retried once): the rows trim_spread and trim_margin come from
+`signoff sim signoff/ttd.toml trim --corner tt` on the same circuit with the bench's retry taken
+further (meas/trim.py; design notes, "A section's longest delay"). In the channel's benches the drawn section core (ttd_hbridge, ttd_capbank, ttd_coarsebank) is simulated **extracted**
 (capacitance) in every section and at both line ends, the drawn trim (ttd_trim) extracted at the near
 end, every other block is the **schematic**
 (transistors, kit devices, estimated wire loads). signoff labels such rows "on the schematic", since
@@ -80,93 +83,96 @@ part of the netlist is. Corners (every locked file): tt (tt, 1.80 V, 27 C), slow
 res and cap high), fast (ff, 1.89 V, 85 C, res and cap low), fast_rchigh (ff, 1.71 V, 85 C, res and
 cap high) and slow_rclow (ss, 1.71 V, -40 C, res and cap low); the last two were added because the
 first three did not bound the band's delay (design review L15). The mismatch row is the sample
-sigma of 30 fixed-seed samples at tt. The last two rows are the drawn core's, from the same CI
+sigma of 30 fixed-seed samples at tt. The last three rows are the drawn core's, from the same CI
 run's `signoff run signoff/ttd_core.toml` (one section alone, its bridge and banks extracted).
 
 | row | limit | tt | slow | fast | fast_rchigh | slow_rclow |
 |---|---|---|---|---|---|---|
-| coarse span, 1 GHz, fine 0 | >= 36 ps | 44.0 ps | 48.0 ps | 40.3 ps | 47.9 ps | 40.5 ps |
-| group delay flatness 0.5..2.5 GHz, every code | <= 5 % | 1.87 % | 3.05 % | 1.64 % | 1.27 % | 2.95 % |
-| fine span (smallest over coarse codes) | >= 6 ps | 8.82 ps | 10.28 ps | 7.25 ps | 10.81 ps | 6.97 ps |
-| largest fine step | <= 2 ps | 0.73 ps | 0.80 ps | 0.66 ps | 0.85 ps | 0.66 ps |
-| smallest fine step (monotonic) | >= 0 ps | 0.27 ps | 0.41 ps | 0.13 ps | 0.40 ps | 0.16 ps |
-| Sdd11 worst, 0.5..2.5 GHz | <= -8 dB | -14.8 dB | -14.1 dB | -14.2 dB | -14.1 dB | -14.2 dB |
-| gain spread over all codes, gain plan applied | <= 1.5 dB | 0.04 dB | 0.07 dB | 0.04 dB | 0.08 dB | 0.04 dB |
-| stretch: flatness to 3 GHz (gates nothing) | <= 5 % | 2.74 % | 4.58 % | 2.56 % | 2.00 % | 4.27 % |
-| function: 30 ps edge span, coarse 4 - coarse 0 | >= 36 ps | 44.2 ps | 47.9 ps | 40.7 ps | 47.7 ps | 41.2 ps |
-| edge span against AC span | <= 3 % | 0.33 % | 0.09 % | 1.17 % | 0.55 % | 1.76 % |
+| coarse span, 1 GHz, fine 0 | >= 36 ps | 40.6 ps | 44.4 ps | 36.9 ps | 44.5 ps | 37.1 ps |
+| group delay flatness 0.5..2.5 GHz, every code | <= 5 % | 2.24 % | 3.29 % | 1.83 % | 1.45 % | 3.27 % |
+| fine span (smallest over coarse codes) | >= 6 ps | 9.68 ps | 11.34 ps | 7.92 ps | 11.97 ps | 7.61 ps |
+| largest fine step | <= 2 ps | 0.82 ps | 0.87 ps | 0.74 ps | 0.94 ps | 0.74 ps |
+| smallest fine step (monotonic) | >= 0 ps | 0.30 ps | 0.46 ps | 0.15 ps | 0.45 ps | 0.18 ps |
+| Sdd11 worst, 0.5..2.5 GHz | <= -8 dB | -14.8 dB | -14.2 dB | -14.2 dB | -14.0 dB | -14.3 dB |
+| gain spread over all codes, gain plan applied | <= 1.5 dB | 0.05 dB | 0.06 dB | 0.04 dB | 0.07 dB | 0.05 dB |
+| stretch: flatness to 3 GHz (gates nothing) | <= 5 % | 3.31 % | 4.95 % | 2.80 % | 2.24 % | 4.84 % |
+| function: 30 ps edge span, coarse 4 - coarse 0 | >= 36 ps | 40.8 ps | 44.4 ps | 37.4 ps | 44.4 ps | 37.7 ps |
+| edge span against AC span | <= 3 % | 0.43 % | 0.10 % | 1.32 % | 0.29 % | 1.57 % |
 | CM loop phase margin, worst gain step | >= 50 deg | 70.9 deg | 67.1 deg | 74.3 deg | 67.9 deg | 75.1 deg |
 | start-up: output CM error after 1 us ramp + 10 us | <= 50 mV | 1.47 mV | 1.65 mV | 1.30 mV | 1.46 mV | 1.88 mV |
 | input gate-bias loop phase margin (source attached or open, worse) | >= 50 deg | 65.7 deg | 72.0 deg | 61.3 deg | 70.6 deg | 62.9 deg |
 | input start-up: replica against its reference | <= 50 mV | 0.210 mV | 0.383 mV | 0.071 mV | 0.020 mV | 0.383 mV |
-| model agreement: model against channel, 1 GHz delay, every code | <= 3 % | 1.25 % | 1.47 % | 1.03 % | 1.35 % | 1.32 % |
-| project row: built R_T against design (43.4 / 38.6 ohm), worst of four | <= 3 % | 0.30 % | 1.43 % | 1.73 % | 1.05 % | 0.75 % |
+| model agreement: model against channel, 1 GHz delay, every code | <= 3 % | 1.30 % | 1.53 % | 1.07 % | 1.48 % | 1.32 % |
+| project row: built R_T against design (43.4 / 38.6 ohm), worst of four | <= 3 % | 0.34 % | 1.80 % | 1.48 % | 0.78 % | 1.10 % |
 | project row: terminations' servo phase margin | >= 50 deg | 68.3 deg | 64.3 deg | 68.6 deg | 74.3 deg | 56.8 deg |
 | project row: terminations' servo start-up, replica against V_ext | <= 1 % | 0.25 % | 0.18 % | 0.31 % | 0.32 % | 0.17 % |
 | project row: stability, smallest mu (differential, common mode), 10 MHz..40 GHz | >= 1 | 1.048 | 1.036 | 1.061 | 1.052 | 1.048 |
-| project row: wake-up to 0.5 ps and 0.1 dB | <= 1 us | 0.682 us | 0.740 us | 0.617 us | 0.755 us | 0.677 us |
-| project row: code step, no tone, every coarse and gain bit both ways | <= 10 mV | 2.44 mV | 2.38 mV | 2.81 mV | 2.39 mV | 1.88 mV |
-| project row: code change settled to 0.5 ps and 0.1 dB, 1 GHz tone | <= 20 ns | 11 ns | 11 ns | 12 ns | 14 ns | 10 ns |
-| project row: flatness at the trim's codes 0 and 63 | <= 5 % | 2.38 % | 3.14 % | 2.09 % | 1.87 % | 3.44 % |
-| project row: Sdd11 at the trim's codes 0 and 63 | <= -8 dB | -14.7 dB | -14.1 dB | -14.2 dB | -14.0 dB | -14.2 dB |
-| project row: coarse span at the trim's codes 0 and 63 | >= 36 ps | 43.9 ps | 47.8 ps | 40.3 ps | 47.7 ps | 40.5 ps |
-| project row: fine span at the trim's codes 0 and 63 | >= 6 ps | 8.70 ps | 10.12 ps | 7.17 ps | 10.62 ps | 6.89 ps |
-| project row: trim range in the channel (code 63 - code 0, smallest over four codes) | >= 3 ps | 4.67 ps | 5.33 ps | 4.02 ps | 5.41 ps | 3.93 ps |
-| project row: trim LSB in the channel (largest) | <= 0.1 ps | 0.0814 ps |  |  |  |  |
-| mismatch sigma, coarse 4 fine 15, 1 GHz (30 samples) | <= 1 ps | 0.58 ps |  |  |  |  |
+| project row: wake-up to 0.5 ps and 0.1 dB | <= 1 us | 0.684 us | 0.741 us | 0.616 us | 0.755 us | 0.679 us |
+| project row: code step, no tone, every coarse and gain bit both ways | <= 10 mV | 2.61 mV | 2.84 mV | 3.02 mV | 2.59 mV | 2.00 mV |
+| project row: code change settled to 0.5 ps and 0.1 dB, 1 GHz tone | <= 20 ns | 10 ns | 10 ns | 10 ns | 12 ns | 9 ns |
+| project row: flatness at the trim's codes 0 and 63 | <= 5 % | 2.93 % | 4.08 % | 2.28 % | 2.22 % | 3.82 % |
+| project row: Sdd11 at the trim's codes 0 and 63 | <= -8 dB | -14.7 dB | -14.2 dB | -14.1 dB | -14.0 dB | -14.2 dB |
+| project row: coarse span at the trim's codes 0 and 63 | >= 36 ps | 40.5 ps | 44.3 ps | 36.9 ps | 44.3 ps | 37.1 ps |
+| project row: fine span at the trim's codes 0 and 63 | >= 6 ps | 9.56 ps | 11.22 ps | 7.85 ps | 11.81 ps | 7.54 ps |
+| project row: trim range in the channel (code 63 - code 0, smallest over four codes) | >= 3 ps | 5.02 ps | 5.77 ps | 4.28 ps | 5.84 ps | 4.21 ps |
+| project row: trim LSB in the channel (largest) | <= 0.1 ps | 0.0869 ps |  |  |  |  |
+| mismatch sigma, coarse 4 fine 15, 1 GHz (30 samples) | <= 1 ps | 0.63 ps |  |  |  |  |
 | supply current | <= 18 mA | 16.96 mA |  |  |  |  |
 | logic bench: failures (tile RTL and models in ngspice, reset test in Icarus) | <= 0 | 0 |  |  |  |  |
 | logic setup slack, routed, worst of slow and fast, 5 % derate | >= 0 ns | 5.01 ns |  |  |  |  |
 | logic hold slack, same | >= 0 ns | 0.21 ns |  |  |  |  |
 | logic violations: routing DRC and antenna | <= 0 | 0 |  |  |  |  |
-| project row: edge against AC at fast, 1.71 V | <= 3 % |  |  | 1.06 % |  |  |
-| project row: flatness at fast, 1.71 V | <= 5 % |  |  | 1.67 % |  |  |
+| project row: edge against AC at fast, 1.71 V | <= 3 % |  |  | 1.23 % |  |  |
+| project row: flatness at fast, 1.71 V | <= 5 % |  |  | 1.84 % |  |  |
 | project row: power-down current (supply and source), tt | <= 10 uA | 0.025 uA |  |  |  |  |
 | project row: power-down current, fast | <= 50 uA |  |  | 4.15 uA |  |  |
 | project row: gain deviation over a -10 dBm burst, 100 ns | <= 0.1 dB | 0.006 dB |  |  |  |  |
-| project row: code step at tt, against the 5 mV aim | <= 5 mV | 2.44 mV |  |  |  |  |
-| project row: noise figure at 1 GHz, worse of coarse 0 and 4 (estimate) | <= 21 dB | 19.20 dB |  |  |  |  |
-| project row: smallest fine step at coarse 0 (fine bench, the vernier fault's row) | >= 0 ps | 0.27 ps |  |  |  |  |
-| project row: tile, coupling between channels, 0.5..2.5 GHz | <= -40 dB | -105.9 dB |  |  |  |  |
-| project row: tile, a neighbour's code or pd against a channel's delay | <= 0.05 ps | 0.018 ps |  |  |  |  |
-| project row: tile, trimmed spread, worst of 10 draws and 6 codes | <= 0.2 ps | 0.157 ps |  |  |  |  |
-| project row: tile, trim range's margin beyond the codes used | >= 1 LSB | 21 LSB |  |  |  |  |
-| drawn core: one section's coarse step at 1 GHz, between 50 ohm a side | >= 9 ps | 11.06 ps | 11.95 ps | 10.25 ps | 11.90 ps | 10.30 ps |
-| drawn core (project row): the long state's corner 2/sqrt(LC), section 1 as the channel has it | >= 14 GHz | 15.09 GHz | 14.34 GHz | 15.98 GHz | 14.80 GHz | 15.41 GHz |
+| project row: code step at tt, against the 5 mV aim | <= 5 mV | 2.61 mV |  |  |  |  |
+| project row: noise figure at 1 GHz, worse of coarse 0 and 4 (estimate) | <= 21 dB | 20.19 dB |  |  |  |  |
+| project row: smallest fine step at coarse 0 (fine bench, the vernier fault's row) | >= 0 ps | 0.30 ps |  |  |  |  |
+| project row: tile, coupling between channels, 0.5..2.5 GHz | <= -40 dB | -104.7 dB |  |  |  |  |
+| project row: tile, a neighbour's code or pd against a channel's delay | <= 0.05 ps | 0.012 ps |  |  |  |  |
+| project row: tile, trimmed spread, worst of 10 draws and 6 codes | <= 0.2 ps | 0.149 ps |  |  |  |  |
+| project row: tile, trim range's margin beyond the codes used | >= 1 LSB | 22 LSB |  |  |  |  |
+| drawn core: one section's coarse step at 1 GHz, between 50 ohm a side | >= 9 ps | 10.27 ps | 11.09 ps | 9.53 ps | 11.04 ps | 9.59 ps |
+| drawn core (project row): the long state's corner 2/sqrt(LC) (coarse bit 1, fine 0), section 1 as the channel has it | >= 14 GHz | 16.33 GHz | 15.50 GHz | 17.27 GHz | 15.94 GHz | 16.72 GHz |
+| drawn core (project row): the longest delay's corner 2/sqrt(LC) (coarse bit 1, fine 15), the same reading | >= 14 GHz | 14.98 GHz | 14.11 GHz | 15.97 GHz | 14.45 GHz | 15.53 GHz |
 
 Supply current at every corner (idd bench, `signoff sim signoff/ttd.toml idd --corner ...` on
 9fd98f9, the same bias since; the row holds tt): 16.96 / 16.64 / 17.23 / 16.91 / 16.68 mA at tt /
 slow / fast / fast_rchigh / slow_rclow. NF at 1 GHz, worse of coarse 0 and 4, at the gain plan's
 step 3 (noise bench at the five corners, `signoff sim signoff/ttd.toml noise --corner ...` on the
-circuit of cb8805a): 19.20 / 16.80 / 21.10 / 21.19 / 17.02 dB. The row noise_figure holds tt (at
-most 21 dB, aim 19).
+circuit of d21e5e7): 20.19 / 17.73 / 22.10 / 22.27 / 17.95 dB (19.20 / 16.80 / 21.10 / 21.19 /
+17.02 dB before the bridge went to 54 um for the section's longest delay). The row noise_figure
+holds tt (at most 21 dB, aim 19).
 
-Aims: edge against AC at slow_rclow reads 1.76 % against the 2.5 % aim (the table), and flatness
-at tt 85 C 1.68 % at 1.71 V and 1.74 % at 1.89 V against the 4 % aim (`signoff sim
-signoff/ttd.toml ac --corner tt --at temp=85 --at vdd=1.71,1.89` on the circuit of cb8805a; the
-stretch to 3 GHz 2.20 / 2.28 %). The other crossings of docs/crossings.md were not rerun on this
-circuit. Still missed (rows met; `signoff/pending`): a coarse change settles in 10 to 14 ns against
+Aims: edge against AC at slow_rclow reads 1.57 % against the 2.5 % aim (the table), and flatness
+at tt 85 C 1.42 % at 1.71 V and 1.45 % at 1.89 V against the 4 % aim (`signoff sim
+signoff/ttd.toml ac --corner tt --at temp=85 --at vdd=1.71,1.89` on the circuit of d21e5e7; the
+stretch to 3 GHz 1.98 / 2.01 %). The other crossings of docs/crossings.md were not rerun on this
+circuit. Still missed (rows met; `signoff/pending`): a coarse change settles in 9 to 12 ns against
 the 10 ns aim (row code_settle, 20 ns; the table); the trimmed spread's 0.1 ps aim (row
 trim_spread).
 
 The model row is measured on the model against the channel (core extracted, rest schematic); the
 logic rows on the RTL and on the routed block (their benches bear on no corner: the flow times its
 own slow and fast corners). The planted faults of the three configurations, each caught in the CI
-run of cb8805a: the bridge's crossed pair wired straight (function_tt 19.6 ps), the f1 vernier drawn
-at f2's unit size (fine_monotonic_c0 -0.047 ps), the logic's thermometer shifted by one code and a
+run of d21e5e7: the bridge's crossed pair wired straight (function_tt 19.2 ps), the f1 vernier drawn
+at f2's unit size (fine_monotonic_c0 -0.052 ps), the logic's thermometer shifted by one code and a
 channel's address decoded onto its neighbour (logic_bench: 30 and 15 failures), the input loop's
 reference divider left on in power-down (pd_current 58.4 uA), the bridge drive put back to break
-before make (code_step_tt 7.96 mV), a crossed strap in the drawn bridge and a trim unit's gates on
+before make (code_step_tt 9.51 mV), a crossed strap in the drawn bridge and a trim unit's gates on
 the wrong bit line (LVS refuses both).
 
-In the same CI run (tests: 416 passed): `signoff run signoff/ttd_core.toml` SIGNOFF PASS (6 passed:
+In the same CI run (tests: 419 passed): `signoff run signoff/ttd_core.toml` SIGNOFF PASS (6 passed:
 zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match for ttd_hbridge,
-ttd_capbank and ttd_coarsebank, the rows section_step and section_corner extracted at the five
-corners (the table), the layout fault caught) and `signoff run signoff/ttd_trim.toml` SIGNOFF PASS (6
+ttd_capbank and ttd_coarsebank, the rows section_step, section_corner and section_corner_longest
+extracted at the five corners (the table), the layout fault caught) and `signoff run signoff/ttd_trim.toml` SIGNOFF PASS (6
 passed: DRC 0 in both decks, LVS match, trim_monotonic extracted at the five corners, the trim's
-layout fault caught; trim area 8,881.7 um^2). The section's long state, read as a pi a side at 1 GHz
-(sectionlc bench): 0.994 nH and 447 fF at tt, 495 fF at slow (the most); design notes, "A section's
-corner". Areas: ttd_capbank 5052 um^2, ttd_coarsebank 1429 um^2, ttd_hbridge 864 um^2 (a section
+layout fault caught; trim area 8,881.7 um^2). The section's longest delay (coarse bit 1, fine 15),
+read as a pi a side at 1 GHz (sectionlc bench): 0.990 nH and 456 fF at tt, 514 fF at slow (the
+most); design notes, "A section's longest delay". Areas: ttd_capbank 5005 um^2, ttd_coarsebank
+1382 um^2, ttd_hbridge 864 um^2 (a section
 holds one of each).
 
 The channel with the drawn cells' schematics against the extracted core, from runs of commit 86ff4b7
@@ -207,10 +213,11 @@ Each run also leaves `build/signoff/ttd/spec/table.md` and `values.csv`.
   with the leads), trim_spread and trim_margin (bench trim: ten fixed-seed draws of the tile, forty
   channels, codes chosen at coarse 2 fine 8 from each channel's delay at trim 32 and 0, the trimmed
   tile simulated again at coarse 0, 2, 4 with fine 0 and 15; per-draw table trim_draws.csv in its
-  run folder). Trim search (the CI run of cb8805a): trimmed spread 0.157 ps worst (rms 0.071 ps)
-  against 1.503 ps untrimmed; codes 21 to 41 (margin 21 codes); the trim's LSB in the channel 0.075
-  ps at coarse 2 fine 8; one state retried (source stepping failed, rerun with gmin stepping). The
-  0.1 ps aim is missed (`signoff/pending`).
+  run folder). Trim search (`signoff sim signoff/ttd.toml trim --corner tt` on the circuit of
+  d21e5e7): trimmed spread 0.149 ps worst (rms 0.070 ps) against 1.551 ps untrimmed; codes 22 to 41
+  (margin 22 codes); the trim's LSB in the channel 0.080 ps at coarse 2 fine 8; three states
+  retried (source stepping failed, rerun with gmin stepping). The 0.1 ps aim is missed
+  (`signoff/pending`).
 - Control logic `rtl/ttd_tile_ctrl.sv`: each channel's word (coarse, fine, trim, pd; gain from the
   plan) written by a 2-bit address into its shadow, one load for all four, reset to coarse 0, fine
   0, trim 32, pd low; bench `logic` (one ngspice run a channel through a narrow cosimulation, each
@@ -272,17 +279,17 @@ Each run also leaves `build/signoff/ttd/spec/table.md` and `values.csv`.
 ### Gain and output match
 Channel gain Sdd21 at 1 GHz (coarse 0, fine 0) and the worst output return Sdd22 over 0.5..2.5 GHz
 and the four gain steps, from the ac bench (drawn core extracted, other blocks schematic): at the
-five corners from the CI run of cb8805a at the gain plan's step 3 (the datasheet's table); at the
+five corners from the CI run of d21e5e7 at the gain plan's step 3 (the datasheet's table); at the
 crossings from `make crossings` on the circuit of 9fd98f9, at gain step 0, before the gain plan
 moved to step 3 (`docs/crossings.md`).
 
 | where | Sdd21 | Sdd22 |
 |---|---|---|
-| tt, step 3 | -7.9 dB | -19.3 dB |
-| slow, step 3 | -5.6 dB | -17.1 dB |
-| fast, step 3 | -10.1 dB | -19.7 dB |
-| fast_rchigh, step 3 | -9.2 dB | -16.0 dB |
-| slow_rclow, step 3 | -7.0 dB | -20.5 dB |
+| tt, step 3 | -8.8 dB | -19.3 dB |
+| slow, step 3 | -6.5 dB | -17.1 dB |
+| fast, step 3 | -11.0 dB | -19.7 dB |
+| fast_rchigh, step 3 | -10.3 dB | -16.0 dB |
+| slow_rclow, step 3 | -7.9 dB | -20.5 dB |
 | slow at 1.89 V | -8.2 dB | -17.1 dB |
 | fast at 1.71 V | -13.7 dB | -19.7 dB |
 | tt at -40 C, 1.71 V | -9.0 dB | -19.7 dB |
@@ -322,7 +329,8 @@ source carries under 0.005 mA a side, and every device keeps its headroom (block
   and at the mixed fs corner (5.01 %).
 - `make mc-long` runs 300 fixed-seed samples of the mc bench at tt: sigma 0.56 ps, 95 % interval
   0.52 to 0.61 ps (limit 1 ps); the split by node gives the line (node e0 to n4: the trim's node, the
-  near end coil and the four sections) 94 % of the variance: `docs/mc-long.md` (commit cb8805a).
+  near end coil and the four sections) 94 % of the variance: `docs/mc-long.md` (commit cb8805a;
+  not rerun with the 54 um bridge, whose 30-sample row reads 0.63 ps against 0.58).
 
 ### Gain plan
 One gain step (g1 g0) for each coarse code; the benches apply it, and so does the control logic's
@@ -343,7 +351,7 @@ as a downward gain trim of up to about 3 dB.
 - Model: `model/ttd_channel.va`, module `ttd_channel_model`, `ddt` branches only (coupled flux of
   each section by its bridge state, shunt charge of its banks, the input stage, end coils, shaper and
   amplifier). The bench `model` fits it at each corner from block runs (core extracted) and compares
-  it with the channel over all 80 codes; its defaults are the tt fit of the CI run of 6357f0e, with the end coil's 1.25 nH, the trim's parameters from a helper's tt run on the schematic trim (design notes, "Tile and trim") and the section run's twelve from the tt fit on the circuit of cb8805a (its a-end bank coarse only; design notes, "A section's corner"). Records on the model, outside
+  it with the channel over all 80 codes; its defaults are the tt fit of the CI run of 6357f0e, with the end coil's 1.25 nH, the trim's parameters from a helper's tt run on the schematic trim (design notes, "Tile and trim") and the section run's twelve and the dummy bridge's cdum from the tt fit on the circuit of d21e5e7 (bridge at 54 um, coarse MIMs 94 fF a side; design notes, "A section's longest delay"). Records on the model, outside
   CI: `make model-temp` (`docs/model-temp.md`: agreement 0.61 to 0.75 % from -40 to 85 C),
   `make model-tile` (`docs/model-tile.md`, rerun on the channel with its trim at mid-code, commit
   f76590d: the untrimmed four-channel spread 0.48 to 0.50 ps mean, 0.97 to 1.01 ps at the 99th
@@ -379,7 +387,9 @@ Yosys, OpenROAD with OpenROAD-flow-scripts (FLOW_HOME) and the SKY130 kit (sky13
   CI runs `.ci/run`, which installs what it uses and calls `make setup check`. CI's time, on a
   clean clone (a path with capitals, an empty HOME, CI=true, shared/ beside it, 8 cores): 38.9
   minutes for cb8805a, SIGNOFF PASS for the three configurations (over the 30 minutes that the tile
-  issue asked for: `signoff/pending`, ci_time).
+  issue asked for: `signoff/pending`, ci_time). The run of d21e5e7 took 67 minutes with other
+  simulations sharing its cores, and its trim bench stopped on one draw's op (the bench's retry
+  taken further since).
 - Design benches (no row reads them) run through their own configuration, which includes the
   channel's: `signoff sim benches/design/design.toml NAME --corner C` (outside CI's sign-off).
 - Outside CI: `make crossings`, `make trim-temp TRIM_LABEL="..."` (the trim held over temperature), `make trim-png`, `make receive-path` (about 25 minutes with -j 6: P1dB, IIP3,

@@ -1965,3 +1965,122 @@ configurations, 38.9 minutes), whose figures the README's rows table and the dat
 part carry; `make mc-long` on this circuit and on a worktree of a4d1ec7. Not run on this circuit:
 `make crossings` (but the tt 85 C cases), `make receive-path`,
 `make model-temp`, `make model-tile`, `make model-squint`, `make touchstone`, `make trim-temp`.
+
+## A section's longest delay (the vernier at its full word)
+
+Work of the fault report on a section's longest delay: the specification's Technique asks that a
+section's longest delay keep its corner 2/sqrt(LC) above 14 GHz, and the longest delay is the long
+state with the vernier at its full word (coarse bit 1, fine 15), which the row of the section above
+(fine 0) did not read. Figures: `signoff sim CONFIG BENCH --corner C` on the working tree, the
+drawn bridge and banks extracted, every other block schematic, unless a line says otherwise.
+
+### The row
+Bench `sectionlc` reads a third state, c1f15 (coarse bit 1, fine 15), beside the short and long
+ones; row `section_corner_longest` (signoff/ttd_core.toml) holds its corner at 14 GHz or more at the
+five corners, beside `section_corner` (fine 0). The post script prints `c_vernier_ff` (what the full
+word adds) and fails when fine 15 reads no more C than fine 0 (a word that did not reach the deck);
+tests give it a fine-15 table equal to and below fine 0. On the circuit of 4c74f6f the row read the
+fault report's table: 14.01 / 13.21 / 14.93 / 13.57 / 14.46 GHz at tt / slow / fast / fast_rchigh /
+slow_rclow, missed at slow and fast_rchigh; the full word added 72.6 / 88.9 / 59.0 / 88.8 / 58.6 fF
+a side (the MIMs' cap corner, about +-15 % on the vernier's small units).
+
+### Where the longest state's capacitance sat
+Substitution at slow on copies of the sectionlc run's netlist (one kind of element removed at a
+time; C a side, long / longest, against 495 / 584 fF):
+- the bridge's junctions (ad, as, pd, ps of its eight halves set to 0): 69 / 69 fF;
+- ttd_capbank's extracted wiring 48 / 36 fF, of which its lines to substrate and line to line
+  21 / 21 fF; ttd_coarsebank's wiring 12 / 12 fF;
+- the bridge's wiring 10 / 10 fF; the bank switches' junctions 5 fF or less.
+The corner needs C at most about 520 fF a side at slow with L + M = 0.994 nH: 64 fF less.
+
+### Levers, from substitution runs on the extracted cells
+Device sizes scaled in copies of the extracted netlists (MIM sides, switch widths with their
+junction areas; the bridge's wiring scaled with it, the banks' as drawn), at the five corners, the
+sectionlc and section benches and the ac bench (figures: the longest corner at slow /
+fast_rchigh; coarse span at fast, 40.27 ps as built, least room of the rows):
+- coarse MIMs (the coarse span's lever): 15 % smaller 13.64 / 14.04 GHz, 36.85 ps; 20 % smaller
+  13.79 / 14.21 GHz; the coarse span at fast falls about 0.23 ps for each percent off the MIMs, so
+  by the MIMs alone the corner at slow stays under 14 GHz while the coarse span holds 36 ps (about
+  13.75 GHz at 36.0 ps, a straight line through these runs, not a run);
+- the bridge's width: 0.75 of 72 um 13.72 / 14.04 GHz, coarse span 40.01 ps, fine span up (7.92 ps
+  at fast against 7.25: the line's Z0 rises), noise figure at 1 GHz, tt, 20.19 dB against 19.20;
+  0.5 of it 14.30 / 14.55 GHz, but R_on twice;
+- the banks' lines to substrate and to each other halved (no drawing found that does it): 13.36 /
+  13.74 GHz; the vernier 15 % smaller: 13.30 / 13.67 GHz, with the fine span at slow_rclow (6.97
+  ps) its limit.
+The bridge costs the least coarse span for each GHz; its price is R_on (the line's loss: noise
+figure) and the plan's 10 ohm (design review R4, whose row is the flatness at fast and 1.71 V).
+
+### Attempts
+1. Coarse MIMs 15 % smaller (substitution run): 13.64 / 14.04 GHz, coarse span at fast 36.85 ps:
+   missed at slow; left out.
+2. Coarse MIMs 18 % smaller with the coarse switch at 9 um (less off residue, so the short state
+   loses capacitance too; substitution run): 13.73 / 14.14 GHz, coarse span at fast 36.50 ps:
+   missed at slow; left out.
+3. The bridge's switches at 54 um (nine fingers of 3 um a half; `layout/ttd_hbridge.tcl` takes the
+   finger width as WF, and with WF = 4 it draws the old bridge, .mag compared) and the coarse MIMs
+   12 % smaller (2 x 4.69 um a side, 94 fF; `layout/ttd_capbank.tcl`, `ttd_coarsebank.tcl`):
+   substitution first (14.10 / 14.44 GHz, coarse span at fast 37.02 ps), then drawn and extracted
+   (DRC 0, LVS match): kept.
+
+| corner | longest corner | long corner (fine 0) | C short / long / longest | section_step | coarse span | fine span | flatness |
+|---|---|---|---|---|---|---|---|
+| tt | 14.98 GHz | 16.33 GHz | 225 / 383 / 456 fF | 10.27 ps | 40.59 ps | 9.68 ps | 2.24 % |
+| slow | 14.11 GHz | 15.50 GHz | 238 / 425 / 514 fF | 11.09 ps | 44.44 ps | 11.34 ps | 3.29 % |
+| fast | 15.97 GHz | 17.27 GHz | 211 / 343 / 402 fF | 9.53 ps | 36.92 ps | 7.92 ps | 1.83 % |
+| fast_rchigh | 14.45 GHz | 15.94 GHz | 216 / 403 / 492 fF | 11.04 ps | 44.49 ps | 11.97 ps | 1.45 % |
+| slow_rclow | 15.53 GHz | 16.72 GHz | 233 / 365 / 424 fF | 9.59 ps | 37.14 ps | 7.61 ps | 3.27 % |
+
+(sectionlc, section and ac benches; before: section_step 11.06 / 11.95 / 10.25 / 11.90 / 10.30 ps,
+coarse span 44.03 / 47.97 / 40.27 / 47.95 / 40.5 ps, fine span 8.82 / 10.28 / 7.25 / 10.81 / 6.97 ps,
+flatness 1.87 / 3.05 / 1.64 / 1.27 / 2.95 %.) At tt Z0 reads 38.6 / 50.9 / 46.6 ohm short / long /
+longest (35.5 / 47.1 / 43.7 before). The stretch row (flatness to 3 GHz, gates nothing) reads
+4.95 % at slow (4.58 % before).
+
+Costs, as run: R_on 14.0 / 12.9 / 14.3 / 15.5 / 12.9 ohm (switch bench, schematic; 15.5 ohm at 85 C
+and 1.71 V against R4's 10 and the 11.4 of 72 um); noise figure at 1 GHz, tt, 20.19 dB (19.20
+before, aim 21); the least room now sits on the coarse span at fast (36.92 ps against 36, 2.5 %)
+and the longest corner at slow (14.11 GHz against 14, 0.8 %). The make-before-break drive holds
+the line's drop within 2.93 mV at the five corners (design bench bridge_sw; 2.49 mV at 72 um).
+Model: the section run's twelve defaults and cdum refitted at tt (model bench: agreement 1.30 % at
+tt).
+
+### What moved in the channel (the clean-clone CI run of d21e5e7, against that of cb8805a)
+- every row it measured met at the five corners (the README's table); gain Sdd21 at 1 GHz, step 3,
+  -8.8 / -6.5 / -11.0 / -10.3 / -7.9 dB (-7.9 / -5.6 / -10.1 / -9.2 / -7.0 before: the line's
+  loss); noise figure at 1 GHz 20.19 / 17.73 / 22.10 / 22.27 / 17.95 dB (noise bench at the five
+  corners; 19.20 / 16.80 / 21.10 / 21.19 / 17.02 before); the row noise_figure holds tt;
+- code_settle 10 / 10 / 10 / 12 / 9 ns (11 / 11 / 12 / 14 / 10: the narrower bridge's gates
+  charge faster; the 10 ns aim still missed at fast_rchigh); code step 2.0 to 3.0 mV (1.9 to 2.8);
+- trim rows at the trim's extremes: flatness 2.93 / 4.08 / 2.28 / 2.22 / 3.82 %, coarse span 40.5 /
+  44.3 / 36.9 / 44.3 / 37.1 ps, fine span 7.54 ps or more, trim range 4.21 ps or more, LSB 0.087
+  ps; edge span 37.4 ps or more, edge against AC 1.57 % or less; model agreement 1.53 % or less;
+  mismatch's 30 samples 0.63 ps (0.58; `make mc-long` not rerun);
+- flatness at tt 85 C 1.42 / 1.45 % at 1.71 / 1.89 V (1.68 / 1.74 before; ac bench with `--at`).
+- the datasheet's state map: the largest gap between neighbouring delays of the 80 states reads
+  0.82 / 0.87 / 1.34 / 0.92 / 1.68 ps (2.20 / 1.64 / 2.88 / 1.03 / 3.24 before): the smaller coarse
+  step and the larger fine span close most of the holes of design review L14 (docs/vernier-holes.md
+  not rerun).
+
+### Failures met, with cause and fix
+- The CI run of d21e5e7 stopped at its trim bench: in draw 4 the op of one state failed source
+  stepping, the bench's retry deck (that state's op by gmin, then source stepping) passed it, and
+  the op of a later state in that deck failed source stepping in turn, so ngspice fell back to a
+  transient op and the bench refused the run (as it must: a transient op can be a false one). Fix
+  (meas/trim.py, `run_states`): the retry is taken again from each state that fails, each time with
+  that state's op stepping gmin first; a retried state whose own op fails still fails the run.
+  Tests: a second retry from the retry deck's failing state, and no third try of a retried state
+  that fails. `signoff sim signoff/ttd.toml trim --corner tt` then ran: trimmed spread 0.149 ps
+  (0.157 before), margin 22 codes, three states retried.
+
+### What was run, and what was not
+Run: the sectionlc and section benches at the five corners before (4c74f6f) and after; the
+substitution copies at slow; the substitution runs of the levers and attempts (sectionlc, section
+and ac at the five corners, noise at tt); `signoff run signoff/ttd_core.toml`; the ac benches at the
+five corners, the model and noise benches at tt, the switch and bridge_sw design benches at the five
+corners on the working tree; the clean-clone CI run of d21e5e7 (SIGNOFF PASS for ttd_core and
+ttd_trim; ttd every row met but the two trim rows, whose bench stopped), whose figures the README's
+rows table carries; the noise bench at the four other corners, the ac bench at tt 85 C and the trim
+bench at tt on that circuit. Not run on this circuit: `make crossings`, `make receive-path`, `make
+mc-long`, `make model-temp`, `make model-tile`, `make model-squint`, `make touchstone`, `make
+trim-temp`.

@@ -10,7 +10,7 @@ section core (ttd_hbridge, ttd_capbank, ttd_coarsebank) extracted, every other b
 | R1 end nodes absorb the input and amplifier capacitance | near end coil 0.5 nH (ttd_channel), far end ttd_shaper and ttd_amp's input network; ac bench flatness at tt, slow, fast (README's run) | flatness met at every corner; the run of the end-node capacitances asked for is not recorded |
 | R2 common-mode loop wiring | vtail on ttd_amp, ibc to ttd_cmfb; cmfb bench breaks the loop at vtail; startup bench | met at every corner (README's run) |
 | R3 no capacitor-only node in the vernier | line - MIM - switch - MIM - vss for f0, f1 (ttd_capbank, drawn the same way); ac bench's operating point | met |
-| R4 bridge switch worst hot | switch run (design notes): R_on 11.4 ohm at 85 C 1.71 V; project row gd_flatness_fast_1v71 | met |
+| R4 bridge switch worst hot | switch run (design notes): R_on 15.5 ohm at 85 C 1.71 V since the bridge went to 54 um for the section's longest delay (11.4 at 72 um); project row gd_flatness_fast_1v71 | the flatness row met; R_on over the plan's 10 ohm |
 | R5 terminations against res and cap corners | R_T 42 ohm; ac bench at slow (README's run); crossings with the opposite res and cap corner (docs/crossings.md) | met at the sign-off corners and at each crossing at its nominal supply, after a third of each termination became a triode NMOS (design notes "Crossings: res and cap against the transistors", three attempts); missed where the fast, 1.71 V case meets a second extreme, listed in signoff/pending (crossings) |
 | R6 edge against long-state dispersion | edge bench at tt, slow, fast and the project row edge_vs_ac_fast_1v71 | met (README's run), after L1 and L2 |
 | R7 bank switch loss in flatness | bank Q run (bankq bench); ac bench coarse 3, 4 fine 15 | met |
@@ -86,4 +86,5 @@ commit c93eceb that the README's table names (design notes, "Switching, gain and
 | Q3 the trim needs an end node's budget | the trim at the near end e0, the end coil refitted (1.25 nH; three recorded attempts); rows at the trim's extremes (actrim) | met at the five corners; the edge and tt 85 C flatness aims met with it |
 | Q4 a plain binary trim cannot stay monotonic | every bit of copies of one unit, drawn common-centroid; signoff/ttd_trim.toml (row trim_monotonic, extracted) with a layout fault | SIGNOFF PASS |
 | Q5 CI time | KLU in the row decks, design benches outside the sign-off run, the vernier fault on a short bench, the three sign-off runs at once | over 30 minutes (`signoff/pending`: ci_time) |
-| A section's long-state corner 2/sqrt(LC) under 14 GHz at slow (fault report) | row section_corner (sectionlc bench, signoff/ttd_core.toml); the a-end bank ttd_coarsebank holds the coarse bit alone | met: 14.34 GHz or more at the five corners |
+| A section's long-state corner 2/sqrt(LC) under 14 GHz at slow (fault report) | row section_corner (sectionlc bench, signoff/ttd_core.toml); the a-end bank ttd_coarsebank holds the coarse bit alone | met: 15.50 GHz or more at the five corners (fine 0) |
+| A section's longest delay under 14 GHz at slow and fast_rchigh (fault report) | row section_corner_longest (sectionlc bench); bridge 54 um, coarse MIMs 94 fF a side | met: 14.11 GHz or more at five corners; NF at tt 20.2 dB |
