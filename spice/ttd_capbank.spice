@@ -9,14 +9,15 @@
 * Coarse: 94 fF MIM per side (two units of 4.69 um), switched between the P and N bottom plates, so
 *   each side sees R_sw/2. Sized against the section as built, its longest delay (coarse bit 1,
 *   fine 15) against the specification's corner 2/sqrt(LC) of 14 GHz at slow (cap high). The plan's
-*   107 fF (2 x 5.01 um) was sized to make 400 fF a side long at fine 0 over a fixed part of about
-*   210 fF; the built fixed part was larger, and the longest state read 13.2 GHz at slow. With the bridge at W = 54 um (ttd_hbridge) the
-*   sectionlc bench of signoff/ttd_core.toml (extracted, tt) reads 225 fF a side short, 383 fF long
-*   and 456 fF longest: Z0 38.6 / 50.9 / 46.6 ohm, the longest corner 15.0 GHz at tt and 14.1 at
-*   slow. Smaller MIMs cost coarse span at fast (cap low), the row with least room (design notes, "A
-*   section's longest delay").
-*   Switch W = 12 um lvt: about 62 ohm, 31 ohm a side, Q about 24 at 2.5 GHz (window 15..30, design
-*   review R7). Minimum pull-downs give the bottom plates a DC level when on.
+*   106 fF (2 x 5.01 um) was sized to make 400 fF a side long at fine 0 over a fixed part of about
+*   210 fF; the built fixed part was larger, and the longest state read 13.2 GHz at slow. With
+*   the bridge at W = 54 um (ttd_hbridge) the sectionlc bench of signoff/ttd_core.toml
+*   (extracted, tt) reads 225 fF a side short, 383 fF long and 456 fF longest: Z0 38.6 / 50.9 /
+*   46.6 ohm, the longest corner 15.0 GHz at tt and 14.1 at slow. Smaller MIMs cost coarse span
+*   at fast (cap low), the row with least room (design notes, "A section's longest delay").
+*   Switch W = 12 um lvt: about 62 ohm, 31 ohm a side, Q about 24 at 2.5 GHz with 106 fF (window
+*   15..30, design review R7; about 27 with 94 fF, scaled by hand, bankq not rerun). Minimum
+*   pull-downs give the bottom plates a DC level when on.
 * Vernier (per side, nominal MIM values; sized for >= 6 ps of fine span at the fast corner, R8):
 *   f3: 50 fF, differential switch W = 8 um (about 47 ohm a side)
 *   f2: 25 fF, differential switch W = 4 um
@@ -28,8 +29,9 @@
 * in parallel, so that each bit's P and N units sit in one row in ABBA order (P N N P: common
 * centroid across the lines); f1 and f0 keep one MIM a place, in the order PA NA NB PB. Unit sides
 * hold each capacitor at its value at tt (model: 2.00 fF/um2 and 0.19 fF/um of perimeter):
-* 2 x 4.69 um (93.7 fF a side; 2 x 5.01 um, 107.0 fF, before the section's corner was sized),
-* 4.85 -> 2 x 3.385 (50.2 -> 50.3), 3.4 -> 2 x 2.36 (25.35 -> 25.36). Two units have more perimeter than one, so at the corners they differ by
+* 2 x 4.69 um (93.7 fF a side, the kit's model at 1 GHz, tt; 2 x 5.01 um, 106.5 fF, before the
+* section's longest delay was sized), 4.85 -> 2 x 3.385 (50.2 -> 50.3), 3.4 -> 2 x 2.36 (25.35 ->
+* 25.36). Two units have more perimeter than one, so at the corners they differ by
 * +0.8 to +1.4% (slow, cap high) and -1.2 to -2.3% (fast, cap low; f2 the most, -0.5 fF).
 * No estimated wire loads here: the extracted netlist carries them (and the bottom plates' own).
 .subckt ttd_capbank p n c f0 f1 f2 f3 vdd vss
